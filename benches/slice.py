@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Slice benches: blocks and lane"""
+import os
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import kit, lane  # noqa: E402
+
+# Sampler decision instant after the clock's 50% crossing, an estimate
+APERTURE = 30e-12
+
+
+def log(text):
+    print(text.replace("=", ":"), flush=True)
+
+
+def figure(name, value):
+    """Print a number as a figure; anything else is progress text."""
+    if isinstance(value, (bool, int, float)) or hasattr(value, "dtype"):
+        print(f"{name} = {float(value):.6g}", flush=True)
+    else:
+        log(f"{name}: {value}")
+
+
+def blocks(folder):
+    """Every block measured at this corner."""
+    from model import clocking, ffe, ring, sampler
+
+    results = {}
+    started = time.process_time()
+
+    # Ring codes for 500 MHz
+    log(f"blocks: ring search at {kit.corner()}")
+    codes = ring.find_codes(folder / "ring_search")
+    results.update(ring_band=codes["band"], ring_fine=codes["fine"], ring_freq_mhz=codes["freq"] / 1e6)
+
+    # Band span
+    edges = ring.band_edges(folder / "ring_edges")
+    results.update({f"ring_{k}": v for k, v in edges.items()})
+
+    # Ring stage and delay cell
+    results["ring_stage_gain"] = ring.stage_gain(folder / "stage_gain", codes["band"], codes["fine"])
+    cell = ring.cell_figures(folder / "cell", codes["band"], codes["fine"])
+    results.update({f"cell_{k}": v for k, v in cell.items()})
+
+    # Termination, supply network, clocks and samplers
+    results.update(ffe.term_figures(folder / "term"))
+    results.update({f"supply_{k}": v for k, v in clocking.supply_impedance(folder / "supply").items()})
+    results.update({f"clock_{k}": v for k, v in clocking.clock_figures(folder / "clock").items()})
+    results.update({f"sampler_{k}": v for k, v in sampler.sampler_figures(folder / "sampler").items()})
+    log(f"blocks: {time.process_time() - started:.1f} s of this process's CPU")
+    return results, codes
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane"):
+        sys.exit("usage: slice.py blocks|lane")
+    mode = sys.argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR") or f"build/slice/{mode}/{kit.corner()}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    results, ring_codes = blocks(folder)
+    if mode == "lane":
+        codes = dict(main=lane.MAIN_CODE, post=lane.POST_CODE, thr=lane.THRESHOLD_CODE,
+                     band=ring_codes["band"], fine=ring_codes["fine"])
+        log(f"lane: main {codes['main']}, post {codes['post']}, band {codes['band']}, "
+            f"fine {codes['fine']}, threshold {codes['thr']}")
+        results.update(lane.run_lane(folder, codes, APERTURE, log=log))
+    for name, value in results.items():
+        figure(name, value)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""FFE tap bench"""
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import ffe, kit, ring, spice  # noqa: E402
+
+
+def main():
+    folder = Path(tempfile.mkdtemp(prefix=f"tautap_tap_{kit.corner()}_"))
+    print(f"tap bench at {kit.corner()} in {folder}", flush=True)
+    try:
+        taps = ffe.tap_figures(folder / "tap")
+        codes = dict(band=taps["band"], fine=taps["fine"], freq=0)
+        op = ffe.op_figures(folder / "op", codes=codes)
+        spread = ffe.band_spread(folder / "bands")
+        stage = ring.stage_gain(folder / "stage", codes["band"], codes["fine"])
+    except (spice.SimulationError, FileNotFoundError, KeyError, ValueError, RuntimeError) as err:
+        print(f"tap bench failed: {err}", file=sys.stderr)
+        return 1
+
+    # Report figures
+    print(f"main_to_post_ps = {taps['main_to_post_ps']:.2f}")
+    print(f"peaking_db = {taps['peaking_db']:.3f}")
+    print(f"post_reach = {taps['post_reach']:.4f}")
+    print(f"six_cell_gain = {taps['six_cell_gain']:.4f}")
+    print(f"main_gain = {taps['main_gain']:.4f}")
+    print(f"peaking_code = {taps['peaking_code']}")
+    print(f"y0_cm_v = {op['y0_cm_v']:.4f}")
+    print(f"y3_cm_v = {op['y3_cm_v']:.4f}")
+    print(f"vds_margin_mv = {op['vds_margin_mv']:.1f}")
+    print(f"main_to_post_low_ps = {spread['main_to_post_low_ps']:.2f}")
+    print(f"main_to_post_high_ps = {spread['main_to_post_high_ps']:.2f}")
+    print(f"six_cell_gain_low = {spread['six_cell_gain_low']:.4f}")
+    print(f"six_cell_gain_high = {spread['six_cell_gain_high']:.4f}")
+    print(f"ring_stage_gain = {stage:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

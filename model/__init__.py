@@ -1,0 +1,1 @@
+"""Tautap slice model, measurements and bench helpers."""

@@ -1,0 +1,379 @@
+"""Ring oscillator, its bias and the FFE delay cell"""
+import os
+from pathlib import Path
+
+import numpy as np
+
+from model import kit, spice
+
+BANDS = 16
+FINES = 256
+IREF = 50e-6
+CLOCK_LOAD = 15e-15
+NODE_LOAD = 15e-15
+
+# Transient settings for the frequency run
+SETTLE = 16e-9
+CYCLES = 6
+STEP = 10e-12
+LONGEST_PERIOD = 2.6e-9
+
+# Frequency against tail current near 500 MHz at tt, the first guess of the search
+ALPHA = 0.43
+
+# Nominal tail current against the codes, as the mirrors in ring_bias set it
+BAND_RATIOS = (30 / 29, 46 / 43, 24 / 21, 55 / 42)
+FINE_SPAN = 5 / 21344
+
+
+def bits(code, count):
+    code = int(code)
+    if not 0 <= code < 2 ** count:
+        raise ValueError(f"code {code} does not fit in {count} bits")
+    return [(code >> k) & 1 for k in range(count)]
+
+
+def current_factor(band, fine):
+    """Tail current at (band, fine) over the tail at band 0 and fine 0"""
+    factor = 1.0
+    for bit, ratio in zip(bits(band, 4), BAND_RATIOS):
+        factor *= ratio if bit else 1.0
+    bits(fine, 8)
+    return factor * (1 + FINE_SPAN * int(fine))
+
+
+def _supply(corner):
+    return kit.vdd(corner) if corner else kit.vdd()
+
+
+def _header(corner):
+    return kit.header(corner) if corner else kit.header()
+
+
+def code_sources(band, fine, vdd):
+    lines = [f"vb{k} b{k} 0 {vdd * bit:g}" for k, bit in enumerate(bits(band, 4))]
+    lines += [f"vf{k} f{k} 0 {vdd * bit:g}" for k, bit in enumerate(bits(fine, 8))]
+    return "\n".join(lines) + "\n"
+
+
+def ring_netlist(band, fine, loads=True, vdd=None):
+    """Ring, bias, codes, reference and loads on vddr, vddc and ground
+
+    The caller supplies vddr (ring and bias), vddc (clock buffers, reference)
+    and vdda (FFE bias load), all against node 0.
+    """
+    vdd = vdd if vdd is not None else _supply(None)
+    leaves = ["ring_stage", "ring_bias", "ffe_bias"]
+    buffers = loads and _leaf_ready("clock_buffer")
+    if buffers:
+        leaves.append("clock_buffer")
+    lines = [kit.cells(leaves) + kit.parents(["ring"]).rstrip(),
+             "",
+             "* codes and reference",
+             code_sources(band, fine, vdd).rstrip(),
+             f"iref vddc iref {IREF:g}",
+             "",
+             "* bias and ring",
+             "xbias iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf vddr 0 ring_bias",
+             "xring vbn vbp p0 p1 p2 p3 p4 p5 p6 p7 vddr 0 ring",
+             "",
+             "* bias loads",
+             "xffebias iffe fvbn fvbp vdda 0 ffe_bias",
+             "xbufdiode ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16",
+             ""]
+    if buffers:
+        lines.append("* clock buffers")
+        for k in range(8):
+            lines.append(f"xck{k} p{k} p{(k + 4) % 8} clk{k} vddc 0 clock_buffer")
+            lines.append(f"cck{k} clk{k} 0 {CLOCK_LOAD:g}")
+    elif loads:
+        lines.append("* stand-in load per ring node")
+        lines += [f"cload{k} p{k} 0 {NODE_LOAD:g}" for k in range(8)]
+    return "\n".join(lines) + "\n"
+
+
+def _ring_deck(band, fine, corner, stop, saves):
+    vdd = _supply(corner)
+    body = ring_netlist(band, fine, True, vdd)
+    supplies = f"vddr vddr 0 {vdd:g}\nvddc vddc 0 {vdd:g}\nvdda vdda 0 {vdd:g}\n"
+    # Start from the operating point with a differential nudge; a balanced ring can sit there for many cycles
+    ic = f".ic v(p0)={vdd:g} v(p4)={vdd - 0.4:g}\n"
+    return (f"* ring frequency\n{_header(corner)}{body}{supplies}{ic}"
+            f".control\nset filetype=binary\ntran {STEP:g} {stop:g} 0 {STEP:g}\n"
+            f"write ring.raw {' '.join(saves)}\n.endc\n.end\n")
+
+
+def crossings(time, wave, rising=True):
+    """Times where wave crosses zero, linearly interpolated"""
+    time = np.asarray(time, float)
+    wave = np.asarray(wave, float)
+    if time.ndim != 1 or time.size != wave.size or time.size < 2:
+        raise ValueError("time and wave must be 1-D arrays of one length")
+    if not np.all(np.isfinite(wave)) or np.any(np.diff(time) <= 0):
+        raise ValueError("wave holds non-finite values or time is not increasing")
+    if rising:
+        index = np.where((wave[:-1] < 0) & (wave[1:] >= 0))[0]
+    else:
+        index = np.where((wave[:-1] > 0) & (wave[1:] <= 0))[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
+def frequency_from_wave(time, wave, settle=SETTLE, cycles=CYCLES):
+    """Mean frequency over the first `cycles` full periods after `settle`"""
+    edges = crossings(time, wave)
+    edges = edges[edges >= settle]
+    if edges.size < cycles + 1:
+        raise ValueError(f"only {edges.size} rising crossings after {settle * 1e9:g} ns, "
+                         f"{cycles + 1} needed")
+    return cycles / (edges[cycles] - edges[0])
+
+
+def measure_frequency(folder, band, fine, corner=None):
+    """Ring frequency at (band, fine), in Hz
+
+    The ring starts from its operating point with a small kick, settles for 16 ns
+    and is timed over 6 periods of phase 0. Fine codes 0, 1 and 2 at tt read
+    128.2 and 128.1 ppm apart, so the resolution is a few ppm. The 10 ps step
+    reads 86 ppm low in absolute terms against a 2 ps step with 12 periods after
+    30 ns (tt, band 4, fine 169).
+    """
+    folder = Path(folder)
+    name = corner or kit.corner()
+    print(f"ring: band {band} fine {fine} at {name}", flush=True)
+    stop = SETTLE + (CYCLES + 1) * LONGEST_PERIOD
+    spice.run(_ring_deck(band, fine, corner, stop, ["v(p0)", "v(p4)"]), folder, "ring")
+    plot = spice.read_raw(folder / "ring.raw")
+    time = spice.wave(plot, "time")
+    wave = spice.wave(plot, "v(p0)") - spice.wave(plot, "v(p4)")
+    freq = frequency_from_wave(time, wave)
+    print(f"ring: {freq / 1e6:.3f} MHz", flush=True)
+    return freq
+
+
+def pick_band(freqs, target):
+    """Band whose fine range holds target farthest from its ends
+
+    freqs maps band to (f at fine 0, f at fine 255). A band that misses target
+    scores by how far outside it falls, so the nearest band wins when none holds it.
+    """
+    if not freqs:
+        raise ValueError("no band measured")
+    best, score = None, None
+    for band, (low, high) in freqs.items():
+        if not low < high:
+            raise ValueError(f"band {band}: fine 255 is not above fine 0")
+        value = min(target - low, high - target) / (high - low)
+        if score is None or value > score:
+            best, score = band, value
+    return best
+
+
+def find_codes(folder, target=500e6, corner=None, runs=5):
+    """Band then fine code for target, in at most `runs` ring runs
+
+    The first run sits mid band and mid fine. The nominal mirror ratios and
+    f ~ I ** ALPHA give the band that centres target in its fine span and a fine
+    code. Each later run refits the scale (and ALPHA, once two runs lie 2% of
+    current apart), keeps the band while target stays inside its fine span and
+    otherwise moves to the band that centres it.
+    """
+    folder = Path(folder)
+    measured = []
+    alpha = ALPHA
+    band, fine = 7, 128
+    while True:
+        freq = measure_frequency(folder / f"run{len(measured) + 1}", band, fine, corner)
+        measured.append((band, fine, freq))
+        if len(measured) >= 2:
+            before = measured[-2]
+            ratio = current_factor(band, fine) / current_factor(*before[:2])
+            if abs(np.log(ratio)) > 0.02:
+                alpha = float(np.clip(np.log(freq / before[2]) / np.log(ratio), 0.2, 1.0))
+        if abs(freq / target - 1) < 0.5 * FINE_SPAN * alpha or len(measured) >= runs:
+            break
+
+        # Place target on the ladder through this run
+        want = current_factor(band, fine) * (target / freq) ** (1 / alpha)
+        if len(measured) == 1 or not current_factor(band, 0) <= want <= current_factor(band, FINES - 1):
+            scale = freq / current_factor(band, fine) ** alpha
+            spans = {b: (scale * current_factor(b, 0) ** alpha,
+                         scale * current_factor(b, FINES - 1) ** alpha) for b in range(BANDS)}
+            band = pick_band(spans, target)
+        following = int(np.clip(round((want / current_factor(band, 0) - 1) / FINE_SPAN), 0, FINES - 1))
+        if any(m[:2] == (band, following) for m in measured):
+            break
+        fine = following
+
+    band, fine, freq = min(measured, key=lambda m: abs(m[2] - target))
+    print(f"ring: band {band} fine {fine} gives {freq / 1e6:.3f} MHz after {len(measured)} runs",
+          flush=True)
+    return dict(band=band, fine=fine, freq=freq, runs=len(measured))
+
+
+def band_edges(folder, corner=None):
+    """Frequency at band 0 fine 0 and band 15 fine 255, with the margins to 500 MHz"""
+    folder = Path(folder)
+    low = measure_frequency(folder / "low", 0, 0, corner)
+    high = measure_frequency(folder / "high", BANDS - 1, FINES - 1, corner)
+    return dict(f_low=low, f_high=high,
+                margin_low_pct=100 * (500e6 - low) / 500e6,
+                margin_high_pct=100 * (high - 500e6) / 500e6)
+
+
+def _bias_block(band, fine, vdd):
+    return (f"vddr vddr 0 {vdd:g}\nvddc vddc 0 {vdd:g}\nvdda vdda 0 {vdd:g}\n"
+            + code_sources(band, fine, vdd)
+            + f"iref vddc iref {IREF:g}\n"
+            "xbias iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf vddr 0 ring_bias\n"
+            "xbufdiode ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16\n")
+
+
+def slope_at_zero(x, y):
+    """Slope of y against x at x = 0 from a centred fit of the points within 10 mV"""
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    if x.size != y.size or x.size < 3:
+        raise ValueError("x and y must have one length of at least 3")
+    near = np.abs(x) <= 0.0105
+    if near.sum() < 3 or x[near].min() >= 0 or x[near].max() <= 0:
+        raise ValueError("the sweep does not bracket zero with three points within 10 mV")
+    return np.polyfit(x[near], y[near], 1)[0]
+
+
+def compression_point(vin, vout, gain, limit_db=-1.0):
+    """Smallest differential input (Vppd) where vout/(gain*vin) falls by 1 dB
+
+    vin is the differential input sweep (V), vout the differential output. Returns
+    twice the input amplitude at the crossing, or None when the sweep never compresses.
+    """
+    vin = np.asarray(vin, float)
+    vout = np.asarray(vout, float)
+    if vin.size != vout.size or vin.size < 3 or gain <= 0:
+        raise ValueError("sweep arrays must match and the gain must be positive")
+    worst = None
+    for sign in (1, -1):
+        side = sign * vin > 1e-3
+        x = sign * vin[side]
+        y = sign * vout[side]
+        order = np.argsort(x)
+        x, y = x[order], y[order]
+        ratio = 20 * np.log10(np.maximum(y, 1e-12) / (gain * x))
+        below = np.where(ratio < limit_db)[0]
+        if below.size == 0:
+            continue
+        i = below[0]
+        if i == 0:
+            point = x[0]
+        else:
+            point = np.interp(limit_db, [ratio[i], ratio[i - 1]], [x[i], x[i - 1]])
+        worst = point if worst is None else min(worst, point)
+    return None if worst is None else 2 * worst
+
+
+def stage_gain(folder, band, fine, corner=None):
+    """Small-signal DC gain of ring_stage at the bias of (band, fine), loaded by a stage"""
+    folder = Path(folder)
+    vdd = _supply(corner)
+    print(f"ring: stage gain at band {band} fine {fine}", flush=True)
+    deck = (f"* ring stage gain\n{_header(corner)}{kit.cells(['ring_stage', 'ring_bias'])}"
+            + _bias_block(band, fine, vdd)
+            + "xref cm cm cm cm vbn vbp vddr 0 ring_stage\n"
+            "vd d 0 0\ne1 ip cm d 0 0.5\ne2 in cm d 0 -0.5\n"
+            "xdut ip in op on vbn vbp vddr 0 ring_stage\n"
+            "xnext op on n1 n2 vbn vbp vddr 0 ring_stage\n"
+            ".control\nset filetype=binary\ndc vd -0.05 0.05 0.001\nwrite gain.raw v(op) v(on)\n.endc\n.end\n")
+    spice.run(deck, folder, "gain")
+    plot = spice.read_raw(folder / "gain.raw")
+    vin = np.linspace(-0.05, 0.05, 101)
+    vout = spice.wave(plot, "v(op)") - spice.wave(plot, "v(on)")
+    if vout.size != vin.size:
+        raise ValueError(f"gain sweep has {vout.size} points, expected {vin.size}")
+    gain = slope_at_zero(vin, vout)
+    print(f"ring: stage gain {gain:.3f}", flush=True)
+    return gain
+
+
+def group_delay(freq, response):
+    """Group delay (s) at the lowest two frequencies of an ac response"""
+    freq = np.asarray(freq, float)
+    response = np.asarray(response, complex)
+    if freq.size < 2 or freq.size != response.size or np.any(np.diff(freq) <= 0):
+        raise ValueError("need an increasing frequency list matching the response")
+    phase = np.unwrap(np.angle(response))
+    return -(phase[1] - phase[0]) / (2 * np.pi * (freq[1] - freq[0]))
+
+
+def cell_figures(folder, band, fine, corner=None, tap=True):
+    """ffe_delay figures at the bias of (band, fine)
+
+    Returns tau_ps (group delay of one cell driving the next cell's input, the
+    line's usual node), tau_tap_ps (driving a tap input instead, as D3 does at x3,
+    when ffe_tap is there), gain and gain6 (DC gains of one cell and of six in a row)
+    and compression_vppd (input where the DC transfer of one cell falls 1 dB).
+    When the cell stays within 1 dB over the whole sweep, compression_vppd is the
+    sweep's 1.2 Vppd and compressed is False.
+    """
+    folder = Path(folder)
+    vdd = _supply(corner)
+    print(f"ring: delay cell figures at band {band} fine {fine}", flush=True)
+    has_tap = tap and (_leaf_ready("ffe_tap") and _leaf_ready("ffe_load"))
+    leaves = ["ring_bias", "ffe_bias", "ffe_delay"] + (["ffe_tap", "ffe_load"] if has_tap else [])
+    common = (f"{_header(corner)}{kit.cells(leaves)}" + _bias_block(band, fine, vdd)
+              + "xfb iffe vbnf vbpf vdda 0 ffe_bias\n"
+              + "xref cm cm cm cm vbnf vbpf vdda 0 ffe_delay\n"
+              + "vd d 0 0 ac 1\ne1 ip cm d 0 0.5\ne2 in cm d 0 -0.5\n")
+    chain = "".join(f"xc{k} c{k}p c{k}n c{k + 1}p c{k + 1}n vbnf vbpf vdda 0 ffe_delay\n"
+                    for k in range(1, 7))
+    body = (common
+            + "xdut ip in op on vbnf vbpf vdda 0 ffe_delay\n"
+            + "xnext op on n1p n1n vbnf vbpf vdda 0 ffe_delay\n"
+            + "xlast n1p n1n n2p n2n vbnf vbpf vdda 0 ffe_delay\n"
+            + "ec1 c1p cm d 0 0.5\nec2 c1n cm d 0 -0.5\n" + chain
+            + "xend c7p c7n c8p c8n vbnf vbpf vdda 0 ffe_delay\n")
+    saves = "v(op) v(on) v(c7p) v(c7n)"
+    if has_tap:
+        body += ("xdut3 ip in tp tn vbnf vbpf vdda 0 ffe_delay\n"
+                 + "xtap tp tn sp sn vbnf 0 0 0 ctop ctop vdda 0 ffe_tap\n"
+                 + f"vctop ctop 0 {vdd:g}\n"
+                 + "xtload sp sn vbpf vdda 0 ffe_load\n")
+        saves += " v(tp) v(tn)"
+    control = ("set filetype=binary\n"
+               "dc vd -0.6 0.6 0.005\n"
+               f"write cell_dc.raw {saves}\n"
+               "ac lin 3 1e6 3e6\n"
+               f"write cell_ac.raw {saves}\n")
+    deck = f"* delay cell figures\n{body}.control\n{control}.endc\n.end\n"
+    spice.run(deck, folder, "cell")
+
+    dc = spice.read_raw(folder / "cell_dc.raw")
+    vin = np.linspace(-0.6, 0.6, 241)
+    one = spice.wave(dc, "v(op)") - spice.wave(dc, "v(on)")
+    six = spice.wave(dc, "v(c7p)") - spice.wave(dc, "v(c7n)")
+    if one.size != vin.size:
+        raise ValueError(f"cell sweep has {one.size} points, expected {vin.size}")
+    gain = slope_at_zero(vin, one)
+    gain6 = slope_at_zero(vin, six)
+    comp = compression_point(vin, one, gain)
+
+    ac = spice.read_raw(folder / "cell_ac.raw")
+    freq = np.real(spice.wave(ac, "frequency"))
+    tau = group_delay(freq, spice.wave(ac, "v(op)") - spice.wave(ac, "v(on)"))
+    out = dict(tau_ps=tau * 1e12, gain=gain, gain6=gain6,
+               compression_vppd=1.2 if comp is None else comp, compressed=comp is not None)
+    if has_tap:
+        out["tau_tap_ps"] = group_delay(freq, spice.wave(ac, "v(tp)") - spice.wave(ac, "v(tn)")) * 1e12
+    else:
+        out["tau_tap_ps"] = None
+    text = "above 1.2" if comp is None else f"{comp:.2f}"
+    print(f"ring: cell tau {out['tau_ps']:.1f} ps, gain {gain:.3f}, six cells {gain6:.3f}, "
+          f"-1 dB at {text} Vppd", flush=True)
+    return out
+
+
+def _leaf_ready(name):
+    if os.environ.get("SIGNOFF_NETLIST"):
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
+        return f".subckt {name} " in text
+    return (kit.ROOT / "circuits" / f"{name}.spice").is_file()

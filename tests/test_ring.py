@@ -1,0 +1,171 @@
+"""Ring measurement tests"""
+import numpy as np
+import pytest
+
+from model import ring
+
+
+def sine(freq, stop=60e-9, step=5e-12, phase=0.0):
+    time = np.arange(0, stop, step)
+    return time, np.sin(2 * np.pi * freq * time + phase)
+
+
+def test_bits_lsb_first():
+    print("bits: LSB first, range checked")
+    assert ring.bits(6, 4) == [0, 1, 1, 0]
+    with pytest.raises(ValueError):
+        ring.bits(16, 4)
+    with pytest.raises(ValueError):
+        ring.bits(-1, 8)
+
+
+def test_current_factor_ladder():
+    print("current factor: band ladder and fine span")
+    assert ring.current_factor(0, 0) == 1.0
+    assert ring.current_factor(1, 0) == pytest.approx(30 / 29)
+    assert ring.current_factor(8, 0) == pytest.approx(55 / 42)
+    assert ring.current_factor(0, 255) == pytest.approx(1 + 255 * 5 / 21344)
+    steps = [ring.current_factor(b + 1, 0) / ring.current_factor(b, 0) for b in range(15)]
+    assert min(steps) > 1.03 and max(steps) < 1.04
+    with pytest.raises(ValueError):
+        ring.current_factor(0, 256)
+
+
+def test_crossings_interpolate_both_edges():
+    print("crossings: rising and falling edges on a ramp")
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([-1.0, 3.0, -1.0, -2.0])
+    assert ring.crossings(time, wave) == pytest.approx([0.25])
+    assert ring.crossings(time, wave, rising=False) == pytest.approx([1.75])
+
+
+def test_crossings_reject_garbled_input():
+    print("crossings: bad input raises")
+    with pytest.raises(ValueError):
+        ring.crossings([0, 1, 2], [0, 1])
+    with pytest.raises(ValueError):
+        ring.crossings([0, 2, 1], [-1, 1, -1])
+    with pytest.raises(ValueError):
+        ring.crossings([0, 1, 2], [-1, np.nan, 1])
+
+
+def test_frequency_known_sine():
+    print("frequency: 500 MHz and 250 MHz sines")
+    time, wave = sine(500e6, phase=0.3)
+    assert ring.frequency_from_wave(time, wave, settle=10e-9, cycles=8) == pytest.approx(500e6, rel=2e-5)
+    time, wave = sine(250e6, stop=80e-9, phase=0.3)
+    assert ring.frequency_from_wave(time, wave, settle=10e-9, cycles=8) == pytest.approx(250e6, rel=2e-5)
+
+
+def test_frequency_ignores_start_up():
+    print("frequency: periods before the settle time are skipped")
+    time = np.arange(0, 60e-9, 5e-12)
+    freq = np.where(time < 16e-9, 400e6, 500e6)
+    phase = 2 * np.pi * np.cumsum(freq) * 5e-12
+    wave = np.sin(phase)
+    assert ring.frequency_from_wave(time, wave, settle=17e-9, cycles=6) == pytest.approx(500e6, rel=1e-4)
+
+
+def test_frequency_needs_enough_cycles():
+    print("frequency: too few periods raises")
+    time, wave = sine(500e6, stop=20e-9)
+    with pytest.raises(ValueError):
+        ring.frequency_from_wave(time, wave, settle=16e-9, cycles=6)
+    with pytest.raises(ValueError):
+        ring.frequency_from_wave(time, np.zeros_like(time) + 1.0, settle=0, cycles=2)
+
+
+def test_pick_band_centres_target():
+    print("band choice: centred band wins in either order")
+    first = {3: (490e6, 510e6), 4: (497e6, 517e6)}
+    second = {4: (497e6, 517e6), 3: (490e6, 510e6)}
+    assert ring.pick_band(first, 500e6) == 3
+    assert ring.pick_band(second, 500e6) == 3
+    assert ring.pick_band({0: (400e6, 410e6), 1: (420e6, 430e6)}, 500e6) == 1
+    assert ring.pick_band({0: (600e6, 610e6), 1: (620e6, 630e6)}, 500e6) == 0
+
+
+def test_pick_band_rejects_bad_spans():
+    print("band choice: empty or inverted spans raise")
+    with pytest.raises(ValueError):
+        ring.pick_band({}, 500e6)
+    with pytest.raises(ValueError):
+        ring.pick_band({2: (510e6, 490e6)}, 500e6)
+
+
+def test_slope_at_zero():
+    print("slope: known gain and sign")
+    x = np.linspace(-0.05, 0.05, 101)
+    assert ring.slope_at_zero(x, 2.0 * x + 0.3 * x ** 3 + 0.1) == pytest.approx(2.0, rel=1e-3)
+    assert ring.slope_at_zero(x, -0.5 * x) == pytest.approx(-0.5, rel=1e-6)
+    with pytest.raises(ValueError):
+        ring.slope_at_zero(x[60:], x[60:])
+    with pytest.raises(ValueError):
+        ring.slope_at_zero(x, x[:-1])
+
+
+def test_compression_tanh():
+    print("compression: tanh reference and the worse side")
+    x = np.linspace(-0.6, 0.6, 241)
+    scale = 0.3
+    y = 1.5 * scale * np.tanh(x / scale)
+    # tanh(u)/u is 1 dB down at u = 0.6125
+    assert ring.compression_point(x, y, 1.5) == pytest.approx(2 * 0.6125 * scale, rel=0.01)
+    narrow = np.where(x < 0, 1.5 * 0.15 * np.tanh(x / 0.15), y)
+    assert ring.compression_point(x, narrow, 1.5) == pytest.approx(2 * 0.6125 * 0.15, rel=0.02)
+    swapped = np.where(x > 0, 1.5 * 0.15 * np.tanh(x / 0.15), y)
+    assert ring.compression_point(x, swapped, 1.5) == pytest.approx(2 * 0.6125 * 0.15, rel=0.02)
+
+
+def test_compression_linear_and_bad_input():
+    print("compression: a linear transfer gives None, bad input raises")
+    x = np.linspace(-0.6, 0.6, 241)
+    assert ring.compression_point(x, 0.9 * x, 0.9) is None
+    with pytest.raises(ValueError):
+        ring.compression_point(x, x[:-1], 1.0)
+    with pytest.raises(ValueError):
+        ring.compression_point(x, x, 0.0)
+
+
+def test_group_delay_single_pole():
+    print("group delay: single pole of 83 ps")
+    tau = 83e-12
+    freq = np.array([1e6, 2e6, 3e6])
+    response = 1 / (1 + 2j * np.pi * freq * tau)
+    assert ring.group_delay(freq, response) == pytest.approx(tau, rel=1e-3)
+    assert ring.group_delay(freq, response ** 2) == pytest.approx(2 * tau, rel=1e-3)
+    with pytest.raises(ValueError):
+        ring.group_delay(freq[::-1], response)
+    with pytest.raises(ValueError):
+        ring.group_delay(freq, response[:2])
+
+
+def fake_ring(monkeypatch, scale, alpha):
+    calls = []
+
+    def measure(folder, band, fine, corner=None):
+        calls.append((band, fine))
+        return scale * ring.current_factor(band, fine) ** alpha
+
+    monkeypatch.setattr(ring, "measure_frequency", measure)
+    return calls
+
+
+@pytest.mark.parametrize("scale, alpha", [(460e6, 0.43), (420e6, 0.35), (470e6, 0.63)])
+def test_find_codes_on_model_ring(monkeypatch, tmp_path, scale, alpha):
+    print(f"code search: model ring {scale / 1e6:g} MHz * I^{alpha}")
+    calls = fake_ring(monkeypatch, scale, alpha)
+    codes = ring.find_codes(tmp_path, target=500e6)
+    assert codes["runs"] == len(calls) <= 5
+    assert abs(codes["freq"] / 500e6 - 1) < ring.FINE_SPAN * alpha
+    assert 16 <= codes["fine"] <= 239
+
+
+def test_band_edges_margins(monkeypatch, tmp_path):
+    print("band edges: margins keep their sign")
+    fake_ring(monkeypatch, 460e6, 0.43)
+    edges = ring.band_edges(tmp_path)
+    assert edges["f_low"] == pytest.approx(460e6)
+    assert edges["margin_low_pct"] == pytest.approx(8.0)
+    assert edges["margin_high_pct"] == pytest.approx(100 * (edges["f_high"] / 500e6 - 1))
+    assert edges["margin_high_pct"] > 10
