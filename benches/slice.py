@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Slice benches: blocks and lane"""
 import os
+import resource
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -25,12 +25,19 @@ def figure(name, value):
         log(f"{name}: {value}")
 
 
+def cpu_seconds():
+    """CPU time of this script and the simulations it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def blocks(folder):
     """Every block measured at this corner."""
     from model import clocking, ffe, ring, sampler
 
     results = {}
-    started = time.process_time()
+    started = cpu_seconds()
 
     # Ring codes for 500 MHz
     log(f"blocks: ring search at {kit.corner()}")
@@ -51,7 +58,7 @@ def blocks(folder):
     results.update({f"supply_{k}": v for k, v in clocking.supply_impedance(folder / "supply").items()})
     results.update({f"clock_{k}": v for k, v in clocking.clock_figures(folder / "clock").items()})
     results.update({f"sampler_{k}": v for k, v in sampler.sampler_figures(folder / "sampler").items()})
-    log(f"blocks: {time.process_time() - started:.1f} s of this process's CPU")
+    log(f"blocks: {cpu_seconds() - started:.0f} CPU seconds with the simulations")
     return results, codes
 
 
@@ -68,7 +75,9 @@ def main():
                      band=ring_codes["band"], fine=ring_codes["fine"])
         log(f"lane: main {codes['main']}, post {codes['post']}, band {codes['band']}, "
             f"fine {codes['fine']}, threshold {codes['thr']}")
+        started = cpu_seconds()
         results.update(lane.run_lane(folder, codes, APERTURE, log=log))
+        log(f"lane: {cpu_seconds() - started:.0f} CPU seconds with the simulations")
     for name, value in results.items():
         figure(name, value)
 

@@ -235,29 +235,36 @@ def ring_snapshot(folder, codes, start=None, tstop=26e-9, at=20e-9):
     return dict(state=state, first_edge=float(edges[0] - at), period=period)
 
 
-def lane_frequency(folder, codes, log=print, target=1 / (4 * UI)):
-    """Snapshot in the lane's own supply network, moving the fine code once if needed.
+def lane_frequency(folder, codes, log=print, target=1 / (4 * UI), tries=3):
+    """Snapshots in the lane's own supply network, moving the fine code until it fits.
 
     The ring search runs on ideal supplies, while in the lane the ring sits
-    behind the bond wires and its filter, so the first snapshot's frequency
-    sets a fine correction from the search's fine slope.
+    behind the bond wires and its filter. The first move uses the search's
+    nominal fine slope, later ones the slope between the last two snapshots.
     """
     from model import ring
 
+    step = ring.ALPHA * ring.FINE_SPAN
     snap = ring_snapshot(folder / "snapshot1", codes)
     error = 1 / (snap["period"] * target) - 1
     log(f"lane: ring at {1e-6 / snap['period']:.3f} MHz in the lane at fine {codes['fine']}, "
         f"{error * 1e6:.0f} ppm")
-    step = ring.ALPHA * ring.FINE_SPAN
-    move = int(round(-error / step))
-    if move == 0:
-        return codes, snap, error
-    fine = int(np.clip(codes["fine"] + move, 0, 255))
-    codes = dict(codes, fine=fine)
-    snap = ring_snapshot(folder / "snapshot2", codes, start=snap["state"], tstop=16e-9, at=10e-9)
-    error = 1 / (snap["period"] * target) - 1
-    log(f"lane: ring at {1e-6 / snap['period']:.3f} MHz in the lane at fine {fine}, "
-        f"{error * 1e6:.0f} ppm")
+    history = [(codes["fine"], error)]
+    for attempt in range(2, tries + 1):
+        if abs(error) <= 1.5 * step:
+            break
+        if len(history) >= 2 and history[-1][0] != history[-2][0]:
+            step = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
+        fine = int(np.clip(codes["fine"] + round(-error / step), 0, 255))
+        if fine == codes["fine"]:
+            break
+        codes = dict(codes, fine=fine)
+        snap = ring_snapshot(folder / f"snapshot{attempt}", codes, start=snap["state"],
+                             tstop=16e-9, at=10e-9)
+        error = 1 / (snap["period"] * target) - 1
+        history.append((fine, error))
+        log(f"lane: ring at {1e-6 / snap['period']:.3f} MHz in the lane at fine {fine}, "
+            f"{error * 1e6:.0f} ppm")
     return codes, snap, error
 
 

@@ -127,17 +127,17 @@ def frequency_from_wave(time, wave, settle=SETTLE, cycles=CYCLES):
     if edges.size < cycles + 1:
         raise ValueError(f"only {edges.size} rising crossings after {settle * 1e9:g} ns, "
                          f"{cycles + 1} needed")
-    return cycles / (edges[cycles] - edges[0])
+    return float(cycles / (edges[cycles] - edges[0]))
 
 
 def measure_frequency(folder, band, fine, corner=None):
     """Ring frequency at (band, fine), in Hz
 
     The ring starts from its operating point with a small kick, settles for 16 ns
-    and is timed over 6 periods of phase 0. Fine codes 0, 1 and 2 at tt read
-    128.2 and 128.1 ppm apart, so the resolution is a few ppm. The 10 ps step
-    reads 86 ppm low in absolute terms against a 2 ps step with 12 periods after
-    30 ns (tt, band 4, fine 169).
+    and is timed over 6 periods of phase 0. Fine codes 0, 1 and 2 (tt, band 5)
+    read 118.2 ppm apart both times, so the resolution is a few ppm. The 10 ps
+    step reads 86 ppm low in absolute terms against a 2 ps step with 12 periods
+    after 30 ns (tt, 500 MHz).
     """
     folder = Path(folder)
     name = corner or kit.corner()
@@ -239,7 +239,7 @@ def slope_at_zero(x, y):
     near = np.abs(x) <= 0.0105
     if near.sum() < 3 or x[near].min() >= 0 or x[near].max() <= 0:
         raise ValueError("the sweep does not bracket zero with three points within 10 mV")
-    return np.polyfit(x[near], y[near], 1)[0]
+    return float(np.polyfit(x[near], y[near], 1)[0])
 
 
 def compression_point(vin, vout, gain, limit_db=-1.0):
@@ -269,7 +269,7 @@ def compression_point(vin, vout, gain, limit_db=-1.0):
         else:
             point = np.interp(limit_db, [ratio[i], ratio[i - 1]], [x[i], x[i - 1]])
         worst = point if worst is None else min(worst, point)
-    return None if worst is None else 2 * worst
+    return None if worst is None else float(2 * worst)
 
 
 def stage_gain(folder, band, fine, corner=None):
@@ -302,7 +302,7 @@ def group_delay(freq, response):
     if freq.size < 2 or freq.size != response.size or np.any(np.diff(freq) <= 0):
         raise ValueError("need an increasing frequency list matching the response")
     phase = np.unwrap(np.angle(response))
-    return -(phase[1] - phase[0]) / (2 * np.pi * (freq[1] - freq[0]))
+    return float(-(phase[1] - phase[0]) / (2 * np.pi * (freq[1] - freq[0])))
 
 
 def cell_figures(folder, band, fine, corner=None, tap=True):

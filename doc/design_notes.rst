@@ -1,0 +1,119 @@
+Design notes
+============
+
+Each note records a design failure met while the slice was brought up, with its cause and the fix
+that was kept. Figures come from schematic runs at the corner named.
+
+Lane and benches
+----------------
+
+Ring frequency in the lane
+   The ring search ran on ideal supplies and found band 4, fine 169 at 499.98 MHz at tt. In the lane
+   the same codes ran at 497.70 MHz, 4600 ppm slow, which slips a whole UI in about 220 bits. The
+   ring sits behind the bond wires and its RC filter in the lane, and about 15 mV of drop on vddr
+   moves it by that much. The lane bench now takes snapshots of the lane itself with idle data and
+   moves the fine code by the measured error (fine 212 gave 500.07 MHz, 137 ppm). The search stays as
+   the coarse step.
+
+Snapshot cost
+   The first snapshot ran the whole lane, channel included, at a 4 ps largest step, and took more
+   than 5 CPU minutes for 30 ns. The snapshot now leaves out the driver and channel (the pads see the
+   termination alone), and every lane run uses a 10 ps largest step, which leaves the step to the
+   truncation-error control on 30 to 80 ps edges.
+
+Channel cost
+   The first stripline ladder had 1000 cells and 9015 equations, which added about 1.4 ms to every
+   ngspice iteration of the lane. It now has 500 cells of 2 mm. The loss at 1 GHz moved from 14.25
+   to 14.28 dB and the pulse error from 0.50% to 1.18%, and the ladder is 3.5 dB off the
+   distributed line at 6 GHz, where the channel is more than 40 dB down.
+
+Behavioural ring with no operating point
+   The stand-in ring integrated a current into a capacitor for its phase, which has no DC solution,
+   so the operating point failed after gmin and source stepping. The integrating current is now
+   zero at time zero.
+
+Clock buffers after a snapshot
+   The clock buffers are AC-coupled with a 5 ns bias time constant. Starting the lane from the ring's
+   node voltages alone put the coupling capacitors at the instant's levels, not their average, and
+   the duty cycle settled for about 15 ns. The snapshot now carries the buffers' coupled gate nodes
+   too.
+
+Channel model
+-------------
+
+First bench too slow
+   500 sections each with the full loss network, a second ladder for the AC run, every node saved
+   and a 2 ps step took 263 s of CPU. The AC run now uses the driver's own sources on one ladder,
+   only the pad nodes are saved, the loss is lumped every 4 cells, and the step is 5 ps.
+
+Periodic reflections
+   Lumping the loss every 8 cells made the ladder reflect periodically, 2.3 dB off at 6 GHz. Four
+   cells per loss section, with the loss in the middle, removed it.
+
+Singular matrix in the mode conversion
+   The ladder's ABCD overflowed in its stop band. Non-finite or larger-than-one results are treated
+   as full reflection, and the FFT uses S21 up to 40 GHz only.
+
+AC coupling
+   Starting the PWL at the first bit's level would offset the data by half a swing for about 10 µs.
+   Both sides of the driver now rest at the mid level until the first edge.
+
+Samplers and demux
+------------------
+
+Latch memory
+   A NAND latch driven straight from the StrongARM's output nodes changed their load with the last
+   decision, a 10.9 mV systematic offset. Inverters now buffer a NOR latch.
+
+Slow first StrongARM
+   Clock-to-q was 460 ps at tt and 600 ps at ss, because all current flows through the long input
+   pair. A shorter, wider pair (4.7/0.3) and smaller regenerating nodes brought it to 317 and
+   406 ps.
+
+Double-tail latch
+   It was faster, but its pfet latch mismatch reached the input at 0.77 V/V, 11.9 mV rms over 30
+   samples. The plain StrongARM was kept.
+
+Hysteresis at sc
+   Removing the pair-drain reset left nodes partly charged at sc, an 8.4 mV offset that followed the
+   last decision. A 0.5 µm drain reset and a 1 µm reset on the output nodes were kept.
+
+Demux hold
+   Capturing the early half on clk7 gave 0.37 ns of hold against 0.77 ns of setup. Capture moved to
+   clk6 and clk2 through two more inverters, which balances the window (0.67 ns setup, 0.51 ns hold
+   at tt).
+
+Clock buffers, divider and supply
+---------------------------------
+
+Buffer skew with load
+   A three-stage buffer with a 6 µm nfet driver moved 18 ps between 20 and 55 fF of load. Four stages
+   with a fan-out of about 2 move 4.2 to 5.8 ps at every corner.
+
+Missed edges at sc
+   A cross-coupled pair right after the self-biased first stage added hysteresis, and at sc with
+   0.3 V of input the buffer passed every third clock. Only a weak pair after the second stage was
+   kept. The duty and delay measurements now reject irregular periods, which had hidden this.
+
+Divider delay
+   Three gates after the slave latch put clk250 208 ps after clk0 at tt. It is now driven from the
+   slave node, 108 to 190 ps over the corners.
+
+Ring filter drop
+   A 10 Ω ring filter dropped 30 mV and moved the ring 1 to 1.5%. It is now 5 Ω with 150 pF, about
+   15 mV.
+
+Inline comments
+   A trailing ``*`` comment on a device line made ngspice report an empty netlist. Size reasons are
+   written after ``$``.
+
+Measurements
+------------
+
+Eye centre on a flat top
+   The first eye measurement picked the first phase of a flat top, 0.06 UI in place of 0.5. It now
+   takes the middle of the run of phases at the best height.
+
+Eye width at the slot edge
+   When the bit slot started inside the eye, the width came out at about half. The zero-level margin
+   is now extended one slot either side with the same bit's labels.
