@@ -9,9 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import kit, lane  # noqa: E402
 
-# Sampler decision instant after the clock's 50% crossing, an estimate
-APERTURE = 30e-12
-
 
 def log(text):
     print(text.replace("=", ":"), flush=True)
@@ -75,8 +72,10 @@ def main():
                      band=ring_codes["band"], fine=ring_codes["fine"])
         log(f"lane: main {codes['main']}, post {codes['post']}, band {codes['band']}, "
             f"fine {codes['fine']}, threshold {codes['thr']}")
+        # Sample at the data samplers' own decision instant, from the aperture run
+        aperture = results["sampler_aperture_centre_ps"] * 1e-12
         started = cpu_seconds()
-        results.update(lane.run_lane(folder, codes, APERTURE, log=log))
+        results.update(lane.run_lane(folder, codes, aperture, log=log))
         log(f"lane: {cpu_seconds() - started:.0f} CPU seconds with the simulations")
     for name, value in results.items():
         figure(name, value)

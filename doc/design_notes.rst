@@ -38,6 +38,12 @@ Clock buffers after a snapshot
    the duty cycle settled for about 15 ns. The snapshot now carries the buffers' coupled gate nodes
    too.
 
+Sampling instant
+   The first lane placed the data at an assumed 30 ps between a sampler's clock edge and its
+   decision, and sampled 0.086 UI before the eye centre at y0 at tt. The sampler's aperture run
+   puts the half-weight point of its sensitivity about 100 ps after the clock's 50% crossing at tt,
+   so the lane bench now takes that figure from the blocks run at the same corner.
+
 Channel model
 -------------
 

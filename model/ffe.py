@@ -188,7 +188,7 @@ def step_responses(folder, vdd, codes, with_samplers, corner):
     control = "set filetype=binary\n"
     for name, (main, post) in cases.items():
         control += code_alters("m", main, 5, vdd) + code_alters("q", post, 5, vdd)
-        control += f"tran 1p {STOP:g}\nwrite step_{name}.raw v(y0p) v(y0n) v(x0p) v(x0n)\n"
+        control += f"tran 2p {STOP:g}\nwrite step_{name}.raw v(y0p) v(y0n) v(x0p) v(x0n)\n"
     body = front_end(vdd, 0, 0, codes["band"], codes["fine"], with_samplers)
     print("ffe: step responses, main 24 alone and post 31 alone", flush=True)
     spice.run(deck("tap step", body, control, with_samplers, corner), folder, "step")

@@ -111,6 +111,19 @@ def aperture(step_times, weights, low=0.1, high=0.9):
     return float(last - first)
 
 
+def aperture_centre(step_times, weights):
+    """Time at which the decision weighs a step by one half: the sampling instant."""
+    step_times = np.asarray(step_times, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    if step_times.size < 3 or step_times.shape != weights.shape:
+        raise ValueError("need three or more step times with one weight each")
+    if not np.all(np.diff(step_times) > 0):
+        raise ValueError("step times must rise")
+    if not (weights[0] > 0.5 > weights[-1]):
+        raise ValueError("the sweep must start above one half and end below it")
+    return float(crossings(step_times, weights, 0.5, "fall")[0])
+
+
 def average_capacitance(time, current, voltage, start, period, cycles, phases=40):
     """Charge per volt taken by a slowly ramped input, averaged over the clock phase.
 
@@ -401,7 +414,8 @@ def _aperture_part(folder, corner):
     # A step at t contributes what the sampler sees after t: 1 - F(t)
     times = edge + 40e-12 + STEP_TIMES_PS * 1e-12
     width = aperture(times, weights)
-    return {"aperture_ps": width * 1e12}
+    centre = aperture_centre(times, weights) - edge
+    return {"aperture_ps": width * 1e12, "aperture_centre_ps": centre * 1e12}
 
 
 def _dac_part(folder, corner):

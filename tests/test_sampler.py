@@ -173,3 +173,22 @@ def test_clock_pin_charge_rejects_a_window_off_the_end():
         sampler.clock_pin_charge(time, np.zeros_like(time), [time[-1] - 50e-12], 100e-12, 400e-12)
     with pytest.raises(ValueError):
         sampler.clock_pin_charge(time, np.zeros_like(time), [], 100e-12, 400e-12)
+
+
+def test_aperture_centre_of_a_linear_window():
+    times = np.arange(0, 221, 20) * 1e-12
+    weights = np.clip(1 - (times - 60e-12) / 80e-12, 0, 1)
+    assert sampler.aperture_centre(times, weights) == pytest.approx(100e-12, rel=1e-6)
+
+
+def test_aperture_centre_moves_with_the_window():
+    times = np.arange(0, 221, 20) * 1e-12
+    early = np.clip(1 - (times - 20e-12) / 80e-12, 0, 1)
+    late = np.clip(1 - (times - 100e-12) / 80e-12, 0, 1)
+    assert sampler.aperture_centre(times, late) - sampler.aperture_centre(times, early) == pytest.approx(80e-12, rel=1e-6)
+
+
+def test_aperture_centre_rejects_a_rising_sweep():
+    times = np.arange(0, 221, 20) * 1e-12
+    with pytest.raises(ValueError):
+        sampler.aperture_centre(times, np.linspace(0, 1, times.size))
