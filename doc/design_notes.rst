@@ -64,6 +64,88 @@ AC coupling
    Starting the PWL at the first bit's level would offset the data by half a swing for about 10 µs.
    Both sides of the driver now rest at the mid level until the first edge.
 
+Ring, bias and delay cell
+-------------------------
+
+Common-mode latch at sc
+   A full-current replica of the symmetric load put the balanced output about one pfet threshold
+   below vdd, so the tails went into triode at sc, and the operating point found stages alternately
+   starved and low. The load pfet is now driven harder than the replica, so it works in triode at
+   balance and the diode only clamps.
+
+Replica against load
+   The replica pfets sat near 1.2 V of drain-source voltage and the loads near 0.2 V, and the short
+   pfets' threshold moves with it. At sc the cell gain was 1.36 and its time constant 172 ps, and the
+   ring topped out at 497 MHz. The replica is now an eighth-size copy of the load with a stacked
+   diode that holds it at the load's own drain-source voltage.
+
+Starved replica sink at sc
+   vbp fell to 0.11 V. A wider tail at 0.15 V of overdrive and a wider load raised it to 0.23 V.
+
+MIM node capacitance
+   MIM moves ±11% between the cap corners, in the same direction as the slow and fast corners, and
+   gave a ring frequency spread of 1.52 at fixed codes. Gate capacitors in inversion brought the
+   spread at band 0 to 1.09.
+
+Tuning exponent
+   Frequency goes as the tail current to the power 0.35 to 0.63, not the square root that was
+   assumed. The fine step was set for the fastest-tuning case (157 ppm at ff, band 0) and the band
+   steps cut to 3.3 to 3.5% of current, which keeps at least 1% of overlap at ss and sc.
+
+FFE bias join at sc
+   The nfet that joined iin to vbn turned off at sc, and iffe was 21% low. A res_high_po now joins
+   them.
+
+Code search stuck at a band edge
+   The search stopped when the fine code clamped at 255 (496.3 MHz at ss). It now picks the band
+   again whenever the target leaves the present band's fine span.
+
+Cell gain over corners (open)
+   The delay cell's DC gain is 0.99 at tt, 0.85 at ss, 1.04 at sc and 1.15 at ff, against
+   1.00 ± 0.03, so the six-cell gain of the post path runs from 0.38 to 2.3. The nfet pair and the
+   triode pfet load follow temperature differently. Three attempts did not hold it: a longer pair,
+   a 0.25 µm load, and the stacked-diode replica above, which brought sc within the budget but not ss
+   or ff. It costs the FFE its peaking at ss (4.9 dB) and the post tap's reach there (0.43).
+
+Front end and FFE core
+----------------------
+
+Termination head resistance
+   The res_high_po head resistance of a 5.73 µm device (60 to 75 Ω) is already more than a 50 Ω
+   leg. Each leg is six 296 Ω devices in parallel.
+
+Buffer peaking
+   Tail junction capacitance against the degeneration gave 3.7 dB of peaking at 8.7 GHz. Shorter,
+   narrower tail fingers leave about 2 dB above 5 GHz.
+
+Buffer gain spread
+   The gain ran from −0.1 to −3.5 dB over the corners because the tail's output resistance sat in
+   parallel with the degeneration near the triode edge at ss. The input common mode was raised to
+   0.76 vdd and the tails lengthened to 0.35 µm, for −2.7 to −3.2 dB.
+
+Buffer output level
+   Resistors sized from the sheet value alone came out 20% high because of the head resistance, and
+   x0 sat 0.6 V below the line's common mode. The loads are now 240 Ω and the degeneration 480 Ω.
+
+Tap linearity
+   One shared signal pair gave a transconductance that went as the square root of the code, a post
+   reach of 1.14 and coarse steps near the peaking floor. Each code segment now has its own pair at
+   the same current density.
+
+Threshold DAC
+-------------
+
+Simulation cost
+   The first DAC, a 126-unit string with two pfet binary-tree selectors, was static but its 276
+   transistors were evaluated at every time point of the lane, about 30 CPU seconds per 40 ns. It is
+   now a pair of R-2R ladders with 24 transistors, monotonic with a 5.0 to 5.6 mV step over the
+   corners.
+
+Head resistance ratio
+   res_high_po's head has no temperature coefficient and its own corner factor, so resistors of
+   different length hold their ratio to only about 0.03%. Every ratio that sets the zero level or
+   the binary weights is made from nearly equal lengths.
+
 Samplers and demux
 ------------------
 

@@ -130,8 +130,10 @@ A second reading of the plan found five more cases. None was simulated by the re
      - high
      - Adjacent bands overlap by at least 1% in frequency, and the search picks the band that
        leaves 500 MHz farthest from the ends of the fine range.
-     - The ring bias steps the band current geometrically. The ring search picks the band that
-       centres 500 MHz. The overlap figure is listed as open in ``signoff/pending``.
+     - The ring bias steps the band current geometrically (3.3 to 3.5% a band). The ring search
+       picks the band that centres 500 MHz in its fine range. Development runs of the schematic
+       around the 500 MHz band gave overlaps of 1.38% at tt, 1.08% at ss, 1.00% at sc and 1.74% at
+       ff. No bench measures every band pair yet, so the case stays open in ``signoff/pending``.
    * - S3
      - No launch edge, capture edge or input delay is agreed between the demux and the logic.
      - high
@@ -143,7 +145,8 @@ A second reading of the plan found five more cases. None was simulated by the re
      - high
      - Limit drift at a fixed band to the fine range left after acquisition, and flag lost lock
        in mission.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Not built yet. At sc the ring needs band 9 for 500 MHz and at ss band 10 with fine 208, so a
+       fixed band does not follow the whole temperature range. Listed in ``signoff/pending``.
    * - S5
      - Leaving a hold entered before adaptation finished goes straight to mission.
      - medium
