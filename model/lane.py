@@ -235,36 +235,56 @@ def ring_snapshot(folder, codes, start=None, tstop=26e-9, at=20e-9):
     return dict(state=state, first_edge=float(edges[0] - at), period=period)
 
 
+def nearest_codes(factor):
+    """Band and fine code whose tail current is nearest factor, fine kept off its ends."""
+    from model import ring
+
+    best = None
+    for band in range(ring.BANDS):
+        fine = int(round((factor / ring.current_factor(band, 0) - 1) / ring.FINE_SPAN))
+        if not 0 <= fine < ring.FINES:
+            continue
+        room = min(fine, ring.FINES - 1 - fine)
+        if best is None or room > best[2]:
+            best = (band, fine, room)
+    if best is None:
+        raise ValueError(f"no band and fine code give {factor:.4f} of the lowest tail current")
+    return best[0], best[1]
+
+
 def lane_frequency(folder, codes, log=print, target=1 / (4 * UI), tries=3):
-    """Snapshots in the lane's own supply network, moving the fine code until it fits.
+    """Snapshots in the lane's own supply network, moving the codes until the ring fits.
 
     The ring search runs on ideal supplies, while in the lane the ring sits
-    behind the bond wires and its filter. The first move uses the search's
-    nominal fine slope, later ones the slope between the last two snapshots.
+    behind the bond wires and its filter. Each move scales the tail current
+    by the measured error through f ~ I ** alpha: the search's nominal alpha
+    first, then the slope between the last two snapshots. The band moves too
+    when the fine code would leave its range.
     """
     from model import ring
 
-    step = ring.ALPHA * ring.FINE_SPAN
+    alpha = ring.ALPHA
     snap = ring_snapshot(folder / "snapshot1", codes)
     error = 1 / (snap["period"] * target) - 1
-    log(f"lane: ring at {1e-6 / snap['period']:.3f} MHz in the lane at fine {codes['fine']}, "
-        f"{error * 1e6:.0f} ppm")
-    history = [(codes["fine"], error)]
+    log(f"lane: ring at {1e-6 / snap['period']:.3f} MHz in the lane at band {codes['band']} "
+        f"fine {codes['fine']}, {error * 1e6:.0f} ppm")
+    history = [(ring.current_factor(codes["band"], codes["fine"]), error)]
     for attempt in range(2, tries + 1):
-        if abs(error) <= 1.5 * step:
+        if abs(error) <= 1.5 * ring.ALPHA * ring.FINE_SPAN:
             break
         if len(history) >= 2 and history[-1][0] != history[-2][0]:
-            step = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
-        fine = int(np.clip(codes["fine"] + round(-error / step), 0, 255))
-        if fine == codes["fine"]:
+            alpha = (history[-1][1] - history[-2][1]) / np.log(history[-1][0] / history[-2][0])
+        factor = history[-1][0] * np.exp(-error / alpha)
+        band, fine = nearest_codes(factor)
+        if (band, fine) == (codes["band"], codes["fine"]):
             break
-        codes = dict(codes, fine=fine)
+        codes = dict(codes, band=band, fine=fine)
         snap = ring_snapshot(folder / f"snapshot{attempt}", codes, start=snap["state"],
                              tstop=16e-9, at=10e-9)
         error = 1 / (snap["period"] * target) - 1
-        history.append((fine, error))
-        log(f"lane: ring at {1e-6 / snap['period']:.3f} MHz in the lane at fine {fine}, "
-            f"{error * 1e6:.0f} ppm")
+        history.append((ring.current_factor(band, fine), error))
+        log(f"lane: ring at {1e-6 / snap['period']:.3f} MHz in the lane at band {band} "
+            f"fine {fine}, {error * 1e6:.0f} ppm")
     return codes, snap, error
 
 
@@ -381,5 +401,6 @@ def run_lane(folder, codes, aperture, log=print):
         "eye_latency_ps": pulse["latency"] * 1e12,
         "ring_period_ps": snap["period"] * 1e12,
         "ring_error_ppm": ring_error * 1e6,
+        "lane_band": codes["band"],
         "lane_fine": codes["fine"],
     }

@@ -92,3 +92,29 @@ def test_circular_offset_sign_and_wrap():
     assert lane.circular_offset([0.62, 0.64], 0.5) == pytest.approx(0.13, abs=1e-9)
     assert lane.circular_offset([0.38, 0.36], 0.5) == pytest.approx(-0.13, abs=1e-9)
     assert lane.circular_offset([0.98, 0.04], 0.05) == pytest.approx(-0.04, abs=1e-9)
+
+
+# Codes for a tail current
+
+def test_nearest_codes_hits_the_current_and_keeps_room():
+    from model import ring
+    for band, fine in ((0, 128), (5, 40), (10, 250), (15, 128)):
+        factor = ring.current_factor(band, fine)
+        found = lane.nearest_codes(factor)
+        assert abs(ring.current_factor(*found) / factor - 1) <= ring.FINE_SPAN
+        assert 0 <= found[1] <= 255
+
+
+def test_nearest_codes_prefers_the_middle_of_a_fine_range():
+    from model import ring
+    factor = ring.current_factor(5, 128)
+    band, fine = lane.nearest_codes(factor)
+    assert 64 <= fine <= 191
+
+
+def test_nearest_codes_refuses_a_current_out_of_range():
+    from model import ring
+    with pytest.raises(ValueError):
+        lane.nearest_codes(0.5 * ring.current_factor(0, 0))
+    with pytest.raises(ValueError):
+        lane.nearest_codes(2.0 * ring.current_factor(15, 255))
