@@ -44,6 +44,17 @@ Sampling instant
    puts the half-weight point of its sensitivity about 100 ps after the clock's 50% crossing at tt,
    so the lane bench now takes that figure from the blocks run at the same corner.
 
+Lane at the other corners (open)
+   With the tt codes (main 24, post 14) the lane gave 0 errors at tt, 1 at sc, 5 at ss and 35 at ff
+   over 127 bits (development runs of ``benches/slice.py lane``, schematic). At ff the delay cells'
+   gain of 1.15 makes the post tap far too strong and the eye at y0 is closed (−83 mV); at ss their
+   gain of 0.85 leaves it too weak (−6 mV). At sc the eye at y0 stays open (115 mV, 0.75 UI), but the
+   clock phase drifted by 0.09 UI over the checked bits, about 700 ppm, against the 163 ppm that the
+   idle snapshot had measured, and the sampling instant ended 0.16 UI from the eye centre. The ring
+   and the clock buffers run about 700 ppm faster with data flowing than idle at sc, where the
+   buffers move 2.75 ps per mV of vddc. At ss the fine code ran out at 255, 2575 ppm slow, so the lane
+   bench now moves the band as well as the fine code.
+
 Channel model
 -------------
 
