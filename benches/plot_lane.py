@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def main():
-    run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/slice/lane/tt/lane")
+    run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tautap/spec/lane/tt/lane")
     output = Path(sys.argv[2] if len(sys.argv) > 2 else ROOT / "doc" / "lane_eye.png")
     timing = json.loads((run / "timing.json").read_text())
     print(f"plot_lane: reading {run / 'lane.raw'}")
@@ -28,7 +28,7 @@ def main():
     ui = timing["ui"]
 
     # Fold two UI windows around each checked bit
-    figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=110)
+    figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=90)
     grid = np.linspace(-0.5, 1.5, 200)
     for k in range(timing["checked"] - 1):
         start = timing["t_first"] + k * ui
@@ -37,7 +37,7 @@ def main():
     axis.set_xlabel("time (UI)")
     axis.set_ylabel("y0 differential (mV)")
     codes = timing["codes"]
-    axis.set_title(f"Transistor lane at {timing['corner']}, {timing['checked']} PRBS7 bits, "
+    axis.set_title(f"Schematic transistor lane at {timing['corner']}, {timing['checked']} PRBS7 bits, "
                    f"main {codes['main']}, post {codes['post']}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)

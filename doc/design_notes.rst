@@ -55,6 +55,12 @@ Lane at the other corners (open)
    buffers move 2.75 ps per mV of vddc. At ss the fine code ran out at 255, 2575 ppm slow, so the lane
    bench now moves the band as well as the fine code.
 
+Lane cost (open)
+   A lane run takes 30 to 39 minutes a corner in a whole sign-off run on 8 shared cores, against
+   the plan's one CPU second a bit (about 4 minutes). Its 1,395 transistors are evaluated at every
+   time point, and the demux holds 688 of them in 41 static flip-flops with keepers. The threshold
+   DAC was cut from 276 transistors to 24. A lighter demux flip-flop is the next step.
+
 Channel model
 -------------
 

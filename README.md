@@ -25,7 +25,61 @@ for them is listed in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole sign-off run of this commit (`signoff run
+signoff/tautap.toml`, as CI runs it), simulated on the schematics with junction areas and estimated
+wire loads. No layout is drawn yet, so no figure is from an extracted netlist. The lane used the
+codes set by hand at every corner (main 24, post 14, threshold 20) and the ring codes that its own
+run found. A 127-bit run proves no low error rate: it shows only that those 127 bits were right.
+
+| figure | tt | ss | sc | ff | limit |
+|---|---|---|---|---|---|
+| PRBS7 errors among 127 checked bits, lane | 0 | 4 | 0 | 0 | 0 at tt; 0 at every corner on the extracted FFE core |
+| FFE eye height at y0, lane (mV) | 111.8 | 85.0 | 127.3 | 126.8 | at least 60 at ss and sc |
+| FFE eye width at y0, lane (UI) | 0.82 | 0.74 | 0.83 | 0.85 | at least 0.4 (stretch) |
+| sampling instant from the eye centre, lane (UI) | 0.060 | 0.176 | 0.176 | 0.064 | at most 0.1 (project) |
+| energy, lane (pJ/bit) | 13.3 | 13.5 | 11.3 | 14.2 | at most 60 at tt |
+| ring supply ripple, lane (mVpp) | 1.15 | 0.96 | 1.00 | 1.37 | at most 30 (project) |
+| main-to-post tap delay, tap bench (ps) | 532.5 | 539.9 | 496.1 | 454.7 | 425 to 575 |
+| peaking at 1 GHz, tap bench (dB) | 17.1 | 15.7 | 19.3 | 19.3 | at least 16 at ss and sc, extracted |
+| post tap reach over main at code 24, tap bench | 1.54 | 1.10 | 1.51 | 1.56 | at least 1.2 (project) |
+| delay cell DC gain, blocks bench | 1.017 | 1.015 | 1.024 | 1.019 | 0.97 to 1.03 (project) |
+| delay cell time constant, blocks bench (ps) | 85.3 | 97.4 | 80.7 | 73.1 | 83 (design target) |
+| delay cell −1 dB compression, blocks bench (Vppd) | 0.97 | above 1.2 | 0.84 | 0.71 | at least 0.6 (project) |
+| ring stage small-signal gain, tap bench | 1.98 | 1.89 | 2.10 | 2.17 | about 2 (design target) |
+| ring margin below 500 MHz at band 0, fine 0 (%) | 8.4 | 13.8 | 14.0 | 5.7 | at least 3 (project) |
+| ring margin above 500 MHz at band 15, fine 255 (%) | 17.6 | 5.8 | 8.9 | 27.7 | at least 3 (project) |
+| FFE headroom, smallest V_DS − V_DSAT, ffe_op bench (mV) | 414 | 315 | 533 | 513 | at least 50 (project) |
+| termination, blocks bench (Ω) | 98.8 | 116.3 | 109.5 | 82.9 | 80 to 120 (project) |
+| vddc impedance peak, 100 MHz to 1 GHz, blocks bench (Ω) | 3.56 | 3.39 | 3.41 | 3.79 | at most 5 (project) |
+| slicer offset, worst of 30 mismatch samples, offset bench (mV) | 13.2 | | | | at most 20 |
+
+The channel bench gives 14.28 dB of loss at 1 GHz (14.0 to 14.5 dB) and a pulse error of 1.18%
+against the inverse FFT of S21 (at most 3%), from the ladder with no kit device. The plots are
+`doc/channel_loss.png` and `doc/lane_eye.png` (the eye at y0 over the 127 checked bits at tt, from
+the same run).
+
+The rows that are not met are listed in `signoff/pending` with their reasons. The locked row
+prbs_corners is met on the schematics at tt, sc and ff but not at ss, and is held on the extracted
+FFE core, which is not drawn yet.
+
+### Run time
+
+The wall time of each bench's run comes from the time stamps in the sign-off run's folder. The
+benches of one run share the 8 cores, so each took longer than it would alone. The whole spec check
+took 2341 s and the planted fault 244 s.
+
+| bench | tt | ss | sc | ff |
+|---|---|---|---|---|
+| channel (s) | 3 | | | |
+| tap (s) | 146 | 120 | 119 | 246 |
+| ffe_op (s) | 94 | 74 | 73 | 170 |
+| offset, 30 samples at tt (s) | 39 | | | |
+| blocks (s) | 250 | 211 | 232 | 316 |
+| lane, with its blocks (s) | 2053 | 1812 | 1901 | 2340 |
+
+The lane costs far more than the plan's budget of one CPU second a bit: about 1,400 transistors
+(the demux alone has 688) are evaluated at every time point. The blocks bench takes 3.5 to 5 CPU
+minutes a corner, against a budget of 2.
 
 ## Running it
 
