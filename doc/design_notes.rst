@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each note records a design failure met while the slice was brought up, with its cause and the fix
-that was kept. Figures come from schematic runs at the corner named.
+that was kept. Figures come from development runs of the schematics (block benches, scratch decks
+and ``benches/slice.py`` at the corner named), not from the sign-off run, unless a note names that
+run. None comes from an extracted layout or from the model.
 
 Lane and benches
 ----------------
@@ -44,19 +46,25 @@ Sampling instant
    puts the half-weight point of its sensitivity about 100 ps after the clock's 50% crossing at tt,
    so the lane bench now takes that figure from the blocks run at the same corner.
 
-Lane at the other corners (open)
-   With the tt codes (main 24, post 14) the lane gave 0 errors at tt, 1 at sc, 5 at ss and 35 at ff
-   over 127 bits (development runs of ``benches/slice.py lane``, schematic). At ff the delay cells'
-   gain of 1.15 makes the post tap far too strong and the eye at y0 is closed (−83 mV); at ss their
-   gain of 0.85 leaves it too weak (−6 mV). At sc the eye at y0 stays open (115 mV, 0.75 UI), but the
-   clock phase drifted by 0.09 UI over the checked bits, about 700 ppm, against the 163 ppm that the
-   idle snapshot had measured, and the sampling instant ended 0.16 UI from the eye centre. The ring
-   and the clock buffers run about 700 ppm faster with data flowing than idle at sc, where the
-   buffers move 2.75 ps per mV of vddc. At ss the fine code ran out at 255, 2575 ppm slow, so the lane
-   bench now moves the band as well as the fine code.
+Lane at the other corners
+   Before the FFE bias held the cell gain, the lane with the tt codes (main 24, post 14) gave 0
+   errors at tt, 1 at sc, 5 at ss and 35 at ff over 127 bits. At ff the cells' gain of 1.15 made the
+   post tap far too strong and the eye at y0 closed (−83 mV), and at ss their gain of 0.85 left it
+   too weak (−6 mV). With the gain loop the sign-off run of the README gives 0, 4, 0 and 0 errors
+   with the eye at y0 open at every corner (85 to 127 mV). At ss the fine code ran out at 255,
+   2575 ppm slow, in an earlier run, so the lane bench now moves the band as well as the fine code.
+
+Sampling phase at the slow corners (open)
+   In the sign-off run the data samplers sampled 0.176 UI from the eye centre at ss and sc, against
+   0.06 at tt and ff, and at ss the ring ended 1051 ppm fast after three snapshots, which gave the 4
+   errors. In a development run at sc the clock phase drifted by 0.09 UI over the checked bits,
+   about 700 ppm, against the 163 ppm that the idle snapshot had measured: the ring and the clock
+   buffers, which move 2.75 ps per mV of vddc at sc, run faster with data flowing than idle. The
+   snapshot runs with idle data, and the pulse run that places the data has idle samplers, so
+   neither sees the data's load on the supplies.
 
 Lane cost (open)
-   A lane run takes 30 to 39 minutes a corner in a whole sign-off run on 8 shared cores, against
+   A lane run takes 30 to 39 minutes a corner in the whole sign-off run of the README, against
    the plan's one CPU second a bit (about 4 minutes). Its 1,395 transistors are evaluated at every
    time point, and the demux holds 688 of them in 41 static flip-flops with keepers. The threshold
    DAC was cut from 276 transistors to 24. A lighter demux flip-flop is the next step.
@@ -117,12 +125,31 @@ Code search stuck at a band edge
    The search stopped when the fine code clamped at 255 (496.3 MHz at ss). It now picks the band
    again whenever the target leaves the present band's fine span.
 
-Cell gain over corners (open)
-   The delay cell's DC gain is 0.99 at tt, 0.85 at ss, 1.04 at sc and 1.15 at ff, against
-   1.00 ± 0.03, so the six-cell gain of the post path runs from 0.38 to 2.3. The nfet pair and the
-   triode pfet load follow temperature differently. Three attempts did not hold it: a longer pair,
-   a 0.25 µm load, and the stacked-diode replica above, which brought sc within the budget but not ss
-   or ff. It costs the FFE its peaking at ss (4.9 dB) and the post tap's reach there (0.43).
+Cell gain over corners
+   The delay cell's DC gain was 0.99 at tt, 0.85 at ss, 1.04 at sc and 1.15 at ff, against
+   1.00 ± 0.03, so the six-cell gain of the post path ran from 0.38 to 2.3, and the FFE had 4.9 dB
+   of peaking at ss. The nfet pair and the triode pfet load follow temperature differently. A longer
+   pair, a 0.25 µm load and the stacked-diode replica did not hold it. The FFE bias now sets vbp
+   with a loop: a half-size replica cell with a 60 to 67 mV input step, and a two-stage amplifier
+   (83 to 87° of phase margin) that holds the replica's gain at 1.02. The cells sit at 1.015 to
+   1.024. The time constant is now the cell's capacitance over its gm, 73 ps at ff to 97 ps at ss,
+   and the tap delay stays within 455 to 540 ps. The bias draws about 0.3 mA more.
+
+First gain loop in triode
+   The first amplifier took the replica outputs (1.6 to 1.75 V) directly, and its pfet mirror held
+   the pair's drains at 0.47 V, so the loop settled at a replica gain of 0.58. The outputs and the
+   input step are now summed through resistors down to about 1 V.
+
+Second state of the gain loop
+   With vbp near vdd the loads turn off, the replica pair goes into triode and the error changes
+   sign, and the operating point latched there (cell gain 3.05). A start-up pfet now turns the
+   output stage off while the replica output sits a threshold below vdd.
+
+Post reach at ss (open)
+   With the cell gain held, the post tap reaches 1.10 times the main tap at ss, against 1.2, and
+   the peaking is 15.7 dB there. At ss the main tap is strong against the cell pair (0.87 of the
+   line's gain, against 0.65 at the other corners), so the fix lies in the tap or the core, not in
+   the bias.
 
 Front end and FFE core
 ----------------------

@@ -46,10 +46,11 @@ First review
      - Six post-path poles and a 6% low cell gain cut the peaking to about 8 dB at ss.
      - high
      - The post tap at full code reaches at least 1.2 times the main tap at code 24 at y0, and
-       the cell gain holds within ±3% through a load whose gain ratio to the pair does not
-       depend on current.
-     - Row ``post_reach`` and the six-cell DC gain of the tap bench at every corner, and row
-       ``ffe_peaking`` at ss and sc.
+       the cell gain holds within ±3%. A replica loop in the FFE bias now sets the loads so that
+       a replica cell has a gain of 1.02.
+     - Row ``post_reach`` and the six-cell DC gain of the tap bench at every corner, rows
+       ``cell_gain`` and ``ffe_peaking`` (ss and sc). Reach (1.10) and peaking (15.7 dB) still
+       miss at ss and are listed in ``signoff/pending``.
    * - R5
      - PRBS7 at the pad reaches 0.73 to 0.82 Vppd, which a 0 to +3 dB buffer pushes past the
        line's 0.6 Vppd linear range.
@@ -145,8 +146,9 @@ A second reading of the plan found five more cases. None was simulated by the re
      - high
      - Limit drift at a fixed band to the fine range left after acquisition, and flag lost lock
        in mission.
-     - Not built yet. At sc the ring needs band 9 for 500 MHz and at ss band 10 with fine 208, so a
-       fixed band does not follow the whole temperature range. Listed in ``signoff/pending``.
+     - Not built yet. In the sign-off run of the README the lane settled on band 10 at sc and band
+       11 at ss (schematic), so a fixed band does not follow the whole temperature range. Listed in
+       ``signoff/pending``.
    * - S5
      - Leaving a hold entered before adaptation finished goes straight to mission.
      - medium
