@@ -9,16 +9,18 @@ ROOT = Path(__file__).resolve().parent.parent
 GENERATORS = ROOT / "circuits" / "generators"
 
 CASES = [
-    ("sampler_gen.py", ["sampler.spice", "error_sampler.spice"]),
-    ("demux_gen.py", ["demux.spice"]),
-    ("dac_gen.py", ["threshold_dac.spice"]),
+    (GENERATORS, "sampler_gen.py", ["sampler.spice", "error_sampler.spice"]),
+    (GENERATORS, "demux_gen.py", ["demux.spice"]),
+    (GENERATORS, "dac_gen.py", ["threshold_dac.spice"]),
+    (ROOT / "benches" / "standins", "demux_gen.py", ["demux.spice"]),
 ]
 
 
-@pytest.mark.parametrize("generator,outputs", CASES)
-def test_committed_netlist_matches_its_generator(tmp_path, generator, outputs):
+@pytest.mark.parametrize("folder,generator,outputs", CASES)
+def test_committed_netlist_matches_its_generator(tmp_path, folder, generator, outputs):
     targets = [str(tmp_path / name) for name in outputs]
-    subprocess.run([sys.executable, str(GENERATORS / generator), *targets], check=True, cwd=GENERATORS)
+    subprocess.run([sys.executable, str(folder / generator), *targets], check=True, cwd=folder)
+    committed = ROOT / "circuits" if folder == GENERATORS else folder
     for name in outputs:
         print(f"comparing {name} with a fresh copy from {generator}")
-        assert (tmp_path / name).read_text() == (ROOT / "circuits" / name).read_text()
+        assert (tmp_path / name).read_text() == (committed / name).read_text()
