@@ -64,7 +64,7 @@ Sampling phase at the slow corners (open)
    neither sees the data's load on the supplies.
 
 Lane cost (open)
-   A lane run takes 30 to 39 minutes a corner in the whole sign-off run of the README, against
+   A lane run takes 31 to 40 minutes a corner in the whole sign-off run of the README, against
    the plan's one CPU second a bit (about 4 minutes). Its 1,395 transistors are evaluated at every
    time point, and the demux holds 688 of them in 41 static flip-flops with keepers. The threshold
    DAC was cut from 276 transistors to 24. A lighter demux flip-flop is the next step.

@@ -25,9 +25,9 @@ for them is listed in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from one whole sign-off run of this commit (`signoff run
-signoff/tautap.toml`, as CI runs it), simulated on the schematics with junction areas and estimated
-wire loads. No layout is drawn yet, so no figure is from an extracted netlist. The lane used the
+Every figure below comes from the whole sign-off run (`signoff run signoff/tautap.toml`) that
+`.ci/run` made on a clean clone of this design, simulated on the schematics with junction areas and
+estimated wire loads. No layout is drawn yet, so no figure is from an extracted netlist. The lane used the
 codes set by hand at every corner (main 24, post 14, threshold 20) and the ring codes that its own
 run found. A 127-bit run proves no low error rate: it shows only that those 127 bits were right.
 
@@ -66,16 +66,16 @@ FFE core, which is not drawn yet.
 
 The wall time of each bench's run comes from the time stamps in the sign-off run's folder. The
 benches of one run share the 8 cores, so each took longer than it would alone. The whole spec check
-took 2341 s and the planted fault 244 s.
+took 2426 s and the planted fault 226 s.
 
 | bench | tt | ss | sc | ff |
 |---|---|---|---|---|
-| channel (s) | 3 | | | |
-| tap (s) | 146 | 120 | 119 | 246 |
-| ffe_op (s) | 94 | 74 | 73 | 170 |
+| channel (s) | 4 | | | |
+| tap (s) | 151 | 124 | 124 | 247 |
+| ffe_op (s) | 91 | 75 | 72 | 168 |
 | offset, 30 samples at tt (s) | 39 | | | |
-| blocks (s) | 250 | 211 | 232 | 316 |
-| lane, with its blocks (s) | 2053 | 1812 | 1901 | 2340 |
+| blocks (s) | 233 | 215 | 214 | 318 |
+| lane, with its blocks (s) | 2091 | 1884 | 1933 | 2427 |
 
 The lane costs far more than the plan's budget of one CPU second a bit: about 1,400 transistors
 (the demux alone has 688) are evaluated at every time point. The blocks bench takes 3.5 to 5 CPU
