@@ -93,17 +93,23 @@ def window_margins(clock_edges, data_edges):
     return float(setup), float(hold)
 
 
-def aperture(step_times, weights, low=0.1, high=0.9):
-    """Width of the sensitivity window from a swept step response.
-
-    weights[i] is the decision's response to an input step at step_times[i],
-    relative to a step long before the clock: 1 for early steps, 0 for late."""
+def _sweep(step_times, weights):
+    """Step times and weights as arrays, checked for shape and order."""
     step_times = np.asarray(step_times, dtype=float)
     weights = np.asarray(weights, dtype=float)
     if step_times.size < 3 or step_times.shape != weights.shape:
         raise ValueError("need three or more step times with one weight each")
     if not np.all(np.diff(step_times) > 0):
         raise ValueError("step times must rise")
+    return step_times, weights
+
+
+def aperture(step_times, weights, low=0.1, high=0.9):
+    """Width of the sensitivity window from a swept step response.
+
+    weights[i] is the decision's response to an input step at step_times[i],
+    relative to a step long before the clock: 1 for early steps, 0 for late."""
+    step_times, weights = _sweep(step_times, weights)
     if not (weights[0] > high and weights[-1] < low):
         raise ValueError("the sweep must start above the high level and end below the low level")
     first = crossings(step_times, weights, high, "fall")[0]
@@ -113,12 +119,7 @@ def aperture(step_times, weights, low=0.1, high=0.9):
 
 def aperture_centre(step_times, weights):
     """Time at which the decision weighs a step by one half: the sampling instant."""
-    step_times = np.asarray(step_times, dtype=float)
-    weights = np.asarray(weights, dtype=float)
-    if step_times.size < 3 or step_times.shape != weights.shape:
-        raise ValueError("need three or more step times with one weight each")
-    if not np.all(np.diff(step_times) > 0):
-        raise ValueError("step times must rise")
+    step_times, weights = _sweep(step_times, weights)
     if not (weights[0] > 0.5 > weights[-1]):
         raise ValueError("the sweep must start above one half and end below it")
     return float(crossings(step_times, weights, 0.5, "fall")[0])
