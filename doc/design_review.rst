@@ -50,7 +50,7 @@ First review
        a replica cell has a gain of 1.02.
      - Row ``post_reach`` and the six-cell DC gain of the tap bench at every corner, rows
        ``cell_gain`` and ``ffe_peaking`` (ss and sc). Reach (1.10) and peaking (15.7 dB) still
-       miss at ss and are listed in ``signoff/pending``.
+       miss at ss in the sign-off run of the README (schematic) and are listed in ``signoff/pending``.
    * - R5
      - PRBS7 at the pad reaches 0.73 to 0.82 Vppd, which a 0 to +3 dB buffer pushes past the
        line's 0.6 Vppd linear range.
