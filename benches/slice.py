@@ -29,8 +29,20 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+# Block runs after the ring search that may share the corner's cores
+WORKERS = 3
+
+
 def blocks(folder):
-    """Every block measured at this corner."""
+    """Every block measured at this corner.
+
+    The ring search comes first, as the other runs take its codes. Those
+    runs are independent of each other, so up to WORKERS of them run at
+    once, each ngspice on one thread; their figures are gathered in a fixed
+    order.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+
     from model import clocking, ffe, ring, sampler
 
     results = {}
@@ -39,22 +51,23 @@ def blocks(folder):
     # Ring codes for 500 MHz
     log(f"blocks: ring search at {kit.corner()}")
     codes = ring.find_codes(folder / "ring_search")
-    results.update(ring_band=codes["band"], ring_fine=codes["fine"], ring_freq_mhz=codes["freq"] / 1e6)
+    results.update(ring_band=codes["band"], ring_fine=codes["fine"], ring_freq_mhz=codes["freq"] / 1e6,
+                   ring_alpha=codes["alpha"])
+    band, fine = codes["band"], codes["fine"]
 
-    # Band span
-    edges = ring.band_edges(folder / "ring_edges")
-    results.update({f"ring_{k}": v for k, v in edges.items()})
-
-    # Ring stage and delay cell
-    results["ring_stage_gain"] = ring.stage_gain(folder / "stage_gain", codes["band"], codes["fine"])
-    cell = ring.cell_figures(folder / "cell", codes["band"], codes["fine"])
-    results.update({f"cell_{k}": v for k, v in cell.items()})
-
-    # Termination, supply network, clocks and samplers
-    results.update(ffe.term_figures(folder / "term"))
-    results.update({f"supply_{k}": v for k, v in clocking.supply_impedance(folder / "supply").items()})
-    results.update({f"clock_{k}": v for k, v in clocking.clock_figures(folder / "clock").items()})
-    results.update({f"sampler_{k}": v for k, v in sampler.sampler_figures(folder / "sampler").items()})
+    parts = [
+        ("ring_", lambda: ring.band_edges(folder / "ring_edges")),
+        ("", lambda: {"ring_stage_gain": ring.stage_gain(folder / "stage_gain", band, fine)}),
+        ("cell_", lambda: ring.cell_figures(folder / "cell", band, fine)),
+        ("", lambda: ffe.term_figures(folder / "term")),
+        ("supply_", lambda: clocking.supply_impedance(folder / "supply")),
+        ("clock_", lambda: clocking.clock_figures(folder / "clock")),
+        ("sampler_", lambda: sampler.sampler_figures(folder / "sampler")),
+    ]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [(prefix, pool.submit(run)) for prefix, run in parts]
+        for prefix, future in futures:
+            results.update({f"{prefix}{k}": v for k, v in future.result().items()})
     log(f"blocks: {cpu_seconds() - started:.0f} CPU seconds with the simulations")
     return results, codes
 
@@ -75,7 +88,7 @@ def main():
         # Sample at the data samplers' own decision instant, from the aperture run
         aperture = results["sampler_aperture_centre_ps"] * 1e-12
         started = cpu_seconds()
-        results.update(lane.run_lane(folder, codes, aperture, log=log))
+        results.update(lane.run_lane(folder, codes, aperture, log=log, alpha=ring_codes["alpha"]))
         log(f"lane: {cpu_seconds() - started:.0f} CPU seconds with the simulations")
     for name, value in results.items():
         figure(name, value)

@@ -22,6 +22,8 @@ Snapshot cost
    than 5 CPU minutes for 30 ns. The snapshot now leaves out the driver and channel (the pads see the
    termination alone), and every lane run uses a 10 ps largest step, which leaves the step to the
    truncation-error control on 30 to 80 ps edges.
+   Once every deck ran KLU (see Lane cost) the snapshot took the driver and channel back, with
+   PRBS7 flowing (see Sampling phase at the slow corners).
 
 Channel cost
    The first stripline ladder had 1000 cells and 9015 equations, which added about 1.4 ms to every
@@ -54,20 +56,59 @@ Lane at the other corners
    with the eye at y0 open at every corner (85 to 127 mV). At ss the fine code ran out at 255,
    2575 ppm slow, in an earlier run, so the lane bench now moves the band as well as the fine code.
 
-Sampling phase at the slow corners (open)
-   In the sign-off run the data samplers sampled 0.176 UI from the eye centre at ss and sc, against
-   0.06 at tt and ff, and at ss the ring ended 1051 ppm fast after three snapshots, which gave the 4
-   errors. In a development run at sc the clock phase drifted by 0.09 UI over the checked bits,
-   about 700 ppm, against the 163 ppm that the idle snapshot had measured: the ring and the clock
-   buffers, which move 2.75 ps per mV of vddc at sc, run faster with data flowing than idle. The
-   snapshot runs with idle data, and the pulse run that places the data has idle samplers, so
-   neither sees the data's load on the supplies.
+Sampling phase at the slow corners
+   In the sign-off run of an earlier commit the data samplers sampled 0.176 UI from the eye centre
+   at ss and sc, against 0.06 at tt and ff, and at ss the ring ended 1051 ppm fast after three
+   snapshots, which gave the 4 errors. The snapshots ran with idle data. In a development lane run
+   at sc the ring ran at 500.00 MHz until the data reached the samplers and at 500.33 MHz after,
+   660 ppm faster, with vddr's mean unmoved (1.6933 V) and the clock buffers' delay 18 ps longer;
+   the sampling phase drifted 0.12 UI over the run and stood 0.156 UI from the eye centre. The
+   snapshots now run the whole lane with PRBS7 flowing from the driver through the channel, and
+   time the ring from 12 ns (first snapshot, 26 ns) or 10 ns (later ones, 24 ns), after the data
+   has reached the samplers. In the next development run at sc the ring ran at 499.97 to 499.99 MHz
+   through the lane and the sampling instant stood 0.076 UI from the eye centre, most of it a step
+   of about 0.08 UI in the first 9 ns, while the data first reaches the samplers; the cause of
+   the data's pull on the ring is not found yet.
 
-Lane cost (open)
-   A lane run takes 31 to 40 minutes a corner in the whole sign-off run of the README, against
-   the plan's one CPU second a bit (about 4 minutes). Its 1,395 transistors are evaluated at every
-   time point, and the demux holds 688 of them in 41 static flip-flops with keepers. The threshold
-   DAC was cut from 276 transistors to 24. A lighter demux flip-flop is the next step.
+Lane cost
+   A lane run took 31 to 40 minutes a corner in the whole sign-off run of an earlier commit, against
+   the plan's one CPU second a bit (about 4 minutes) and the lane bench's 45-minute limit. That
+   commit then ended SIGNOFF FAIL in CI on the spec check alone; the part of CI's output at hand
+   does not name the failing item. The likely cause is the lane at ff (2427 s in the local run)
+   passing its limit on the CI machine, which ran the planted fault 20% slower (270 s against
+   226 s). Three causes of the cost were found, each timed on one deck at ff:
+
+   * The sign-off header set reltol to 1e-4, ten times tighter than ngspice's default. At the default
+     a ring deck took half the iterations, and the ring's frequency moved by 25 ppm (548.941 to
+     548.927 MHz at band 7, fine 128), a sixth of a fine step.
+   * ngspice 45 here solves with its older sparse package unless told otherwise. KLU cut a lane
+     snapshot (26 ns, 10,475 equations) from 378 s to 149 s, and took about 690 s with both settings as they
+     were. Every deck now runs KLU, set in the [spice] options of ``signoff/tautap.toml`` and in the
+     development header; no bench runs .noise, which KLU breaks.
+   * The demux retiming deck ran Gear integration, which took 26,284 iterations where the
+     trapezoidal rule took 20,850 at the same tolerance.
+
+   The demux also held 688 of the lane's 1,395 transistors in 41 static flip-flops with keepers.
+   They are now dynamic (see Demux flip-flops below), which leaves 360. With all of this the lane
+   bench took 17 minutes at ss and 24 at ff in development runs of ``signoff sim``, two or three at a
+   time on the 8 cores, and a snapshot 1 to 2 minutes. The lane is still above the plan's budget:
+   each iteration loads about 1,100 transistors (about 9 ms), and the step is held near 7 ps by the
+   truncation-error control on the ring and clock edges (a 20 ps largest step saved 8%, and looser
+   abstol and vntol nothing).
+
+Ring frequency after three snapshots
+   At ss the third snapshot still left the ring 1043 ppm fast, which drifts 0.18 UI over the 175
+   bits of the run and gave errors. The bench now takes up to five snapshots, each moving the codes
+   by the slope that the last two measured; at ss the fourth gave −55 ppm.
+
+Cell transfer sweep (open)
+   The delay cell's DC transfer (241 points) falls back on gmin stepping at every point, about 560
+   iterations a point and 145 s at ff. It does so with the ring bias alone in the deck and a swept
+   source that it does not see, with every code switch on, and with 500 iterations allowed before
+   the fallback, so Newton does not converge from the last point's solution. The same ring-bias deck
+   at ff's models needs no fallback at 27 °C and at 105 °C (264 and 231 iterations for 11 points)
+   and fails at every point at −40 °C, so sc and ff pay for it. Which node holds Newton there is not
+   found yet.
 
 Channel model
 -------------
@@ -214,6 +255,14 @@ Demux hold
    Capturing the early half on clk7 gave 0.37 ns of hold against 0.77 ns of setup. Capture moved to
    clk6 and clk2 through two more inverters, which balances the window (0.67 ns setup, 0.51 ns hold
    at tt).
+
+Demux flip-flops
+   The 41 static transmission-gate flip-flops with keepers took 16 transistors each, half of the
+   lane's. Without keepers a flip-flop takes 8, and its master and slave nodes float for at most
+   half a clk250 or clk125 period. In the demux deck the inner margins at tt are now 0.66 ns of
+   setup and 0.53 ns of hold, with the outputs 1.73 ns and 2.21 ns from the rise of clk250, and the
+   words come out right at every corner. The flip-flops lose their state when the clocks stop, which
+   the logic must treat as no data.
 
 Clock buffers, divider and supply
 ---------------------------------

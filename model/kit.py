@@ -72,6 +72,7 @@ def header(name=None):
         f".include {lib / 'corners' / c['process'] / 'specialized_cells.spice'}",
         f".include {lib / 'rescap' / (c['rescap'] + '.spice')}",
         f".include {lib / 'rescap' / (c['rescap'] + '__lin.spice')}",
+        ".option klu",  # as the [spice] options of signoff/tautap.toml
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
     ]

@@ -13,6 +13,9 @@ CHECKED = 127
 FLUSH = 32
 SEED = 0x7F
 
+# Data leaves the driver this long after the start of a snapshot run
+SNAPSHOT_DELAY = 0.5e-9
+
 # Largest time step: edges take 30 to 80 ps, so 10 ps leaves the truncation control in charge
 MAX_STEP = 10e-12
 
@@ -105,8 +108,7 @@ def channel_lines():
 def lane_deck(codes, bits, delay, tstop, initial=None, idle=True, save=None, raw="lane.raw"):
     """Whole transistor lane: driver, channel, pads, bond wires and the slice.
 
-    With no bits the pads are left to the termination alone, for the ring's
-    snapshot run.
+    With no bits the pads are left to the termination alone.
     """
     vdd = kit.vdd()
     text = [f"Tautap lane at {kit.corner()}", kit.header(), circuit_lines(["ffe_core", "ring", "lane"]),
@@ -199,10 +201,13 @@ def snapshot_nodes():
 
 
 def ring_snapshot(folder, codes, start=None, tstop=26e-9, at=20e-9):
-    """Free-running lane with idle data: its ring state, clk0 phase and frequency.
+    """Free-running lane with PRBS7 flowing: its ring state, clk0 phase and frequency.
 
     From a kick the ring and the clock buffers' coupling settle by about
-    15 ns. A start state from an earlier snapshot shortens that.
+    15 ns. A start state from an earlier snapshot shortens that. Data leaves
+    the driver at SNAPSHOT_DELAY and reaches the samplers about 8 ns later;
+    the ring is timed from 8 ns before the snapshot to the end of the run,
+    so with data on the supplies, which moves it by up to 660 ppm (sc).
     """
     vdd = kit.vdd()
     nodes = snapshot_nodes()
@@ -213,7 +218,8 @@ def ring_snapshot(folder, codes, start=None, tstop=26e-9, at=20e-9):
     else:
         initial = {"xlane.p0": vdd - 0.1, "xlane.p4": vdd - 0.5}
     save = [f"v({n})" for n in nodes] + ["v(xlane.clk0)", "v(xlane.p0)", "v(xlane.p4)"]
-    deck = lane_deck(codes, None, 0.0, tstop, initial=initial, save=sorted(set(save)),
+    bits = prbs.prbs7(int(np.ceil((tstop - SNAPSHOT_DELAY) / UI)) + 2, SEED)
+    deck = lane_deck(codes, bits, SNAPSHOT_DELAY, tstop, initial=initial, save=sorted(set(save)),
                      raw="snapshot.raw")
     spice.run(deck, folder, "snapshot")
     plot = spice.read_raw(Path(folder) / "snapshot.raw")
@@ -252,18 +258,19 @@ def nearest_codes(factor):
     return best[0], best[1]
 
 
-def lane_frequency(folder, codes, log=print, target=1 / (4 * UI), tries=3):
+def lane_frequency(folder, codes, log=print, target=1 / (4 * UI), tries=5, alpha=None):
     """Snapshots in the lane's own supply network, moving the codes until the ring fits.
 
     The ring search runs on ideal supplies, while in the lane the ring sits
     behind the bond wires and its filter. Each move scales the tail current
-    by the measured error through f ~ I ** alpha: the search's nominal alpha
-    first, then the slope between the last two snapshots. The band moves too
-    when the fine code would leave its range.
+    by the measured error through f ~ I ** alpha: the alpha that the search
+    fitted at this corner (else the nominal one) first, then the slope
+    between the last two snapshots. The band moves too when the fine code
+    would leave its range.
     """
     from model import ring
 
-    alpha = ring.ALPHA
+    alpha = ring.ALPHA if alpha is None else alpha
     snap = ring_snapshot(folder / "snapshot1", codes)
     error = 1 / (snap["period"] * target) - 1
     log(f"lane: ring at {1e-6 / snap['period']:.3f} MHz in the lane at band {codes['band']} "
@@ -280,7 +287,7 @@ def lane_frequency(folder, codes, log=print, target=1 / (4 * UI), tries=3):
             break
         codes = dict(codes, band=band, fine=fine)
         snap = ring_snapshot(folder / f"snapshot{attempt}", codes, start=snap["state"],
-                             tstop=16e-9, at=10e-9)
+                             tstop=24e-9, at=18e-9)
         error = 1 / (snap["period"] * target) - 1
         history.append((ring.current_factor(band, fine), error))
         log(f"lane: ring at {1e-6 / snap['period']:.3f} MHz in the lane at band {band} "
@@ -331,15 +338,15 @@ def circular_offset(phases, centre):
     return float((mean - centre + 0.5) % 1.0 - 0.5)
 
 
-def run_lane(folder, codes, aperture, log=print):
+def run_lane(folder, codes, aperture, log=print, alpha=None):
     """Snapshot, pulse latency, then the whole lane with PRBS7; figures in a dict."""
     folder = Path(folder)
     vdd = kit.vdd()
     total = WARMUP + CHECKED + FLUSH
     sent = prbs.prbs7(total, SEED)
 
-    log("lane: ring snapshots with idle data")
-    codes, snap, ring_error = lane_frequency(folder, codes, log)
+    log("lane: ring snapshots with PRBS7 flowing")
+    codes, snap, ring_error = lane_frequency(folder, codes, log, alpha=alpha)
     log(f"lane: clk0 first edge {snap['first_edge'] * 1e12:.1f} ps after the snapshot")
 
     log("lane: pulse response to y0")

@@ -209,7 +209,7 @@ def find_codes(folder, target=500e6, corner=None, runs=5):
     band, fine, freq = min(measured, key=lambda m: abs(m[2] - target))
     print(f"ring: band {band} fine {fine} gives {freq / 1e6:.3f} MHz after {len(measured)} runs",
           flush=True)
-    return dict(band=band, fine=fine, freq=freq, runs=len(measured))
+    return dict(band=band, fine=fine, freq=freq, runs=len(measured), alpha=alpha)
 
 
 def band_edges(folder, corner=None):

@@ -358,7 +358,7 @@ def demux_deck(corner=None, bits=None, clk250_delay=150e-12, clk250_odd=False, a
         lines.append(_inverter_load(f"l{name}", name))
     nets = sorted({d for _, d, _ in demux_flops()} | {c for _, _, c in demux_flops()})
     saves = " ".join(f"v({n})" for n in ["clk0", "clk250"] + nets + outputs) + " i(vdmx)"
-    lines.append(f".option method=gear\n.control\ntran 50p {stop + 3 * PERIOD:.4e}\nwrite demux.raw {saves}\n.endc\n.end\n")
+    lines.append(f".control\ntran 50p {stop + 3 * PERIOD:.4e}\nwrite demux.raw {saves}\n.endc\n.end\n")
     return "".join(lines)
 
 

@@ -9,26 +9,25 @@ HIGH = ["d4", "d5", "d6", "d7", "e4", "e5", "e6", "e7", "r1"]
 
 
 def flop(name, d, q, ck, ckb, out_p=1, out_n=0.5):
-    """Transmission-gate master-slave flop, captures on the rise of ck."""
+    """Dynamic transmission-gate master-slave flop, captures on the rise of ck.
+
+    No keepers: the master node floats while ck is high and the slave node
+    while ck is low, at most 4 ns at 125 MHz. Off-state leakage of about
+    1 nA into 2 fF moves a floating node by about 2 mV in that time at ss,
+    so the flop holds while its clock runs; it loses its state within
+    microseconds of the clock stopping, when the logic ignores its data.
+    """
     m, mb, s = f"{name}_m", f"{name}_mb", f"{name}_s"
     o = [f"* {name}: {d} to {q}"]
     o.append(mos(f"x{name}_1", m, ckb, d, "vss", "n", 0.5, 0.15, 1, "master gate"))
     o.append(mos(f"x{name}_2", m, ck, d, "vdd", "p", 0.84, 0.15, 1, "master gate"))
     o.append(mos(f"x{name}_3", mb, m, "vdd", "vdd", "p", 1, 0.15, 1, "drives the slave gate"))
     o.append(mos(f"x{name}_4", mb, m, "vss", "vss", "n", 0.5, 0.15, 1, "drives the slave gate"))
-    o.append(mos(f"x{name}_5", f"{name}_a", mb, "vdd", "vdd", "p", 0.42, 0.15, 1, "weak keeper"))
-    o.append(mos(f"x{name}_6", m, ckb, f"{name}_a", "vdd", "p", 0.42, 0.15, 1, "keeper on while ck is high"))
-    o.append(mos(f"x{name}_7", m, ck, f"{name}_b", "vss", "n", 0.42, 0.15, 1, "keeper"))
-    o.append(mos(f"x{name}_8", f"{name}_b", mb, "vss", "vss", "n", 0.42, 0.15, 1, "weak keeper"))
-    o.append(mos(f"x{name}_9", s, ck, mb, "vss", "n", 0.5, 0.15, 1, "slave gate"))
-    o.append(mos(f"x{name}_10", s, ckb, mb, "vdd", "p", 0.84, 0.15, 1, "slave gate"))
-    o.append(mos(f"x{name}_11", q, s, "vdd", "vdd", "p", out_p, 0.15, 1, "output drive"))
-    o.append(mos(f"x{name}_12", q, s, "vss", "vss", "n", out_n, 0.15, 1, "output drive"))
-    o.append(mos(f"x{name}_13", f"{name}_c", q, "vdd", "vdd", "p", 0.42, 0.15, 1, "weak keeper"))
-    o.append(mos(f"x{name}_14", s, ck, f"{name}_c", "vdd", "p", 0.42, 0.15, 1, "keeper on while ck is low"))
-    o.append(mos(f"x{name}_15", s, ckb, f"{name}_d", "vss", "n", 0.42, 0.15, 1, "keeper"))
-    o.append(mos(f"x{name}_16", f"{name}_d", q, "vss", "vss", "n", 0.42, 0.15, 1, "weak keeper"))
-    nets = [m, mb, s, f"{name}_a", f"{name}_b", f"{name}_c", f"{name}_d"]
+    o.append(mos(f"x{name}_5", s, ck, mb, "vss", "n", 0.5, 0.15, 1, "slave gate"))
+    o.append(mos(f"x{name}_6", s, ckb, mb, "vdd", "p", 0.84, 0.15, 1, "slave gate"))
+    o.append(mos(f"x{name}_7", q, s, "vdd", "vdd", "p", out_p, 0.15, 1, "output drive"))
+    o.append(mos(f"x{name}_8", q, s, "vss", "vss", "n", out_n, 0.15, 1, "output drive"))
+    nets = [m, mb, s]
     return o, nets
 
 

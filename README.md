@@ -120,9 +120,10 @@ that is never edited, and the project's own rows and benches in `signoff/tautap.
 ## The lane bench
 
 The lane bench finds the ring's band and fine codes for 500 MHz with a ring run at the corner, then
-runs the lane with idle data and moves the fine code until the ring runs within 1.5 fine steps of
-500 MHz in the lane's own supply network. The last of these runs gives the snapshot that starts the
-ring (its eight nodes and the clock buffers' coupled inputs). A pulse run of the front end gives the
+runs the whole lane with PRBS7 flowing and moves the band and fine codes, in up to five such runs,
+until the ring runs within 1.5 fine steps of 500 MHz in the lane's own supply network with data on
+it. The last of these runs gives the snapshot that starts the ring (its eight nodes and the clock
+buffers' coupled inputs). A pulse run of the front end gives the
 delay from a bit at the driver to its eye centre at y0, and the driver starts its first bit so that
 that centre meets the data samplers' clocks. The lane then carries 175 PRBS7 bits: 16 warm-up bits,
 127 checked bits and 32 that flush the demux. The demux words are read at the rising edges of
