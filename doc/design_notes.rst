@@ -52,8 +52,9 @@ Lane at the other corners
    Before the FFE bias held the cell gain, the lane with the tt codes (main 24, post 14) gave 0
    errors at tt, 1 at sc, 5 at ss and 35 at ff over 127 bits. At ff the cells' gain of 1.15 made the
    post tap far too strong and the eye at y0 closed (−83 mV), and at ss their gain of 0.85 left it
-   too weak (−6 mV). With the gain loop the sign-off run of the README gives 0, 4, 0 and 0 errors
-   with the eye at y0 open at every corner (85 to 127 mV). At ss the fine code ran out at 255,
+   too weak (−6 mV). With the gain loop the sign-off run of an earlier commit gave 0, 4, 0 and 0
+   errors with the eye at y0 open at every corner (85 to 127 mV); with the snapshots of the next
+   note, the sign-off run of the README gives 0 at every corner. At ss the fine code ran out at 255,
    2575 ppm slow, in an earlier run, so the lane bench now moves the band as well as the fine code.
 
 Sampling phase at the slow corners
@@ -66,7 +67,8 @@ Sampling phase at the slow corners
    snapshots now run the whole lane with PRBS7 flowing from the driver through the channel, and
    time the ring from 12 ns (first snapshot, 26 ns) or 10 ns (later ones, 24 ns), after the data
    has reached the samplers. In the next development run at sc the ring ran at 499.97 to 499.99 MHz
-   through the lane and the sampling instant stood 0.076 UI from the eye centre, most of it a step
+   through the lane and the sampling instant stood 0.076 UI from the eye centre (0.083 UI in the
+   sign-off run of the README), most of it a step
    of about 0.08 UI in the first 9 ns, while the data first reaches the samplers; the cause of
    the data's pull on the ring is not found yet.
 
@@ -89,17 +91,21 @@ Lane cost
      trapezoidal rule took 20,850 at the same tolerance.
 
    The demux also held 688 of the lane's 1,395 transistors in 41 static flip-flops with keepers.
-   They are now dynamic (see Demux flip-flops below), which leaves 360. With all of this the lane
-   bench took 17 minutes at ss and 24 at ff in development runs of ``signoff sim``, two or three at a
-   time on the 8 cores, and a snapshot 1 to 2 minutes. The lane is still above the plan's budget:
+   They are now dynamic (see Demux flip-flops below), which leaves 360. With all of this, and the
+   snapshots with data flowing of the next notes, the lane bench took 1496 to 1796 s a corner in the
+   sign-off run of the README, which ran eight runs at a time on the 8 cores, so each about on its
+   own core. Its own part took 1165 to 1284 CPU seconds. The lane is still above the plan's budget:
    each iteration loads about 1,100 transistors (about 9 ms), and the step is held near 7 ps by the
    truncation-error control on the ring and clock edges (a 20 ps largest step saved 8%, and looser
    abstol and vntol nothing).
 
 Ring frequency after three snapshots
    At ss the third snapshot still left the ring 1043 ppm fast, which drifts 0.18 UI over the 175
-   bits of the run and gave errors. The bench now takes up to five snapshots, each moving the codes
-   by the slope that the last two measured; at ss the fourth gave −55 ppm.
+   bits of the run and gave errors. The bench now takes up to five snapshots. The first move uses
+   the alpha that the ring search fitted at the corner (0.38 at ss to 0.61 at ff, against the
+   nominal 0.43, which overshot by 2329 ppm at ff), and later moves use the slope between the last
+   two snapshots. In the sign-off run of the README tt and sc took three snapshots, ss four and ff
+   two, and each ended within 56 ppm of 500 MHz.
 
 Cell transfer sweep (open)
    The delay cell's DC transfer (241 points) falls back on gmin stepping at every point, about 560

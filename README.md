@@ -33,13 +33,13 @@ run found. A 127-bit run proves no low error rate: it shows only that those 127 
 
 | figure | tt | ss | sc | ff | limit |
 |---|---|---|---|---|---|
-| PRBS7 errors among 127 checked bits, lane | 0 | 4 | 0 | 0 | 0 at tt; 0 at every corner on the extracted FFE core |
-| FFE eye height at y0, lane (mV) | 111.8 | 85.0 | 127.3 | 126.8 | at least 60 at ss and sc |
-| FFE eye width at y0, lane (UI) | 0.82 | 0.74 | 0.83 | 0.85 | at least 0.4 (stretch) |
-| sampling instant from the eye centre, lane (UI) | 0.060 | 0.176 | 0.176 | 0.064 | at most 0.1 (project) |
-| energy, lane (pJ/bit) | 13.3 | 13.5 | 11.3 | 14.2 | at most 60 at tt |
-| ring supply ripple, lane (mVpp) | 1.15 | 0.96 | 1.00 | 1.37 | at most 30 (project) |
-| main-to-post tap delay, tap bench (ps) | 532.5 | 539.9 | 496.1 | 454.7 | 425 to 575 |
+| PRBS7 errors among 127 checked bits, lane | 0 | 0 | 0 | 0 | 0 at tt; 0 at every corner on the extracted FFE core |
+| FFE eye height at y0, lane (mV) | 111.7 | 86.3 | 127.2 | 126.7 | at least 60 at ss and sc |
+| FFE eye width at y0, lane (UI) | 0.82 | 0.72 | 0.83 | 0.85 | at least 0.4 (stretch) |
+| sampling instant from the eye centre, lane (UI) | 0.028 | 0.029 | 0.083 | 0.038 | at most 0.1 (project) |
+| energy, lane (pJ/bit) | 13.3 | 13.4 | 11.2 | 14.1 | at most 60 at tt |
+| ring supply ripple, lane (mVpp) | 1.06 | 0.87 | 0.85 | 1.28 | at most 30 (project) |
+| main-to-post tap delay, tap bench (ps) | 532.5 | 539.9 | 496.0 | 454.6 | 425 to 575 |
 | peaking at 1 GHz, tap bench (dB) | 17.1 | 15.7 | 19.3 | 19.3 | at least 16 at ss and sc, extracted |
 | post tap reach over main at code 24, tap bench | 1.54 | 1.10 | 1.51 | 1.56 | at least 1.2 (project) |
 | delay cell DC gain, blocks bench | 1.017 | 1.015 | 1.024 | 1.019 | 0.97 to 1.03 (project) |
@@ -59,27 +59,32 @@ against the inverse FFT of S21 (at most 3%), from the ladder with no kit device.
 the same run).
 
 The rows that are not met are listed in `signoff/pending` with their reasons. The locked row
-prbs_corners is met on the schematics at tt, sc and ff but not at ss, and is held on the extracted
-FFE core, which is not drawn yet.
+prbs_corners passes in this run, on the schematics, with 0 errors at every corner; the
+specification holds it on the extracted FFE core, which is not drawn yet, so that part stays listed
+under `ffe-core-layout`.
 
 ### Run time
 
-The wall time of each bench's run comes from the time stamps in the sign-off run's folder. The
-benches of one run share the 8 cores, so each took longer than it would alone. The whole spec check
-took 2426 s and the planted fault 226 s.
+The wall time of each bench's run comes from the time stamps in the sign-off run's folder (from its
+command file to its log). The sign-off ran eight runs at a time on the 8 cores, each ngspice on one
+thread; the blocks part of the blocks and lane benches runs up to three of its simulations at once.
+The whole spec check took 1796 s, the planted fault 592 s and the whole of `.ci/run` 41 minutes.
 
 | bench | tt | ss | sc | ff |
 |---|---|---|---|---|
-| channel (s) | 4 | | | |
-| tap (s) | 151 | 124 | 124 | 247 |
-| ffe_op (s) | 91 | 75 | 72 | 168 |
-| offset, 30 samples at tt (s) | 39 | | | |
-| blocks (s) | 233 | 215 | 214 | 318 |
-| lane, with its blocks (s) | 2091 | 1884 | 1933 | 2427 |
+| channel (s) | 10 | | | |
+| tap (s) | 458 | 407 | 479 | 777 |
+| ffe_op (s) | 186 | 140 | 218 | 424 |
+| offset, 30 samples at tt (s) | 108 | | | |
+| blocks (s) | 258 | 230 | 222 | 347 |
+| lane, with its blocks (s) | 1663 | 1663 | 1496 | 1796 |
 
-The lane costs far more than the plan's budget of one CPU second a bit: about 1,400 transistors
-(the demux alone has 688) are evaluated at every time point. The blocks bench takes 3.5 to 5 CPU
-minutes a corner, against a budget of 2.
+The lane costs far more than the plan's budget of one CPU second a bit: its own part (snapshots with
+data flowing, the pulse run and the 175-bit run) took 1165 to 1284 CPU seconds, about 7 a bit,
+with about 1,100 transistors evaluated at every time point. The blocks part took 284 to 518 CPU
+seconds a corner, against a budget of 120. Many DC sweep points fall back on gmin stepping, every
+point of the delay cell's transfer at −40 °C, which alone costs about 145 s at ff (see
+`doc/design_notes.rst`).
 
 ## Running it
 
