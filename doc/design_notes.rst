@@ -98,6 +98,8 @@ Lane cost
    each iteration loads about 1,100 transistors (about 9 ms), and the step is held near 7 ps by the
    truncation-error control on the ring and clock edges (a 20 ps largest step saved 8%, and looser
    abstol and vntol nothing).
+   Each bench's allowance is now about twice its longest run in that sign-off run, the lane's 60
+   minutes, so that a slower machine does not end the run part-way.
 
 Ring frequency after three snapshots
    At ss the third snapshot still left the ring 1043 ppm fast, which drifts 0.18 UI over the 175

@@ -69,6 +69,8 @@ The wall time of each bench's run comes from the time stamps in the sign-off run
 command file to its log). The sign-off ran eight runs at a time on the 8 cores, each ngspice on one
 thread; the blocks part of the blocks and lane benches runs up to three of its simulations at once.
 The whole spec check took 1796 s, the planted fault 592 s and the whole of `.ci/run` 41 minutes.
+Each bench's allowance (`minutes` in `signoff/tautap.toml`) is now about twice its longest run
+below: 30 minutes for tap and blocks, 20 for ffe_op and 60 for the lane.
 
 | bench | tt | ss | sc | ff |
 |---|---|---|---|---|
