@@ -107,7 +107,7 @@ Ring frequency after three snapshots
    the alpha that the ring search fitted at the corner (0.38 at ss to 0.61 at ff, against the
    nominal 0.43, which overshot by 2329 ppm at ff), and later moves use the slope between the last
    two snapshots. In the sign-off run of the README tt and sc took three snapshots, ss four and ff
-   two, and each ended within 56 ppm of 500 MHz.
+   two, and each ended within 57 ppm of 500 MHz.
 
 Cell transfer sweep (open)
    The delay cell's DC transfer (241 points) falls back on gmin stepping at every point, about 560

@@ -144,7 +144,7 @@ A second reading of the plan found five more cases. None was simulated by the re
      - The demux launches on the falling edge of clk250, and the logic captures on the rising
        edge.
      - The demux launches on the falling edge now. In the blocks bench's demux run its outputs
-       settle 1.63 to 1.78 ns before the rise of clk250 and hold 2.17 to 2.30 ns after it at the
+       settle 1.62 to 1.78 ns before the rise of clk250 and hold 2.17 to 2.30 ns after it at the
        four corners (schematic). The flow's input delays come with the logic.
    * - S4
      - Warming from −40 to 105 °C in mission can run the fine code to its end, with no exit.
