@@ -19,7 +19,7 @@ res_high_po and cap_mim_m3_1.
           supply_filter feeds the ring (vddr) from vddc; divider gives clk250 and clk125
 ```
 
-This first cut runs the whole lane in transistors at the typical corner with codes set by hand.
+This first cut runs the whole lane in transistors at the four sign-off corners with codes set by hand.
 The logic, the model, the drawn FFE core and hold mode are not built yet, and every row that waits
 for them is listed in `signoff/pending`.
 
