@@ -116,7 +116,9 @@ Cell transfer sweep (open)
    the fallback, so Newton does not converge from the last point's solution. The same ring-bias deck
    at ff's models needs no fallback at 27 °C and at 105 °C (264 and 231 iterations for 11 points)
    and fails at every point at −40 °C, so sc and ff pay for it. Which node holds Newton there is not
-   found yet.
+   found yet. It is not only the cold corner: the FFE operating-point sweeps of the tap bench fell
+   back at 184 of their 404 points at tt, with the default solver and the old reltol of 1e-4 alike,
+   and the tap bench took 458 s at tt and 777 s at ff in the sign-off run of the README.
 
 Channel model
 -------------

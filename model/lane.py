@@ -106,17 +106,10 @@ def channel_lines():
 
 
 def lane_deck(codes, bits, delay, tstop, initial=None, idle=True, save=None, raw="lane.raw"):
-    """Whole transistor lane: driver, channel, pads, bond wires and the slice.
-
-    With no bits the pads are left to the termination alone.
-    """
+    """Whole transistor lane: driver, channel, pads, bond wires and the slice."""
     vdd = kit.vdd()
     text = [f"Tautap lane at {kit.corner()}", kit.header(), circuit_lines(["ffe_core", "ring", "lane"]),
-            board(vdd)]
-    if bits is None:
-        text.append(channel.pads_subckt() + "xpads pad_p pad_n pads\n")
-    else:
-        text += [channel_lines(), channel.driver_lines(bits, UI, delay, idle=idle)]
+            board(vdd), channel_lines(), channel.driver_lines(bits, UI, delay, idle=idle)]
     text.append(lane_instance(codes))
     if initial:
         text.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))

@@ -12,10 +12,11 @@ def flop(name, d, q, ck, ckb, out_p=1, out_n=0.5):
     """Dynamic transmission-gate master-slave flop, captures on the rise of ck.
 
     No keepers: the master node floats while ck is high and the slave node
-    while ck is low, at most 4 ns at 125 MHz. Off-state leakage of about
-    1 nA into 2 fF moves a floating node by about 2 mV in that time at ss,
-    so the flop holds while its clock runs; it loses its state within
-    microseconds of the clock stopping, when the logic ignores its data.
+    while ck is low, at most 4 ns at 125 MHz. Taking an off-state leakage of
+    about 1 nA into 2 fF (an estimate; no leakage run was made), a floating
+    node moves about 2 mV in that time, so the flop holds while its clock
+    runs. It loses its state once the clock stops, which the logic must
+    treat as no data.
     """
     m, mb, s = f"{name}_m", f"{name}_mb", f"{name}_s"
     o = [f"* {name}: {d} to {q}"]
