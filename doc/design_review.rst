@@ -99,7 +99,8 @@ First review
      - Block measurements stay under 2 CPU minutes a corner, and faults aim at short benches.
      - The README's results table gives each bench's run time from the sign-off run's folder. The
        budget is not met yet: the blocks take 284 to 518 CPU seconds a corner and the lane's own
-       part 1165 to 1284, and the whole spec check took 1796 s on 8 cores (see the design note
+       part 1165 to 1284, and the whole spec check took 1796 s on 8 cores, in the sign-off run of
+       the README on the schematics (see the design note
        Lane cost).
    * - R13
      - res_high_po's corner spread and temperature coefficient give 83 to 117 Ω.
