@@ -1,36 +1,48 @@
 # Tautap receive slice
-PYTHON ?= python3
 CONFIG := signoff/tautap.toml
 CORNER ?= tt
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+BASE_PYTHON ?= python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: help lane blocks tap channel offset ffe_op test check plots clean netlists
+.PHONY: help venv lane blocks tap channel offset ffe_op logic test lint check plots clean netlists cases
 
 help:
 	@echo "make lane     run the transistor lane at CORNER (default tt) through signoff sim"
-	@echo "make test     run the pytest suite"
+	@echo "make test     run the pytest suite, the RTL lint and the synthesis check"
 	@echo "make check    run the tests, then the whole sign-off"
 	@echo "make plots    redraw the committed PNG plots"
+	@echo "make cases    record the logic bench's model parameters from a tt blocks run"
 
-lane:
+# Build the pinned Python environment once, and again when the pins change
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+lane: venv
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-blocks tap channel offset ffe_op:
+blocks tap channel offset ffe_op logic: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 check: test
 	signoff run $(CONFIG)
 
-plots:
+plots: venv
 	$(PYTHON) benches/plot_channel.py
 	$(PYTHON) benches/plot_lane.py
 
 clean:
 	rm -rf build
 
-netlists:
-	cd circuits/generators && $(PYTHON) sampler_gen.py ../sampler.spice ../error_sampler.spice
-	cd circuits/generators && $(PYTHON) demux_gen.py ../demux.spice
-	cd circuits/generators && $(PYTHON) dac_gen.py ../threshold_dac.spice
+netlists: venv
+	cd circuits/generators && ../../$(PYTHON) sampler_gen.py ../sampler.spice ../error_sampler.spice
+	cd circuits/generators && ../../$(PYTHON) demux_gen.py ../demux.spice
+	cd circuits/generators && ../../$(PYTHON) dac_gen.py ../threshold_dac.spice

@@ -3,15 +3,14 @@
 import os
 import resource
 import sys
-import tempfile
 import time
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model import channel, kit, spice  # noqa: E402
+from support import channel, kit, spice  # noqa: E402
 
 UI = 500e-12
 RISE = 80e-12
@@ -57,10 +56,8 @@ def main():
     # Run ac and the pulse transient in one deck
     if len(sys.argv) > 1:
         folder = Path(sys.argv[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"]) / "channel"
     else:
-        folder = Path(tempfile.mkdtemp(prefix="channel_"))
+        folder = Path(os.environ.get("SIGNOFF_DIR") or "build/channel").resolve() / "channel"
     wall = time.time()
     try:
         log = spice.run(deck(), folder, "channel")

@@ -4,9 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model import ffe, kit  # noqa: E402
+from support import ffe, kit  # noqa: E402
 
 
 def main():

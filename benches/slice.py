@@ -5,9 +5,9 @@ import resource
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model import kit, lane  # noqa: E402
+from support import kit, lane  # noqa: E402
 
 
 def log(text):
@@ -43,7 +43,7 @@ def blocks(folder):
     """
     from concurrent.futures import ThreadPoolExecutor
 
-    from model import clocking, ffe, ring, sampler
+    from support import clocking, ffe, ring, sampler
 
     results = {}
     started = cpu_seconds()

@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
 """FFE tap bench"""
 import sys
-import tempfile
+import os
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model import ffe, kit, ring, spice  # noqa: E402
+from support import ffe, kit, ring, spice  # noqa: E402
 
 
 def main():
-    folder = Path(tempfile.mkdtemp(prefix=f"tautap_tap_{kit.corner()}_"))
+    folder = Path(os.environ.get("SIGNOFF_DIR") or f"build/tap/{kit.corner()}").resolve()
     print(f"tap bench at {kit.corner()} in {folder}", flush=True)
     try:
         taps = ffe.tap_figures(folder / "tap")

@@ -2,7 +2,8 @@
 import sys
 from pathlib import Path
 
-# Put the repository root on the path so that plain `pytest` finds the model package
+# Put the root (model) and benches/ (support) on the path for plain `pytest`
 ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+for path in (ROOT, ROOT / "benches"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))

@@ -4,7 +4,7 @@ import pytest
 import skrf
 from skrf.media import DefinedGammaZ0
 
-from model import channel
+from support import channel
 
 C0 = 2.998e8
 

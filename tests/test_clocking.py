@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from model import clocking
+from support import clocking
 
 
 def square(time, period, duty, delay=0.0, high=1.8, edge=10e-12):

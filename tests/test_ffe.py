@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from model import ffe
+from support import ffe
 
 TAP_TEXT = """* FFE tap
 .subckt ffe_tap inp inn outp outn vbn c0 c1 c2 c3 c4 vdd vss

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from model import lane, prbs
+from support import lane, prbs
 
 UI = lane.UI
 
@@ -97,7 +97,7 @@ def test_circular_offset_sign_and_wrap():
 # Codes for a tail current
 
 def test_nearest_codes_hits_the_current_and_keeps_room():
-    from model import ring
+    from support import ring
     for band, fine in ((0, 128), (5, 40), (10, 250), (15, 128)):
         factor = ring.current_factor(band, fine)
         found = lane.nearest_codes(factor)
@@ -106,14 +106,14 @@ def test_nearest_codes_hits_the_current_and_keeps_room():
 
 
 def test_nearest_codes_prefers_the_middle_of_a_fine_range():
-    from model import ring
+    from support import ring
     factor = ring.current_factor(5, 128)
     band, fine = lane.nearest_codes(factor)
     assert 64 <= fine <= 191
 
 
 def test_nearest_codes_refuses_a_current_out_of_range():
-    from model import ring
+    from support import ring
     with pytest.raises(ValueError):
         lane.nearest_codes(0.5 * ring.current_factor(0, 0))
     with pytest.raises(ValueError):

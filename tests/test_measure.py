@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from model import measure, prbs
+from support import measure, prbs
 
 NAN = float("nan")
 

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from model import prbs
+from support import prbs
 
 
 def runs(bits):

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from model import ring
+from support import ring
 
 
 def sine(freq, stop=60e-9, step=5e-12, phase=0.0):

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from model import sampler
+from support import sampler
 
 
 def square(period, rise, high, count, step=1e-12):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import channel, kit, measure, prbs, spice
+from support import channel, kit, measure, prbs, spice
 
 UI = 500e-12
 WARMUP = 16
@@ -28,8 +28,8 @@ LEAVES = ["rx_term", "rx_buffer", "ffe_delay", "ffe_bias", "ffe_tap", "ffe_load"
           "threshold_dac", "ring_stage", "ring_bias", "clock_buffer", "divider", "demux",
           "supply_filter"]
 PARENTS = {"ffe_core": ["ffe_delay", "ffe_bias", "ffe_tap", "ffe_load"], "ring": ["ring_stage"]}
-STANDINS = Path(__file__).resolve().parent.parent / "benches" / "standins"
-PARTS = Path(__file__).resolve().parent.parent / "benches" / "parts"
+STANDINS = Path(__file__).resolve().parents[1] / "standins"
+PARTS = Path(__file__).resolve().parents[1] / "parts"
 
 RING_NODES = [f"p{k}" for k in range(8)]
 
@@ -236,7 +236,7 @@ def ring_snapshot(folder, codes, start=None, tstop=26e-9, at=20e-9):
 
 def nearest_codes(factor):
     """Band and fine code whose tail current is nearest factor, fine kept off its ends."""
-    from model import ring
+    from support import ring
 
     best = None
     for band in range(ring.BANDS):
@@ -261,7 +261,7 @@ def lane_frequency(folder, codes, log=print, target=1 / (4 * UI), tries=5, alpha
     between the last two snapshots. The band moves too when the fine code
     would leave its range.
     """
-    from model import ring
+    from support import ring
 
     alpha = ring.ALPHA if alpha is None else alpha
     snap = ring_snapshot(folder / "snapshot1", codes)

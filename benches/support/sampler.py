@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import kit, spice
+from support import kit, spice
 
 PERIOD = 2e-9
 COMMON_MODE = 1.1

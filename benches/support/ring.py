@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import kit, spice
+from support import kit, spice
 
 BANDS = 16
 FINES = 256

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import kit, spice
+from support import kit, spice
 
 BONDWIRES = kit.ROOT / "benches" / "parts" / "bondwires.spice"
 

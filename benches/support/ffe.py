@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import kit, measure, spice
+from support import kit, measure, spice
 
 CORE_LEAVES = ["rx_term", "rx_buffer", "ffe_tap", "ffe_load", "ffe_delay", "ffe_bias", "ring_bias"]
 SAMPLER_LEAVES = ["sampler", "error_sampler"]
@@ -175,7 +175,7 @@ def deck(title, body, control, with_samplers, corner):
 
 
 def ring_codes(folder, corner):
-    from model import ring
+    from support import ring
     print(f"ffe: searching the ring codes for 500 MHz at {corner or kit.corner()}", flush=True)
     codes = ring.find_codes(Path(folder) / "ring", target=500e6, corner=corner)
     print(f"ffe: band {codes['band']} fine {codes['fine']} ({codes['freq'] / 1e6:.2f} MHz)", flush=True)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import kit
+from support import kit
 
 
 class SimulationError(RuntimeError):

@@ -2,7 +2,7 @@
 import numpy as np
 import skrf
 
-from model import prbs
+from support import prbs
 
 # Reference impedance of one side; the differential reference is twice this
 Z_SIDE = 50.0

@@ -1,0 +1,1 @@
+"""Bench support: kit headers, ngspice runs, decks and measurements"""

@@ -1,1 +1,0 @@
-"""Tautap slice model, measurements and bench helpers."""
