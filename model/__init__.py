@@ -1,0 +1,1 @@
+"""Tautap link model"""
