@@ -29,7 +29,7 @@ lane: venv
 blocks tap channel offset ffe_op logic: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-test: venv
+test: venv lint
 	$(PYTHON) -m pytest -q tests
 
 check: test
@@ -38,6 +38,9 @@ check: test
 plots: venv
 	$(PYTHON) benches/plot_channel.py
 	$(PYTHON) benches/plot_lane.py
+
+include rtl/rtl.mk
+-include benches/cases.mk
 
 clean:
 	rm -rf build
