@@ -129,12 +129,20 @@ fine code.
 CDR loop
 --------
 
-Each word the loop moves an integrator by one fractional LSB (2^-FRACTION_BITS of a fine code) in
-the direction of the vote sum's sign and does nothing when the sum is zero. The fine code is the
+Each word the loop moves an integrator by one step in the direction of the vote sum's sign and does
+nothing when the sum is zero. The integrator stops at either end of its range. The fine code is the
 integrator rounded to the nearest code plus a proportional step of one code in the same direction,
 clamped to 0 to 255. A word reaches the fine code three word clocks after the clk250 capture that
 starts it (word register, vote register, fine register). The loop flags the fine code at its ends
 when the rounded integrator is 0 or 255.
+
+In adapt and mission the integrator step is one fractional LSB (2^-FRACTION_BITS of a fine code).
+In lock it is 2^-PULL_IN_BITS of a code. A bang-bang loop that slips pulls in at a rate set by the
+integrator step times the proportional step over the offset, so with the fine step alone a pull-in
+from 1277 ppm took about 190 µs on the tt model, longer than the lock time-out. After lock the step halves every GEAR_WORDS words
+until it reaches the fine step. The integrator hunts by up to about a code under the coarse step,
+which is close to the proportional step's reach, so the step is brought down gradually rather than
+all at once. The integrator keeps its value when the step changes.
 
 The loop runs in lock, adapt and mission. In the other states, and whenever the codes are loaded,
 the fine code follows the integrator without the proportional step. A code from the acquisition or
@@ -154,7 +162,18 @@ and the window starts SETTLE_CYCLES reference cycles after the handshake complet
 #. The band above the result is counted too, unless a trial already counted it, and the band whose
    count is nearer the target is kept. On a tie the lower band is kept.
 #. From fine 128, correction windows of 2048 reference cycles (one count is 488 ppm) step the fine
-   code by FINE_PER_COUNT codes for every count of error, until a count equals 2048.
+   code by a gain times the counted error, until a count equals 2048.
+
+The gain is held in sixteenths of a code per count. The first step uses FINE_GAIN. Every later step
+uses the slope measured over the last two windows (the change of the fine code over the change of
+the count), worked out by a serial divider in 12 reference cycles and kept within half and twice
+FINE_GAIN. The ring's fine step varies with the corner and the band, so the measured slope replaces
+the default from the second step on.
+
+A window's count reads one high or one low depending on where the window falls against the word
+clock, so a count of 2049 can come from a ring less than one count fast. For that reason a slope
+over fewer than four counts, or of the wrong sign, keeps the previous gain, and an error of one
+count steps the fine code by half the gain.
 
 The acquisition reports done when a count equals the target. It reports failed when a step would
 take the fine code past either end, or when CORRECTION_LIMIT windows pass without an exact count.
@@ -169,9 +188,25 @@ state that timed out and stops in the fail state until reset or a write to STATE
 the loops and the adaptation stop.
 
 Lock is judged from the votes, never from the integrator alone. The vote monitor counts the early
-and late votes over LOCK_WINDOW words. A window passes when the difference of the two totals is at
-most their sum shifted right by BALANCE_SHIFT, the sum is at least LOCK_WINDOW, and the fine code
-was off its ends throughout. The floor on the sum keeps a channel with no transitions from passing.
+and late votes over LOCK_WINDOW words, and the one-sided words, whose two or more votes all agree. A
+window passes when all of the following hold:
+
+* the difference of the early and late totals is at most their sum shifted right by BALANCE_SHIFT,
+* the sum is at least LOCK_WINDOW, so a channel with no transitions cannot pass,
+* at most LOCK_WINDOW shifted right by SIDED_SHIFT of the words are one-sided,
+* the fine code was off its ends throughout.
+
+The balance alone cannot tell a slipping loop from a locked one, because a slip sweeps both halves
+of the UI and its early and late votes cancel. A locked loop's edge samplers sit on the
+transitions, so data-dependent and random jitter mix the votes within most words. A slipping loop
+spends most words away from the transitions, where every vote of a word agrees. On the tt model a
+locked loop gave fewer than 1% one-sided words, with 0.02 UI rms of random jitter and with none,
+and a loop slipping at 1277 ppm gave about 53%.
+
+The balance is loose because the loop settles where as many words vote up as down, not where the
+votes themselves cancel. With strong data-dependent jitter the two differ by several percent, and a
+loop that follows a slow drift of the ring leans to one side by about a tenth.
+
 In lock, the first passing window sets locked and moves on to adapt.
 
 In mission the same windows keep running. MISS_LIMIT failing windows in a row clear locked and send
@@ -343,17 +378,22 @@ at most about 12 reference cycles old.
      - read, write
      - [0] prbs_sync, [1] fine at 0, [2] fine at 255, [3] last window balanced, [4] last window saw
        a fine end, [5] adaptation done, [6] a clk125 write is crossing, [7] a clk125 write was
-       dropped, [9:8] mission miss count, [10] hold on ref_clk, [11] hold on clk125. A write of any
-       value clears bit 7.
+       dropped, [9:8] mission miss count, [10] hold on ref_clk, [11] hold on clk125, [12] last
+       window had few enough one-sided words. A write of any value clears bit 7.
+   * - 0x11
+     - SIDED_WORDS
+     - clk125
+     - read
+     - [11:0] one-sided words of the last finished window
 
-Other addresses read as zero. The fields at 0x0C to 0x0F, and the flags, are results that the logic
+Other addresses read as zero. The fields at 0x0C to 0x0F and 0x11, and the flags, are results that the logic
 recomputes every window or every cycle, so a write to them would not hold. Every flip-flop can still
 be set by the backdoor preload below.
 
 Parameters
 ----------
 
-The time-outs and windows are first sizes, to be set again from model runs.
+The time-outs were sized from model runs of the worst cases with margin.
 
 .. list-table::
    :header-rows: 1
@@ -365,17 +405,24 @@ The time-outs and windows are first sizes, to be set again from model runs.
    * - FRACTION_BITS
      - 8
      - fractional bits of the loop integrator (one step is 2^-8 of a fine code a word)
+   * - PULL_IN_BITS
+     - 4
+     - integrator step in lock is 2^-4 of a fine code a word
+   * - GEAR_WORDS
+     - 256
+     - words between halvings of the integrator step after lock
    * - BAND_WINDOW, BAND_TARGET
      - 250, 250
      - band search window in reference cycles, and its target count
    * - FINE_WINDOW, FINE_TARGET
      - 2048, 2048
      - correction window in reference cycles, and its target count
-   * - FINE_PER_COUNT
-     - 3
-     - fine codes stepped for each count of error
+   * - FINE_GAIN
+     - 68
+     - first correction gain in sixteenths of a fine code per count (4.25 codes, from the tt model's
+       115 ppm a code around 500 MHz)
    * - CORRECTION_LIMIT
-     - 4
+     - 5
      - correction windows before the acquisition fails
    * - SETTLE_CYCLES
      - 64
@@ -384,8 +431,11 @@ The time-outs and windows are first sizes, to be set again from model runs.
      - 1024
      - words in a lock or mission window (at most 4095)
    * - BALANCE_SHIFT
-     - 4
-     - a window passes when the vote difference is at most 1/16 of the votes
+     - 2
+     - a window passes when the vote difference is at most a quarter of the votes
+   * - SIDED_SHIFT
+     - 3
+     - a window passes when at most 1/8 of its words are one-sided
    * - LATENCY_WORDS, SETTLE_WORDS
      - 3, 256
      - words before a window or the adaptation count starts after the loop runs again
@@ -399,14 +449,14 @@ The time-outs and windows are first sizes, to be set again from model runs.
      - 3072, 1024
      - words in an adaptation run, and in its final check window
    * - ACQUIRE_TIMEOUT
-     - 15000
-     - acquire time-out in reference cycles (120 µs)
+     - 25000
+     - acquire time-out in reference cycles (200 µs)
    * - LOCK_TIMEOUT
      - 18750
      - lock time-out in reference cycles (150 µs)
    * - ADAPT_TIMEOUT
-     - 7500
-     - adapt time-out in reference cycles (60 µs)
+     - 12500
+     - adapt time-out in reference cycles (100 µs)
 
 The PRBS checker's SYNC_WORDS, LOSS_WORDS and LOSS_ERRORS (4, 4 and 8) are parameters of
 ``prbs_checker`` alone.
@@ -435,8 +485,8 @@ so its busy and valid outputs are left unused.
 Limitations
 -----------
 
-A loop that slips through the UI quickly gives votes that cancel, as an open loop does. With the
-default BALANCE_SHIFT a loop more than about 2500 ppm off can pass a window. The acquisition leaves
-the ring within about 1300 ppm of the data, where a slipping loop shows more imbalance than that,
-and in mission the fine-end flag catches a drift that runs out of range. A sudden jump of the ring
-or the data by much more than the proportional step's reach is not detected by the votes.
+A sudden jump of the ring or the data by much more than the proportional step's reach is not
+detected until the votes of a whole window turn one-sided. Sinusoidal jitter that the loop cannot
+follow also turns words one-sided, so large jitter can end mission through the lock check. On the
+tt model that happened from 0.4 UIpp at 1 MHz. The first correction window runs at the
+default gain, so a ring whose fine step is far from FINE_GAIN's needs more windows.

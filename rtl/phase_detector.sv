@@ -13,33 +13,38 @@ module phase_detector (
 
   logic        last_data;
   logic        last_edge;
-  logic [16:0] bits;
+  logic [15:0] earlier;
+  logic [15:0] later;
   logic [15:0] edges;
+  logic [15:0] changed;
   logic [15:0] early;
   logic [15:0] late;
   logic [4:0]  early_total;
   logic [4:0]  late_total;
 
-  assign bits  = {data_word, last_data};
-  assign edges = {edge_word[14:0], last_edge};
+  // Count the ones of a word with adder-tree masks
+  function automatic logic [4:0] ones(input logic [15:0] value);
+    logic [15:0] pairs;
+    logic [15:0] nibbles;
+    logic [15:0] bytes;
+    pairs   = (value & 16'h5555) + ((value >> 1) & 16'h5555);
+    nibbles = (pairs & 16'h3333) + ((pairs >> 2) & 16'h3333);
+    bytes   = (nibbles & 16'h0F0F) + ((nibbles >> 4) & 16'h0F0F);
+    return 5'(bytes[7:0]) + 5'(bytes[15:8]);
+  endfunction
 
-  // Vote on each pair, the first one across the word boundary
-  always_comb begin
-    for (int n = 0; n < 16; n++) begin
-      late[n]  = (bits[n] != bits[n+1]) && (edges[n] == bits[n+1]);
-      early[n] = (bits[n] != bits[n+1]) && (edges[n] == bits[n]);
-    end
-  end
+  // Line up each pair with its edge, the first one across the word boundary
+  assign earlier = {data_word[14:0], last_data};
+  assign later   = data_word;
+  assign edges   = {edge_word[14:0], last_edge};
+  assign changed = earlier ^ later;
 
-  // Count the votes
-  always_comb begin
-    early_total = '0;
-    late_total  = '0;
-    for (int n = 0; n < 16; n++) begin
-      early_total = early_total + {4'd0, early[n]};
-      late_total  = late_total + {4'd0, late[n]};
-    end
-  end
+  // Vote on each pair whose bits differ
+  assign late  = changed & ~(edges ^ later);
+  assign early = changed & ~(edges ^ earlier);
+
+  assign early_total = ones(early);
+  assign late_total  = ones(late);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -29,28 +29,35 @@ module prbs_checker #(
   logic [3:0]  clean_count;
   logic [3:0]  bad_count;
 
-  // Run the generator for one word from its last seven bits
-  function automatic logic [15:0] run_generator(input logic [6:0] start);
-    logic [22:0] bits;
-    bits = {16'd0, start};
-    for (int n = 0; n < 16; n++)
-      bits[n+7] = bits[n+1] ^ bits[n];
-    return bits[22:7];
+  logic [5:0]  first_steps;
+  logic [5:0]  middle_steps;
+  logic [3:0]  last_steps;
+
+  // Count the ones of a word with adder-tree masks
+  function automatic logic [4:0] ones(input logic [15:0] value);
+    logic [15:0] pairs;
+    logic [15:0] nibbles;
+    logic [15:0] bytes;
+    pairs   = (value & 16'h5555) + ((value >> 1) & 16'h5555);
+    nibbles = (pairs & 16'h3333) + ((pairs >> 2) & 16'h3333);
+    bytes   = (nibbles & 16'h0F0F) + ((nibbles >> 4) & 16'h0F0F);
+    return 5'(bytes[7:0]) + 5'(bytes[15:8]);
   endfunction
+
+  // Run the generator for one word from its last seven bits, six bits at a time
+  assign first_steps  = history[6:1] ^ history[5:0];
+  assign middle_steps = first_steps ^ {first_steps[4:0], history[6]};
+  assign last_steps   = middle_steps[3:0] ^ {middle_steps[2:0], first_steps[5]};
+  assign generated    = {last_steps, middle_steps, first_steps};
 
   // Predict each bit from the received bits and from the local generator
   assign received      = {data_word, history};
-  assign generated     = run_generator(history);
   assign predict_miss  = received[22:7] ^ received[16:1] ^ received[15:0];
   assign generate_miss = data_word ^ generated;
 
   // Count the bit errors of the word
-  always_comb begin
-    miss_count = '0;
-    for (int n = 0; n < 16; n++)
-      miss_count = miss_count + {4'd0, generate_miss[n]};
-    errors_sum = {1'b0, errors} + {12'd0, miss_count};
-  end
+  assign miss_count = ones(generate_miss);
+  assign errors_sum = {1'b0, errors} + {12'd0, miss_count};
 
   // Run self-synchronised until the word stream is clean, then check it against the
   // free-running generator so that each bit error counts once.

@@ -49,6 +49,8 @@ module registers #(
   input  logic [15:0]              early_total,
   input  logic [15:0]              late_total,
   input  logic                     window_balanced,
+  input  logic                     window_steady,
+  input  logic [11:0]              sided_total,
   input  logic                     window_end_seen,
   input  logic [15:0]              adapt_words,
   input  logic                     adapt_done,
@@ -86,9 +88,10 @@ module registers #(
   localparam logic [5:0] EARLY_VOTES      = 6'h0E;
   localparam logic [5:0] LATE_VOTES       = 6'h0F;
   localparam logic [5:0] FLAGS            = 6'h10;
+  localparam logic [5:0] SIDED_WORDS      = 6'h11;
 
   localparam int SNAPSHOT_WIDTH = 5 + 5 + 6 + 4 + 8 + FRACTION_BITS + 16 + 1 + 1 + 1
-                                + 16 + 16 + 1 + 1 + 16 + 1 + 8 + 8 + 1;
+                                + 16 + 16 + 1 + 1 + 16 + 1 + 8 + 8 + 1 + 1 + 12;
 
   logic                      word_register;
   logic                      write_busy;
@@ -119,6 +122,8 @@ module registers #(
   logic [15:0]              late_seen;
   logic                     balanced_seen;
   logic                     end_seen;
+  logic                     steady_seen;
+  logic [11:0]              sided_seen;
   logic [15:0]              adapt_words_seen;
   logic                     adapt_done_seen;
   logic [7:0]               post_accumulator_seen;
@@ -169,7 +174,8 @@ module registers #(
   assign snapshot = {main_code, post_code, thr_code, band, fine, fraction, prbs_errors,
                      prbs_sync, fine_low, fine_high, early_total, late_total,
                      window_balanced, window_end_seen, adapt_words, adapt_done,
-                     post_accumulator, thr_accumulator, hold_word};
+                     post_accumulator, thr_accumulator, hold_word, window_steady,
+                     sided_total};
 
   handshake #(.WIDTH(SNAPSHOT_WIDTH)) read_crossing (
     .source_clk   (clk125),
@@ -186,7 +192,8 @@ module registers #(
   assign {main_seen, post_seen, thr_seen, band_seen, fine_seen, fraction_seen,
           prbs_errors_seen, prbs_sync_seen, fine_low_seen, fine_high_seen, early_seen,
           late_seen, balanced_seen, end_seen, adapt_words_seen, adapt_done_seen,
-          post_accumulator_seen, thr_accumulator_seen, hold_word_seen} = shadow;
+          post_accumulator_seen, thr_accumulator_seen, hold_word_seen, steady_seen,
+          sided_seen} = shadow;
 
   // Select the read field
   always_comb begin
@@ -210,7 +217,8 @@ module registers #(
                                       acquire_corrections, acquire_phase, acquire_step};
       EARLY_VOTES:      read_value = early_seen;
       LATE_VOTES:       read_value = late_seen;
-      FLAGS:            read_value = {4'd0, hold_word_seen, hold_seen, misses,
+      SIDED_WORDS:      read_value = {4'd0, sided_seen};
+      FLAGS:            read_value = {3'd0, steady_seen, hold_word_seen, hold_seen, misses,
                                       write_dropped, write_busy, adapt_done_seen,
                                       end_seen, balanced_seen, fine_high_seen,
                                       fine_low_seen, prbs_sync_seen};

@@ -2,9 +2,9 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-  parameter int ACQUIRE_TIMEOUT = 15000,
+  parameter int ACQUIRE_TIMEOUT = 25000,
   parameter int LOCK_TIMEOUT    = 18750,
-  parameter int ADAPT_TIMEOUT   = 7500,
+  parameter int ADAPT_TIMEOUT   = 12500,
   parameter int MISS_LIMIT      = 2
 ) (
   input  logic        clk,
@@ -14,6 +14,7 @@ module sequencer #(
   input  logic        acquire_failed,
   input  logic        window_toggle,
   input  logic        window_balanced,
+  input  logic        window_steady,
   input  logic        window_end_seen,
   input  logic        adapt_done,
 
@@ -30,6 +31,7 @@ module sequencer #(
   output logic [1:0]  misses,
   output logic        acquire_run,
   output logic        loop_enable,
+  output logic        pull_in,
   output logic        adapt_enable
 );
 
@@ -54,12 +56,13 @@ module sequencer #(
   logic [2:0] active;
 
   assign window_new  = window_toggle != window_previous;
-  assign window_pass = window_balanced && !window_end_seen;
+  assign window_pass = window_balanced && window_steady && !window_end_seen;
 
   // Drive the steps from the state, or from the stored state during hold
   assign active       = state == HOLD ? held_state : state;
   assign acquire_run  = state == ACQUIRE && !acquire_retry;
   assign loop_enable  = active == LOCK || active == ADAPT || active == MISSION;
+  assign pull_in      = active == LOCK;
   assign adapt_enable = active == ADAPT;
 
   always_ff @(posedge clk or negedge rst_n)

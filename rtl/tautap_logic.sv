@@ -3,24 +3,27 @@
 
 module tautap_logic #(
   parameter int FRACTION_BITS     = 8,
+  parameter int PULL_IN_BITS      = 4,
+  parameter int GEAR_WORDS        = 256,
   parameter int BAND_WINDOW       = 250,
   parameter int BAND_TARGET       = 250,
   parameter int FINE_WINDOW       = 2048,
   parameter int FINE_TARGET       = 2048,
-  parameter int FINE_PER_COUNT    = 3,
-  parameter int CORRECTION_LIMIT  = 4,
+  parameter int FINE_GAIN         = 68,
+  parameter int CORRECTION_LIMIT  = 5,
   parameter int SETTLE_CYCLES     = 64,
   parameter int LOCK_WINDOW       = 1024,
-  parameter int BALANCE_SHIFT     = 4,
+  parameter int BALANCE_SHIFT     = 2,
+  parameter int SIDED_SHIFT       = 3,
   parameter int LATENCY_WORDS     = 3,
   parameter int SETTLE_WORDS      = 256,
   parameter int MISS_LIMIT        = 2,
   parameter int ACCUMULATOR_LIMIT = 64,
   parameter int ADAPT_WORDS       = 3072,
   parameter int CHECK_WORDS       = 1024,
-  parameter int ACQUIRE_TIMEOUT   = 15000,
+  parameter int ACQUIRE_TIMEOUT   = 25000,
   parameter int LOCK_TIMEOUT      = 18750,
-  parameter int ADAPT_TIMEOUT     = 7500
+  parameter int ADAPT_TIMEOUT     = 12500
 ) (
   input  logic        ref_clk,
   input  logic        clk250,
@@ -84,13 +87,17 @@ module tautap_logic #(
   logic                   code_valid;
 
   logic        loop_enable;
+  logic        pull_in;
   logic        adapt_enable;
   logic        loop_enable_word;
+  logic        pull_in_word;
   logic        adapt_enable_word;
 
   logic        window_toggle;
   logic        window_toggle_seen;
   logic        window_balanced;
+  logic        window_steady;
+  logic [11:0] sided_total;
   logic        window_end_seen;
   logic [15:0] early_total;
   logic [15:0] late_total;
@@ -154,11 +161,16 @@ module tautap_logic #(
     .vote_sum    (vote_sum)
   );
 
-  cdr_loop #(.FRACTION_BITS(FRACTION_BITS)) cdr_loop (
+  cdr_loop #(
+    .FRACTION_BITS (FRACTION_BITS),
+    .PULL_IN_BITS  (PULL_IN_BITS),
+    .GEAR_WORDS    (GEAR_WORDS)
+  ) cdr_loop (
     .clk            (clk125),
     .rst_n          (rst125_n),
     .enable         (loop_enable_word),
     .hold           (hold_word),
+    .coarse         (pull_in_word),
     .vote_sum       (vote_sum),
     .band_load      (band_load || code_valid),
     .band_value     (code_valid ? code_word[11:8] : word_value[3:0]),
@@ -193,7 +205,7 @@ module tautap_logic #(
     .BAND_TARGET      (BAND_TARGET),
     .FINE_WINDOW      (FINE_WINDOW),
     .FINE_TARGET      (FINE_TARGET),
-    .FINE_PER_COUNT   (FINE_PER_COUNT),
+    .FINE_GAIN        (FINE_GAIN),
     .CORRECTION_LIMIT (CORRECTION_LIMIT),
     .SETTLE_CYCLES    (SETTLE_CYCLES)
   ) acquire (
@@ -226,18 +238,19 @@ module tautap_logic #(
   );
 
   // Step enables into the word clock domain
-  synchroniser #(.WIDTH(2)) enable_sync (
+  synchroniser #(.WIDTH(3)) enable_sync (
     .clk   (clk125),
     .rst_n (rst125_n),
-    .d     ({loop_enable, adapt_enable}),
-    .q     ({loop_enable_word, adapt_enable_word})
+    .d     ({loop_enable, pull_in, adapt_enable}),
+    .q     ({loop_enable_word, pull_in_word, adapt_enable_word})
   );
 
   vote_monitor #(
     .WINDOW_WORDS  (LOCK_WINDOW),
     .LATENCY_WORDS (LATENCY_WORDS),
     .SETTLE_WORDS  (SETTLE_WORDS),
-    .BALANCE_SHIFT (BALANCE_SHIFT)
+    .BALANCE_SHIFT (BALANCE_SHIFT),
+    .SIDED_SHIFT   (SIDED_SHIFT)
   ) vote_monitor (
     .clk           (clk125),
     .rst_n         (rst125_n),
@@ -249,9 +262,11 @@ module tautap_logic #(
     .fine_high     (fine_high),
     .result_toggle (window_toggle),
     .balanced      (window_balanced),
+    .steady        (window_steady),
     .end_seen      (window_end_seen),
     .early_total   (early_total),
-    .late_total    (late_total)
+    .late_total    (late_total),
+    .sided_total   (sided_total)
   );
 
   adapt #(
@@ -306,6 +321,7 @@ module tautap_logic #(
     .acquire_failed  (acquire_failed),
     .window_toggle   (window_toggle_seen),
     .window_balanced (window_balanced),
+    .window_steady   (window_steady),
     .window_end_seen (window_end_seen),
     .adapt_done      (adapt_done_seen),
     .state_load      (state_load),
@@ -320,6 +336,7 @@ module tautap_logic #(
     .misses          (misses),
     .acquire_run     (acquire_run),
     .loop_enable     (loop_enable),
+    .pull_in         (pull_in),
     .adapt_enable    (adapt_enable)
   );
 
@@ -377,6 +394,8 @@ module tautap_logic #(
     .early_total           (early_total),
     .late_total            (late_total),
     .window_balanced       (window_balanced),
+    .window_steady         (window_steady),
+    .sided_total           (sided_total),
     .window_end_seen       (window_end_seen),
     .adapt_words           (adapt_words),
     .adapt_done            (adapt_done),
