@@ -40,7 +40,7 @@ plots: venv
 	$(PYTHON) benches/plot_lane.py
 
 include rtl/rtl.mk
--include benches/cases.mk
+include benches/cases.mk
 
 clean:
 	rm -rf build

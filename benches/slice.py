@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 """Slice benches: blocks and lane"""
+import json
 import os
 import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
 
 from support import kit, lane  # noqa: E402
 
@@ -68,8 +72,64 @@ def blocks(folder):
         futures = [(prefix, pool.submit(run)) for prefix, run in parts]
         for prefix, future in futures:
             results.update({f"{prefix}{k}": v for k, v in future.result().items()})
-    log(f"blocks: {cpu_seconds() - started:.0f} CPU seconds with the simulations")
-    return results, codes
+    log(f"blocks: {cpu_seconds() - started:.0f} CPU seconds with the block simulations")
+
+    # Model parameters from this corner's own runs
+    from support import params
+
+    parameters, figures = params.measure(folder, codes, results, workers=WORKERS)
+    results.update({f"model_{k}": v for k, v in figures.items()})
+    results.update(ring_figures(parameters))
+    log(f"blocks: {cpu_seconds() - started:.0f} CPU seconds with the model's runs")
+
+    # Train the logic on the model
+    from support import training
+
+    trained = training.train(parameters, folder / "training")
+    for name in ("reset_to_mission_us", "reset_to_mission_plus_us", "reset_to_mission_minus_us",
+                 "wander_uipp", "jtol_1mhz_uipp", "fine_distance"):
+        results[name] = trained[name]
+    results.update({f"trained_{k}": v for k, v in trained["codes"].items()})
+    results["training_cpu_s"] = trained["cpu_seconds"]
+    results["blocks_cpu_s"] = cpu_seconds() - started
+    log(f"blocks: {results['blocks_cpu_s']:.0f} CPU seconds with training")
+    return results, parameters, trained
+
+
+def ring_figures(parameters):
+    """Band overlap and the spare range at 500 MHz, from the model's ring table"""
+    from model import parameters as loaded, ring
+
+    table = loaded.load(parameters)
+    overlap, band = ring.smallest_overlap_percent(table)
+    return {"band_overlap_min_pct": overlap, "band_overlap_min_band": band}
+
+
+def model_margin(parameters, codes, comparison):
+    """Sampling margin of the model on the lane's own bits, warm-up and instants
+
+    The instants are taken in UI from the start of the first bit at the
+    driver, which is where the model's x0 pulse starts too, so the model
+    samples at exactly the lane's times. Neither side adds an offset.
+    """
+    from model import ffe
+
+    bits = np.asarray(comparison["bits"], dtype=float)
+    instants = np.asarray(comparison["instants_ui"], dtype=float)
+    checked = np.asarray(comparison["checked_bits"], dtype=int)
+    if instants.size == 0 or instants.size != checked.size:
+        raise ValueError("the lane gave no instants, or not one for each checked bit")
+    wave = ffe.y0_wave(parameters, bits.astype(np.uint8), codes["main"], codes["post"], periodic=False)
+    levels = wave.at(instants)
+    signs = 2 * bits[checked] - 1
+    return float(np.min(levels * signs))
+
+
+def margin_error_pct(model, lane):
+    """Model's margin against the lane's, in percent of the lane's"""
+    if not np.isfinite(model) or not np.isfinite(lane) or lane <= 0:
+        raise ValueError(f"margins model {model!r} and lane {lane!r} cannot be compared")
+    return 100 * abs(model - lane) / lane
 
 
 def main():
@@ -79,19 +139,32 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or f"build/slice/{mode}/{kit.corner()}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    results, ring_codes = blocks(folder)
+    results, parameters, trained = blocks(folder)
     if mode == "lane":
-        codes = dict(main=lane.MAIN_CODE, post=lane.POST_CODE, thr=lane.THRESHOLD_CODE,
-                     band=ring_codes["band"], fine=ring_codes["fine"])
-        log(f"lane: main {codes['main']}, post {codes['post']}, band {codes['band']}, "
+        state = json.loads(Path(trained["trained"]).read_text())
+        codes = state["codes"]
+        log(f"lane: the logic's codes main {codes['main']}, post {codes['post']}, band {codes['band']}, "
             f"fine {codes['fine']}, threshold {codes['thr']}")
+
         # Sample at the data samplers' own decision instant, from the aperture run
         aperture = results["sampler_aperture_centre_ps"] * 1e-12
         started = cpu_seconds()
-        results.update(lane.run_lane(folder, codes, aperture, log=log, alpha=ring_codes["alpha"]))
+        found = lane.run_lane(folder / "lane_run", state, aperture, log=log)
+        comparison = found.pop("comparison")
+        results.update(found)
         log(f"lane: {cpu_seconds() - started:.0f} CPU seconds with the simulations")
+
+        # Model against transistors on the same bits and instants
+        model = model_margin(parameters, codes, comparison)
+        measured = float(comparison["lane_margin_v"])
+        results["model_margin_mv"] = model * 1e3
+        results["lane_margin_mv"] = measured * 1e3
+        results["margin_error_pct"] = margin_error_pct(model, measured)
+        log(f"lane: sampling margin {measured * 1e3:.1f} mV in transistors, {model * 1e3:.1f} mV in "
+            f"the model")
     for name, value in results.items():
         figure(name, value)
+    figure("cpu_seconds", cpu_seconds())
 
 
 if __name__ == "__main__":

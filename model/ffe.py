@@ -3,7 +3,6 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import signal
 
 from model import parameters
 
@@ -65,7 +64,8 @@ def _bits(bits):
 
 def _filter(values, taps, periodic):
     if not periodic:
-        return signal.fftconvolve(values, taps)[:values.size]
+        size = values.size + taps.size - 1
+        return np.fft.irfft(np.fft.rfft(values, size) * np.fft.rfft(taps, size), size)[:values.size]
     folded = np.zeros(values.size)
     np.add.at(folded, np.arange(taps.size) % values.size, taps)
     return np.fft.irfft(np.fft.rfft(values) * np.fft.rfft(folded), values.size)

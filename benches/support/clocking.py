@@ -326,3 +326,72 @@ def clock_figures(folder, corner=None):
         raise RuntimeError(f"divider fails at {DIVIDER_SWEEP_HZ[0] / 1e6:.0f} MHz")
     figures["divider_max_mhz"] = highest / 1e6
     return figures
+
+
+# Clocking half of the lane with data at the samplers
+HALF_LANE_LEAVES = ["ring_stage", "ring_bias", "ffe_bias", "clock_buffer", "sampler", "error_sampler",
+                    "threshold_dac", "divider", "demux", "supply_filter"]
+DATA_SWING = 0.15
+DATA_EDGE = 60e-12
+
+
+def half_lane_deck(codes, common_mode, bits, ui, tstop, corner=None):
+    """Ring, bias, supply filter, bond wires, clock buffers, samplers, demux and divider, as in the lane
+
+    The board supplies feed the chip through the bond wires. A differential
+    PRBS source drives y0 through 240 ohm of res_high_po a side, the rx_buffer's
+    load, at y0's common mode. The FFE bias and the input buffer's bias
+    diode take iffe and ibuf on vdda, as in the lane. The ring starts from
+    the lane's kick.
+    """
+    from support import lane, prbs
+
+    vdd = kit.vdd(corner)
+    band = " ".join(lane.code_nets(codes["band"], 4, "vddc", "vssc"))
+    fine = " ".join(lane.code_nets(codes["fine"], 8, "vddc", "vssc"))
+    thr = " ".join(lane.code_nets(codes["thr"], 6, "vddc", "vssc"))
+    lines = [f"* clocking half of the lane at {corner or kit.corner()}",
+             kit.header(corner) + kit.cells(HALF_LANE_LEAVES) + kit.parents(["ring"]).rstrip(),
+             lane.board(vdd).rstrip(),
+             "",
+             "* ring supply, bias and ring",
+             "xfilter vddc vddr vssc supply_filter",
+             f"xbias iref {band} {fine} vbn vbp iffe ibuf vddr vssc ring_bias",
+             "xring vbn vbp p0 p1 p2 p3 p4 p5 p6 p7 vddr vssc ring",
+             "xffebias iffe fvbn fvbp vdda vssa ffe_bias",
+             "xbufdiode ibuf ibuf vssa vssa sky130_fd_pr__nfet_01v8 w=4.2 l=0.35 nf=1 ad=1.218 as=1.218 "
+             "pd=8.98 ps=8.98 $ the rx_buffer's bias diode",
+             "",
+             "* phase buffers"]
+    lines += [f"xck{k} p{k} p{(k + 4) % 8} clk{k} vddc vssc clock_buffer" for k in range(8)]
+    lines += ["", "* samplers"]
+    lines += [f"xsd{k} y0p y0n clk{2 * k} sq{k} sqb{k} vddc vssc sampler" for k in range(4)]
+    lines += [f"xse{k} y0p y0n clk{2 * k + 1} sq{k + 4} sqb{k + 4} vddc vssc sampler" for k in range(4)]
+    lines += [f"xdac {thr} thrp thrn vddc vssc threshold_dac",
+              "xserr y0p y0n thrp thrn clk0 sq8 sqb8 vddc vssc error_sampler",
+              "",
+              "* divider and demux",
+              "xdiv clk0 clk250 clk125 vddc vssc divider",
+              "xdmx " + " ".join(f"sq{k}" for k in range(9)) + " " + " ".join(f"clk{k}" for k in range(8))
+              + " clk250",
+              "+ " + " ".join(f"data{k}" for k in range(8)) + " " + " ".join(f"edge{k}" for k in range(8))
+              + " err0 err1 vddc vssc demux",
+              "",
+              "* data at y0"]
+    half = DATA_SWING / 4
+    for side, sign in (("p", 1), ("n", -1)):
+        times, values = prbs.pwl_points(bits, ui, DATA_EDGE, common_mode + sign * half,
+                                        common_mode - sign * half)
+        lines.append(f"vy{side} ys{side} 0 {prbs.pwl_text(times, values)}")
+        lines.append(f"xry{side} ys{side} y0{side} vssa sky130_fd_pr__res_high_po w=5.73 l=3 $ 240 ohm: "
+                     "the rx_buffer's load as y0's source")
+    lines += ["",
+              f".ic v(p0)={vdd - 0.1:g} v(p4)={vdd - 0.5:g}",
+              ".control",
+              "set filetype=binary",
+              "save v(p0) v(p4) v(vddr) v(vddc) v(vssc) v(y0p) v(y0n) v(clk0) v(clk250)",
+              f"tran 1p {tstop:.6g} 0 10p",
+              "write half_lane.raw",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"

@@ -209,7 +209,7 @@ def find_codes(folder, target=500e6, corner=None, runs=5):
     band, fine, freq = min(measured, key=lambda m: abs(m[2] - target))
     print(f"ring: band {band} fine {fine} gives {freq / 1e6:.3f} MHz after {len(measured)} runs",
           flush=True)
-    return dict(band=band, fine=fine, freq=freq, runs=len(measured), alpha=alpha)
+    return dict(band=band, fine=fine, freq=freq, runs=len(measured), alpha=alpha, points=measured)
 
 
 def band_edges(folder, corner=None):
@@ -377,3 +377,87 @@ def _leaf_ready(name):
         text = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
         return f".subckt {name} " in text
     return (kit.ROOT / "circuits" / f"{name}.spice").is_file()
+
+
+def mean_frequency(time, wave, settle):
+    """Mean frequency over every whole period that starts after settle"""
+    edges = crossings(time, wave)
+    edges = edges[edges >= settle]
+    if edges.size < 3:
+        raise ValueError(f"only {edges.size} rising crossings after {settle * 1e9:g} ns, 3 needed")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def frequency_deck(band, fine, corner=None):
+    """Deck of the frequency run at (band, fine), as measure_frequency builds it"""
+    stop = SETTLE + (CYCLES + 1) * LONGEST_PERIOD
+    return _ring_deck(band, fine, corner, stop, ["v(p0)", "v(p4)"])
+
+
+def frequency_from_raw(path):
+    """Ring frequency from the raw file of a frequency run"""
+    plot = spice.read_raw(path)
+    wave = spice.wave(plot, "v(p0)") - spice.wave(plot, "v(p4)")
+    return frequency_from_wave(spice.wave(plot, "time"), wave)
+
+
+def cell_transfer(folder):
+    """Differential DC transfer of one delay cell from the cell_figures run in folder"""
+    plot = spice.read_raw(Path(folder) / "cell_dc.raw")
+    vin = np.linspace(-0.6, 0.6, 241)
+    vout = spice.wave(plot, "v(op)") - spice.wave(plot, "v(on)")
+    if vout.size != vin.size:
+        raise ValueError(f"cell sweep has {vout.size} points, expected {vin.size}")
+    return vin, vout
+
+
+# Tail device of each ring stage
+TAIL = "@m.xring.xs{k}.xmt.msky130_fd_pr__nfet_01v8[id]"
+
+
+def swept_code(prefix, count, node, vdd):
+    """Code bits from the whole number of volts on node, so that one DC sweep steps the code
+
+    A DC sweep starts each point from the last solution, where a fresh
+    operating point at every code would need a second of gmin stepping.
+    """
+    number = f"floor(v({node}) + 0.5)"
+    return "".join(f"b{prefix}{k} {prefix}{k} 0 v = {vdd:g} * (floor({number} / {2 ** k}) - 2 * floor({number} / "
+                   f"{2 ** (k + 1)}))\n" for k in range(count))
+
+
+def tail_deck(corner=None):
+    """ring_bias on ideal supplies, loaded as in the frequency run, swept over band and fine 0 and 255
+
+    The ring sits at its balanced operating point, so each stage's tail
+    carries the current that the codes set.
+    """
+    vdd = _supply(corner)
+    body = ring_netlist(0, 0, False, vdd)
+    fixed = code_sources(0, 0, vdd).rstrip()
+    if fixed not in body:
+        raise ValueError("the ring netlist's code sources have changed")
+    body = body.replace(fixed, "vband band 0 0\nvfine fine 0 0\n" + swept_code("b", 4, "band", vdd)
+                        + swept_code("f", 8, "fine", vdd).rstrip())
+    probes = " ".join(TAIL.format(k=k) for k in range(4))
+    return (f"* ring tail current\n{_header(corner)}{body}"
+            f"vddr vddr 0 {vdd:g}\nvddc vddc 0 {vdd:g}\nvdda vdda 0 {vdd:g}\n"
+            f".control\nset filetype=binary\nsave {probes}\ndc vfine 0 {FINES - 1} {FINES - 1} vband 0 {BANDS - 1} 1\n"
+            f"write tail.raw {probes}\n.endc\n.end\n")
+
+
+def tail_table(plot):
+    """Tail current at fine 0 and 255 for each band, from the raw file of tail_deck
+
+    The four stages must agree within 0.1%, as they carry one bias.
+    """
+    stages = []
+    for k in range(4):
+        name = TAIL.format(k=k).lower()
+        stages.append(spice.wave(plot, f"i({name})" if f"i({name})" in plot else name))
+    table = np.array(stages)
+    if table.shape != (4, 2 * BANDS) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError(f"the tail run holds {table.shape} currents, not four stages at {2 * BANDS} codes")
+    if np.any(np.ptp(table, axis=0) > 1e-3 * table.mean(axis=0)):
+        raise ValueError("the four ring stages carry different tail currents")
+    return table.mean(axis=0).reshape(BANDS, 2)

@@ -419,13 +419,52 @@ def _aperture_part(folder, corner):
     return {"aperture_ps": width * 1e12, "aperture_centre_ps": centre * 1e12}
 
 
-def _dac_part(folder, corner):
-    spice.run(dac_deck(corner), folder, "dac")
+def dac_table(folder):
+    """Differential threshold, common mode and supply current per code from the DAC run in folder"""
     rows = [line.split() for line in (Path(folder) / "dac.txt").read_text().splitlines()]
     table = np.array([[float(x) for x in row] for row in rows if len(row) == 4 and row[0].isdigit()])
     if table.shape != (64, 4):
         raise ValueError(f"dac.txt holds {table.shape} values, not 64 codes")
-    diff, mid, supply = table[:, 1], table[:, 2], table[:, 3]
+    if not np.array_equal(table[:, 0], np.arange(64)) or not np.all(np.isfinite(table)):
+        raise ValueError("dac.txt does not hold codes 0 to 63 in order with finite values")
+    return table[:, 1], table[:, 2], table[:, 3]
+
+
+def aperture_offset(zero, full, step):
+    """Input offset from the latch's split with no input and the split that a small step adds
+
+    Both splits are read at one instant while the latch is still linear, so
+    the decision is the sign of input + offset.
+    """
+    zero, full, step = (float(v) for v in (zero, full, step))
+    if not all(np.isfinite([zero, full, step])) or full == 0 or step == 0:
+        raise ValueError("the splits and the step must be finite and the step's split nonzero")
+    if abs(zero) >= abs(full):
+        raise ValueError("the offset reaches the step's size, where the split is no longer linear")
+    return step * zero / full
+
+
+def input_offset(folder, corner=None, step_mv=2.0):
+    """Systematic input offset of the sampler from the aperture run in folder"""
+    plot = spice.read_raw(Path(folder) / "aperture.raw")
+    time = spice.wave(plot, "time")
+    vdd = kit.vdd(corner)
+    edge = crossings(time, spice.wave(plot, "v(kzero)"), vdd / 2, "rise")[-1]
+
+    def split(name):
+        return spice.wave(plot, f"v(x{name}.on)") - spice.wave(plot, f"v(x{name}.op)")
+
+    zero = split("zero")
+    full = split("dc") - zero
+    grown = np.flatnonzero((np.abs(full) > 0.05) & (time > edge))
+    if grown.size == 0:
+        raise ValueError("the latch never resolved the step")
+    return aperture_offset(zero[grown[0]], full[grown[0]], step_mv * 1e-3)
+
+
+def _dac_part(folder, corner):
+    spice.run(dac_deck(corner), folder, "dac")
+    diff, mid, supply = dac_table(folder)
     monotonic, step = dac_linearity(np.arange(64), diff)
     return {"dac_monotonic": monotonic, "dac_step_mv": step * 1e3, "dac_full_scale_mv": diff[-1] * 1e3,
             "dac_zero_mv": diff[0] * 1e3, "dac_common_mode_v": float(np.mean(mid)),

@@ -1,0 +1,524 @@
+"""Link model parameters"""
+import json
+import os
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from support import channel, clocking, ffe, kit, lane, prbs, ring, sampler, spice
+
+UI = 500e-12
+
+# Runs of the blocks bench that are read back, in the folders slice.py gives them
+CELL_RUN = Path("cell")
+APERTURE_RUN = Path("sampler") / "aperture"
+DAC_RUN = Path("sampler") / "dac"
+
+# Tap codes of the pulse run and of the reference weights
+MAIN_CODE = 24
+POST_CODE = 8
+FULL = 31
+TAPS = 32
+
+# DC transfers over x0's swing and the two points of each weight
+SWEEP = 0.6
+SWEEP_STEP = 0.02
+WEIGHT_POINT = 0.02
+
+# Step at x0: small enough to stay linear, edge short against a cell's 83 ps
+STEP = 0.02
+STEP_EDGE = 5e-12
+STEP_AT = 0.5e-9
+STEP_DT = 1e-12
+STEP_LENGTH = 2.5e-9
+
+# Pulse at x0
+PULSE_LEAD = 2
+PULSE_DELAY = 0.5e-9
+PULSE_DT = 10e-12
+PULSE_UI = 32
+
+# Clocking half of the lane
+HALF_LANE_SETTLE = 10e-9
+HALF_LANE_STOP = 20e-9
+
+# Threshold code of the runs with an error sampler: the logic's reset code
+THRESHOLD_CODE = 16
+
+# Ring runs beyond the search and the band edges, and the fewest points of the frequency table. A run splitting the
+# widest gap (31 CPU seconds at tt) cuts the log-log interpolation error at band 10 from 0.18% to 0.04%.
+EXTRA_RING_RUNS = 0
+FREQUENCY_POINTS = 4
+
+
+def log(text):
+    print(f"model: {text}", flush=True)
+
+
+# Measurements
+
+def _finite(name, values):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} must be a non-empty 1-D array of finite numbers")
+    return array
+
+
+def two_point_gain(x, y):
+    """Slope between two DC points"""
+    x = _finite("x", x)
+    y = _finite("y", y)
+    if x.size != 2 or y.size != 2 or x[1] == x[0]:
+        raise ValueError("a two-point gain needs two distinct inputs with one output each")
+    return float((y[1] - y[0]) / (x[1] - x[0]))
+
+
+def monotonic(values, rising=True):
+    """True when every step of values is strictly up (or strictly down)"""
+    steps = np.diff(_finite("values", values))
+    if steps.size == 0:
+        raise ValueError("monotonicity needs two or more values")
+    return bool(np.all(steps > 0) if rising else np.all(steps < 0))
+
+
+def response(t, v, start, dt, count, scale=1.0, baseline=0.4e-9):
+    """v on a grid from start, less its mean over the baseline before start, over scale"""
+    t = _finite("t", t)
+    v = _finite("v", v)
+    if t.size != v.size or np.any(np.diff(t) <= 0):
+        raise ValueError("t must rise and match v")
+    if dt <= 0 or count < 2 or scale == 0 or baseline <= 0:
+        raise ValueError("dt and baseline must be positive, count at least 2 and scale nonzero")
+    before = (t >= start - baseline) & (t < start)
+    if np.count_nonzero(before) < 2:
+        raise ValueError("fewer than two samples in the baseline before start")
+    grid = start + dt * np.arange(count)
+    if grid[-1] > t[-1]:
+        raise ValueError(f"the record ends at {t[-1]:.4g} s, before {grid[-1]:.4g} s")
+    return (np.interp(grid, t, v) - float(np.mean(v[before]))) / scale
+
+
+def offset_ppm(freq, ideal):
+    """Frequency offset in ppm against the run on ideal supplies"""
+    if not (np.isfinite(freq) and np.isfinite(ideal)) or freq <= 0 or ideal <= 0:
+        raise ValueError("frequencies must be positive and finite")
+    return float((freq / ideal - 1) * 1e6)
+
+
+def frequency_table(points):
+    """Tail currents and frequencies of (current, frequency) pairs, sorted by current
+
+    Both must rise together: a ring that slows as its current grows, or two
+    runs at one current, mean a run or a code went wrong.
+    """
+    table = np.array(points, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 4:
+        raise ValueError("the frequency table needs four or more (current, frequency) pairs")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError("currents and frequencies must be positive and finite")
+    table = table[np.argsort(table[:, 0])]
+    if not monotonic(table[:, 0]) or not monotonic(table[:, 1]):
+        raise ValueError("frequency does not rise strictly with tail current")
+    return table[:, 0], table[:, 1]
+
+
+def nearest_codes(factor):
+    """Band and fine code whose nominal tail current is nearest factor, fine farthest from its ends"""
+    best = None
+    for band in range(ring.BANDS):
+        fine = int(round((factor / ring.current_factor(band, 0) - 1) / ring.FINE_SPAN))
+        if 0 <= fine < ring.FINES and (best is None or min(fine, ring.FINES - 1 - fine) > best[2]):
+            best = (band, fine, min(fine, ring.FINES - 1 - fine))
+    if best is None:
+        raise ValueError(f"no band and fine code give {factor:.4f} of the lowest tail current")
+    return best[0], best[1]
+
+
+def gap_codes(codes, count):
+    """Codes that split the widest gaps in nominal tail current between measured codes"""
+    levels = sorted({float(np.log(ring.current_factor(b, f))) for b, f in codes})
+    if len(levels) < 2:
+        raise ValueError("gaps need two or more distinct measured codes")
+    chosen = []
+    for _ in range(count):
+        k = int(np.argmax(np.diff(levels)))
+        band, fine = nearest_codes(float(np.exp((levels[k] + levels[k + 1]) / 2)))
+        level = float(np.log(ring.current_factor(band, fine)))
+        if level in levels:
+            raise ValueError(f"band {band} fine {fine} is measured already")
+        chosen.append((band, fine))
+        levels = sorted(levels + [level])
+    return chosen
+
+
+def tail_at(table, band, fine):
+    """Tail current at (band, fine) on the line between the band's fine 0 and fine 255
+
+    The fine DAC adds equal units, so the line holds within 60 ppm of current
+    at every code (tt), and the model maps codes to current the same way.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.shape != (ring.BANDS, 2) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError("the tail table must hold positive currents at fine 0 and 255 for 16 bands")
+    ring.bits(band, 4)
+    ring.bits(fine, 8)
+    low, high = table[band]
+    return float(low + (high - low) * fine / (ring.FINES - 1))
+
+
+def check_parameters(params):
+    """Raise on a missing, misshapen or non-monotonic parameter"""
+    def table(name, rising):
+        entry = params[name]
+        x = _finite(f"{name}.in_v", entry["in_v"])
+        y = _finite(f"{name}.out_v", entry["out_v"])
+        if x.size != y.size or x.size < 3 or not monotonic(x) or not monotonic(y, rising):
+            raise ValueError(f"{name} is not a monotonic transfer")
+
+    def wave(name):
+        if not params[name]["dt_s"] > 0 or _finite(f"{name}.volts", params[name]["volts"]).size < 2:
+            raise ValueError(f"{name} needs a positive step and two or more points")
+
+    def sized(name, values, size):
+        array = _finite(name, values)
+        if array.size != size:
+            raise ValueError(f"{name} has {array.size} values, not {size}")
+        return array
+
+    try:
+        if not params["corner"] in kit.CORNERS or not params["source"] or params["ui_s"] != UI:
+            raise ValueError("corner, source or ui_s is wrong")
+        for name in ("x0_pulse", "main_step", "post_step"):
+            wave(name)
+        table("line", True)
+        table("main_tap", True)
+        table("post_tap", False)
+        sized("main_weight", params["main_weight"], TAPS)
+        if np.any(sized("post_weight", params["post_weight"], TAPS) > 0):
+            raise ValueError("post_weight holds a positive weight")
+        held = params["sampler"]
+        sized("sampler.offset_v", held["offset_v"], 8)
+        if not (held["aperture_centre_s"] > 0 and held["aperture_width_s"] > 0):
+            raise ValueError("the aperture must have a positive centre and width")
+        if list(params["threshold"]["codes"]) != list(range(64)):
+            raise ValueError("threshold.codes must be 0 to 63")
+        if not monotonic(sized("threshold.volts", params["threshold"]["volts"], 64)):
+            raise ValueError("threshold.volts is not monotonic")
+        clock = params["ring"]
+        low = sized("ring.tail_fine0_a", clock["tail_fine0_a"], 16)
+        high = sized("ring.tail_fine255_a", clock["tail_fine255_a"], 16)
+        if np.any(low <= 0) or np.any(high <= low):
+            raise ValueError("ring tails must be positive and rise with the fine code")
+        current, _ = frequency_table(list(zip(clock["freq_current_a"], clock["freq_hz"])))
+        if current[0] > low[0] * (1 + 1e-6) or current[-1] < high[-1] * (1 - 1e-6):
+            raise ValueError("the frequency table does not span band 0 fine 0 to band 15 fine 255")
+        if not np.isfinite(clock["supply_offset_ppm"]) or not 0 <= clock["offset_band"] < 16 \
+                or not 0 <= clock["offset_fine"] < 256:
+            raise ValueError("the supply offset or its codes are out of range")
+    except (KeyError, TypeError) as err:
+        raise ValueError(f"model parameters: missing or garbled entry {err}") from err
+
+
+# Runs
+
+def run(deck, folder, name, timeout=1800):
+    """Run one deck as spice.run does; return its log and the run's own CPU seconds
+
+    Runs overlap in threads, so each ngspice is reaped with wait4 to read its
+    own CPU time rather than the total of this process's children.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=dict(os.environ, HOME=str(folder)),
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    timer = threading.Timer(timeout, proc.kill)
+    timer.start()
+    try:
+        output = proc.stdout.read()
+        _, status, usage = os.wait4(proc.pid, 0)
+    finally:
+        timer.cancel()
+        proc.stdout.close()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    log_path = folder / f"{name}.log"
+    log_path.write_text(output)
+    bad = [line for line in output.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
+           or "timestep too small" in line.lower()]
+    text = output.lower()
+    if proc.returncode != 0 or bad or "no such" in text and "error" in text:
+        tail = "\n".join((bad or output.splitlines())[-15:])
+        raise spice.SimulationError(f"{path} failed (exit {proc.returncode}):\n{tail}")
+    return log_path, usage.ru_utime + usage.ru_stime
+
+
+def tail_currents(folder):
+    """Ring stage tail current at fine 0 and 255 of every band, from one DC run of ring_bias"""
+    log("ring_bias DC run over the bands at fine 0 and 255")
+    _, cpu = run(ring.tail_deck(), folder, "tail")
+    return ring.tail_table(spice.read_raw(Path(folder) / "tail.raw")), cpu
+
+
+def ring_frequency(folder, band, fine):
+    """One ring run on ideal supplies, as the search runs it"""
+    log(f"ring run at band {band} fine {fine}")
+    _, cpu = run(ring.frequency_deck(band, fine), folder, "ring")
+    freq = ring.frequency_from_raw(Path(folder) / "ring.raw")
+    log(f"band {band} fine {fine}: {freq / 1e6:.3f} MHz")
+    return freq, cpu
+
+
+def _ffe_bias(vdd, band, fine):
+    """Ideal supplies, the ring's bias at the codes and the buffer's bias diode"""
+    return (f"vdda vdda 0 {vdd:g}\nvddc vddc 0 {vdd:g}\niref vddc iref 50u\n"
+            + ffe.code_sources("b", band, 4, vdd) + ffe.code_sources("f", fine, 8, vdd)
+            + "xrb iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 rvbn rvbp iffe ibuf vddc 0 ring_bias\n"
+            + "xbufdiode ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=0.35 nf=1 ad=1.218 as=1.218 "
+              "pd=8.98 ps=8.98\n")
+
+
+def operating_point(folder, codes):
+    """x0 and y0 common modes of the front end with no differential input"""
+    vdd = kit.vdd()
+    body = ffe.front_end(vdd, MAIN_CODE, POST_CODE, codes["band"], codes["fine"], False)
+    control = "alter vstep dc = 0\nop\nprint v(x0p) v(x0n) v(y0p) v(y0n)\n"
+    log("front-end operating point")
+    log_path, cpu = run(ffe.deck("front-end operating point", body, control, False, None), folder, "op")
+    found = spice.measures(log_path)
+    missing = [k for k in ("v(x0p)", "v(x0n)", "v(y0p)", "v(y0n)") if k not in found]
+    if missing:
+        raise spice.SimulationError(f"the operating point printed no {missing}")
+    x0 = (found["v(x0p)"] + found["v(x0n)"]) / 2
+    y0 = (found["v(y0p)"] + found["v(y0n)"]) / 2
+    log(f"x0 common mode {x0:.3f} V, y0 {y0:.3f} V")
+    return (x0, y0), cpu
+
+
+def _x0_core(vdd, codes, x0_cm, drive):
+    """ffe_core on the ring's bias with x0 driven about its common mode by node d
+
+    The tap codes follow the whole volts of sources vmain and vpost.
+    """
+    # Use the sparse solver: under KLU every DC point falls back to gmin stepping at tt, and with idle samplers on
+    # y0 a transient takes 15 times as long
+    return (".option sparse\n" + _ffe_bias(vdd, codes["band"], codes["fine"])
+            + f"vcm xcm 0 {x0_cm:.6g}\n{drive}\nex0p x0p xcm d 0 0.5\nex0n x0n xcm d 0 -0.5\n"
+            + "vmain maincode 0 0\nvpost postcode 0 0\n"
+            + ring.swept_code("m", 5, "maincode", vdd) + ring.swept_code("q", 5, "postcode", vdd)
+            + "xffe x0p x0n y0p y0n iffe m0 m1 m2 m3 m4 q0 q1 q2 q3 q4 vdda 0 ffe_core\n")
+
+
+def _codes(main, post):
+    return f"alter vmain dc = {main}\nalter vpost dc = {post}\n"
+
+
+def ffe_transfers(folder, codes, x0_cm):
+    """Large-signal transfers of each tap and the weight of every code, x0 to y0"""
+    vdd = kit.vdd()
+    body = _x0_core(vdd, codes, x0_cm, "vd d 0 0")
+    nodes = "v(x0p) v(x0n) v(y0p) v(y0n)"
+    control = "set filetype=binary\n"
+    for name, main, post in (("main_tap", MAIN_CODE, 0), ("post_tap", 0, FULL)):
+        control += _codes(main, post) + f"dc vd {-SWEEP:g} {SWEEP:g} {SWEEP_STEP:g}\nwrite {name}.raw {nodes}\n"
+    for name, source in (("main_weight", "vmain"), ("post_weight", "vpost")):
+        control += (_codes(0, 0) + f"dc vd {-WEIGHT_POINT:g} {WEIGHT_POINT:g} {2 * WEIGHT_POINT:g} "
+                    f"{source} 0 {TAPS - 1} 1\nwrite {name}.raw {nodes}\n")
+    log(f"FFE DC transfers over +-{SWEEP:g} V at x0 and the weights of every tap code")
+    _, cpu = run(ffe.deck("FFE transfers and weights", body, control, False, None), folder, "dc")
+    result = {}
+    for name in ("main_tap", "post_tap", "main_weight", "post_weight"):
+        plot = spice.read_raw(Path(folder) / f"{name}.raw")
+        x0 = spice.wave(plot, "v(x0p)") - spice.wave(plot, "v(x0n)")
+        y0 = spice.wave(plot, "v(y0p)") - spice.wave(plot, "v(y0n)")
+        if name.endswith("_tap"):
+            result[name] = dict(in_v=x0.tolist(), out_v=y0.tolist())
+            continue
+        if x0.size != 2 * TAPS:
+            raise spice.SimulationError(f"{name} run holds {x0.size} points, not two for each of {TAPS} codes")
+        result[name] = [two_point_gain(x, y) for x, y in zip(x0.reshape(TAPS, 2), y0.reshape(TAPS, 2))]
+    return result, cpu
+
+
+def ffe_steps(folder, codes, x0_cm):
+    """y0 per volt of a small step at x0, main tap alone and post path alone, samplers as loads"""
+    vdd = kit.vdd()
+    low, high = -STEP / 2, STEP / 2
+    drive = (f"vd d 0 pwl(0 {low:g} {STEP_AT - STEP_EDGE / 2:.6g} {low:g} "
+             f"{STEP_AT + STEP_EDGE / 2:.6g} {high:g})")
+    body = _x0_core(vdd, codes, x0_cm, drive)
+    body += "vclk clk 0 0\n" + f"vthr thr 0 {0.55 * vdd:g}\n"
+    body += "".join(f"xs{k} y0p y0n clk sq{k} sqb{k} vddc 0 sampler\n" for k in range(8))
+    body += "xse y0p y0n thr thr clk sq8 sqb8 vddc 0 error_sampler\n"
+    stop = STEP_AT + STEP_LENGTH + 0.05e-9
+    control = "set filetype=binary\n"
+    for name, main, post in (("main_step", MAIN_CODE, 0), ("post_step", 0, FULL)):
+        control += _codes(main, post) + f"tran 1p {stop:.6g} 0 5p\nwrite {name}.raw v(y0p) v(y0n)\n"
+    log(f"y0 steps for {STEP * 1e3:g} mV at x0, main {MAIN_CODE} alone and post {FULL} alone")
+    _, cpu = run(ffe.deck("FFE steps at x0", body, control, True, None), folder, "step")
+    result = {}
+    count = int(round(STEP_LENGTH / STEP_DT))
+    for name in ("main_step", "post_step"):
+        plot = spice.read_raw(Path(folder) / f"{name}.raw")
+        y0 = spice.wave(plot, "v(y0p)") - spice.wave(plot, "v(y0n)")
+        volts = response(spice.wave(plot, "time"), y0, STEP_AT, STEP_DT, count, STEP)
+        result[name] = dict(dt_s=STEP_DT, volts=volts.tolist())
+    return result, cpu
+
+
+def pulse_deck(codes, bits, delay, tstop):
+    """Driver, channel, pads, front end and FFE core on the lane's supplies, saving x0
+
+    The samplers load y0 only, so they are left out: x0 is the same without
+    them, and the run takes half the time.
+    """
+    vdd = kit.vdd()
+    nets = {key: " ".join(lane.code_nets(codes[key], width, high, low))
+            for key, width, high, low in (("main", 5, "vdda", "vssa"), ("post", 5, "vdda", "vssa"),
+                                          ("band", 4, "vddc", "vssc"), ("fine", 8, "vddc", "vssc"))}
+    body = ["xterm pad_p pad_n vcm vdda vssa rx_term",
+            "xbuf pad_p pad_n x0p x0n ibuf vdda vssa rx_buffer",
+            f"xffe x0p x0n y0p y0n iffe {nets['main']} {nets['post']} vdda vssa ffe_core",
+            "xfilter vddc vddr vssc supply_filter",
+            f"xbias iref {nets['band']} {nets['fine']} vbn vbp iffe ibuf vddr vssc ring_bias"]
+    leaves = ["rx_term", "rx_buffer", "ffe_delay", "ffe_bias", "ffe_tap", "ffe_load", "ring_bias", "supply_filter"]
+    return "\n".join([f"* x0 pulse at {kit.corner()}", kit.header() + kit.cells(leaves) + kit.parents(["ffe_core"]),
+                      lane.board(vdd), lane.channel_lines(), channel.driver_lines(bits, UI, delay, idle=False),
+                      "\n".join(body), ".control", "set filetype=binary", "save v(x0p) v(x0n)",
+                      f"tran 1p {tstop:.6g} 0 {lane.MAX_STEP:g}", "write pulse.raw", ".endc", ".end", ""])
+
+
+def x0_pulse(folder, codes):
+    """x0 for one '1' bit amid '0's from the driver, less the all-zero level"""
+    bits = np.zeros(PULSE_LEAD + PULSE_UI, dtype=np.uint8)
+    bits[PULSE_LEAD] = 1
+    start = PULSE_DELAY + PULSE_LEAD * UI
+    tstop = start + PULSE_UI * UI + 0.05e-9
+    log(f"front-end pulse run, main {MAIN_CODE} post {POST_CODE}, {PULSE_UI} UI")
+    deck = pulse_deck(dict(codes, main=MAIN_CODE, post=POST_CODE), bits, PULSE_DELAY, tstop)
+    _, cpu = run(deck, folder, "pulse")
+    plot = spice.read_raw(Path(folder) / "pulse.raw")
+    x0 = spice.wave(plot, "v(x0p)") - spice.wave(plot, "v(x0n)")
+    volts = response(spice.wave(plot, "time"), x0, start, PULSE_DT, int(round(PULSE_UI * UI / PULSE_DT)),
+                     baseline=2 * UI)
+    log(f"x0 pulse peaks at {volts.max() * 1e3:.1f} mV, {np.argmax(volts) * PULSE_DT * 1e12:.0f} ps "
+        f"after the bit leaves the driver, and ends at {volts[-1] * 1e3:.2f} mV")
+    return dict(dt_s=PULSE_DT, volts=volts.tolist()), cpu
+
+
+def half_lane(folder, codes, common_mode):
+    """Ring frequency in the clocking half of the lane, with PRBS7 at the samplers"""
+    bits = prbs.prbs7(int(np.ceil(HALF_LANE_STOP / UI)) + 1, lane.SEED)
+    half_codes = dict(codes, thr=THRESHOLD_CODE)
+    deck = clocking.half_lane_deck(half_codes, common_mode, bits, UI, HALF_LANE_STOP)
+    log(f"clocking half-lane run at band {codes['band']} fine {codes['fine']}, "
+        f"{HALF_LANE_STOP * 1e9:g} ns with PRBS7 at y0")
+    _, cpu = run(deck, folder, "half_lane")
+    plot = spice.read_raw(Path(folder) / "half_lane.raw")
+    time = spice.wave(plot, "time")
+    freq = ring.mean_frequency(time, spice.wave(plot, "v(p0)") - spice.wave(plot, "v(p4)"), HALF_LANE_SETTLE)
+    after = time >= HALF_LANE_SETTLE
+    supply = spice.wave(plot, "v(vddr)") - spice.wave(plot, "v(vssc)")
+    log(f"half lane: {freq / 1e6:.4f} MHz, ring supply {np.mean(supply[after]):.4f} V, "
+        f"{cpu:.0f} CPU seconds")
+    return freq, cpu
+
+
+# Parameters
+
+def measure(folder, codes, results, workers=3, bench="blocks bench"):
+    """Model parameters and the bench's figures from the blocks bench's runs and the model's own
+
+    codes are the ring search's (with its points), results the blocks
+    bench's figures. The front end's operating point runs first, as three
+    runs take its common modes; the other runs are independent and share
+    the workers.
+    """
+    folder = Path(folder)
+    work = folder / "model"
+    corner = kit.corner()
+    band, fine = codes["band"], codes["fine"]
+
+    # Runs of the blocks bench
+    line_in, line_out = ring.cell_transfer(folder / CELL_RUN)
+    threshold, _, _ = sampler.dac_table(folder / DAC_RUN)
+    offset = sampler.input_offset(folder / APERTURE_RUN)
+    measured = {(b, f): freq for b, f, freq in codes["points"]}
+    measured.setdefault((0, 0), results["ring_f_low"])
+    measured.setdefault((ring.BANDS - 1, ring.FINES - 1), results["ring_f_high"])
+    extra = gap_codes(list(measured), max(EXTRA_RING_RUNS, FREQUENCY_POINTS - len(measured)))
+
+    (x0_cm, y0_cm), cpu_op = operating_point(work / "op", codes)
+    jobs = {"half_lane": lambda: half_lane(work / "half_lane", codes, y0_cm),
+            "x0_pulse": lambda: x0_pulse(work / "pulse", codes),
+            "ffe_step": lambda: ffe_steps(work / "step", codes, x0_cm)}
+    for k, (b, f) in enumerate(extra):
+        jobs[f"ring_{k + 1}"] = lambda b=b, f=f, k=k: ring_frequency(work / f"ring{k + 1}", b, f)
+    jobs["ffe_dc"] = lambda: ffe_transfers(work / "dc", codes, x0_cm)
+    jobs["ring_tail"] = lambda: tail_currents(work / "tail")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        done = {name: future.result() for name, future in futures.items()}
+    cpu = {"op": cpu_op, **{name: value[1] for name, value in done.items()}}
+
+    # Frequency against tail current on ideal supplies
+    tails = done["ring_tail"][0]
+    for k, (b, f) in enumerate(extra):
+        measured[(b, f)] = done[f"ring_{k + 1}"][0]
+    current, freq = frequency_table([(tail_at(tails, b, f), value) for (b, f), value in measured.items()])
+    offset_lane = offset_ppm(done["half_lane"][0], codes["freq"])
+    fine0, fine255 = tails[:, 0].tolist(), tails[:, 1].tolist()
+
+    ffe_dc = done["ffe_dc"][0]
+    steps = done["ffe_step"][0]
+    runs = "".join(f", a further ring run at band {b} fine {f}" for b, f in extra)
+    params = {
+        "source": (f"{bench} at {corner}: ring search and band-edge runs{runs} and a "
+                   f"ring_bias DC run on ideal supplies; one clocking half-lane run with PRBS7 at y0 on the "
+                   f"board supplies; a front-end pulse run; FFE DC transfer, weight and step runs with x0 "
+                   f"driven; the delay cell DC run; the sampler aperture run; the threshold DAC run"),
+        "corner": corner,
+        "ui_s": UI,
+        "x0_pulse": done["x0_pulse"][0],
+        "line": {"in_v": line_in.tolist(), "out_v": line_out.tolist()},
+        "main_tap": ffe_dc["main_tap"],
+        "post_tap": ffe_dc["post_tap"],
+        "main_step": steps["main_step"],
+        "post_step": steps["post_step"],
+        "main_weight": ffe_dc["main_weight"],
+        "post_weight": ffe_dc["post_weight"],
+        "sampler": {"aperture_centre_s": results["sampler_aperture_centre_ps"] * 1e-12,
+                    "aperture_width_s": results["sampler_aperture_ps"] * 1e-12,
+                    "offset_v": [offset] * 8},
+        "threshold": {"codes": list(range(64)), "volts": threshold.tolist()},
+        "ring": {"tail_fine0_a": fine0, "tail_fine255_a": fine255,
+                 "freq_current_a": current.tolist(), "freq_hz": freq.tolist(),
+                 "supply_offset_ppm": offset_lane, "offset_band": int(band), "offset_fine": int(fine)},
+    }
+    check_parameters(params)
+    (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+
+    figures = {
+        "main_weight_monotonic": int(monotonic(params["main_weight"])),
+        "post_weight_monotonic": int(monotonic(params["post_weight"], rising=False)),
+        "main_weight_24": params["main_weight"][MAIN_CODE],
+        "post_weight_31": params["post_weight"][FULL],
+        "ring_supply_offset_ppm": offset_lane,
+        "ring_tail_low_ua": fine0[0] * 1e6,
+        "ring_tail_high_ua": fine255[-1] * 1e6,
+        "sampler_offset_uv": offset * 1e6,
+    }
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
+    figures["cpu_s"] = sum(cpu.values())
+    log(f"{figures['cpu_s']:.0f} CPU seconds in {len(cpu)} runs, parameters in {folder / 'params.json'}")
+    return params, figures
+
+
+def model_parameters(folder, codes, results, workers=3):
+    """Every model parameter at this corner, written to params.json in folder"""
+    return measure(folder, codes, results, workers)[0]

@@ -1,0 +1,325 @@
+"""Model parameter measurement tests"""
+import copy
+import math
+
+import numpy as np
+import pytest
+
+from support import clocking, kit, params, ring, sampler
+
+UI = params.UI
+
+
+# Two-point gain and monotonicity
+
+def test_two_point_gain_known_slope():
+    print("two-point gain: slope, either order, factor of 2")
+    assert params.two_point_gain([-0.02, 0.02], [-0.024, 0.024]) == pytest.approx(1.2)
+    assert params.two_point_gain([0.02, -0.02], [0.024, -0.024]) == pytest.approx(1.2)
+    assert params.two_point_gain([-0.02, 0.02], [0.03, -0.03]) == pytest.approx(-1.5)
+    assert params.two_point_gain([-0.01, 0.01], [-0.024, 0.024]) == pytest.approx(2.4)
+
+
+def test_two_point_gain_rejects_garbled_input():
+    print("two-point gain: wrong length, equal inputs, NaN")
+    with pytest.raises(ValueError):
+        params.two_point_gain([-0.02, 0.0, 0.02], [0, 0, 0])
+    with pytest.raises(ValueError):
+        params.two_point_gain([0.02, 0.02], [0.1, 0.2])
+    with pytest.raises(ValueError):
+        params.two_point_gain([-0.02, 0.02], [np.nan, 0.1])
+
+
+def test_monotonic_both_directions():
+    print("monotonic: rising, falling, one dip, a flat step")
+    assert params.monotonic([0.0, 0.06, 0.11, 0.17])
+    assert not params.monotonic([0.0, 0.11, 0.16, 0.27, 0.21])
+    assert params.monotonic([0.0, -0.06, -0.12], rising=False)
+    assert not params.monotonic([0.0, -0.06, -0.12], rising=True)
+    assert not params.monotonic([0.0, 0.1, 0.1, 0.2])
+    with pytest.raises(ValueError):
+        params.monotonic([1.0])
+    with pytest.raises(ValueError):
+        params.monotonic([0.0, np.inf])
+
+
+# Responses on a grid
+
+def first_order(t, start, amplitude, tau, base):
+    return base + np.where(t > start, amplitude * (1 - np.exp(-(t - start) / tau)), 0.0)
+
+
+def test_response_of_a_known_step():
+    print("response: baseline removed, per volt of step, on the grid from the step")
+    t = np.linspace(0, 3e-9, 3001)
+    v = first_order(t, 0.5e-9, 0.024, 100e-12, 0.3)
+    step = params.response(t, v, 0.5e-9, 1e-12, 2000, scale=0.02)
+    assert step[0] == pytest.approx(0.0, abs=1e-9)
+    assert step[100] == pytest.approx(1.2 * (1 - math.exp(-1)), rel=1e-3)
+    assert step[-1] == pytest.approx(1.2, rel=1e-3)
+    halved = params.response(t, v, 0.5e-9, 1e-12, 2000, scale=0.04)
+    assert halved[-1] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_response_keeps_the_sign():
+    print("response: a falling step stays negative")
+    t = np.linspace(0, 3e-9, 3001)
+    v = first_order(t, 0.5e-9, -0.034, 300e-12, 1.38)
+    step = params.response(t, v, 0.5e-9, 1e-12, 2000, scale=0.02)
+    assert step[-1] == pytest.approx(-1.7, rel=2e-3)
+    assert np.all(step <= 1e-12)
+
+
+def test_response_rejects_bad_records():
+    print("response: no baseline, short record, unsorted time, NaN")
+    t = np.linspace(0, 3e-9, 3001)
+    v = first_order(t, 0.5e-9, 0.02, 100e-12, 0.0)
+    with pytest.raises(ValueError):
+        params.response(t, v, 0.0, 1e-12, 100)
+    with pytest.raises(ValueError):
+        params.response(t, v, 0.5e-9, 1e-12, 3000)
+    with pytest.raises(ValueError):
+        params.response(t[::-1], v, 0.5e-9, 1e-12, 100)
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(ValueError):
+        params.response(t, bad, 0.5e-9, 1e-12, 100)
+
+
+# Ring tables
+
+def test_offset_ppm_sign_and_size():
+    print("offset: ppm with its sign")
+    assert params.offset_ppm(497.7e6, 500e6) == pytest.approx(-4600.0)
+    assert params.offset_ppm(500.25e6, 500e6) == pytest.approx(500.0)
+    with pytest.raises(ValueError):
+        params.offset_ppm(0.0, 500e6)
+    with pytest.raises(ValueError):
+        params.offset_ppm(500e6, np.nan)
+
+
+def test_frequency_table_sorts_by_current():
+    print("frequency table: sorted by current, in either order")
+    pairs = [(4.2e-4, 458e6), (5.0e-4, 500e6), (7.1e-4, 588e6), (5.2e-4, 518e6)]
+    for points in (pairs, pairs[::-1]):
+        current, freq = params.frequency_table(points)
+        assert list(current) == sorted(current)
+        assert list(freq) == [458e6, 500e6, 518e6, 588e6]
+
+
+def test_frequency_table_rejects_bad_points():
+    print("frequency table: a slower ring at more current, too few points, NaN")
+    with pytest.raises(ValueError):
+        params.frequency_table([(4.2e-4, 458e6), (5.0e-4, 520e6), (5.2e-4, 518e6), (7.1e-4, 588e6)])
+    with pytest.raises(ValueError):
+        params.frequency_table([(4.2e-4, 458e6), (5.0e-4, 500e6), (7.1e-4, 588e6)])
+    with pytest.raises(ValueError):
+        params.frequency_table([(4.2e-4, 458e6), (5.0e-4, np.nan), (5.2e-4, 518e6), (7.1e-4, 588e6)])
+
+
+def tail_table():
+    low = 4.2e-4 * 1.032 ** np.arange(16)
+    return np.column_stack([low, low * 1.06])
+
+
+def test_tail_at_interpolates_the_fine_code():
+    print("tail at: the line between fine 0 and 255")
+    table = tail_table()
+    assert params.tail_at(table, 0, 0) == pytest.approx(4.2e-4)
+    assert params.tail_at(table, 15, 255) == pytest.approx(table[15, 1])
+    assert params.tail_at(table, 3, 51) == pytest.approx(table[3, 0] * (1 + 0.06 * 51 / 255))
+    with pytest.raises(ValueError):
+        params.tail_at(table, 16, 0)
+    with pytest.raises(ValueError):
+        params.tail_at(table, 0, 256)
+    with pytest.raises(ValueError):
+        params.tail_at(table[:15], 0, 0)
+
+
+def test_gap_codes_split_the_widest_gap():
+    print("gap codes: the widest gap in current is split, in either order")
+    measured = [(0, 0), (5, 74), (5, 76), (15, 255)]
+    for codes in (measured, measured[::-1]):
+        (band, fine), = params.gap_codes(codes, 1)
+        level = math.log(ring.current_factor(band, fine))
+        assert math.log(ring.current_factor(5, 76)) < level < math.log(ring.current_factor(15, 255))
+        middle = (math.log(ring.current_factor(5, 76)) + math.log(ring.current_factor(15, 255))) / 2
+        assert abs(level - middle) < 0.02
+    two = params.gap_codes(measured, 2)
+    assert len(set(two)) == 2
+    assert params.gap_codes(measured, 0) == []
+    with pytest.raises(ValueError):
+        params.gap_codes([(5, 74)], 1)
+
+
+def test_nearest_codes_keep_the_fine_code_central():
+    print("nearest codes: nominal current matched, fine code off its ends")
+    band, fine = params.nearest_codes(ring.current_factor(9, 128))
+    assert ring.current_factor(band, fine) == pytest.approx(ring.current_factor(9, 128), rel=3e-4)
+    assert 64 <= fine <= 191
+    with pytest.raises(ValueError):
+        params.nearest_codes(0.5)
+
+
+def test_mean_frequency_of_a_sine():
+    print("mean frequency: whole periods after settling, start-up ignored")
+    t = np.arange(0, 20e-9, 2e-12)
+    wave = np.sin(2 * np.pi * 497.7e6 * t)
+    wave[t < 4e-9] = np.sin(2 * np.pi * 460e6 * t[t < 4e-9])
+    assert ring.mean_frequency(t, wave, 5e-9) == pytest.approx(497.7e6, rel=2e-6)
+    assert ring.mean_frequency(t, np.sin(2 * np.pi * 250e6 * t), 5e-9) == pytest.approx(250e6, rel=2e-6)
+    with pytest.raises(ValueError):
+        ring.mean_frequency(t, wave, 18e-9)
+
+
+def test_tail_table_from_a_raw_plot():
+    print("tail table: four stages averaged, band by fine 0 and 255")
+    currents = np.repeat(4.2e-4 * 1.032 ** np.arange(16), 2) * np.tile([1.0, 1.06], 16)
+    plot = {f"i({ring.TAIL.format(k=k).lower()})": currents.copy() for k in range(4)}
+    table = ring.tail_table(plot)
+    assert table.shape == (16, 2)
+    assert table[0, 0] == pytest.approx(4.2e-4)
+    assert table[15, 1] == pytest.approx(4.2e-4 * 1.032 ** 15 * 1.06)
+    plot[f"i({ring.TAIL.format(k=2).lower()})"] = currents * 1.01
+    with pytest.raises(ValueError):
+        ring.tail_table(plot)
+    with pytest.raises(ValueError):
+        ring.tail_table({k: v[:30] for k, v in plot.items()})
+    with pytest.raises(KeyError):
+        ring.tail_table({})
+
+
+def test_swept_code_bits():
+    print("swept code: each bit of the whole number of volts, LSB first")
+    lines = ring.swept_code("m", 5, "maincode", 1.8).splitlines()
+    assert [line.split()[1] for line in lines] == [f"m{k}" for k in range(5)]
+    for code in (0, 5, 19.9999, 31):
+        bits = [eval(line.split("v = ", 1)[1].replace("v(maincode)", repr(code)), {"floor": math.floor})
+                for line in lines]
+        expected = [1.8 * ((round(code) >> k) & 1) for k in range(5)]
+        assert bits == pytest.approx(expected)
+
+
+# Sampler and threshold
+
+def test_aperture_offset_known_answer():
+    print("aperture offset: split ratio times the step, with its sign")
+    assert sampler.aperture_offset(0.005, 0.05, 2e-3) == pytest.approx(0.2e-3)
+    assert sampler.aperture_offset(-0.005, 0.05, 2e-3) == pytest.approx(-0.2e-3)
+    assert sampler.aperture_offset(0.005, -0.05, 2e-3) == pytest.approx(-0.2e-3)
+    assert sampler.aperture_offset(0.01, 0.05, 2e-3) == pytest.approx(0.4e-3)
+    with pytest.raises(ValueError):
+        sampler.aperture_offset(0.06, 0.05, 2e-3)
+    with pytest.raises(ValueError):
+        sampler.aperture_offset(0.0, 0.0, 2e-3)
+    with pytest.raises(ValueError):
+        sampler.aperture_offset(np.nan, 0.05, 2e-3)
+
+
+def write_dac(folder, rows):
+    text = "Index   diff   mid   supply\n" + "-" * 40 + "\n"
+    text += "".join(f"{k}\t{d:.6e}\t1.2\t2e-05\n" for k, d in rows)
+    (folder / "dac.txt").write_text(text)
+
+
+def test_dac_table_reads_every_code(tmp_path):
+    print("DAC table: 64 codes in order")
+    write_dac(tmp_path, [(k, 5.25e-3 * k) for k in range(64)])
+    diff, mid, supply = sampler.dac_table(tmp_path)
+    assert diff.size == 64 and diff[63] == pytest.approx(0.33075)
+    assert mid[0] == pytest.approx(1.2) and supply[0] == pytest.approx(2e-5)
+
+
+def test_dac_table_rejects_missing_or_garbled_files(tmp_path):
+    print("DAC table: missing file, a missing code, codes out of order")
+    with pytest.raises(FileNotFoundError):
+        sampler.dac_table(tmp_path)
+    write_dac(tmp_path, [(k, 5e-3 * k) for k in range(63)])
+    with pytest.raises(ValueError):
+        sampler.dac_table(tmp_path)
+    write_dac(tmp_path, [(k, 5e-3 * k) for k in [1, 0] + list(range(2, 64))])
+    with pytest.raises(ValueError):
+        sampler.dac_table(tmp_path)
+
+
+# Decks
+
+@pytest.fixture
+def no_kit(monkeypatch):
+    monkeypatch.setattr(kit, "header", lambda name=None: "* header\n")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+
+
+def test_half_lane_deck_connects_the_clocking_half(no_kit):
+    print("half-lane deck: bond wires, 8 buffers, 9 samplers, data at y0 about its common mode")
+    bits = np.array([0, 1, 1, 0, 1], dtype=np.uint8)
+    deck = clocking.half_lane_deck(dict(band=5, fine=74, thr=16), 1.385, bits, UI, 3e-9)
+    lines = deck.splitlines()
+    assert "bondwires" in deck and "xfilter vddc vddr vssc supply_filter" in lines
+    assert sum(line.endswith("clock_buffer") for line in lines) == 8
+    assert sum(line.endswith("vddc vssc sampler") for line in lines) == 8
+    assert any(line.endswith("error_sampler") for line in lines)
+    band = "vddc vssc vddc vssc"
+    fine = "vssc vddc vssc vddc vssc vssc vddc vssc"
+    assert f"xbias iref {band} {fine} vbn vbp iffe ibuf vddr vssc ring_bias" in lines
+    data = [line for line in lines if line.startswith("vyp ")][0]
+    assert "1.4225" in data and "1.3475" in data
+    assert ".ic v(p0)=1.7 v(p4)=1.3" in lines
+
+
+def test_tail_deck_sweeps_bands_and_fine_ends(no_kit):
+    print("tail deck: one DC sweep of fine 0 and 255 inside the 16 bands")
+    deck = ring.tail_deck()
+    assert "dc vfine 0 255 255 vband 0 15 1" in deck
+    assert "vb0 b0 0" not in deck and "bb3 b3 0 v =" in deck and "bf7 f7 0 v =" in deck
+
+
+# Whole parameter set
+
+def valid_parameters():
+    table = tail_table()
+    volts = np.linspace(-0.6, 0.6, 61)
+    return {
+        "source": "test", "corner": "tt", "ui_s": UI,
+        "x0_pulse": {"dt_s": 1e-11, "volts": [0.0, 0.2, 0.05]},
+        "line": {"in_v": volts.tolist(), "out_v": np.tanh(volts).tolist()},
+        "main_tap": {"in_v": volts.tolist(), "out_v": (1.2 * np.tanh(volts)).tolist()},
+        "post_tap": {"in_v": volts.tolist(), "out_v": (-1.7 * np.tanh(volts)).tolist()},
+        "main_step": {"dt_s": 1e-12, "volts": [0.0, 0.5, 1.18]},
+        "post_step": {"dt_s": 1e-12, "volts": [0.0, -0.5, -1.7]},
+        "main_weight": np.linspace(0, 1.6, 32).tolist(),
+        "post_weight": np.linspace(0, -1.7, 32).tolist(),
+        "sampler": {"aperture_centre_s": 1e-10, "aperture_width_s": 4.5e-11, "offset_v": [1e-5] * 8},
+        "threshold": {"codes": list(range(64)), "volts": (5.2e-3 * np.arange(64)).tolist()},
+        "ring": {"tail_fine0_a": table[:, 0].tolist(), "tail_fine255_a": table[:, 1].tolist(),
+                 "freq_current_a": [table[0, 0], 5.0e-4, 5.2e-4, table[15, 1]],
+                 "freq_hz": [458e6, 500e6, 518e6, 588e6],
+                 "supply_offset_ppm": -4612.0, "offset_band": 5, "offset_fine": 74},
+    }
+
+
+def test_check_parameters_accepts_a_whole_set():
+    print("check parameters: a whole set passes")
+    params.check_parameters(valid_parameters())
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("line"),
+    lambda p: p["ring"].pop("supply_offset_ppm"),
+    lambda p: p["sampler"].update(offset_v=[0.0] * 4),
+    lambda p: p["post_weight"].__setitem__(0, 1e-3),
+    lambda p: p["main_weight"].pop(),
+    lambda p: p["threshold"]["volts"].__setitem__(10, 0.0),
+    lambda p: p["post_tap"].update(out_v=p["main_tap"]["out_v"]),
+    lambda p: p["ring"]["freq_hz"].reverse(),
+    lambda p: p["ring"].update(freq_current_a=[5.0e-4, 5.1e-4, 5.2e-4, 7.0e-4]),
+    lambda p: p["ring"].update(offset_band=16),
+    lambda p: p.update(corner="nokit"),
+    lambda p: p["x0_pulse"].update(volts="garbled"),
+])
+def test_check_parameters_rejects_a_bad_entry(change):
+    print("check parameters: a missing, short, garbled or non-monotonic entry fails")
+    bad = copy.deepcopy(valid_parameters())
+    change(bad)
+    with pytest.raises(ValueError):
+        params.check_parameters(bad)
