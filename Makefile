@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 BASE_PYTHON ?= python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: help venv lane blocks tap channel offset ffe_op logic test lint check plots clean netlists cases
+.PHONY: help venv lane lane_reset blocks tap channel offset ffe_op logic test lint check plots clean netlists cases
 
 help:
 	@echo "make lane     run the transistor lane at CORNER (default tt) through signoff sim"
@@ -26,6 +26,10 @@ $(VENV)/.installed: requirements.txt
 lane: venv
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
+# The lane from a plain reset in place of the preload: a listed case that must show errors
+lane_reset: venv
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/slice.py lane_reset
+
 blocks tap channel offset ffe_op logic: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
@@ -38,6 +42,8 @@ check: test
 plots: venv
 	$(PYTHON) benches/plot_channel.py
 	$(PYTHON) benches/plot_lane.py
+	$(PYTHON) benches/plot_training.py
+	$(PYTHON) benches/plot_margin.py
 
 include rtl/rtl.mk
 include benches/cases.mk

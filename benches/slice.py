@@ -133,13 +133,17 @@ def margin_error_pct(model, lane):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane"):
-        sys.exit("usage: slice.py blocks|lane")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane", "lane_reset"):
+        sys.exit("usage: slice.py blocks|lane|lane_reset")
     mode = sys.argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR") or f"build/slice/{mode}/{kit.corner()}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     results, parameters, trained = blocks(folder)
+    if mode == "lane_reset":
+        state = json.loads(Path(trained["trained"]).read_text())
+        aperture = results["sampler_aperture_centre_ps"] * 1e-12
+        results.update(lane.run_reset_case(folder / "reset_run", state, aperture, log=log))
     if mode == "lane":
         state = json.loads(Path(trained["trained"]).read_text())
         codes = state["codes"]

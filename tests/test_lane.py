@@ -94,27 +94,46 @@ def test_circular_offset_sign_and_wrap():
     assert lane.circular_offset([0.98, 0.04], 0.05) == pytest.approx(-0.04, abs=1e-9)
 
 
-# Codes for a tail current
+# Decisions slot by slot
 
-def test_nearest_codes_hits_the_current_and_keeps_room():
-    from support import ring
-    for band, fine in ((0, 128), (5, 40), (10, 250), (15, 128)):
-        factor = ring.current_factor(band, fine)
-        found = lane.nearest_codes(factor)
-        assert abs(ring.current_factor(*found) / factor - 1) <= ring.FINE_SPAN
-        assert 0 <= found[1] <= 255
+def _sampler_waves(bits, first_edge, aperture, vdd=1.8, step=5e-12, skip=()):
+    """Four data clocks a UI apart and their latched decisions of bits (bit k on clock k % 4)."""
+    t = np.arange(0, first_edge + (len(bits) + 8) * UI, step)
+    plot = {"time": t}
+    for k in range(4):
+        edges = first_edge + (np.arange(len(bits)) * UI)[k::4]
+        clock = np.zeros_like(t)
+        q = np.zeros_like(t)
+        for n, edge in zip(range(k, len(bits), 4), edges):
+            if n in skip:
+                continue
+            clock[(t >= edge) & (t < edge + UI)] = vdd
+            q[(t >= edge + 0.4e-9) & (t < edge + 0.4e-9 + 4 * UI)] = vdd * bits[n]
+        plot[f"v(xlane.clk{2 * k})"] = clock
+        plot[f"v(xlane.sq{k})"] = q
+    return t, plot
 
 
-def test_nearest_codes_prefers_the_middle_of_a_fine_range():
-    from support import ring
-    factor = ring.current_factor(5, 128)
-    band, fine = lane.nearest_codes(factor)
-    assert 64 <= fine <= 191
+def test_slot_decisions_read_bits_and_phase():
+    bits = prbs.prbs7(24)
+    first_edge, aperture = 2e-9, 100e-12
+    t, plot = _sampler_waves(bits, first_edge, aperture)
+    slot_start = first_edge + aperture - 0.3 * UI
+    found = lane.slot_decisions(t, plot, slot_start, 20, aperture, 1.8)
+    assert [d[1] for d in found] == [int(b) for b in bits[:20]]
+    assert all(d[0] == pytest.approx(0.3, abs=0.02) for d in found)
 
 
-def test_nearest_codes_refuses_a_current_out_of_range():
-    from support import ring
-    with pytest.raises(ValueError):
-        lane.nearest_codes(0.5 * ring.current_factor(0, 0))
-    with pytest.raises(ValueError):
-        lane.nearest_codes(2.0 * ring.current_factor(15, 255))
+def test_slot_decisions_flag_an_empty_slot():
+    bits = prbs.prbs7(24)
+    t, plot = _sampler_waves(bits, 2e-9, 100e-12, skip=(5,))
+    found = lane.slot_decisions(t, plot, 2e-9 + 100e-12 - 0.5 * UI, 20, 100e-12, 1.8)
+    assert found[5] is None
+    assert found[4] is not None and found[6] is not None
+
+
+def test_slot_errors_count_wrong_and_missing_bits():
+    sent = np.array([1, 0, 1, 1, 0, 0])
+    decisions = [(0.5, 1), (0.5, 1), None, (0.5, 1), (0.5, 0), (0.5, 0)]
+    assert lane.slot_errors(decisions, sent, 0, 6) == 2
+    assert lane.slot_errors(decisions, sent, 3, 3) == 0

@@ -1,17 +1,23 @@
 """Transistor lane decks and their analysis"""
 import json
 import os
+import resource
 from pathlib import Path
 
 import numpy as np
 
-from support import channel, kit, measure, prbs, spice
+from support import channel, cosim, kit, measure, prbs, spice
 
 UI = 500e-12
 WARMUP = 16
 CHECKED = 127
-FLUSH = 32
 SEED = 0x7F
+
+# Bits after the last checked one: its decision leaves the demux within 9 ns
+FLUSH = 20
+
+# Plain-reset case: bits checked from the first, warm-up included
+RESET_BITS = WARMUP + 8
 
 # Data leaves the driver this long after the start of a snapshot run
 SNAPSHOT_DELAY = 0.5e-9
@@ -19,10 +25,10 @@ SNAPSHOT_DELAY = 0.5e-9
 # Largest time step: edges take 30 to 80 ps, so 10 ps leaves the truncation control in charge
 MAX_STEP = 10e-12
 
-# Hand-set codes for the first lane
-MAIN_CODE = 24
-POST_CODE = 14
-THRESHOLD_CODE = 20
+# A sampler's latch holds its decision this long after the clock edge (clock to q is under 0.6 ns)
+DECISION_READ = 1e-9
+
+TARGET_HZ = 1 / (4 * UI)
 
 LEAVES = ["rx_term", "rx_buffer", "ffe_delay", "ffe_bias", "ffe_tap", "ffe_load", "sampler", "error_sampler",
           "threshold_dac", "ring_stage", "ring_bias", "clock_buffer", "divider", "demux",
@@ -74,16 +80,15 @@ def code_nets(value, width, high, low):
     return [high if (value >> bit) & 1 else low for bit in range(width)]
 
 
-def lane_instance(codes):
-    """The lane with its codes tied to the chip's rails."""
+def lane_instance(codes=None):
+    """The lane with its codes tied to the chip's rails, or on the code nets that the logic drives."""
     nets = ["pad_p", "pad_n", "vdda", "vssa", "vddc", "vssc", "iref"]
-    nets += code_nets(codes["main"], 5, "vdda", "vssa")
-    nets += code_nets(codes["post"], 5, "vdda", "vssa")
-    nets += code_nets(codes["band"], 4, "vddc", "vssc")
-    nets += code_nets(codes["fine"], 8, "vddc", "vssc")
-    nets += code_nets(codes["thr"], 6, "vddc", "vssc")
-    nets += [f"data{k}" for k in range(8)] + [f"edge{k}" for k in range(8)]
-    nets += ["err0", "err1", "clk250", "clk125"]
+    for key, _, width, high, low in cosim.CODES:
+        if codes is None:
+            nets += [f"{key}{k}" for k in range(width)]
+        else:
+            nets += code_nets(codes[key], width, high, low)
+    nets += cosim.LANE_OUTPUTS
     lines = ["xlane"]
     for k in range(0, len(nets), 12):
         lines.append("+ " + " ".join(nets[k:k + 12]))
@@ -105,17 +110,27 @@ def channel_lines():
             + "xline ch_p ch_n pad_p pad_n stripline\nxpads pad_p pad_n pads\n")
 
 
-def lane_deck(codes, bits, delay, tstop, initial=None, idle=True, save=None, raw="lane.raw"):
-    """Whole transistor lane: driver, channel, pads, bond wires and the slice."""
+def lane_deck(codes, bits, delay, tstop, initial=None, idle=True, save=None, raw="lane.raw", logic=None):
+    """Whole transistor lane: driver, channel, pads, bond wires and the slice.
+
+    With logic (d_cosim lines from cosim.deck_lines) the logic drives the
+    code pins and its outputs are traced to logic.vcd; else the codes are
+    tied to the rails.
+    """
     vdd = kit.vdd()
     text = [f"Tautap lane at {kit.corner()}", kit.header(), circuit_lines(["ffe_core", "ring", "lane"]),
             board(vdd), channel_lines(), channel.driver_lines(bits, UI, delay, idle=idle)]
-    text.append(lane_instance(codes))
+    text.append(lane_instance(None if logic else codes))
+    if logic:
+        text.append(logic)
     if initial:
         text.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
     vectors = save or lane_vectors()
     text.append(".control\nset noaskquit\nsave " + " ".join(vectors))
-    text.append(f"tran 1p {tstop:.6g} 0 {MAX_STEP:g}\nwrite {raw}\n.endc\n.end\n")
+    text.append(f"tran 1p {tstop:.6g} 0 {MAX_STEP:g}\nwrite {raw}")
+    if logic:
+        text.append(cosim.trace_command())
+    text.append(".endc\n.end\n")
     return "\n".join(text)
 
 
@@ -124,6 +139,7 @@ def lane_vectors():
              "xlane.clk0", "xlane.clk2", "xlane.clk4", "xlane.clk6", "clk250",
              "xlane.vddr", "vssc", "vdda_board", "vddc_board"]
     nodes += [f"data{k}" for k in range(8)] + [f"xlane.{n}" for n in RING_NODES]
+    nodes += [f"xlane.sq{k}" for k in range(4)]
     return [f"v({n})" for n in nodes] + ["i(vdda_b)", "i(vddc_b)"]
 
 
@@ -193,23 +209,19 @@ def snapshot_nodes():
     return nodes
 
 
-def ring_snapshot(folder, codes, start=None, tstop=26e-9, at=20e-9):
-    """Free-running lane with PRBS7 flowing: its ring state, clk0 phase and frequency.
+def ring_snapshot(folder, codes, tstop=18.5e-9, at=16e-9):
+    """Free-running lane with PRBS7 flowing: its ring state and clk0 phase at one instant.
 
     From a kick the ring and the clock buffers' coupling settle by about
-    15 ns. A start state from an earlier snapshot shortens that. Data leaves
-    the driver at SNAPSHOT_DELAY and reaches the samplers about 8 ns later;
-    the ring is timed from 8 ns before the snapshot to the end of the run,
-    so with data on the supplies, which moves it by up to 660 ppm (sc).
+    15 ns, and data leaving the driver at SNAPSHOT_DELAY reaches the
+    samplers about 8 ns later, so the state is taken at 16 ns with data on
+    the supplies. The run goes on only as far as the next clk0 edge. The
+    ring is timed from 10 ns to the end for the log; the lane run times
+    it properly.
     """
     vdd = kit.vdd()
     nodes = snapshot_nodes()
-    if start:
-        initial = start
-    elif "ring" in standins():
-        initial = {}
-    else:
-        initial = {"xlane.p0": vdd - 0.1, "xlane.p4": vdd - 0.5}
+    initial = {} if "ring" in standins() else {"xlane.p0": vdd - 0.1, "xlane.p4": vdd - 0.5}
     save = [f"v({n})" for n in nodes] + ["v(xlane.clk0)", "v(xlane.p0)", "v(xlane.p4)"]
     bits = prbs.prbs7(int(np.ceil((tstop - SNAPSHOT_DELAY) / UI)) + 2, SEED)
     deck = lane_deck(codes, bits, SNAPSHOT_DELAY, tstop, initial=initial, save=sorted(set(save)),
@@ -219,73 +231,19 @@ def ring_snapshot(folder, codes, start=None, tstop=26e-9, at=20e-9):
     t = spice.wave(plot, "time")
     state = {n: float(np.interp(at, t, spice.wave(plot, f"v({n})"))) for n in nodes}
 
-    # Phase 0 of the ring sets the frequency, clk0 the sampling phase
+    # Phase 0 of the ring for the frequency, clk0 for the sampling phase
     ring = spice.wave(plot, "v(xlane.p0)") - spice.wave(plot, "v(xlane.p4)")
-    periods = np.diff(measure.crossing_times(t, ring, 0.0, direction=+1))
-    late = measure.crossing_times(t, ring, 0.0, direction=+1)[1:] > at - 4 * UI * 4
-    if np.count_nonzero(late) < 3:
+    rises = measure.crossing_times(t, ring, 0.0, direction=+1)
+    rises = rises[rises > at - 6e-9]
+    if rises.size < 3:
         raise ValueError("the ring gave fewer than three periods after settling")
-    period = float(np.mean(periods[late]))
+    period = float((rises[-1] - rises[0]) / (rises.size - 1))
     clk = spice.wave(plot, "v(xlane.clk0)")
     edges = measure.crossing_times(t, clk, vdd / 2, direction=+1)
     edges = edges[edges > at]
     if edges.size < 1:
         raise ValueError("clk0 gave no edge after the snapshot")
     return dict(state=state, first_edge=float(edges[0] - at), period=period)
-
-
-def nearest_codes(factor):
-    """Band and fine code whose tail current is nearest factor, fine kept off its ends."""
-    from support import ring
-
-    best = None
-    for band in range(ring.BANDS):
-        fine = int(round((factor / ring.current_factor(band, 0) - 1) / ring.FINE_SPAN))
-        if not 0 <= fine < ring.FINES:
-            continue
-        room = min(fine, ring.FINES - 1 - fine)
-        if best is None or room > best[2]:
-            best = (band, fine, room)
-    if best is None:
-        raise ValueError(f"no band and fine code give {factor:.4f} of the lowest tail current")
-    return best[0], best[1]
-
-
-def lane_frequency(folder, codes, log=print, target=1 / (4 * UI), tries=5, alpha=None):
-    """Snapshots in the lane's own supply network, moving the codes until the ring fits.
-
-    The ring search runs on ideal supplies, while in the lane the ring sits
-    behind the bond wires and its filter. Each move scales the tail current
-    by the measured error through f ~ I ** alpha: the alpha that the search
-    fitted at this corner (else the nominal one) first, then the slope
-    between the last two snapshots. The band moves too when the fine code
-    would leave its range.
-    """
-    from support import ring
-
-    alpha = ring.ALPHA if alpha is None else alpha
-    snap = ring_snapshot(folder / "snapshot1", codes)
-    error = 1 / (snap["period"] * target) - 1
-    log(f"lane: ring at {1e-6 / snap['period']:.3f} MHz in the lane at band {codes['band']} "
-        f"fine {codes['fine']}, {error * 1e6:.0f} ppm")
-    history = [(ring.current_factor(codes["band"], codes["fine"]), error)]
-    for attempt in range(2, tries + 1):
-        if abs(error) <= 1.5 * ring.ALPHA * ring.FINE_SPAN:
-            break
-        if len(history) >= 2 and history[-1][0] != history[-2][0]:
-            alpha = (history[-1][1] - history[-2][1]) / np.log(history[-1][0] / history[-2][0])
-        factor = history[-1][0] * np.exp(-error / alpha)
-        band, fine = nearest_codes(factor)
-        if (band, fine) == (codes["band"], codes["fine"]):
-            break
-        codes = dict(codes, band=band, fine=fine)
-        snap = ring_snapshot(folder / f"snapshot{attempt}", codes, start=snap["state"],
-                             tstop=24e-9, at=18e-9)
-        error = 1 / (snap["period"] * target) - 1
-        history.append((ring.current_factor(band, fine), error))
-        log(f"lane: ring at {1e-6 / snap['period']:.3f} MHz in the lane at band {band} "
-            f"fine {fine}, {error * 1e6:.0f} ppm")
-    return codes, snap, error
 
 
 def driver_delay(first_edge, aperture, latency, minimum=1e-9):
@@ -331,27 +289,132 @@ def circular_offset(phases, centre):
     return float((mean - centre + 0.5) % 1.0 - 0.5)
 
 
-def run_lane(folder, codes, aperture, log=print, alpha=None):
-    """Snapshot, pulse latency, then the whole lane with PRBS7; figures in a dict."""
+def cpu_seconds():
+    """CPU time of this process and the simulations it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def slot_decisions(t, plot, slot_start, count, aperture, vdd):
+    """Data samplers' decision in each of count bit slots at y0.
+
+    Slot k spans [slot_start + k*UI, slot_start + (k+1)*UI). Each entry is
+    (phase of the decision instant in the slot, in UI, and the bit), or
+    None when no instant or more than one falls in the slot.
+    """
+    instants = []
+    decisions = []
+    for k in range(4):
+        edges = measure.crossing_times(t, spice.wave(plot, f"v(xlane.clk{2 * k})"), vdd / 2, direction=+1)
+        edges = edges[edges + DECISION_READ <= t[-1]]
+        q = measure.sample_levels(t, spice.wave(plot, f"v(xlane.sq{k})"), edges + DECISION_READ)
+        instants.extend(edges + aperture)
+        decisions.extend(q > vdd / 2)
+    instants = np.asarray(instants)
+    decisions = np.asarray(decisions)
+    found = []
+    for k in range(count):
+        start = slot_start + k * UI
+        inside = np.flatnonzero((instants >= start) & (instants < start + UI))
+        if inside.size == 1:
+            found.append((float((instants[inside[0]] - start) / UI), int(decisions[inside[0]])))
+        else:
+            found.append(None)
+    return found
+
+
+def slot_errors(decisions, sent, first, count):
+    """Errors among sent[first:first + count]; a slot with no single decision counts as one."""
+    return sum(1 for k in range(first, first + count)
+               if decisions[k] is None or decisions[k][1] != int(sent[k]))
+
+
+def prepare(folder, codes, sent, aperture, log):
+    """Ring snapshot, pulse latency and the driver's start for the lane runs."""
+    log("lane: one ring snapshot at the trained codes with PRBS7 flowing")
+    started = cpu_seconds()
+    snap = ring_snapshot(folder / "snapshot", codes)
+    snapshot_cpu = cpu_seconds() - started
+    log(f"lane: ring at {1e-6 / snap['period']:.3f} MHz in the snapshot, clk0 first edge "
+        f"{snap['first_edge'] * 1e12:.1f} ps after it ({snapshot_cpu:.0f} CPU seconds)")
+
+    log("lane: pulse response to y0")
+    started = cpu_seconds()
+    pulse = pulse_latency(folder / "frontend", codes, sent)
+    pulse_cpu = cpu_seconds() - started
+    log(f"lane: eye centre {pulse['latency'] * 1e12:.1f} ps after the bit leaves the driver, "
+        f"pattern eye {pulse['height'] * 1e3:.1f} mV ({pulse_cpu:.0f} CPU seconds)")
+
+    delay = driver_delay(snap["first_edge"], aperture, pulse["latency"])
+    return dict(snap=snap, pulse=pulse, delay=delay, snapshot_cpu=snapshot_cpu, pulse_cpu=pulse_cpu)
+
+
+def logic_run(folder, trained, codes, sent, count, setup, preload, sources, log):
+    """The lane with the logic in d_cosim from the snapshot; its waves and the logic's trace.
+
+    The run ends one FLUSH of bits and 1 ns after the eye centre of bit
+    count - 1 at y0. With preload set, a code net at time zero or a first
+    output of the logic that differs from the trained codes raises.
+    """
     folder = Path(folder)
     vdd = kit.vdd()
+    vvp = cosim.build(folder, trained, preload=preload, sources=sources, log=log)
+    delay = setup["delay"]
+    tstop = delay + (count + FLUSH) * UI + setup["pulse"]["latency"] + 1e-9
+    log(f"lane: {sent.size} bits from {delay * 1e12:.1f} ps, run to {tstop * 1e9:.2f} ns with the logic "
+        + ("preloaded" if preload else "from a plain reset"))
+    deck = lane_deck(codes, sent, delay, tstop, initial=setup["snap"]["state"],
+                     save=lane_vectors() + cosim.code_vectors(), logic=cosim.deck_lines(codes, vdd, vvp))
+    started = cpu_seconds()
+    spice.run(deck, folder, "lane")
+    run_cpu = cpu_seconds() - started
+    log(f"lane: {run_cpu:.0f} CPU seconds in the lane run")
+    plot = spice.read_raw(folder / "lane.raw")
+    traces = cosim.read_vcd(folder / "logic.vcd")
+
+    # Codes on the nets at time zero and in the logic's first output
+    start = cosim.codes_from_levels({n: spice.wave(plot, f"v({n})")[0] for n in code_nets_all()}, vdd)
+    first = cosim.traced_codes(traces, cosim.first_output_time(traces))
+    log("lane: codes at time zero " + code_text(start) + ", logic's first output " + code_text(first))
+    if preload:
+        for name, found in (("code nets at time zero", start), ("logic's first output", first)):
+            wrong = {k: (found[k], codes[k]) for k in codes if found[k] != codes[k]}
+            if wrong:
+                raise RuntimeError(f"the {name} differ from the trained codes: "
+                                   + ", ".join(f"{k} {a} against {b}" for k, (a, b) in wrong.items()))
+    return dict(plot=plot, traces=traces, delay=delay, tstop=tstop, run_cpu=run_cpu, start=start, first=first)
+
+
+def code_nets_all():
+    return [f"{key}{k}" for key, _, width, _, _ in cosim.CODES for k in range(width)]
+
+
+def code_text(codes):
+    return ", ".join(f"{k} {v}" for k, v in codes.items())
+
+
+def run_lane(folder, trained, aperture, log=print, sources=None):
+    """The transistor lane with the logic preloaded to its trained state; figures in a dict.
+
+    trained is the training's state (codes and every flip-flop), aperture
+    the data sampler's aperture centre in seconds. The entry "comparison"
+    holds what the model needs to run on the same bits, warm-up and
+    sampling phase.
+    """
+    folder = Path(folder)
+    started = cpu_seconds()
+    vdd = kit.vdd()
+    codes = cosim.trained_codes(trained)
+    cosim.trained_flops(trained)
+    log("lane: trained codes " + code_text(codes))
     total = WARMUP + CHECKED + FLUSH
     sent = prbs.prbs7(total, SEED)
 
-    log("lane: ring snapshots with PRBS7 flowing")
-    codes, snap, ring_error = lane_frequency(folder, codes, log, alpha=alpha)
-    log(f"lane: clk0 first edge {snap['first_edge'] * 1e12:.1f} ps after the snapshot")
-
-    log("lane: pulse response to y0")
-    pulse = pulse_latency(folder / "frontend", codes, sent)
-    log(f"lane: eye centre {pulse['latency'] * 1e12:.1f} ps after the bit leaves the driver, "
-        f"pattern eye {pulse['height'] * 1e3:.1f} mV")
-
-    delay = driver_delay(snap["first_edge"], aperture, pulse["latency"])
-    tstop = delay + total * UI + pulse["latency"] + 1e-9
-    log(f"lane: {total} bits from {delay * 1e12:.1f} ps, run to {tstop * 1e9:.2f} ns")
-    spice.run(lane_deck(codes, sent, delay, tstop, initial=snap["state"]), folder / "lane", "lane")
-    plot = spice.read_raw(folder / "lane" / "lane.raw")
+    setup = prepare(folder, codes, sent, aperture, log)
+    latency = setup["pulse"]["latency"]
+    run = logic_run(folder / "lane", trained, codes, sent, WARMUP + CHECKED, setup, True, sources, log)
+    plot, traces, delay = run["plot"], run["traces"], run["delay"]
     t = spice.wave(plot, "time")
 
     # Compare the demux words with the sent bits
@@ -361,46 +424,124 @@ def run_lane(folder, codes, aperture, log=print, alpha=None):
     log(f"lane: {result['checked']} bits checked, {result['errors']} errors, "
         f"{received.size} bits read")
 
+    # Decisions at the samplers, slot by slot
+    slot_start = delay + latency - UI / 2
+    decisions = slot_decisions(t, plot, slot_start, WARMUP + CHECKED, aperture, vdd)
+    sampler_errors = slot_errors(decisions, sent, WARMUP, CHECKED)
+
     # Eye at y0 over the checked bits
     y = spice.wave(plot, "v(xlane.y0p)") - spice.wave(plot, "v(xlane.y0n)")
-    t_first = delay + WARMUP * UI + pulse["latency"] - UI / 2
+    t_first = slot_start + WARMUP * UI
     opening = measure.eye(t, y, sent[WARMUP:WARMUP + CHECKED], t_first, UI, CHECKED)
 
     # Data sampling instants against the eye centre
-    instants = []
-    for k in (0, 2, 4, 6):
-        edges = measure.crossing_times(t, spice.wave(plot, f"v(xlane.clk{k})"), vdd / 2, direction=+1)
-        instants.extend(edges[(edges > t_first) & (edges < t_first + CHECKED * UI)] + aperture)
-    if len(instants) < CHECKED // 2:
-        raise ValueError("too few data clock edges in the checked window")
-    phases = ((np.array(instants) - t_first) / UI) % 1.0
+    phases = [d[0] for d in decisions[WARMUP:] if d is not None]
+    if len(phases) < CHECKED // 2:
+        raise ValueError("too few data sampling instants in the checked slots")
     offset = circular_offset(phases, opening["centre_ui"])
+
+    # Ring in the lane over the checked bits
+    t_end = t_first + CHECKED * UI
+    ring = spice.wave(plot, "v(xlane.p0)") - spice.wave(plot, "v(xlane.p4)")
+    rises = measure.crossing_times(t, ring, 0.0, direction=+1)
+    rises = rises[(rises >= t_first) & (rises <= t_end)]
+    if rises.size < 10:
+        raise ValueError("the ring gave fewer than ten periods over the checked bits")
+    period = float((rises[-1] - rises[0]) / (rises.size - 1))
+    ring_error = 1 / (period * TARGET_HZ) - 1
 
     # Keep the timing for the eye plot
     (folder / "lane" / "timing.json").write_text(json.dumps(dict(
         t_first=t_first, ui=UI, checked=CHECKED, bits=[int(b) for b in sent[WARMUP:WARMUP + CHECKED]],
-        corner=kit.corner(), codes={k: int(v) for k, v in codes.items()})))
+        corner=kit.corner(), codes=codes)))
 
     # Energy and ring supply over the checked bits
-    t_end = t_first + CHECKED * UI
     energy = measure.energy_per_bit(
         t, [(spice.wave(plot, "v(vdda_board)"), -spice.wave(plot, "i(vdda_b)")),
             (spice.wave(plot, "v(vddc_board)"), -spice.wave(plot, "i(vddc_b)"))],
         t_first, t_end, CHECKED)
     ripple = measure.peak_to_peak(t, spice.wave(plot, "v(xlane.vddr)") - spice.wave(plot, "v(vssc)"),
                                   t_first, t_end)
+
+    # What the logic drove and read
+    end = cosim.codes_from_levels({n: spice.wave(plot, f"v({n})")[-1] for n in code_nets_all()}, vdd)
+    fine = [value for _, value in cosim.traced_history(traces, "fine", 8)]
+    readout = {name: cosim.traced_word(traces, name, width, t[-1]) for name, width in cosim.READOUTS}
+    log("lane: codes at the end " + code_text(end) + f", fine {min(fine)} to {max(fine)} over the run")
+
+    cpu = cpu_seconds() - started
+    log(f"lane: {cpu:.0f} CPU seconds, {cpu / total:.2f} a bit")
+    # Sampling margin at the data samplers' instants, from the first bit's start at the driver
+    checked_bits = [k for k in range(WARMUP, WARMUP + CHECKED) if decisions[k] is not None]
+    instants = np.array([slot_start + (k + decisions[k][0]) * UI for k in checked_bits])
+    signs = 2 * sent[checked_bits].astype(float) - 1
+    margin = float(np.min(measure.sample_levels(t, y, instants) * signs))
+    log(f"lane: sampling margin {margin * 1e3:.1f} mV over {len(checked_bits)} checked bits")
+    comparison = dict(
+        bits=[int(b) for b in sent], warmup=WARMUP, first_checked=WARMUP, checked=CHECKED,
+        checked_bits=checked_bits, instants_ui=[float(x) for x in (instants - delay) / UI],
+        lane_margin_v=margin,
+        decision_phase_ui=[None if d is None else d[0] for d in decisions],
+        phase_reference="0.5 UI is the eye centre of the lane's own pulse response at y0",
+        eye_centre_ui=opening["centre_ui"], aperture_s=aperture, corner=kit.corner(), codes=codes)
+    (folder / "lane" / "comparison.json").write_text(json.dumps(comparison))
     return {
         "bit_errors": result["errors"],
         "bits_checked": result["checked"],
+        "sampler_bit_errors": sampler_errors,
         "ffe_eye_height_mv": opening["height"] * 1e3,
         "ffe_eye_width_ui": opening["width_ui"],
         "sample_offset_ui": abs(offset),
         "energy_pj_per_bit": energy * 1e12,
         "ring_ripple_mvpp": ripple * 1e3,
-        "pulse_eye_mv": pulse["height"] * 1e3,
-        "eye_latency_ps": pulse["latency"] * 1e12,
-        "ring_period_ps": snap["period"] * 1e12,
-        "ring_error_ppm": ring_error * 1e6,
-        "lane_band": codes["band"],
-        "lane_fine": codes["fine"],
+        "pulse_eye_mv": setup["pulse"]["height"] * 1e3,
+        "eye_latency_ps": latency * 1e12,
+        "ring_period_ps": period * 1e12,
+        "ring_error_ppm": (1 / (setup["snap"]["period"] * TARGET_HZ) - 1) * 1e6,
+        "ring_error_run_ppm": ring_error * 1e6,
+        **{f"logic_{key}": value for key, value in end.items()},
+        "logic_fine_min": min(fine),
+        "logic_fine_max": max(fine),
+        "logic_state": readout["state"],
+        "logic_locked": readout["locked"],
+        "prbs_errors": readout["prbs_errors"],
+        "prbs_sync": readout["prbs_sync"],
+        "snapshot_cpu_s": setup["snapshot_cpu"],
+        "pulse_cpu_s": setup["pulse_cpu"],
+        "run_cpu_s": run["run_cpu"],
+        "lane_cpu_s": cpu,
+        "lane_cpu_s_per_bit": cpu / total,
+        "comparison": comparison,
     }
+
+
+def run_reset_case(folder, trained, aperture, log=print, sources=None):
+    """The same lane with the logic from a plain reset; it must show errors within the warm-up bits.
+
+    The snapshot, the operating point and the driver's start are those of
+    the preloaded lane; only the logic's state differs. Errors are counted
+    at the samplers slot by slot, as the demux stream cannot be aligned
+    once the ring has slipped.
+    """
+    folder = Path(folder)
+    started = cpu_seconds()
+    vdd = kit.vdd()
+    codes = cosim.trained_codes(trained)
+    sent = prbs.prbs7(RESET_BITS + FLUSH, SEED)
+    setup = prepare(folder, codes, sent, aperture, log)
+    run = logic_run(folder / "reset", trained, codes, sent, RESET_BITS, setup, False, sources, log)
+    plot = run["plot"]
+    t = spice.wave(plot, "time")
+    slot_start = run["delay"] + setup["pulse"]["latency"] - UI / 2
+    decisions = slot_decisions(t, plot, slot_start, RESET_BITS, aperture, vdd)
+    warm = slot_errors(decisions, sent, 0, WARMUP)
+    errors = slot_errors(decisions, sent, 0, RESET_BITS)
+    end = cosim.codes_from_levels({n: spice.wave(plot, f"v({n})")[-1] for n in code_nets_all()}, vdd)
+    cpu = cpu_seconds() - started
+    log(f"reset: {warm} errors in the {WARMUP} warm-up bits, {errors} in the first {RESET_BITS}; "
+        f"codes at the end {code_text(end)} ({cpu:.0f} CPU seconds)")
+    figures = {"reset_warmup_errors": warm, "reset_errors": errors, "reset_bits": RESET_BITS,
+               **{f"reset_{key}": value for key, value in end.items()}, "reset_cpu_s": cpu}
+    if warm == 0:
+        raise RuntimeError("the lane from a plain reset showed no error within the warm-up bits")
+    return figures
