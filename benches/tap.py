@@ -31,6 +31,7 @@ def main():
     print(f"peaking_code = {taps['peaking_code']}")
     print(f"y0_cm_v = {op['y0_cm_v']:.4f}")
     print(f"y3_cm_v = {op['y3_cm_v']:.4f}")
+    print(f"y0_cm_spread_mv = {op['y0_cm_spread_mv']:.1f}")
     print(f"vds_margin_mv = {op['vds_margin_mv']:.1f}")
     print(f"main_to_post_low_ps = {spread['main_to_post_low_ps']:.2f}")
     print(f"main_to_post_high_ps = {spread['main_to_post_high_ps']:.2f}")

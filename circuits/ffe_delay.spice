@@ -13,9 +13,9 @@ xmbp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 p
 xmdn outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xmdp
 xmbn outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ matches xmbp
 
-* node capacitance
-xmcp vss outp vss vss sky130_fd_pr__nfet_01v8 w=2.255 l=5 nf=1 ad=0.6539 as=0.6539 pd=5.09 ps=5.09 $ gate capacitor, trimmed for 83 ps with the next cell as load
-xmcn vss outn vss vss sky130_fd_pr__nfet_01v8 w=2.255 l=5 nf=1 ad=0.6539 as=0.6539 pd=5.09 ps=5.09 $ matches xmcp
+* node capacitance of the driving node
+xmcp vss inp vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=5 nf=1 ad=0.638 as=0.638 pd=5.0 ps=5.0 $ gate capacitor on the input, trimmed for 83 ps: y0 at the line's end then carries none
+xmcn vss inn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=5 nf=1 ad=0.638 as=0.638 pd=5.0 ps=5.0 $ matches xmcp
 cw_outp outp vss 5f $ wire
 cw_outn outn vss 5f $ wire
 .ends ffe_delay

@@ -33,22 +33,26 @@ xss4 s4 c4 t4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=16 ad=2.32 as=2.61 pd=2
 xsd4 sd cb4 t4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
 
 * signal pairs, one a segment at one current density
-xm10 outn inp s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width; segments 3 and 4 hold 0.097 um a unit, so gm follows the code
-xm20 outp inn s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xm10
-xm11 outn inp s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xm21 outp inn s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xm11
-xm12 outn inp s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xm10 outn inp s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, lengthened to one unit's gm: a short pair this wide compressed 2 to 4 dB at 0.3 V
+xm20 outp inn s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xm10
+xm11 outn inp s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, lengthened to two units' gm
+xm21 outp inn s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xm11
+xm12 outn inp s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, near the 0.39 um of four units
 xm22 outp inn s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xm12
 xm13 outn inp s3 vss sky130_fd_pr__nfet_01v8 w=0.7742 l=0.15 nf=1 ad=0.2245 as=0.2245 pd=2.128 ps=2.128 $ 8 units
 xm23 outp inn s3 vss sky130_fd_pr__nfet_01v8 w=0.7742 l=0.15 nf=1 ad=0.2245 as=0.2245 pd=2.128 ps=2.128 $ matches xm13
-xm14 outn inp s4 vss sky130_fd_pr__nfet_01v8 w=1.548 l=0.15 nf=2 ad=0.2245 as=0.449 pd=2.128 ps=4.257 $ 16 units: main gain near 1.1 at code 24 on y0's load
+xm14 outn inp s4 vss sky130_fd_pr__nfet_01v8 w=1.548 l=0.15 nf=2 ad=0.2245 as=0.449 pd=2.128 ps=4.257 $ 16 units: main gain near 1.2 at code 24 on y0's load at tt
 xm24 outp inn s4 vss sky130_fd_pr__nfet_01v8 w=1.548 l=0.15 nf=2 ad=0.2245 as=0.449 pd=2.128 ps=4.257 $ matches xm14
 
 * dummy pair, each half to both outputs
-xa1 outp inp sd vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ a quarter of the signal pairs' width
-xa2 outn inp sd vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matches xa1
-xb1 outp inn sd vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matches xa1
-xb2 outn inn sd vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matches xa1
+xa1 outp inp sd vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ signal pairs' current density: each half carries a quarter of the tail
+xa2 outn inp sd vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xa1
+xb1 outp inn sd vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xa1
+xb2 outn inn sd vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xa1
+
+* node capacitance of the driving node
+xmcp vss inp vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=5 nf=1 ad=0.638 as=0.638 pd=5.0 ps=5.0 $ the cell's gate capacitor: x3 has no cell input to carry it
+xmcn vss inn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=5 nf=1 ad=0.638 as=0.638 pd=5.0 ps=5.0 $ matches xmcp
 
 cw_cb0 cb0 vss 1f $ wire
 cw_cb1 cb1 vss 1f $ wire

@@ -74,8 +74,8 @@ xmpr fr1 fr1 tr vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=16 ad=0.58 as=0.58 pd
 xmtr tr vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one switch per unit: equal source drop
 xmpr2 fr2 fr1 tr2 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 long units: ratio set by unit count
 xmtr2 tr2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one switch per unit: equal source drop
-xmnf fr2 fr2 sf vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=29 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LSB is 1/4269 of the sum: 157 ppm of frequency where it tunes fastest (ff, band 0)
-xmsf sf vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=29 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one switch per unit: equal source drop
+xmnf fr2 fr2 sf vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LSB is 1/3827 of the sum: wide enough that adjacent bands overlap by 1.3%
+xmsf sf vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=26 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one switch per unit: equal source drop
 cw_fr1 fr1 vss 2f $ wire
 cw_fr2 fr2 vss 2f $ wire
 cw_s4r s4r vss 1f $ wire

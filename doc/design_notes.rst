@@ -196,11 +196,43 @@ Second state of the gain loop
    sign, and the operating point latched there (cell gain 3.05). A start-up pfet now turns the
    output stage off while the replica output sits a threshold below vdd.
 
-Post reach at ss (open)
-   With the cell gain held, the post tap reaches 1.10 times the main tap at ss, against 1.2, and
-   the peaking is 15.7 dB there. At ss the main tap is strong against the cell pair (0.87 of the
-   line's gain, against 0.65 at the other corners), so the fix lies in the tap or the core, not in
-   the bias.
+Post reach at ss
+   With the cell gain held, the post tap reached 1.10 times the main tap at ss. The reach is
+   measured with the main tap at code 0, and there the main tap's dummy pair ran at twice the
+   signal pairs' current density, pulled its source to 0.10 V and starved the tail segments
+   (340 µA against 489 µA at code 24). y0's load, near saturation at ss, then had less current and
+   less resistance, so the post path was measured into a weaker y0 than the main tap. The dummy
+   pair is now at the signal pairs' density (1.5 µm), the reach is 1.42 to 1.50 and y0's common
+   mode moves at most 21 mV with the codes (150 mV before).
+
+Peaking at ss
+   With the reach restored, the peaking at ss was still 15.2 dB. The main tap alone kept only 0.47
+   of its DC gain at 1 GHz, because D6's gate capacitor (75 of y0's 125 fF) sat on a 2.4 kΩ load.
+   Each delay cell's node capacitor now sits at its input instead of its output, and the post tap
+   carries the one for x3, so the six post-path nodes keep their capacitance and y0 carries none.
+   The main tap alone now keeps 0.79 of its DC gain at 1 GHz at ss, and the tap bench gives 19.8 dB.
+
+Post weight steps
+   Segments 0 to 2 of the taps shared minimum-width short pairs, which made the weight
+   non-monotonic (code 16 gave less than code 15) and compressed 2 to 4 dB at 0.3 V. Segments 0
+   and 1 are now longer (0.9 and 0.42 µm) so that each has one unit's gm. Every segment compresses
+   at most 0.7 dB at 0.3 V.
+
+Tap delay at ss (open)
+   With the taps' current conserved, the post step sees the same 2.4 kΩ at y0 as the main step,
+   and the delay at ss rose to 620 ps, 591 ps after the capacitor move and 580 ps after the trim
+   (425 to 575 ps). The delay is about six cell time constants, 95.4 ps at ss against 71.6 ps at
+   ff, a ratio of 1.33, while the window allows 1.35 for the whole path, so no single trim fits
+   both corners. A narrower cell pair (725 and 527 ps), a 5 µm pair (ratio 1.29, but the cell
+   compresses at 0.48 Vppd at ff), 7.5 µm load pfets (cell gain 1.053 at sc, outside the loop's
+   hold), a larger cell diode (583 ps) and a pfet clamp at the tap outputs (581 ps) were tried and
+   none was kept. Meeting it needs the cell's time constant to follow the ring more closely over
+   temperature.
+
+Band overlap
+   The tt model's ring table gave 0.99% between bands 7 and 8, whose current step (3.8%) is
+   larger than the others (about 3.2%). The fine reference diode went from 29 to 26 units, which
+   widens the fine range by 12%, so that every adjacent pair overlaps by more.
 
 Front end and FFE core
 ----------------------
@@ -308,3 +340,111 @@ Eye centre on a flat top
 Eye width at the slot edge
    When the bit slot started inside the eye, the width came out at about half. The zero-level margin
    is now extended one slot either side with the same bit's labels.
+
+Logic
+-----
+
+Fine correction gain
+   The first acquire stepped the fine code by a fixed 3 codes a count, which assumed 156 ppm a
+   code. The ring at tt moves about 115 ppm a code (the model of the tt blocks run), so the
+   corrections fell short and ran out of windows even 0.2% from a band centre. The correction now
+   takes a secant step: the first step uses 4.25 codes a count, and later steps use the count
+   change per code change measured over the last two windows, clamped to half and twice that.
+
+Count quantisation in the secant
+   A window count can read one high or low, and a slope taken over one or two counts pulled the
+   gain to its limits and cost a retry (acquire took 179 µs on synthetic parameters). The slope is
+   now taken only over at least 4 counts, and an error of one count steps by half the gain.
+
+Lock on a slipping loop
+   A loop that slips sweeps the whole UI, so its early and late votes cancel, and the balance of
+   1/16 over 1024 words passed a loop slipping at 1277 ppm (3 to 8% imbalance) while it failed a
+   locked one whose data-dependent jitter biased the balance to 7%. A locked loop samples at the
+   eye centre, where its edge samples sit on the transitions and the votes of a word are mixed,
+   while a slipping loop spends most words where every transition votes the same way. Lock now
+   also needs at most an eighth of the window's words to be one-sided (two or more votes, all
+   agreeing), and the balance limit is 1/4. In a word-level emulation on the tt model a locked
+   loop showed under 1% one-sided words, with and without random jitter, and a loop slipping at
+   ±1277 ppm showed 51 to 56%.
+
+Pull-in from a count's residue
+   With an integrator step of 2^-8 LSB a word, a word-level emulation on the tt model took 180 to
+   190 µs to pull in from 1277 ppm, longer than the lock time-out. The integrator now steps 2^-4
+   LSB a word in lock and halves its step every 256 words down to 2^-8 after lock (gear shifting,
+   as in Van Lombergen, Burst-mode Electronic Equalization for Future Optical Access Networks,
+   section 2.7). The ±1277 ppm hand-overs now pull in within 13 to 14 µs in the RTL.
+
+Post adaptation dither
+   With an accumulator of 16 agreeing signs the post code wandered one code either side of its
+   best value, the last-window check failed and adapt timed out. The accumulator is now 64.
+
+Icarus cost
+   Per-bit loops in the phase detector's and PRBS checker's combinational blocks cost about
+   0.75 ms of CPU a word. Vector operations and an adder tree brought it to about 0.4 ms.
+
+Lost-lock ramp
+   A loop following a frequency ramp leans to one side (a balance of 0.12 at a quarter of the rate
+   the integrator follows, 0.26 at half), so the lost-lock case ramps the ring at a quarter of
+   that rate and checks that lost lock is flagged at the fine code's end.
+
+Jitter-tolerance search
+   After a first failed trial the search reacquired, and the old lock rule passed a slipping loop,
+   so every smaller amplitude failed too and the estimate read 0. Each trial now starts from the
+   trained state, restored by backdoor, and runs a fixed count of words.
+
+Model and its parameters
+------------------------
+
+Non-monotonic tap weights
+   The main tap's weight rose 0.109, 0.159 and 0.268 for codes 1 to 3 and then fell to 0.208 at
+   code 4, because segments 0 to 2 shared minimum-width pairs at two and four times the current
+   density of segments 3 and 4. Longer channels on segments 0 to 2 and a wider dummy pair made
+   the weights monotonic at tt, ss and ff (0.0504 a code at tt).
+
+KLU and DC sweeps
+   Under KLU every DC point of a deck that holds ffe_core or ring_bias falls back on gmin stepping
+   (121 points took 38 s). The sparse solver continues normally at tt and ss, so the FFE DC decks
+   of the model run on it. At ff (−40 °C) every point still falls back under both solvers, even
+   for a source that drives nothing, and the DC deck costs 138 s there. The cause is not found.
+
+Idle samplers under KLU
+   A transient of ffe_core with the nine samplers idle on y0 took 47 CPU s a simulated ns under
+   KLU against 3.3 s under the sparse solver, so the step deck runs on the sparse solver. The
+   clocked half lane runs twice as fast under KLU and stays on it.
+
+Printed values in the log
+   ngspice's gmin-stepping notes can interleave with printed values in the merged log
+   (``6.6953620335e-0Note: ...``). The model's runs read raw files only.
+
+x0 pulse length
+   The channel delays the pulse by 7.4 ns, so a 24 UI record ended at 2.4% of the peak. The pulse
+   run now records 32 UI.
+
+Supply offset of the ring
+   The clocking half-lane run puts the ring 4615 ppm below its ideal-supply frequency at tt, 6228
+   at ss and 5210 at ff (schematic), most of it the supply filter's drop (vddr 15.7 mV below vddc
+   at tt). The model carries it, so the logic's codes land the lane's ring near 500 MHz without a
+   code move.
+
+Lane with the logic
+-------------------
+
+d_cosim outputs at the operating point
+   d_cosim holds every output at 0 through the operating point and sends the logic's time-zero
+   values one delay later, so the analog side would see every code at 0 at time zero. Each code
+   bit now passes a d_dlatch whose initial value is the trained bit, enabled by an output that the
+   logic raises at time zero. The lane then checks that the logic's first outputs equal the trained
+   codes, so the latch cannot hide a preload fault.
+
+Inputs from ngspice at start
+   Icarus's link to ngspice sets every input to 0 at the start, so an rst_n taken from the deck
+   would start asserted. rst_n, hold and the register port are tied inside the lane's wrapper.
+
+Time step with XSPICE devices
+   With any XSPICE device in the deck, ngspice cuts trtol from 7 to 1, which doubled the time
+   points (1892 against 893 in 5 ns at tt). The adc_bridges alone caused it. The logic's deck lines
+   set ``xtrtol=7``, the tolerance every other lane deck uses.
+
+Logic outputs at the end of a run
+   Verilog ``final`` blocks do not run when ngspice ends, so the logic's outputs are read from a
+   VCD written by ``eprvcd``.

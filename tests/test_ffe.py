@@ -50,6 +50,23 @@ def test_smallest_margin_rejects_missing_or_garbled_input():
         ffe.smallest_margin([0.5, np.nan], [0.1, 0.1])
 
 
+def test_spread_mv_is_the_range_in_either_order():
+    assert ffe.spread_mv([1.142, 1.293, 1.2, 1.25]) == pytest.approx(151.0)
+    assert ffe.spread_mv([1.293, 1.25, 1.2, 1.142]) == pytest.approx(151.0)
+    assert ffe.spread_mv([1.3, 1.3]) == 0.0
+
+
+def test_spread_mv_rejects_missing_or_garbled_input():
+    with pytest.raises(ValueError):
+        ffe.spread_mv([1.2])
+    with pytest.raises(ValueError):
+        ffe.spread_mv([])
+    with pytest.raises(ValueError):
+        ffe.spread_mv([1.2, np.nan])
+    with pytest.raises(ValueError):
+        ffe.spread_mv([[1.2, 1.3]])
+
+
 def test_value_at_interpolates_on_rising_and_falling_axes():
     assert ffe.value_at(0.175, [-1, 0, 1], [0, 1, 3]) == pytest.approx(1.35)
     assert ffe.value_at(-0.175, [1, 0, -1], [3, 1, 0]) == pytest.approx(0.825)

@@ -24,7 +24,7 @@ def test_current_factor_ladder():
     assert ring.current_factor(0, 0) == 1.0
     assert ring.current_factor(1, 0) == pytest.approx(30 / 29)
     assert ring.current_factor(8, 0) == pytest.approx(55 / 42)
-    assert ring.current_factor(0, 255) == pytest.approx(1 + 255 * 5 / 21344)
+    assert ring.current_factor(0, 255) == pytest.approx(1 + 255 * 5 / 19136)
     steps = [ring.current_factor(b + 1, 0) / ring.current_factor(b, 0) for b in range(15)]
     assert min(steps) > 1.03 and max(steps) < 1.04
     with pytest.raises(ValueError):

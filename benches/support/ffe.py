@@ -75,6 +75,14 @@ def smallest_margin(vds, vdsat):
     return float(np.min(vds - vdsat))
 
 
+def spread_mv(volts):
+    """Largest less smallest of a set of voltages, in millivolts"""
+    volts = np.asarray(volts, float)
+    if volts.ndim != 1 or volts.size < 2 or not np.all(np.isfinite(volts)):
+        raise ValueError("a spread needs two or more finite voltages")
+    return float((volts.max() - volts.min()) * 1e3)
+
+
 def value_at(x, xs, ys):
     """Linear interpolation of ys(xs) at x, inside the range of a monotonic xs"""
     xs = np.asarray(xs, float)
@@ -328,10 +336,12 @@ def op_figures(folder, corner=None, codes=None):
                 where = int(np.argmin(np.array(vds) - np.array(vdsat)))
                 name = re.sub(r"\.msky130\w*$", "", live[where]).replace("@m.", "")
                 worst_device = f"{name} at main {cases[k][0]} post {cases[k][1]} x0 {level:+.3f} V"
-    print(f"ffe: y0 common mode {min(y0_cm):.3f} to {max(y0_cm):.3f} V, margin {worst * 1e3:.0f} mV"
-          f" at {worst_device}", flush=True)
+    spread = spread_mv(y0_cm)
+    print(f"ffe: y0 common mode {min(y0_cm):.3f} to {max(y0_cm):.3f} V ({spread:.1f} mV over the codes), "
+          f"margin {worst * 1e3:.0f} mV at {worst_device}", flush=True)
     return dict(worst_device=worst_device, y0_cm_v=float(np.mean(y0_cm)), y3_cm_v=float(np.mean(y3_cm)),
-                y0_cm_min_v=min(y0_cm), y3_cm_min_v=min(y3_cm), vds_margin_mv=worst * 1e3)
+                y0_cm_min_v=min(y0_cm), y3_cm_min_v=min(y3_cm), y0_cm_spread_mv=spread,
+                vds_margin_mv=worst * 1e3)
 
 
 def buffer_figures(folder, corner=None, codes=None):

@@ -23,7 +23,10 @@ ALPHA = 0.43
 
 # Nominal tail current against the codes, as the mirrors in ring_bias set it
 BAND_RATIOS = (30 / 29, 46 / 43, 24 / 21, 55 / 42)
-FINE_SPAN = 5 / 21344
+FINE_SPAN = 5 / 19136
+
+# Codes kept clear of either end of the fine range by the ring search
+EDGE = 16
 
 
 def bits(code, count):
@@ -176,7 +179,7 @@ def find_codes(folder, target=500e6, corner=None, runs=5):
     The first run sits mid band and mid fine. The nominal mirror ratios and
     f ~ I ** ALPHA give the band that centres target in its fine span and a fine
     code. Each later run refits the scale (and ALPHA, once two runs lie 2% of
-    current apart), keeps the band while target stays inside its fine span and
+    current apart), keeps the band while target stays EDGE codes inside its fine span and
     otherwise moves to the band that centres it.
     """
     folder = Path(folder)
@@ -196,7 +199,7 @@ def find_codes(folder, target=500e6, corner=None, runs=5):
 
         # Place target on the ladder through this run
         want = current_factor(band, fine) * (target / freq) ** (1 / alpha)
-        if len(measured) == 1 or not current_factor(band, 0) <= want <= current_factor(band, FINES - 1):
+        if len(measured) == 1 or not current_factor(band, EDGE) <= want <= current_factor(band, FINES - 1 - EDGE):
             scale = freq / current_factor(band, fine) ** alpha
             spans = {b: (scale * current_factor(b, 0) ** alpha,
                          scale * current_factor(b, FINES - 1) ** alpha) for b in range(BANDS)}
