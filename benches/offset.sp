@@ -3,17 +3,11 @@ Tautap data sampler input offset
 * supply
 vsup vdd 0 dc {vdd}
 
-* 1.1 V common mode through 50 ohm legs
-vcm cmsrc 0 dc 1.1
-rcm cmsrc cm 25
-ccm cm 0 1p
-vdp inps cm dc 0
-vdn inns cm dc 0
-rp inps inp 50
-rn inns inn 50
+* The clock and the sampler come before y0's network because a sample's mismatch is drawn in
+* instance order, so their draws stay the same when the FFE cells change size.
 
 * 500 MHz clock through two inverters from 50 ps edges
-vck cksrc 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
+vck cksrc 0 pulse(0 {vdd} 0.2n 50p 50p 950p 2n)
 xpc1 ckb cksrc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xnc1 ckb cksrc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc2 clk ckb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=12.32 ps=18.48
@@ -24,18 +18,56 @@ xdut inp inn clk q qb vdd 0 sampler
 xpl ql q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnl ql q 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* differential step in series with y0
+vdp inp y0p dc 0
+vdn inn y0n dc 0
+
+* input buffer current
+ibias vdd ibuf dc 50u $ ring_bias's copy of iref
+
+* FFE bias
+* vbn and vbp are ffe_bias's nominal outputs at tt, ss, sc and ff, from this deck's operating point
+* with ffe_bias in place of the two sources, picked by supply and temperature. They are held by
+* sources because ffe_bias's gain loop does not hold its target under mismatch, which moves y0's
+* common mode by up to 1 V from sample to sample and is listed on its own; this bench measures
+* the sampler at y0's nominal common mode.
+bvbn vbn 0 v = {vdd} < 1.75 ? (temper > 30 ? 0.7625 : 0.7999) : ({vdd} > 1.85 ? 0.7602 : 0.7534)
+bvbp vbp 0 v = {vdd} < 1.75 ? (temper > 30 ? 0.4141 : 0.2416) : ({vdd} > 1.85 ? 0.5298 : 0.4841)
+
+* input buffer at rest, for x0's common mode
+xterm padp padn vcm vdd 0 rx_term
+xbuf padp padn x0p x0n ibuf vdd 0 rx_buffer
+
+* line cell closed on itself, for y1's common mode
+xline y1n y1p y1p y1n vbn vbp vdd 0 ffe_delay
+
+* y0 as in the FFE core, D6 and the main tap at code 24 on D6's load
+xd6 y1p y1n y0p y0n vbn vbp vdd 0 ffe_delay
+xmain x0p x0n y0p y0n vbn 0 0 0 vdd vdd vdd 0 ffe_tap
+cyp y0p 0 80f $ the other eight samplers' inputs
+cyn y0n 0 80f $ as cyp
+
 .control
-* bisect the differential input over +-200 mV, one decision per run
+let input_cm_v = 0
+let y0_offset = 0
+
+* take y0's common mode and its own offset
+op
+let input_cm_v = (v(y0p) + v(y0n)) / 2
+let y0_offset = v(y0p) - v(y0n)
+destroy all
+
+* bisect the sampler's input over +-200 mV, deciding on the second clock edge
 let low = -0.2
 let high = 0.2
 let step = 0
-while step < 16
+while step < 12
   let middle = (low + high) / 2
   let half = middle / 2
   let minus = -half
   alter vdp dc = half
   alter vdn dc = minus
-  tran 5p 4.9n
+  tran 5p 3.1n 0 20p
   let last = length(time) - 1
   let decision = v(q)[last]
   if decision > 0.9
@@ -46,7 +78,10 @@ while step < 16
   destroy all
   let step = step + 1
 end
-let abs_offset_mv = abs(low + high) * 500
+
+* refer the threshold to the sampler's own pins
+let abs_offset_mv = abs((low + high) / 2 + y0_offset) * 1000
+print input_cm_v
 print abs_offset_mv
 .endc
 .end

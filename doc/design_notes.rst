@@ -330,6 +330,34 @@ Inline comments
    A trailing ``*`` comment on a device line made ngspice report an empty netlist. Size reasons are
    written after ``$``.
 
+Offset bench common mode
+   The offset bench biased the sampler at 1.1 V through 50 Ω legs, while y0 sits at the FFE
+   summing load's common mode (1.384 V at tt, 1.129 V at ss, 1.356 V at sc and 1.573 V at ff with
+   the main tap at 24). For the same 30 mismatch draws of the sampler at tt, the worst offset rose
+   from 13.2 mV at 1.1 V to 15.5 mV at y0's common mode through y0's own network. The deck now
+   drives the sampler from a copy of y0's network (D6 and the main tap on D6's load, the input
+   buffer for x0's level), and the clock and sampler come first in it because mismatch is drawn in
+   instance order.
+
+FFE gain loop under mismatch (open)
+   With ffe_bias in the offset deck, its replica's gain settled anywhere from 0.48 to 1.59 over 30
+   mismatch samples at tt, against its target of 1.02, and y0's common mode from 0.59 to 1.62 V
+   (the sampler's offset read 209 mV at 0.59 V). The loop compares levels near 1.6 V through
+   resistor sums against a 62 mV replica step, so 3 mV of amplifier offset or 1% in one summing
+   resistor moves the gain by 10 to 15%. The offset deck holds vbn and vbp at ffe_bias's nominal
+   outputs for each corner, so it measures the sampler alone. The loop needs a larger replica step,
+   larger devices and wider resistors, and a row of its own over mismatch samples.
+
+Data's pull on the ring
+   Clocking half-lane runs at sc give −40 ppm for PRBS7 against rest, with 0.1 ps of clock-buffer
+   delay between them. Splitting the supplies one at a time puts that residue on the samplers' and
+   demux's current on the shared clock supply (samplers and demux on their own supply: +6 ppm;
+   clock buffers on their own: −20 ppm; the ring on its own ground wire: −61 ppm). In every run
+   the first 8 ns ran up to 15,000 ppm slow while the clock buffers' coupled bias and the supply
+   network settled, so the first lane's 660 ppm and 18 ps compared that start-up with the settled
+   ring. No coupling path was removed, and the model's supply offset, taken with PRBS7 flowing,
+   carries the −40 ppm.
+
 Measurements
 ------------
 
