@@ -358,6 +358,30 @@ Data's pull on the ring
    ring. No coupling path was removed, and the model's supply offset, taken with PRBS7 flowing,
    carries the −40 ppm.
 
+Crossed corners
+---------------
+
+Each block's shortest bench ran once, outside CI, at six crossings of process, supply,
+temperature and passives that the specification's ranges allow: ff at 1.71 V and 105 °C with
+res and cap low, ss at 1.89 V and −40 °C with res and cap high, ss with res and cap low and ff
+with res and cap high at their own corners' supply and temperature, and tt at 1.71 V and 105 °C
+(high) and at 1.89 V and −40 °C (low). Every project row held at those six on the committed
+circuits of that time, with near misses on band_margin_low (3.03% and 3.36%) and the termination
+(82.75 Ω). Two cases fail and stand in ``signoff/pending``.
+
+Ring current follows the supply (open)
+   The ring's control current rises about 12% between 1.71 V and 1.89 V (680 ppm a mV at ss,
+   −40 °C), through channel-length modulation in the three l=1 nfet copies of ring_bias, whose
+   drains follow vdd while their reference diodes do not. At sf and at tt, 1.89 V and −40 °C,
+   band 0 at fine 0 reaches 500.0 MHz and 486.0 MHz (band_margin_low 0.0% and 2.80%). No locked
+   corner pairs 1.89 V with sf or tt. Cascoding those copies is the mend to try.
+
+x0 follows the resistor corner (open)
+   x0's common mode follows the rx_buffer's res_high_po loads, 0.1 V higher at res low. At ss
+   with res and cap low, 105 °C, the present FFE has 48.9 mV of headroom (at least 50) and a tap
+   delay of 587.7 ps. A buffer tail current derived from a res_high_po reference is the mend to
+   try.
+
 Measurements
 ------------
 

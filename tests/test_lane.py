@@ -137,3 +137,75 @@ def test_slot_errors_count_wrong_and_missing_bits():
     decisions = [(0.5, 1), (0.5, 1), None, (0.5, 1), (0.5, 0), (0.5, 0)]
     assert lane.slot_errors(decisions, sent, 0, 6) == 2
     assert lane.slot_errors(decisions, sent, 3, 3) == 0
+
+
+# Bench ring and clocked samplers
+
+def test_ring_phase_points_start_at_the_common_level_and_follow_the_phase():
+    print("ring phases: common level until the first crossing, then a sine rising for p0..p3")
+    period = lane.RING_PERIOD
+    for k in range(8):
+        times, volts = lane.ring_phase_points(k, first_rise=50e-12)
+        lag = 50e-12 + k * period / 8
+        crossing = lag % (period / 2)
+        assert times[0] == 0 and volts[0] == lane.RING_COMMON
+        assert times[1] == pytest.approx(crossing) and volts[1] == lane.RING_COMMON
+        assert times[-1] == pytest.approx(crossing + period)
+        top = np.interp(crossing + period / 4, times, volts)
+        sign = 1 if k < 4 else -1
+        assert top - lane.RING_COMMON == pytest.approx(sign * lane.RING_PEAK, rel=1e-6)
+        assert np.interp(crossing + period / 2, times, volts) == pytest.approx(lane.RING_COMMON)
+
+
+def test_ring_phase_points_reject_bad_input():
+    print("ring phases: node 8, a negative start or too few points raise")
+    for args in ((8,), (-1,), (0, -1e-12), (0, 0.0, 0.0), (0, 0.0, 2e-9, 4)):
+        with pytest.raises(ValueError):
+            lane.ring_phase_points(*args)
+
+
+def test_clocked_samplers_as_in_the_lane():
+    print("clocked samplers: 8 buffers on opposite ring nodes, data on even and edge on odd phases")
+    text = lane.clocked_samplers("c0 c1 c2 c3 c4 c5", "vddc", "vssc")
+    lines = text.splitlines()
+    for k in range(8):
+        assert f"xck{k} p{k} p{(k + 4) % 8} clk{k} vddc vssc clock_buffer" in lines
+        source = [line for line in lines if line.startswith(f"vring{k} ")][0]
+        times, _ = lane.ring_phase_points(k)
+        assert source.endswith(f"r={times[-1] - lane.RING_PERIOD:.6g}")
+    data = [line for line in lines if line.startswith("xsd")]
+    edge = [line for line in lines if line.startswith("xse") and not line.startswith("xserr")]
+    assert [line.split()[3] for line in data] == ["clk0", "clk2", "clk4", "clk6"]
+    assert [line.split()[3] for line in edge] == ["clk1", "clk3", "clk5", "clk7"]
+    assert "xdac c0 c1 c2 c3 c4 c5 thrp thrn vddc vssc threshold_dac" in lines
+    assert "xserr y0p y0n thrp thrn clk0 sq8 sqb8 vddc vssc error_sampler" in lines
+
+
+def test_pulse_latency_takes_the_one_run_less_the_zero_run(monkeypatch, tmp_path):
+    print("pulse latency: kickback common to both runs cancels, the known pulse and its latency remain")
+    spu = 50
+    start = lane.PULSE_DELAY + lane.PULSE_LEAD * UI
+    t = np.arange(0, lane.PULSE_DELAY + (lane.PULSE_LEAD + lane.PULSE_SPAN) * UI + 20e-12, 2e-12)
+    kick = 0.01 * np.sign(np.sin(2 * np.pi * t / 250e-12))
+    centre = start + 7.3e-9
+    pulse = 0.2 * np.exp(-((t - centre) / 150e-12) ** 2)
+    runs = {}
+
+    def fake_run(deck, folder, name):
+        runs[name] = deck
+        assert f"write {name}.raw" in deck
+
+    def fake_read(path):
+        level = 1 if str(path).endswith("frontend1.raw") else 0
+        return {"time": t, "v(y0p)": kick + level * pulse / 2, "v(y0n)": -level * pulse / 2}
+
+    monkeypatch.setattr(lane, "frontend_deck", lambda codes, bits, delay, tstop, raw: f"write {raw}\n{bits}")
+    monkeypatch.setattr(lane.spice, "run", fake_run)
+    monkeypatch.setattr(lane.spice, "read_raw", fake_read)
+    bits = prbs.prbs7(lane.WARMUP + lane.CHECKED, lane.SEED)
+    found = lane.pulse_latency(tmp_path, dict(main=24, post=14, band=5, fine=117, thr=24), bits, spu)
+    assert sorted(runs) == ["frontend0", "frontend1"]
+    assert found["main"] == pytest.approx(0.2, abs=1e-3)
+    assert found["peak_latency"] == pytest.approx(7.3e-9, abs=UI / spu)
+    assert found["latency"] == pytest.approx(7.3e-9, abs=UI / spu)
+    assert found["height"] == pytest.approx(0.2, abs=2e-3)

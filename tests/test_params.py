@@ -323,3 +323,58 @@ def test_check_parameters_rejects_a_bad_entry(change):
     change(bad)
     with pytest.raises(ValueError):
         params.check_parameters(bad)
+
+
+# Step runs with clocked samplers
+
+def _step_records(at, gain, kick=0.02, start=0.0, stop=5e-9, dt=1e-12):
+    t = np.arange(start, stop, dt)
+    clocked = kick * np.abs(np.sin(2 * np.pi * t / 250e-12)) ** 8
+    rise = gain * params.STEP * (1 - np.exp(-np.clip(t - at, 0, None) / 80e-12))
+    return (t, clocked + gain * params.STEP / 2 + rise), (t, clocked + gain * params.STEP / 2)
+
+
+def test_step_difference_removes_what_both_runs_share():
+    print("step difference: clocked kickback cancels, 80 ps rise and gain 1.2 remain")
+    at = params.STEP_TIMES[0]
+    run, reference = _step_records(at, 1.2)
+    volts = params.step_difference(run, reference, at)
+    assert volts.size == int(round(params.STEP_LENGTH / params.STEP_DT))
+    assert volts[0] == pytest.approx(0.0, abs=1e-9)
+    assert volts[80] == pytest.approx(1.2 * (1 - math.exp(-1)), rel=1e-3)
+    assert volts[-1] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_step_difference_keeps_sign_and_order():
+    print("step difference: a negative path stays negative, swapped runs flip the sign")
+    at = params.STEP_TIMES[1]
+    run, reference = _step_records(at, -1.7)
+    assert params.step_difference(run, reference, at)[-1] == pytest.approx(-1.7, rel=1e-6)
+    assert params.step_difference(reference, run, at)[-1] == pytest.approx(1.7, rel=1e-6)
+
+
+def test_step_difference_rejects_short_or_garbled_records():
+    print("step difference: a record ending early, a NaN or mismatched lengths raise")
+    at = params.STEP_TIMES[0]
+    run, reference = _step_records(at, 1.2)
+    short = (run[0][:2000], run[1][:2000])
+    with pytest.raises(ValueError):
+        params.step_difference(short, reference, at)
+    late = _step_records(at, 1.2, start=at - 0.1e-9)[0]
+    with pytest.raises(ValueError):
+        params.step_difference(late, reference, at)
+    bad = (run[0], np.where(run[0] > at, np.nan, run[1]))
+    with pytest.raises(ValueError):
+        params.step_difference(bad, reference, at)
+    with pytest.raises(ValueError):
+        params.step_difference((run[0], run[1][:-1]), reference, at)
+
+
+def test_step_drive_steps_at_each_time():
+    print("step drive: x0 rests on vbase, each time has its own edge on its own gain")
+    lines = params.step_drive((1.5e-9, 1.625e-9)).splitlines()
+    assert lines[0] == "vbase s0 0 0"
+    assert lines[1].startswith("vs1 e1 0 pwl(0 0 1.4975e-09 0 1.5025e-09 ")
+    assert lines[2] == "es1 s1 s0 e1 0 1"
+    assert lines[3].startswith("vs2 e2 0 pwl(0 0 1.6225e-09 0 1.6275e-09 ")
+    assert lines[4] == "es2 d s1 e2 0 1"

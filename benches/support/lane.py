@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from support import channel, cosim, kit, measure, prbs, spice
+from support import channel, clocking, cosim, kit, measure, prbs, spice
 
 UI = 500e-12
 WARMUP = 16
@@ -38,6 +38,21 @@ STANDINS = Path(__file__).resolve().parents[1] / "standins"
 PARTS = Path(__file__).resolve().parents[1] / "parts"
 
 RING_NODES = [f"p{k}" for k in range(8)]
+
+# Ring nodes as the lane's ring drives them at tt: a near sine of 0.128 V peak about 1.61 V
+RING_COMMON = 1.61
+RING_PEAK = 0.128
+RING_POINTS = 40
+RING_PERIOD = 4 * UI
+
+# First rise of ring phase 0 through its common level in the runs with a bench ring
+RING_FIRST_RISE = 50e-12
+
+# Pulse runs: PRBS7 bits ahead of the probed bit and the span of its response. The probed bit reaches y0
+# about 6 ns after it leaves the driver, long after the bench ring's clocks have settled.
+PULSE_LEAD = 2
+PULSE_SPAN = 40
+PULSE_DELAY = 0.5e-9
 
 
 def standins():
@@ -143,8 +158,63 @@ def lane_vectors():
     return [f"v({n})" for n in nodes] + ["i(vdda_b)", "i(vddc_b)"]
 
 
-def frontend_deck(codes, bits, delay, tstop):
-    """Driver to y0 with the samplers as idle loads, for the pulse response."""
+def ring_phase_points(k, first_rise=RING_FIRST_RISE, period=RING_PERIOD, points=RING_POINTS):
+    """Times and volts of ring node k: the common level until its first crossing, then one period of sine
+
+    Holding the common level until a crossing starts each clock buffer's
+    coupling capacitor at the charge that whole periods keep, so its
+    100 kohm bias needs no 5 ns to settle. The period repeats from the
+    crossing.
+    """
+    if not 0 <= k < 8 or first_rise < 0 or period <= 0 or points < 8:
+        raise ValueError("ring node, first rise, period or point count out of range")
+    lag = first_rise + k * period / 8
+    half = int(lag // (period / 2))
+    crossing = lag - half * (period / 2)
+    sign = 1.0 if half % 2 == 0 else -1.0
+    steps = np.arange(1, points + 1)
+    times = np.concatenate(([0.0, crossing], crossing + steps * period / points))
+    volts = np.concatenate(([RING_COMMON, RING_COMMON],
+                            RING_COMMON + sign * RING_PEAK * np.sin(2 * np.pi * steps / points)))
+    if crossing == 0:
+        times, volts = times[1:], volts[1:]
+    return times, volts
+
+
+def clocked_samplers(thr, supply, ground, first_rise=RING_FIRST_RISE):
+    """Eight ring phases, the lane's clock buffers and every sampler on y0, clocked as in the lane
+
+    Each ring node comes from a sine through the ring node's impedance of
+    the clock buffer bench. Each phase also carries the demux's clock
+    inverter, and phase 0 the divider, so the edges at the samplers have
+    the lane's load. thr holds the threshold DAC's six code nets.
+    """
+    lines = ["* ring phases"]
+    for k in range(8):
+        times, volts = ring_phase_points(k, first_rise)
+        points = " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, volts))
+        repeat = times[-1] - RING_PERIOD
+        lines += [f"vring{k} ring{k} 0 pwl({points}) r={repeat:.6g}",
+                  f"rring{k} ring{k} p{k} {clocking.RING_OHM}",
+                  f"cring{k} p{k} 0 {clocking.RING_NODE_F:g}"]
+    lines += ["", "* phase buffers and their loads"]
+    lines += [f"xck{k} p{k} p{(k + 4) % 8} clk{k} {supply} {ground} clock_buffer" for k in range(8)]
+    for k in range(8):
+        lines += [f"xpk{k} kb{k} clk{k} {supply} {supply} sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 "
+                  "as=0.58 pd=4.58 ps=4.58 $ the demux's clock inverter",
+                  f"xnk{k} kb{k} clk{k} {ground} {ground} sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 "
+                  "as=0.29 pd=2.58 ps=2.58 $ the demux's clock inverter"]
+    lines.append(f"xdiv clk0 clk250 clk125 {supply} {ground} divider")
+    lines += ["", "* samplers"]
+    lines += [f"xsd{k} y0p y0n clk{2 * k} sq{k} sqb{k} {supply} {ground} sampler" for k in range(4)]
+    lines += [f"xse{k} y0p y0n clk{2 * k + 1} sq{k + 4} sqb{k + 4} {supply} {ground} sampler" for k in range(4)]
+    lines += [f"xdac {thr} thrp thrn {supply} {ground} threshold_dac",
+              f"xserr y0p y0n thrp thrn clk0 sq8 sqb8 {supply} {ground} error_sampler"]
+    return "\n".join(lines) + "\n"
+
+
+def frontend_deck(codes, bits, delay, tstop, raw="frontend.raw"):
+    """Driver to y0 with the samplers clocked by a bench ring as in the lane, for the pulse response."""
     vdd = kit.vdd()
     m = " ".join(code_nets(codes["main"], 5, "vdda", "vssa"))
     p = " ".join(code_nets(codes["post"], 5, "vdda", "vssa"))
@@ -157,46 +227,45 @@ def frontend_deck(codes, bits, delay, tstop):
         f"xffe x0p x0n y0p y0n iffe {m} {p} vdda vssa ffe_core",
         "xfilter vddc vddr vssc supply_filter",
         f"xbias iref {b} {f} vbn vbp iffe ibuf vddr vssc ring_bias",
-        f"xdac {t} thrp thrn vddc vssc threshold_dac",
-        "xserr y0p y0n thrp thrn vssc sq8 sqb8 vddc vssc error_sampler",
     ]
-    body += [f"xs{k} y0p y0n vssc sq{k} sqb{k} vddc vssc sampler" for k in range(8)]
     text = [f"Tautap front end at {kit.corner()}", kit.header(), circuit_lines(["ffe_core"]),
             board(vdd), channel_lines(), channel.driver_lines(bits, UI, delay, idle=False),
-            "\n".join(body) + "\n",
+            "\n".join(body) + "\n", clocked_samplers(t, "vddc", "vssc"),
             ".control\nset noaskquit\nsave v(y0p) v(y0n) v(x0p) v(x0n) v(pad_p) v(pad_n)",
-            f"tran 1p {tstop:.6g} 0 {MAX_STEP:g}\nwrite frontend.raw\n.endc\n.end\n"]
+            f"tran 1p {tstop:.6g} 0 {MAX_STEP:g}\nwrite {raw}\n.endc\n.end\n"]
     return "\n".join(text)
 
 
 def pulse_latency(folder, codes, bits_for_eye, samples_per_ui=50):
-    """Delay from a bit's start at the driver to its eye centre at y0."""
-    lead = 12
-    pattern = np.zeros(lead + 40, dtype=np.uint8)
-    pattern[lead] = 1
-    delay = 1e-9
-    tstop = delay + pattern.size * UI
-    spice.run(frontend_deck(codes, pattern, delay, tstop), folder, "frontend")
-    plot = spice.read_raw(Path(folder) / "frontend.raw")
-    t = spice.wave(plot, "time")
-    y = spice.wave(plot, "v(y0p)") - spice.wave(plot, "v(y0n)")
+    """Delay from a bit's start at the driver to its eye centre at y0
 
-    # Subtract the settled 0-level just before the pulse leaves the driver
-    start = delay + lead * UI
-    before = (t > start - 2 * UI) & (t < start)
-    if not before.any():
-        raise ValueError("no settled record before the pulse")
-    base = float(np.mean(y[before]))
-    grid = start + np.arange(0, (pattern.size - lead) * samples_per_ui) * UI / samples_per_ui
-    grid = grid[grid <= t[-1]]
-    pulse = measure.sample_levels(t, y, grid) - base
+    The pulse is the difference of two runs of one PRBS7 stretch whose
+    probed bit is 0 in one and 1 in the other. The samplers then decide on
+    data as in the lane, and their kickback is alike in both runs except
+    where the probed bit turns a decision.
+    """
+    folder = Path(folder)
+    tstop = PULSE_DELAY + (PULSE_LEAD + PULSE_SPAN) * UI
+    records = []
+    for level in (0, 1):
+        bits = prbs.prbs7(PULSE_LEAD + PULSE_SPAN, SEED)
+        bits[PULSE_LEAD] = level
+        name = f"frontend{level}"
+        spice.run(frontend_deck(codes, bits, PULSE_DELAY, tstop, raw=f"{name}.raw"), folder, name)
+        plot = spice.read_raw(folder / f"{name}.raw")
+        records.append((spice.wave(plot, "time"), spice.wave(plot, "v(y0p)") - spice.wave(plot, "v(y0n)")))
+
+    # Take the pulse as the 1-run less the 0-run from the probed bit's start
+    start = PULSE_DELAY + PULSE_LEAD * UI
+    grid = start + np.arange(0, PULSE_SPAN * samples_per_ui) * UI / samples_per_ui
+    grid = grid[grid <= min(t[-1] for t, _ in records)]
+    pulse = measure.sample_levels(*records[1], grid) - measure.sample_levels(*records[0], grid)
     heights = measure.pattern_eye_from_pulse(pulse, samples_per_ui, bits_for_eye, first=WARMUP,
                                                 count=CHECKED)
     best = int(np.argmax(heights))
     peak = int(np.argmax(pulse))
     return dict(latency=best * UI / samples_per_ui, height=float(heights[best]),
-                peak_latency=peak * UI / samples_per_ui, main=float(pulse[peak]),
-                base=base)
+                peak_latency=peak * UI / samples_per_ui, main=float(pulse[peak]))
 
 
 def snapshot_nodes():

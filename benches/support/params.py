@@ -28,12 +28,18 @@ SWEEP = 0.6
 SWEEP_STEP = 0.02
 WEIGHT_POINT = 0.02
 
-# Step at x0: small enough to stay linear, edge short against a cell's 83 ps
-STEP = 0.02
+# Step at x0 of 100 mV, over which both taps keep their slope within 3%, edge short against a cell's 83 ps
+STEP = 0.1
 STEP_EDGE = 5e-12
-STEP_AT = 0.5e-9
 STEP_DT = 1e-12
 STEP_LENGTH = 2.5e-9
+STEP_BASELINE = 0.4e-9
+STEP_MAX = 10e-12
+
+# Steps once the bench ring's clocks have settled, at two times half a firing apart. The samplers fire every
+# 250 ps, so the mean of the two responses cancels the fundamental of their load's variation.
+STEP_TIMES = (1.5e-9, 1.625e-9)
+STEP_LEAVES = ["sampler", "error_sampler", "threshold_dac", "clock_buffer", "divider"]
 
 # Pulse at x0
 PULSE_LEAD = 2
@@ -345,28 +351,71 @@ def ffe_transfers(folder, codes, x0_cm):
     return result, cpu
 
 
+def step_drive(times=STEP_TIMES):
+    """x0's drive d: the level of source vbase and one STEP edge at each time, each edge on its own source's gain
+
+    Every run of the deck keeps the same sources, and so the same time
+    points up to the first edge; a run picks its edge by the gains.
+    """
+    lines = ["vbase s0 0 0"]
+    for k, at in enumerate(times, 1):
+        lines += [f"vs{k} e{k} 0 pwl(0 0 {at - STEP_EDGE / 2:.6g} 0 {at + STEP_EDGE / 2:.6g} {STEP:g})",
+                  f"es{k} {'d' if k == len(times) else f's{k}'} s{k - 1} e{k} 0 1"]
+    return "\n".join(lines)
+
+
+def step_difference(run, reference, at, count=None):
+    """Step response from a run less the reference run of the same deck, per volt at x0
+
+    Both are (time, volts) records of y0; the difference takes out what the
+    clocked samplers add alike to both.
+    """
+    count = int(round(STEP_LENGTH / STEP_DT)) if count is None else count
+    grid = at - STEP_BASELINE + STEP_DT * np.arange(int(round(STEP_BASELINE / STEP_DT)) + count)
+    for t, v in (run, reference):
+        t = _finite("t", t)
+        if t.size != _finite("v", v).size or np.any(np.diff(t) <= 0):
+            raise ValueError("t must rise and match v")
+        if grid[0] < t[0] or grid[-1] > t[-1]:
+            raise ValueError(f"a record from {t[0]:.4g} to {t[-1]:.4g} s does not cover the step at {at:.4g} s")
+    difference = np.interp(grid, *run) - np.interp(grid, *reference)
+    return response(grid, difference, at, STEP_DT, count, STEP, STEP_BASELINE)
+
+
 def ffe_steps(folder, codes, x0_cm):
-    """y0 per volt of a small step at x0, main tap alone and post path alone, samplers as loads"""
+    """y0 per volt of a small step at x0, main tap alone and post path alone, the samplers clocked as in the lane"""
     vdd = kit.vdd()
-    low, high = -STEP / 2, STEP / 2
-    drive = (f"vd d 0 pwl(0 {low:g} {STEP_AT - STEP_EDGE / 2:.6g} {low:g} "
-             f"{STEP_AT + STEP_EDGE / 2:.6g} {high:g})")
-    body = _x0_core(vdd, codes, x0_cm, drive)
-    body += "vclk clk 0 0\n" + f"vthr thr 0 {0.55 * vdd:g}\n"
-    body += "".join(f"xs{k} y0p y0n clk sq{k} sqb{k} vddc 0 sampler\n" for k in range(8))
-    body += "xse y0p y0n thr thr clk sq8 sqb8 vddc 0 error_sampler\n"
-    stop = STEP_AT + STEP_LENGTH + 0.05e-9
+    # Keep KLU here: with the samplers clocked it runs a third faster than the sparse solver
+    body = _x0_core(vdd, codes, x0_cm, step_drive()).replace(".option sparse\n", "")
+    thr = " ".join(lane.code_nets(THRESHOLD_CODE, 6, "vddc", "0"))
+    body += lane.clocked_samplers(thr, "vddc", "0")
+    gains = {"none": (0, 0), "early": (1, 0), "late": (0, 1)}
+    ends = {"none": STEP_TIMES[1], "early": STEP_TIMES[0], "late": STEP_TIMES[1]}
     control = "set filetype=binary\n"
-    for name, main, post in (("main_step", MAIN_CODE, 0), ("post_step", 0, FULL)):
-        control += _codes(main, post) + f"tran 1p {stop:.6g} 0 5p\nwrite {name}.raw v(y0p) v(y0n)\n"
-    log(f"y0 steps for {STEP * 1e3:g} mV at x0, main {MAIN_CODE} alone and post {FULL} alone")
-    _, cpu = run(ffe.deck("FFE steps at x0", body, control, True, None), folder, "step")
+    # Keep y0 below zero, and so below the error threshold, through each step: a sampler whose decision flips
+    # kicks y0 by several millivolts, which no step response can carry
+    for name, main, post, rest in (("main_step", MAIN_CODE, 0, -1.5 * STEP), ("post_step", 0, FULL, STEP / 2)):
+        control += _codes(main, post) + f"alter vbase dc = {rest:g}\n"
+        for case, (early, late) in gains.items():
+            stop = ends[case] + STEP_LENGTH + 0.05e-9
+            control += (f"alter @es1[gain] = {early}\nalter @es2[gain] = {late}\n"
+                        f"tran 1p {stop:.6g} 0 {STEP_MAX:g}\nwrite {name}_{case}.raw v(y0p) v(y0n)\n")
+    log(f"y0 steps for {STEP * 1e3:g} mV at x0, main {MAIN_CODE} alone and post {FULL} alone, "
+        f"samplers clocked, each step at {STEP_TIMES[0] * 1e9:g} and {STEP_TIMES[1] * 1e9:g} ns less a run without")
+    deck = (f"* FFE steps at x0 with clocked samplers\n{kit.header()}{kit.cells(ffe.CORE_LEAVES + STEP_LEAVES)}"
+            f"{kit.parents(['ffe_core'])}\n{body}\n.control\n{control}.endc\n.end\n")
+    _, cpu = run(deck, folder, "step")
     result = {}
-    count = int(round(STEP_LENGTH / STEP_DT))
     for name in ("main_step", "post_step"):
-        plot = spice.read_raw(Path(folder) / f"{name}.raw")
-        y0 = spice.wave(plot, "v(y0p)") - spice.wave(plot, "v(y0n)")
-        volts = response(spice.wave(plot, "time"), y0, STEP_AT, STEP_DT, count, STEP)
+        records = {}
+        for case in gains:
+            plot = spice.read_raw(Path(folder) / f"{name}_{case}.raw")
+            records[case] = (spice.wave(plot, "time"), spice.wave(plot, "v(y0p)") - spice.wave(plot, "v(y0n)"))
+        early = step_difference(records["early"], records["none"], STEP_TIMES[0])
+        late = step_difference(records["late"], records["none"], STEP_TIMES[1])
+        volts = (early + late) / 2
+        log(f"{name}: {volts[-1]:.4f} V/V settled, the two step times differ by at most "
+            f"{np.max(np.abs(early - late)) / np.max(np.abs(volts)) * 100:.2f}% of the peak")
         result[name] = dict(dt_s=STEP_DT, volts=volts.tolist())
     return result, cpu
 
