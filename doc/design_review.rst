@@ -40,8 +40,11 @@ First review
      - Band-only acquisition left the ring up to 1.5% off, which the one-LSB bang-bang loop
        cannot pull in.
      - high
-     - A binary search of the fine code by counting follows the band search.
-     - Not built yet. The logic bench and the ``reset_to_mission`` row come with the logic.
+     - Correction windows of 2048 reference cycles follow the band search (the plan's fine
+       binary search was dropped after P2), and the integrator is gear-shifted in lock.
+     - Logic-bench acquire cases with 500 MHz midway between two band centres and 0.2%, 0.5% and
+       0.9% either side of a centre, the data ±300 ppm off, and row ``reset_to_mission`` from the
+       blocks bench at every corner (model).
    * - R4
      - Six post-path poles and a 6% low cell gain cut the peaking to about 8 dB at ss.
      - high
@@ -49,28 +52,30 @@ First review
        the cell gain holds within ±3%. A replica loop in the FFE bias now sets the loads so that
        a replica cell has a gain of 1.02.
      - Row ``post_reach`` and the six-cell DC gain of the tap bench at every corner, rows
-       ``cell_gain`` and ``ffe_peaking`` (ss and sc). Reach (1.10) and peaking (15.7 dB) still
-       miss at ss in the sign-off run of the README (schematic) and are listed in ``signoff/pending``.
+       ``cell_gain`` and ``ffe_peaking`` (ss and sc). See L2 for the repair at ss.
    * - R5
      - PRBS7 at the pad reaches 0.73 to 0.82 Vppd, which a 0 to +3 dB buffer pushes past the
        line's 0.6 Vppd linear range.
      - medium
      - The buffer attenuates by about 3 dB.
      - The blocks bench prints the delay cell's −1 dB compression from a DC transfer over
-       ±0.6 V at every corner (row ``cell_compression``). The model's use of it comes with the
-       model.
+       ±0.6 V at every corner (row ``cell_compression``), and the model takes each tap path's
+       DC transfer over ±0.6 V at x0 from the same bench.
    * - R6
      - The peak-distortion eye read 23 to 32% below the 127-bit pattern eye, outside the 20%
        agreement limit.
      - high
      - Agreement is taken on the model's pattern eye over the lane's own bits and phase.
-     - Not built yet. The pattern-eye function ``measure.pattern_eye_from_pulse`` is tested now,
-       and the ``model_agreement`` row comes with the model.
+     - Row ``model_agreement`` at every corner: the model's margin on the lane's own bits and
+       sampling instants (``benches/slice.py``), and tests of ``model.eye`` with a pulse whose
+       pattern eye and peak-distortion eye differ.
    * - R7
      - From reset the logic in the lane starts in acquire with unknown bridges.
      - high
      - The logic is preloaded to its trained state before the first time step.
-     - Not built yet. The first lane uses hand-set codes.
+     - The lane bench preloads every flip-flop from the training's snapshot and fails if the codes
+       at time zero, or the logic's first outputs, differ from the trained codes. The plain-reset
+       case is ``make lane_reset`` (not in CI); see ``plain-reset-case`` in ``signoff/pending``.
    * - R8
      - A resistor-loaded ring runs at 0.80 of its tt frequency at ss, beyond the band span.
      - high
@@ -92,7 +97,9 @@ First review
      - Freezing both loop registers in hold leaves 78 to 390 ppm of frequency error.
      - medium
      - Hold freezes the integrator and the post tap and drops the proportional step.
-     - Not built yet. It comes with hold mode.
+     - The logic bench's hold case (model): hold entered from mission with the data 300 ppm off,
+       the drift bounded during hold, no slip after release. The characterisation at every corner
+       stands under ``hold`` in ``signoff/pending``.
    * - R12
      - A whole run costs 80 to 100 CPU minutes.
      - medium
@@ -121,24 +128,25 @@ A second reading of the plan found five more cases. None was simulated by the re
      - failing case
      - severity
      - fix
-     - status
+     - covered by
    * - S1
      - The fine search keeps a bit on a one-count miscount, and later trials cannot undo it, so
        acquisition can end 3000 ppm off and lock takes far longer than 300 µs.
      - high
      - After the search, count over 2048 reference cycles and step the fine code by the measured
        error until the count is within one, in up to three windows.
-     - Not built yet. The rule is part of the logic's description in ``signoff/pending``.
+     - The acquire step corrects by secant steps until the count equals the target, in at most
+       five windows. The logic bench's miscount case disturbs one window's count and must still
+       lock (model).
    * - S2
      - Bands that overlap by 1% of the fine span (400 ppm) leave no room for the data's 300 ppm,
        and a 2 µs count can pick a band that misses 500 MHz.
      - high
      - Adjacent bands overlap by at least 1% in frequency, and the search picks the band that
        leaves 500 MHz farthest from the ends of the fine range.
-     - The ring bias steps the band current geometrically (3.3 to 3.5% a band). The ring search
-       picks the band that centres 500 MHz in its fine range. Development runs of the schematic
-       around the 500 MHz band gave overlaps of 1.38% at tt, 1.08% at ss, 1.00% at sc and 1.74% at
-       ff. No bench measures every band pair yet, so the case stays open in ``signoff/pending``.
+     - The ring bias steps the band current geometrically, and the fine range is 12% wider than
+       in the first lane. The blocks bench gives every adjacent pair's overlap from the model's
+       ring table, and row ``band_overlap`` holds the smallest at 1% at every corner (L10).
    * - S3
      - No launch edge, capture edge or input delay is agreed between the demux and the logic.
      - high
@@ -152,11 +160,144 @@ A second reading of the plan found five more cases. None was simulated by the re
      - high
      - Limit drift at a fixed band to the fine range left after acquisition, and flag lost lock
        in mission.
-     - Not built yet. In the sign-off run of the README the lane settled on band 10 at sc and band
-       11 at ss (schematic), so a fixed band does not follow the whole temperature range. Listed in
+     - Lost lock in mission from the fine code's end and the votes, then reacquisition, is built;
+       the logic bench's lost-lock case ramps the ring until the fine code reaches its end (model).
+       Drift at a fixed band over temperature is not measured and stands under ``ring-drift`` in
        ``signoff/pending``.
    * - S5
      - Leaving a hold entered before adaptation finished goes straight to mission.
      - medium
      - Store the state in which hold was entered and resume it through the lock check.
-     - Not built yet. The rule is part of hold mode's description in ``signoff/pending``.
+     - The sequencer stores the state in which hold was entered and resumes it. The logic bench's
+       hold case enters hold in acquire, lock, adapt and mission (model).
+
+Review of the first lane
+------------------------
+
+The first lane was read as a design review reads it: its netlists, benches, sign-off figures and the
+waveforms of a whole sign-off run at the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The ring search ran on ideal supplies, 4600 ppm away from the same codes in the lane, and
+       PRBS7 on the shared supplies pulled it another 660 ppm at sc, so codes from a model fed by
+       ideal-supply runs would slip 0.9 UI over the lane's bits.
+     - high
+     - The model's ring takes the supply network's offset from one run of the clocking half of the
+       lane with PRBS7 at the samplers, and no step of the lane bench moves a code.
+     - Row ``ring_error`` (the lane's ring at the logic's codes, within ±300 ppm) at every corner.
+       STATUS_L1
+   * - L2
+     - The schematic tap bench gives 15.7 dB of peaking at ss (post reach 1.10), and extraction
+       will cut it further.
+     - high
+     - More post reach at ss, and at least 17 dB on the schematic at ss and sc.
+     - Rows ``ffe_peaking`` and ``post_reach`` at ss and sc. STATUS_L2
+   * - L3
+     - An extracted line with 10 to 20 fF a node would put the tap spacing at ss past 575 ps.
+     - medium
+     - The layout retrims the cell's gate capacitor against the extraction.
+     - Not covered yet. It comes with the drawn FFE core (``ffe-core-layout`` in
+       ``signoff/pending``).
+   * - L4
+     - The lane cost about 7 CPU seconds a bit, most of it in up to five whole-lane snapshots.
+     - medium
+     - One snapshot at the logic's codes, and the lane's own part under 3 CPU seconds a bit.
+     - The lane bench prints its own CPU seconds and CPU seconds a bit, and the README's run-time
+       table. STATUS_L4
+   * - L5
+     - Data on the shared supplies pulled the ring 660 ppm at sc, cause unknown.
+     - medium
+     - Find the path with one development run each and remove it where it is a coupling path.
+     - STATUS_L5
+   * - L6
+     - The offset bench biased the sampler at 1.1 V, not at y0's common mode.
+     - medium
+     - The offset bench biases the sampler at y0's common mode at the corner.
+     - Row ``slicer_offset``. STATUS_L6
+   * - L7
+     - Four netlists are written by generators, the demux as 41 flat copies.
+     - low
+     - Hand-written netlists, the demux a parent of one flip-flop leaf.
+     - Not covered yet. It comes with the hand-written netlists (listed in ``signoff/pending``).
+   * - L8
+     - model/ held the benches' support code.
+     - low
+     - Bench support moved to ``benches/support/``, and ``model/`` holds the link model alone.
+     - The tree. The blocks and channel benches at tt gave the same figures before and after the
+       move.
+   * - L9
+     - A committed plot did not come from the run beside it.
+     - low
+     - Every committed plot is redrawn from the run that the README names.
+     - The README names each plot's run.
+   * - L10
+     - Adjacent bands overlapped by 1.00% at sc with nothing to spare, measured around one band.
+     - medium
+     - The model's ring table gives every adjacent pair's overlap at each corner.
+     - Row ``band_overlap`` (at least 1%) at every corner. STATUS_L10
+   * - L11
+     - The main tap's steered current fell at ss, and y0's common mode moved 150 mV with the code.
+     - medium
+     - The dummy pair at the signal pairs' current density.
+     - Row ``y0_cm_spread`` (at most 30 mV) at every corner, and each tap's weight against code
+       printed by the blocks bench. STATUS_L11
+   * - L12
+     - The tap and channel benches worked in the system's temporary folder.
+     - low
+     - Every bench works in its ``$SIGNOFF_DIR``.
+     - The sign-off run's folder holds every bench's decks and logs.
+   * - L13
+     - A linear model read the eye at ss 25% above the lane.
+     - high
+     - The model carries each tap's measured large-signal transfer, with the samplers as loads.
+     - Row ``model_agreement`` at every corner, and the pattern eye of the lane's own pulse printed
+       beside its eye. STATUS_L13
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A band search at mid fine code can keep a band whose fine range cannot reach 500 MHz.
+     - high
+     - The band above the search's result is counted too, and the nearer count is kept.
+     - Logic-bench cases with 500 MHz at 0.2%, 0.5% and 0.9% on each side of a band centre, and
+       the chosen band with its fine code's distance to the nearer end printed by the blocks bench
+       at every corner. STATUS_P1
+   * - P2
+     - A fine binary search leaves up to 172 codes of error, and the total reset-to-mission time
+       reaches about 285 µs.
+     - medium
+     - Correction windows from mid code until the count equals the target, an integrator of about
+       2^-8 LSB a word, and time-outs sized on the model.
+     - Logic-bench hand-over cases at ±1277 ppm, and row ``reset_to_mission`` at every corner.
+       STATUS_P2
+   * - P3
+     - An open loop in hold passes the lock and adaptation checks.
+     - medium
+     - Hold stops the lock window, the adaptation count and the mission watch, and each restarts
+       after the loop's latency and a settling count.
+     - Logic-bench hold cases in lock and in adapt, held longer than one window. STATUS_P3
+   * - P4
+     - A ring fit on whole-lane runs breaks the CPU budget.
+     - medium
+     - The slope comes from ring runs on ideal supplies, the supply offset from one run of the
+       clocking half of the lane.
+     - Every bench prints its CPU seconds, and the README's run-time table. STATUS_P4

@@ -222,8 +222,12 @@ Adaptation
 The adaptation uses only the samples whose data bit is 1, because the error sampler compares y0
 with the positive threshold. For such a sample the error sign e is +1 when the error bit is set and
 -1 otherwise. The threshold is moved by e, so it tracks the level of the ones. The post tap, whose
-sign is fixed negative, is moved by e times the sign of the previous data bit, so a larger code
-subtracts more of the previous bit. Each of the two has its own accumulator of these signs, and its
+sign is fixed negative, is moved by e times the sign of the previous data bit, and only on samples
+whose two previous bits are equal, so a larger code subtracts more of them. The post path's six
+cell poles spread the post tap's pulse over the first and second post-cursors, so the tap cancels
+their sum: on the tt model, cancelling the first post-cursor alone settled six codes past the
+largest eye (post 18 against 12, 112 against 156 mV). Each of the two has its own accumulator of
+these signs, and its
 code steps by one when the accumulator reaches plus or minus ACCUMULATOR_LIMIT, which then clears.
 The post code stays within 0 to 31 and the threshold within 0 to 63.
 

@@ -38,8 +38,8 @@ module adapt #(
   localparam logic [15:0]       CHECK_LAST = 16'(CHECK_WORDS);
   localparam logic [11:0]       WAIT_WORDS = 12'(LATENCY_WORDS + SETTLE_WORDS);
 
-  logic              last_data;
-  logic [16:0]       bits;
+  logic [1:0]        last_data;
+  logic [17:0]       bits;
   logic signed [7:0] post_vote;
   logic signed [7:0] thr_vote;
   logic signed [7:0] post_sum;
@@ -58,14 +58,18 @@ module adapt #(
   logic [4:0]        high;
 
   // Vote on the samples whose data bit is one
+  // The post path's six cell poles spread the post tap's pulse over the first two post-cursors,
+  // so the post vote takes only samples whose two earlier bits agree and cancels their sum;
+  // cancelling the first alone overshoots the largest eye by several codes.
   always_comb begin
     bits      = {data_word, last_data};
     post_vote = '0;
     thr_vote  = '0;
     for (int k = 0; k < 4; k++)
-      if (bits[4*k+1]) begin
-        thr_vote  = thr_vote + (err_word[k] ? 8'sd1 : -8'sd1);
-        post_vote = post_vote + ((err_word[k] == bits[4*k]) ? 8'sd1 : -8'sd1);
+      if (bits[4*k+2]) begin
+        thr_vote = thr_vote + (err_word[k] ? 8'sd1 : -8'sd1);
+        if (bits[4*k+1] == bits[4*k])
+          post_vote = post_vote + ((err_word[k] == bits[4*k+1]) ? 8'sd1 : -8'sd1);
       end
   end
 
@@ -107,9 +111,9 @@ module adapt #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      last_data <= 1'b0;
+      last_data <= 2'b00;
     else
-      last_data <= data_word[15];
+      last_data <= data_word[15:14];
 
   // Tap and threshold codes
   always_ff @(posedge clk or negedge rst_n)
