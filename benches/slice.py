@@ -158,6 +158,17 @@ def main():
         results.update(found)
         log(f"lane: {cpu_seconds() - started:.0f} CPU seconds with the simulations")
 
+        # Ring in the lane against the model at the logic's codes
+        from model import ring
+
+        lane_hz = 500e6 * (1 + results.pop("ring_error_ppm") * 1e-6)
+        model_hz = ring.frequency_hz(parameters, codes["band"], codes["fine"])
+        results["ring_offset_ppm"] = (lane_hz / 500e6 - 1) * 1e6
+        results["ring_model_mhz"] = model_hz / 1e6
+        results["ring_error_ppm"] = (lane_hz / model_hz - 1) * 1e6
+        log(f"lane: ring at {lane_hz / 1e6:.4f} MHz at the logic's codes, the model gives "
+            f"{model_hz / 1e6:.4f} MHz")
+
         # Model against transistors on the same bits and instants
         model = model_margin(parameters, codes, comparison)
         measured = float(comparison["lane_margin_v"])

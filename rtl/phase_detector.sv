@@ -22,17 +22,6 @@ module phase_detector (
   logic [4:0]  early_total;
   logic [4:0]  late_total;
 
-  // Count the ones of a word with adder-tree masks
-  function automatic logic [4:0] ones(input logic [15:0] value);
-    logic [15:0] pairs;
-    logic [15:0] nibbles;
-    logic [15:0] bytes;
-    pairs   = (value & 16'h5555) + ((value >> 1) & 16'h5555);
-    nibbles = (pairs & 16'h3333) + ((pairs >> 2) & 16'h3333);
-    bytes   = (nibbles & 16'h0F0F) + ((nibbles >> 4) & 16'h0F0F);
-    return 5'(bytes[7:0]) + 5'(bytes[15:8]);
-  endfunction
-
   // Line up each pair with its edge, the first one across the word boundary
   assign earlier = {data_word[14:0], last_data};
   assign later   = data_word;
@@ -43,8 +32,8 @@ module phase_detector (
   assign late  = changed & ~(edges ^ later);
   assign early = changed & ~(edges ^ earlier);
 
-  assign early_total = ones(early);
-  assign late_total  = ones(late);
+  assign early_total = bit_count::ones(early);
+  assign late_total  = bit_count::ones(late);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -33,17 +33,6 @@ module prbs_checker #(
   logic [5:0]  middle_steps;
   logic [3:0]  last_steps;
 
-  // Count the ones of a word with adder-tree masks
-  function automatic logic [4:0] ones(input logic [15:0] value);
-    logic [15:0] pairs;
-    logic [15:0] nibbles;
-    logic [15:0] bytes;
-    pairs   = (value & 16'h5555) + ((value >> 1) & 16'h5555);
-    nibbles = (pairs & 16'h3333) + ((pairs >> 2) & 16'h3333);
-    bytes   = (nibbles & 16'h0F0F) + ((nibbles >> 4) & 16'h0F0F);
-    return 5'(bytes[7:0]) + 5'(bytes[15:8]);
-  endfunction
-
   // Run the generator for one word from its last seven bits, six bits at a time
   assign first_steps  = history[6:1] ^ history[5:0];
   assign middle_steps = first_steps ^ {first_steps[4:0], history[6]};
@@ -56,7 +45,7 @@ module prbs_checker #(
   assign generate_miss = data_word ^ generated;
 
   // Count the bit errors of the word
-  assign miss_count = ones(generate_miss);
+  assign miss_count = bit_count::ones(generate_miss);
   assign errors_sum = {1'b0, errors} + {12'd0, miss_count};
 
   // Run self-synchronised until the word stream is clean, then check it against the

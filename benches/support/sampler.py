@@ -394,8 +394,8 @@ def _sampler_part(folder, corner):
             "input_cap_n_ff": caps[1] * 1e15}
 
 
-def _aperture_part(folder, corner):
-    spice.run(aperture_deck(corner), folder, "aperture")
+def _aperture_splits(folder, corner):
+    """Clock edge, latch splits and the instant to read them, from the aperture run in folder"""
     plot = spice.read_raw(Path(folder) / "aperture.raw")
     time = spice.wave(plot, "time")
     vdd = kit.vdd(corner)
@@ -410,7 +410,12 @@ def _aperture_part(folder, corner):
     grown = np.flatnonzero((np.abs(full) > 0.05) & (time > edge))
     if grown.size == 0:
         raise ValueError("the latch never resolved the step")
-    observe = grown[0]
+    return edge, split, zero, full, grown[0]
+
+
+def _aperture_part(folder, corner):
+    spice.run(aperture_deck(corner), folder, "aperture")
+    edge, split, zero, full, observe = _aperture_splits(folder, corner)
     weights = [(split(f"s{i}")[observe] - zero[observe]) / full[observe] for i in range(len(STEP_TIMES_PS))]
     # A step at t contributes what the sampler sees after t: 1 - F(t)
     times = edge + 40e-12 + STEP_TIMES_PS * 1e-12
@@ -446,20 +451,8 @@ def aperture_offset(zero, full, step):
 
 def input_offset(folder, corner=None, step_mv=2.0):
     """Systematic input offset of the sampler from the aperture run in folder"""
-    plot = spice.read_raw(Path(folder) / "aperture.raw")
-    time = spice.wave(plot, "time")
-    vdd = kit.vdd(corner)
-    edge = crossings(time, spice.wave(plot, "v(kzero)"), vdd / 2, "rise")[-1]
-
-    def split(name):
-        return spice.wave(plot, f"v(x{name}.on)") - spice.wave(plot, f"v(x{name}.op)")
-
-    zero = split("zero")
-    full = split("dc") - zero
-    grown = np.flatnonzero((np.abs(full) > 0.05) & (time > edge))
-    if grown.size == 0:
-        raise ValueError("the latch never resolved the step")
-    return aperture_offset(zero[grown[0]], full[grown[0]], step_mv * 1e-3)
+    _, _, zero, full, observe = _aperture_splits(folder, corner)
+    return aperture_offset(zero[observe], full[observe], step_mv * 1e-3)
 
 
 def _dac_part(folder, corner):
