@@ -214,7 +214,13 @@ def clocked_samplers(thr, supply, ground, first_rise=RING_FIRST_RISE):
 
 
 def frontend_deck(codes, bits, delay, tstop, raw="frontend.raw"):
-    """Driver to y0 with the samplers clocked by a bench ring as in the lane, for the pulse response."""
+    """Driver to y0 with the samplers clocked by a bench ring as in the lane, for the pulse response.
+
+    The clock buffers, samplers and divider run on their own ideal supply:
+    on the bond-wired vddc this deck took more than 20 CPU minutes for 2 ns
+    at sc, against 22 s on its own supply, and the latency that the run
+    gives does not depend on the clock supply.
+    """
     vdd = kit.vdd()
     m = " ".join(code_nets(codes["main"], 5, "vdda", "vssa"))
     p = " ".join(code_nets(codes["post"], 5, "vdda", "vssa"))
@@ -230,7 +236,7 @@ def frontend_deck(codes, bits, delay, tstop, raw="frontend.raw"):
     ]
     text = [f"Tautap front end at {kit.corner()}", kit.header(), circuit_lines(["ffe_core"]),
             board(vdd), channel_lines(), channel.driver_lines(bits, UI, delay, idle=False),
-            "\n".join(body) + "\n", clocked_samplers(t, "vddc", "vssc"),
+            "\n".join(body) + "\n", f"vclock vclock 0 {vdd:g}\n", clocked_samplers(t, "vclock", "0"),
             ".control\nset noaskquit\nsave v(y0p) v(y0n) v(x0p) v(x0n) v(pad_p) v(pad_n)",
             f"tran 1p {tstop:.6g} 0 {MAX_STEP:g}\nwrite {raw}\n.endc\n.end\n"]
     return "\n".join(text)
