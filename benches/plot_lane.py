@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def main():
-    run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tautap/spec/lane/tt/lane")
+    run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tautap/spec/lane/tt/lane_run/lane")
     output = Path(sys.argv[2] if len(sys.argv) > 2 else ROOT / "doc" / "lane_eye.png")
     timing = json.loads((run / "timing.json").read_text())
     print(f"plot_lane: reading {run / 'lane.raw'}")

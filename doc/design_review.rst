@@ -194,13 +194,13 @@ waveforms of a whole sign-off run at the four corners.
      - The model's ring takes the supply network's offset from one run of the clocking half of the
        lane with PRBS7 at the samplers, and no step of the lane bench moves a code.
      - Row ``ring_error`` (the lane's ring at the logic's codes, within ±300 ppm) at every corner.
-       STATUS_L1
+       In the sign-off run the lane's ring at the logic's codes ran 41 ppm (tt), 326 ppm (ss), 584 ppm (sc) and 161 ppm (ff) above the model's frequency at the same codes, so the row is met at tt and ff and stands in ``signoff/pending`` at ss and sc (schematic).
    * - L2
      - The schematic tap bench gives 15.7 dB of peaking at ss (post reach 1.10), and extraction
        will cut it further.
      - high
      - More post reach at ss, and at least 17 dB on the schematic at ss and sc.
-     - Rows ``ffe_peaking`` and ``post_reach`` at ss and sc. STATUS_L2
+     - Rows ``ffe_peaking`` and ``post_reach`` at ss and sc. Met on the schematic: 19.8 dB at ss and 20.5 dB at sc, reach 1.42 to 1.50 at every corner (tap bench, sign-off run). The tap delay at ss rose to 580 ps with the repair and stands in ``signoff/pending`` (design note Tap delay at ss).
    * - L3
      - An extracted line with 10 to 20 fF a node would put the tap spacing at ss past 575 ps.
      - medium
@@ -212,17 +212,17 @@ waveforms of a whole sign-off run at the four corners.
      - medium
      - One snapshot at the logic's codes, and the lane's own part under 3 CPU seconds a bit.
      - The lane bench prints its own CPU seconds and CPU seconds a bit, and the README's run-time
-       table. STATUS_L4
+       table. Not met: the lane's own part took 6.4 to 7.3 CPU seconds a bit in the sign-off run, listed under ``lane-cost`` in ``signoff/pending``.
    * - L5
      - Data on the shared supplies pulled the ring 660 ppm at sc, cause unknown.
      - medium
      - Find the path with one development run each and remove it where it is a coupling path.
-     - STATUS_L5
+     - Development runs of the clocking half of the lane at sc with the supplies split one at a time found no coupling path of consequence (−40 ppm with data against rest). The first lane's 660 ppm was the ring's start-up (design note Data's pull on the ring).
    * - L6
      - The offset bench biased the sampler at 1.1 V, not at y0's common mode.
      - medium
      - The offset bench biases the sampler at y0's common mode at the corner.
-     - Row ``slicer_offset``. STATUS_L6
+     - Row ``slicer_offset``. 15.6 mV worst of 30 at tt at 1.355 V. ffe_bias's gain loop does not hold under mismatch, so the deck holds vbn and vbp at their nominal values, and the loop stands under ``ffe-bias-mismatch`` in ``signoff/pending``.
    * - L7
      - Four netlists are written by generators, the demux as 41 flat copies.
      - low
@@ -243,13 +243,13 @@ waveforms of a whole sign-off run at the four corners.
      - Adjacent bands overlapped by 1.00% at sc with nothing to spare, measured around one band.
      - medium
      - The model's ring table gives every adjacent pair's overlap at each corner.
-     - Row ``band_overlap`` (at least 1%) at every corner. STATUS_L10
+     - Row ``band_overlap`` (at least 1%) at every corner. 1.28% at tt, 1.14% at ss, 1.10% at sc and 1.52% at ff in the sign-off run (model of the corner's ring runs), after the fine range was widened by 12%. The 1.3% target is met at ff only.
    * - L11
      - The main tap's steered current fell at ss, and y0's common mode moved 150 mV with the code.
      - medium
      - The dummy pair at the signal pairs' current density.
      - Row ``y0_cm_spread`` (at most 30 mV) at every corner, and each tap's weight against code
-       printed by the blocks bench. STATUS_L11
+       printed by the blocks bench. Met: at most 21 mV (ss) in the sign-off run, and both taps' weights monotonic at every corner.
    * - L12
      - The tap and channel benches worked in the system's temporary folder.
      - low
@@ -260,7 +260,7 @@ waveforms of a whole sign-off run at the four corners.
      - high
      - The model carries each tap's measured large-signal transfer, with the samplers as loads.
      - Row ``model_agreement`` at every corner, and the pattern eye of the lane's own pulse printed
-       beside its eye. STATUS_L13
+       beside its eye. The step runs now clock the samplers, which moved the model's margin at tt from 31% above the lane to within 13%. In the sign-off run the model's margin differed from the lane's by 12.4% (tt), 6.2% (ss) and 10.9% (ff), schematic against model.
 
 Review of the revised plan
 --------------------------
@@ -280,7 +280,7 @@ Review of the revised plan
      - The band above the search's result is counted too, and the nearer count is kept.
      - Logic-bench cases with 500 MHz at 0.2%, 0.5% and 0.9% on each side of a band centre, and
        the chosen band with its fine code's distance to the nearer end printed by the blocks bench
-       at every corner. STATUS_P1
+       at every corner. The logic bench's acquire cases pass (model), and the fine code ended at least 54 codes from an end in them.
    * - P2
      - A fine binary search leaves up to 172 codes of error, and the total reset-to-mission time
        reaches about 285 µs.
@@ -288,16 +288,16 @@ Review of the revised plan
      - Correction windows from mid code until the count equals the target, an integrator of about
        2^-8 LSB a word, and time-outs sized on the model.
      - Logic-bench hand-over cases at ±1277 ppm, and row ``reset_to_mission`` at every corner.
-       STATUS_P2
+       Reset to mission took 81 to 126 µs at the four corners (model, sign-off run), and the ±1277 ppm hand-overs lock 26.7 µs after hand-over.
    * - P3
      - An open loop in hold passes the lock and adaptation checks.
      - medium
      - Hold stops the lock window, the adaptation count and the mission watch, and each restarts
        after the loop's latency and a settling count.
-     - Logic-bench hold cases in lock and in adapt, held longer than one window. STATUS_P3
+     - Logic-bench hold cases in lock and in adapt, held longer than one window. The hold cases pass (model).
    * - P4
      - A ring fit on whole-lane runs breaks the CPU budget.
      - medium
      - The slope comes from ring runs on ideal supplies, the supply offset from one run of the
        clocking half of the lane.
-     - Every bench prints its CPU seconds, and the README's run-time table. STATUS_P4
+     - Every bench prints its CPU seconds, and the README's run-time table. The half-lane run took 64 to 76 CPU seconds a corner. The whole run is above 200 CPU minutes (see the README's run-time table).

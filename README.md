@@ -2,11 +2,13 @@
 
 Tautap is the receive slice of a SKY130 retimer's line port. It takes 2.0 GBd NRZ from a 14 dB
 stripline at the pads, equalises it with a traveling-wave two-tap FFE, samples it at quarter rate
-with StrongARM comparators on an eight-phase 500 MHz ring, and hands 18 bits at 250 MHz to the
-logic through a transistor demux. The FFE's delay cells are scaled copies of the ring's stages and
-take the ring's bias, so the tap spacing follows the recovered clock over process, supply and
-temperature. Every circuit is an ngspice netlist on the sky130A kit's nfet_01v8, pfet_01v8,
-res_high_po and cap_mim_m3_1.
+with StrongARM comparators on an eight-phase 500 MHz ring, and hands 18 bits at 250 MHz through a
+transistor demux to SystemVerilog logic that builds 16-bit words at 125 MHz. The FFE's delay cells
+are scaled copies of the ring's stages and take the ring's bias, so the tap spacing follows the
+recovered clock over process, supply and temperature. The logic acquires the ring's band and fine
+code against a reference, runs the bang-bang CDR, adapts the post tap and the error threshold by
+sign-sign LMS, and checks PRBS7. Every circuit is an ngspice netlist on the sky130A kit's nfet_01v8,
+pfet_01v8, res_high_po and cap_mim_m3_1.
 
 ```
  driver ─ stripline ─ pads ─ rx_term ─ rx_buffer ─┬─ x0 ─ D1 ─ x1 ─ D2 ─ x2 ─ D3 ─ x3
@@ -17,94 +19,109 @@ res_high_po and cap_mim_m3_1.
           4 data, 4 edge, 1 error (threshold DAC) ─ demux ─ data[7:0] edge[7:0] err[1:0] at 250 MHz
           ring_bias ─ ring (4 stages, 8 phases, 500 MHz) ─ 8 clock buffers ─ samplers, demux
           supply_filter feeds the ring (vddr) from vddc; divider gives clk250 and clk125
+          tautap_logic (rtl/) ─ main, post, band, fine, thr codes back to the analog
 ```
 
-This first cut runs the whole lane in transistors at the four sign-off corners with codes set by hand.
-The logic, the model, the drawn FFE core and hold mode are not built yet, and every row that waits
-for them is listed in `signoff/pending`.
+The slice trains itself: at every corner the blocks bench measures each block, builds the link
+model from those runs, and trains the RTL on the model in Icarus from reset. The transistor lane
+then runs with the same RTL in ngspice's d_cosim, preloaded to the state that training reached, on
+the codes that it found. No bench moves a code. The FFE core is not drawn yet, so every figure
+below is from the schematics or the model.
 
 ## Results
 
 Every figure below comes from the whole sign-off run (`signoff run signoff/tautap.toml`) that
-`.ci/run` made on a clean clone of this design, simulated on the schematics with junction areas and
-estimated wire loads. No layout is drawn yet, so no figure is from an extracted netlist. The lane used the
-codes set by hand at every corner (main 24, post 14, threshold 20) and the ring codes that its own
-run found. A 127-bit run proves no low error rate: it shows only that those 127 bits were right.
+`.ci/run` made on a clean clone of commit 61d9e42, simulated on the schematics with junction areas
+and estimated wire loads, or on the model where the table says so. No layout is drawn yet, so no
+figure is from an extracted netlist. The lane ran on the codes that the logic found on the model
+of its own corner (main 24 and post 14 at every corner; band and fine code below). A 127-bit run
+proves no low error rate: it shows only that those 127 bits were right.
 
 | figure | tt | ss | sc | ff | limit |
 |---|---|---|---|---|---|
-| PRBS7 errors among 127 checked bits, lane | 0 | 0 | 0 | 0 | 0 at tt; 0 at every corner on the extracted FFE core |
-| FFE eye height at y0, lane (mV) | 111.7 | 86.3 | 127.2 | 126.7 | at least 60 at ss and sc |
-| FFE eye width at y0, lane (UI) | 0.82 | 0.72 | 0.83 | 0.85 | at least 0.4 (stretch) |
-| sampling instant from the eye centre, lane (UI) | 0.028 | 0.029 | 0.083 | 0.038 | at most 0.1 (project) |
+| PRBS7 errors among 127 checked bits, lane with the logic's codes | 0 | 0 | 0 | 0 | 0 (every corner on the extracted FFE core) |
+| FFE eye height at y0, lane (mV) | 170.2 | 159.0 | 181.2 | 167.9 | at least 60 at ss and sc |
+| FFE eye width at y0, lane (UI) | 0.84 | 0.78 | 0.86 | 0.87 | at least 0.4 (stretch) |
+| sampling instant from the eye centre, lane (UI) | 0.051 | 0.091 | 0.122 | 0.002 | at most 0.1 (project) |
 | energy, lane (pJ/bit) | 13.3 | 13.4 | 11.2 | 14.1 | at most 60 at tt |
-| ring supply ripple, lane (mVpp) | 1.06 | 0.87 | 0.85 | 1.28 | at most 30 (project) |
-| main-to-post tap delay, tap bench (ps) | 532.5 | 539.9 | 496.0 | 454.6 | 425 to 575 |
-| peaking at 1 GHz, tap bench (dB) | 17.1 | 15.7 | 19.3 | 19.3 | at least 16 at ss and sc, extracted |
-| post tap reach over main at code 24, tap bench | 1.54 | 1.10 | 1.51 | 1.56 | at least 1.2 (project) |
+| sampling margin, lane / model (mV) | 83.6 / 72.1 | 73.9 / 71.2 | 80.2 / 73.3 | 81.7 / 72.8 | |
+| model against lane, sampling margin (%) | 13.7 | 3.7 | 8.7 | 10.9 | at most 20 |
+| ring in the lane against the model at the logic's codes (ppm) | 42 | 325 | 584 | 162 | ±300 (project) |
+| ring in the lane against 500 MHz at the logic's codes (ppm) | 313 | 493 | 781 | 369 | |
+| trained band / fine code, model | 5 / 106 | 11 / 140 | 9 / 199 | 2 / 147 | |
+| reset to mission, data ±300 ppm, model (µs) | 81.2 | 92.0 | 126.1 | 98.3 | at most 300 |
+| recovered-clock wander in mission, model (UIpp) | 0.058 | 0.057 | 0.044 | 0.056 | at most 0.08 |
+| jitter tolerance at 1 MHz, model estimate (UIpp) | 0.2 | 0.3 | 0.2 | 0.2 | at least 0.5 (stretch) |
+| smallest adjacent-band overlap, model of the corner's ring runs (%) | 1.28 | 1.14 | 1.10 | 1.52 | at least 1 (project) |
+| main-to-post tap delay, tap bench (ps) | 503.4 | 580.4 | 476.3 | 427.6 | 425 to 575 |
+| peaking at 1 GHz, tap bench (dB) | 21.7 | 19.8 | 20.5 | 22.1 | at least 16 at ss and sc, extracted |
+| post tap reach over main at code 24, tap bench | 1.45 | 1.42 | 1.50 | 1.45 | at least 1.2 (project) |
+| y0 common-mode spread over the tap codes, ffe_op (mV) | 1.4 | 21.0 | 2.0 | 0.7 | at most 30 (project) |
+| FFE headroom, smallest V_DS − V_DSAT, ffe_op (mV) | 382 | 172 | 495 | 518 | at least 50 (project) |
 | delay cell DC gain, blocks bench | 1.017 | 1.015 | 1.024 | 1.019 | 0.97 to 1.03 (project) |
-| delay cell time constant, blocks bench (ps) | 85.3 | 97.4 | 80.7 | 73.1 | 83 (design target) |
-| delay cell −1 dB compression, blocks bench (Vppd) | 0.97 | above 1.2 | 0.84 | 0.71 | at least 0.6 (project) |
-| ring stage small-signal gain, tap bench | 1.98 | 1.89 | 2.10 | 2.17 | about 2 (design target) |
+| delay cell time constant, blocks bench (ps) | 83.7 | 95.6 | 79.2 | 71.6 | 83 (design target) |
 | ring margin below 500 MHz at band 0, fine 0 (%) | 8.4 | 13.8 | 14.0 | 5.7 | at least 3 (project) |
-| ring margin above 500 MHz at band 15, fine 255 (%) | 17.6 | 5.8 | 8.9 | 27.7 | at least 3 (project) |
-| FFE headroom, smallest V_DS − V_DSAT, ffe_op bench (mV) | 414 | 315 | 533 | 513 | at least 50 (project) |
+| ring margin above 500 MHz at band 15, fine 255 (%) | 17.9 | 6.0 | 9.1 | 28.1 | at least 3 (project) |
 | termination, blocks bench (Ω) | 98.8 | 116.3 | 109.5 | 82.9 | 80 to 120 (project) |
 | vddc impedance peak, 100 MHz to 1 GHz, blocks bench (Ω) | 3.56 | 3.39 | 3.41 | 3.79 | at most 5 (project) |
-| slicer offset, worst of 30 mismatch samples, offset bench (mV) | 13.2 | | | | at most 20 |
+| slicer offset at y0's common mode, worst of 30 mismatch samples (mV) | 15.6 | | | | at most 20 |
 
 The channel bench gives 14.28 dB of loss at 1 GHz (14.0 to 14.5 dB) and a pulse error of 1.18%
-against the inverse FFT of S21 (at most 3%), from the ladder with no kit device. The plots are
-`doc/channel_loss.png` and `doc/lane_eye.png` (the eye at y0 over the 127 checked bits at tt, from
-the same run).
+against the inverse FFT of S21 (at most 3%), from the ladder with no kit device. The logic bench
+(RTL in Icarus around the model of `tests/cases/model_tt.json`) ran 22 cases with 0 failures and 0
+unknown outputs after reset. The model's rates and tolerances assume 0.02 UI rms of random jitter
+and no other noise; `doc/bathtub.png` adds 2 mV rms at y0 and is an estimate.
 
-The rows that are not met are listed in `signoff/pending` with their reasons. The locked row
-prbs_corners passes in this run, on the schematics, with 0 errors at every corner; the
-specification holds it on the extracted FFE core, which is not drawn yet, so that part stays listed
-under `ffe-core-layout`.
+The plots are `doc/channel_loss.png` (computed from the stripline model), `doc/lane_eye.png` (y0
+over the 127 checked bits of the tt lane), `doc/training_trace.png` (state, band, fine and post
+code of the tt training on the model) and `doc/bathtub.png` (the model of the ss blocks run at its
+trained codes), each drawn by `make plots` from the sign-off run named above.
+
+The rows that are not met are listed in `signoff/pending` with their reasons: the tap delay at ss,
+the ring against the model at ss and sc, the sampling instant at sc and the flow's rows. The
+jitter-tolerance stretch row gates nothing and is not met.
 
 ### Run time
 
 The wall time of each bench's run comes from the time stamps in the sign-off run's folder (from its
-command file to its log). The sign-off ran eight runs at a time on the 8 cores, each ngspice on one
+command file to its log, or from the first to the last file of the offset bench's 30 runs). The sign-off ran eight runs at a time on 8 cores, each ngspice on one
 thread; the blocks part of the blocks and lane benches runs up to three of its simulations at once.
-The whole spec check took 1796 s, the planted fault 592 s and the whole of `.ci/run` 41 minutes.
-Each bench's allowance (`minutes` in `signoff/tautap.toml`) is now about twice its longest run
-below: 30 minutes for tap and blocks, 20 for ffe_op and 60 for the lane.
 
 | bench | tt | ss | sc | ff |
 |---|---|---|---|---|
-| channel (s) | 10 | | | |
-| tap (s) | 458 | 407 | 479 | 777 |
-| ffe_op (s) | 186 | 140 | 218 | 424 |
-| offset, 30 samples at tt (s) | 108 | | | |
-| blocks (s) | 258 | 230 | 222 | 347 |
-| lane, with its blocks (s) | 1663 | 1663 | 1496 | 1796 |
+| channel (s) | 11 | | | |
+| tap (s) | 457 | 472 | 384 | 756 |
+| ffe_op (s) | 186 | 204 | 120 | 344 |
+| offset, 30 samples at tt (s) | 121 | | | |
+| logic, no corners (s) | 278 | | | |
+| blocks, with the model's runs and training (s) | 397 | 417 | 420 | 572 |
+| lane, with its blocks part (s) | 1708 | 1673 | 1653 | 1981 |
 
-The lane costs far more than the plan's budget of one CPU second a bit: its own part (snapshots with
-data flowing, the pulse run and the 175-bit run) took 1165 to 1284 CPU seconds, about 7 a bit,
-with about 1,100 transistors evaluated at every time point. The blocks part took 284 to 518 CPU
-seconds a corner, against a budget of 120. Many DC sweep points fall back on gmin stepping, every
-point of the delay cell's transfer at −40 °C, which alone costs about 145 s at ff (see
-`doc/design_notes.rst`).
+The spec check took 1981 s. The blocks part costs 521 to 886 CPU seconds a corner, of which
+training on the model is 40 to 47. The lane's own part (one snapshot, two pulse runs and the lane
+with the logic) costs 6.2 to 7.2 CPU seconds a bit, against the plan's 3, and stands under
+`lane-cost` in `signoff/pending`.
 
 ## Running it
 
-You need ngspice 45, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 and the
-project's sign-off tool `signoff`. The Python packages are pinned in `requirements.txt` (numpy,
-scipy, scikit-rf, matplotlib, pytest and pandas, which scikit-rf reads). Every package that the
-specification names is served as it is.
+You need ngspice 45, Icarus Verilog, Verilator, Yosys, the sky130A kit under `$PDK_ROOT` (default
+`/opt/pdk`), Python 3.11 and the project's sign-off tool `signoff`. The Python packages are pinned in
+`requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, pandas and cocotb). Every package
+that the specification names is served as it is. The first `make` command builds the virtual
+environment `.venv` from `requirements.txt`.
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the transistor lane at tt (`CORNER=ss make lane` for another corner) |
-| `make check` | runs every test, then the whole sign-off |
-| `make test` | runs the pytest suite alone |
-| `make plots` | redraws the channel-loss and eye plots in `doc/` |
-| `make netlists` | regenerates the sampler, demux and threshold DAC netlists from their generators |
+| `make lane` | runs the transistor lane at tt with the logic's codes (`CORNER=ss make lane` for another corner) |
+| `make check` | runs the tests, the RTL lint and synthesis checks, then the whole sign-off |
+| `make test` | runs the pytest suite and the RTL checks alone |
+| `make lint` | Verilator `-Wall`, a Yosys synthesis and an Icarus compile of `rtl/`, failing on any warning not waived in the source |
+| `make logic` | runs the logic bench (cocotb in Icarus around the model) |
+| `make cases` | records `tests/cases/model_tt.json`, the logic bench's model parameters, from a tt blocks run |
+| `make lane_reset` | runs the lane from a plain reset in place of the preload, a listed case outside CI |
+| `make plots` | redraws the committed PNG plots from the sign-off run's folder |
 
-`.ci/run` installs the pinned packages in a virtual environment and runs `make check`, then prints
-`signoff/pending`.
+`.ci/run` checks the tools and runs `make check`, then prints `signoff/pending`.
 
 ## Sign-off
 
@@ -113,34 +130,54 @@ signoff/tautap.toml` runs every bench at the four locked corners (tt; ss at 1.71
 at 1.71 V and −40 °C; ff at 1.89 V and −40 °C) and holds each figure to its limit. Only a last line
 of SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN.
 The limits of the specification sit in `signoff/tautap.limits.toml`, a copy of the locked file
-that is never edited, and the project's own rows and benches in `signoff/tautap.toml`.
+that is never edited, and the project's own rows, benches and planted faults in
+`signoff/tautap.toml`.
 
 | bench | what it runs |
 |---|---|
 | channel | the stripline ladder with pads against the inverse FFT of its S21 from scikit-rf |
 | tap | the ring search for 500 MHz, then the main and post step responses at y0 and the peaking sweep |
-| ffe_op | the FFE operating point with both taps at codes 0 and 31 |
-| offset | one data sampler, bisected for its input offset, over 30 mismatch samples |
-| blocks | every block at the corner: ring span, stage gain, delay cell, termination, supply network, clocks, samplers and demux |
-| lane | the blocks bench, then the transistor lane: PRBS7 through driver, channel, pads and bond wires |
+| ffe_op | the FFE operating point with both taps at codes 0 and 31, and y0's common-mode spread |
+| offset | one data sampler at y0's common mode through y0's own network, bisected for its offset, 30 mismatch samples |
+| logic | the cocotb bench of the RTL around the model, on `tests/cases/model_tt.json`, no corners |
+| blocks | every block at the corner, the model's parameters from its own runs, and the RTL trained on the model from reset |
+| lane | the blocks bench, then the transistor lane with the logic in d_cosim, then the model against the transistors |
+
+Three faults are planted, each as a patch that signoff applies to a copy: the delay cell sized to a
+third of the ring stage (`tests/faults/third_load_delay.patch`, row tap_delay), a fine DAC reference
+with 16 units in place of 26 (`tests/faults/fine_unit.patch`, row clock_wander), and the phase
+detector's early and late swapped (`tests/faults/pd_sign.patch`, row logic_bench).
+
+## The model
+
+The link model under `model/` reads like its equations. x0 is the superposition of the measured x0
+pulse, one pulse a bit. The main branch is the main tap's measured DC transfer of x0 through the
+main path's step response, the post branch the post path's DC transfer from x0 through its own step
+response, each scaled by the tap's measured weight at its code, and y0 is their sum. The step
+responses are taken with the samplers firing, because a firing StrongARM loads y0 more than an idle
+one. The ring's tail current comes from a DC run of ring_bias at every band, its frequency against
+tail current from ring runs on ideal supplies, and its offset in the lane's own supply network from
+one run of the clocking half of the lane with PRBS7 at the samplers. Each word the ring's codes
+advance the sampling phase against the data, which carries a frequency offset and seeded random and
+sinusoidal jitter, and the samplers decide on y0 at their instants. A bit error rate from the model
+is an estimate and names the noise and jitter it assumes.
 
 ## The lane bench
 
-The lane bench finds the ring's band and fine codes for 500 MHz with a ring run at the corner, then
-runs the whole lane with PRBS7 flowing and moves the band and fine codes, in up to five such runs,
-until the ring runs within 1.5 fine steps of 500 MHz in the lane's own supply network with data on
-it. The last of these runs gives the snapshot that starts the ring (its eight nodes and the clock
-buffers' coupled inputs). A pulse run of the front end gives the
-delay from a bit at the driver to its eye centre at y0, and the driver starts its first bit so that
-that centre meets the data samplers' clocks. The lane then carries 175 PRBS7 bits: 16 warm-up bits,
-127 checked bits and 32 that flush the demux. The demux words are read at the rising edges of
-clk250, aligned on the sent bits, and the 127 checked bits are compared. The tap and threshold codes
-are set by hand (main 24, post 14, threshold 20).
+The lane bench reads the state that training reached (`training/trained.json` in the blocks
+part's folder): the codes and every flip-flop of the logic. It takes one snapshot of the whole lane
+at those codes with PRBS7 flowing, which starts the ring, and one pulse run with the samplers
+clocked, which gives the delay from a bit at the driver to its eye centre at y0. The driver's first
+bit is placed so that the eye centre meets the data samplers' instants. The lane then carries 16
+warm-up bits, 127 checked bits and 20 that flush the demux, with the logic in d_cosim. A wrapper
+sets every flip-flop at time zero, the codes reach the analog through kit inverters, and the run
+fails if the codes at time zero or the logic's first outputs differ from the trained codes. The
+demux words are read at the rising edges of clk250, aligned on the sent bits and compared. The
+model's sampling margin is taken on exactly the lane's bits and instants.
 
 The blocks under `benches/standins/` are behavioural copies of every block with the same ports.
-They were used to close the lane bench before the transistor blocks were ready, and can still be
-used for a development run by setting `TAUTAP_STANDINS=all` (or a list of blocks). They are never
-used in a sign-off run.
+They can be used for a development run by setting `TAUTAP_STANDINS=all` (or a list of blocks).
+They are never used in a sign-off run.
 
 ## Files
 
@@ -148,7 +185,8 @@ used in a sign-off run.
 |---|---|
 | `circuits/` | one subcircuit per leaf block, and the parents `ffe_core`, `ring` and `lane` |
 | `circuits/generators/` | the generators of the sampler, error sampler, demux and threshold DAC netlists |
-| `benches/` | the bench scripts and the offset deck; `benches/parts/` holds the bond wires |
-| `model/` | Python: kit headers, ngspice runs, the channel, PRBS, measurements and the lane |
-| `tests/` | pytest; `tests/faults/` holds the planted faults |
-| `doc/` | design review, design notes and plots |
+| `rtl/` | the logic, one module a file; `rtl/rtl.mk` holds its lint and synthesis checks |
+| `model/` | the link model |
+| `benches/` | the bench scripts, the offset deck and the plots; `benches/support/` holds decks, runs and measurements, `benches/logic/` the cocotb bench, `benches/parts/` the bond wires and code drivers |
+| `tests/` | pytest; `tests/cases/` holds the recorded model parameters, `tests/faults/` the planted faults |
+| `doc/` | the logic's description, design review, design notes and plots |
