@@ -430,6 +430,14 @@ Post adaptation dither
    With an accumulator of 16 agreeing signs the post code wandered one code either side of its
    best value, the last-window check failed and adapt timed out. The accumulator is now 64.
 
+Post adaptation past the largest eye
+   With the step runs taken with the samplers firing, sign-sign LMS on the first post-cursor
+   settled the post code at 18 on the tt model, where the largest eye is at 12 (112 against
+   156 mV), because the post path's six cell poles spread the post tap's pulse over the first two
+   post-cursors. The post vote now takes only samples whose two earlier bits agree, so it cancels
+   their sum, and the code settles at 15 (139 mV) in the logic bench and at 14 in training at
+   every corner.
+
 Icarus cost
    Per-bit loops in the phase detector's and PRBS checker's combinational blocks cost about
    0.75 ms of CPU a word. Vector operations and an adder tree brought it to about 0.4 ms.
@@ -496,6 +504,26 @@ Time step with XSPICE devices
    With any XSPICE device in the deck, ngspice cuts trtol from 7 to 1, which doubled the time
    points (1892 against 893 in 5 ns at tt). The adc_bridges alone caused it. The logic's deck lines
    set ``xtrtol=7``, the tolerance every other lane deck uses.
+
+Pulse run at sc
+   With the samplers clocked by the lane's clock buffers on the bond-wired vddc, the lane's pulse
+   run at sc had not finished 2 ns after 24 CPU minutes, while the same deck with the clocking on
+   its own supply ran 2 ns in 22 s. The pulse run's clocking now has its own supply, because the
+   latency that it gives does not depend on the clock supply.
+
+Ring against the model at ss and sc (open)
+   In the sign-off run the lane's ring at the logic's codes ran 42, 325, 584 and 162 ppm above the
+   model's frequency at the same codes at tt, ss, sc and ff. The model interpolates frequency
+   against tail current between the ideal-supply runs of the ring search and the band edges, and
+   takes the supply offset at the search's codes, while training settles elsewhere (band 9, fine
+   199 at sc, against the search's band 9 fine 117 of the first lane). A ring run on ideal supplies
+   at the trained codes, and the supply offset taken there, is the repair to try.
+
+Sampling drift at sc (open)
+   The lane sends its data at exactly 2.0 GBd, while the logic was trained with the data 300 ppm
+   fast, so its integrator holds the ring about 300 ppm above the lane's data, plus the model's
+   ring error. At sc that is 780 ppm, which moves the sampling phase about 0.11 UI over the 143
+   bits of the run, and the mean instant stood 0.122 UI from the eye centre (0 errors of 127).
 
 Logic outputs at the end of a run
    Verilog ``final`` blocks do not run when ngspice ends, so the logic's outputs are read from a
