@@ -516,7 +516,7 @@ Ring against the model at ss and sc (open)
    model's frequency at the same codes at tt, ss, sc and ff. The model interpolates frequency
    against tail current between the ideal-supply runs of the ring search and the band edges, and
    takes the supply offset at the search's codes, while training settles elsewhere (band 9, fine
-   199 at sc, against the search's band 9 fine 117 of the first lane). A ring run on ideal supplies
+   199 at sc, against the search's band 9, fine 105). A ring run on ideal supplies
    at the trained codes, and the supply offset taken there, is the repair to try.
 
 Sampling drift at sc (open)
