@@ -85,7 +85,15 @@ def blocks(folder):
     # Train the logic on the model
     from support import training
 
-    trained = training.train(parameters, folder / "training")
+    try:
+        trained = training.train(parameters, folder / "training", data_ppm=params.TRAINING_DATA_PPM)
+    except training.TrainingFailed as failed:
+        # The block figures stand; the rows that need a trained logic get no figure, and so fail
+        log(f"blocks: {failed}")
+        results["training_failed"] = 1
+        results["blocks_cpu_s"] = cpu_seconds() - started
+        return results, parameters, None
+    results["training_failed"] = 0
     for name in ("reset_to_mission_us", "reset_to_mission_plus_us", "reset_to_mission_minus_us",
                  "wander_uipp", "jtol_1mhz_uipp", "fine_distance"):
         results[name] = trained[name]
@@ -140,6 +148,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     results, parameters, trained = blocks(folder)
+    if trained is None and mode != "blocks":
+        for name, value in results.items():
+            figure(name, value)
+        sys.exit(f"{mode}: the logic did not train on the model, so there is no trained state to run")
     if mode == "lane_reset":
         state = json.loads(Path(trained["trained"]).read_text())
         aperture = results["sampler_aperture_centre_ps"] * 1e-12

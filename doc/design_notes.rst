@@ -467,6 +467,30 @@ KLU and DC sweeps
    of the model run on it. At ff (−40 °C) every point still falls back under both solvers, even
    for a source that drives nothing, and the DC deck costs 138 s there. The cause is not found.
 
+Pulse run stalled with a short fine reference
+   With the fine reference diode drawn at 16 units in place of 26 the blocks bench's x0 pulse run
+   at ss did not pass 0.2 ns in 400 s under KLU, and CI's run of the planted fault ended without a
+   wander figure. At 8 units the same deck stalled at tt under the sparse solver too, taking 23
+   Newton iterations a time point in its first 50 ps. It ran with method=gear, or with a 1 TΩ shunt
+   at every node (``rshunt=1e12``), in 19 to 31 s. The shunt moves x0 by under 6 µV in the
+   256 mV pulse of the design as drawn, so the pulse deck now carries it.
+
+Planted fine-unit fault
+   With 16 units in place of 26 in the fine reference (a fine step 1.6 times too large) the
+   blocks bench gave 0.070 UIpp of wander at tt after the loop's latest changes, under the
+   0.08 limit, and CI's run of the fault ended with no value at ss (the stall above). With 12
+   units wander reached 0.092 at tt but 0.076 and 0.074 at ss and sc, and at ff the logic's
+   acquisition ran out of time. Its fine step there was 334 ppm, 2.1 times the nominal 159 ppm,
+   past the correction gain's clamp at half the nominal codes per count; the run was not traced
+   further. With 8 units acquisition failed at tt as well. A fault too large for the
+   acquisition and too small for the wander row at every corner cannot turn that row from pass to
+   fail, and a bench that stops on a failed training gives no figure at all. The fault now draws
+   the reference at 52 units, which halves every band's fine range and opens gaps between the
+   bands: the band overlap went to −0.15, −0.13 and −0.25% at tt, ss and sc (development blocks
+   runs), against at least 1%. The blocks bench now prints its block figures and
+   ``training_failed = 1`` when the logic does not train (as at ss with this fault), and the rows
+   that need a trained logic get no figure.
+
 Idle samplers under KLU
    A transient of ffe_core with the nine samplers idle on y0 took 47 CPU s a simulated ns under
    KLU against 3.3 s under the sparse solver, so the step deck runs on the sparse solver. The
@@ -511,19 +535,42 @@ Pulse run at sc
    its own supply ran 2 ns in 22 s. The pulse run's clocking now has its own supply, because the
    latency that it gives does not depend on the clock supply.
 
-Ring against the model at ss and sc (open)
-   In the sign-off run the lane's ring at the logic's codes ran 42, 325, 584 and 162 ppm above the
-   model's frequency at the same codes at tt, ss, sc and ff. The model interpolates frequency
-   against tail current between the ideal-supply runs of the ring search and the band edges, and
-   takes the supply offset at the search's codes, while training settles elsewhere (band 9, fine
-   199 at sc, against the search's band 9, fine 105). A ring run on ideal supplies
-   at the trained codes, and the supply offset taken there, is the repair to try.
+Ring against the model at ss and sc
+   In the sign-off run of 61d9e42 the lane's ring at the logic's codes ran 42, 325, 584 and 162 ppm
+   above the model's frequency at the same codes at tt, ss, sc and ff. At sc the search's highest
+   measured point was 494.4 µA (500.6 MHz on ideal supplies), and training settled at band 9, fine
+   199, 504.2 µA, above it. There the model followed the line in log-log to band 15, fine 255
+   (616 µA), a slope of 0.39 against the ring's 0.45 near 500 MHz, about 600 ppm low. The supply
+   offset was also taken at the search's codes. The blocks bench now finds the codes at which the
+   model puts the ring at 500 MHz +300 ppm in the lane (the data offset that training runs at),
+   and runs the ring there on ideal supplies and in the clocking half lane. The model then holds a
+   measured point and the supply offset at that current. Development lane runs of the next commit
+   gave +0.6 ppm at ss and −54 ppm at sc (training settled at band 11, fine 138 and band 9,
+   fine 193, against the predicted band 11, fine 141 and band 10, fine 66, which carry the same
+   current), −0.5 ppm at ff and −0.02 ppm at tt.
 
-Sampling drift at sc (open)
+Sampling drift at sc
    The lane sends its data at exactly 2.0 GBd, while the logic was trained with the data 300 ppm
    fast, so its integrator holds the ring about 300 ppm above the lane's data, plus the model's
-   ring error. At sc that is 780 ppm, which moves the sampling phase about 0.11 UI over the 143
-   bits of the run, and the mean instant stood 0.122 UI from the eye centre (0 errors of 127).
+   ring error. In the sign-off run of 61d9e42 that was 780 ppm at sc, which moved the sampling
+   phase about 0.11 UI over the 143 bits of the run, and the mean instant stood 0.122 UI from the
+   eye centre (0 errors of 127). With the ring's run at the lane's codes (note above) the ring ran
+   187 ppm above the data at sc, and the instant stood 0.057 UI from the centre in a development
+   lane run (0.074 at ss, 0.010 at ff, 0.039 at tt).
+
+Logic's PRBS checker in the lane
+   In the sign-off run of 61d9e42 the logic's PRBS7 checker read 115, 167 and 79 errors at ss, sc
+   and ff, and was out of sync at ss, while the samplers' decisions held 0 errors of 127 at every
+   corner. The preload had set the checker to its state at the end of training, in sync with the
+   model's stream, whose phase the lane's PRBS7 does not share, so it counted every word until it
+   lost sync and needed four clean words to find the lane's stream again. The lane now starts the
+   checker from its reset state; in a development lane run at ss it came into sync and counted 0
+   errors.
+
+Plain-reset case's pulse run
+   The first run of ``make lane_reset`` stopped in the pulse run: the case drove 44 bits, and the
+   pattern eye that places the driver's start asked for 16 warm-up and 127 checked bits of them.
+   The case now places the driver with the preloaded lane's bits and drives their first 44.
 
 Logic outputs at the end of a run
    Verilog ``final`` blocks do not run when ngspice ends, so the logic's outputs are read from a

@@ -75,7 +75,9 @@ First review
      - The logic is preloaded to its trained state before the first time step.
      - The lane bench preloads every flip-flop from the training's snapshot and fails if the codes
        at time zero, or the logic's first outputs, differ from the trained codes. The plain-reset
-       case is ``make lane_reset`` (not in CI); see ``plain-reset-case`` in ``signoff/pending``.
+       case is ``make lane_reset``, run outside CI: in a development run of the next commit at tt
+       (schematic) the lane from a plain reset showed 2 errors in the 16 warm-up bits and 3 in the
+       first 24, with the logic's codes at their reset values (band 0, fine 128, post 8) at the end.
    * - R8
      - A resistor-loaded ring runs at 0.80 of its tt frequency at ss, beyond the band span.
      - high
@@ -194,7 +196,11 @@ waveforms of a whole sign-off run at the four corners.
      - The model's ring takes the supply network's offset from one run of the clocking half of the
        lane with PRBS7 at the samplers, and no step of the lane bench moves a code.
      - Row ``ring_error`` (the lane's ring at the logic's codes, within ±300 ppm) at every corner.
-       In the sign-off run the lane's ring at the logic's codes ran 41 ppm (tt), 326 ppm (ss), 584 ppm (sc) and 161 ppm (ff) above the model's frequency at the same codes, so the row is met at tt and ff and stands in ``signoff/pending`` at ss and sc (schematic).
+       In the sign-off run of 61d9e42 the lane's ring at the logic's codes ran 41 ppm (tt), 326 ppm
+       (ss), 584 ppm (sc) and 161 ppm (ff) above the model's frequency at the same codes. The blocks
+       bench now also runs the ring on ideal supplies and in the half lane at the codes where the
+       model puts the trained ring, and development lane runs of the next commit gave −0.02, +0.6,
+       −54 and −0.5 ppm (schematic; design note Ring against the model at ss and sc).
    * - L2
      - The schematic tap bench gives 15.7 dB of peaking at ss (post reach 1.10), and extraction
        will cut it further.
@@ -300,4 +306,4 @@ Review of the revised plan
      - medium
      - The slope comes from ring runs on ideal supplies, the supply offset from one run of the
        clocking half of the lane.
-     - Every bench prints its CPU seconds, and the README's run-time table. The half-lane run took 64 to 76 CPU seconds a corner. The whole run is above 200 CPU minutes (see the README's run-time table).
+     - Every bench prints its CPU seconds, and the README's run-time table. The half-lane run took 64 to 76 CPU seconds a corner in the sign-off run of 61d9e42; the blocks bench now makes two, at the search's codes and at the codes where the model puts the trained ring, with one more ring run on ideal supplies (about 100 CPU seconds more a corner). The whole run is above 200 CPU minutes (see the README's run-time table).

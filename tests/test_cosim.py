@@ -52,6 +52,16 @@ def test_wrapper_preloads_every_flop_and_keeps_reset_high():
     assert text.startswith("`timescale")
 
 
+def test_wrapper_starts_the_prbs_checker_from_reset():
+    trained = dict(TRAINED, flip_flops=TRAINED["flip_flops"] + [
+        dict(name="tautap_logic.prbs_checker.sync", width=1, value="1"),
+        dict(name="tautap_logic.prbs_checker.errors", width=16, value="0000000001000100")])
+    text = cosim.wrapper(trained)
+    assert "dut.prbs_checker.sync = 1'b0;" in text
+    assert "dut.prbs_checker.errors = 16'b0000000000000000;" in text
+    assert "dut.u_seq.state = 3'b100;" in text
+
+
 def test_wrapper_from_reset_has_no_preload():
     text = cosim.wrapper(TRAINED, preload=False)
     assert "dut.u_loop" not in text

@@ -136,6 +136,29 @@ def test_tail_at_interpolates_the_fine_code():
         params.tail_at(table[:15], 0, 0)
 
 
+def test_lane_codes_aim_at_the_trained_frequency():
+    print("lane codes: 500 MHz plus the data offset, through the supply offset, in the central band")
+    table = tail_table()
+    centre = table[5, 0] * (1 + 0.06 * 100 / 255)
+    current = centre * np.array([0.7, 0.9, 1.1, 1.4])
+    freq = 500e6 * current / centre
+    assert params.lane_codes(table, current, freq, 0.0, data_ppm=0.0) == (5, 100)
+    # The lane runs 5000 ppm slow, so the ring must run 0.53% faster on ideal supplies; fine 123.2
+    assert params.lane_codes(table, current, freq, -5000.0, data_ppm=300.0) == (5, 123)
+    # A fast supply network and slow data move the other way; fine 76.6
+    assert params.lane_codes(table, current, freq, 5000.0, data_ppm=-300.0) == (5, 77)
+    with pytest.raises(ValueError):
+        params.lane_codes(table, current * 3, freq, 0.0)
+    # Between two bands' ranges (bands 3.2% apart, fine ranges 2% wide): the nearer end of the best band
+    narrow = np.column_stack([table[:, 0], table[:, 0] * 1.02])
+    gap = table[5, 0] * 1.022
+    assert params.lane_codes(narrow, gap * np.array([0.7, 0.9, 1.1, 1.4]), 500e6 * np.array([0.7, 0.9, 1.1, 1.4]),
+                             0.0, data_ppm=0.0) == (5, 255)
+    upper = table[5, 0] * 1.030
+    assert params.lane_codes(narrow, upper * np.array([0.7, 0.9, 1.1, 1.4]), 500e6 * np.array([0.7, 0.9, 1.1, 1.4]),
+                             0.0, data_ppm=0.0) == (6, 0)
+
+
 def test_gap_codes_split_the_widest_gap():
     print("gap codes: the widest gap in current is split, in either order")
     measured = [(0, 0), (5, 74), (5, 76), (15, 255)]

@@ -40,6 +40,10 @@ REF_START = 1e-9
 # Plain reset: rst_n low from time zero for this long
 RESET_RELEASE = 2e-9
 
+# The PRBS checker starts the lane from its reset state: its generator and count follow the model's stream, whose
+# phase the lane's own PRBS7 does not share, so it synchronises on the lane's words as after a reset
+MONITOR = "prbs_checker."
+
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*(\[\d+\])*(\.[A-Za-z_][A-Za-z0-9_$]*(\[\d+\])*)*")
 
 
@@ -138,7 +142,10 @@ def wrapper(trained, preload=True):
     if preload:
         lines += ["  // Preload the trained state before any clock edge", "  initial begin",
                   "    rst_n = 1'b1;"]
-        lines += [f"    dut.{name} = {width}'b{value};" for name, width, value in trained_flops(trained)]
+        for name, width, value in trained_flops(trained):
+            if name.startswith(MONITOR):
+                value = "0" * width
+            lines.append(f"    dut.{name} = {width}'b{value};")
         lines.append("  end")
     else:
         release = round(RESET_RELEASE * 1e9, 3)

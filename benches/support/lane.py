@@ -602,8 +602,10 @@ def run_reset_case(folder, trained, aperture, log=print, sources=None):
     started = cpu_seconds()
     vdd = kit.vdd()
     codes = cosim.trained_codes(trained)
-    sent = prbs.prbs7(RESET_BITS + FLUSH, SEED)
-    setup = prepare(folder, codes, sent, aperture, log)
+    # The preloaded lane's bits place the driver's start, and the run drives their first part
+    lane_bits = prbs.prbs7(WARMUP + CHECKED + FLUSH, SEED)
+    sent = lane_bits[:RESET_BITS + FLUSH]
+    setup = prepare(folder, codes, lane_bits, aperture, log)
     run = logic_run(folder / "reset", trained, codes, sent, RESET_BITS, setup, False, sources, log)
     plot = run["plot"]
     t = spice.wave(plot, "time")

@@ -59,6 +59,10 @@ THRESHOLD_CODE = 16
 EXTRA_RING_RUNS = 0
 FREQUENCY_POINTS = 4
 
+# Data offset that the blocks bench trains the logic at, with the data fast: the logic's integrator holds the ring
+# there, so the ring's runs at the lane's codes aim at 500 MHz this far up
+TRAINING_DATA_PPM = 300.0
+
 
 def log(text):
     print(f"model: {text}", flush=True)
@@ -173,6 +177,31 @@ def tail_at(table, band, fine):
     ring.bits(fine, 8)
     low, high = table[band]
     return float(low + (high - low) * fine / (ring.FINES - 1))
+
+
+def lane_codes(tails, current, freq, offset, data_ppm=TRAINING_DATA_PPM):
+    """Band and fine code at which the model puts the ring at 500 MHz plus data_ppm in the lane
+
+    The band is the one that leaves that frequency farthest from its fine
+    range's ends, as the logic's search keeps it. A frequency that falls
+    between two bands' ranges takes the nearer end, as the logic would;
+    one beyond the whole ladder is an error.
+    """
+    from model import parameters as loaded, ring as model_ring
+
+    table = np.asarray(tails, dtype=float)
+    table_ring = loaded.Ring(tail_fine0_a=table[:, 0], tail_fine255_a=table[:, 1],
+                             freq_current_a=np.asarray(current, dtype=float), freq_hz=np.asarray(freq, dtype=float),
+                             supply_offset_ppm=float(offset), offset_band=0, offset_fine=0)
+    target = lane.TARGET_HZ * (1 + data_ppm * 1e-6)
+    band = model_ring.best_band(table_ring, target)
+    fine = model_ring.fine_for(table_ring, band, target)
+    edges = model_ring.band_edges_hz(table_ring)
+    if not edges[0, 0] <= target <= edges[-1, 1]:
+        raise ValueError(f"{target / 1e6:.4f} MHz lies beyond the ring's whole range")
+    if not 0 <= fine <= ring.FINES - 1:
+        log(f"{target / 1e6:.4f} MHz falls between two bands' fine ranges; band {band} at its nearer end")
+    return int(band), int(np.clip(round(fine), 0, ring.FINES - 1))
 
 
 def check_parameters(params):
@@ -436,7 +465,10 @@ def pulse_deck(codes, bits, delay, tstop):
             "xfilter vddc vddr vssc supply_filter",
             f"xbias iref {nets['band']} {nets['fine']} vbn vbp iffe ibuf vddr vssc ring_bias"]
     leaves = ["rx_term", "rx_buffer", "ffe_delay", "ffe_bias", "ffe_tap", "ffe_load", "ring_bias", "supply_filter"]
-    return "\n".join([f"* x0 pulse at {kit.corner()}", kit.header() + kit.cells(leaves) + kit.parents(["ffe_core"]),
+    # A 1 TOhm shunt at every node: with the fine reference drawn short this deck stalled in its first 0.2 ns under
+    # both solvers, and the shunt moves x0 by under 6 uV in 256 mV (see the design note)
+    return "\n".join([f"* x0 pulse at {kit.corner()}",
+                      kit.header() + ".option rshunt=1e12\n" + kit.cells(leaves) + kit.parents(["ffe_core"]),
                       lane.board(vdd), lane.channel_lines(), channel.driver_lines(bits, UI, delay, idle=False),
                       "\n".join(body), ".control", "set filetype=binary", "save v(x0p) v(x0n)",
                       f"tran 1p {tstop:.6g} 0 {lane.MAX_STEP:g}", "write pulse.raw", ".endc", ".end", ""])
@@ -520,16 +552,36 @@ def measure(folder, codes, results, workers=3, bench="blocks bench"):
     for k, (b, f) in enumerate(extra):
         measured[(b, f)] = done[f"ring_{k + 1}"][0]
     current, freq = frequency_table([(tail_at(tails, b, f), value) for (b, f), value in measured.items()])
-    offset_lane = offset_ppm(done["half_lane"][0], codes["freq"])
+    offset_search = offset_ppm(done["half_lane"][0], codes["freq"])
+
+    # The ring on ideal supplies and in the half lane at the codes that training will reach, so that the
+    # model holds a measured point there and the supply offset at that current
+    lane_band, lane_fine = lane_codes(tails, current, freq, offset_search)
+    if (lane_band, lane_fine) == (band, fine):
+        ideal_lane, half_lane_hz, cpu_lane = codes["freq"], done["half_lane"][0], {}
+    else:
+        lane_run = dict(codes, band=lane_band, fine=lane_fine)
+        with ThreadPoolExecutor(max_workers=min(2, workers)) as pool:
+            ideal_run = pool.submit(ring_frequency, work / "ring_lane", lane_band, lane_fine)
+            half_run = pool.submit(half_lane, work / "half_lane_codes", lane_run, y0_cm)
+            (ideal_lane, cpu_ideal), (half_lane_hz, cpu_half) = ideal_run.result(), half_run.result()
+        cpu_lane = {"ring_lane": cpu_ideal, "half_lane_codes": cpu_half}
+        measured[(lane_band, lane_fine)] = ideal_lane
+        current, freq = frequency_table([(tail_at(tails, b, f), value) for (b, f), value in measured.items()])
+    cpu.update(cpu_lane)
+    offset_lane = offset_ppm(half_lane_hz, ideal_lane)
+    log(f"supply offset {offset_search:.0f} ppm at the search's band {band} fine {fine}, {offset_lane:.0f} ppm "
+        f"at band {lane_band} fine {lane_fine}, where the model puts the trained ring")
     fine0, fine255 = tails[:, 0].tolist(), tails[:, 1].tolist()
 
     ffe_dc = done["ffe_dc"][0]
     steps = done["ffe_step"][0]
     runs = "".join(f", a further ring run at band {b} fine {f}" for b, f in extra)
     params = {
-        "source": (f"{bench} at {corner}: ring search and band-edge runs{runs} and a "
-                   f"ring_bias DC run on ideal supplies; one clocking half-lane run with PRBS7 at y0 on the "
-                   f"board supplies; a front-end pulse run; FFE DC transfer, weight and step runs with x0 "
+        "source": (f"{bench} at {corner}: ring search and band-edge runs{runs}, a run at the codes for "
+                   f"500 MHz {TRAINING_DATA_PPM:+.0f} ppm in the lane and a ring_bias DC run on ideal supplies; "
+                   f"clocking half-lane runs with PRBS7 at y0 on the board supplies at the search's codes and at "
+                   f"those codes; a front-end pulse run; FFE DC transfer, weight and step runs with x0 "
                    f"driven; the delay cell DC run; the sampler aperture run; the threshold DAC run"),
         "corner": corner,
         "ui_s": UI,
@@ -547,7 +599,7 @@ def measure(folder, codes, results, workers=3, bench="blocks bench"):
         "threshold": {"codes": list(range(64)), "volts": threshold.tolist()},
         "ring": {"tail_fine0_a": fine0, "tail_fine255_a": fine255,
                  "freq_current_a": current.tolist(), "freq_hz": freq.tolist(),
-                 "supply_offset_ppm": offset_lane, "offset_band": int(band), "offset_fine": int(fine)},
+                 "supply_offset_ppm": offset_lane, "offset_band": int(lane_band), "offset_fine": int(lane_fine)},
     }
     check_parameters(params)
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
@@ -558,6 +610,9 @@ def measure(folder, codes, results, workers=3, bench="blocks bench"):
         "main_weight_24": params["main_weight"][MAIN_CODE],
         "post_weight_31": params["post_weight"][FULL],
         "ring_supply_offset_ppm": offset_lane,
+        "ring_search_offset_ppm": offset_search,
+        "ring_lane_band": lane_band,
+        "ring_lane_fine": lane_fine,
         "ring_tail_low_ua": fine0[0] * 1e6,
         "ring_tail_high_ua": fine255[-1] * 1e6,
         "sampler_offset_uv": offset * 1e6,

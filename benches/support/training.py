@@ -30,6 +30,10 @@ class TrainingError(RuntimeError):
     pass
 
 
+class TrainingFailed(TrainingError):
+    """The logic ran on the model and did not train: a result, not a broken run"""
+
+
 # Build and run
 
 def build(folder, parameters=None):
@@ -312,7 +316,7 @@ def train(params, folder, data_ppm=300.0, seed=1, rtl_parameters=None):
         if name not in records:
             raise TrainingError(f"training case {name} left no record")
         if not result["verdicts"].get(name, False):
-            raise TrainingError(f"training case {name} failed: {records[name]['failures']}")
+            raise TrainingFailed(f"training case {name} failed: {records[name]['failures']}")
     plus = records["train_data_p300"]["figures"]
     minus = records["train_data_m300"]["figures"]
     trained = json.loads((folder / "trained.json").read_text())

@@ -77,9 +77,11 @@ over the 127 checked bits of the tt lane), `doc/training_trace.png` (state, band
 code of the tt training on the model) and `doc/bathtub.png` (the model of the ss blocks run at its
 trained codes), each drawn by `make plots` from the sign-off run named above.
 
-The rows that are not met are listed in `signoff/pending` with their reasons: the tap delay at ss,
-the ring against the model at ss and sc, the sampling instant at sc and the flow's rows. The
-jitter-tolerance stretch row gates nothing and is not met.
+The rows that are not met are listed in `signoff/pending` with their reasons: the tap delay at ss
+(and with it its planted fault) and the flow's rows. The ring against the model at ss and sc and the
+sampling instant at sc, unmet in that run, are repaired in the next commit (see the design notes
+Ring against the model at ss and sc, and Sampling drift at sc). The jitter-tolerance stretch row
+gates nothing and is not met.
 
 ### Run time
 
@@ -118,7 +120,7 @@ environment `.venv` from `requirements.txt`.
 | `make lint` | Verilator `-Wall`, a Yosys synthesis and an Icarus compile of `rtl/`, failing on any warning not waived in the source |
 | `make logic` | runs the logic bench (cocotb in Icarus around the model) |
 | `make cases` | records `tests/cases/model_tt.json`, the logic bench's model parameters, from a tt blocks run |
-| `make lane_reset` | runs the lane from a plain reset in place of the preload, a listed case outside CI |
+| `make lane_reset` | runs the lane from a plain reset in place of the preload, a listed case outside CI (development run at tt: 2 errors in the 16 warm-up bits, schematic) |
 | `make plots` | redraws the committed PNG plots from the sign-off run's folder |
 
 `.ci/run` checks the tools and runs `make check`, then prints `signoff/pending`.
@@ -145,8 +147,12 @@ that is never edited, and the project's own rows, benches and planted faults in
 
 Three faults are planted, each as a patch that signoff applies to a copy: the delay cell sized to a
 third of the ring stage (`tests/faults/third_load_delay.patch`, row tap_delay), a fine DAC reference
-with 16 units in place of 26 (`tests/faults/fine_unit.patch`, row clock_wander), and the phase
-detector's early and late swapped (`tests/faults/pd_sign.patch`, row logic_bench).
+with 52 units in place of 26, which halves each band's fine range (`tests/faults/fine_unit.patch`,
+row band_overlap), and the phase detector's early and late swapped (`tests/faults/pd_sign.patch`,
+row logic_bench). The tap delay at ss is not met without its fault, so that fault stands in
+`signoff/pending` until the row is met. When the logic does not train on a corner's model (as
+with the fine-unit fault at some corners), the blocks bench prints `training_failed = 1` and its
+block figures, and the rows that need a trained logic get no figure and fail.
 
 ## The model
 
@@ -157,7 +163,9 @@ response, each scaled by the tap's measured weight at its code, and y0 is their 
 responses are taken with the samplers firing, because a firing StrongARM loads y0 more than an idle
 one. The ring's tail current comes from a DC run of ring_bias at every band, its frequency against
 tail current from ring runs on ideal supplies, and its offset in the lane's own supply network from
-one run of the clocking half of the lane with PRBS7 at the samplers. Each word the ring's codes
+a run of the clocking half of the lane with PRBS7 at the samplers. The ring and the half lane are
+run again at the codes where that first model puts the trained ring (500 MHz +300 ppm in the lane),
+so that the model holds a measured point and the supply offset where the logic settles. Each word the ring's codes
 advance the sampling phase against the data, which carries a frequency offset and seeded random and
 sinusoidal jitter, and the samplers decide on y0 at their instants. A bit error rate from the model
 is an estimate and names the noise and jitter it assumes.
@@ -172,6 +180,8 @@ bit is placed so that the eye centre meets the data samplers' instants. The lane
 warm-up bits, 127 checked bits and 20 that flush the demux, with the logic in d_cosim. A wrapper
 sets every flip-flop at time zero, the codes reach the analog through kit inverters, and the run
 fails if the codes at time zero or the logic's first outputs differ from the trained codes. The
+PRBS7 checker alone starts from its reset state, because its generator follows the model's stream,
+whose phase the lane's own PRBS7 does not share. The
 demux words are read at the rising edges of clk250, aligned on the sent bits and compared. The
 model's sampling margin is taken on exactly the lane's bits and instants.
 
