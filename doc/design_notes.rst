@@ -472,8 +472,11 @@ Pulse run stalled with a short fine reference
    at ss did not pass 0.2 ns in 400 s under KLU, and CI's run of the planted fault ended without a
    wander figure. At 8 units the same deck stalled at tt under the sparse solver too, taking 23
    Newton iterations a time point in its first 50 ps. It ran with method=gear, or with a 1 TΩ shunt
-   at every node (``rshunt=1e12``), in 19 to 31 s. The shunt moves x0 by under 6 µV in the
-   256 mV pulse of the design as drawn, so the pulse deck now carries it.
+   at every node (``rshunt=1e12``), in 19 to 31 s. With KLU and the shunt, the deck of the design
+   as drawn then stalled at ff in CI (20 CPU minutes and unfinished), while the sparse solver with
+   the shunt ran it in 24 s, and ran the decks of tt, ss and sc, of the lanes and of the planted
+   fault at every corner (43 to 52 s, ten at once). The pulse deck now runs the sparse solver with
+   the shunt; x0 moved by under 25 µV in pulses of 256 to 288 mV against KLU alone.
 
 Planted fine-unit fault
    With 16 units in place of 26 in the fine reference (a fine step 1.6 times too large) the

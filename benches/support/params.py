@@ -465,10 +465,11 @@ def pulse_deck(codes, bits, delay, tstop):
             "xfilter vddc vddr vssc supply_filter",
             f"xbias iref {nets['band']} {nets['fine']} vbn vbp iffe ibuf vddr vssc ring_bias"]
     leaves = ["rx_term", "rx_buffer", "ffe_delay", "ffe_bias", "ffe_tap", "ffe_load", "ring_bias", "supply_filter"]
-    # A 1 TOhm shunt at every node: with the fine reference drawn short this deck stalled in its first 0.2 ns under
-    # both solvers, and the shunt moves x0 by under 6 uV in 256 mV (see the design note)
+    # The sparse solver and a 1 TOhm shunt at every node: this deck stalled in its first nanoseconds under KLU (ss,
+    # fine reference drawn short), under the sparse solver alone (tt, shorter still) and under KLU with the shunt
+    # (ff), and ran with both at every corner; the shunt moves x0 by under 25 uV in 256 mV (see the design note)
     return "\n".join([f"* x0 pulse at {kit.corner()}",
-                      kit.header() + ".option rshunt=1e12\n" + kit.cells(leaves) + kit.parents(["ffe_core"]),
+                      kit.header() + ".option sparse rshunt=1e12\n" + kit.cells(leaves) + kit.parents(["ffe_core"]),
                       lane.board(vdd), lane.channel_lines(), channel.driver_lines(bits, UI, delay, idle=False),
                       "\n".join(body), ".control", "set filetype=binary", "save v(x0p) v(x0n)",
                       f"tran 1p {tstop:.6g} 0 {lane.MAX_STEP:g}", "write pulse.raw", ".endc", ".end", ""])
