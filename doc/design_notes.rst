@@ -485,14 +485,14 @@ Planted fine-unit fault
    units wander reached 0.092 at tt but 0.076 and 0.074 at ss and sc, and at ff the logic's
    acquisition ran out of time. Its fine step there was 334 ppm, 2.1 times the nominal 159 ppm,
    past the correction gain's clamp at half the nominal codes per count; the run was not traced
-   further. With 8 units acquisition failed at tt as well. A fault too large for the
-   acquisition and too small for the wander row at every corner cannot turn that row from pass to
-   fail, and a bench that stops on a failed training gives no figure at all. The fault now draws
-   the reference at 52 units, which halves every band's fine range and opens gaps between the
-   bands: the band overlap went to −0.15, −0.13 and −0.25% at tt, ss and sc (development blocks
-   runs), against at least 1%. The blocks bench now prints its block figures and
-   ``training_failed = 1`` when the logic does not train (as at ss with this fault), and the rows
-   that need a trained logic get no figure.
+   further. With 8 units acquisition failed at tt as well. None of these unit counts both let
+   the logic train at every corner and moved the wander row past its limit at one, and a bench
+   that stops on a failed training gives no figure at all. The fault now draws the reference at
+   52 units, which halves every band's fine range and opens gaps between the bands: the band
+   overlap went to −0.15, −0.13, −0.25 and −0.18% at tt, ss, sc and ff (development blocks runs),
+   against at least 1%, and CI's run of the fault on 43b12e3 caught it. The blocks bench now
+   prints its block figures and ``training_failed = 1`` when the logic does not train (as at ss
+   with this fault), and the rows that need a trained logic get no figure.
 
 Idle samplers under KLU
    A transient of ffe_core with the nine samplers idle on y0 took 47 CPU s a simulated ns under
@@ -547,10 +547,10 @@ Ring against the model at ss and sc
    offset was also taken at the search's codes. The blocks bench now finds the codes at which the
    model puts the ring at 500 MHz +300 ppm in the lane (the data offset that training runs at),
    and runs the ring there on ideal supplies and in the clocking half lane. The model then holds a
-   measured point and the supply offset at that current. Development lane runs of the next commit
-   gave +0.6 ppm at ss and −54 ppm at sc (training settled at band 11, fine 138 and band 9,
-   fine 193, against the predicted band 11, fine 141 and band 10, fine 66, which carry the same
-   current), −0.5 ppm at ff and −0.02 ppm at tt.
+   measured point and the supply offset at that current. In the sign-off run of 43b12e3 the lane's
+   ring ran −0.02, +0.6, −54 and −20 ppm from the model at tt, ss, sc and ff (training settled at
+   band 11, fine 138 at ss and band 9, fine 193 at sc, against the predicted band 11, fine 141 and
+   band 10, fine 66, which carry about the same current).
 
 Sampling drift at sc
    The lane sends its data at exactly 2.0 GBd, while the logic was trained with the data 300 ppm
@@ -558,8 +558,8 @@ Sampling drift at sc
    ring error. In the sign-off run of 61d9e42 that was 780 ppm at sc, which moved the sampling
    phase about 0.11 UI over the 143 bits of the run, and the mean instant stood 0.122 UI from the
    eye centre (0 errors of 127). With the ring's run at the lane's codes (note above) the ring ran
-   187 ppm above the data at sc, and the instant stood 0.057 UI from the centre in a development
-   lane run (0.074 at ss, 0.010 at ff, 0.039 at tt).
+   187 ppm above the data at sc, and in the sign-off run of 43b12e3 the instant stood 0.040, 0.074,
+   0.057 and 0.006 UI from the centre at tt, ss, sc and ff.
 
 Logic's PRBS checker in the lane
    In the sign-off run of 61d9e42 the logic's PRBS7 checker read 115, 167 and 79 errors at ss, sc
@@ -567,8 +567,16 @@ Logic's PRBS checker in the lane
    corner. The preload had set the checker to its state at the end of training, in sync with the
    model's stream, whose phase the lane's PRBS7 does not share, so it counted every word until it
    lost sync and needed four clean words to find the lane's stream again. The lane now starts the
-   checker from its reset state; in a development lane run at ss it came into sync and counted 0
-   errors.
+   checker from its reset state; in the sign-off run of 43b12e3 it came into sync and counted 0
+   errors at every corner.
+
+Lane pulse runs at tt (open)
+   In the sign-off run of 43b12e3 the lane's two pulse runs (front end and samplers clocked, the
+   probed bit 0 and 1) took 1436 CPU seconds at tt against 282 to 365 at ss, sc and ff and 407 at
+   tt in the sign-off run of 61d9e42, which put the lane's own part at 12.3 CPU seconds a bit. The
+   development run of the plain-reset case at tt (same codes) also spent 14 minutes in one of
+   them. The codes differ from the earlier run in the post tap alone (15 against 14). The run was
+   not traced further; the x0 pulse deck's stalls (above) point at the solver settings to try first.
 
 Plain-reset case's pulse run
    The first run of ``make lane_reset`` stopped in the pulse run: the case drove 44 bits, and the

@@ -75,7 +75,7 @@ First review
      - The logic is preloaded to its trained state before the first time step.
      - The lane bench preloads every flip-flop from the training's snapshot and fails if the codes
        at time zero, or the logic's first outputs, differ from the trained codes. The plain-reset
-       case is ``make lane_reset``, run outside CI: in a development run of the next commit at tt
+       case is ``make lane_reset``, run outside CI: in a development run of b134963 at tt
        (schematic) the lane from a plain reset showed 2 errors in the 16 warm-up bits and 3 in the
        first 24, with the logic's codes at their reset values (band 0, fine 128, post 8) at the end.
    * - R8
@@ -199,8 +199,8 @@ waveforms of a whole sign-off run at the four corners.
        In the sign-off run of 61d9e42 the lane's ring at the logic's codes ran 41 ppm (tt), 326 ppm
        (ss), 584 ppm (sc) and 161 ppm (ff) above the model's frequency at the same codes. The blocks
        bench now also runs the ring on ideal supplies and in the half lane at the codes where the
-       model puts the trained ring, and development lane runs of the next commit gave −0.02, +0.6,
-       −54 and −0.5 ppm (schematic; design note Ring against the model at ss and sc).
+       model puts the trained ring, and the sign-off run of 43b12e3 gave −0.02, +0.6, −54 and
+       −20 ppm (schematic; design note Ring against the model at ss and sc).
    * - L2
      - The schematic tap bench gives 15.7 dB of peaking at ss (post reach 1.10), and extraction
        will cut it further.
@@ -218,7 +218,7 @@ waveforms of a whole sign-off run at the four corners.
      - medium
      - One snapshot at the logic's codes, and the lane's own part under 3 CPU seconds a bit.
      - The lane bench prints its own CPU seconds and CPU seconds a bit, and the README's run-time
-       table. Not met: the lane's own part took 6.4 to 7.3 CPU seconds a bit in the sign-off run, listed under ``lane-cost`` in ``signoff/pending``.
+       table. Not met: the lane's own part took 5.2 to 6.2 CPU seconds a bit at ss, sc and ff and 12.3 at tt in the sign-off run of 43b12e3 (schematic), listed under ``lane-cost`` in ``signoff/pending``.
    * - L5
      - Data on the shared supplies pulled the ring 660 ppm at sc, cause unknown.
      - medium

@@ -31,28 +31,28 @@ below is from the schematics or the model.
 ## Results
 
 Every figure below comes from the whole sign-off run (`signoff run signoff/tautap.toml`) that
-`.ci/run` made on a clean clone of commit 61d9e42, simulated on the schematics with junction areas
+`.ci/run` made on a clean clone of commit 43b12e3, simulated on the schematics with junction areas
 and estimated wire loads, or on the model where the table says so. No layout is drawn yet, so no
 figure is from an extracted netlist. The lane ran on the codes that the logic found on the model
-of its own corner (main 24 and post 14 at every corner; band and fine code below). A 127-bit run
+of its own corner (main 24 at every corner, post 15 at tt and ss and 14 at sc and ff; band and fine code below). A 127-bit run
 proves no low error rate: it shows only that those 127 bits were right.
 
 | figure | tt | ss | sc | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors among 127 checked bits, lane with the logic's codes | 0 | 0 | 0 | 0 | 0 (every corner on the extracted FFE core) |
-| FFE eye height at y0, lane (mV) | 170.2 | 159.0 | 181.2 | 167.9 | at least 60 at ss and sc |
-| FFE eye width at y0, lane (UI) | 0.84 | 0.78 | 0.86 | 0.87 | at least 0.4 (stretch) |
-| sampling instant from the eye centre, lane (UI) | 0.051 | 0.091 | 0.122 | 0.002 | at most 0.1 (project) |
+| FFE eye height at y0, lane (mV) | 166.8 | 149.3 | 182.2 | 168.1 | at least 60 at ss and sc |
+| FFE eye width at y0, lane (UI) | 0.79 | 0.68 | 0.85 | 0.87 | at least 0.4 (stretch) |
+| sampling instant from the eye centre, lane (UI) | 0.040 | 0.074 | 0.057 | 0.006 | at most 0.1 (project) |
 | energy, lane (pJ/bit) | 13.3 | 13.4 | 11.2 | 14.1 | at most 60 at tt |
-| sampling margin, lane / model (mV) | 83.6 / 72.1 | 73.9 / 71.2 | 80.2 / 73.3 | 81.7 / 72.8 | |
-| model against lane, sampling margin (%) | 13.7 | 3.7 | 8.7 | 10.9 | at most 20 |
-| ring in the lane against the model at the logic's codes (ppm) | 42 | 325 | 584 | 162 | ±300 (project) |
-| ring in the lane against 500 MHz at the logic's codes (ppm) | 313 | 493 | 781 | 369 | |
-| trained band / fine code, model | 5 / 106 | 11 / 140 | 9 / 199 | 2 / 147 | |
-| reset to mission, data ±300 ppm, model (µs) | 81.2 | 92.0 | 126.1 | 98.3 | at most 300 |
-| recovered-clock wander in mission, model (UIpp) | 0.058 | 0.057 | 0.044 | 0.056 | at most 0.08 |
-| jitter tolerance at 1 MHz, model estimate (UIpp) | 0.2 | 0.3 | 0.2 | 0.2 | at least 0.5 (stretch) |
-| smallest adjacent-band overlap, model of the corner's ring runs (%) | 1.28 | 1.14 | 1.10 | 1.52 | at least 1 (project) |
+| sampling margin, lane / model (mV) | 80.1 / 67.8 | 67.1 / 66.1 | 88.4 / 81.5 | 82.0 / 72.9 | |
+| model against lane, sampling margin (%) | 15.4 | 1.4 | 7.8 | 11.1 | at most 20 |
+| ring in the lane against the model at the logic's codes (ppm) | −0.02 | 0.6 | −54 | −20 | ±300 (project) |
+| ring in the lane against 500 MHz at the logic's codes (ppm) | 313 | 307 | 187 | 40 | |
+| trained band / fine code, model | 5 / 106 | 11 / 138 | 9 / 193 | 2 / 145 | |
+| reset to mission, data ±300 ppm, model (µs) | 81.2 | 126.1 | 126.1 | 132.4 | at most 300 |
+| recovered-clock wander in mission, model (UIpp) | 0.054 | 0.047 | 0.055 | 0.054 | at most 0.08 |
+| jitter tolerance at 1 MHz, model estimate (UIpp) | 0.4 | 0.4 | 0.2 | 0.2 | at least 0.5 (stretch) |
+| smallest adjacent-band overlap, model of the corner's ring runs (%) | 1.28 | 1.14 | 1.09 | 1.52 | at least 1 (project) |
 | main-to-post tap delay, tap bench (ps) | 503.4 | 580.4 | 476.3 | 427.6 | 425 to 575 |
 | peaking at 1 GHz, tap bench (dB) | 21.7 | 19.8 | 20.5 | 22.1 | at least 16 at ss and sc, extracted |
 | post tap reach over main at code 24, tap bench | 1.45 | 1.42 | 1.50 | 1.45 | at least 1.2 (project) |
@@ -78,9 +78,8 @@ code of the tt training on the model) and `doc/bathtub.png` (the model of the ss
 trained codes), each drawn by `make plots` from the sign-off run named above.
 
 The rows that are not met are listed in `signoff/pending` with their reasons: the tap delay at ss
-(and with it its planted fault) and the flow's rows. The ring against the model at ss and sc and the
-sampling instant at sc, unmet in that run, are repaired in the next commit (see the design notes
-Ring against the model at ss and sc, and Sampling drift at sc). The jitter-tolerance stretch row
+(and with it its planted fault) and the flow's rows. The logic's own PRBS7 checker, started from
+reset in the lane, was in sync with 0 errors at every corner. The jitter-tolerance stretch row
 gates nothing and is not met.
 
 ### Run time
@@ -92,16 +91,18 @@ thread; the blocks part of the blocks and lane benches runs up to three of its s
 | bench | tt | ss | sc | ff |
 |---|---|---|---|---|
 | channel (s) | 11 | | | |
-| tap (s) | 457 | 472 | 384 | 756 |
-| ffe_op (s) | 186 | 204 | 120 | 344 |
-| offset, 30 samples at tt (s) | 121 | | | |
-| logic, no corners (s) | 278 | | | |
-| blocks, with the model's runs and training (s) | 397 | 417 | 420 | 572 |
-| lane, with its blocks part (s) | 1708 | 1673 | 1653 | 1981 |
+| tap (s) | 489 | 490 | 376 | 687 |
+| ffe_op (s) | 129 | 143 | 87 | 285 |
+| offset, 30 samples at tt (s) | 134 | | | |
+| logic, no corners (s) | 227 | | | |
+| blocks, with the model's runs and training (s) | 384 | 414 | 408 | 533 |
+| lane, with its blocks part (s) | 2664 | 1533 | 1632 | 1847 |
 
-The spec check took 1981 s. The blocks part costs 521 to 886 CPU seconds a corner, of which
-training on the model is 40 to 47. The lane's own part (one snapshot, two pulse runs and the lane
-with the logic) costs 6.2 to 7.2 CPU seconds a bit, against the plan's 3, and stands under
+The spec check took 2664 s. The blocks part costs 475 to 780 CPU seconds a corner, of which
+training on the model is 27 to 40. The lane's own part (one snapshot, two pulse runs and the lane
+with the logic) costs 5.2 to 6.2 CPU seconds a bit at ss, sc and ff, against the plan's 3, and
+12.3 at tt, where the lane's pulse runs took 1436 CPU seconds against 282 to 365 at the other
+corners (407 at tt in the sign-off run of 61d9e42); the cause is not found yet. Both stand under
 `lane-cost` in `signoff/pending`.
 
 ## Running it
