@@ -575,8 +575,12 @@ Lane pulse runs at tt (open)
    probed bit 0 and 1) took 1436 CPU seconds at tt against 282 to 365 at ss, sc and ff and 407 at
    tt in the sign-off run of 61d9e42, which put the lane's own part at 12.3 CPU seconds a bit. The
    development run of the plain-reset case at tt (same codes) also spent 14 minutes in one of
-   them. The codes differ from the earlier run in the post tap alone (15 against 14). The run was
-   not traced further; the x0 pulse deck's stalls (above) point at the solver settings to try first.
+   them. The codes differ from the earlier run in the post tap alone (15 against 14). Rerun by
+   itself from that sign-off run's folder, the probed-bit-0 deck had not finished after 480 s
+   under KLU, and finished in 145 s with a 1 TΩ shunt at every node, 231 s with the sparse solver
+   and the shunt, and 258 s with the sparse solver alone. The shunt is the mend to try, once it is
+   run on the lane's front-end decks at every corner, as KLU with the shunt stalled the x0 deck
+   at ff.
 
 Plain-reset case's pulse run
    The first run of ``make lane_reset`` stopped in the pulse run: the case drove 44 bits, and the
