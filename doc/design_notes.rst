@@ -469,20 +469,23 @@ KLU and DC sweeps
 
 Pulse run stalled with a short fine reference
    With the fine reference diode drawn at 16 units in place of 26 the blocks bench's x0 pulse run
-   at ss did not pass 0.2 ns in 400 s under KLU, and CI's run of the planted fault ended without a
-   wander figure. At 8 units the same deck stalled at tt under the sparse solver too, taking 23
+   at ss did not pass 0.2 ns in 400 s under KLU (development rerun of the deck, schematic), and
+   CI's run of the planted fault on 368609d ended without a wander figure. At 8 units the same
+   deck stalled at tt under the sparse solver too, taking 23
    Newton iterations a time point in its first 50 ps. It ran with method=gear, or with a 1 TΩ shunt
    at every node (``rshunt=1e12``), in 19 to 31 s. With KLU and the shunt, the deck of the design
-   as drawn then stalled at ff in CI (20 CPU minutes and unfinished), while the sparse solver with
+   as drawn then stalled at ff in a CI run of b134963 (20 CPU minutes and unfinished, stopped),
+   while the sparse solver with
    the shunt ran it in 24 s, and ran the decks of tt, ss and sc, of the lanes and of the planted
    fault at every corner (43 to 52 s, ten at once). The pulse deck now runs the sparse solver with
    the shunt; x0 moved by under 25 µV in pulses of 256 to 288 mV against KLU alone.
 
 Planted fine-unit fault
-   With 16 units in place of 26 in the fine reference (a fine step 1.6 times too large) the
-   blocks bench gave 0.070 UIpp of wander at tt after the loop's latest changes, under the
-   0.08 limit, and CI's run of the fault ended with no value at ss (the stall above). With 12
-   units wander reached 0.092 at tt but 0.076 and 0.074 at ss and sc, and at ff the logic's
+   Figures here are from development blocks runs of copies patched with each unit count
+   (schematic block runs, model wander). With 16 units in place of 26 in the fine reference (a
+   fine step 1.6 times too large) the blocks bench gave 0.070 UIpp of wander at tt, under the
+   0.08 limit, and CI's run of the fault on 368609d ended with no value at ss (the stall above).
+   With 12 units wander reached 0.092 at tt but 0.076 and 0.074 at ss and sc, and at ff the logic's
    acquisition ran out of time. Its fine step there was 334 ppm, 2.1 times the nominal 159 ppm,
    past the correction gain's clamp at half the nominal codes per count; the run was not traced
    further. With 8 units acquisition failed at tt as well. None of these unit counts both let

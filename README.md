@@ -121,7 +121,7 @@ environment `.venv` from `requirements.txt`.
 | `make lint` | Verilator `-Wall`, a Yosys synthesis and an Icarus compile of `rtl/`, failing on any warning not waived in the source |
 | `make logic` | runs the logic bench (cocotb in Icarus around the model) |
 | `make cases` | records `tests/cases/model_tt.json`, the logic bench's model parameters, from a tt blocks run |
-| `make lane_reset` | runs the lane from a plain reset in place of the preload, a listed case outside CI (development run at tt: 2 errors in the 16 warm-up bits, schematic) |
+| `make lane_reset` | runs the lane from a plain reset in place of the preload, a listed case outside CI (development run of b134963 at tt: 2 errors in the 16 warm-up bits, schematic) |
 | `make plots` | redraws the committed PNG plots from the sign-off run's folder |
 
 `.ci/run` checks the tools and runs `make check`, then prints `signoff/pending`.
