@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Channel bench"""
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -64,8 +63,7 @@ def main():
     except spice.SimulationError as err:
         print(f"ngspice run failed: {err}", file=sys.stderr)
         return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice took {used.ru_utime + used.ru_stime:.1f} s CPU,"
+    print(f"ngspice took {spice.run_cpu(folder / 'channel'):.1f} s CPU,"
           f" {time.time() - wall:.1f} s wall, log {log}")
 
     # Take S21dd at 1 GHz from the ac run
@@ -96,10 +94,10 @@ def main():
           f" of launch, peak at {sim['time'] * 1e9:.3f} ns")
     print(f"fft pulse:    main {ref['main']:.4f} post {ref['post1']:.4f} pre {ref['pre1']:.4f}"
           f" of launch, peak at {ref['time'] * 1e9:.3f} ns")
-    print(f"python took {time.process_time():.1f} s CPU")
 
     print(f"loss_1ghz_db = {loss:.3f}")
     print(f"pulse_error_pct = {error:.3f}")
+    print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
     return 0
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from support import ffe, kit  # noqa: E402
+from support import ffe, kit, spice  # noqa: E402
 
 
 def main():
@@ -18,6 +18,7 @@ def main():
             print(f"ffe_op: {name} {value}", flush=True)
         else:
             print(f"{name} = {value:.6g}", flush=True)
+    print(f"cpu_seconds = {spice.cpu_seconds():.1f}", flush=True)
 
 
 if __name__ == "__main__":

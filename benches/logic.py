@@ -1,20 +1,18 @@
 #!/usr/bin/env python3
 """Logic bench"""
 import os
-import resource
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from support import training  # noqa: E402
+from support.spice import cpu_seconds  # noqa: E402
 
 PARAMETERS = training.ROOT / "tests" / "cases" / "model_tt.json"
 
 
 def main():
-    started = time.process_time()
     folder = Path(os.environ.get("SIGNOFF_DIR") or "build/logic").resolve()
     params = Path(os.environ.get("TAUTAP_LOGIC_PARAMS") or PARAMETERS).resolve()
     print(f"logic bench in {folder} with the model parameters of {params}", flush=True)
@@ -43,9 +41,7 @@ def main():
         detail = ", ".join(f"{k} {v}" for k, v in figures.items() if not isinstance(v, dict))
         print(f"logic: {name}: {'pass' if passed else 'FAIL'} ({detail})", flush=True)
 
-    own = time.process_time() - started
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = own + children.ru_utime + children.ru_stime
+    cpu = cpu_seconds()
     if result["crashed"]:
         print(f"logic bench failed: {result['crashed']}, see {result['log']}", file=sys.stderr)
         return 1

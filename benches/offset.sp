@@ -83,5 +83,8 @@ end
 let abs_offset_mv = abs((low + high) / 2 + y0_offset) * 1000
 print input_cm_v
 print abs_offset_mv
+
+* the CPU seconds of every analysis above, as ngspice times them
+rusage time
 .endc
 .end

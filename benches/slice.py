@@ -2,7 +2,6 @@
 """Slice benches: blocks and lane"""
 import json
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -11,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from support import kit, lane  # noqa: E402
+from support import kit, lane, spice  # noqa: E402
+from support.spice import cpu_seconds  # noqa: E402
 
 
 def log(text):
@@ -24,13 +24,6 @@ def figure(name, value):
         print(f"{name} = {float(value):.6g}", flush=True)
     else:
         log(f"{name}: {value}")
-
-
-def cpu_seconds():
-    """CPU time of this script and the simulations it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # Block runs after the ring search that may share the corner's cores
@@ -191,6 +184,9 @@ def main():
             f"the model")
     for name, value in results.items():
         figure(name, value)
+    for line in spice.costliest(root=folder):
+        log(f"costliest run: {line}")
+    spice.write_runs(folder / "runs.json", root=folder)
     figure("cpu_seconds", cpu_seconds())
 
 

@@ -38,6 +38,10 @@ def main():
     print(f"six_cell_gain_low = {spread['six_cell_gain_low']:.4f}")
     print(f"six_cell_gain_high = {spread['six_cell_gain_high']:.4f}")
     print(f"ring_stage_gain = {stage:.4f}")
+    for line in spice.costliest(root=folder):
+        print(f"tap: costliest run: {line}")
+    spice.write_runs(folder / "runs.json", root=folder)
+    print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
     return 0
 
 

@@ -109,16 +109,25 @@ Ring frequency after three snapshots
    two snapshots. In the sign-off run of the README tt and sc took three snapshots, ss four and ff
    two, and each ended within 57 ppm of 500 MHz.
 
-Cell transfer sweep (open)
-   The delay cell's DC transfer (241 points) falls back on gmin stepping at every point, about 560
-   iterations a point and 145 s at ff. It does so with the ring bias alone in the deck and a swept
+Cell transfer sweep
+   The delay cell's DC transfer (241 points) fell back on gmin stepping at every point, about 560
+   iterations a point and 145 s at ff. It did so with the ring bias alone in the deck and a swept
    source that it does not see, with every code switch on, and with 500 iterations allowed before
-   the fallback, so Newton does not converge from the last point's solution. The same ring-bias deck
+   the fallback, so Newton did not converge from the last point's solution. The same ring-bias deck
    at ff's models needs no fallback at 27 °C and at 105 °C (264 and 231 iterations for 11 points)
-   and fails at every point at −40 °C, so sc and ff pay for it. Which node holds Newton there is not
-   found yet. It is not only the cold corner: the FFE operating-point sweeps of the tap bench fell
-   back at 184 of their 404 points at tt, with the default solver and the old reltol of 1e-4 alike,
-   and the tap bench took 458 s at tt and 777 s at ff in the sign-off run of the README.
+   and fails at every point at −40 °C, so sc and ff paid for it. Which node holds Newton there is not
+   found. The cells draw no DC current from the bias network, so an operating-point run now finds
+   the bias nodes (vbnf, vbpf and the replica's common mode) and the sweep holds them with sources.
+   In development runs the cell run at ss (band 10, fine 187) fell from 24 to 6 CPU seconds with
+   every figure equal to the fourth digit (95.55 ps, gain 1.0150), and the run at ff (band 2,
+   fine 150) took 12 CPU seconds.
+
+FFE operating-point sweeps (open)
+   The FFE operating-point sweeps of the tap and ffe_op benches fall back on gmin stepping at 184 of
+   their 404 points at tt (45 CPU seconds), with KLU or the sparse solver, with the old reltol of
+   1e-4, with a 10 GΩ shunt at every node (286) and with gmin at 1e-10 (208). With ring_bias's two
+   output currents held by ideal sources at their operating point, every one of the 404 points fell
+   back, so here the cause is not ring_bias; the FFE core's own bias loop is the next suspect.
 
 Channel model
 -------------

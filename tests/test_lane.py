@@ -1,4 +1,6 @@
 """Lane timing and bit comparison"""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -141,27 +143,38 @@ def test_slot_errors_count_wrong_and_missing_bits():
 
 # Bench ring and clocked samplers
 
-def test_ring_phase_points_start_at_the_common_level_and_follow_the_phase():
-    print("ring phases: common level until the first crossing, then a sine rising for p0..p3")
+def test_ring_phase_crossings_and_signs():
+    print("ring phases: first crossing of the common level a period/8 apart, p0..p3 rising first")
     period = lane.RING_PERIOD
     for k in range(8):
-        times, volts = lane.ring_phase_points(k, first_rise=50e-12)
-        lag = 50e-12 + k * period / 8
-        crossing = lag % (period / 2)
-        assert times[0] == 0 and volts[0] == lane.RING_COMMON
-        assert times[1] == pytest.approx(crossing) and volts[1] == lane.RING_COMMON
-        assert times[-1] == pytest.approx(crossing + period)
-        top = np.interp(crossing + period / 4, times, volts)
-        sign = 1 if k < 4 else -1
-        assert top - lane.RING_COMMON == pytest.approx(sign * lane.RING_PEAK, rel=1e-6)
-        assert np.interp(crossing + period / 2, times, volts) == pytest.approx(lane.RING_COMMON)
+        crossing, sign = lane.ring_phase(k, first_rise=50e-12)
+        assert crossing == pytest.approx((50e-12 + k * period / 8) % (period / 2))
+        assert sign == (1.0 if k < 4 else -1.0)
+    # Past half a period the node falls first
+    assert lane.ring_phase(0, first_rise=1.2e-9) == (pytest.approx(0.2e-9), -1.0)
 
 
-def test_ring_phase_points_reject_bad_input():
-    print("ring phases: node 8, a negative start or too few points raise")
-    for args in ((8,), (-1,), (0, -1e-12), (0, 0.0, 0.0), (0, 0.0, 2e-9, 4)):
+def test_ring_phase_source_holds_the_common_level_then_follows_the_sine():
+    print("ring phase source: sin(common, +-peak, 500 MHz, crossing), ngspice's sine held before its delay")
+    for k in (0, 5):
+        words = lane.ring_phase_source(k).split("sin(")[1].rstrip(")").split()
+        common, peak, freq, delay, theta, phase = (float(w) for w in words)
+        crossing, sign = lane.ring_phase(k)
+        assert (common, peak, theta, phase) == (lane.RING_COMMON, sign * lane.RING_PEAK, 0, 0)
+        assert freq == pytest.approx(1 / lane.RING_PERIOD) and delay == pytest.approx(crossing)
+
+        # As ngspice evaluates it: the common level up to the delay, the peak a quarter period later
+        def value(t):
+            return common + (peak * np.sin(2 * np.pi * freq * (t - delay)) if t > delay else 0.0)
+        assert value(0.0) == lane.RING_COMMON
+        assert value(crossing + lane.RING_PERIOD / 4) - common == pytest.approx(sign * lane.RING_PEAK)
+
+
+def test_ring_phase_rejects_bad_input():
+    print("ring phases: node 8, a negative start or a zero period raise")
+    for args in ((8,), (-1,), (0, -1e-12), (0, 0.0, 0.0)):
         with pytest.raises(ValueError):
-            lane.ring_phase_points(*args)
+            lane.ring_phase(*args)
 
 
 def test_clocked_samplers_as_in_the_lane():
@@ -170,9 +183,7 @@ def test_clocked_samplers_as_in_the_lane():
     lines = text.splitlines()
     for k in range(8):
         assert f"xck{k} p{k} p{(k + 4) % 8} clk{k} vddc vssc clock_buffer" in lines
-        source = [line for line in lines if line.startswith(f"vring{k} ")][0]
-        times, _ = lane.ring_phase_points(k)
-        assert source.endswith(f"r={times[-1] - lane.RING_PERIOD:.6g}")
+        assert lane.ring_phase_source(k) in lines
     data = [line for line in lines if line.startswith("xsd")]
     edge = [line for line in lines if line.startswith("xse") and not line.startswith("xserr")]
     assert [line.split()[3] for line in data] == ["clk0", "clk2", "clk4", "clk6"]
@@ -199,13 +210,97 @@ def test_pulse_latency_takes_the_one_run_less_the_zero_run(monkeypatch, tmp_path
         level = 1 if str(path).endswith("frontend1.raw") else 0
         return {"time": t, "v(y0p)": kick + level * pulse / 2, "v(y0n)": -level * pulse / 2}
 
-    monkeypatch.setattr(lane, "frontend_deck", lambda codes, bits, delay, tstop, raw: f"write {raw}\n{bits}")
+    drives = []
+
+    def fake_drive(folder, bits, delay, tstop, idle=True):
+        drives.append((Path(folder).name, int(bits[lane.PULSE_LEAD]), idle))
+        return f"* pads for {list(bits)}"
+
+    monkeypatch.setattr(lane, "pad_drive", fake_drive)
+    monkeypatch.setattr(lane, "frontend_deck", lambda codes, drive, tstop, raw: f"write {raw}\n{drive}")
     monkeypatch.setattr(lane.spice, "run", fake_run)
     monkeypatch.setattr(lane.spice, "read_raw", fake_read)
     bits = prbs.prbs7(lane.WARMUP + lane.CHECKED, lane.SEED)
     found = lane.pulse_latency(tmp_path, dict(main=24, post=14, band=5, fine=117, thr=24), bits, spu)
     assert sorted(runs) == ["frontend0", "frontend1"]
+    # Each run's pads come from the channel's own run of its bits, the probed bit 0 then 1, held from time zero
+    assert drives == [("pad0", 0, False), ("pad1", 1, False)]
     assert found["main"] == pytest.approx(0.2, abs=1e-3)
     assert found["peak_latency"] == pytest.approx(7.3e-9, abs=UI / spu)
     assert found["latency"] == pytest.approx(7.3e-9, abs=UI / spu)
     assert found["height"] == pytest.approx(0.2, abs=2e-3)
+
+
+# The channel's own run and the pads it drives
+
+def pad_table(line):
+    """(times, volts) of the bpad line's pwl(), as ngspice reads it"""
+    body = line.split("pwl(time,", 1)[1].rsplit(")", 1)[0].replace("\n+", " ")
+    numbers = [float(x) for x in body.split(",")]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_pad_source_holds_the_given_differential_voltage():
+    print("pad source: the B source's table is the given wave, each pad half of it about the middle node")
+    t = np.linspace(0, 20e-9, 2001)
+    v = 0.3 * np.sin(2 * np.pi * 1e9 * t) + 0.01
+    text = lane.pad_source(t, v)
+    bpad = text.split("bpad ", 1)[1].split("\nepad_p", 1)[0]
+    times, volts = pad_table(bpad)
+    assert times == pytest.approx(t, abs=1e-18) and volts == pytest.approx(v, abs=1e-6)
+    lines = text.splitlines()
+    # pad_p - pad_m and pad_m - pad_n each carry half, so pad_p - pad_n is the wave, and not its double or its negative
+    assert "epad_p pad_p pad_m pad_d 0 0.5" in lines and "epad_n pad_m pad_n pad_d 0 0.5" in lines
+    # The common mode returns through the two 50 ohm sides in parallel and both coupling capacitors
+    assert "rpad_m pad_m pad_c 25" in lines and "cpad_m pad_c 0 2e-07" in lines
+    assert not any(line.startswith("v") and "pwl" in line for line in lines)
+
+
+@pytest.mark.parametrize("change", ["late_start", "falling", "nan", "short", "sizes"])
+def test_pad_source_rejects_a_garbled_wave(change):
+    t = np.linspace(0, 1e-9, 11)
+    v = np.zeros(11)
+    if change == "late_start":
+        t = t + 1e-12
+    elif change == "falling":
+        t = t[::-1].copy()
+    elif change == "nan":
+        v[3] = np.nan
+    elif change == "short":
+        t, v = t[:1], v[:1]
+    else:
+        v = v[:5]
+    with pytest.raises(ValueError):
+        lane.pad_source(t, v)
+
+
+def test_pad_deck_loads_the_channel_with_the_receiver(monkeypatch):
+    print("pad deck: driver, stripline and pads into rx_term and rx_buffer, biased, on an ideal vdda")
+    monkeypatch.setattr(lane.kit, "header", lambda name=None: "* header\n")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    deck = lane.pad_deck(prbs.prbs7(20, lane.SEED), 1e-9, 12e-9)
+    lines = deck.splitlines()
+    assert "xline ch_p ch_n pad_p pad_n stripline" in lines and "xpads pad_p pad_n pads" in lines
+    assert "xterm pad_p pad_n vcm vdda 0 rx_term" in lines
+    assert "xbuf pad_p pad_n x0p x0n ibuf vdda 0 rx_buffer" in lines and "iibuf vdda ibuf dc 5e-05" in lines
+    assert any(line.startswith("vdrv_p ") for line in lines) and "save v(pad_p) v(pad_n)" in lines
+    assert f"tran 1p {12e-9 + lane.PAD_BEYOND:.9g} 0 {lane.MAX_STEP:g}" in lines
+
+
+def test_pad_drive_needs_the_channel_run_to_cover_the_deck(monkeypatch, tmp_path):
+    print("pad drive: a channel run that stops short of the deck's end fails; one that covers it drives the pads")
+    decks = []
+    for stop, fails in ((10e-9 - 1e-15, True), (10e-9 + lane.PAD_BEYOND, False)):
+        time = np.linspace(0, stop, 101)
+        monkeypatch.setattr(lane.spice, "run", lambda deck, folder, name: decks.append(deck))
+        monkeypatch.setattr(lane.spice, "read_raw", lambda path, t=time: {
+            "time": t, "v(pad_p)": 0.1 * np.sin(1e9 * t), "v(pad_n)": -0.1 * np.sin(1e9 * t)})
+        monkeypatch.setattr(lane, "pad_deck", lambda bits, delay, tstop, idle=True: f"tran {tstop}")
+        if fails:
+            with pytest.raises(lane.spice.SimulationError):
+                lane.pad_drive(tmp_path, [0, 1], 1e-9, 10e-9)
+        else:
+            times, volts = pad_table(lane.pad_drive(tmp_path, [0, 1], 1e-9, 10e-9).split("bpad ", 1)[1]
+                                     .split("\nepad_p", 1)[0])
+            # The difference of the pads, not either pad alone
+            assert volts == pytest.approx(0.2 * np.sin(1e9 * time), abs=1e-6)

@@ -75,6 +75,54 @@ def test_frequency_needs_enough_cycles():
         ring.frequency_from_wave(time, np.zeros_like(time) + 1.0, settle=0, cycles=2)
 
 
+def settling_wave(final, first, ratio, stop=24e-9, step=1e-12):
+    """A sine whose k-th period after 7 ns is 1/final + (1/first - 1/final) * ratio ** k"""
+    time = np.arange(0, stop, step)
+    edges = [0.0]
+    while edges[-1] < stop:
+        k = max(0, int(round((edges[-1] - ring.FIT_START) * final)))
+        edges.append(edges[-1] + 1 / final + (1 / first - 1 / final) * ratio ** k)
+    edges = np.array(edges)
+    index = np.searchsorted(edges, time, side="right") - 1
+    phase = index + (time - edges[index]) / (edges[index + 1] - edges[index])
+    return time, np.sin(2 * np.pi * phase)
+
+
+def test_settled_period_of_a_known_geometric_approach():
+    print("settled period: p + a r^k recovered either side, within 1e-9 of p")
+    for a in (+30e-12, -30e-12):
+        periods = 2e-9 + a * 0.33 ** np.arange(5)
+        period, ratio = ring.settled_period(periods)
+        assert period == pytest.approx(2e-9, rel=1e-9)
+        assert ratio == pytest.approx(0.33, abs=1e-3)
+
+
+def test_fitted_frequency_reads_the_settled_ring():
+    print("fitted frequency: a ring settling 3x a period from 1% slow reads 500 MHz within 2 ppm")
+    time, wave = settling_wave(500e6, 495e6, 0.33)
+    freq = ring.fitted_frequency(time, wave)
+    assert freq == pytest.approx(500e6, rel=2e-6)
+    # The last period alone is still 40 ppm slow: the fit does the work, and reads it neither twice nor not at all
+    last = np.diff(ring.crossings(time, wave)[ring.crossings(time, wave) >= ring.FIT_START][:6])[-1]
+    assert abs(1 / last / 500e6 - 1) > 20e-6
+
+
+def test_fitted_frequency_refuses_a_slow_approach():
+    print("fitted frequency: a ring settling only 1.25x a period gives no reading")
+    time, wave = settling_wave(500e6, 495e6, 0.8)
+    assert ring.fitted_frequency(time, wave) is None
+
+
+def test_settled_period_rejects_garbled_input():
+    print("settled period: too few, non-finite or negative periods raise; a short record raises")
+    for bad in ([2e-9] * 3, [2e-9, np.nan, 2e-9, 2e-9], [2e-9, -2e-9, 2e-9, 2e-9]):
+        with pytest.raises(ValueError):
+            ring.settled_period(bad)
+    time, wave = sine(500e6, stop=10e-9)
+    with pytest.raises(ValueError):
+        ring.fitted_frequency(time, wave)
+
+
 def test_pick_band_centres_target():
     print("band choice: centred band wins in either order")
     first = {3: (490e6, 510e6), 4: (497e6, 517e6)}
@@ -169,3 +217,15 @@ def test_band_edges_margins(monkeypatch, tmp_path):
     assert edges["margin_low_pct"] == pytest.approx(8.0)
     assert edges["margin_high_pct"] == pytest.approx(100 * (edges["f_high"] / 500e6 - 1))
     assert edges["margin_high_pct"] > 10
+
+
+def test_measure_frequency_falls_back_to_the_long_run(monkeypatch, tmp_path):
+    print("measure frequency: a refused fit runs the long deck and reads it the long way")
+    runs = []
+    monkeypatch.setattr(ring.spice, "run", lambda deck, folder, name: runs.append((name, deck)))
+    monkeypatch.setattr(ring, "frequency_from_raw", lambda path, short=True: None if short else 501e6)
+    assert ring.measure_frequency(tmp_path, 4, 100, "tt") == 501e6
+    assert [name for name, _ in runs] == ["ring", "ring_long"]
+    stops = [float(deck.split("tran ")[1].split()[1]) for _, deck in runs]
+    assert stops[0] == pytest.approx(ring.FIT_START + 6 * ring.LONGEST_PERIOD)
+    assert stops[1] == pytest.approx(ring.SETTLE + 7 * ring.LONGEST_PERIOD)

@@ -125,6 +125,10 @@ def on_grid(t, v, grid):
     return np.interp(grid, t, np.asarray(v, float))
 
 
+# ring_bias as the FFE decks place it: its tail mirrors unloaded, iffe into the FFE's bias, ibuf into the buffer
+RING_BIAS_LINE = "xrb iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 rvbn rvbp iffe ibuf vddc 0 ring_bias"
+
+
 def front_end(vdd, main, post, band, fine, with_samplers):
     """Driver, pads, front end, ring bias and FFE core with y0's loads"""
     lines = [
@@ -133,7 +137,7 @@ def front_end(vdd, main, post, band, fine, with_samplers):
         f"vddc vddc 0 {vdd:g}",
         "iref vddc iref 50u",
         code_sources("b", band, 4, vdd) + code_sources("f", fine, 8, vdd).rstrip(),
-        "xrb iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 rvbn rvbp iffe ibuf vddc 0 ring_bias",
+        RING_BIAS_LINE,
         "",
         "* driver and pads",
         f"vstep sp sn dc {-STEP_AMPLITUDE:g} ac 1 pwl(0 {-STEP_AMPLITUDE:g} {STEP_AT:g} {-STEP_AMPLITUDE:g} "

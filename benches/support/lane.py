@@ -1,12 +1,12 @@
 """Transistor lane decks and their analysis"""
 import json
 import os
-import resource
 from pathlib import Path
 
 import numpy as np
 
 from support import channel, clocking, cosim, kit, measure, prbs, spice
+from support.spice import cpu_seconds
 
 UI = 500e-12
 WARMUP = 16
@@ -42,7 +42,6 @@ RING_NODES = [f"p{k}" for k in range(8)]
 # Ring nodes as the lane's ring drives them at tt: a near sine of 0.128 V peak about 1.61 V
 RING_COMMON = 1.61
 RING_PEAK = 0.128
-RING_POINTS = 40
 RING_PERIOD = 4 * UI
 
 # First rise of ring phase 0 through its common level in the runs with a bench ring
@@ -53,6 +52,18 @@ RING_FIRST_RISE = 50e-12
 PULSE_LEAD = 2
 PULSE_SPAN = 40
 PULSE_DELAY = 0.5e-9
+
+# Bias of the receiver's input buffer in the channel's own run, as ring_bias mirrors it
+BUFFER_BIAS = 50e-6
+
+# The channel's own run goes this far past the deck it drives, so that its table covers the whole run
+PAD_BEYOND = 50e-12
+
+# The bench driver's coupling capacitor on each side
+COUPLING = 100e-9
+
+# Current across y0 in the pulse runs that decides the samplers before any data arrive
+BALANCE_CURRENT = 1e-6
 
 
 def standins():
@@ -125,16 +136,67 @@ def channel_lines():
             + "xline ch_p ch_n pad_p pad_n stripline\nxpads pad_p pad_n pads\n")
 
 
-def lane_deck(codes, bits, delay, tstop, initial=None, idle=True, save=None, raw="lane.raw", logic=None):
-    """Whole transistor lane: driver, channel, pads, bond wires and the slice.
+def pad_deck(bits, delay, tstop, idle=True, raw="pad.raw"):
+    """The channel's own run: driver, stripline and pads into the receiver's termination and input buffer
 
-    With logic (d_cosim lines from cosim.deck_lines) the logic drives the
-    code pins and its outputs are traced to logic.vcd; else the codes are
-    tied to the rails.
+    The buffer takes its 50 uA bias from an ideal source, the value that
+    ring_bias mirrors to it, and both sit on an ideal vdda: only the
+    differential pad voltage is kept, which the termination and the
+    buffer's input load set.
+    """
+    vdd = kit.vdd()
+    return "\n".join([
+        f"Tautap channel into the receiver at {kit.corner()}", kit.header(), kit.cells(["rx_term", "rx_buffer"]),
+        f"vdda vdda 0 {vdd:g}", channel_lines(), channel.driver_lines(bits, UI, delay, idle=idle),
+        "xterm pad_p pad_n vcm vdda 0 rx_term", "xbuf pad_p pad_n x0p x0n ibuf vdda 0 rx_buffer",
+        f"iibuf vdda ibuf dc {BUFFER_BIAS:g}",
+        ".control\nset noaskquit\nsave v(pad_p) v(pad_n)",
+        f"tran 1p {tstop + PAD_BEYOND:.9g} 0 {MAX_STEP:g}\nwrite {raw}\n.endc\n.end\n"])
+
+
+def pad_source(times, volts, per_line=6):
+    """Lines that hold the pads at a differential voltage given against time
+
+    A B source's pwl() sets no breakpoint, where a PWL source would set one
+    at every point and cut the next step tenfold. Each pad takes half the
+    voltage about a middle node, which the line's common-mode termination
+    (its two 50 ohm sides through the driver's coupling) returns to ground.
+    """
+    times = np.asarray(times, float)
+    volts = np.asarray(volts, float)
+    if times.ndim != 1 or times.size != volts.size or times.size < 2 or times[0] != 0:
+        raise ValueError("the pad voltage needs one value a time from time zero")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(volts)) or np.any(np.diff(times) <= 0):
+        raise ValueError("the pad voltage holds a non-finite value or its times do not rise")
+    pairs = [f"{t:.9g},{v:.6g}" for t, v in zip(times, volts)]
+    rows = [", ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line)]
+    return ("* the channel's differential pad voltage, from its own run into the receiver\n"
+            "bpad pad_d 0 v = pwl(time, " + ",\n+ ".join(rows) + ")\n"
+            "epad_p pad_p pad_m pad_d 0 0.5\nepad_n pad_m pad_n pad_d 0 0.5\n"
+            f"rpad_m pad_m pad_c {channel.Z_SIDE / 2:g}\ncpad_m pad_c 0 {2 * COUPLING:g}\n")
+
+
+def pad_drive(folder, bits, delay, tstop, idle=True):
+    """Run the channel into the receiver and return the lines that drive a deck's pads as it found them"""
+    folder = Path(folder)
+    spice.run(pad_deck(bits, delay, tstop, idle), folder, "pad")
+    plot = spice.read_raw(folder / "pad.raw")
+    time = spice.wave(plot, "time")
+    if time[-1] < tstop:
+        raise spice.SimulationError(f"the channel's run stopped at {time[-1]:.4g} s, before {tstop:.4g} s")
+    return pad_source(time, spice.wave(plot, "v(pad_p)") - spice.wave(plot, "v(pad_n)"))
+
+
+def lane_deck(codes, drive, tstop, initial=None, save=None, raw="lane.raw", logic=None):
+    """Whole transistor lane: the pads driven as the channel's own run found them, bond wires and the slice.
+
+    drive holds the pad lines of pad_drive. With logic (d_cosim lines from
+    cosim.deck_lines) the logic drives the code pins and its outputs are
+    traced to logic.vcd; else the codes are tied to the rails.
     """
     vdd = kit.vdd()
     text = [f"Tautap lane at {kit.corner()}", kit.header(), circuit_lines(["ffe_core", "ring", "lane"]),
-            board(vdd), channel_lines(), channel.driver_lines(bits, UI, delay, idle=idle)]
+            board(vdd), drive]
     text.append(lane_instance(None if logic else codes))
     if logic:
         text.append(logic)
@@ -158,27 +220,29 @@ def lane_vectors():
     return [f"v({n})" for n in nodes] + ["i(vdda_b)", "i(vddc_b)"]
 
 
-def ring_phase_points(k, first_rise=RING_FIRST_RISE, period=RING_PERIOD, points=RING_POINTS):
-    """Times and volts of ring node k: the common level until its first crossing, then one period of sine
+def ring_phase(k, first_rise=RING_FIRST_RISE, period=RING_PERIOD):
+    """Ring node k's first crossing of the common level and the sign of the sine that follows it
 
-    Holding the common level until a crossing starts each clock buffer's
-    coupling capacitor at the charge that whole periods keep, so its
-    100 kohm bias needs no 5 ns to settle. The period repeats from the
-    crossing.
+    The node holds the common level until that crossing. Holding it starts
+    each clock buffer's coupling capacitor at the charge that whole periods
+    keep, so its 100 kohm bias needs no 5 ns to settle.
     """
-    if not 0 <= k < 8 or first_rise < 0 or period <= 0 or points < 8:
-        raise ValueError("ring node, first rise, period or point count out of range")
+    if not 0 <= k < 8 or first_rise < 0 or period <= 0:
+        raise ValueError("ring node, first rise or period out of range")
     lag = first_rise + k * period / 8
     half = int(lag // (period / 2))
-    crossing = lag - half * (period / 2)
-    sign = 1.0 if half % 2 == 0 else -1.0
-    steps = np.arange(1, points + 1)
-    times = np.concatenate(([0.0, crossing], crossing + steps * period / points))
-    volts = np.concatenate(([RING_COMMON, RING_COMMON],
-                            RING_COMMON + sign * RING_PEAK * np.sin(2 * np.pi * steps / points)))
-    if crossing == 0:
-        times, volts = times[1:], volts[1:]
-    return times, volts
+    return lag - half * (period / 2), (1.0 if half % 2 == 0 else -1.0)
+
+
+def ring_phase_source(k, first_rise=RING_FIRST_RISE, period=RING_PERIOD):
+    """A sine source for ring node k, at the common level until its first crossing
+
+    A sine source sets no breakpoint after its delay, where a PWL of 40
+    points a period set one every 50 ps over the eight nodes, each cutting
+    the next time step tenfold: the pulse run at ss took 19% more CPU.
+    """
+    crossing, sign = ring_phase(k, first_rise, period)
+    return (f"vring{k} ring{k} 0 sin({RING_COMMON:g} {sign * RING_PEAK:g} {1 / period:.6g} {crossing:.6g} 0 0)")
 
 
 def clocked_samplers(thr, supply, ground, first_rise=RING_FIRST_RISE):
@@ -191,10 +255,7 @@ def clocked_samplers(thr, supply, ground, first_rise=RING_FIRST_RISE):
     """
     lines = ["* ring phases"]
     for k in range(8):
-        times, volts = ring_phase_points(k, first_rise)
-        points = " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, volts))
-        repeat = times[-1] - RING_PERIOD
-        lines += [f"vring{k} ring{k} 0 pwl({points}) r={repeat:.6g}",
+        lines += [ring_phase_source(k, first_rise),
                   f"rring{k} ring{k} p{k} {clocking.RING_OHM}",
                   f"cring{k} p{k} 0 {clocking.RING_NODE_F:g}"]
     lines += ["", "* phase buffers and their loads"]
@@ -213,7 +274,7 @@ def clocked_samplers(thr, supply, ground, first_rise=RING_FIRST_RISE):
     return "\n".join(lines) + "\n"
 
 
-def frontend_deck(codes, bits, delay, tstop, raw="frontend.raw"):
+def frontend_deck(codes, drive, tstop, raw="frontend.raw"):
     """Driver to y0 with the samplers clocked by a bench ring as in the lane, for the pulse response.
 
     The clock buffers, samplers and divider run on their own ideal supply:
@@ -233,10 +294,14 @@ def frontend_deck(codes, bits, delay, tstop, raw="frontend.raw"):
         f"xffe x0p x0n y0p y0n iffe {m} {p} vdda vssa ffe_core",
         "xfilter vddc vddr vssc supply_filter",
         f"xbias iref {b} {f} vbn vbp iffe ibuf vddr vssc ring_bias",
+        # y0 is balanced to the last bit until the data arrive 6 ns into the run, and from that balance a
+        # sampler's decision resolves from round-off alone: at tt the steps fell to 10 fs and a run took 800
+        # CPU s against 150. 1 uA across y0 (3 to 4 mV, a sampler offset the offset bench finds in a real
+        # sampler) decides them, and is alike in both runs, so the pulse does not hold it.
+        f"ibalance y0n y0p dc {BALANCE_CURRENT:g}",
     ]
     text = [f"Tautap front end at {kit.corner()}", kit.header(), circuit_lines(["ffe_core"]),
-            board(vdd), channel_lines(), channel.driver_lines(bits, UI, delay, idle=False),
-            "\n".join(body) + "\n", f"vclock vclock 0 {vdd:g}\n", clocked_samplers(t, "vclock", "0"),
+            board(vdd), drive, "\n".join(body) + "\n", f"vclock vclock 0 {vdd:g}\n", clocked_samplers(t, "vclock", "0"),
             ".control\nset noaskquit\nsave v(y0p) v(y0n) v(x0p) v(x0n) v(pad_p) v(pad_n)",
             f"tran 1p {tstop:.6g} 0 {MAX_STEP:g}\nwrite {raw}\n.endc\n.end\n"]
     return "\n".join(text)
@@ -257,7 +322,8 @@ def pulse_latency(folder, codes, bits_for_eye, samples_per_ui=50):
         bits = prbs.prbs7(PULSE_LEAD + PULSE_SPAN, SEED)
         bits[PULSE_LEAD] = level
         name = f"frontend{level}"
-        spice.run(frontend_deck(codes, bits, PULSE_DELAY, tstop, raw=f"{name}.raw"), folder, name)
+        drive = pad_drive(folder / f"pad{level}", bits, PULSE_DELAY, tstop, idle=False)
+        spice.run(frontend_deck(codes, drive, tstop, raw=f"{name}.raw"), folder, name)
         plot = spice.read_raw(folder / f"{name}.raw")
         records.append((spice.wave(plot, "time"), spice.wave(plot, "v(y0p)") - spice.wave(plot, "v(y0n)")))
 
@@ -299,8 +365,8 @@ def ring_snapshot(folder, codes, tstop=18.5e-9, at=16e-9):
     initial = {} if "ring" in standins() else {"xlane.p0": vdd - 0.1, "xlane.p4": vdd - 0.5}
     save = [f"v({n})" for n in nodes] + ["v(xlane.clk0)", "v(xlane.p0)", "v(xlane.p4)"]
     bits = prbs.prbs7(int(np.ceil((tstop - SNAPSHOT_DELAY) / UI)) + 2, SEED)
-    deck = lane_deck(codes, bits, SNAPSHOT_DELAY, tstop, initial=initial, save=sorted(set(save)),
-                     raw="snapshot.raw")
+    drive = pad_drive(Path(folder) / "pad", bits, SNAPSHOT_DELAY, tstop)
+    deck = lane_deck(codes, drive, tstop, initial=initial, save=sorted(set(save)), raw="snapshot.raw")
     spice.run(deck, folder, "snapshot")
     plot = spice.read_raw(Path(folder) / "snapshot.raw")
     t = spice.wave(plot, "time")
@@ -362,13 +428,6 @@ def circular_offset(phases, centre):
     angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(phases))))
     mean = (angle / (2 * np.pi)) % 1.0
     return float((mean - centre + 0.5) % 1.0 - 0.5)
-
-
-def cpu_seconds():
-    """CPU time of this process and the simulations it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def slot_decisions(t, plot, slot_start, count, aperture, vdd):
@@ -439,7 +498,8 @@ def logic_run(folder, trained, codes, sent, count, setup, preload, sources, log)
     tstop = delay + (count + FLUSH) * UI + setup["pulse"]["latency"] + 1e-9
     log(f"lane: {sent.size} bits from {delay * 1e12:.1f} ps, run to {tstop * 1e9:.2f} ns with the logic "
         + ("preloaded" if preload else "from a plain reset"))
-    deck = lane_deck(codes, sent, delay, tstop, initial=setup["snap"]["state"],
+    drive = pad_drive(folder / "pad", sent, delay, tstop)
+    deck = lane_deck(codes, drive, tstop, initial=setup["snap"]["state"],
                      save=lane_vectors() + cosim.code_vectors(), logic=cosim.deck_lines(codes, vdd, vvp))
     started = cpu_seconds()
     spice.run(deck, folder, "lane")

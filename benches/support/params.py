@@ -1,8 +1,5 @@
 """Link model parameters"""
 import json
-import os
-import subprocess
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -260,37 +257,9 @@ def check_parameters(params):
 # Runs
 
 def run(deck, folder, name, timeout=1800):
-    """Run one deck as spice.run does; return its log and the run's own CPU seconds
-
-    Runs overlap in threads, so each ngspice is reaped with wait4 to read its
-    own CPU time rather than the total of this process's children.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.SPICEINIT)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=dict(os.environ, HOME=str(folder)),
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    timer = threading.Timer(timeout, proc.kill)
-    timer.start()
-    try:
-        output = proc.stdout.read()
-        _, status, usage = os.wait4(proc.pid, 0)
-    finally:
-        timer.cancel()
-        proc.stdout.close()
-    proc.returncode = os.waitstatus_to_exitcode(status)
-    log_path = folder / f"{name}.log"
-    log_path.write_text(output)
-    bad = [line for line in output.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
-           or "timestep too small" in line.lower()]
-    text = output.lower()
-    if proc.returncode != 0 or bad or "no such" in text and "error" in text:
-        tail = "\n".join((bad or output.splitlines())[-15:])
-        raise spice.SimulationError(f"{path} failed (exit {proc.returncode}):\n{tail}")
-    return log_path, usage.ru_utime + usage.ru_stime
+    """Run one deck as spice.run does; return its log and the run's own CPU seconds."""
+    log_path = spice.run(deck, folder, name, timeout)
+    return log_path, spice.run_cpu(Path(folder) / name)
 
 
 def tail_currents(folder):
@@ -305,6 +274,11 @@ def ring_frequency(folder, band, fine):
     log(f"ring run at band {band} fine {fine}")
     _, cpu = run(ring.frequency_deck(band, fine), folder, "ring")
     freq = ring.frequency_from_raw(Path(folder) / "ring.raw")
+    if freq is None:
+        log("the short run's periods do not settle geometrically; a long run decides")
+        _, more = run(ring.frequency_deck(band, fine, short=False), folder, "ring_long")
+        cpu += more
+        freq = ring.frequency_from_raw(Path(folder) / "ring.raw", short=False)
     log(f"band {band} fine {fine}: {freq / 1e6:.3f} MHz")
     return freq, cpu
 
@@ -313,7 +287,7 @@ def _ffe_bias(vdd, band, fine):
     """Ideal supplies, the ring's bias at the codes and the buffer's bias diode"""
     return (f"vdda vdda 0 {vdd:g}\nvddc vddc 0 {vdd:g}\niref vddc iref 50u\n"
             + ffe.code_sources("b", band, 4, vdd) + ffe.code_sources("f", fine, 8, vdd)
-            + "xrb iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 rvbn rvbp iffe ibuf vddc 0 ring_bias\n"
+            + ffe.RING_BIAS_LINE + "\n"
             + "xbufdiode ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=0.35 nf=1 ad=1.218 as=1.218 "
               "pd=8.98 ps=8.98\n")
 

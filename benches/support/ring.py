@@ -18,6 +18,17 @@ CYCLES = 6
 STEP = 10e-12
 LONGEST_PERIOD = 2.6e-9
 
+# Short frequency run: from a kick the ring's period settles by a factor of about 3 a period (0.29 to 0.35 over
+# 23 runs at tt, ss and ff), so five periods from 7 ns fix the settled period by a geometric fit. On those runs,
+# each 34 ns long, the fit to 20 ns read within 4.1 ppm of the mean period after 26 ns, where six periods from
+# 16 ns read within 3.9 ppm.
+FIT_START = 7e-9
+FIT_PERIODS = 5
+FIT_RATIOS = np.linspace(0.01, 0.95, 941)
+# A fit outside these is not trusted, and the long run decides
+FIT_RATIO_MAX = 0.6
+FIT_REACH_MAX = 300e-6
+
 # Frequency against tail current near 500 MHz at tt, the first guess of the search
 ALPHA = 0.43
 
@@ -133,11 +144,45 @@ def frequency_from_wave(time, wave, settle=SETTLE, cycles=CYCLES):
     return float(cycles / (edges[cycles] - edges[0]))
 
 
+def settled_period(periods, ratios=FIT_RATIOS):
+    """Settled value of periods that approach it geometrically: p_k = p + a r^k, least squares
+
+    Returns (p, r). For each r of the grid the fit is linear in p and a.
+    """
+    periods = np.asarray(periods, float)
+    if periods.ndim != 1 or periods.size < 4 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ValueError("need at least four finite, positive periods")
+    k = np.arange(periods.size)
+    best = None
+    for r in ratios:
+        a = np.vstack([np.ones(periods.size), r ** k]).T
+        coef = np.linalg.lstsq(a, periods, rcond=None)[0]
+        error = float(np.sum((a @ coef - periods) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(coef[0]), float(r))
+    return best[1], best[2]
+
+
+def fitted_frequency(time, wave, start=FIT_START, count=FIT_PERIODS):
+    """Settled frequency from count periods after start, or None when the fit is not to be trusted"""
+    edges = crossings(time, wave)
+    edges = edges[edges >= start]
+    if edges.size < count + 1:
+        raise ValueError(f"only {edges.size} rising crossings after {start * 1e9:g} ns, {count + 1} needed")
+    periods = np.diff(edges[:count + 1])
+    period, ratio = settled_period(periods)
+    if not 0 < ratio <= FIT_RATIO_MAX or abs(period / periods[-1] - 1) > FIT_REACH_MAX:
+        return None
+    return 1 / period
+
+
 def measure_frequency(folder, band, fine, corner=None):
     """Ring frequency at (band, fine), in Hz
 
-    The ring starts from its operating point with a small kick, settles for 16 ns
-    and is timed over 6 periods of phase 0. Fine codes 0, 1 and 2 (tt, band 5)
+    The ring starts from its operating point with a small kick, and the five
+    periods of phase 0 after 7 ns give the settled period by a geometric fit
+    (settled_period); where that fit is not trusted a long run times six
+    periods after 16 ns. With the long run, fine codes 0, 1 and 2 (tt, band 5)
     read 118.2 ppm apart both times, so the resolution is a few ppm. The 10 ps
     step reads 86 ppm low in absolute terms against a 2 ps step with 12 periods
     after 30 ns (tt, 500 MHz).
@@ -145,12 +190,12 @@ def measure_frequency(folder, band, fine, corner=None):
     folder = Path(folder)
     name = corner or kit.corner()
     print(f"ring: band {band} fine {fine} at {name}", flush=True)
-    stop = SETTLE + (CYCLES + 1) * LONGEST_PERIOD
-    spice.run(_ring_deck(band, fine, corner, stop, ["v(p0)", "v(p4)"]), folder, "ring")
-    plot = spice.read_raw(folder / "ring.raw")
-    time = spice.wave(plot, "time")
-    wave = spice.wave(plot, "v(p0)") - spice.wave(plot, "v(p4)")
-    freq = frequency_from_wave(time, wave)
+    spice.run(frequency_deck(band, fine, corner), folder, "ring")
+    freq = frequency_from_raw(folder / "ring.raw")
+    if freq is None:
+        print("ring: the short run's periods do not settle geometrically; a long run decides", flush=True)
+        spice.run(frequency_deck(band, fine, corner, short=False), folder, "ring_long")
+        freq = frequency_from_raw(folder / "ring.raw", short=False)
     print(f"ring: {freq / 1e6:.3f} MHz", flush=True)
     return freq
 
@@ -323,10 +368,10 @@ def cell_figures(folder, band, fine, corner=None, tap=True):
     print(f"ring: delay cell figures at band {band} fine {fine}", flush=True)
     has_tap = tap and (_leaf_ready("ffe_tap") and _leaf_ready("ffe_load"))
     leaves = ["ring_bias", "ffe_bias", "ffe_delay"] + (["ffe_tap", "ffe_load"] if has_tap else [])
-    common = (f"{_header(corner)}{kit.cells(leaves)}" + _bias_block(band, fine, vdd)
-              + "xfb iffe vbnf vbpf vdda 0 ffe_bias\n"
-              + "xref cm cm cm cm vbnf vbpf vdda 0 ffe_delay\n"
-              + "vd d 0 0 ac 1\ne1 ip cm d 0 0.5\ne2 in cm d 0 -0.5\n")
+    bias = (_bias_block(band, fine, vdd)
+            + "xfb iffe vbnf vbpf vdda 0 ffe_bias\n"
+            + "xref cm cm cm cm vbnf vbpf vdda 0 ffe_delay\n")
+    common = f"{_header(corner)}{kit.cells(leaves)}" + "vd d 0 0 ac 1\ne1 ip cm d 0 0.5\ne2 in cm d 0 -0.5\n"
     chain = "".join(f"xc{k} c{k}p c{k}n c{k + 1}p c{k + 1}n vbnf vbpf vdda 0 ffe_delay\n"
                     for k in range(1, 7))
     body = (common
@@ -347,7 +392,18 @@ def cell_figures(folder, band, fine, corner=None, tap=True):
                f"write cell_dc.raw {saves}\n"
                "ac lin 3 1e6 3e6\n"
                f"write cell_ac.raw {saves}\n")
-    deck = f"* delay cell figures\n{body}.control\n{control}.endc\n.end\n"
+    # The bias network's nodes stay where the operating point puts them, as the cells draw no DC current from
+    # them, so the sweep holds them with sources: with ring_bias in the deck each DC point took about 70 Newton
+    # iterations, and a third of them fell back on gmin stepping (ss), against 23 a point without it
+    spice.run(f"* delay cell bias\n{body}{bias}.control\nop\nprint v(vbnf) v(vbpf) v(cm)\n.endc\n.end\n",
+              folder, "cell_bias")
+    held = spice.measures(folder / "cell_bias.log")
+    missing = [n for n in ("v(vbnf)", "v(vbpf)", "v(cm)") if n not in held]
+    if missing:
+        raise spice.SimulationError(f"the cell bias run printed no {', '.join(missing)}")
+    hold = "".join(f"vhold_{n} {n} 0 dc {held[f'v({n})']:.9g}\n" for n in ("vbnf", "vbpf", "cm"))
+    deck = (f"* delay cell figures\n{body}vdda vdda 0 {vdd:g}\n{hold}"
+            f".control\n{control}.endc\n.end\n")
     spice.run(deck, folder, "cell")
 
     dc = spice.read_raw(folder / "cell_dc.raw")
@@ -391,16 +447,18 @@ def mean_frequency(time, wave, settle):
     return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
-def frequency_deck(band, fine, corner=None):
-    """Deck of the frequency run at (band, fine), as measure_frequency builds it"""
-    stop = SETTLE + (CYCLES + 1) * LONGEST_PERIOD
+def frequency_deck(band, fine, corner=None, short=True):
+    """Deck of the frequency run at (band, fine): the short run for the fit, or the long one"""
+    stop = (FIT_START + (FIT_PERIODS + 1) * LONGEST_PERIOD) if short else SETTLE + (CYCLES + 1) * LONGEST_PERIOD
     return _ring_deck(band, fine, corner, stop, ["v(p0)", "v(p4)"])
 
 
-def frequency_from_raw(path):
-    """Ring frequency from the raw file of a frequency run"""
+def frequency_from_raw(path, short=True):
+    """Ring frequency from the raw file of a frequency run; None when a short run's fit is not trusted"""
     plot = spice.read_raw(path)
     wave = spice.wave(plot, "v(p0)") - spice.wave(plot, "v(p4)")
+    if short:
+        return fitted_frequency(spice.wave(plot, "time"), wave)
     return frequency_from_wave(spice.wave(plot, "time"), wave)
 
 

@@ -1,6 +1,8 @@
 """ngspice runs and raw files"""
 import os
+import resource
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -12,30 +14,104 @@ class SimulationError(RuntimeError):
     pass
 
 
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# Every run of this process: (folder/name, CPU seconds, time points), in the order they ended
+RUNS = []
+_RUNS_LOCK = threading.Lock()
+
+
 def run(deck, folder, name="run", timeout=1800):
-    """Run one batch deck in its own folder and return the path of its log."""
+    """Run one batch deck in its own folder and return the path of its log.
+
+    Runs overlap in threads, so each ngspice is reaped with wait4 to read its
+    own CPU time rather than the total of this process's children; the run
+    is listed in RUNS with that time.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(kit.SPICEINIT)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    log = folder / f"{name}.log"
-    env = dict(os.environ, HOME=str(folder))
+    proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=dict(os.environ, HOME=str(folder)),
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    expired = threading.Event()
+
+    def expire():
+        expired.set()
+        proc.kill()
+
+    timer = threading.Timer(timeout, expire)
+    timer.start()
     try:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as err:
-        raise SimulationError(f"{path} ran past {timeout} s") from err
-    log.write_text(proc.stdout)
-    text = proc.stdout.lower()
-    bad = [line for line in proc.stdout.splitlines()
+        output = proc.stdout.read()
+        _, status, usage = os.wait4(proc.pid, 0)
+    finally:
+        timer.cancel()
+        proc.stdout.close()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    log = folder / f"{name}.log"
+    log.write_text(output)
+    cpu = usage.ru_utime + usage.ru_stime
+    points = [int(line.split(":")[1]) for line in output.splitlines() if line.startswith("No. of Data Rows")]
+    with _RUNS_LOCK:
+        RUNS.append((f"{folder}/{name}", cpu, max(points, default=0)))
+    if expired.is_set():
+        raise SimulationError(f"{path} ran past {timeout} s")
+    text = output.lower()
+    bad = [line for line in output.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
            or "timestep too small" in line.lower()]
     if proc.returncode != 0 or bad or "no such" in text and "error" in text:
-        tail = "\n".join((bad or proc.stdout.splitlines())[-15:])
+        tail = "\n".join((bad or output.splitlines())[-15:])
         raise SimulationError(f"{path} failed (exit {proc.returncode}):\n{tail}")
     return log
+
+
+def run_cpu(path):
+    """CPU seconds of the listed run of this folder/name."""
+    with _RUNS_LOCK:
+        found = [cpu for name, cpu, _ in RUNS if name == str(path)]
+    if len(found) != 1:
+        raise KeyError(f"{path} ran {len(found)} times, not once")
+    return found[0]
+
+
+def write_runs(path, root=None):
+    """Every run of this process with its CPU seconds and time points, costliest first, as JSON."""
+    import json
+
+    with _RUNS_LOCK:
+        runs = sorted(RUNS, key=lambda r: -r[1])
+    rows = []
+    for name, cpu, points in runs:
+        if root is not None:
+            try:
+                name = str(Path(name).relative_to(root))
+            except ValueError:
+                pass
+        rows.append({"run": name, "cpu_s": round(cpu, 2), "points": points})
+    Path(path).write_text(json.dumps(rows, indent=1) + "\n")
+
+
+def costliest(count=12, root=None):
+    """The count runs of most CPU seconds, as text lines, folders relative to root."""
+    with _RUNS_LOCK:
+        runs = sorted(RUNS, key=lambda r: -r[1])[:count]
+    lines = []
+    for name, cpu, points in runs:
+        if root is not None:
+            try:
+                name = str(Path(name).relative_to(root))
+            except ValueError:
+                pass
+        lines.append(f"{name}: {cpu:.0f} CPU seconds, {points} time points")
+    return lines
 
 
 def measures(log):
