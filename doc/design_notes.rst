@@ -152,6 +152,18 @@ AC coupling
 Ring, bias and delay cell
 -------------------------
 
+Ring frequency runs
+   Each frequency run on ideal supplies went to 34.2 ns so that six periods after 16 ns could be
+   timed, and with the seven runs of the blocks bench and three in each of the tap and ffe_op benches
+   these runs were the largest share of the blocks bench. From the kick the ring's period settles
+   by a factor of about 3 a period (0.29 to 0.35 over 23 development runs at tt, ss and ff), so a
+   geometric fit p + a r^k to the five periods after 7 ns gives the settled period from a run of
+   22.6 ns. On those 23 runs, each 34 ns long, the fit read within 4.1 ppm of the mean period after
+   26 ns, where the six periods after 16 ns read within 3.9 ppm. A fit with r above 0.6, or more
+   than 300 ppm from the last period, is not trusted, and a long run decides. In the development
+   blocks run at ss the ring figures moved by under 1 ppm, and a ring run takes 2,290 to 2,360 time
+   points against about 3,560.
+
 Common-mode latch at sc
    A full-current replica of the symmetric load put the balanced output about one pfet threshold
    below vdd, so the tails went into triode at sc, and the operating point found stages alternately
@@ -582,17 +594,64 @@ Logic's PRBS checker in the lane
    checker from its reset state; in the sign-off run of 43b12e3 it came into sync and counted 0
    errors at every corner.
 
-Lane pulse runs at tt (open)
+Lane pulse runs at tt
    In the sign-off run of 43b12e3 the lane's two pulse runs (front end and samplers clocked, the
-   probed bit 0 and 1) took 1436 CPU seconds at tt against 282 to 365 at ss, sc and ff and 407 at
-   tt in the sign-off run of 61d9e42, which put the lane's own part at 12.3 CPU seconds a bit. The
-   development run of the plain-reset case at tt (same codes) also spent 14 minutes in one of
-   them. The codes differ from the earlier run in the post tap alone (15 against 14). Rerun by
-   itself from that sign-off run's folder, the probed-bit-0 deck had not finished after 480 s
-   under KLU, and finished in 145 s with a 1 TΩ shunt at every node, 231 s with the sparse solver
-   and the shunt, and 258 s with the sparse solver alone. The shunt is the mend to try, once it is
-   run on the lane's front-end decks at every corner, as KLU with the shunt stalled the x0 deck
-   at ff.
+   probed bit 0 and 1) took 1436 CPU seconds at tt against 282 to 365 at ss, sc and ff, which put
+   the lane's own part at 12.3 CPU seconds a bit. The probed-bit-0 deck of that run, rerun alone
+   (development runs at tt): it spent 2148 of its 6360 time points in the first 50 ps, at steps
+   of 10 to 40 fs. To 60 ps it ran in 4 s and to 1 ns it had not finished after 15 minutes, so the
+   trouble depends on the step sequence. With the nine samplers left out it ran 1 ns in 16 s, with
+   the divider left out it still stalled, and it stalled too with the bench ring started at 0 ps
+   or started 30 mV off its common level. Until the data arrive, 6 ns into the run, y0 is balanced
+   to the last bit, so each sampler's decision resolves from round-off alone. With 1 µA across y0
+   (2.8 mV at tt, 4.1 mV at ss), alike in both runs and so absent from the pulse, the whole deck
+   ran in 154 CPU seconds at tt and 155 at ss (165 before). The bench ring's phases are now sine
+   sources: the 40-point PWL of each phase set a breakpoint every 50 ps, and each cut the next
+   step tenfold; with sines the deck at ss took 2904 time points against 4193 and 19% less CPU.
+   With sines and the current but the channel ladder still in the deck, the tt deck stalled again
+   (more than 9 CPU minutes for one run); with the channel's own run in place of the ladder (next
+   note) the two runs took 103 CPU seconds at tt.
+   A 1 TΩ shunt at every node, tried first, did not help at ss (21,372 iterations against
+   20,070).
+
+Channel in the lane decks
+   The stripline ladder (1750 inductors, 1758 resistors and 1762 capacitors for the two sides)
+   cost about 1.7 ms of each 9 ms iteration of a lane snapshot, and with the data in flight its
+   reactances held the step down: the snapshot at ss took 77 CPU seconds with the pads tied to the
+   driver against 110 with the ladder. The channel now runs on its own into rx_term, rx_buffer
+   and the pads, and a B source's pwl() of its differential pad voltage drives the pads of the lane,
+   snapshot and pulse decks through the line's common-mode termination (25 Ω and both coupling
+   capacitors). A B source sets no breakpoint: a PWL source of the same 18,200 points took 80,376
+   time points where the B source took 9,114. The receiver's differential load is the same
+   in both runs; the buffer's bias in the channel's run is an ideal 50 µA, and its supply ideal, as
+   only the differential voltage is kept. On the same codes at ss the pulse runs took 90 CPU seconds
+   against 223 with the ladder, the eye centre stayed at 7510 ps after the bit leaves the driver,
+   the pulse's peak moved from 298.5 to 298.9 mV and its pattern eye from 131.2 to 132.3 mV; at tt
+   they took 103 CPU seconds. The model's x0 pulse run takes its pads the same way: at ss it moved
+   by at most 44 µV in 288 mV and took 12 CPU seconds against 22.
+
+Lane cost (attempts on the plan's 3 CPU seconds a bit)
+   The lane's own part (snapshot, pulse runs and the lane with the logic) took 5.2 to 6.2 CPU
+   seconds a bit at ss, sc and ff and 12.3 at tt in the sign-off run of 43b12e3. Tried since, each
+   on the lane's own decks at one corner (development runs, schematic):
+
+   * the pulse runs decided before the data and on sine phases (note above): 1436 to about 120 CPU
+     seconds at tt;
+   * the channel's own run in place of the ladder (note above): the lane run at ss took 366 CPU
+     seconds against 523, and its snapshot 72 to 79 against 108;
+   * a 20 ps largest step: the snapshot at ss took 1620 time points against 2136 and 16% less CPU,
+     but its ring ran 210 ppm slower (500.048 against 500.153 MHz), so the step stays at 10 ps, as in
+     the ring runs whose model the lane is held to;
+   * ngspice's device bypass: 25% less CPU, but the ring ran at 503.514 MHz against 500.153 MHz, so
+     it is not used.
+
+   With the first two the lane's own part took 3.84 CPU seconds a bit at tt and 3.59 at ss
+   (development runs of 93354fc). The lane run itself takes about 2.3 a bit: 9,400 time points
+   held near the 10 ps largest step, about 4 Newton iterations each, and about 9 ms to load the
+   lane's 1,150 transistors at each. What is left to try: starting the snapshot from the clocking
+   half lane's end state (its supply network starts from the operating point, so the ring's
+   frequency over a short snapshot would not be the settled one), and starting the pulse and lane
+   runs with the data already at the pads, which would save the 6 ns of flight in each.
 
 Plain-reset case's pulse run
    The first run of ``make lane_reset`` stopped in the pulse run: the case drove 44 bits, and the

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from support import channel, clocking, ffe, kit, lane, prbs, ring, sampler, spice
+from support import clocking, ffe, kit, lane, prbs, ring, sampler, spice
 
 UI = 500e-12
 
@@ -423,8 +423,9 @@ def ffe_steps(folder, codes, x0_cm):
     return result, cpu
 
 
-def pulse_deck(codes, bits, delay, tstop):
-    """Driver, channel, pads, front end and FFE core on the lane's supplies, saving x0
+def pulse_deck(codes, drive, tstop):
+    """The pads as the channel's own run drives them (lane.pad_drive), front end and FFE core on the lane's
+    supplies, saving x0
 
     The samplers load y0 only, so they are left out: x0 is the same without
     them, and the run takes half the time.
@@ -444,8 +445,7 @@ def pulse_deck(codes, bits, delay, tstop):
     # (ff), and ran with both at every corner; the shunt moves x0 by under 25 uV in 256 mV (see the design note)
     return "\n".join([f"* x0 pulse at {kit.corner()}",
                       kit.header() + ".option sparse rshunt=1e12\n" + kit.cells(leaves) + kit.parents(["ffe_core"]),
-                      lane.board(vdd), lane.channel_lines(), channel.driver_lines(bits, UI, delay, idle=False),
-                      "\n".join(body), ".control", "set filetype=binary", "save v(x0p) v(x0n)",
+                      lane.board(vdd), drive, "\n".join(body), ".control", "set filetype=binary", "save v(x0p) v(x0n)",
                       f"tran 1p {tstop:.6g} 0 {lane.MAX_STEP:g}", "write pulse.raw", ".endc", ".end", ""])
 
 
@@ -456,8 +456,10 @@ def x0_pulse(folder, codes):
     start = PULSE_DELAY + PULSE_LEAD * UI
     tstop = start + PULSE_UI * UI + 0.05e-9
     log(f"front-end pulse run, main {MAIN_CODE} post {POST_CODE}, {PULSE_UI} UI")
-    deck = pulse_deck(dict(codes, main=MAIN_CODE, post=POST_CODE), bits, PULSE_DELAY, tstop)
+    drive = lane.pad_drive(Path(folder) / "pad", bits, PULSE_DELAY, tstop, idle=False)
+    deck = pulse_deck(dict(codes, main=MAIN_CODE, post=POST_CODE), drive, tstop)
     _, cpu = run(deck, folder, "pulse")
+    cpu += spice.run_cpu(Path(folder) / "pad" / "pad")
     plot = spice.read_raw(Path(folder) / "pulse.raw")
     x0 = spice.wave(plot, "v(x0p)") - spice.wave(plot, "v(x0n)")
     volts = response(spice.wave(plot, "time"), x0, start, PULSE_DT, int(round(PULSE_UI * UI / PULSE_DT)),

@@ -174,9 +174,13 @@ is an estimate and names the noise and jitter it assumes.
 ## The lane bench
 
 The lane bench reads the state that training reached (`training/trained.json` in the blocks
-part's folder): the codes and every flip-flop of the logic. It takes one snapshot of the whole lane
-at those codes with PRBS7 flowing, which starts the ring, and one pulse run with the samplers
-clocked, which gives the delay from a bit at the driver to its eye centre at y0. The driver's first
+part's folder): the codes and every flip-flop of the logic. The channel (driver, stripline and
+pads) runs on its own into rx_term and rx_buffer for each of the bench's decks, and a B source
+drives the deck's pads with the differential pad voltage it found, through the line's common-mode
+termination; the receiver's differential load is the same in both runs. The bench takes one
+snapshot of the whole lane at the trained codes with PRBS7 flowing, which starts the ring, and two
+pulse runs with the samplers clocked (the probed bit 0 and 1), which give the delay from a bit at
+the driver to its eye centre at y0. The driver's first
 bit is placed so that the eye centre meets the data samplers' instants. The lane then carries 16
 warm-up bits, 127 checked bits and 20 that flush the demux, with the logic in d_cosim. A wrapper
 sets every flip-flop at time zero, the codes reach the analog through kit inverters, and the run
