@@ -645,13 +645,31 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
    * ngspice's device bypass: 25% less CPU, but the ring ran at 503.514 MHz against 500.153 MHz, so
      it is not used.
 
-   With the first two the lane's own part took 3.84 CPU seconds a bit at tt and 3.59 at ss
-   (development runs of 93354fc). The lane run itself takes about 2.3 a bit: 9,400 time points
-   held near the 10 ps largest step, about 4 Newton iterations each, and about 9 ms to load the
-   lane's 1,150 transistors at each. What is left to try: starting the snapshot from the clocking
-   half lane's end state (its supply network starts from the operating point, so the ring's
-   frequency over a short snapshot would not be the settled one), and starting the pulse and lane
-   runs with the data already at the pads, which would save the 6 ns of flight in each.
+   * the pulse and lane decks started 5 ns into the channel's own run, where the first bit is still
+     on the line (note below): the pulse runs took 59 CPU seconds at tt against 101, and the lane
+     run 86 ns against 91.
+
+   With the first two the lane's own part took 3.02, 2.90, 3.00 and 3.22 CPU seconds a bit at tt,
+   ss, sc and ff in the sign-off run of 37cb5ab, and with the third 2.71 at tt and 2.94 at ff in
+   development runs. The lane run itself takes about 1.9 a bit: 9,000 time points held near the
+   10 ps largest step, about 4 Newton iterations each, and about 9 ms to load the lane's 1,150
+   transistors at each. Starting the snapshot from the clocking half lane's end state was not
+   tried: that run's supply network starts from the operating point, so the ring's frequency over a
+   short snapshot would not be the settled one.
+
+Decks that start during the bit's flight
+   A bit reaches the pads about 6.3 ns after it leaves the driver, and the pulse and lane decks
+   simulated that flight with the front end idle. They now start 5 ns into the channel's own run,
+   which must be quiet there (under 1 mV at the pads, else the run fails), and their times are put
+   back on the driver's, so the lane's driver starts up to 4 ns before the deck does. y0's common
+   mode settles within 3 ns of a deck's start (its means over 2 ns agree within 0.6 mV with a run
+   started 5 ns earlier). The pulse changed, though: at tt its main cursor read 230.8 mV against 240.0 and
+   its pattern eye 148.7 against 153.6 mV, with the eye centre 10 ps earlier. A run with no skip
+   and 5 ns more before the first bit read 231.1 and 148.4 mV, and one that skips 3 ns 231.2 and
+   148.8 mV (development runs at tt, band 5, fine 106, main 24, post 14). Each of those moves the
+   bench ring by half a period against the probed bit, so the pulse depends on which sampler
+   phase meets the probed bit (the error sampler fires on clk0 alone), not on how long the front
+   end ran first. Neither alignment is the lane's own, which the snapshot's clock phase sets.
 
 Plain-reset case's pulse run
    The first run of ``make lane_reset`` stopped in the pulse run: the case drove 44 bits, and the

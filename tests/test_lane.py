@@ -20,6 +20,15 @@ def test_driver_delay_puts_centre_on_clock():
     assert delay < 1e-9 + UI
 
 
+def test_driver_delay_may_start_before_the_deck():
+    print("driver delay: with a negative minimum the earliest start at or after it, on the same phase")
+    for minimum in (-4e-9, -4e-9 + 0.3e-12, 1e-9):
+        delay = lane.driver_delay(first_edge=300e-12, aperture=30e-12, latency=7460e-12, minimum=minimum)
+        slip = (delay + 7460e-12 - (300e-12 + 30e-12)) / UI
+        assert slip == pytest.approx(round(slip), abs=1e-6)
+        assert minimum <= delay < minimum + UI
+
+
 def test_driver_delay_moves_with_aperture_sign():
     early = lane.driver_delay(300e-12, 0.0, 7460e-12)
     late = lane.driver_delay(300e-12, 40e-12, 7460e-12)
@@ -206,14 +215,18 @@ def test_pulse_latency_takes_the_one_run_less_the_zero_run(monkeypatch, tmp_path
         runs[name] = deck
         assert f"write {name}.raw" in deck
 
+    # The decks start FLIGHT_SKIP into the channel's run: their own times are that much earlier
+    deck_time = t >= lane.FLIGHT_SKIP
+
     def fake_read(path):
         level = 1 if str(path).endswith("frontend1.raw") else 0
-        return {"time": t, "v(y0p)": kick + level * pulse / 2, "v(y0n)": -level * pulse / 2}
+        return {"time": t[deck_time] - lane.FLIGHT_SKIP, "v(y0p)": (kick + level * pulse / 2)[deck_time],
+                "v(y0n)": (-level * pulse / 2)[deck_time]}
 
     drives = []
 
-    def fake_drive(folder, bits, delay, tstop, idle=True):
-        drives.append((Path(folder).name, int(bits[lane.PULSE_LEAD]), idle))
+    def fake_drive(folder, bits, delay, tstop, idle=True, skip=0.0):
+        drives.append((Path(folder).name, int(bits[lane.PULSE_LEAD]), idle, delay, tstop, skip))
         return f"* pads for {list(bits)}"
 
     monkeypatch.setattr(lane, "pad_drive", fake_drive)
@@ -224,7 +237,9 @@ def test_pulse_latency_takes_the_one_run_less_the_zero_run(monkeypatch, tmp_path
     found = lane.pulse_latency(tmp_path, dict(main=24, post=14, band=5, fine=117, thr=24), bits, spu)
     assert sorted(runs) == ["frontend0", "frontend1"]
     # Each run's pads come from the channel's own run of its bits, the probed bit 0 then 1, held from time zero
-    assert drives == [("pad0", 0, False), ("pad1", 1, False)]
+    stop = lane.PULSE_DELAY + (lane.PULSE_LEAD + lane.PULSE_SPAN) * UI - lane.FLIGHT_SKIP
+    assert drives == [("pad0", 0, False, lane.PULSE_DELAY, stop, lane.FLIGHT_SKIP),
+                      ("pad1", 1, False, lane.PULSE_DELAY, stop, lane.FLIGHT_SKIP)]
     assert found["main"] == pytest.approx(0.2, abs=1e-3)
     assert found["peak_latency"] == pytest.approx(7.3e-9, abs=UI / spu)
     assert found["latency"] == pytest.approx(7.3e-9, abs=UI / spu)
@@ -304,3 +319,29 @@ def test_pad_drive_needs_the_channel_run_to_cover_the_deck(monkeypatch, tmp_path
                                      .split("\nepad_p", 1)[0])
             # The difference of the pads, not either pad alone
             assert volts == pytest.approx(0.2 * np.sin(1e9 * time), abs=1e-6)
+
+
+def test_pad_drive_starts_the_deck_into_the_channel_run(monkeypatch, tmp_path):
+    print("pad drive: with skip the table starts skip into the channel's run; a bit in the skipped time fails")
+    stops = []
+    monkeypatch.setattr(lane, "pad_deck", lambda bits, delay, tstop, idle=True: stops.append(tstop) or "")
+    monkeypatch.setattr(lane.spice, "run", lambda deck, folder, name: None)
+    skip = 5e-9
+    for arrival, fails in ((6.3e-9, False), (4.0e-9, True)):
+        time = np.linspace(0, 20e-9 + skip, 2501)
+        volts = np.where(time > arrival, 0.3 * np.sin(2e9 * (time - arrival)), 0.0)
+        monkeypatch.setattr(lane.spice, "read_raw", lambda path, v=volts, t=time: {
+            "time": t, "v(pad_p)": v / 2, "v(pad_n)": -v / 2})
+        if fails:
+            with pytest.raises(ValueError):
+                lane.pad_drive(tmp_path, [0, 1], 1e-9, 20e-9, skip=skip)
+            continue
+        text = lane.pad_drive(tmp_path, [0, 1], 1e-9, 20e-9, skip=skip)
+        times, table = pad_table(text.split("bpad ", 1)[1].split("\nepad_p", 1)[0])
+        assert stops[-1] == pytest.approx(20e-9 + skip)
+        assert times[0] == 0 and table[0] == 0
+        # Deck time t is channel time t + skip: the bit arrives at 1.3 ns, not at 6.3 ns or 11.3 ns
+        first = times[np.argmax(np.abs(table) > 1e-3)]
+        assert first == pytest.approx(arrival - skip, abs=2 * (time[1] - time[0]))
+    with pytest.raises(ValueError):
+        lane.pad_drive(tmp_path, [0, 1], -1e-9, 20e-9, skip=skip)

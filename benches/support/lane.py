@@ -59,6 +59,16 @@ BUFFER_BIAS = 50e-6
 # The channel's own run goes this far past the deck it drives, so that its table covers the whole run
 PAD_BEYOND = 50e-12
 
+# The pulse and lane decks start this far into the channel's own run, where the first bit is still on the line
+# (a bit reaches the pads about 6.3 ns after it leaves the driver), so they do not simulate its flight
+FLIGHT_SKIP = 5e-9
+
+# The pads count as quiet below this, where a deck starts in the channel's run
+PAD_QUIET = 1e-3
+
+# Earliest start of the driver in the channel's own run
+DRIVER_START = 1e-9
+
 # The bench driver's coupling capacitor on each side
 COUPLING = 100e-9
 
@@ -176,15 +186,31 @@ def pad_source(times, volts, per_line=6):
             f"rpad_m pad_m pad_c {channel.Z_SIDE / 2:g}\ncpad_m pad_c 0 {2 * COUPLING:g}\n")
 
 
-def pad_drive(folder, bits, delay, tstop, idle=True):
-    """Run the channel into the receiver and return the lines that drive a deck's pads as it found them"""
+def pad_drive(folder, bits, delay, tstop, idle=True, skip=0.0):
+    """Run the channel into the receiver and return the lines that drive a deck's pads as it found them
+
+    delay is the driver's start in the channel's run, tstop the deck's end.
+    The deck's time zero is skip into the channel's run, where the pads must
+    still be quiet, so that the deck starts as it would have.
+    """
     folder = Path(folder)
-    spice.run(pad_deck(bits, delay, tstop, idle), folder, "pad")
+    if skip < 0 or delay < 0:
+        raise ValueError("the driver's start and the skipped time cannot be negative")
+    spice.run(pad_deck(bits, delay, tstop + skip, idle), folder, "pad")
     plot = spice.read_raw(folder / "pad.raw")
     time = spice.wave(plot, "time")
-    if time[-1] < tstop:
-        raise spice.SimulationError(f"the channel's run stopped at {time[-1]:.4g} s, before {tstop:.4g} s")
-    return pad_source(time, spice.wave(plot, "v(pad_p)") - spice.wave(plot, "v(pad_n)"))
+    volts = spice.wave(plot, "v(pad_p)") - spice.wave(plot, "v(pad_n)")
+    if time[-1] < tstop + skip:
+        raise spice.SimulationError(f"the channel's run stopped at {time[-1]:.4g} s, before {tstop + skip:.4g} s")
+    if skip > 0:
+        at_skip = float(np.interp(skip, time, volts))
+        if np.max(np.abs(volts[time <= skip])) > PAD_QUIET:
+            raise ValueError(f"the pads carry {np.max(np.abs(volts[time <= skip])) * 1e3:.2f} mV before "
+                             f"{skip * 1e9:g} ns, where the deck starts: a bit reached them in the skipped time")
+        later = time > skip
+        time = np.concatenate(([0.0], time[later] - skip))
+        volts = np.concatenate(([at_skip], volts[later]))
+    return pad_source(time, volts)
 
 
 def lane_deck(codes, drive, tstop, initial=None, save=None, raw="lane.raw", logic=None):
@@ -322,16 +348,22 @@ def pulse_latency(folder, codes, bits_for_eye, samples_per_ui=50):
         bits = prbs.prbs7(PULSE_LEAD + PULSE_SPAN, SEED)
         bits[PULSE_LEAD] = level
         name = f"frontend{level}"
-        drive = pad_drive(folder / f"pad{level}", bits, PULSE_DELAY, tstop, idle=False)
-        spice.run(frontend_deck(codes, drive, tstop, raw=f"{name}.raw"), folder, name)
+        # The deck starts FLIGHT_SKIP into the channel's run; its times are put back on the driver's
+        drive = pad_drive(folder / f"pad{level}", bits, PULSE_DELAY, tstop - FLIGHT_SKIP, idle=False,
+                          skip=FLIGHT_SKIP)
+        spice.run(frontend_deck(codes, drive, tstop - FLIGHT_SKIP, raw=f"{name}.raw"), folder, name)
         plot = spice.read_raw(folder / f"{name}.raw")
-        records.append((spice.wave(plot, "time"), spice.wave(plot, "v(y0p)") - spice.wave(plot, "v(y0n)")))
+        records.append((spice.wave(plot, "time") + FLIGHT_SKIP,
+                        spice.wave(plot, "v(y0p)") - spice.wave(plot, "v(y0n)")))
 
-    # Take the pulse as the 1-run less the 0-run from the probed bit's start
+    # Take the pulse as the 1-run less the 0-run from the probed bit's start. Before the decks start the
+    # two runs are alike, as the probed bit is still on the line, so the pulse is zero there
     start = PULSE_DELAY + PULSE_LEAD * UI
     grid = start + np.arange(0, PULSE_SPAN * samples_per_ui) * UI / samples_per_ui
     grid = grid[grid <= min(t[-1] for t, _ in records)]
-    pulse = measure.sample_levels(*records[1], grid) - measure.sample_levels(*records[0], grid)
+    pulse = np.zeros(grid.size)
+    run = grid >= FLIGHT_SKIP
+    pulse[run] = measure.sample_levels(*records[1], grid[run]) - measure.sample_levels(*records[0], grid[run])
     heights = measure.pattern_eye_from_pulse(pulse, samples_per_ui, bits_for_eye, first=WARMUP,
                                                 count=CHECKED)
     best = int(np.argmax(heights))
@@ -388,9 +420,10 @@ def ring_snapshot(folder, codes, tstop=18.5e-9, at=16e-9):
 
 
 def driver_delay(first_edge, aperture, latency, minimum=1e-9):
-    """Start of the first bit so that bit centres meet the data samplers' instants."""
+    """Start of the first bit so that bit centres meet the data samplers' instants: the earliest at or after
+    minimum, which may be negative where the deck starts after the driver does."""
     phase = (first_edge + aperture - latency) % UI
-    count = int(np.ceil((minimum - phase) / UI)) if phase < minimum else 0
+    count = int(np.ceil((minimum - phase) / UI - 1e-9))
     return phase + count * UI
 
 
@@ -480,7 +513,8 @@ def prepare(folder, codes, sent, aperture, log):
     log(f"lane: eye centre {pulse['latency'] * 1e12:.1f} ps after the bit leaves the driver, "
         f"pattern eye {pulse['height'] * 1e3:.1f} mV ({pulse_cpu:.0f} CPU seconds)")
 
-    delay = driver_delay(snap["first_edge"], aperture, pulse["latency"])
+    # The lane run starts FLIGHT_SKIP into the channel's run, so the driver starts before the run does
+    delay = driver_delay(snap["first_edge"], aperture, pulse["latency"], minimum=DRIVER_START - FLIGHT_SKIP)
     return dict(snap=snap, pulse=pulse, delay=delay, snapshot_cpu=snapshot_cpu, pulse_cpu=pulse_cpu)
 
 
@@ -498,7 +532,7 @@ def logic_run(folder, trained, codes, sent, count, setup, preload, sources, log)
     tstop = delay + (count + FLUSH) * UI + setup["pulse"]["latency"] + 1e-9
     log(f"lane: {sent.size} bits from {delay * 1e12:.1f} ps, run to {tstop * 1e9:.2f} ns with the logic "
         + ("preloaded" if preload else "from a plain reset"))
-    drive = pad_drive(folder / "pad", sent, delay, tstop)
+    drive = pad_drive(folder / "pad", sent, delay + FLIGHT_SKIP, tstop, skip=FLIGHT_SKIP)
     deck = lane_deck(codes, drive, tstop, initial=setup["snap"]["state"],
                      save=lane_vectors() + cosim.code_vectors(), logic=cosim.deck_lines(codes, vdd, vvp))
     started = cpu_seconds()
