@@ -650,10 +650,12 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
      run 86 ns against 91.
 
    With the first two the lane's own part took 3.02, 2.90, 3.00 and 3.22 CPU seconds a bit at tt,
-   ss, sc and ff in the sign-off run of 37cb5ab, and with the third 2.71 at tt and 2.94 at ff in
-   development runs. The lane run itself takes about 1.9 a bit: 9,000 time points held near the
-   10 ps largest step, about 4 Newton iterations each, and about 9 ms to load the lane's 1,150
-   transistors at each. Starting the snapshot from the clocking half lane's end state was not
+   ss, sc and ff in the sign-off run of 37cb5ab, and with the third 2.95, 2.77, 2.80 and 3.003 in
+   the sign-off run of d52dfb5 (2.71 at tt and 2.94 at ff in development runs, with less else on
+   the machine). The lane run itself takes about 1.9 a bit: 9,100 time points held near the 10 ps
+   largest step, about 4 Newton iterations each, and about 9 ms to load the lane's 1,150
+   transistors at each. The channel's own run for the lane could not take a 20 ps largest step:
+   its pad voltage moved by up to 9.4 mV (3.1 mV rms) in 693 mV at ff. Starting the snapshot from the clocking half lane's end state was not
    tried: that run's supply network starts from the operating point, so the ring's frequency over a
    short snapshot would not be the settled one.
 

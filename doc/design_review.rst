@@ -200,7 +200,8 @@ waveforms of a whole sign-off run at the four corners.
        (ss), 584 ppm (sc) and 161 ppm (ff) above the model's frequency at the same codes. The blocks
        bench now also runs the ring on ideal supplies and in the half lane at the codes where the
        model puts the trained ring, and the sign-off run of 43b12e3 gave −0.02, +0.6, −54 and
-       −20 ppm (schematic; design note Ring against the model at ss and sc).
+       −20 ppm (schematic; design note Ring against the model at ss and sc); that of d52dfb5, with
+       the ring runs' settled-period fit, −5.7, −4.4, −65 and −33 ppm.
    * - L2
      - The schematic tap bench gives 15.7 dB of peaking at ss (post reach 1.10), and extraction
        will cut it further.
@@ -218,7 +219,7 @@ waveforms of a whole sign-off run at the four corners.
      - medium
      - One snapshot at the logic's codes, and the lane's own part under 3 CPU seconds a bit.
      - The lane bench prints its own CPU seconds and CPU seconds a bit, and the README's run-time
-       table. Not met: the lane's own part took 5.2 to 6.2 CPU seconds a bit at ss, sc and ff and 12.3 at tt in the sign-off run of 43b12e3 (schematic), listed under ``lane-cost`` in ``signoff/pending``.
+       table. The lane's own part took 2.95, 2.77, 2.80 and 3.003 CPU seconds a bit at tt, ss, sc and ff in the sign-off run of d52dfb5 (schematic), against 5.2 to 12.3 in that of 43b12e3: the pulse runs decide before the data arrive, each deck's pads come from the channel's own run, and the pulse and lane decks start during the first bit's flight (design notes). ff stands 0.1% over under ``lane-cost`` in ``signoff/pending``.
    * - L5
      - Data on the shared supplies pulled the ring 660 ppm at sc, cause unknown.
      - medium
@@ -249,7 +250,7 @@ waveforms of a whole sign-off run at the four corners.
      - Adjacent bands overlapped by 1.00% at sc with nothing to spare, measured around one band.
      - medium
      - The model's ring table gives every adjacent pair's overlap at each corner.
-     - Row ``band_overlap`` (at least 1%) at every corner. 1.28% at tt, 1.14% at ss, 1.10% at sc and 1.52% at ff in the sign-off run (model of the corner's ring runs), after the fine range was widened by 12%. The 1.3% target is met at ff only.
+     - Row ``band_overlap`` (at least 1%) at every corner. 1.28% at tt, 1.14% at ss, 1.09% at sc and 1.52% at ff in the sign-off run of d52dfb5 (model of the corner's ring runs), after the fine range was widened by 12%. The 1.3% target is met at ff only.
    * - L11
      - The main tap's steered current fell at ss, and y0's common mode moved 150 mV with the code.
      - medium
@@ -266,7 +267,7 @@ waveforms of a whole sign-off run at the four corners.
      - high
      - The model carries each tap's measured large-signal transfer, with the samplers as loads.
      - Row ``model_agreement`` at every corner, and the pattern eye of the lane's own pulse printed
-       beside its eye. The step runs now clock the samplers, which moved the model's margin at tt from 31% above the lane to within 13%. In the sign-off run the model's margin differed from the lane's by 12.4% (tt), 6.2% (ss) and 10.9% (ff), schematic against model.
+       beside its eye. The step runs now clock the samplers, which moved the model's margin at tt from 31% above the lane to within 13%. In the sign-off run of d52dfb5 the model's margin differed from the lane's by 13.3% (tt), 1.7% (ss), 6.0% (sc) and 13.1% (ff), schematic against model, and the pattern eye of the lane's own pulse read 148.7, 137.5, 160.6 and 133.5 mV beside the lane's eye of 168.8, 157.5, 180.8 and 166.3 mV. The plan's budget of 10% is not met at tt and ff.
 
 Review of the revised plan
 --------------------------
@@ -306,4 +307,4 @@ Review of the revised plan
      - medium
      - The slope comes from ring runs on ideal supplies, the supply offset from one run of the
        clocking half of the lane.
-     - Every bench prints its CPU seconds, and the README's run-time table. The half-lane run took 64 to 76 CPU seconds a corner in the sign-off run of 61d9e42; the blocks bench now makes two, at the search's codes and at the codes where the model puts the trained ring, with one more ring run on ideal supplies (about 100 CPU seconds more a corner). The whole run is above 200 CPU minutes (see the README's run-time table).
+     - Every bench prints its CPU seconds, and the README's run-time table. The half-lane run took 52 to 71 CPU seconds a corner; the blocks bench makes two, at the search's codes and at the codes where the model puts the trained ring, with one more ring run on ideal supplies. The sign-off run of d52dfb5 took 174 CPU minutes, benches and planted faults together (124 and 50), against 200; the blocks part took 409 to 523 CPU seconds a corner, above the plan's 5 minutes.

@@ -82,36 +82,32 @@ def run_cpu(path):
     return found[0]
 
 
-def write_runs(path, root=None):
-    """Every run of this process with its CPU seconds and time points, costliest first, as JSON."""
-    import json
-
+def listed_runs(root=None):
+    """Every run of this process as (name, CPU seconds, time points), costliest first, names relative to root"""
     with _RUNS_LOCK:
         runs = sorted(RUNS, key=lambda r: -r[1])
-    rows = []
+    listed = []
     for name, cpu, points in runs:
         if root is not None:
             try:
                 name = str(Path(name).relative_to(root))
             except ValueError:
                 pass
-        rows.append({"run": name, "cpu_s": round(cpu, 2), "points": points})
+        listed.append((name, cpu, points))
+    return listed
+
+
+def write_runs(path, root=None):
+    """Every run of this process with its CPU seconds and time points, costliest first, as JSON."""
+    import json
+
+    rows = [{"run": name, "cpu_s": round(cpu, 2), "points": points} for name, cpu, points in listed_runs(root)]
     Path(path).write_text(json.dumps(rows, indent=1) + "\n")
 
 
 def costliest(count=12, root=None):
     """The count runs of most CPU seconds, as text lines, folders relative to root."""
-    with _RUNS_LOCK:
-        runs = sorted(RUNS, key=lambda r: -r[1])[:count]
-    lines = []
-    for name, cpu, points in runs:
-        if root is not None:
-            try:
-                name = str(Path(name).relative_to(root))
-            except ValueError:
-                pass
-        lines.append(f"{name}: {cpu:.0f} CPU seconds, {points} time points")
-    return lines
+    return [f"{name}: {cpu:.0f} CPU seconds, {points} time points" for name, cpu, points in listed_runs(root)[:count]]
 
 
 def measures(log):

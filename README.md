@@ -31,27 +31,28 @@ below is from the schematics or the model.
 ## Results
 
 Every figure below comes from the whole sign-off run (`signoff run signoff/tautap.toml`) that
-`.ci/run` made on a clean clone of commit 43b12e3, simulated on the schematics with junction areas
+`.ci/run` made on a clean clone of commit d52dfb5, simulated on the schematics with junction areas
 and estimated wire loads, or on the model where the table says so. No layout is drawn yet, so no
 figure is from an extracted netlist. The lane ran on the codes that the logic found on the model
-of its own corner (main 24 at every corner, post 15 at tt and ss and 14 at sc and ff; band and fine code below). A 127-bit run
+of its own corner (main 24 and post 14 at every corner; band and fine code below). A 127-bit run
 proves no low error rate: it shows only that those 127 bits were right.
 
 | figure | tt | ss | sc | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors among 127 checked bits, lane with the logic's codes | 0 | 0 | 0 | 0 | 0 (every corner on the extracted FFE core) |
-| FFE eye height at y0, lane (mV) | 166.8 | 149.3 | 182.2 | 168.1 | at least 60 at ss and sc |
-| FFE eye width at y0, lane (UI) | 0.79 | 0.68 | 0.85 | 0.87 | at least 0.4 (stretch) |
-| sampling instant from the eye centre, lane (UI) | 0.040 | 0.074 | 0.057 | 0.006 | at most 0.1 (project) |
+| FFE eye height at y0, lane (mV) | 168.8 | 157.5 | 180.8 | 166.3 | at least 60 at ss and sc |
+| pattern eye of the lane's own pulse at y0, pulse runs (mV) | 148.7 | 137.5 | 160.6 | 133.5 | |
+| FFE eye width at y0, lane (UI) | 0.82 | 0.77 | 0.86 | 0.87 | at least 0.4 (stretch) |
+| sampling instant from the eye centre, lane (UI) | 0.052 | 0.084 | 0.084 | 0.004 | at most 0.1 (project) |
 | energy, lane (pJ/bit) | 13.3 | 13.4 | 11.2 | 14.1 | at most 60 at tt |
-| sampling margin, lane / model (mV) | 80.1 / 67.8 | 67.1 / 66.1 | 88.4 / 81.5 | 82.0 / 72.9 | |
-| model against lane, sampling margin (%) | 15.4 | 1.4 | 7.8 | 11.1 | at most 20 |
-| ring in the lane against the model at the logic's codes (ppm) | −0.02 | 0.6 | −54 | −20 | ±300 (project) |
-| ring in the lane against 500 MHz at the logic's codes (ppm) | 313 | 307 | 187 | 40 | |
-| trained band / fine code, model | 5 / 106 | 11 / 138 | 9 / 193 | 2 / 145 | |
-| reset to mission, data ±300 ppm, model (µs) | 81.2 | 126.1 | 126.1 | 132.4 | at most 300 |
-| recovered-clock wander in mission, model (UIpp) | 0.054 | 0.047 | 0.055 | 0.054 | at most 0.08 |
-| jitter tolerance at 1 MHz, model estimate (UIpp) | 0.4 | 0.4 | 0.2 | 0.2 | at least 0.5 (stretch) |
+| sampling margin, lane / model (mV) | 81.7 / 70.8 | 69.5 / 70.7 | 84.8 / 79.7 | 82.9 / 72.1 | |
+| model against lane, sampling margin (%) | 13.3 | 1.7 | 6.0 | 13.1 | at most 20 |
+| ring in the lane against the model at the logic's codes (ppm) | −5.7 | −4.4 | −65 | −33 | ±300 (project) |
+| ring in the lane against 500 MHz at the logic's codes (ppm) | 307 | 395 | 176 | 187 | |
+| trained band / fine code, model | 5 / 106 | 11 / 139 | 9 / 193 | 2 / 146 | |
+| reset to mission, data ±300 ppm, model (µs) | 81.2 | 117.9 | 117.9 | 132.4 | at most 300 |
+| recovered-clock wander in mission, model (UIpp) | 0.051 | 0.025 | 0.053 | 0.058 | at most 0.08 |
+| jitter tolerance at 1 MHz, model estimate (UIpp) | 0.3 | 0.3 | 0.2 | 0.2 | at least 0.5 (stretch) |
 | smallest adjacent-band overlap, model of the corner's ring runs (%) | 1.28 | 1.14 | 1.09 | 1.52 | at least 1 (project) |
 | main-to-post tap delay, tap bench (ps) | 503.4 | 580.4 | 476.3 | 427.6 | 425 to 575 |
 | peaking at 1 GHz, tap bench (dB) | 21.7 | 19.8 | 20.5 | 22.1 | at least 16 at ss and sc, extracted |
@@ -84,26 +85,34 @@ gates nothing and is not met.
 
 ### Run time
 
-The wall time of each bench's run comes from the time stamps in the sign-off run's folder (from its
-command file to its log, or from the first to the last file of the offset bench's 30 runs). The sign-off ran eight runs at a time on 8 cores, each ngspice on one
-thread; the blocks part of the blocks and lane benches runs up to three of its simulations at once.
+Every bench prints its CPU seconds (`cpu_seconds`: the bench's own process and every simulation it
+waited for; for the offset deck, ngspice's analysis time of each of its 30 runs, summed), and the
+blocks, lane and tap benches list their costliest runs and write every run's CPU seconds and time
+points to `runs.json` in their folder. The figures below are CPU seconds from the sign-off run of
+d52dfb5, which ran eight runs at a time on 8 cores, each ngspice on one thread; the blocks part of
+the blocks and lane benches runs up to three of its simulations at once.
 
-| bench | tt | ss | sc | ff |
+| bench (CPU s) | tt | ss | sc | ff |
 |---|---|---|---|---|
-| channel (s) | 11 | | | |
-| tap (s) | 489 | 490 | 376 | 687 |
-| ffe_op (s) | 129 | 143 | 87 | 285 |
-| offset, 30 samples at tt (s) | 134 | | | |
-| logic, no corners (s) | 227 | | | |
-| blocks, with the model's runs and training (s) | 384 | 414 | 408 | 533 |
-| lane, with its blocks part (s) | 2664 | 1533 | 1632 | 1847 |
+| channel, no corners | 7 | | | |
+| tap | 233 | 252 | 188 | 417 |
+| ffe_op | 85 | 89 | 50 | 206 |
+| offset, 30 samples at tt | 103 | | | |
+| logic, no corners | 173 | | | |
+| blocks, with the model's runs and training | 413 | 422 | 409 | 523 |
+| lane, with its blocks part | 913 | 908 | 901 | 1126 |
+| lane's own part (snapshot, pulse runs, lane with the logic) | 481 | 451 | 457 | 490 |
+| lane's own part a simulated bit (163 bits) | 2.95 | 2.77 | 2.80 | 3.00 |
+| planted fault fine_unit, blocks | 463 | 386 | 449 | 614 |
+| planted fault third_load_delay, tap | 196 | 197 | 162 | 381 |
+| planted fault pd_sign, logic | 173 | | | |
 
-The spec check took 2664 s. The blocks part costs 475 to 780 CPU seconds a corner, of which
-training on the model is 27 to 40. The lane's own part (one snapshot, two pulse runs and the lane
-with the logic) costs 5.2 to 6.2 CPU seconds a bit at ss, sc and ff, against the plan's 3, and
-12.3 at tt, where the lane's pulse runs took 1436 CPU seconds against 282 to 365 at the other
-corners (407 at tt in the sign-off run of 61d9e42); the cause is not found yet. Both stand under
-`lane-cost` in `signoff/pending`.
+The benches of the spec check took 7419 CPU seconds (124 CPU minutes) and the planted faults 3022
+(50 CPU minutes), 174 CPU minutes in all against the plan's 200; the spec check took 1070 s and
+the faults 654 s of wall time, and the whole `.ci/run` 30 minutes. Training on the model is 25 to
+41 CPU seconds of each blocks part, and the blocks part stays above the plan's 5 CPU minutes a
+corner. The lane's own part meets the plan's 3 CPU seconds a bit at tt, ss and sc and reads 3.003
+at ff (`lane-cost` in `signoff/pending`).
 
 ## Running it
 
