@@ -114,6 +114,11 @@ the faults 654 s of wall time, and the whole `.ci/run` 30 minutes. Training on t
 corner. The lane's own part meets the plan's 3 CPU seconds a bit at tt, ss and sc and reads 3.003
 at ff (`lane-cost` in `signoff/pending`).
 
+The same measure moves with the machine: the sign-off run of 865383e, whose decks are those of
+d52dfb5 and whose figures are the same to the last digit, took 195.5 CPU minutes in all (144 for
+the benches, 51 for the faults; 1216 s and 716 s of wall time, 33 minutes for `.ci/run`), the
+blocks part 523 to 653 CPU seconds a corner, and the lane's own part 3.37 to 3.47 CPU seconds a bit.
+
 ## Running it
 
 You need ngspice 45, Icarus Verilog, Verilator, Yosys, the sky130A kit under `$PDK_ROOT` (default
