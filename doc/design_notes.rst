@@ -652,8 +652,8 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
    With the first two the lane's own part took 3.02, 2.90, 3.00 and 3.22 CPU seconds a bit at tt,
    ss, sc and ff in the sign-off run of 37cb5ab, and with the third 2.95, 2.77, 2.80 and 3.003 in
    the sign-off run of d52dfb5 (2.71 at tt and 2.94 at ff in development runs, with less else on
-   the machine), and 3.37 to 3.47 in the sign-off run of 865383e, on the same decks: CPU time on
-   this machine moved 12 to 17% between two runs of one commit's decks. The lane run itself takes about 1.9 a bit: 9,100 time points held near the 10 ps
+   the machine), 3.37 to 3.47 in the sign-off run of 865383e and 2.91 to 3.26 in that of 7eb33c9,
+   on the same decks: CPU time on this machine moved up to 17% between runs of the same decks. The lane run itself takes about 1.9 a bit: 9,100 time points held near the 10 ps
    largest step, about 4 Newton iterations each, and about 9 ms to load the lane's 1,150
    transistors at each. The channel's own run for the lane could not take a 20 ps largest step:
    its pad voltage moved by up to 9.4 mV (3.1 mV rms) in 693 mV at ff. Starting the snapshot from the clocking half lane's end state was not

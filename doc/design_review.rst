@@ -219,7 +219,7 @@ waveforms of a whole sign-off run at the four corners.
      - medium
      - One snapshot at the logic's codes, and the lane's own part under 3 CPU seconds a bit.
      - The lane bench prints its own CPU seconds and CPU seconds a bit, and the README's run-time
-       table. The lane's own part took 2.95, 2.77, 2.80 and 3.003 CPU seconds a bit at tt, ss, sc and ff in the sign-off run of d52dfb5 (schematic), against 5.2 to 12.3 in that of 43b12e3: the pulse runs decide before the data arrive, each deck's pads come from the channel's own run, and the pulse and lane decks start during the first bit's flight (design notes). ff stands 0.1% over, and the sign-off run of 865383e, on the same decks, read 3.37 to 3.47, under ``lane-cost`` in ``signoff/pending``.
+       table. The lane's own part took 2.95, 2.77, 2.80 and 3.003 CPU seconds a bit at tt, ss, sc and ff in the sign-off run of d52dfb5 (schematic), against 5.2 to 12.3 in that of 43b12e3: the pulse runs decide before the data arrive, each deck's pads come from the channel's own run, and the pulse and lane decks start during the first bit's flight (design notes). ff stands 0.1% over, and the sign-off runs of 865383e and 7eb33c9, on the same decks, read 3.37 to 3.47 and 2.91 to 3.26, under ``lane-cost`` in ``signoff/pending``.
    * - L5
      - Data on the shared supplies pulled the ring 660 ppm at sc, cause unknown.
      - medium
@@ -307,4 +307,4 @@ Review of the revised plan
      - medium
      - The slope comes from ring runs on ideal supplies, the supply offset from one run of the
        clocking half of the lane.
-     - Every bench prints its CPU seconds, and the README's run-time table. The half-lane run took 52 to 71 CPU seconds a corner; the blocks bench makes two, at the search's codes and at the codes where the model puts the trained ring, with one more ring run on ideal supplies. The sign-off run of d52dfb5 took 174 CPU minutes, benches and planted faults together (124 and 50), against 200, and that of 865383e, on the same decks, 195.5; the blocks part took 409 to 523 CPU seconds a corner, above the plan's 5 minutes.
+     - Every bench prints its CPU seconds, and the README's run-time table. The half-lane run took 52 to 71 CPU seconds a corner; the blocks bench makes two, at the search's codes and at the codes where the model puts the trained ring, with one more ring run on ideal supplies. The sign-off run of d52dfb5 took 174 CPU minutes, benches and planted faults together (124 and 50), against 200, and those of 865383e and 7eb33c9, on the same decks, 195.5 and 200.3, so the budget does not hold in every run (``run-cost`` in ``signoff/pending``); the blocks part took 409 to 523 CPU seconds a corner, above the plan's 5 minutes.

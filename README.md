@@ -112,12 +112,21 @@ The benches of the spec check took 7419 CPU seconds (124 CPU minutes) and the pl
 the faults 654 s of wall time, and the whole `.ci/run` 30 minutes. Training on the model is 25 to
 41 CPU seconds of each blocks part, and the blocks part stays above the plan's 5 CPU minutes a
 corner. The lane's own part meets the plan's 3 CPU seconds a bit at tt, ss and sc and reads 3.003
-at ff (`lane-cost` in `signoff/pending`).
+at ff.
 
-The same measure moves with the machine: the sign-off run of 865383e, whose decks are those of
-d52dfb5 and whose figures are the same to the last digit, took 195.5 CPU minutes in all (144 for
-the benches, 51 for the faults; 1216 s and 716 s of wall time, 33 minutes for `.ci/run`), the
-blocks part 523 to 653 CPU seconds a corner, and the lane's own part 3.37 to 3.47 CPU seconds a bit.
+The same measure moves with the machine. Two later sign-off runs on the same decks, whose figures
+are the same to the last digit, took more CPU time:
+
+| sign-off run | d52dfb5 | 865383e | 7eb33c9 |
+|---|---|---|---|
+| benches / planted faults (CPU minutes) | 124 / 50 | 144 / 51 | 135 / 66 |
+| whole run (CPU minutes, plan 200) | 174 | 195.5 | 200.3 |
+| blocks bench a corner (CPU s, plan 300) | 409 to 523 | 523 to 653 | 409 to 583 |
+| lane's own part a bit, tt / ss / sc / ff (CPU s, plan 3) | 2.95 / 2.77 / 2.80 / 3.003 | 3.47 / 3.37 / 3.41 / 3.43 | 3.12 / 2.91 / 2.92 / 3.26 |
+| spec check / faults / `.ci/run` (wall) | 1070 s / 654 s / 30 min | 1216 s / 716 s / 33 min | 1140 s / 862 s / 35 min |
+
+Neither the whole run's 200 CPU minutes nor the lane's 3 CPU seconds a bit holds in every run;
+both stand under `run-cost` and `lane-cost` in `signoff/pending`.
 
 ## Running it
 
