@@ -270,16 +270,10 @@ def tail_currents(folder):
 
 
 def ring_frequency(folder, band, fine):
-    """One ring run on ideal supplies, as the search runs it"""
-    log(f"ring run at band {band} fine {fine}")
-    _, cpu = run(ring.frequency_deck(band, fine), folder, "ring")
-    freq = ring.frequency_from_raw(Path(folder) / "ring.raw")
-    if freq is None:
-        log("the short run's periods do not settle geometrically; a long run decides")
-        _, more = run(ring.frequency_deck(band, fine, short=False), folder, "ring_long")
-        cpu += more
-        freq = ring.frequency_from_raw(Path(folder) / "ring.raw", short=False)
-    log(f"band {band} fine {fine}: {freq / 1e6:.3f} MHz")
+    """One ring run on ideal supplies, as the search runs it, and its CPU seconds (a long run's too, if one decided)"""
+    folder = Path(folder)
+    freq = ring.measure_frequency(folder, band, fine)
+    cpu = sum(spice.run_cpu(folder / name) for name in ("ring", "ring_long") if (folder / f"{name}.sp").is_file())
     return freq, cpu
 
 
