@@ -660,6 +660,13 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
    tried: that run's supply network starts from the operating point, so the ring's frequency over a
    short snapshot would not be the settled one.
 
+Channel run shorter than its deck
+   The first development lane runs at tt and ss with the channel's own run stopped in the lane
+   deck's drive: that run's end was written with six digits (9.11086e-08 s) and fell 0.04 ps short
+   of the deck's end, which the check on its length caught. The channel's run now goes 50 ps past
+   the deck it drives, its end written with nine digits, and the check asks only that it reach the
+   deck's end.
+
 Decks that start during the bit's flight
    A bit reaches the pads about 6.3 ns after it leaves the driver, and the pulse and lane decks
    simulated that flight with the front end idle. They now start 5 ns into the channel's own run,
