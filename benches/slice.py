@@ -145,20 +145,24 @@ def main():
         for name, value in results.items():
             figure(name, value)
         sys.exit(f"{mode}: the logic did not train on the model, so there is no trained state to run")
-    if mode == "lane_reset":
-        state = json.loads(Path(trained["trained"]).read_text())
-        aperture = results["sampler_aperture_centre_ps"] * 1e-12
-        results.update(lane.run_reset_case(folder / "reset_run", state, aperture, log=log))
-    if mode == "lane":
+    if mode in ("lane", "lane_reset"):
         state = json.loads(Path(trained["trained"]).read_text())
         codes = state["codes"]
         log(f"lane: the logic's codes main {codes['main']}, post {codes['post']}, band {codes['band']}, "
             f"fine {codes['fine']}, threshold {codes['thr']}")
 
-        # Sample at the data samplers' own decision instant, from the aperture run
+        # Sample at the data samplers' own decision instant, from the aperture run, and place the driver on the
+        # model's eye centre for the lane's bits
         aperture = results["sampler_aperture_centre_ps"] * 1e-12
+        latency, height = lane.model_eye_centre(parameters, codes, lane.sent_bits())
+        results["model_eye_mv"] = height * 1e3
+        log(f"lane: the model's eye centre at y0 lies {latency * 1e12:.1f} ps after a bit leaves the driver, "
+            f"its pattern eye {height * 1e3:.1f} mV")
+    if mode == "lane_reset":
+        results.update(lane.run_reset_case(folder / "reset_run", state, aperture, latency, log=log))
+    if mode == "lane":
         started = cpu_seconds()
-        found = lane.run_lane(folder / "lane_run", state, aperture, log=log)
+        found = lane.run_lane(folder / "lane_run", state, aperture, latency, log=log)
         comparison = found.pop("comparison")
         results.update(found)
         log(f"lane: {cpu_seconds() - started:.0f} CPU seconds with the simulations")

@@ -14,10 +14,8 @@ def main():
     print(f"tap bench at {kit.corner()} in {folder}", flush=True)
     try:
         taps = ffe.tap_figures(folder / "tap")
-        codes = dict(band=taps["band"], fine=taps["fine"], freq=0)
-        op = ffe.op_figures(folder / "op", codes=codes)
         spread = ffe.band_spread(folder / "bands")
-        stage = ring.stage_gain(folder / "stage", codes["band"], codes["fine"])
+        stage = ring.stage_gain(folder / "stage", taps["band"], taps["fine"])
     except (spice.SimulationError, FileNotFoundError, KeyError, ValueError, RuntimeError) as err:
         print(f"tap bench failed: {err}", file=sys.stderr)
         return 1
@@ -29,10 +27,6 @@ def main():
     print(f"six_cell_gain = {taps['six_cell_gain']:.4f}")
     print(f"main_gain = {taps['main_gain']:.4f}")
     print(f"peaking_code = {taps['peaking_code']}")
-    print(f"y0_cm_v = {op['y0_cm_v']:.4f}")
-    print(f"y3_cm_v = {op['y3_cm_v']:.4f}")
-    print(f"y0_cm_spread_mv = {op['y0_cm_spread_mv']:.1f}")
-    print(f"vds_margin_mv = {op['vds_margin_mv']:.1f}")
     print(f"main_to_post_low_ps = {spread['main_to_post_low_ps']:.2f}")
     print(f"main_to_post_high_ps = {spread['main_to_post_high_ps']:.2f}")
     print(f"six_cell_gain_low = {spread['six_cell_gain_low']:.4f}")

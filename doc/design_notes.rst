@@ -122,12 +122,28 @@ Cell transfer sweep
    every figure equal to the fourth digit (95.55 ps, gain 1.0150), and the run at ff (band 2,
    fine 150) took 12 CPU seconds.
 
-FFE operating-point sweeps (open)
-   The FFE operating-point sweeps of the tap and ffe_op benches fall back on gmin stepping at 184 of
-   their 404 points at tt (45 CPU seconds), with KLU or the sparse solver, with the old reltol of
-   1e-4, with a 10 GΩ shunt at every node (286) and with gmin at 1e-10 (208). With ring_bias's two
-   output currents held by ideal sources at their operating point, every one of the 404 points fell
-   back, so here the cause is not ring_bias; the FFE core's own bias loop is the next suspect.
+DC sweeps solved afresh at every point
+   The FFE operating-point sweeps of the tap and ffe_op benches fell back on gmin stepping at 184 of
+   their 404 points at tt and at all 404 at ff (226 CPU seconds), whatever the solver, reltol,
+   shunts or gmin, and with ring_bias's outputs held by ideal sources. The cause is the
+   ``ngbehavior=hsa`` that every run sets for the kit's models: under it ngspice 45 solves every
+   point of a DC sweep, and every step of a nested sweep's outer source, afresh from its junction
+   guess rather than from the last point. From that guess Newton fails on the minimum-length
+   on-switches held above about 1.55 V of gate drive while a mirror forces their current (ring_bias's
+   reference switch, the taps' segment switches) at −40 °C, and on rx_buffer part-way through its
+   swing at tt. A single nfet with its gate at vdd fed 1.14 µA falls back the same way at ff and
+   converges at 1.5 V of gate drive. No circuit was changed. The sweeps now unset the flag once the
+   netlist is read (sourcing a one-line script makes ngspice read it again), run with reltol 1e-6
+   so that a continued point settles as far as a fresh one did, and start from nodesets taken from
+   an operating-point run of their own; the AC runs of the tap bench, each of which finds its
+   operating point afresh in any mode, start from the same nodesets; and the weight sweep steps the
+   code inside the two points of x0. In development runs the ffe_op sweep at ff took 5.5 CPU seconds
+   against 226, the FFE transfer run at ff 10.6 against 162 and the tap bench at ff 177 against
+   434, with every printed figure unchanged to four digits at the four corners (the smallest
+   saturation margin at sc and ff now names the mirror-image device of the same pair, whose margin
+   agrees within 3 nV). With a tap's codes all off, its segment sources are set by leakage alone
+   at −40 °C; fresh and continued solutions put them 0.6 mV apart at sc, which moves one post weight
+   by 3.5e-5.
 
 Channel model
 -------------
@@ -482,11 +498,18 @@ Non-monotonic tap weights
    density of segments 3 and 4. Longer channels on segments 0 to 2 and a wider dummy pair made
    the weights monotonic at tt, ss and ff (0.0504 a code at tt).
 
+Tap bench's operating point
+   The tap bench ran the same FFE operating-point sweep as the ffe_op bench, at its own ring
+   codes, and printed four figures that no row read. The sweep took 17 to 195 CPU seconds a corner
+   in the sign-off run of d52dfb5, and again under the planted delay-cell fault. The ffe_op bench
+   alone runs it now.
+
 KLU and DC sweeps
-   Under KLU every DC point of a deck that holds ffe_core or ring_bias falls back on gmin stepping
-   (121 points took 38 s). The sparse solver continues normally at tt and ss, so the FFE DC decks
-   of the model run on it. At ff (−40 °C) every point still falls back under both solvers, even
-   for a source that drives nothing, and the DC deck costs 138 s there. The cause is not found.
+   Under KLU every DC point of a deck that holds ffe_core or ring_bias fell back on gmin stepping
+   (121 points took 38 s), where the sparse solver's fresh solve at every point converged at tt and
+   ss, so the FFE DC decks of the model run on it. At ff (−40 °C) every point fell back under both
+   solvers, even for a source that drives nothing (138 s). The cause is the fresh solve at every
+   point (note above, DC sweeps solved afresh at every point).
 
 Pulse run stalled with a short fine reference
    With the fine reference diode drawn at 16 units in place of 26 the blocks bench's x0 pulse run
@@ -648,6 +671,22 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
    * the pulse and lane decks started 5 ns into the channel's own run, where the first bit is still
      on the line (note below): the pulse runs took 59 CPU seconds at tt against 101, and the lane
      run 86 ns against 91.
+   * the driver placed on the model's eye centre in place of the two clocked pulse runs (note
+     below): 80 to 90 CPU seconds less a corner;
+   * the snapshot started from the end state of a ring run on ideal supplies at the same codes, with
+     its pads driven from 5 ns into the channel's run, so that it could end at 11.5 ns in place of
+     18.5 (development runs at tt and sc, schematic): it took 58 and 56 CPU seconds against 80 and
+     84, but its ring read 500.029 against 500.154 MHz at tt and 499.958 against 500.088 MHz at sc,
+     250 to 260 ppm slow, and its period was still falling at the run's end. The cause was not
+     isolated: that run's ring sits on an ideal 1.8 V where the lane's vddr is about 15 mV lower,
+     and its clock buffers drive 15 fF in place of the samplers and the demux;
+   * the snapshot started the same way from the end state of the blocks part's clocking half-lane
+     run nearest the trained codes, whose ring and clock buffers run on the lane's own supply
+     network and loads (development runs at tt, ss and sc with the driver on the model's eye
+     centre, schematic): it took 65, 46 and 50 CPU seconds against 75 to 84, and the ring in the
+     lane read +12, −54 and −14 ppm against the model, but the sampling instant sat 0.057, 0.074
+     and 0.093 UI from the eye centre against 0.037, 0.052 and 0.071 with the snapshot from a kick,
+     which left sc 0.007 UI inside the row. The snapshot stays as it was.
 
    With the first two the lane's own part took 3.02, 2.90, 3.00 and 3.22 CPU seconds a bit at tt,
    ss, sc and ff in the sign-off run of 37cb5ab, and with the third 2.95, 2.77, 2.80 and 3.003 in
@@ -659,6 +698,19 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
    its pad voltage moved by up to 9.4 mV (3.1 mV rms) in 693 mV at ff. Starting the snapshot from the clocking half lane's end state was not
    tried: that run's supply network starts from the operating point, so the ring's frequency over a
    short snapshot would not be the settled one.
+
+Driver placed on the model's eye centre
+   The lane's two clocked pulse runs gave the delay from a bit at the driver to its eye centre at
+   y0 on a 10 ps grid, and took 80 to 90 CPU seconds a corner in the sign-off run of d52dfb5. The
+   model's pattern eye over the lane's own bits at the trained codes gives that delay from runs
+   that the blocks part has made already. Against the lane's own eye centre over the checked bits
+   in that sign-off run, the model's centre lay −6.8, −7.8, +1.0 and +23.1 ps off at tt, ss, sc
+   and ff, and the pulse runs' −15.6, −23.4, −7.8 and +15.6 ps. With the driver placed on the
+   model's centre (development runs at each corner, schematic) the lane checked 127 bits with 0
+   errors at every corner, the sampling instant sat 0.037, 0.052, 0.071 and 0.011 UI from the eye
+   centre (0.052, 0.084, 0.084 and 0.004 before), and the model's margin agreed with the lane's
+   within 13.4, 0.08, 6.9 and 11.2%. The pulse runs' pattern eye is gone from the figures, and the
+   model's pattern eye over the checked bits (``model_eye_mv``) stands in its place.
 
 Channel run shorter than its deck
    The first development lane runs at tt and ss with the channel's own run stopped in the lane

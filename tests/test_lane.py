@@ -1,4 +1,5 @@
 """Lane timing and bit comparison"""
+import json
 from pathlib import Path
 
 import numpy as np
@@ -201,49 +202,33 @@ def test_clocked_samplers_as_in_the_lane():
     assert "xserr y0p y0n thrp thrn clk0 sq8 sqb8 vddc vssc error_sampler" in lines
 
 
-def test_pulse_latency_takes_the_one_run_less_the_zero_run(monkeypatch, tmp_path):
-    print("pulse latency: kickback common to both runs cancels, the known pulse and its latency remain")
-    spu = 50
-    start = lane.PULSE_DELAY + lane.PULSE_LEAD * UI
-    t = np.arange(0, lane.PULSE_DELAY + (lane.PULSE_LEAD + lane.PULSE_SPAN) * UI + 20e-12, 2e-12)
-    kick = 0.01 * np.sign(np.sin(2 * np.pi * t / 250e-12))
-    centre = start + 7.3e-9
-    pulse = 0.2 * np.exp(-((t - centre) / 150e-12) ** 2)
-    runs = {}
+def _model_case():
+    return json.loads((Path(__file__).parent / "cases" / "model_tt.json").read_text())
 
-    def fake_run(deck, folder, name):
-        runs[name] = deck
-        assert f"write {name}.raw" in deck
 
-    # The decks start FLIGHT_SKIP into the channel's run: their own times are that much earlier
-    deck_time = t >= lane.FLIGHT_SKIP
+def test_model_eye_centre_follows_a_delayed_x0_pulse():
+    print("model eye centre: 250 ps more delay in x0's pulse, a whole number of model samples, "
+          "puts the centre 250 ps later")
+    params = _model_case()
+    codes = dict(main=24, post=14)
+    bits = lane.sent_bits()
+    centre, height = lane.model_eye_centre(params, codes, bits)
+    assert 6e-9 < centre < 9e-9
+    assert 0.05 < height < 0.3
+    pulse = params["x0_pulse"]
+    shift = int(round(250e-12 / pulse["dt_s"]))
+    pulse["volts"] = [0.0] * shift + list(pulse["volts"])
+    later, same = lane.model_eye_centre(params, codes, bits)
+    assert later - centre == pytest.approx(250e-12, abs=1e-12)
+    assert same == pytest.approx(height, rel=1e-3)
 
-    def fake_read(path):
-        level = 1 if str(path).endswith("frontend1.raw") else 0
-        return {"time": t[deck_time] - lane.FLIGHT_SKIP, "v(y0p)": (kick + level * pulse / 2)[deck_time],
-                "v(y0n)": (-level * pulse / 2)[deck_time]}
 
-    drives = []
-
-    def fake_drive(folder, bits, delay, tstop, idle=True, skip=0.0):
-        drives.append((Path(folder).name, int(bits[lane.PULSE_LEAD]), idle, delay, tstop, skip))
-        return f"* pads for {list(bits)}"
-
-    monkeypatch.setattr(lane, "pad_drive", fake_drive)
-    monkeypatch.setattr(lane, "frontend_deck", lambda codes, drive, tstop, raw: f"write {raw}\n{drive}")
-    monkeypatch.setattr(lane.spice, "run", fake_run)
-    monkeypatch.setattr(lane.spice, "read_raw", fake_read)
-    bits = prbs.prbs7(lane.WARMUP + lane.CHECKED, lane.SEED)
-    found = lane.pulse_latency(tmp_path, dict(main=24, post=14, band=5, fine=117, thr=24), bits, spu)
-    assert sorted(runs) == ["frontend0", "frontend1"]
-    # Each run's pads come from the channel's own run of its bits, the probed bit 0 then 1, held from time zero
-    stop = lane.PULSE_DELAY + (lane.PULSE_LEAD + lane.PULSE_SPAN) * UI - lane.FLIGHT_SKIP
-    assert drives == [("pad0", 0, False, lane.PULSE_DELAY, stop, lane.FLIGHT_SKIP),
-                      ("pad1", 1, False, lane.PULSE_DELAY, stop, lane.FLIGHT_SKIP)]
-    assert found["main"] == pytest.approx(0.2, abs=1e-3)
-    assert found["peak_latency"] == pytest.approx(7.3e-9, abs=UI / spu)
-    assert found["latency"] == pytest.approx(7.3e-9, abs=UI / spu)
-    assert found["height"] == pytest.approx(0.2, abs=2e-3)
+def test_model_eye_centre_rejects_missing_codes_and_short_patterns():
+    params = _model_case()
+    with pytest.raises((KeyError, ValueError)):
+        lane.model_eye_centre(params, dict(main=24), lane.sent_bits())
+    with pytest.raises(ValueError):
+        lane.model_eye_centre(params, dict(main=24, post=14), lane.sent_bits()[:lane.WARMUP + 10])
 
 
 # The channel's own run and the pads it drives
@@ -345,3 +330,5 @@ def test_pad_drive_starts_the_deck_into_the_channel_run(monkeypatch, tmp_path):
         assert first == pytest.approx(arrival - skip, abs=2 * (time[1] - time[0]))
     with pytest.raises(ValueError):
         lane.pad_drive(tmp_path, [0, 1], -1e-9, 20e-9, skip=skip)
+
+

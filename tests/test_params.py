@@ -1,6 +1,7 @@
 """Model parameter measurement tests"""
 import copy
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -401,3 +402,34 @@ def test_step_drive_steps_at_each_time():
     assert lines[2] == "es1 s1 s0 e1 0 1"
     assert lines[3].startswith("vs2 e2 0 pwl(0 0 1.6225e-09 0 1.6275e-09 ")
     assert lines[4] == "es2 d s1 e2 0 1"
+
+
+def test_ffe_transfers_pairs_each_code_with_its_own_two_points(no_kit, monkeypatch, tmp_path):
+    print("FFE transfers: the code steps inside the two x0 points, and each code's weight is its own slope")
+    decks = {}
+    monkeypatch.setattr(params.spice, "run", lambda deck, folder, name, timeout=1800: decks.setdefault(name, deck))
+    monkeypatch.setattr(params.spice, "run_cpu", lambda path: 1.0)
+    x = np.array([-params.WEIGHT_POINT, params.WEIGHT_POINT])
+    gains = {"main_weight": np.arange(params.TAPS) / 20, "post_weight": -np.arange(params.TAPS) / 40}
+    sweep = np.arange(-params.SWEEP, params.SWEEP + 1e-9, params.SWEEP_STEP)
+
+    def fake_read(path):
+        name = Path(path).stem
+        if name == "start":
+            return {"v(x0p)": np.array([1.4]), "v(y0p)": np.array([1.3])}
+        if name in gains:
+            # Inner sweep over the codes, outer over x0's two points
+            x0 = np.repeat(x, params.TAPS)
+            y0 = np.concatenate([gains[name] * point + 0.001 * np.arange(params.TAPS) for point in x])
+        else:
+            x0, y0 = sweep, np.tanh(2 * sweep) * (1 if name == "main_tap" else -1)
+        return {"v(x0p)": 1.4 + x0 / 2, "v(x0n)": 1.4 - x0 / 2, "v(y0p)": 1.3 + y0 / 2, "v(y0n)": 1.3 - y0 / 2}
+
+    monkeypatch.setattr(params.spice, "read_raw", fake_read)
+    result, cpu = params.ffe_transfers(tmp_path, dict(band=5, fine=106), 1.4)
+    assert np.allclose(result["main_weight"], gains["main_weight"])
+    assert np.allclose(result["post_weight"], gains["post_weight"])
+    assert result["post_tap"]["out_v"][0] > 0 > result["main_tap"]["out_v"][0]
+    assert cpu == pytest.approx(2.0)
+    assert f"dc vmain 0 {params.TAPS - 1} 1 vd" in decks["dc"]
+    assert ".nodeset v(x0p)=1.4" in decks["dc"]

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from support import kit, measure, spice
+from support import kit, measure, ring, spice
 
 CORE_LEAVES = ["rx_term", "rx_buffer", "ffe_tap", "ffe_load", "ffe_delay", "ffe_bias", "ring_bias"]
 SAMPLER_LEAVES = ["sampler", "error_sampler"]
@@ -187,7 +187,6 @@ def deck(title, body, control, with_samplers, corner):
 
 
 def ring_codes(folder, corner):
-    from support import ring
     print(f"ffe: searching the ring codes for 500 MHz at {corner or kit.corner()}", flush=True)
     codes = ring.find_codes(Path(folder) / "ring", target=500e6, corner=corner)
     print(f"ffe: band {codes['band']} fine {codes['fine']} ({codes['freq'] / 1e6:.2f} MHz)", flush=True)
@@ -213,15 +212,36 @@ def step_responses(folder, vdd, codes, with_samplers, corner):
     return grid, waves
 
 
+# ngspice finds the operating point of every AC run, and of the first point of every DC sweep, afresh from its
+# junction guess, where Newton fails on the on-switches at ff and on the input buffer at tt and falls back on gmin
+# stepping. A .nodeset at every node moves that start to a solved point. ngspice releases it for the last
+# iterations, so it only chooses where Newton starts.
+def starting_point(folder, body, alters, with_samplers, corner):
+    """A .nodeset line for every node at the operating point of body after alters, from a run of its own"""
+    control = f"set filetype=binary\n{alters}op\nwrite start.raw\n"
+    spice.run(deck("starting point", body, control, with_samplers, corner), folder, "start")
+    plot = spice.read_raw(Path(folder) / "start.raw")
+    lines = [f".nodeset {name}={float(np.real(value[0])):.9g}\n" for name, value in plot.items()
+             if name.startswith("v(") and "#" not in name]
+    if not lines:
+        raise spice.SimulationError(f"the operating point in {folder} holds no node voltage")
+    return "".join(lines)
+
+
 def ac_sweep(folder, vdd, codes, with_samplers, corner):
     """DC and 1 GHz gains from x0 to y0 for main 24 with post 0..31, and post 31 alone"""
     cases = [(MAIN_REFERENCE, post) for post in range(FULL + 1)] + [(0, FULL)]
     nodes = "v(x0p) v(x0n) v(y0p) v(y0n) v(xffe.x3p) v(xffe.x3n) v(xffe.y3p) v(xffe.y3n)"
-    control = "set filetype=binary\n"
-    for k, (main, post) in enumerate(cases):
-        control += code_alters("m", main, 5, vdd) + code_alters("q", post, 5, vdd)
-        control += f"ac dec 1 {DC:g} {HF:g}\nwrite ac_{k}.raw {nodes}\n"
+    alters = [code_alters("m", main, 5, vdd) + code_alters("q", post, 5, vdd) for main, post in cases]
+    control = "set filetype=binary\noption reltol=1e-6\n"
+    for k, case in enumerate(alters):
+        control += f"{case}ac dec 1 {DC:g} {HF:g}\nwrite ac_{k}.raw {nodes}\n"
     body = front_end(vdd, 0, 0, codes["band"], codes["fine"], with_samplers)
+
+    # Start every AC run from the first case's operating point. The reltol of 1e-6 lets a point started there settle
+    # as far as one found from the junction guess did.
+    print("ffe: operating point at main 24, post 0 to start the AC runs from", flush=True)
+    body += starting_point(folder, body, alters[0], with_samplers, corner)
     print(f"ffe: {len(cases)} AC runs, main 24 with post 0 to 31, then post 31 alone", flush=True)
     spice.run(deck("tap ac", body, control, with_samplers, corner), folder, "ac")
     result = []
@@ -313,12 +333,13 @@ def op_figures(folder, corner=None, codes=None):
     saves = " ".join(f"{d}[vds] {d}[vdsat] {d}[id]" for d in devices)
     nodes = "v(x0p) v(x0n) v(y0p) v(y0n) v(xffe.y3p) v(xffe.y3n)"
     cases = [(0, 0), (0, FULL), (FULL, 0), (FULL, FULL)]
-    control = f"set filetype=binary\nsave {nodes} {saves}\n"
+    control = f"set filetype=binary\n{ring.CONTINUED_SWEEP}save {nodes} {saves}\n"
     for k, (main, post) in enumerate(cases):
         control += code_alters("m", main, 5, vdd) + code_alters("q", post, 5, vdd)
         control += f"dc vstep -1 1 0.02\nwrite op_{k}.raw {nodes} {saves}\n"
     body = front_end(vdd, 0, 0, codes["band"], codes["fine"], False)
     print(f"ffe: operating point at {corner or kit.corner()}, taps at codes 0 and 31, x0 at +-{SWING} V", flush=True)
+    body += starting_point(folder, body, code_alters("m", 0, 5, vdd) + code_alters("q", 0, 5, vdd), False, corner)
     spice.run(deck("ffe operating point", body, control, False, corner), folder, "op")
     worst = np.inf
     worst_device = None

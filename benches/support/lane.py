@@ -47,19 +47,13 @@ RING_PERIOD = 4 * UI
 # First rise of ring phase 0 through its common level in the runs with a bench ring
 RING_FIRST_RISE = 50e-12
 
-# Pulse runs: PRBS7 bits ahead of the probed bit and the span of its response. The probed bit reaches y0
-# about 6 ns after it leaves the driver, long after the bench ring's clocks have settled.
-PULSE_LEAD = 2
-PULSE_SPAN = 40
-PULSE_DELAY = 0.5e-9
-
 # Bias of the receiver's input buffer in the channel's own run, as ring_bias mirrors it
 BUFFER_BIAS = 50e-6
 
 # The channel's own run goes this far past the deck it drives, so that its table covers the whole run
 PAD_BEYOND = 50e-12
 
-# The pulse and lane decks start this far into the channel's own run, where the first bit is still on the line
+# The lane decks start this far into the channel's own run, where the first bit is still on the line
 # (a bit reaches the pads about 6.3 ns after it leaves the driver), so they do not simulate its flight
 FLIGHT_SKIP = 5e-9
 
@@ -71,9 +65,6 @@ DRIVER_START = 1e-9
 
 # The bench driver's coupling capacitor on each side
 COUPLING = 100e-9
-
-# Current across y0 in the pulse runs that decides the samplers before any data arrive
-BALANCE_CURRENT = 1e-6
 
 
 def standins():
@@ -265,7 +256,7 @@ def ring_phase_source(k, first_rise=RING_FIRST_RISE, period=RING_PERIOD):
 
     A sine source sets no breakpoint after its delay, where a PWL of 40
     points a period set one every 50 ps over the eight nodes, each cutting
-    the next time step tenfold: the pulse run at ss took 19% more CPU.
+    the next time step tenfold: a clocked front-end run at ss took 19% more CPU.
     """
     crossing, sign = ring_phase(k, first_rise, period)
     return (f"vring{k} ring{k} 0 sin({RING_COMMON:g} {sign * RING_PEAK:g} {1 / period:.6g} {crossing:.6g} 0 0)")
@@ -300,76 +291,22 @@ def clocked_samplers(thr, supply, ground, first_rise=RING_FIRST_RISE):
     return "\n".join(lines) + "\n"
 
 
-def frontend_deck(codes, drive, tstop, raw="frontend.raw"):
-    """Driver to y0 with the samplers clocked by a bench ring as in the lane, for the pulse response.
+def sent_bits():
+    """The lane's PRBS7 bits: warm-up, checked and flush"""
+    return prbs.prbs7(WARMUP + CHECKED + FLUSH, SEED)
 
-    The clock buffers, samplers and divider run on their own ideal supply:
-    on the bond-wired vddc this deck took more than 20 CPU minutes for 2 ns
-    at sc, against 22 s on its own supply, and the latency that the run
-    gives does not depend on the clock supply.
+
+def model_eye_centre(parameters, codes, bits):
+    """Delay from a bit's start at the driver to the eye centre at y0, and the eye's height, from the model
+
+    The model's y0 for the lane's own bits at the trained tap codes gives
+    the pattern eye over the checked bits, the warm-up bits shaping it too.
     """
-    vdd = kit.vdd()
-    m = " ".join(code_nets(codes["main"], 5, "vdda", "vssa"))
-    p = " ".join(code_nets(codes["post"], 5, "vdda", "vssa"))
-    b = " ".join(code_nets(codes["band"], 4, "vddc", "vssc"))
-    f = " ".join(code_nets(codes["fine"], 8, "vddc", "vssc"))
-    t = " ".join(code_nets(codes["thr"], 6, "vddc", "vssc"))
-    body = [
-        "xterm pad_p pad_n vcm vdda vssa rx_term",
-        "xbuf pad_p pad_n x0p x0n ibuf vdda vssa rx_buffer",
-        f"xffe x0p x0n y0p y0n iffe {m} {p} vdda vssa ffe_core",
-        "xfilter vddc vddr vssc supply_filter",
-        f"xbias iref {b} {f} vbn vbp iffe ibuf vddr vssc ring_bias",
-        # y0 is balanced to the last bit until the data arrive 6 ns into the run, and from that balance a
-        # sampler's decision resolves from round-off alone: at tt the steps fell to 10 fs and a run took 800
-        # CPU s against 150. 1 uA across y0 (3 to 4 mV, a sampler offset the offset bench finds in a real
-        # sampler) decides them, and is alike in both runs, so the pulse does not hold it.
-        f"ibalance y0n y0p dc {BALANCE_CURRENT:g}",
-    ]
-    text = [f"Tautap front end at {kit.corner()}", kit.header(), circuit_lines(["ffe_core"]),
-            board(vdd), drive, "\n".join(body) + "\n", f"vclock vclock 0 {vdd:g}\n", clocked_samplers(t, "vclock", "0"),
-            ".control\nset noaskquit\nsave v(y0p) v(y0n) v(x0p) v(x0n) v(pad_p) v(pad_n)",
-            f"tran 1p {tstop:.6g} 0 {MAX_STEP:g}\nwrite {raw}\n.endc\n.end\n"]
-    return "\n".join(text)
+    from model import eye, ffe
 
-
-def pulse_latency(folder, codes, bits_for_eye, samples_per_ui=50):
-    """Delay from a bit's start at the driver to its eye centre at y0
-
-    The pulse is the difference of two runs of one PRBS7 stretch whose
-    probed bit is 0 in one and 1 in the other. The samplers then decide on
-    data as in the lane, and their kickback is alike in both runs except
-    where the probed bit turns a decision.
-    """
-    folder = Path(folder)
-    tstop = PULSE_DELAY + (PULSE_LEAD + PULSE_SPAN) * UI
-    records = []
-    for level in (0, 1):
-        bits = prbs.prbs7(PULSE_LEAD + PULSE_SPAN, SEED)
-        bits[PULSE_LEAD] = level
-        name = f"frontend{level}"
-        # The deck starts FLIGHT_SKIP into the channel's run; its times are put back on the driver's
-        drive = pad_drive(folder / f"pad{level}", bits, PULSE_DELAY, tstop - FLIGHT_SKIP, idle=False,
-                          skip=FLIGHT_SKIP)
-        spice.run(frontend_deck(codes, drive, tstop - FLIGHT_SKIP, raw=f"{name}.raw"), folder, name)
-        plot = spice.read_raw(folder / f"{name}.raw")
-        records.append((spice.wave(plot, "time") + FLIGHT_SKIP,
-                        spice.wave(plot, "v(y0p)") - spice.wave(plot, "v(y0n)")))
-
-    # Take the pulse as the 1-run less the 0-run from the probed bit's start. Before the decks start the
-    # two runs are alike, as the probed bit is still on the line, so the pulse is zero there
-    start = PULSE_DELAY + PULSE_LEAD * UI
-    grid = start + np.arange(0, PULSE_SPAN * samples_per_ui) * UI / samples_per_ui
-    grid = grid[grid <= min(t[-1] for t, _ in records)]
-    pulse = np.zeros(grid.size)
-    run = grid >= FLIGHT_SKIP
-    pulse[run] = measure.sample_levels(*records[1], grid[run]) - measure.sample_levels(*records[0], grid[run])
-    heights = measure.pattern_eye_from_pulse(pulse, samples_per_ui, bits_for_eye, first=WARMUP,
-                                                count=CHECKED)
-    best = int(np.argmax(heights))
-    peak = int(np.argmax(pulse))
-    return dict(latency=best * UI / samples_per_ui, height=float(heights[best]),
-                peak_latency=peak * UI / samples_per_ui, main=float(pulse[peak]))
+    wave = ffe.y0_wave(parameters, np.asarray(bits, dtype=np.uint8), codes["main"], codes["post"], periodic=False)
+    found = eye.pattern_eye(wave, first=WARMUP, count=CHECKED)
+    return found["centre_ui"] * UI, found["height"]
 
 
 def snapshot_nodes():
@@ -497,8 +434,8 @@ def slot_errors(decisions, sent, first, count):
                if decisions[k] is None or decisions[k][1] != int(sent[k]))
 
 
-def prepare(folder, codes, sent, aperture, log):
-    """Ring snapshot, pulse latency and the driver's start for the lane runs."""
+def prepare(folder, codes, latency, aperture, log):
+    """Ring snapshot and the driver's start for the lane runs, the eye centre at latency after a bit's start."""
     log("lane: one ring snapshot at the trained codes with PRBS7 flowing")
     started = cpu_seconds()
     snap = ring_snapshot(folder / "snapshot", codes)
@@ -506,16 +443,9 @@ def prepare(folder, codes, sent, aperture, log):
     log(f"lane: ring at {1e-6 / snap['period']:.3f} MHz in the snapshot, clk0 first edge "
         f"{snap['first_edge'] * 1e12:.1f} ps after it ({snapshot_cpu:.0f} CPU seconds)")
 
-    log("lane: pulse response to y0")
-    started = cpu_seconds()
-    pulse = pulse_latency(folder / "frontend", codes, sent)
-    pulse_cpu = cpu_seconds() - started
-    log(f"lane: eye centre {pulse['latency'] * 1e12:.1f} ps after the bit leaves the driver, "
-        f"pattern eye {pulse['height'] * 1e3:.1f} mV ({pulse_cpu:.0f} CPU seconds)")
-
     # The lane run starts FLIGHT_SKIP into the channel's run, so the driver starts before the run does
-    delay = driver_delay(snap["first_edge"], aperture, pulse["latency"], minimum=DRIVER_START - FLIGHT_SKIP)
-    return dict(snap=snap, pulse=pulse, delay=delay, snapshot_cpu=snapshot_cpu, pulse_cpu=pulse_cpu)
+    delay = driver_delay(snap["first_edge"], aperture, latency, minimum=DRIVER_START - FLIGHT_SKIP)
+    return dict(snap=snap, latency=latency, delay=delay, snapshot_cpu=snapshot_cpu)
 
 
 def logic_run(folder, trained, codes, sent, count, setup, preload, sources, log):
@@ -529,7 +459,7 @@ def logic_run(folder, trained, codes, sent, count, setup, preload, sources, log)
     vdd = kit.vdd()
     vvp = cosim.build(folder, trained, preload=preload, sources=sources, log=log)
     delay = setup["delay"]
-    tstop = delay + (count + FLUSH) * UI + setup["pulse"]["latency"] + 1e-9
+    tstop = delay + (count + FLUSH) * UI + setup["latency"] + 1e-9
     log(f"lane: {sent.size} bits from {delay * 1e12:.1f} ps, run to {tstop * 1e9:.2f} ns with the logic "
         + ("preloaded" if preload else "from a plain reset"))
     drive = pad_drive(folder / "pad", sent, delay + FLIGHT_SKIP, tstop, skip=FLIGHT_SKIP)
@@ -563,11 +493,13 @@ def code_text(codes):
     return ", ".join(f"{k} {v}" for k, v in codes.items())
 
 
-def run_lane(folder, trained, aperture, log=print, sources=None):
+def run_lane(folder, trained, aperture, latency, log=print, sources=None):
     """The transistor lane with the logic preloaded to its trained state; figures in a dict.
 
     trained is the training's state (codes and every flip-flop), aperture
-    the data sampler's aperture centre in seconds. The entry "comparison"
+    the data sampler's aperture centre in seconds and latency the delay
+    from a bit's start at the driver to its eye centre at y0 (from
+    model_eye_centre). The entry "comparison"
     holds what the model needs to run on the same bits, warm-up and
     sampling phase.
     """
@@ -578,10 +510,9 @@ def run_lane(folder, trained, aperture, log=print, sources=None):
     cosim.trained_flops(trained)
     log("lane: trained codes " + code_text(codes))
     total = WARMUP + CHECKED + FLUSH
-    sent = prbs.prbs7(total, SEED)
+    sent = sent_bits()
 
-    setup = prepare(folder, codes, sent, aperture, log)
-    latency = setup["pulse"]["latency"]
+    setup = prepare(folder, codes, latency, aperture, log)
     run = logic_run(folder / "lane", trained, codes, sent, WARMUP + CHECKED, setup, True, sources, log)
     plot, traces, delay = run["plot"], run["traces"], run["delay"]
     t = spice.wave(plot, "time")
@@ -651,7 +582,7 @@ def run_lane(folder, trained, aperture, log=print, sources=None):
         checked_bits=checked_bits, instants_ui=[float(x) for x in (instants - delay) / UI],
         lane_margin_v=margin,
         decision_phase_ui=[None if d is None else d[0] for d in decisions],
-        phase_reference="0.5 UI is the eye centre of the lane's own pulse response at y0",
+        phase_reference="0.5 UI is the model's eye centre at y0 over the checked bits",
         eye_centre_ui=opening["centre_ui"], aperture_s=aperture, corner=kit.corner(), codes=codes)
     (folder / "lane" / "comparison.json").write_text(json.dumps(comparison))
     return {
@@ -663,7 +594,6 @@ def run_lane(folder, trained, aperture, log=print, sources=None):
         "sample_offset_ui": abs(offset),
         "energy_pj_per_bit": energy * 1e12,
         "ring_ripple_mvpp": ripple * 1e3,
-        "pulse_eye_mv": setup["pulse"]["height"] * 1e3,
         "eye_latency_ps": latency * 1e12,
         "ring_period_ps": period * 1e12,
         "ring_error_ppm": (1 / (setup["snap"]["period"] * TARGET_HZ) - 1) * 1e6,
@@ -676,7 +606,6 @@ def run_lane(folder, trained, aperture, log=print, sources=None):
         "prbs_errors": readout["prbs_errors"],
         "prbs_sync": readout["prbs_sync"],
         "snapshot_cpu_s": setup["snapshot_cpu"],
-        "pulse_cpu_s": setup["pulse_cpu"],
         "run_cpu_s": run["run_cpu"],
         "lane_cpu_s": cpu,
         "lane_cpu_s_per_bit": cpu / total,
@@ -684,7 +613,7 @@ def run_lane(folder, trained, aperture, log=print, sources=None):
     }
 
 
-def run_reset_case(folder, trained, aperture, log=print, sources=None):
+def run_reset_case(folder, trained, aperture, latency, log=print, sources=None):
     """The same lane with the logic from a plain reset; it must show errors within the warm-up bits.
 
     The snapshot, the operating point and the driver's start are those of
@@ -696,14 +625,13 @@ def run_reset_case(folder, trained, aperture, log=print, sources=None):
     started = cpu_seconds()
     vdd = kit.vdd()
     codes = cosim.trained_codes(trained)
-    # The preloaded lane's bits place the driver's start, and the run drives their first part
-    lane_bits = prbs.prbs7(WARMUP + CHECKED + FLUSH, SEED)
-    sent = lane_bits[:RESET_BITS + FLUSH]
-    setup = prepare(folder, codes, lane_bits, aperture, log)
+    # The run drives the first part of the preloaded lane's bits
+    sent = sent_bits()[:RESET_BITS + FLUSH]
+    setup = prepare(folder, codes, latency, aperture, log)
     run = logic_run(folder / "reset", trained, codes, sent, RESET_BITS, setup, False, sources, log)
     plot = run["plot"]
     t = spice.wave(plot, "time")
-    slot_start = run["delay"] + setup["pulse"]["latency"] - UI / 2
+    slot_start = run["delay"] + latency - UI / 2
     decisions = slot_decisions(t, plot, slot_start, RESET_BITS, aperture, vdd)
     warm = slot_errors(decisions, sent, 0, WARMUP)
     errors = slot_errors(decisions, sent, 0, RESET_BITS)

@@ -249,58 +249,6 @@ def eye(t, v, bits, t_first, ui, count, samples_per_ui=64):
                 centre_ui=float(phase[best]), heights=heights)
 
 
-def pattern_eye_from_pulse(pulse, samples_per_ui, bits, first=0, count=None):
-    """Per-phase inner heights of a bit pattern built from a pulse response.
-
-    pulse is the response to a single 1-bit among 0-bits less the steady
-    0-bit response, sampled samples_per_ui times a UI from the start of the
-    bit. Bits before the pattern and after it count as 0s, so prepend
-    copies of the first bit to model a line held at it. Every bit shapes
-    the waveform, and bits[first:first + count] (to the end when count is
-    None) are checked. Entry d of the result is the inner height (lowest 1
-    minus highest 0) when each bit is sampled d samples after its start,
-    for d over the whole pulse.
-    """
-    pulse = _array("pulse", pulse)
-    spu = _count("samples_per_ui", samples_per_ui)
-    bits = _bits("bits", bits)
-    first = _count("first", first, 0)
-    if first >= bits.size:
-        raise ValueError(f"first {first} leaves no bit to check")
-    stop = bits.size if count is None else first + _count("count", count)
-    if stop > bits.size:
-        raise ValueError(f"first {first} and count {count} run past the {bits.size} bits")
-    checked = bits[first:stop] == 1
-    if checked.all() or not checked.any():
-        raise ValueError("checked bits must hold both 1s and 0s")
-
-    # Superpose one pulse per 1-bit
-    impulses = np.zeros(bits.size * spu)
-    impulses[::spu] = bits
-    wave = np.convolve(impulses, pulse)
-
-    # Sample each checked bit at every delay
-    starts = np.arange(first, stop) * spu
-    samples = wave[starts[:, None] + np.arange(pulse.size)[None, :]]
-    heights, _ = _inner(samples, checked)
-    return heights
-
-
-def peak_distortion_heights(pulse, samples_per_ui):
-    """Worst-case inner heights of a pulse response over every pattern.
-
-    pulse follows pattern_eye_from_pulse. Entry d is the cursor pulse[d]
-    less the sum of |pulse[d + m*samples_per_ui]| over every other m.
-    """
-    pulse = _array("pulse", pulse)
-    spu = _count("samples_per_ui", samples_per_ui)
-    heights = np.empty(pulse.size)
-    for d in range(pulse.size):
-        others = np.sum(np.abs(pulse[d % spu::spu])) - abs(pulse[d])
-        heights[d] = pulse[d] - others
-    return heights
-
-
 def energy_per_bit(t, supplies, t0, t1, nbits):
     """Energy per bit in joules drawn from the supplies between t0 and t1.
 

@@ -326,14 +326,18 @@ def ffe_transfers(folder, codes, x0_cm):
     vdd = kit.vdd()
     body = _x0_core(vdd, codes, x0_cm, "vd d 0 0")
     nodes = "v(x0p) v(x0n) v(y0p) v(y0n)"
-    control = "set filetype=binary\n"
+    control = f"set filetype=binary\n{ring.CONTINUED_SWEEP}"
     for name, main, post in (("main_tap", MAIN_CODE, 0), ("post_tap", 0, FULL)):
         control += _codes(main, post) + f"dc vd {-SWEEP:g} {SWEEP:g} {SWEEP_STEP:g}\nwrite {name}.raw {nodes}\n"
+
+    # Step the code inside the sweep of x0, because ngspice starts afresh at each step of the outer source
     for name, source in (("main_weight", "vmain"), ("post_weight", "vpost")):
-        control += (_codes(0, 0) + f"dc vd {-WEIGHT_POINT:g} {WEIGHT_POINT:g} {2 * WEIGHT_POINT:g} "
-                    f"{source} 0 {TAPS - 1} 1\nwrite {name}.raw {nodes}\n")
+        control += (_codes(0, 0) + f"dc {source} 0 {TAPS - 1} 1 vd {-WEIGHT_POINT:g} {WEIGHT_POINT:g} "
+                    f"{2 * WEIGHT_POINT:g}\nwrite {name}.raw {nodes}\n")
     log(f"FFE DC transfers over +-{SWEEP:g} V at x0 and the weights of every tap code")
+    body += ffe.starting_point(folder, body, _codes(MAIN_CODE, 0), False, None)
     _, cpu = run(ffe.deck("FFE transfers and weights", body, control, False, None), folder, "dc")
+    cpu += spice.run_cpu(Path(folder) / "start")
     result = {}
     for name in ("main_tap", "post_tap", "main_weight", "post_weight"):
         plot = spice.read_raw(Path(folder) / f"{name}.raw")
@@ -344,7 +348,7 @@ def ffe_transfers(folder, codes, x0_cm):
             continue
         if x0.size != 2 * TAPS:
             raise spice.SimulationError(f"{name} run holds {x0.size} points, not two for each of {TAPS} codes")
-        result[name] = [two_point_gain(x, y) for x, y in zip(x0.reshape(TAPS, 2), y0.reshape(TAPS, 2))]
+        result[name] = [two_point_gain(x, y) for x, y in zip(x0.reshape(2, TAPS).T, y0.reshape(2, TAPS).T)]
     return result, cpu
 
 
