@@ -686,7 +686,11 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
      centre, schematic): it took 65, 46 and 50 CPU seconds against 75 to 84, and the ring in the
      lane read +12, −54 and −14 ppm against the model, but the sampling instant sat 0.057, 0.074
      and 0.093 UI from the eye centre against 0.037, 0.052 and 0.071 with the snapshot from a kick,
-     which left sc 0.007 UI inside the row. The snapshot stays as it was.
+     which left sc 0.007 UI inside the row. With the driver also aimed at the middle of the checked
+     bits (note below) the instant sat 0.031, 0.041, 0.075 and 0.015 UI from the eye centre at tt,
+     ss, sc and ff, but at ff the snapshot took 91 CPU seconds, no less than from a kick, and its
+     ring read +283 ppm against the model: over the two periods that an 11.5 ns snapshot times, the
+     data on the supplies move the ring's period by up to 0.4 ps at ff. The snapshot stays as it was.
 
    With the first two the lane's own part took 3.02, 2.90, 3.00 and 3.22 CPU seconds a bit at tt,
    ss, sc and ff in the sign-off run of 37cb5ab, and with the third 2.95, 2.77, 2.80 and 3.003 in
@@ -711,6 +715,16 @@ Driver placed on the model's eye centre
    centre (0.052, 0.084, 0.084 and 0.004 before), and the model's margin agreed with the lane's
    within 13.4, 0.08, 6.9 and 11.2%. The pulse runs' pattern eye is gone from the figures, and the
    model's pattern eye over the checked bits (``model_eye_mv``) stands in its place.
+
+Driver aimed at the middle of the checked bits
+   The trained ring runs about 300 ppm above the data rate (training holds it at the data's +300
+   ppm, and the lane's data are at 2.0 GBd exactly), so the data samplers' instants move earlier
+   against the bit centres by about 0.15 ps a bit through the run. In the sign-off run of 55c62fd
+   the instants started within 0.02 UI of the eye centre at tt, ss and ff and drifted by 10 to 20
+   ps over the 127 checked bits, which put their mean 18, 26, 35 and −5 ps early at tt, ss, sc and
+   ff (sc started 30 ps early). The driver is now placed so that the instant of the middle checked
+   bit meets its centre, from the ring's period in the snapshot and the data samplers' firing every
+   quarter period.
 
 Channel run shorter than its deck
    The first development lane runs at tt and ss with the channel's own run stopped in the lane

@@ -30,6 +30,18 @@ def test_driver_delay_may_start_before_the_deck():
         assert minimum <= delay < minimum + UI
 
 
+def test_driver_delay_meets_the_instants_at_the_middle_bit():
+    print("driver delay: with the ring 300 ppm off, bit 79 meets its firing and bit 0 sits 79 x 0.15 ps off its own")
+    for sign in (-1, 1):
+        period = 4 * UI * (1 + sign * 300e-6)
+        delay = lane.driver_delay(300e-12, 30e-12, 7460e-12, period=period, middle=79)
+        assert 1e-9 <= delay < 1e-9 + period / 4
+        for bit, offset in ((79, 0.0), (0, -sign * 79 * 0.15e-12)):
+            centre = delay + bit * UI + 7460e-12
+            firing = 330e-12 + round((centre - 330e-12) / (period / 4)) * period / 4
+            assert firing - centre == pytest.approx(offset, abs=1e-16)
+
+
 def test_driver_delay_moves_with_aperture_sign():
     early = lane.driver_delay(300e-12, 0.0, 7460e-12)
     late = lane.driver_delay(300e-12, 40e-12, 7460e-12)
@@ -330,5 +342,6 @@ def test_pad_drive_starts_the_deck_into_the_channel_run(monkeypatch, tmp_path):
         assert first == pytest.approx(arrival - skip, abs=2 * (time[1] - time[0]))
     with pytest.raises(ValueError):
         lane.pad_drive(tmp_path, [0, 1], -1e-9, 20e-9, skip=skip)
+
 
 

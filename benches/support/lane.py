@@ -356,12 +356,18 @@ def ring_snapshot(folder, codes, tstop=18.5e-9, at=16e-9):
     return dict(state=state, first_edge=float(edges[0] - at), period=period)
 
 
-def driver_delay(first_edge, aperture, latency, minimum=1e-9):
+def driver_delay(first_edge, aperture, latency, minimum=1e-9, period=RING_PERIOD, middle=0):
     """Start of the first bit so that bit centres meet the data samplers' instants: the earliest at or after
-    minimum, which may be negative where the deck starts after the driver does."""
-    phase = (first_edge + aperture - latency) % UI
-    count = int(np.ceil((minimum - phase) / UI - 1e-9))
-    return phase + count * UI
+    minimum, which may be negative where the deck starts after the driver does.
+
+    The four data samplers fire every quarter of the ring's period, so a
+    ring off the data rate moves the instants against the bit centres by
+    period / 4 - UI a bit, and the bits are placed so that bit middle's
+    centre meets its firing exactly.
+    """
+    firing = period / 4
+    base = first_edge + aperture - middle * UI - latency
+    return base + int(np.ceil((minimum - base) / firing - 1e-9)) * firing
 
 
 def read_words(t, clock, words, vdd, skip=1):
@@ -443,8 +449,11 @@ def prepare(folder, codes, latency, aperture, log):
     log(f"lane: ring at {1e-6 / snap['period']:.3f} MHz in the snapshot, clk0 first edge "
         f"{snap['first_edge'] * 1e12:.1f} ps after it ({snapshot_cpu:.0f} CPU seconds)")
 
-    # The lane run starts FLIGHT_SKIP into the channel's run, so the driver starts before the run does
-    delay = driver_delay(snap["first_edge"], aperture, latency, minimum=DRIVER_START - FLIGHT_SKIP)
+    # The lane run starts FLIGHT_SKIP into the channel's run, so the driver starts before the run does. Meet the
+    # instants at the middle of the checked bits, as the ring drifts against the data over the run
+    middle = WARMUP + (CHECKED - 1) // 2
+    delay = driver_delay(snap["first_edge"], aperture, latency, minimum=DRIVER_START - FLIGHT_SKIP,
+                         period=snap["period"], middle=middle)
     return dict(snap=snap, latency=latency, delay=delay, snapshot_cpu=snapshot_cpu)
 
 

@@ -201,10 +201,10 @@ part's folder): the codes and every flip-flop of the logic. The channel (driver,
 pads) runs on its own into rx_term and rx_buffer for each of the bench's decks, and a B source
 drives the deck's pads with the differential pad voltage it found, through the line's common-mode
 termination; the receiver's differential load is the same in both runs. The bench takes one
-snapshot of the whole lane at the trained codes with PRBS7 flowing, which starts the ring, and two
-pulse runs with the samplers clocked (the probed bit 0 and 1), which give the delay from a bit at
-the driver to its eye centre at y0. The driver's first
-bit is placed so that the eye centre meets the data samplers' instants. The lane then carries 16
+snapshot of the whole lane at the trained codes with PRBS7 flowing, which starts the ring. The
+model gives the delay from a bit at the driver to its eye centre at y0, from its pattern eye over
+the lane's own bits at the trained codes, and the driver's first bit is placed so that this eye
+centre meets the data samplers' instants. The lane then carries 16
 warm-up bits, 127 checked bits and 20 that flush the demux, with the logic in d_cosim. A wrapper
 sets every flip-flop at time zero, the codes reach the analog through kit inverters, and the run
 fails if the codes at time zero or the logic's first outputs differ from the trained codes. The
