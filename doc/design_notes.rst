@@ -666,8 +666,7 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
      but its ring ran 210 ppm slower (500.048 against 500.153 MHz), so the step stays at 10 ps, as in
      the ring runs whose model the lane is held to;
    * ngspice's device bypass: 25% less CPU, but the ring ran at 503.514 MHz against 500.153 MHz, so
-     it is not used.
-
+     it is not used;
    * the pulse and lane decks started 5 ns into the channel's own run, where the first bit is still
      on the line (note below): the pulse runs took 59 CPU seconds at tt against 101, and the lane
      run 86 ns against 91.
@@ -694,14 +693,17 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
 
    With the first two the lane's own part took 3.02, 2.90, 3.00 and 3.22 CPU seconds a bit at tt,
    ss, sc and ff in the sign-off run of 37cb5ab, and with the third 2.95, 2.77, 2.80 and 3.003 in
-   the sign-off run of d52dfb5 (2.71 at tt and 2.94 at ff in development runs, with less else on
-   the machine), 3.37 to 3.47 in the sign-off run of 865383e and 2.91 to 3.26 in that of 7eb33c9,
-   on the same decks: CPU time on this machine moved up to 17% between runs of the same decks. The lane run itself takes about 1.9 a bit: 9,100 time points held near the 10 ps
-   largest step, about 4 Newton iterations each, and about 9 ms to load the lane's 1,150
-   transistors at each. The channel's own run for the lane could not take a 20 ps largest step:
-   its pad voltage moved by up to 9.4 mV (3.1 mV rms) in 693 mV at ff. Starting the snapshot from the clocking half lane's end state was not
-   tried: that run's supply network starts from the operating point, so the ring's frequency over a
-   short snapshot would not be the settled one.
+   the sign-off run of d52dfb5. With the driver on the model's eye centre it took 2.84, 2.58, 2.78
+   and 3.06 in the sign-off run of 55c62fd and 2.93, 2.81, 2.88 and 3.23 in that of 5a3854b, where
+   the blocks parts' own decks, unchanged, took 10% and 18% more CPU time than in the run of d52dfb5
+   (and 40% more in that of a9e45ae): CPU time on this machine moves with the machine, and ff stays
+   near the plan's 3. The lane run itself takes 1.9 to 2.6 a bit in those two runs: about 9,100
+   time points held near the 10 ps largest step, about 4 Newton iterations each, and about 6.5 ms
+   to load the lane's 1,150 transistors at each iteration (ngspice's own times for 20 ns of the tt
+   lane deck, development run: 75% of the run in loading the devices, 11% in factoring). Gear
+   integration took 25% more time points and 18% more CPU on the same deck, and dropping
+   ``ngbehavior=hsa`` changed neither. The channel's own run for the lane could not take a
+   20 ps largest step: its pad voltage moved by up to 9.4 mV (3.1 mV rms) in 693 mV at ff.
 
 Driver placed on the model's eye centre
    The lane's two clocked pulse runs gave the delay from a bit at the driver to its eye centre at
@@ -710,10 +712,10 @@ Driver placed on the model's eye centre
    that the blocks part has made already. Against the lane's own eye centre over the checked bits
    in that sign-off run, the model's centre lay −6.8, −7.8, +1.0 and +23.1 ps off at tt, ss, sc
    and ff, and the pulse runs' −15.6, −23.4, −7.8 and +15.6 ps. With the driver placed on the
-   model's centre (development runs at each corner, schematic) the lane checked 127 bits with 0
-   errors at every corner, the sampling instant sat 0.037, 0.052, 0.071 and 0.011 UI from the eye
-   centre (0.052, 0.084, 0.084 and 0.004 before), and the model's margin agreed with the lane's
-   within 13.4, 0.08, 6.9 and 11.2%. The pulse runs' pattern eye is gone from the figures, and the
+   model's centre (sign-off run of 55c62fd, schematic) the lane checked 127 bits with 0 errors at
+   every corner, the sampling instant sat 0.037, 0.052, 0.071 and 0.011 UI from the eye centre
+   (0.052, 0.084, 0.084 and 0.004 before), and the model's margin agreed with the lane's within
+   13.4, 0.08, 6.9 and 11.2%. The pulse runs' pattern eye is gone from the figures, and the
    model's pattern eye over the checked bits (``model_eye_mv``) stands in its place.
 
 Driver aimed at the middle of the checked bits
@@ -724,7 +726,8 @@ Driver aimed at the middle of the checked bits
    ps over the 127 checked bits, which put their mean 18, 26, 35 and −5 ps early at tt, ss, sc and
    ff (sc started 30 ps early). The driver is now placed so that the instant of the middle checked
    bit meets its centre, from the ring's period in the snapshot and the data samplers' firing every
-   quarter period.
+   quarter period. In the sign-off run of 5a3854b the instants' mean sat 0.026, 0.018, 0.052 and
+   0.026 UI from the eye centre, with 0 errors of 127 at every corner.
 
 Channel run shorter than its deck
    The first development lane runs at tt and ss with the channel's own run stopped in the lane

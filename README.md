@@ -31,7 +31,7 @@ below is from the schematics or the model.
 ## Results
 
 Every figure below comes from the whole sign-off run (`signoff run signoff/tautap.toml`) that
-`.ci/run` made on a clean clone of commit d52dfb5, simulated on the schematics with junction areas
+`.ci/run` made on a clean clone of commit 5a3854b, simulated on the schematics with junction areas
 and estimated wire loads, or on the model where the table says so. No layout is drawn yet, so no
 figure is from an extracted netlist. The lane ran on the codes that the logic found on the model
 of its own corner (main 24 and post 14 at every corner; band and fine code below). A 127-bit run
@@ -40,13 +40,13 @@ proves no low error rate: it shows only that those 127 bits were right.
 | figure | tt | ss | sc | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors among 127 checked bits, lane with the logic's codes | 0 | 0 | 0 | 0 | 0 (every corner on the extracted FFE core) |
-| FFE eye height at y0, lane (mV) | 168.8 | 157.5 | 180.8 | 166.3 | at least 60 at ss and sc |
-| pattern eye of the lane's own pulse at y0, pulse runs (mV) | 148.7 | 137.5 | 160.6 | 133.5 | |
-| FFE eye width at y0, lane (UI) | 0.82 | 0.77 | 0.86 | 0.87 | at least 0.4 (stretch) |
-| sampling instant from the eye centre, lane (UI) | 0.052 | 0.084 | 0.084 | 0.004 | at most 0.1 (project) |
+| FFE eye height at y0, lane (mV) | 169.3 | 159.5 | 179.2 | 166.1 | at least 60 at ss and sc |
+| pattern eye at y0 over the checked bits, model at the lane's codes (mV) | 145.7 | 146.6 | 168.8 | 146.1 | |
+| FFE eye width at y0, lane (UI) | 0.81 | 0.75 | 0.84 | 0.87 | at least 0.4 (stretch) |
+| sampling instant from the eye centre, lane (UI) | 0.026 | 0.018 | 0.052 | 0.026 | at most 0.1 (project) |
 | energy, lane (pJ/bit) | 13.3 | 13.4 | 11.2 | 14.1 | at most 60 at tt |
-| sampling margin, lane / model (mV) | 81.7 / 70.8 | 69.5 / 70.7 | 84.8 / 79.7 | 82.9 / 72.1 | |
-| model against lane, sampling margin (%) | 13.3 | 1.7 | 6.0 | 13.1 | at most 20 |
+| sampling margin, lane / model (mV) | 83.3 / 72.1 | 74.3 / 72.9 | 87.3 / 81.5 | 80.3 / 72.8 | |
+| model against lane, sampling margin (%) | 13.4 | 1.9 | 6.7 | 9.4 | at most 20 |
 | ring in the lane against the model at the logic's codes (ppm) | −5.7 | −4.4 | −65 | −33 | ±300 (project) |
 | ring in the lane against 500 MHz at the logic's codes (ppm) | 307 | 395 | 176 | 187 | |
 | trained band / fine code, model | 5 / 106 | 11 / 139 | 9 / 193 | 2 / 146 | |
@@ -89,44 +89,47 @@ Every bench prints its CPU seconds (`cpu_seconds`: the bench's own process and e
 waited for; for the offset deck, ngspice's analysis time of each of its 30 runs, summed), and the
 blocks, lane and tap benches list their costliest runs and write every run's CPU seconds and time
 points to `runs.json` in their folder. The figures below are CPU seconds from the sign-off run of
-d52dfb5, which ran eight runs at a time on 8 cores, each ngspice on one thread; the blocks part of
+5a3854b, which ran eight runs at a time on 8 cores, each ngspice on one thread; the blocks part of
 the blocks and lane benches runs up to three of its simulations at once.
 
 | bench (CPU s) | tt | ss | sc | ff |
 |---|---|---|---|---|
-| channel, no corners | 7 | | | |
-| tap | 233 | 252 | 188 | 417 |
-| ffe_op | 85 | 89 | 50 | 206 |
-| offset, 30 samples at tt | 103 | | | |
-| logic, no corners | 173 | | | |
-| blocks, with the model's runs and training | 413 | 422 | 409 | 523 |
-| lane, with its blocks part | 913 | 908 | 901 | 1126 |
-| lane's own part (snapshot, pulse runs, lane with the logic) | 481 | 451 | 457 | 490 |
-| lane's own part a simulated bit (163 bits) | 2.95 | 2.77 | 2.80 | 3.00 |
-| planted fault fine_unit, blocks | 463 | 386 | 449 | 614 |
-| planted fault third_load_delay, tap | 196 | 197 | 162 | 381 |
-| planted fault pd_sign, logic | 173 | | | |
+| channel, no corners | 9 | | | |
+| tap | 178 | 202 | 184 | 186 |
+| ffe_op | 69 | 80 | 57 | 61 |
+| offset, 30 samples at tt | 146 | | | |
+| logic, no corners | 214 | | | |
+| blocks, with the model's runs and training | 489 | 492 | 487 | 570 |
+| lane, with its blocks part | 984 | 951 | 932 | 1092 |
+| lane's own part (snapshot, lane with the logic) | 477 | 457 | 470 | 526 |
+| lane's own part a simulated bit (163 bits) | 2.93 | 2.81 | 2.88 | 3.23 |
+| planted fault fine_unit, blocks | 504 | 481 | 425 | 484 |
+| planted fault third_load_delay, tap | 185 | 197 | 168 | 163 |
+| planted fault pd_sign, logic | 226 | | | |
 
-The benches of the spec check took 7419 CPU seconds (124 CPU minutes) and the planted faults 3022
-(50 CPU minutes), 174 CPU minutes in all against the plan's 200; the spec check took 1070 s and
-the faults 654 s of wall time, and the whole `.ci/run` 30 minutes. Training on the model is 25 to
-41 CPU seconds of each blocks part, and the blocks part stays above the plan's 5 CPU minutes a
-corner. The lane's own part meets the plan's 3 CPU seconds a bit at tt, ss and sc and reads 3.003
-at ff.
+The benches of the spec check took 7387 CPU seconds (123 CPU minutes) and the planted faults 2832
+(47 CPU minutes), 170.3 CPU minutes in all against the plan's 200; the spec check took 1062 s and
+the faults 658 s of wall time, and the whole `.ci/run` 30 minutes. Training on the model is 40 to 48 CPU seconds of each blocks part, and the blocks part stays
+above the plan's 5 CPU minutes a corner. The lane's own part meets the plan's 3 CPU seconds a bit
+at tt, ss and sc and reads 3.23 at ff.
 
-The same measure moves with the machine. Two later sign-off runs on the same decks, whose figures
-are the same to the last digit, took more CPU time:
+The same measure moves with the machine. The same decks (the half-lane, step, demux, aperture,
+pulse and ring runs of the blocks parts) took 18% more CPU time in this sign-off run than in that
+of d52dfb5, and 40% more in that of a9e45ae, so a run's figures against the plan's budgets stand
+only for that run:
 
-| sign-off run | d52dfb5 | 865383e | 7eb33c9 |
+| sign-off run | d52dfb5 | 55c62fd | 5a3854b |
 |---|---|---|---|
-| benches / planted faults (CPU minutes) | 124 / 50 | 144 / 51 | 135 / 66 |
-| whole run (CPU minutes, plan 200) | 174 | 195.5 | 200.3 |
-| blocks bench a corner (CPU s, plan 300) | 409 to 523 | 523 to 653 | 409 to 583 |
-| lane's own part a bit, tt / ss / sc / ff (CPU s, plan 3) | 2.95 / 2.77 / 2.80 / 3.003 | 3.47 / 3.37 / 3.41 / 3.43 | 3.12 / 2.91 / 2.92 / 3.26 |
-| spec check / faults / `.ci/run` (wall) | 1070 s / 654 s / 30 min | 1216 s / 716 s / 33 min | 1140 s / 862 s / 35 min |
+| CPU time of the same decks, against d52dfb5 | 1.00 | 1.10 | 1.18 |
+| benches / planted faults (CPU minutes) | 124 / 50 | 115 / 51 | 123 / 47 |
+| whole run (CPU minutes, plan 200) | 174 | 166.1 | 170.3 |
+| blocks bench a corner (CPU s, plan 300) | 409 to 523 | 447 to 514 | 487 to 570 |
+| lane's own part a bit, tt / ss / sc / ff (CPU s, plan 3) | 2.95 / 2.77 / 2.80 / 3.003 | 2.84 / 2.58 / 2.78 / 3.06 | 2.93 / 2.81 / 2.88 / 3.23 |
 
-Neither the whole run's 200 CPU minutes nor the lane's 3 CPU seconds a bit holds in every run;
-both stand under `run-cost` and `lane-cost` in `signoff/pending`.
+Since d52dfb5 the lane's driver is placed on the model's eye centre in place of two clocked pulse
+runs, the DC sweeps continue from point to point in place of a fresh solve at each, and the tap
+bench no longer repeats the ffe_op bench's sweep (design notes). The lane's 3 CPU seconds a bit
+at ff stands under `lane-cost` in `signoff/pending`.
 
 ## Running it
 
@@ -203,8 +206,9 @@ drives the deck's pads with the differential pad voltage it found, through the l
 termination; the receiver's differential load is the same in both runs. The bench takes one
 snapshot of the whole lane at the trained codes with PRBS7 flowing, which starts the ring. The
 model gives the delay from a bit at the driver to its eye centre at y0, from its pattern eye over
-the lane's own bits at the trained codes, and the driver's first bit is placed so that this eye
-centre meets the data samplers' instants. The lane then carries 16
+the lane's own bits at the trained codes. The driver's first bit is placed so that the eye centre
+of the middle checked bit meets that bit's data sampler instant, given the ring's period in the
+snapshot, because the trained ring runs about 300 ppm above the data rate. The lane then carries 16
 warm-up bits, 127 checked bits and 20 that flush the demux, with the logic in d_cosim. A wrapper
 sets every flip-flop at time zero, the codes reach the analog through kit inverters, and the run
 fails if the codes at time zero or the logic's first outputs differ from the trained codes. The
