@@ -109,9 +109,10 @@ the blocks and lane benches runs up to three of its simulations at once.
 
 The benches of the spec check took 7387 CPU seconds (123 CPU minutes) and the planted faults 2832
 (47 CPU minutes), 170.3 CPU minutes in all against the plan's 200; the spec check took 1062 s and
-the faults 658 s of wall time, and the whole `.ci/run` 30 minutes. Training on the model is 40 to 48 CPU seconds of each blocks part, and the blocks part stays
-above the plan's 5 CPU minutes a corner. The lane's own part meets the plan's 3 CPU seconds a bit
-at tt, ss and sc and reads 3.23 at ff.
+the faults 658 s of wall time, and the whole `.ci/run` 30 minutes. Training on the model is 40 to
+48 CPU seconds of each blocks part, and the blocks part stays above the plan's 5 CPU minutes a
+corner. The lane's own part meets the plan's 3 CPU seconds a bit at tt, ss and sc and reads 3.23
+at ff.
 
 The same measure moves with the machine. The same decks (the half-lane, step, demux, aperture,
 pulse and ring runs of the blocks parts) took 18% more CPU time in this sign-off run than in that
