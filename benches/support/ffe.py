@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from support import kit, measure, ring, spice
+from support import kit, measure, spice
 
 CORE_LEAVES = ["rx_term", "rx_buffer", "ffe_tap", "ffe_load", "ffe_delay", "ffe_bias", "ring_bias"]
 SAMPLER_LEAVES = ["sampler", "error_sampler"]
@@ -187,6 +187,7 @@ def deck(title, body, control, with_samplers, corner):
 
 
 def ring_codes(folder, corner):
+    from support import ring
     print(f"ffe: searching the ring codes for 500 MHz at {corner or kit.corner()}", flush=True)
     codes = ring.find_codes(Path(folder) / "ring", target=500e6, corner=corner)
     print(f"ffe: band {codes['band']} fine {codes['fine']} ({codes['freq'] / 1e6:.2f} MHz)", flush=True)
@@ -333,7 +334,7 @@ def op_figures(folder, corner=None, codes=None):
     saves = " ".join(f"{d}[vds] {d}[vdsat] {d}[id]" for d in devices)
     nodes = "v(x0p) v(x0n) v(y0p) v(y0n) v(xffe.y3p) v(xffe.y3n)"
     cases = [(0, 0), (0, FULL), (FULL, 0), (FULL, FULL)]
-    control = f"set filetype=binary\n{ring.CONTINUED_SWEEP}save {nodes} {saves}\n"
+    control = f"set filetype=binary\n{kit.CONTINUED_SWEEP}save {nodes} {saves}\n"
     for k, (main, post) in enumerate(cases):
         control += code_alters("m", main, 5, vdd) + code_alters("q", post, 5, vdd)
         control += f"dc vstep -1 1 0.02\nwrite op_{k}.raw {nodes} {saves}\n"

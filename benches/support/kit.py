@@ -19,6 +19,12 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
+# Control lines that drop SPICEINIT's HSPICE compatibility once the netlist is read. Under ngbehavior=hsa ngspice
+# solves every point of a DC sweep afresh from its junction guess, where Newton fails on the on-switches at ff and
+# on the input buffer at tt and falls back on gmin stepping. Sourcing a script makes ngspice read the flag again,
+# and the reltol of 1e-6 lets a point continued from the last one settle as far as a fresh one did.
+CONTINUED_SWEEP = 'unset ngbehavior\necho "*ng_script" > continued.scr\nsource continued.scr\noption reltol=1e-6\n'
+
 
 def pdk_combined():
     root = os.environ.get("PDK_ROOT", "/opt/pdk")

@@ -326,7 +326,7 @@ def ffe_transfers(folder, codes, x0_cm):
     vdd = kit.vdd()
     body = _x0_core(vdd, codes, x0_cm, "vd d 0 0")
     nodes = "v(x0p) v(x0n) v(y0p) v(y0n)"
-    control = f"set filetype=binary\n{ring.CONTINUED_SWEEP}"
+    control = f"set filetype=binary\n{kit.CONTINUED_SWEEP}"
     for name, main, post in (("main_tap", MAIN_CODE, 0), ("post_tap", 0, FULL)):
         control += _codes(main, post) + f"dc vd {-SWEEP:g} {SWEEP:g} {SWEEP_STEP:g}\nwrite {name}.raw {nodes}\n"
 

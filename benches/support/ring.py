@@ -39,12 +39,6 @@ FINE_SPAN = 5 / 19136
 # Codes kept clear of either end of the fine range by the ring search
 EDGE = 16
 
-# Drop HSPICE compatibility once the netlist is read, because under ngbehavior=hsa ngspice solves every point of a
-# DC sweep afresh from its junction guess, where Newton fails on the on-switches at ff and on the input buffer at tt
-# and falls back on gmin stepping. Sourcing a script makes ngspice read the flag again, and the reltol of 1e-6 lets
-# a point continued from the last one settle as far as a fresh one did.
-CONTINUED_SWEEP = 'unset ngbehavior\necho "*ng_script" > continued.scr\nsource continued.scr\noption reltol=1e-6\n'
-
 
 def bits(code, count):
     code = int(code)
@@ -337,7 +331,7 @@ def stage_gain(folder, band, fine, corner=None):
             "vd d 0 0\ne1 ip cm d 0 0.5\ne2 in cm d 0 -0.5\n"
             "xdut ip in op on vbn vbp vddr 0 ring_stage\n"
             "xnext op on n1 n2 vbn vbp vddr 0 ring_stage\n"
-            f".control\nset filetype=binary\n{CONTINUED_SWEEP}dc vd -0.05 0.05 0.001\nwrite gain.raw v(op) v(on)\n"
+            f".control\nset filetype=binary\n{kit.CONTINUED_SWEEP}dc vd -0.05 0.05 0.001\nwrite gain.raw v(op) v(on)\n"
             ".endc\n.end\n")
     spice.run(deck, folder, "gain")
     plot = spice.read_raw(folder / "gain.raw")
@@ -486,7 +480,7 @@ TAIL = "@m.xring.xs{k}.xmt.msky130_fd_pr__nfet_01v8[id]"
 def swept_code(prefix, count, node, vdd):
     """Code bits from the whole number of volts on node, so that one DC sweep steps the code
 
-    With CONTINUED_SWEEP each point starts from the last solution, and
+    With kit.CONTINUED_SWEEP each point starts from the last solution, and
     without it ngspice finds every point afresh.
     """
     number = f"floor(v({node}) + 0.5)"
