@@ -132,14 +132,14 @@ DC sweeps solved afresh at every point
    on-switches held above about 1.55 V of gate drive while a mirror forces their current (ring_bias's
    reference switch, the taps' segment switches) at −40 °C, and on rx_buffer part-way through its
    swing at tt. A single nfet with its gate at vdd fed 1.14 µA falls back the same way at ff and
-   converges at 1.5 V of gate drive. No circuit was changed. The sweeps now unset the flag once the
+   converges at 1.5 V of gate drive (development runs). No circuit was changed. The sweeps now unset the flag once the
    netlist is read (sourcing a one-line script makes ngspice read it again), run with reltol 1e-6
    so that a continued point settles as far as a fresh one did, and start from nodesets taken from
    an operating-point run of their own; the AC runs of the tap bench, each of which finds its
    operating point afresh in any mode, start from the same nodesets; and the weight sweep steps the
-   code inside the two points of x0. In development runs the ffe_op sweep at ff took 5.5 CPU seconds
-   against 226, the FFE transfer run at ff 10.6 against 162 and the tap bench at ff 177 against
-   434, with every printed figure unchanged to four digits at the four corners (the smallest
+   code inside the two points of x0. In development runs (schematic) the ffe_op sweep at ff took
+   5.5 CPU seconds against 226, the FFE transfer run at ff 10.6 against 162 and the tap bench at
+   ff 177 against 434, with every printed figure unchanged to four digits at the four corners (the smallest
    saturation margin at sc and ff now names the mirror-image device of the same pair, whose margin
    agrees within 3 nV). With a tap's codes all off, its segment sources are set by leakage alone
    at −40 °C; fresh and continued solutions put them 0.6 mV apart at sc, which moves one post weight
@@ -501,7 +501,7 @@ Non-monotonic tap weights
 Tap bench's operating point
    The tap bench ran the same FFE operating-point sweep as the ffe_op bench, at its own ring
    codes, and printed four figures that no row read. The sweep took 17 to 195 CPU seconds a corner
-   in the sign-off run of d52dfb5, and again under the planted delay-cell fault. The ffe_op bench
+   in the sign-off run of d52dfb5 (schematic), and again under the planted delay-cell fault. The ffe_op bench
    alone runs it now.
 
 KLU and DC sweeps
@@ -710,7 +710,7 @@ Driver placed on the model's eye centre
    y0 on a 10 ps grid, and took 80 to 90 CPU seconds a corner in the sign-off run of d52dfb5. The
    model's pattern eye over the lane's own bits at the trained codes gives that delay from runs
    that the blocks part has made already. Against the lane's own eye centre over the checked bits
-   in that sign-off run, the model's centre lay −6.8, −7.8, +1.0 and +23.1 ps off at tt, ss, sc
+   in that sign-off run (model against schematic), the model's centre lay −6.8, −7.8, +1.0 and +23.1 ps off at tt, ss, sc
    and ff, and the pulse runs' −15.6, −23.4, −7.8 and +15.6 ps. With the driver placed on the
    model's centre (sign-off run of 55c62fd, schematic) the lane checked 127 bits with 0 errors at
    every corner, the sampling instant sat 0.037, 0.052, 0.071 and 0.011 UI from the eye centre
@@ -721,12 +721,12 @@ Driver placed on the model's eye centre
 Driver aimed at the middle of the checked bits
    The trained ring runs about 300 ppm above the data rate (training holds it at the data's +300
    ppm, and the lane's data are at 2.0 GBd exactly), so the data samplers' instants move earlier
-   against the bit centres by about 0.15 ps a bit through the run. In the sign-off run of 55c62fd
+   against the bit centres by about 0.15 ps a bit through the run. In the sign-off run of 55c62fd (schematic)
    the instants started within 0.02 UI of the eye centre at tt, ss and ff and drifted by 10 to 20
    ps over the 127 checked bits, which put their mean 18, 26, 35 and −5 ps early at tt, ss, sc and
    ff (sc started 30 ps early). The driver is now placed so that the instant of the middle checked
    bit meets its centre, from the ring's period in the snapshot and the data samplers' firing every
-   quarter period. In the sign-off run of 5a3854b the instants' mean sat 0.026, 0.018, 0.052 and
+   quarter period. In the sign-off run of 5a3854b (schematic) the instants' mean sat 0.026, 0.018, 0.052 and
    0.026 UI from the eye centre, with 0 errors of 127 at every corner.
 
 Channel run shorter than its deck
