@@ -706,28 +706,28 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
    20 ps largest step: its pad voltage moved by up to 9.4 mV (3.1 mV rms) in 693 mV at ff.
 
 Driver placed on the model's eye centre
-   The lane's two clocked pulse runs gave the delay from a bit at the driver to its eye centre at
-   y0 on a 10 ps grid, and took 80 to 90 CPU seconds a corner in the sign-off run of d52dfb5. The
-   model's pattern eye over the lane's own bits at the trained codes gives that delay from runs
-   that the blocks part has made already. Against the lane's own eye centre over the checked bits
-   in that sign-off run (model against schematic), the model's centre lay −6.8, −7.8, +1.0 and +23.1 ps off at tt, ss, sc
-   and ff, and the pulse runs' −15.6, −23.4, −7.8 and +15.6 ps. With the driver placed on the
-   model's centre (sign-off run of 55c62fd, schematic) the lane checked 127 bits with 0 errors at
-   every corner, the sampling instant sat 0.037, 0.052, 0.071 and 0.011 UI from the eye centre
-   (0.052, 0.084, 0.084 and 0.004 before), and the model's margin agreed with the lane's within
-   13.4, 0.08, 6.9 and 11.2%. The pulse runs' pattern eye is gone from the figures, and the
+   The lane's two clocked pulse runs gave the delay from a bit at the driver to its eye centre at y0
+   on a 10 ps grid, and took 80 to 90 CPU seconds a corner in the sign-off run of d52dfb5. The
+   model's pattern eye over the lane's own bits at the trained codes gives that delay from runs that
+   the blocks part has made already. Against the lane's own eye centre over the checked bits in that
+   sign-off run (model against schematic), the model's centre lay −6.8, −7.8, +1.0 and +23.1 ps off
+   at tt, ss, sc and ff, and the pulse runs' −15.6, −23.4, −7.8 and +15.6 ps. With the driver placed
+   on the model's centre (sign-off run of 55c62fd, schematic) the lane checked 127 bits with 0
+   errors at every corner, the sampling instant sat 0.037, 0.052, 0.071 and 0.011 UI from the eye
+   centre (0.052, 0.084, 0.084 and 0.004 before), and the model's margin agreed with the lane's
+   within 13.4, 0.08, 6.9 and 11.2%. The pulse runs' pattern eye is gone from the figures, and the
    model's pattern eye over the checked bits (``model_eye_mv``) stands in its place.
 
 Driver aimed at the middle of the checked bits
    The trained ring runs about 300 ppm above the data rate (training holds it at the data's +300
    ppm, and the lane's data are at 2.0 GBd exactly), so the data samplers' instants move earlier
-   against the bit centres by about 0.15 ps a bit through the run. In the sign-off run of 55c62fd (schematic)
-   the instants started within 0.02 UI of the eye centre at tt, ss and ff and drifted by 10 to 20
-   ps over the 127 checked bits, which put their mean 18, 26, 35 and −5 ps early at tt, ss, sc and
-   ff (sc started 30 ps early). The driver is now placed so that the instant of the middle checked
-   bit meets its centre, from the ring's period in the snapshot and the data samplers' firing every
-   quarter period. In the sign-off run of 5a3854b (schematic) the instants' mean sat 0.026, 0.018, 0.052 and
-   0.026 UI from the eye centre, with 0 errors of 127 at every corner.
+   against the bit centres by about 0.15 ps a bit through the run. In the sign-off run of 55c62fd
+   (schematic) the instants started within 0.02 UI of the eye centre at tt, ss and ff and drifted by
+   10 to 20 ps over the 127 checked bits, which put their mean 18, 26, 35 and −5 ps early at tt, ss,
+   sc and ff (sc started 30 ps early). The driver is now placed so that the instant of the middle
+   checked bit meets its centre, from the ring's period in the snapshot and the data samplers'
+   firing every quarter period. In the sign-off run of 5a3854b (schematic) the instants' mean sat
+   0.026, 0.018, 0.052 and 0.026 UI from the eye centre, with 0 errors of 127 at every corner.
 
 Channel run shorter than its deck
    The first development lane runs at tt and ss with the channel's own run stopped in the lane
