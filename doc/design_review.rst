@@ -219,7 +219,7 @@ waveforms of a whole sign-off run at the four corners.
      - medium
      - One snapshot at the logic's codes, and the lane's own part under 3 CPU seconds a bit.
      - The lane bench prints its own CPU seconds and CPU seconds a bit, and the README's run-time
-       table. The lane's own part took 2.93, 2.81, 2.88 and 3.23 CPU seconds a bit at tt, ss, sc and ff in the sign-off run of 5a3854b (schematic), against 5.2 to 12.3 in that of 43b12e3: each deck's pads come from the channel's own run, the lane deck starts during the first bit's flight, and the driver is placed on the model's eye centre in place of two clocked pulse runs (design notes). The same decks took 18% more CPU time in that run than in the sign-off run of d52dfb5, in which the lane's own part read 2.95, 2.77, 2.80 and 3.003 with the pulse runs. ff stands over in the run of 5a3854b, under ``lane-cost`` in ``signoff/pending``.
+       table. The lane's own part took 2.93, 2.81, 2.88 and 3.23 CPU seconds a bit at tt, ss, sc and ff in the sign-off run of 5a3854b (schematic), against 5.2 to 12.3 in that of 43b12e3: each deck's pads come from the channel's own run, the lane deck starts during the first bit's flight, and the driver is placed on the model's eye centre in place of two clocked pulse runs (design notes). The same decks took 18% more CPU time in that run than in the sign-off run of d52dfb5, in which the lane's own part read 2.95, 2.77, 2.80 and 3.003 with the pulse runs. ff stands over in the run of 5a3854b and under 3 (2.986) only in the later sign-off run of fd3c895, on the same decks run 4% slower than d52dfb5's, so it stays under ``lane-cost`` in ``signoff/pending``.
    * - L5
      - Data on the shared supplies pulled the ring 660 ppm at sc, cause unknown.
      - medium
