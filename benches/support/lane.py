@@ -212,8 +212,8 @@ def lane_deck(codes, drive, tstop, initial=None, save=None, raw="lane.raw", logi
     traced to logic.vcd; else the codes are tied to the rails.
     """
     vdd = kit.vdd()
-    text = [f"Tautap lane at {kit.corner()}", kit.header(), circuit_lines(["ffe_core", "ring", "lane"]),
-            board(vdd), drive]
+    text = [f"Tautap lane at {kit.corner()}", kit.header() + kit.RING_TOLERANCE,
+            circuit_lines(["ffe_core", "ring", "lane"]), board(vdd), drive]
     text.append(lane_instance(None if logic else codes))
     if logic:
         text.append(logic)
