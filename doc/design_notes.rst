@@ -689,7 +689,28 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
      bits (note below) the instant sat 0.031, 0.041, 0.075 and 0.015 UI from the eye centre at tt,
      ss, sc and ff, but at ff the snapshot took 91 CPU seconds, no less than from a kick, and its
      ring read +283 ppm against the model: over the two periods that an 11.5 ns snapshot times, the
-     data on the supplies move the ring's period by up to 0.4 ps at ff. The snapshot stays as it was.
+     data on the supplies move the ring's period by up to 0.4 ps at ff. The snapshot stays as it was;
+   * ngspice's tolerances on the lane deck of a development lane run at ff, cut to 30 ns and run
+     alone in ngspice (schematic), each against the same deck unchanged, with the ring's frequency
+     over 12 to 30 ns, y0 and the demux outputs compared point by point:
+
+     - a node tolerance (``vntol``) of 0.1 mV in place of 1 µV: 12,967 Newton iterations against
+       13,966 on 3,344 time points against 3,343, the ring 2.5 ppm faster, y0 within 0.57 mV and the demux
+       edges within 0.08 ps. Every kit transistor brings near-ground body and diffusion nodes, which
+       the default held far tighter than reltol holds any other node. The snapshot and lane decks
+       now take it (``lane.NODE_TOLERANCE``), and the model's block runs keep the default (next
+       note);
+     - ``vntol`` of 1 mV: 12,451 iterations, but the ring ran 448 ppm faster, so it is not used;
+     - ``abstol`` of 1 nA or 0.1 nA: the same iterations to within two;
+     - ``chgtol`` of 0.1 pC: no rejected time points (150 before) and 8% fewer points, but the ring ran
+       125 ppm slower, so it is not used;
+     - largest steps of 12.5 and 15 ps: 15% and 26% fewer points and about 10% and 15% less CPU, but
+       the ring ran 140 and 222 ppm slower, so the step stays at 10 ps.
+
+   The same decks give different CPU times with the machine's load. The 30 ns deck above took 170.6
+   CPU seconds with six other simulations on the 8 cores and 126.1 with four, and in development
+   lane runs at ff the lane run took 455 CPU seconds while up to seven other simulations ran and 308
+   (with the node tolerance) beside one other lane bench.
 
    With the first two the lane's own part took 3.02, 2.90, 3.00 and 3.22 CPU seconds a bit at tt,
    ss, sc and ff in the sign-off run of 37cb5ab, and with the third 2.95, 2.77, 2.80 and 3.003 in
@@ -704,6 +725,18 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
    integration took 25% more time points and 18% more CPU on the same deck, and dropping
    ``ngbehavior=hsa`` changed neither. The channel's own run for the lane could not take a
    20 ps largest step: its pad voltage moved by up to 9.4 mV (3.1 mV rms) in 693 mV at ff.
+
+Model figures against ngspice's node tolerance
+   The node tolerance of 0.1 mV (note above) was first given to the ring and half-lane runs of the
+   model as well. At ff the model's ring table moved by at most 2.9 ppm and its supply offset by 0.5
+   ppm (sign-off run of 8cfb327 against a development run before the change, schematic), but the
+   seeded training and mission runs on the model followed other paths: the wander read 0.0642,
+   0.0403, 0.0518 and 0.057 UIpp at tt, ss, sc and ff against 0.051, 0.025, 0.053 and 0.058 in the
+   sign-off run of 5a3854b, the reset to mission at sc 126.1 µs against 117.9, and training at ff
+   settled on fine 148 against 146. The wander is the peak-to-peak phase over 2600 words of one
+   seeded run, so it moved by up to 0.015 UIpp with that small change to the model, within the limit
+   of 0.08 but across the plan's budget of 0.06. The block runs of the model keep ngspice's default,
+   so that the model and the recorded tt case stay as they were.
 
 Driver placed on the model's eye centre
    The lane's two clocked pulse runs gave the delay from a bit at the driver to its eye centre at y0

@@ -351,7 +351,7 @@ def half_lane_deck(codes, common_mode, bits, ui, tstop, corner=None):
     fine = " ".join(lane.code_nets(codes["fine"], 8, "vddc", "vssc"))
     thr = " ".join(lane.code_nets(codes["thr"], 6, "vddc", "vssc"))
     lines = [f"* clocking half of the lane at {corner or kit.corner()}",
-             kit.header(corner) + kit.RING_TOLERANCE + kit.cells(HALF_LANE_LEAVES) + kit.parents(["ring"]).rstrip(),
+             kit.header(corner) + kit.cells(HALF_LANE_LEAVES) + kit.parents(["ring"]).rstrip(),
              lane.board(vdd).rstrip(),
              "",
              "* ring supply, bias and ring",

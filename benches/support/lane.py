@@ -25,6 +25,11 @@ SNAPSHOT_DELAY = 0.5e-9
 # Largest time step: edges take 30 to 80 ps, so 10 ps leaves the truncation control in charge
 MAX_STEP = 10e-12
 
+# Node tolerance of the snapshot and lane decks. ngspice's default of 1 uV holds the near-ground body and diffusion
+# nodes of every kit transistor far tighter than reltol holds any other node, and cost about 7% of the lane's Newton
+# iterations; at 0.1 mV the ring moved 2.5 ppm and y0 0.6 mV at most. The block runs of the model keep the default.
+NODE_TOLERANCE = ".option vntol=1e-4\n"
+
 # A sampler's latch holds its decision this long after the clock edge (clock to q is under 0.6 ns)
 DECISION_READ = 1e-9
 
@@ -212,7 +217,7 @@ def lane_deck(codes, drive, tstop, initial=None, save=None, raw="lane.raw", logi
     traced to logic.vcd; else the codes are tied to the rails.
     """
     vdd = kit.vdd()
-    text = [f"Tautap lane at {kit.corner()}", kit.header() + kit.RING_TOLERANCE,
+    text = [f"Tautap lane at {kit.corner()}", kit.header() + NODE_TOLERANCE,
             circuit_lines(["ffe_core", "ring", "lane"]), board(vdd), drive]
     text.append(lane_instance(None if logic else codes))
     if logic:

@@ -112,7 +112,7 @@ def _ring_deck(band, fine, corner, stop, saves):
     supplies = f"vddr vddr 0 {vdd:g}\nvddc vddc 0 {vdd:g}\nvdda vdda 0 {vdd:g}\n"
     # Start from the operating point with a differential nudge; a balanced ring can sit there for many cycles
     ic = f".ic v(p0)={vdd:g} v(p4)={vdd - 0.4:g}\n"
-    return (f"* ring frequency\n{_header(corner)}{kit.RING_TOLERANCE}{body}{supplies}{ic}"
+    return (f"* ring frequency\n{_header(corner)}{body}{supplies}{ic}"
             f".control\nset filetype=binary\ntran {STEP:g} {stop:g} 0 {STEP:g}\n"
             f"write ring.raw {' '.join(saves)}\n.endc\n.end\n")
 
