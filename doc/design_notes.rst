@@ -726,17 +726,33 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
    ``ngbehavior=hsa`` changed neither. The channel's own run for the lane could not take a
    20 ps largest step: its pad voltage moved by up to 9.4 mV (3.1 mV rms) in 693 mV at ff.
 
+   With the node tolerance in the snapshot and lane decks the lane's own part took 2.64, 2.59, 2.74
+   and 2.93 CPU seconds a bit at tt, ss, sc and ff in the sign-off run of 8c81932 (schematic), where
+   every bench whose decks had not changed took 4% less CPU time than in the run of 5a3854b. In the
+   spec check of 8cfb327, whose model block runs took the node tolerance too and whose planted faults
+   were stopped unrun, it took 2.73, 2.56, 2.58 and 2.994. ff now meets the plan's 3 in both, by
+   2.3% and 0.2%, which is less than the measure moves with the machine's load.
+
+Ring ripple read as printed
+   With the node tolerance of 0.1 mV the ring supply's ripple over the checked bits read 0.93 and
+   0.82 mVpp at ss and sc (sign-off run of 8c81932, schematic), and signoff took the 0.93 mVpp at
+   ss, against the row's limit of 30 mVpp, for a unit slip and left the row unmeasured (development
+   run at ss). The figure is a real one in mVpp, so the lane bench declares ``ring_ripple_mvpp`` as
+   printed.
+
 Model figures against ngspice's node tolerance
    The node tolerance of 0.1 mV (note above) was first given to the ring and half-lane runs of the
    model as well. At ff the model's ring table moved by at most 2.9 ppm and its supply offset by 0.5
-   ppm (sign-off run of 8cfb327 against a development run before the change, schematic), but the
+   ppm (spec check of 8cfb327 against a development run before the change, schematic), but the
    seeded training and mission runs on the model followed other paths: the wander read 0.0642,
    0.0403, 0.0518 and 0.057 UIpp at tt, ss, sc and ff against 0.051, 0.025, 0.053 and 0.058 in the
    sign-off run of 5a3854b, the reset to mission at sc 126.1 µs against 117.9, and training at ff
    settled on fine 148 against 146. The wander is the peak-to-peak phase over 2600 words of one
    seeded run, so it moved by up to 0.015 UIpp with that small change to the model, within the limit
    of 0.08 but across the plan's budget of 0.06. The block runs of the model keep ngspice's default,
-   so that the model and the recorded tt case stay as they were.
+   so that the model and the recorded tt case stay as they were. In the sign-off run of 8c81932,
+   with the default back in the block runs, the wander read 0.0509, 0.0254, 0.0527 and 0.0584 UIpp
+   and the reset to mission, the pattern eye and the band overlap matched those of 5a3854b.
 
 Driver placed on the model's eye centre
    The lane's two clocked pulse runs gave the delay from a bit at the driver to its eye centre at y0

@@ -201,7 +201,8 @@ waveforms of a whole sign-off run at the four corners.
        bench now also runs the ring on ideal supplies and in the half lane at the codes where the
        model puts the trained ring, and the sign-off run of 43b12e3 gave −0.02, +0.6, −54 and
        −20 ppm (schematic; design note Ring against the model at ss and sc); those of d52dfb5 and 5a3854b, with
-       the ring runs' settled-period fit, −5.7, −4.4, −65 and −33 ppm.
+       the ring runs' settled-period fit, −5.7, −4.4, −65 and −33 ppm, and that of 8c81932, with the
+       snapshot and lane decks at a node tolerance of 0.1 mV, −5.6, −4.0, −67 and −32 ppm.
    * - L2
      - The schematic tap bench gives 15.7 dB of peaking at ss (post reach 1.10), and extraction
        will cut it further.
@@ -219,7 +220,7 @@ waveforms of a whole sign-off run at the four corners.
      - medium
      - One snapshot at the logic's codes, and the lane's own part under 3 CPU seconds a bit.
      - The lane bench prints its own CPU seconds and CPU seconds a bit, and the README's run-time
-       table. The lane's own part took 2.93, 2.81, 2.88 and 3.23 CPU seconds a bit at tt, ss, sc and ff in the sign-off run of 5a3854b (schematic), against 5.2 to 12.3 in that of 43b12e3: each deck's pads come from the channel's own run, the lane deck starts during the first bit's flight, and the driver is placed on the model's eye centre in place of two clocked pulse runs (design notes). The same decks took 18% more CPU time in that run than in the sign-off run of d52dfb5, in which the lane's own part read 2.95, 2.77, 2.80 and 3.003 with the pulse runs. ff stands over in the run of 5a3854b and under 3 (2.986) only in the later sign-off run of fd3c895, on the same decks run 4% slower than d52dfb5's, so it stays under ``lane-cost`` in ``signoff/pending``.
+       table. The lane's own part took 2.64, 2.59, 2.74 and 2.93 CPU seconds a bit at tt, ss, sc and ff in the sign-off run of 8c81932 (schematic), against 5.2 to 12.3 in that of 43b12e3: each deck's pads come from the channel's own run, the lane deck starts during the first bit's flight, the driver is placed on the model's eye centre in place of two clocked pulse runs, and the snapshot and lane decks take a node tolerance of 0.1 mV (design notes, Lane cost). Before the node tolerance, ff stood over 3 in four of five sign-off runs (3.003 to 3.23, and 2.986 in that of fd3c895). ff stands 2.3% under the plan's 3 in the run of 8c81932, in which every unchanged bench ran 4% faster than in that of 5a3854b, and the measure moves by more than that with the machine's load, so it is read again in every sign-off run.
    * - L5
      - Data on the shared supplies pulled the ring 660 ppm at sc, cause unknown.
      - medium
@@ -250,7 +251,7 @@ waveforms of a whole sign-off run at the four corners.
      - Adjacent bands overlapped by 1.00% at sc with nothing to spare, measured around one band.
      - medium
      - The model's ring table gives every adjacent pair's overlap at each corner.
-     - Row ``band_overlap`` (at least 1%) at every corner. 1.28% at tt, 1.14% at ss, 1.09% at sc and 1.52% at ff in the sign-off runs of d52dfb5 and 5a3854b (model of the corner's ring runs), after the fine range was widened by 12%. The 1.3% target is met at ff only (``budget-overlap`` in ``signoff/pending``).
+     - Row ``band_overlap`` (at least 1%) at every corner. 1.28% at tt, 1.14% at ss, 1.09% at sc and 1.52% at ff in the sign-off runs of d52dfb5, 5a3854b and 8c81932 (model of the corner's ring runs), after the fine range was widened by 12%. The 1.3% target is met at ff only (``budget-overlap`` in ``signoff/pending``).
    * - L11
      - The main tap's steered current fell at ss, and y0's common mode moved 150 mV with the code.
      - medium
@@ -267,7 +268,7 @@ waveforms of a whole sign-off run at the four corners.
      - high
      - The model carries each tap's measured large-signal transfer, with the samplers as loads.
      - Row ``model_agreement`` at every corner, and the model's pattern eye over the lane's own bits
-       printed beside the lane's eye. The step runs now clock the samplers, which moved the model's margin at tt from 31% above the lane to within 13%. In the sign-off run of 5a3854b the model's margin differed from the lane's by 13.4% (tt), 1.9% (ss), 6.7% (sc) and 9.4% (ff), schematic against model, and the model's pattern eye read 145.7, 146.6, 168.8 and 146.1 mV beside the lane's eye of 169.3, 159.5, 179.2 and 166.1 mV. The plan's budget of 10% is not met at tt (``budget-agreement`` in ``signoff/pending``).
+       printed beside the lane's eye. The step runs now clock the samplers, which moved the model's margin at tt from 31% above the lane to within 13%. In the sign-off run of 8c81932 the model's margin differed from the lane's by 13.4% (tt), 1.9% (ss), 6.7% (sc) and 9.0% (ff), schematic against model, and the model's pattern eye read 145.7, 146.6, 168.8 and 146.1 mV beside the lane's eye of 169.3, 159.5, 179.2 and 165.9 mV. The plan's budget of 10% is not met at tt (``budget-agreement`` in ``signoff/pending``).
 
 Review of the revised plan
 --------------------------
@@ -307,4 +308,4 @@ Review of the revised plan
      - medium
      - The slope comes from ring runs on ideal supplies, the supply offset from one run of the
        clocking half of the lane.
-     - Every bench prints its CPU seconds, and the README's run-time table. The half-lane run took 60 to 86 CPU seconds in the sign-off run of 5a3854b; the blocks bench makes two, at the search's codes and at the codes where the model puts the trained ring, with one more ring run on ideal supplies. That sign-off run took 170.3 CPU minutes, benches and planted faults together (123 and 47), against 200, and that of 55c62fd 166.1, on decks that took 18% and 10% more CPU time than in the sign-off run of d52dfb5 (174 CPU minutes). The blocks part took 487 to 570 CPU seconds a corner, above the plan's 5 minutes (``blocks-cost`` in ``signoff/pending``).
+     - Every bench prints its CPU seconds, and the README's run-time table. The half-lane run took 60 to 86 CPU seconds in the sign-off run of 5a3854b; the blocks bench makes two, at the search's codes and at the codes where the model puts the trained ring, with one more ring run on ideal supplies. The sign-off run of 8c81932 took 161.0 CPU minutes, benches and planted faults together (114 and 47), against 200, and those of 5a3854b and 55c62fd 170.3 and 166.1, on decks that took 18% and 10% more CPU time than in the sign-off run of d52dfb5 (174 CPU minutes). The blocks bench took 462 to 542 CPU seconds a corner in the run of 8c81932, above the plan's 5 minutes (``blocks-cost`` in ``signoff/pending``).

@@ -299,6 +299,17 @@ def test_pad_deck_loads_the_channel_with_the_receiver(monkeypatch):
     assert f"tran 1p {12e-9 + lane.PAD_BEYOND:.9g} 0 {lane.MAX_STEP:g}" in lines
 
 
+def test_lane_deck_takes_the_node_tolerance_after_the_header(monkeypatch):
+    print("lane deck: vntol of 0.1 mV after the corner header, the 10 ps largest step, codes tied without logic")
+    monkeypatch.setattr(lane.kit, "header", lambda name=None: "* header\n")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    codes = dict(main=24, post=14, band=5, fine=106, thr=23)
+    lines = lane.lane_deck(codes, "* pads\n", 20e-9).splitlines()
+    assert lines.index(".option vntol=1e-4") == lines.index("* header") + 1
+    assert f"tran 1p {20e-9:.6g} 0 {lane.MAX_STEP:g}" in lines
+    assert not any("d_cosim" in line for line in lines)
+
+
 def test_pad_drive_needs_the_channel_run_to_cover_the_deck(monkeypatch, tmp_path):
     print("pad drive: a channel run that stops short of the deck's end fails; one that covers it drives the pads")
     decks = []

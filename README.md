@@ -31,7 +31,7 @@ below is from the schematics or the model.
 ## Results
 
 Every figure below comes from the whole sign-off run (`signoff run signoff/tautap.toml`) that
-`.ci/run` made on a clean clone of commit 5a3854b, simulated on the schematics with junction areas
+`.ci/run` made on a clean clone of commit 8c81932, simulated on the schematics with junction areas
 and estimated wire loads, or on the model where the table says so. No layout is drawn yet, so no
 figure is from an extracted netlist. The lane ran on the codes that the logic found on the model
 of its own corner (main 24 and post 14 at every corner; band and fine code below). A 127-bit run
@@ -40,15 +40,15 @@ proves no low error rate: it shows only that those 127 bits were right.
 | figure | tt | ss | sc | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors among 127 checked bits, lane with the logic's codes | 0 | 0 | 0 | 0 | 0 (every corner on the extracted FFE core) |
-| FFE eye height at y0, lane (mV) | 169.3 | 159.5 | 179.2 | 166.1 | at least 60 at ss and sc |
+| FFE eye height at y0, lane (mV) | 169.3 | 159.5 | 179.2 | 165.9 | at least 60 at ss and sc |
 | pattern eye at y0 over the checked bits, model at the lane's codes (mV) | 145.7 | 146.6 | 168.8 | 146.1 | |
 | FFE eye width at y0, lane (UI) | 0.81 | 0.75 | 0.84 | 0.87 | at least 0.4 (stretch) |
-| sampling instant from the eye centre, lane (UI) | 0.026 | 0.018 | 0.052 | 0.026 | at most 0.1 (project) |
+| sampling instant from the eye centre, lane (UI) | 0.029 | 0.018 | 0.053 | 0.029 | at most 0.1 (project) |
 | energy, lane (pJ/bit) | 13.3 | 13.4 | 11.2 | 14.1 | at most 60 at tt |
-| sampling margin, lane / model (mV) | 83.3 / 72.1 | 74.3 / 72.9 | 87.3 / 81.5 | 80.3 / 72.8 | |
-| model against lane, sampling margin (%) | 13.4 | 1.9 | 6.7 | 9.4 | at most 20 |
-| ring in the lane against the model at the logic's codes (ppm) | −5.7 | −4.4 | −65 | −33 | ±300 (project) |
-| ring in the lane against 500 MHz at the logic's codes (ppm) | 307 | 395 | 176 | 187 | |
+| sampling margin, lane / model (mV) | 83.3 / 72.1 | 74.3 / 72.8 | 87.3 / 81.4 | 80.0 / 72.8 | |
+| model against lane, sampling margin (%) | 13.4 | 1.9 | 6.7 | 9.0 | at most 20 |
+| ring in the lane against the model at the logic's codes (ppm) | −5.6 | −4.0 | −67 | −32 | ±300 (project) |
+| ring in the lane against 500 MHz at the logic's codes (ppm) | 307 | 396 | 175 | 188 | |
 | trained band / fine code, model | 5 / 106 | 11 / 139 | 9 / 193 | 2 / 146 | |
 | reset to mission, data ±300 ppm, model (µs) | 81.2 | 117.9 | 117.9 | 132.4 | at most 300 |
 | recovered-clock wander in mission, model (UIpp) | 0.051 | 0.025 | 0.053 | 0.058 | at most 0.08 |
@@ -89,50 +89,54 @@ Every bench prints its CPU seconds (`cpu_seconds`: the bench's own process and e
 waited for; for the offset deck, ngspice's analysis time of each of its 30 runs, summed), and the
 blocks, lane and tap benches list their costliest runs and write every run's CPU seconds and time
 points to `runs.json` in their folder. The figures below are CPU seconds from the sign-off run of
-5a3854b, which ran eight runs at a time on 8 cores, each ngspice on one thread; the blocks part of
-the blocks and lane benches runs up to three of its simulations at once.
+8c81932, which ran eight benches at a time on 8 cores, each ngspice on one thread; the blocks part
+of the blocks and lane benches runs up to three of its simulations at once.
 
 | bench (CPU s) | tt | ss | sc | ff |
 |---|---|---|---|---|
-| channel, no corners | 9 | | | |
-| tap | 178 | 202 | 184 | 186 |
-| ffe_op | 69 | 80 | 57 | 61 |
-| offset, 30 samples at tt | 146 | | | |
-| logic, no corners | 214 | | | |
-| blocks, with the model's runs and training | 489 | 492 | 487 | 570 |
-| lane, with its blocks part | 984 | 951 | 932 | 1092 |
-| lane's own part (snapshot, lane with the logic) | 477 | 457 | 470 | 526 |
-| lane's own part a simulated bit (163 bits) | 2.93 | 2.81 | 2.88 | 3.23 |
-| planted fault fine_unit, blocks | 504 | 481 | 425 | 484 |
-| planted fault third_load_delay, tap | 185 | 197 | 168 | 163 |
-| planted fault pd_sign, logic | 226 | | | |
+| channel, no corners | 7 | | | |
+| tap | 171 | 183 | 158 | 174 |
+| ffe_op | 64 | 72 | 50 | 57 |
+| offset, 30 samples at tt | 127 | | | |
+| logic, no corners | 210 | | | |
+| blocks, with the model's runs and training | 474 | 466 | 462 | 542 |
+| lane, with its blocks part | 885 | 873 | 899 | 985 |
+| lane's own part (snapshot, lane with the logic) | 430 | 423 | 447 | 478 |
+| lane's own part a simulated bit (163 bits) | 2.64 | 2.59 | 2.74 | 2.93 |
+| planted fault fine_unit, blocks | 499 | 446 | 440 | 530 |
+| planted fault third_load_delay, tap | 167 | 178 | 162 | 168 |
+| planted fault pd_sign, logic | 213 | | | |
 
-The benches of the spec check took 7387 CPU seconds (123 CPU minutes) and the planted faults 2832
-(47 CPU minutes), 170.3 CPU minutes in all against the plan's 200; the spec check took 1062 s and
-the faults 658 s of wall time, and the whole `.ci/run` 30 minutes. Training on the model is 40 to
-48 CPU seconds of each blocks part, and the blocks part stays above the plan's 5 CPU minutes a
-corner. The lane's own part meets the plan's 3 CPU seconds a bit at tt, ss and sc and reads 3.23
-at ff.
+The benches of the spec check took 6857 CPU seconds (114 CPU minutes) and the planted faults 2803
+(47 CPU minutes), 161.0 CPU minutes in all against the plan's 200; the spec check took 987 s and
+the faults 690 s of wall time, and the whole `.ci/run` 29 minutes. Training on the model is 39 to
+51 CPU seconds of each blocks part, and the blocks part stays above the plan's 5 CPU minutes a
+corner. The lane's own part meets the plan's 3 CPU seconds a bit at every corner in this run, with
+ff at 2.93.
 
-The same measure moves with the machine. The same decks (the half-lane, step, demux, aperture,
-pulse and ring runs of the blocks parts) took 18% more CPU time in this sign-off run than in that
-of d52dfb5, and 40% more in that of a9e45ae, so a run's figures against the plan's budgets stand
-only for that run:
+The same measure moves with the machine and with its load. The blocks parts' decks took 18% more
+CPU time in the sign-off run of 5a3854b than in that of d52dfb5, and 40% more in that of a9e45ae,
+so a run's figures against the plan's budgets stand only for that run:
 
-| sign-off run | d52dfb5 | 55c62fd | 5a3854b | fd3c895 |
-|---|---|---|---|---|
-| CPU time of the same decks, against d52dfb5 | 1.00 | 1.10 | 1.18 | 1.04 |
-| benches / planted faults (CPU minutes) | 124 / 50 | 115 / 51 | 123 / 47 | 111 / 40 |
-| whole run (CPU minutes, plan 200) | 174 | 166.1 | 170.3 | 150.1 |
-| blocks bench a corner (CPU s, plan 300) | 409 to 523 | 447 to 514 | 487 to 570 | 420 to 479 |
-| lane's own part a bit, tt / ss / sc / ff (CPU s, plan 3) | 2.95 / 2.77 / 2.80 / 3.003 | 2.84 / 2.58 / 2.78 / 3.06 | 2.93 / 2.81 / 2.88 / 3.23 | 2.88 / 2.61 / 2.77 / 2.986 |
+| sign-off run | d52dfb5 | 55c62fd | 5a3854b | fd3c895 | 8c81932 |
+|---|---|---|---|---|---|
+| CPU time of the blocks parts' decks, against d52dfb5 | 1.00 | 1.10 | 1.18 | 1.04 | not compared |
+| benches / planted faults (CPU minutes) | 124 / 50 | 115 / 51 | 123 / 47 | 111 / 40 | 114 / 47 |
+| whole run (CPU minutes, plan 200) | 174 | 166.1 | 170.3 | 150.1 | 161.0 |
+| blocks bench a corner (CPU s, plan 300) | 409 to 523 | 447 to 514 | 487 to 570 | 420 to 479 | 462 to 542 |
+| lane's own part a bit, tt / ss / sc / ff (CPU s, plan 3) | 2.95 / 2.77 / 2.80 / 3.003 | 2.84 / 2.58 / 2.78 / 3.06 | 2.93 / 2.81 / 2.88 / 3.23 | 2.88 / 2.61 / 2.77 / 2.986 | 2.64 / 2.59 / 2.74 / 2.93 |
 
 Since d52dfb5 the lane's driver is placed on the model's eye centre in place of two clocked pulse
 runs, the DC sweeps continue from point to point in place of a fresh solve at each, and the tap
 bench no longer repeats the ffe_op bench's sweep (design notes). The figures of the later
-sign-off run of fd3c895 (whose decks are those of 5a3854b) match 5a3854b's to the last digit. The
-lane's 3 CPU seconds a bit at ff held only in that run, where the same decks ran near the speed of
-d52dfb5, so it stands under `lane-cost` in `signoff/pending`.
+sign-off run of fd3c895 (whose decks are those of 5a3854b) match 5a3854b's to the last digit.
+Since 5a3854b the snapshot and lane decks take a node tolerance of 0.1 mV in place of ngspice's
+1 µV, which saves about 7% of the lane's Newton iterations (design notes, Lane cost). In the
+sign-off run of 8c81932 every bench whose decks did not change since 5a3854b took 4% less CPU time
+than in that run, and the lane's own part 5 to 10% less. The blocks parts' decks were not timed
+against d52dfb5's in that run, because that run's listing of every simulation is not kept here.
+ff stands 2.3% under the plan's 3, less than the measure moves with the machine's load (design
+notes), so the figure is read again in every sign-off run.
 
 ## Running it
 
