@@ -706,6 +706,10 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
        125 ppm slower, so it is not used;
      - largest steps of 12.5 and 15 ps: 15% and 26% fewer points and about 10% and 15% less CPU, but
        the ring ran 140 and 222 ppm slower, so the step stays at 10 ps.
+     - nodesets from the snapshot's state at 16 ns on the lane deck's 592 external nodes (2 ns of
+       the ff lane deck): its operating point still needed dynamic gmin stepping, 937 iterations
+       against 920 without, so it is not used. The cause was not isolated; the demux's dynamic
+       flip-flop nodes, which float while their transmission gates are off, are a likely one.
 
    The same decks give different CPU times with the machine's load. The 30 ns deck above took 170.6
    CPU seconds with six other simulations on the 8 cores and 126.1 with four, and in development
