@@ -109,7 +109,7 @@ of the blocks and lane benches runs up to three of its simulations at once.
 
 The benches of the spec check took 6857 CPU seconds (114 CPU minutes) and the planted faults 2803
 (47 CPU minutes), 161.0 CPU minutes in all against the plan's 200; the spec check took 987 s and
-the faults 690 s of wall time, and the whole `.ci/run` 29 minutes. Training on the model is 39 to
+the faults 690 s of wall time, and the whole `.ci/run` 29 minutes. Training on the model is 32 to
 51 CPU seconds of each blocks part, and the blocks part stays above the plan's 5 CPU minutes a
 corner. The lane's own part meets the plan's 3 CPU seconds a bit at every corner in this run, with
 ff at 2.93.
