@@ -698,18 +698,22 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
        13,966 on 3,344 time points against 3,343, the ring 2.5 ppm faster, y0 within 0.57 mV and the demux
        edges within 0.08 ps. Every kit transistor brings near-ground body and diffusion nodes, which
        the default held far tighter than reltol holds any other node. The snapshot and lane decks
-       now take it (``lane.NODE_TOLERANCE``), and the model's block runs keep the default (next
-       note);
+       now take it (``lane.NODE_TOLERANCE``), and the model's block runs keep the default (note
+       Model figures against ngspice's node tolerance);
      - ``vntol`` of 1 mV: 12,451 iterations, but the ring ran 448 ppm faster, so it is not used;
      - ``abstol`` of 1 nA or 0.1 nA: the same iterations to within two;
      - ``chgtol`` of 0.1 pC: no rejected time points (150 before) and 8% fewer points, but the ring ran
        125 ppm slower, so it is not used;
      - largest steps of 12.5 and 15 ps: 15% and 26% fewer points and about 10% and 15% less CPU, but
-       the ring ran 140 and 222 ppm slower, so the step stays at 10 ps.
+       the ring ran 140 and 222 ppm slower, so the step stays at 10 ps;
      - nodesets from the snapshot's state at 16 ns on the lane deck's 592 external nodes (2 ns of
        the ff lane deck): its operating point still needed dynamic gmin stepping, 937 iterations
        against 920 without, so it is not used. The cause was not isolated; the demux's dynamic
-       flip-flop nodes, which float while their transmission gates are off, are a likely one.
+       flip-flop nodes, which float while their transmission gates are off, are a likely one;
+     - the logic's share, from 12 ns of the ff lane deck: with the logic in d_cosim it took 1,346
+       time points and 5,121 iterations, and with every code on a DC source and no XSPICE device
+       1,325 and 5,077. The CPU time of two runs of the unchanged deck (46.3 and 51.8 s) differed
+       by more than that, so the logic and its bridges are not where the lane's time goes.
 
    The same decks give different CPU times with the machine's load. The 30 ns deck above took 170.6
    CPU seconds with six other simulations on the 8 cores and 126.1 with four, and in development
@@ -734,8 +738,9 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
    and 2.93 CPU seconds a bit at tt, ss, sc and ff in the sign-off run of 8c81932 (schematic), where
    every bench whose decks had not changed took 4% less CPU time than in the run of 5a3854b. In the
    spec check of 8cfb327, whose model block runs took the node tolerance too and whose planted faults
-   were stopped unrun, it took 2.73, 2.56, 2.58 and 2.994. ff now meets the plan's 3 in both, by
-   2.3% and 0.2%, which is less than the measure moves with the machine's load.
+   were stopped unrun, it took 2.73, 2.56, 2.58 and 2.994, and in the sign-off run of ca107d1, on the
+   decks of 8c81932, 2.94, 2.75, 2.84 and 3.10, where the unchanged benches took 6.5% more CPU time
+   than in the run of 8c81932. ff stays within the machine's own spread of the plan's 3.
 
 Ring ripple read as printed
    With the node tolerance of 0.1 mV the ring supply's ripple over the checked bits read 0.93 and

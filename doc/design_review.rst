@@ -220,7 +220,7 @@ waveforms of a whole sign-off run at the four corners.
      - medium
      - One snapshot at the logic's codes, and the lane's own part under 3 CPU seconds a bit.
      - The lane bench prints its own CPU seconds and CPU seconds a bit, and the README's run-time
-       table. The lane's own part took 2.64, 2.59, 2.74 and 2.93 CPU seconds a bit at tt, ss, sc and ff in the sign-off run of 8c81932 (schematic), against 5.2 to 12.3 in that of 43b12e3: each deck's pads come from the channel's own run, the lane deck starts during the first bit's flight, the driver is placed on the model's eye centre in place of two clocked pulse runs, and the snapshot and lane decks take a node tolerance of 0.1 mV (design notes, Lane cost). Before the node tolerance, ff stood over 3 in four of five sign-off runs (3.003 to 3.23, and 2.986 in that of fd3c895). ff stands 2.3% under the plan's 3 in the run of 8c81932, in which every unchanged bench ran 4% faster than in that of 5a3854b, and the measure moves by more than that with the machine's load, so it is read again in every sign-off run.
+       table. The lane's own part took 2.64, 2.59, 2.74 and 2.93 CPU seconds a bit at tt, ss, sc and ff in the sign-off run of 8c81932 (schematic), against 5.2 to 12.3 in that of 43b12e3: each deck's pads come from the channel's own run, the lane deck starts during the first bit's flight, the driver is placed on the model's eye centre in place of two clocked pulse runs, and the snapshot and lane decks take a node tolerance of 0.1 mV (design notes, Lane cost). Before the node tolerance, ff stood over 3 in four of five sign-off runs (3.003 to 3.23, and 2.986 in that of fd3c895). The later sign-off run of ca107d1, on the same decks, gave 2.94, 2.75, 2.84 and 3.10, with every unchanged bench 6.5% slower than in the run of 8c81932: ff lies within the machine's own spread of the plan's 3, so it stays under ``lane-cost`` in ``signoff/pending``.
    * - L5
      - Data on the shared supplies pulled the ring 660 ppm at sc, cause unknown.
      - medium

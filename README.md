@@ -112,19 +112,19 @@ The benches of the spec check took 6857 CPU seconds (114 CPU minutes) and the pl
 the faults 690 s of wall time, and the whole `.ci/run` 29 minutes. Training on the model is 32 to
 51 CPU seconds of each blocks part, and the blocks part stays above the plan's 5 CPU minutes a
 corner. The lane's own part meets the plan's 3 CPU seconds a bit at every corner in this run, with
-ff at 2.93.
+ff at 2.93, but not in the later sign-off run of ca107d1 on the same decks, where ff read 3.10.
 
 The same measure moves with the machine and with its load. The blocks parts' decks took 18% more
 CPU time in the sign-off run of 5a3854b than in that of d52dfb5, and 40% more in that of a9e45ae,
 so a run's figures against the plan's budgets stand only for that run:
 
-| sign-off run | d52dfb5 | 55c62fd | 5a3854b | fd3c895 | 8c81932 |
-|---|---|---|---|---|---|
-| CPU time of the blocks parts' decks, against d52dfb5 | 1.00 | 1.10 | 1.18 | 1.04 | not compared |
-| benches / planted faults (CPU minutes) | 124 / 50 | 115 / 51 | 123 / 47 | 111 / 40 | 114 / 47 |
-| whole run (CPU minutes, plan 200) | 174 | 166.1 | 170.3 | 150.1 | 161.0 |
-| blocks bench a corner (CPU s, plan 300) | 409 to 523 | 447 to 514 | 487 to 570 | 420 to 479 | 462 to 542 |
-| lane's own part a bit, tt / ss / sc / ff (CPU s, plan 3) | 2.95 / 2.77 / 2.80 / 3.003 | 2.84 / 2.58 / 2.78 / 3.06 | 2.93 / 2.81 / 2.88 / 3.23 | 2.88 / 2.61 / 2.77 / 2.986 | 2.64 / 2.59 / 2.74 / 2.93 |
+| sign-off run | d52dfb5 | 55c62fd | 5a3854b | fd3c895 | 8c81932 | ca107d1 |
+|---|---|---|---|---|---|---|
+| CPU time of the blocks parts' decks, against d52dfb5 | 1.00 | 1.10 | 1.18 | 1.04 | not compared | not compared |
+| benches / planted faults (CPU minutes) | 124 / 50 | 115 / 51 | 123 / 47 | 111 / 40 | 114 / 47 | 120 / 51 |
+| whole run (CPU minutes, plan 200) | 174 | 166.1 | 170.3 | 150.1 | 161.0 | 171.0 |
+| blocks bench a corner (CPU s, plan 300) | 409 to 523 | 447 to 514 | 487 to 570 | 420 to 479 | 462 to 542 | 466 to 545 |
+| lane's own part a bit, tt / ss / sc / ff (CPU s, plan 3) | 2.95 / 2.77 / 2.80 / 3.003 | 2.84 / 2.58 / 2.78 / 3.06 | 2.93 / 2.81 / 2.88 / 3.23 | 2.88 / 2.61 / 2.77 / 2.986 | 2.64 / 2.59 / 2.74 / 2.93 | 2.94 / 2.75 / 2.84 / 3.10 |
 
 Since d52dfb5 the lane's driver is placed on the model's eye centre in place of two clocked pulse
 runs, the DC sweeps continue from point to point in place of a fresh solve at each, and the tap
@@ -135,8 +135,10 @@ Since 5a3854b the snapshot and lane decks take a node tolerance of 0.1 mV in pla
 sign-off run of 8c81932 every bench whose decks did not change since 5a3854b took 4% less CPU time
 than in that run, and the lane's own part 5 to 10% less. The blocks parts' decks were not timed
 against d52dfb5's in that run, because that run's listing of every simulation is not kept here.
-ff stands 2.3% under the plan's 3, less than the measure moves with the machine's load (design
-notes), so the figure is read again in every sign-off run.
+The sign-off run of ca107d1 (the same decks, with only documents and a test changed) gave every
+figure of 8c81932 to the last digit, while its unchanged benches took 6.5% more CPU time and the
+lane's own part 4 to 11% more. ff's 2.93 and 3.10 lie within the machine's own spread of the plan's
+3, so the lane's cost stands under `lane-cost` in `signoff/pending`.
 
 ## Running it
 
