@@ -695,8 +695,8 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
      over 12 to 30 ns, y0 and the demux outputs compared point by point:
 
      - a node tolerance (``vntol``) of 0.1 mV in place of 1 µV: 12,967 Newton iterations against
-       13,966 on 3,344 time points against 3,343, the ring 2.5 ppm faster, y0 within 0.57 mV and the demux
-       edges within 0.08 ps. Every kit transistor brings near-ground body and diffusion nodes, which
+       13,966 on 3,344 time points against 3,343, the ring 2.5 ppm faster, y0 within 0.57 mV and
+       the demux edges within 0.08 ps. Every kit transistor brings near-ground body and diffusion nodes, which
        the default held far tighter than reltol holds any other node. The snapshot and lane decks
        now take it (``lane.NODE_TOLERANCE``), and the model's block runs keep the default (note
        Model figures against ngspice's node tolerance);
@@ -717,8 +717,8 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
 
    The same decks give different CPU times with the machine's load. The 30 ns deck above took 170.6
    CPU seconds with six other simulations on the 8 cores and 126.1 with four, and in development
-   lane runs at ff the lane run took 455 CPU seconds while up to seven other simulations ran and 308
-   (with the node tolerance) beside one other lane bench.
+   lane runs at ff (schematic) the lane run took 455 CPU seconds while up to seven other simulations
+   ran and 308 (with the node tolerance) beside one other lane bench.
 
    With the first two the lane's own part took 3.02, 2.90, 3.00 and 3.22 CPU seconds a bit at tt,
    ss, sc and ff in the sign-off run of 37cb5ab, and with the third 2.95, 2.77, 2.80 and 3.003 in

@@ -202,7 +202,7 @@ waveforms of a whole sign-off run at the four corners.
        model puts the trained ring, and the sign-off run of 43b12e3 gave −0.02, +0.6, −54 and
        −20 ppm (schematic; design note Ring against the model at ss and sc); those of d52dfb5 and 5a3854b, with
        the ring runs' settled-period fit, −5.7, −4.4, −65 and −33 ppm, and that of 8c81932, with the
-       snapshot and lane decks at a node tolerance of 0.1 mV, −5.6, −4.0, −67 and −32 ppm.
+       snapshot and lane decks at a node tolerance of 0.1 mV, −5.6, −4.0, −67 and −32 ppm (schematic).
    * - L2
      - The schematic tap bench gives 15.7 dB of peaking at ss (post reach 1.10), and extraction
        will cut it further.

@@ -19,11 +19,6 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# Node tolerance of the ring, half-lane and lane transients. ngspice's default of 1 uV holds the near-ground body
-# and diffusion nodes of every kit transistor to a tolerance far finer than reltol gives any other node, and cost
-# about 7% of the lane's Newton iterations; at 0.1 mV the ring moved 2.5 ppm and y0 0.6 mV at most (design notes).
-RING_TOLERANCE = ".option vntol=1e-4\n"
-
 # Control lines that drop SPICEINIT's HSPICE compatibility once the netlist is read. Under ngbehavior=hsa ngspice
 # solves every point of a DC sweep afresh from its junction guess, where Newton fails on the on-switches at ff and
 # on the input buffer at tt and falls back on gmin stepping. Sourcing a script makes ngspice read the flag again,

@@ -128,17 +128,17 @@ so a run's figures against the plan's budgets stand only for that run:
 
 Since d52dfb5 the lane's driver is placed on the model's eye centre in place of two clocked pulse
 runs, the DC sweeps continue from point to point in place of a fresh solve at each, and the tap
-bench no longer repeats the ffe_op bench's sweep (design notes). The figures of the later
-sign-off run of fd3c895 (whose decks are those of 5a3854b) match 5a3854b's to the last digit.
-Since 5a3854b the snapshot and lane decks take a node tolerance of 0.1 mV in place of ngspice's
-1 µV, which saves about 7% of the lane's Newton iterations (design notes, Lane cost). In the
-sign-off run of 8c81932 every bench whose decks did not change since 5a3854b took 4% less CPU time
-than in that run, and the lane's own part 5 to 10% less. The blocks parts' decks were not timed
-against d52dfb5's in that run, because that run's listing of every simulation is not kept here.
-The sign-off run of ca107d1 (the same decks, with only documents and a test changed) gave every
-figure of 8c81932 to the last digit, while its unchanged benches took 6.5% more CPU time and the
-lane's own part 4 to 11% more. ff's 2.93 and 3.10 lie within the machine's own spread of the plan's
-3, so the lane's cost stands under `lane-cost` in `signoff/pending`.
+bench no longer repeats the ffe_op bench's sweep (design notes). The figures of the later sign-off
+run of fd3c895 (whose decks are those of 5a3854b) match 5a3854b's to the last digit. Since 5a3854b
+the snapshot and lane decks take a node tolerance of 0.1 mV in place of ngspice's 1 µV, which saved
+7% of the Newton iterations in 30 ns of the ff lane deck (development run, schematic; design notes,
+Lane cost). In the sign-off run of 8c81932 every bench whose decks did not change since 5a3854b took
+4% less CPU time than in that run, and the lane's own part 5 to 10% less. The blocks parts' decks
+were not timed against d52dfb5's in that run, because that run's listing of every simulation is not
+kept here. The sign-off run of ca107d1 (the same decks, with only documents and a test changed) gave
+every figure of 8c81932 to the last digit, while its unchanged benches took 6.5% more CPU time and
+the lane's own part 4 to 11% more. ff's 2.93 and 3.10 lie within the machine's own spread of the
+plan's 3, so the lane's cost stands under `lane-cost` in `signoff/pending`.
 
 ## Running it
 
