@@ -151,3 +151,17 @@ def test_admittance_rejects_a_short_record():
     time = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(ValueError):
         clocking.fundamental_admittance(time, np.sin(time), np.sin(time), 500e6)
+
+
+# module layering
+
+def test_clocking_imports_no_lane_module():
+    import ast
+    tree = ast.parse(open(clocking.__file__).read())
+    names = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom):
+            names.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.Import):
+            names.update(alias.name for alias in node.names)
+    assert "lane" not in names and "support.lane" not in names

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from support import kit, spice
+from support import cosim, kit, prbs, spice
 
 BONDWIRES = kit.ROOT / "benches" / "parts" / "bondwires.spice"
 
@@ -11,6 +11,15 @@ BONDWIRES = kit.ROOT / "benches" / "parts" / "bondwires.spice"
 # and divider on vddc, the ring and its bias on vddr
 CLOCKED_LOAD_A = 10e-3
 RING_LOAD_A = 3e-3
+
+
+def board(vdd):
+    """Board supplies behind the bond wires, and the chip's reference current."""
+    return (f".include {BONDWIRES}\n"
+            f"vdda_b vdda_board 0 {vdd}\nvssa_b vssa_board 0 0\n"
+            f"vddc_b vddc_board 0 {vdd}\nvssc_b vssc_board 0 0\n"
+            "xbond vdda_board vssa_board vddc_board vssc_board vdda vssa vddc vssc bondwires\n"
+            "iiref vddc iref dc 50u\n")
 
 
 def _network(vdd):
@@ -344,15 +353,13 @@ def half_lane_deck(codes, common_mode, bits, ui, tstop, corner=None):
     diode take iffe and ibuf on vdda, as in the lane. The ring starts from
     the lane's kick.
     """
-    from support import lane, prbs
-
     vdd = kit.vdd(corner)
-    band = " ".join(lane.code_nets(codes["band"], 4, "vddc", "vssc"))
-    fine = " ".join(lane.code_nets(codes["fine"], 8, "vddc", "vssc"))
-    thr = " ".join(lane.code_nets(codes["thr"], 6, "vddc", "vssc"))
+    band = " ".join(cosim.code_nets(codes["band"], 4, "vddc", "vssc"))
+    fine = " ".join(cosim.code_nets(codes["fine"], 8, "vddc", "vssc"))
+    thr = " ".join(cosim.code_nets(codes["thr"], 6, "vddc", "vssc"))
     lines = [f"* clocking half of the lane at {corner or kit.corner()}",
              kit.header(corner) + kit.cells(HALF_LANE_LEAVES) + kit.parents(["ring"]).rstrip(),
-             lane.board(vdd).rstrip(),
+             board(vdd).rstrip(),
              "",
              "* ring supply, bias and ring",
              "xfilter vddc vddr vssc supply_filter",

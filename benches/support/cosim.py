@@ -47,6 +47,11 @@ MONITOR = "prbs_checker."
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*(\[\d+\])*(\.[A-Za-z_][A-Za-z0-9_$]*(\[\d+\])*)*")
 
 
+def code_nets(value, width, high, low):
+    """Rail names that tie a code's bits, least significant first"""
+    return [high if (value >> bit) & 1 else low for bit in range(width)]
+
+
 def output_ports():
     """d_cosim output bits in port order, each (port, RTL signal, bit)."""
     ports = [("live", None, None)]

@@ -40,7 +40,6 @@ LEAVES = ["rx_term", "rx_buffer", "ffe_delay", "ffe_bias", "ffe_tap", "ffe_load"
           "supply_filter"]
 PARENTS = {"ffe_core": ["ffe_delay", "ffe_bias", "ffe_tap", "ffe_load"], "ring": ["ring_stage"]}
 STANDINS = Path(__file__).resolve().parents[1] / "standins"
-PARTS = Path(__file__).resolve().parents[1] / "parts"
 
 RING_NODES = [f"p{k}" for k in range(8)]
 
@@ -108,10 +107,6 @@ def circuit_lines(parents):
     return text
 
 
-def code_nets(value, width, high, low):
-    return [high if (value >> bit) & 1 else low for bit in range(width)]
-
-
 def lane_instance(codes=None):
     """The lane with its codes tied to the chip's rails, or on the code nets that the logic drives."""
     nets = ["pad_p", "pad_n", "vdda", "vssa", "vddc", "vssc", "iref"]
@@ -119,22 +114,13 @@ def lane_instance(codes=None):
         if codes is None:
             nets += [f"{key}{k}" for k in range(width)]
         else:
-            nets += code_nets(codes[key], width, high, low)
+            nets += cosim.code_nets(codes[key], width, high, low)
     nets += cosim.LANE_OUTPUTS
     lines = ["xlane"]
     for k in range(0, len(nets), 12):
         lines.append("+ " + " ".join(nets[k:k + 12]))
     lines.append("+ lane")
     return "\n".join(lines) + "\n"
-
-
-def board(vdd):
-    """Board supplies behind the bond wires, and the chip's reference current."""
-    return (f".include {PARTS / 'bondwires.spice'}\n"
-            f"vdda_b vdda_board 0 {vdd}\nvssa_b vssa_board 0 0\n"
-            f"vddc_b vddc_board 0 {vdd}\nvssc_b vssc_board 0 0\n"
-            "xbond vdda_board vssa_board vddc_board vssc_board vdda vssa vddc vssc bondwires\n"
-            "iiref vddc iref dc 50u\n")
 
 
 def channel_lines():
@@ -218,7 +204,7 @@ def lane_deck(codes, drive, tstop, initial=None, save=None, raw="lane.raw", logi
     """
     vdd = kit.vdd()
     text = [f"Tautap lane at {kit.corner()}", kit.header() + NODE_TOLERANCE,
-            circuit_lines(["ffe_core", "ring", "lane"]), board(vdd), drive]
+            circuit_lines(["ffe_core", "ring", "lane"]), clocking.board(vdd), drive]
     text.append(lane_instance(None if logic else codes))
     if logic:
         text.append(logic)

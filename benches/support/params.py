@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from support import clocking, ffe, kit, lane, prbs, ring, sampler, spice
+from support import clocking, cosim, ffe, kit, lane, prbs, ring, sampler, spice
 
 UI = 500e-12
 
@@ -388,7 +388,7 @@ def ffe_steps(folder, codes, x0_cm):
     vdd = kit.vdd()
     # Keep KLU here: with the samplers clocked it runs a third faster than the sparse solver
     body = _x0_core(vdd, codes, x0_cm, step_drive()).replace(".option sparse\n", "")
-    thr = " ".join(lane.code_nets(THRESHOLD_CODE, 6, "vddc", "0"))
+    thr = " ".join(cosim.code_nets(THRESHOLD_CODE, 6, "vddc", "0"))
     body += lane.clocked_samplers(thr, "vddc", "0")
     gains = {"none": (0, 0), "early": (1, 0), "late": (0, 1)}
     ends = {"none": STEP_TIMES[1], "early": STEP_TIMES[0], "late": STEP_TIMES[1]}
@@ -429,7 +429,7 @@ def pulse_deck(codes, drive, tstop):
     them, and the run takes half the time.
     """
     vdd = kit.vdd()
-    nets = {key: " ".join(lane.code_nets(codes[key], width, high, low))
+    nets = {key: " ".join(cosim.code_nets(codes[key], width, high, low))
             for key, width, high, low in (("main", 5, "vdda", "vssa"), ("post", 5, "vdda", "vssa"),
                                           ("band", 4, "vddc", "vssc"), ("fine", 8, "vddc", "vssc"))}
     body = ["xterm pad_p pad_n vcm vdda vssa rx_term",
@@ -443,7 +443,7 @@ def pulse_deck(codes, drive, tstop):
     # (ff), and ran with both at every corner; the shunt moves x0 by under 25 uV in 256 mV (see the design note)
     return "\n".join([f"* x0 pulse at {kit.corner()}",
                       kit.header() + ".option sparse rshunt=1e12\n" + kit.cells(leaves) + kit.parents(["ffe_core"]),
-                      lane.board(vdd), drive, "\n".join(body), ".control", "set filetype=binary", "save v(x0p) v(x0n)",
+                      clocking.board(vdd), drive, "\n".join(body), ".control", "set filetype=binary", "save v(x0p) v(x0n)",
                       f"tran 1p {tstop:.6g} 0 {lane.MAX_STEP:g}", "write pulse.raw", ".endc", ".end", ""])
 
 
