@@ -55,6 +55,7 @@ def blocks(folder):
     parts = [
         ("ring_", lambda: ring.band_edges(folder / "ring_edges")),
         ("", lambda: {"ring_stage_gain": ring.stage_gain(folder / "stage_gain", band, fine)}),
+        ("", lambda: ring.stage_loads(folder / "loads", band, fine)),
         ("cell_", lambda: ring.cell_figures(folder / "cell", band, fine)),
         ("", lambda: ffe.term_figures(folder / "term")),
         ("supply_", lambda: clocking.supply_impedance(folder / "supply")),
@@ -98,12 +99,16 @@ def blocks(folder):
 
 
 def ring_figures(parameters):
-    """Band overlap and the spare range at 500 MHz, from the model's ring table"""
+    """Band overlap, fine step and fine span against the band step, from the model's ring table"""
     from model import parameters as loaded, ring
 
     table = loaded.load(parameters)
     overlap, band = ring.smallest_overlap_percent(table)
-    return {"band_overlap_min_pct": overlap, "band_overlap_min_band": band}
+    excess, excess_band = ring.span_over_step_percent(table)
+    steps = ring.fine_steps_ppm(table)
+    return {"band_overlap_min_pct": overlap, "band_overlap_min_band": band,
+            "fine_step_max_ppm": float(np.max(steps)), "fine_step_max_band": int(np.argmax(steps)),
+            "fine_span_over_band_step_pct": excess, "fine_span_over_band_step_band": excess_band}
 
 
 def model_margin(parameters, codes, comparison):

@@ -164,6 +164,15 @@ def _vector(table, key, where="", length=None, minimum=1):
     return array
 
 
+def _matrix(table, key, where, rows, columns):
+    values, name = _entry(table, key, where)
+    if not isinstance(values, (list, tuple)) or len(values) != rows:
+        raise ValueError(f"parameter {name} must hold {rows} rows")
+    array = np.vstack([_vector({key: row}, key, where, columns) for row in values])
+    array.setflags(write=False)
+    return array
+
+
 def _waveform(table, key, sign=0):
     block, name = _entry(table, key, "")
     dt = _positive(block, "dt_s", name)
@@ -236,23 +245,21 @@ def _ring(table):
     low = _vector(block, "tail_fine0_a", name, BANDS)
     high = _vector(block, "tail_fine255_a", name, BANDS)
     currents = _vector(block, "freq_current_a", name, minimum=2)
-    freqs = _vector(block, "freq_hz", name, currents.size)
+    freqs = _matrix(block, "freq_hz", name, BANDS, currents.size)
 
-    # Tail current rises with fine code and with band
+    # Tail current rises with fine code in every band
     if np.any(low <= 0):
         raise ValueError(f"parameter {name}.tail_fine0_a holds a current that is not positive")
     if np.any(high <= low):
         raise ValueError(f"parameter {name}.tail_fine255_a is not above tail_fine0_a in every band")
-    if np.any(np.diff(low) <= 0):
-        raise ValueError(f"parameter {name}.tail_fine0_a does not rise with band")
-    if np.any(np.diff(high) <= 0):
-        raise ValueError(f"parameter {name}.tail_fine255_a does not rise with band")
 
-    # Frequency rises with tail current
+    # Frequency rises with tail current in every band, and with band at every current
     if currents[0] <= 0 or np.any(np.diff(currents) <= 0):
         raise ValueError(f"parameter {name}.freq_current_a is not positive and strictly increasing")
-    if freqs[0] <= 0 or np.any(np.diff(freqs) <= 0):
-        raise ValueError(f"parameter {name}.freq_hz is not positive and strictly increasing")
+    if np.any(freqs <= 0) or np.any(np.diff(freqs, axis=1) <= 0):
+        raise ValueError(f"parameter {name}.freq_hz is not positive and strictly increasing with current")
+    if np.any(np.diff(freqs, axis=0) < 0):
+        raise ValueError(f"parameter {name}.freq_hz falls with band")
 
     offset = _number(block, "supply_offset_ppm", name)
     band = _integer(block, "offset_band", name, BANDS)

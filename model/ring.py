@@ -33,27 +33,29 @@ def tail_current(ring, band, fine):
     return float(low + (high - low) * fine / FINE_TOP)
 
 
-def ideal_hz(ring, current):
-    """Frequency on ideal supplies at a tail current"""
+def ideal_hz(ring, band, current):
+    """Frequency on ideal supplies in a band at a tail current"""
     ring = _ring(ring)
+    band = parameters.checked_code("band", band, parameters.BANDS)
     current = np.asarray(current, dtype=float)
     if np.any(~np.isfinite(current)) or np.any(current <= 0):
         raise ValueError("tail current must be positive and finite")
-    return _loglog(current, ring.freq_current_a, ring.freq_hz)
+    return _loglog(current, ring.freq_current_a, ring.freq_hz[band])
 
 
 def frequency_hz(ring, band, fine):
     """Frequency in the lane's supply network at (band, fine)"""
     ring = _ring(ring)
-    ideal = float(ideal_hz(ring, tail_current(ring, band, fine)))
+    ideal = float(ideal_hz(ring, band, tail_current(ring, band, fine)))
     return ideal * (1 + ring.supply_offset_ppm * 1e-6)
 
 
 def band_edges_hz(ring):
     """Frequency at fine 0 and fine 255 of every band, one row a band"""
     ring = _ring(ring)
-    ends = np.stack([ring.tail_fine0_a, ring.tail_fine255_a], axis=1)
-    return ideal_hz(ring, ends) * (1 + ring.supply_offset_ppm * 1e-6)
+    ends = [ideal_hz(ring, band, [ring.tail_fine0_a[band], ring.tail_fine255_a[band]])
+            for band in range(parameters.BANDS)]
+    return np.array(ends) * (1 + ring.supply_offset_ppm * 1e-6)
 
 
 def band_overlaps_percent(ring):
@@ -83,7 +85,7 @@ def fine_for(ring, band, target_hz):
 
     # Invert the fit, then the tail current's line
     ideal = target_hz / (1 + ring.supply_offset_ppm * 1e-6)
-    current = float(_loglog(ideal, ring.freq_hz, ring.freq_current_a))
+    current = float(_loglog(ideal, ring.freq_hz[band], ring.freq_current_a))
     low = ring.tail_fine0_a[band]
     high = ring.tail_fine255_a[band]
     return FINE_TOP * (current - low) / (high - low)
@@ -107,3 +109,36 @@ def spare_percent(ring, target_hz):
     below = 100 * (target_hz - edges[0, 0]) / target_hz
     above = 100 * (edges[-1, 1] - target_hz) / target_hz
     return float(below), float(above)
+
+
+def fine_steps_ppm(ring):
+    """Largest step of one fine code in each band, in ppm"""
+    ring = _ring(ring)
+    steps = []
+    for band in range(parameters.BANDS):
+        currents = [tail_current(ring, band, fine) for fine in range(parameters.FINE_CODES)]
+        freqs = ideal_hz(ring, band, currents)
+        steps.append(1e6 * float(np.max(freqs[1:] / freqs[:-1] - 1)))
+    return np.array(steps)
+
+
+def fine_spans_percent(ring):
+    """Whole fine range of each band over its frequency at fine 0, in percent"""
+    edges = band_edges_hz(ring)
+    return 100 * (edges[:, 1] / edges[:, 0] - 1)
+
+
+def band_steps_percent(ring):
+    """Step from each band to the next at one fine code, the larger of fine 0 and fine 255, in percent
+
+    Entry b compares bands b and b + 1.
+    """
+    edges = band_edges_hz(ring)
+    return 100 * np.max(edges[1:] / edges[:-1] - 1, axis=1)
+
+
+def span_over_step_percent(ring):
+    """Smallest excess of a band's fine span over its step to the next band, in percent, and that band"""
+    excess = fine_spans_percent(ring)[:-1] - band_steps_percent(ring)
+    band = int(np.argmin(excess))
+    return float(excess[band]), band

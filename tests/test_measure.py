@@ -440,3 +440,33 @@ def test_peak_to_peak_interpolates_window_ends():
 def test_peak_to_peak_rejects_bad_window(t0, t1):
     with pytest.raises(ValueError):
         measure.peak_to_peak([0.0, 1.0, 2.0], [0.0, 4.0, 0.0], t0, t1)
+
+
+# Tap spacing in the ring's UI and supply slope
+
+def test_spacing_in_ui_known_answers():
+    print("spacing in UI: 500 ps at 500 MHz is one UI, and it scales with either")
+    assert measure.spacing_in_ui(500e-12, 500e6) == pytest.approx(1.0)
+    assert measure.spacing_in_ui(525e-12, 500e6) == pytest.approx(1.05)
+    assert measure.spacing_in_ui(500e-12, 475e6) == pytest.approx(0.95)
+    assert measure.spacing_in_ui(250e-12, 500e6) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("spacing, ring_hz", [(-5e-10, 5e8), (5e-10, 0.0), (float("nan"), 5e8), ("x", 5e8)])
+def test_spacing_in_ui_rejects_garbled_input(spacing, ring_hz):
+    with pytest.raises(ValueError):
+        measure.spacing_in_ui(spacing, ring_hz)
+
+
+def test_supply_slope_known_answers_in_both_directions():
+    print("supply slope: 500 ppm over 10 mV is 50 ppm/mV, falling or rising")
+    assert measure.supply_ppm_per_mv(500e6, 500.25e6, 10) == pytest.approx(50.0)
+    assert measure.supply_ppm_per_mv(500e6, 499.75e6, 10) == pytest.approx(50.0)
+    assert measure.supply_ppm_per_mv(500e6, 500.25e6, 5) == pytest.approx(100.0)
+    assert measure.supply_ppm_per_mv(500e6, 500e6, 10) == 0.0
+
+
+@pytest.mark.parametrize("args", [(0.0, 5e8, 10), (5e8, 5e8, 0), (5e8, None, 10), (float("inf"), 5e8, 10)])
+def test_supply_slope_rejects_garbled_input(args):
+    with pytest.raises(ValueError):
+        measure.supply_ppm_per_mv(*args)

@@ -31,7 +31,7 @@ def ring_table(base=150e-6, supply_offset_ppm=0.0):
     """Bands 3.4% apart, a 4% fine span, and 500 MHz exactly at 150 uA"""
     low = [base * 1.034 ** (band - 5) for band in range(16)]
     return dict(tail_fine0_a=low, tail_fine255_a=[a * 1.04 for a in low],
-                freq_current_a=[100e-6, 150e-6, 200e-6], freq_hz=[450e6, 500e6, 550e6],
+                freq_current_a=[100e-6, 150e-6, 200e-6], freq_hz=[[450e6, 500e6, 550e6]] * 16,
                 supply_offset_ppm=supply_offset_ppm, offset_band=5, offset_fine=0)
 
 
@@ -133,9 +133,13 @@ BROKEN = [
     ("shuffled threshold codes", _set(["threshold", "codes"], [1, 0] + list(range(2, 64))),
      "threshold.codes"),
     ("falling threshold", _set_entry(["threshold", "volts"], 10, 0.0), "threshold.volts"),
-    ("band not rising", _set_entry(["ring", "tail_fine0_a"], 7, 1e-4), "ring.tail_fine0_a"),
+    ("tail not positive", _set_entry(["ring", "tail_fine0_a"], 7, 0.0), "ring.tail_fine0_a"),
     ("fine span reversed", _set_entry(["ring", "tail_fine255_a"], 3, 1e-5), "ring.tail_fine255_a"),
-    ("frequency falling", _set(["ring", "freq_hz"], [550e6, 500e6, 450e6]), "ring.freq_hz"),
+    ("frequency falling", _set(["ring", "freq_hz"], [[550e6, 500e6, 450e6]] * 16), "ring.freq_hz"),
+    ("frequency falling with band", _set_entry(["ring", "freq_hz"], 7, [460e6, 510e6, 560e6]), "ring.freq_hz"),
+    ("fifteen frequency rows", _set(["ring", "freq_hz"], [[450e6, 500e6, 550e6]] * 15), "ring.freq_hz"),
+    ("frequency row too short", _set_entry(["ring", "freq_hz"], 3, [450e6, 500e6]), "ring.freq_hz"),
+    ("frequency as one row", _set(["ring", "freq_hz"], [450e6, 500e6, 550e6]), "ring.freq_hz"),
     ("band out of range", _set(["ring", "offset_band"], 16), "ring.offset_band"),
     ("text in a table", _set_entry(["line", "in_v"], 2, "0"), "line.in_v"),
     ("table as a number", _set(["main_weight"], 1.0), "main_weight"),

@@ -17,7 +17,7 @@ def proportional(stretch=None, fine_span=0.05):
     low = [BASE * 1.03 ** band for band in range(16)]
     spans = [(stretch or {}).get(band, fine_span) for band in range(16)]
     table["ring"].update(tail_fine0_a=low, tail_fine255_a=[a * (1 + s) for a, s in zip(low, spans)],
-                         freq_current_a=[1e-6, 1e-3], freq_hz=[1e6, 1e9])
+                         freq_current_a=[1e-6, 1e-3], freq_hz=[[1e6, 1e9]] * 16)
     return parameters.load(table).ring
 
 
@@ -33,11 +33,25 @@ def test_tail_current_interpolates_in_fine():
 
 def test_frequency_follows_log_log_fit_and_end_slopes():
     table = linear_parameters()
-    table["ring"].update(freq_current_a=[100e-6, 200e-6, 400e-6], freq_hz=[400e6, 600e6, 700e6])
+    table["ring"].update(freq_current_a=[100e-6, 200e-6, 400e-6], freq_hz=[[400e6, 600e6, 700e6]] * 16)
     ring_params = parameters.load(table).ring
-    assert ring.ideal_hz(ring_params, 100e-6 * np.sqrt(2)) == pytest.approx(400e6 * np.sqrt(1.5))
-    assert ring.ideal_hz(ring_params, 50e-6) == pytest.approx(400e6 / 1.5)
-    assert ring.ideal_hz(ring_params, 800e-6) == pytest.approx(700e6 * 7 / 6)
+    assert ring.ideal_hz(ring_params, 4, 100e-6 * np.sqrt(2)) == pytest.approx(400e6 * np.sqrt(1.5))
+    assert ring.ideal_hz(ring_params, 4, 50e-6) == pytest.approx(400e6 / 1.5)
+    assert ring.ideal_hz(ring_params, 4, 800e-6) == pytest.approx(700e6 * 7 / 6)
+
+
+def test_each_band_takes_its_own_row():
+    # Capacitor bands: one tail current, band 9 runs 3% faster than band 8
+    table = linear_parameters()
+    rows = [[400e6 * 1.03 ** band, 600e6 * 1.03 ** band] for band in range(16)]
+    table["ring"].update(tail_fine0_a=[150e-6] * 16, tail_fine255_a=[160e-6] * 16,
+                         freq_current_a=[100e-6, 200e-6], freq_hz=rows)
+    ring_params = parameters.load(table).ring
+    ratio = ring.frequency_hz(ring_params, 9, 100) / ring.frequency_hz(ring_params, 8, 100)
+    assert ratio == pytest.approx(1.03, rel=1e-12)
+    assert ring.fine_for(ring_params, 9, ring.frequency_hz(ring_params, 9, 77)) == pytest.approx(77)
+    edges = ring.band_edges_hz(ring_params)
+    assert edges[15, 0] / edges[0, 0] == pytest.approx(1.03 ** 15)
 
 
 def test_supply_offset_scales_the_frequency():
@@ -94,3 +108,53 @@ def test_spare_at_both_ends_of_the_range():
 def test_codes_out_of_range_raise(band, fine):
     with pytest.raises(ValueError):
         ring.frequency_hz(proportional(), band, fine)
+
+
+# Fine step and span against the band step
+
+def banked(spans=None, unit=0.03, fine_span=0.16):
+    """Capacitor bands on one tail line: f = 1e12 Hz/A * I / (1 + unit * (15 - band))"""
+    table = linear_parameters()
+    spans = spans or {}
+    low = [BASE] * 16
+    high = [BASE * (1 + spans.get(band, fine_span)) for band in range(16)]
+    rows = [[1e6 / (1 + unit * (15 - band)), 1e9 / (1 + unit * (15 - band))] for band in range(16)]
+    table["ring"].update(tail_fine0_a=low, tail_fine255_a=high, freq_current_a=[1e-6, 1e-3], freq_hz=rows)
+    return parameters.load(table).ring
+
+
+def test_fine_step_of_a_linear_ring():
+    # Frequency proportional to current: the largest step is the first code's
+    steps = ring.fine_steps_ppm(banked())
+    assert steps.shape == (16,)
+    assert steps == pytest.approx(1e6 * 0.16 / 255)
+
+
+def test_band_step_and_span_known_answers():
+    spans = ring.fine_spans_percent(banked())
+    assert spans == pytest.approx(16.0)
+    steps = ring.band_steps_percent(banked())
+    assert steps.size == 15
+    assert steps[14] == pytest.approx(3.0)
+    assert steps[0] == pytest.approx(100 * (1 + 0.03 * 15) / (1 + 0.03 * 14) - 100)
+    excess, band = ring.span_over_step_percent(banked())
+    assert band == 14
+    assert excess == pytest.approx(13.0)
+
+
+@pytest.mark.parametrize("spans, band", [({3: 0.05, 9: 0.06}, 3), ({3: 0.06, 9: 0.05}, 9)])
+def test_span_over_step_picks_the_worst_band_in_either_order(spans, band):
+    excess, worst = ring.span_over_step_percent(banked(spans))
+    assert worst == band
+    assert excess == pytest.approx(5.0 - ring.band_steps_percent(banked(spans))[band])
+
+
+def test_fine_step_picks_the_widest_band():
+    steps = ring.fine_steps_ppm(banked({6: 0.32}))
+    assert int(np.argmax(steps)) == 6
+    assert steps[6] == pytest.approx(1e6 * 0.32 / 255)
+
+
+def test_fine_step_rejects_a_garbled_table():
+    with pytest.raises(ValueError):
+        ring.fine_steps_ppm({"ring": "garbled"})

@@ -119,16 +119,16 @@ def test_frequency_table_rejects_bad_points():
 
 
 def tail_table():
-    low = 4.2e-4 * 1.032 ** np.arange(16)
-    return np.column_stack([low, low * 1.06])
+    return np.tile([4.2e-4, 4.2e-4 * 1.16], (16, 1))
 
 
 def test_tail_at_interpolates_the_fine_code():
     print("tail at: the line between fine 0 and 255")
     table = tail_table()
+    table[3] = [4.0e-4, 4.6e-4]
     assert params.tail_at(table, 0, 0) == pytest.approx(4.2e-4)
-    assert params.tail_at(table, 15, 255) == pytest.approx(table[15, 1])
-    assert params.tail_at(table, 3, 51) == pytest.approx(table[3, 0] * (1 + 0.06 * 51 / 255))
+    assert params.tail_at(table, 15, 255) == pytest.approx(4.2e-4 * 1.16)
+    assert params.tail_at(table, 3, 51) == pytest.approx(4.0e-4 + 0.6e-4 * 51 / 255)
     with pytest.raises(ValueError):
         params.tail_at(table, 16, 0)
     with pytest.raises(ValueError):
@@ -137,52 +137,94 @@ def test_tail_at_interpolates_the_fine_code():
         params.tail_at(table[:15], 0, 0)
 
 
+def banked(current, bare, unit=0.038):
+    """Rows of a ring whose bank unit is the same at every current"""
+    return np.array([[f / (1 + unit * ring.bank_units(band)) for f in bare] for band in range(16)])
+
+
 def test_lane_codes_aim_at_the_trained_frequency():
     print("lane codes: 500 MHz plus the data offset, through the supply offset, in the central band")
     table = tail_table()
-    centre = table[5, 0] * (1 + 0.06 * 100 / 255)
+    centre = params.tail_at(table, 5, 100)
+
+    # Band 5 leaves 6 units of bank; f = 500 MHz at fine 100 of band 5, linear in current
     current = centre * np.array([0.7, 0.9, 1.1, 1.4])
-    freq = 500e6 * current / centre
-    assert params.lane_codes(table, current, freq, 0.0, data_ppm=0.0) == (5, 100)
-    # The lane runs 5000 ppm slow, so the ring must run 0.53% faster on ideal supplies; fine 123.2
-    assert params.lane_codes(table, current, freq, -5000.0, data_ppm=300.0) == (5, 123)
-    # A fast supply network and slow data move the other way; fine 76.6
-    assert params.lane_codes(table, current, freq, 5000.0, data_ppm=-300.0) == (5, 77)
+    freq = banked(current, 500e6 * (1 + 0.038 * 6) * current / centre)
+    band, fine = params.lane_codes(table, current, freq, 0.0, data_ppm=0.0)
+    found = np.interp(params.tail_at(table, band, fine), current, freq[band])
+    assert found == pytest.approx(500e6, rel=3e-4)
+
+    # The lane runs 5000 ppm slow, so the ring must run 0.53% faster on ideal supplies
+    band, fine = params.lane_codes(table, current, freq, -5000.0, data_ppm=300.0)
+    found = np.interp(params.tail_at(table, band, fine), current, freq[band])
+    assert found == pytest.approx(500e6 * 1.0003 / 0.995, rel=3e-4)
     with pytest.raises(ValueError):
         params.lane_codes(table, current * 3, freq, 0.0)
-    # Between two bands' ranges (bands 3.2% apart, fine ranges 2% wide): the nearer end of the best band
-    narrow = np.column_stack([table[:, 0], table[:, 0] * 1.02])
-    gap = table[5, 0] * 1.022
-    assert params.lane_codes(narrow, gap * np.array([0.7, 0.9, 1.1, 1.4]), 500e6 * np.array([0.7, 0.9, 1.1, 1.4]),
-                             0.0, data_ppm=0.0) == (5, 255)
-    upper = table[5, 0] * 1.030
-    assert params.lane_codes(narrow, upper * np.array([0.7, 0.9, 1.1, 1.4]), 500e6 * np.array([0.7, 0.9, 1.1, 1.4]),
-                             0.0, data_ppm=0.0) == (6, 0)
 
 
-def test_gap_codes_split_the_widest_gap():
-    print("gap codes: the widest gap in current is split, in either order")
-    measured = [(0, 0), (5, 74), (5, 76), (15, 255)]
-    for codes in (measured, measured[::-1]):
-        (band, fine), = params.gap_codes(codes, 1)
-        level = math.log(ring.current_factor(band, fine))
-        assert math.log(ring.current_factor(5, 76)) < level < math.log(ring.current_factor(15, 255))
-        middle = (math.log(ring.current_factor(5, 76)) + math.log(ring.current_factor(15, 255))) / 2
-        assert abs(level - middle) < 0.02
-    two = params.gap_codes(measured, 2)
+def test_gap_fines_split_the_widest_gap():
+    print("gap fines: the widest gap in current is split, in either order")
+    measured = [0, 74, 76, 255]
+    for fines in (measured, measured[::-1]):
+        fine, = params.gap_fines(fines, 1)
+        level = math.log(ring.current_factor(fine))
+        assert math.log(ring.current_factor(76)) < level < math.log(ring.current_factor(255))
+        middle = (math.log(ring.current_factor(76)) + math.log(ring.current_factor(255))) / 2
+        assert abs(level - middle) < 0.002
+    two = params.gap_fines(measured, 2)
     assert len(set(two)) == 2
-    assert params.gap_codes(measured, 0) == []
+    assert params.gap_fines(measured, 0) == []
     with pytest.raises(ValueError):
-        params.gap_codes([(5, 74)], 1)
+        params.gap_fines([74], 1)
 
 
-def test_nearest_codes_keep_the_fine_code_central():
-    print("nearest codes: nominal current matched, fine code off its ends")
-    band, fine = params.nearest_codes(ring.current_factor(9, 128))
-    assert ring.current_factor(band, fine) == pytest.approx(ring.current_factor(9, 128), rel=3e-4)
-    assert 64 <= fine <= 191
+def test_bank_unit_from_two_bands_at_one_current():
+    print("bank unit: the frequency ratio of two bands at one current, in either order")
+    bare = 600e6
+    for unit in (0.03, 0.045):
+        f0 = bare / (1 + unit * ring.bank_units(0))
+        f15 = bare
+        f6 = bare / (1 + unit * ring.bank_units(6))
+        assert params.bank_unit(0, f0, 15, f15) == pytest.approx(unit)
+        assert params.bank_unit(15, f15, 0, f0) == pytest.approx(unit)
+        assert params.bank_unit(6, f6, 0, f0) == pytest.approx(unit)
     with pytest.raises(ValueError):
-        params.nearest_codes(0.5)
+        params.bank_unit(0, 500e6, 0, 510e6)
+    with pytest.raises(ValueError):
+        params.bank_unit(0, 520e6, 15, 500e6)
+    with pytest.raises(ValueError):
+        params.bank_unit(0, float("nan"), 15, 500e6)
+
+
+def test_band_table_recovers_a_banked_ring():
+    print("band table: rows of a ring whose bank unit moves with current")
+    table = tail_table()
+    low, high = table[0]
+
+    # F(I) = 600 MHz (I / low)^0.27, bank unit 0.036 at fine 0 and 0.040 at fine 255
+    def unit(current):
+        return 0.036 + 0.004 * math.log(current / low) / math.log(high / low)
+
+    def freq(band, fine):
+        current = params.tail_at(table, band, fine)
+        return 600e6 * (current / low) ** 0.27 / (1 + unit(current) * ring.bank_units(band))
+
+    codes = [(0, 0), (15, 0), (0, 255), (15, 255), (7, 128), (6, 140)]
+    measured = {code: freq(*code) for code in codes}
+    current, rows, units = params.band_table(measured, table)
+    assert units == pytest.approx([0.036, 0.040])
+    assert rows.shape == (16, len(current)) == (16, 4)
+    for band, fine in [(3, 0), (9, 128), (12, 255), (6, 140)]:
+        i = params.tail_at(table, band, fine)
+        if i in current:
+            assert rows[band][list(current).index(i)] == pytest.approx(freq(band, fine), rel=1e-9)
+    assert np.all(np.diff(rows, axis=0) > 0)
+    with pytest.raises(ValueError):
+        params.band_table({k: v for k, v in measured.items() if k != (15, 0)}, table)
+    swapped = dict(measured)
+    swapped[(0, 0)], swapped[(15, 0)] = measured[(15, 0)], measured[(0, 0)]
+    with pytest.raises(ValueError):
+        params.band_table(swapped, table)
 
 
 def test_mean_frequency_of_a_sine():
@@ -197,18 +239,19 @@ def test_mean_frequency_of_a_sine():
 
 
 def test_tail_table_from_a_raw_plot():
-    print("tail table: four stages averaged, band by fine 0 and 255")
-    currents = np.repeat(4.2e-4 * 1.032 ** np.arange(16), 2) * np.tile([1.0, 1.06], 16)
+    print("tail table: four stages averaged at fine 0 and 255, the same row for every band")
+    currents = np.array([4.2e-4, 4.2e-4 * 1.16])
     plot = {f"i({ring.TAIL.format(k=k).lower()})": currents.copy() for k in range(4)}
     table = ring.tail_table(plot)
     assert table.shape == (16, 2)
     assert table[0, 0] == pytest.approx(4.2e-4)
-    assert table[15, 1] == pytest.approx(4.2e-4 * 1.032 ** 15 * 1.06)
+    assert table[15, 1] == pytest.approx(4.2e-4 * 1.16)
+    assert np.all(table == table[0])
     plot[f"i({ring.TAIL.format(k=2).lower()})"] = currents * 1.01
     with pytest.raises(ValueError):
         ring.tail_table(plot)
     with pytest.raises(ValueError):
-        ring.tail_table({k: v[:30] for k, v in plot.items()})
+        ring.tail_table({k: v[:1] for k, v in plot.items()})
     with pytest.raises(KeyError):
         ring.tail_table({})
 
@@ -285,17 +328,29 @@ def test_half_lane_deck_connects_the_clocking_half(no_kit):
     assert any(line.endswith("error_sampler") for line in lines)
     band = "vddc vssc vddc vssc"
     fine = "vssc vddc vssc vddc vssc vssc vddc vssc"
-    assert f"xbias iref {band} {fine} vbn vbp iffe ibuf vddr vssc ring_bias" in lines
+    assert f"xbias iref {fine} vbn vbp iffe ibuf iload vddr vssc ring_bias" in lines
+    assert f"xring vbn vbp {band} p0 p1 p2 p3 p4 p5 p6 p7 vddr vssc ring" in lines
+    assert "xffebias iffe fvbn fvbp iload vdda vssa ffe_bias" in lines
     data = [line for line in lines if line.startswith("vyp ")][0]
     assert "1.4225" in data and "1.3475" in data
     assert ".ic v(p0)=1.7 v(p4)=1.3" in lines
 
 
-def test_tail_deck_sweeps_bands_and_fine_ends(no_kit):
-    print("tail deck: one DC sweep of fine 0 and 255 inside the 16 bands")
+def test_frequency_deck_moves_vddr_alone(no_kit, monkeypatch):
+    print("frequency deck: vddr shifted by 5 mV, vdda and vddc at the corner's supply")
+    monkeypatch.setattr(kit, "vdd", lambda name=None: 1.8)
+    lines = ring.frequency_deck(3, 40, vddr_shift=0.005).splitlines()
+    assert "vddr vddr 0 1.805" in lines and "vddc vddc 0 1.8" in lines and "vdda vdda 0 1.8" in lines
+    lines = ring.frequency_deck(3, 40, vddr_shift=-0.005).splitlines()
+    assert "vddr vddr 0 1.795" in lines
+    assert "vddr vddr 0 1.8" in ring.frequency_deck(3, 40).splitlines()
+
+
+def test_tail_deck_sweeps_the_fine_ends(no_kit):
+    print("tail deck: one DC sweep of fine 0 and 255, the band held")
     deck = ring.tail_deck()
-    assert "dc vfine 0 255 255 vband 0 15 1" in deck
-    assert "vb0 b0 0" not in deck and "bb3 b3 0 v =" in deck and "bf7 f7 0 v =" in deck
+    assert "dc vfine 0 255 255\n" in deck and "vband" not in deck
+    assert "vb0 b0 0" in deck and "vf0 f0 0" not in deck and "bf7 f7 0 v =" in deck
 
 
 # Whole parameter set
@@ -316,8 +371,8 @@ def valid_parameters():
         "sampler": {"aperture_centre_s": 1e-10, "aperture_width_s": 4.5e-11, "offset_v": [1e-5] * 8},
         "threshold": {"codes": list(range(64)), "volts": (5.2e-3 * np.arange(64)).tolist()},
         "ring": {"tail_fine0_a": table[:, 0].tolist(), "tail_fine255_a": table[:, 1].tolist(),
-                 "freq_current_a": [table[0, 0], 5.0e-4, 5.2e-4, table[15, 1]],
-                 "freq_hz": [458e6, 500e6, 518e6, 588e6],
+                 "freq_current_a": [table[0, 0], 4.5e-4, 4.7e-4, table[15, 1]],
+                 "freq_hz": banked(None, [458e6, 500e6, 518e6, 588e6]).tolist(),
                  "supply_offset_ppm": -4612.0, "offset_band": 5, "offset_fine": 74},
     }
 
@@ -335,8 +390,10 @@ def test_check_parameters_accepts_a_whole_set():
     lambda p: p["main_weight"].pop(),
     lambda p: p["threshold"]["volts"].__setitem__(10, 0.0),
     lambda p: p["post_tap"].update(out_v=p["main_tap"]["out_v"]),
+    lambda p: p["ring"]["freq_hz"][4].reverse(),
     lambda p: p["ring"]["freq_hz"].reverse(),
-    lambda p: p["ring"].update(freq_current_a=[5.0e-4, 5.1e-4, 5.2e-4, 7.0e-4]),
+    lambda p: p["ring"]["freq_hz"].pop(),
+    lambda p: p["ring"].update(freq_current_a=[4.3e-4, 4.5e-4, 4.7e-4, 5.0e-4]),
     lambda p: p["ring"].update(offset_band=16),
     lambda p: p.update(corner="nokit"),
     lambda p: p["x0_pulse"].update(volts="garbled"),

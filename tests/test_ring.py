@@ -19,16 +19,32 @@ def test_bits_lsb_first():
         ring.bits(-1, 8)
 
 
-def test_current_factor_ladder():
-    print("current factor: band ladder and fine span")
-    assert ring.current_factor(0, 0) == 1.0
-    assert ring.current_factor(1, 0) == pytest.approx(30 / 29)
-    assert ring.current_factor(8, 0) == pytest.approx(55 / 42)
-    assert ring.current_factor(0, 255) == pytest.approx(1 + 255 * 5 / 19136)
-    steps = [ring.current_factor(b + 1, 0) / ring.current_factor(b, 0) for b in range(15)]
-    assert min(steps) > 1.03 and max(steps) < 1.04
+def test_current_factor_follows_the_fine_code_alone():
+    print("current factor: fine span, band-free")
+    assert ring.current_factor(0) == 1.0
+    assert ring.current_factor(255) == pytest.approx(1 + 255 * ring.FINE_SPAN)
+    assert ring.current_factor(100) / ring.current_factor(99) == pytest.approx(1 + ring.FINE_SPAN / (1 + 99 * ring.FINE_SPAN))
     with pytest.raises(ValueError):
-        ring.current_factor(0, 256)
+        ring.current_factor(256)
+
+
+def test_bank_units_fall_with_the_band_code():
+    print("bank units: band 0 holds the whole bank, band 15 none")
+    assert ring.bank_units(0) == sum(ring.BANK_WEIGHTS)
+    assert ring.bank_units(15) == 0
+    assert ring.bank_units(1) == sum(ring.BANK_WEIGHTS) - ring.BANK_WEIGHTS[0]
+    assert ring.bank_units(8) == sum(ring.BANK_WEIGHTS[:3])
+    assert all(ring.bank_units(b + 1) < ring.bank_units(b) for b in range(15))
+    with pytest.raises(ValueError):
+        ring.bank_units(16)
+
+
+def test_nominal_factor_of_bank_and_current():
+    print("nominal factor: current to the power alpha over the bank's load")
+    assert ring.nominal_factor(15, 0) == 1.0
+    assert ring.nominal_factor(0, 0) == pytest.approx(1 / (1 + ring.BANK_UNIT * 15))
+    assert ring.nominal_factor(15, 255, alpha=0.5) == pytest.approx((1 + 255 * ring.FINE_SPAN) ** 0.5)
+    assert ring.nominal_factor(3, 0, unit=0.1) == pytest.approx(1 / (1 + 0.1 * ring.bank_units(3)))
 
 
 def test_crossings_interpolate_both_edges():
@@ -188,21 +204,22 @@ def test_group_delay_single_pole():
         ring.group_delay(freq, response[:2])
 
 
-def fake_ring(monkeypatch, scale, alpha):
+def fake_ring(monkeypatch, scale, alpha, unit=ring.BANK_UNIT):
     calls = []
 
     def measure(folder, band, fine, corner=None):
         calls.append((band, fine))
-        return scale * ring.current_factor(band, fine) ** alpha
+        return scale * ring.current_factor(fine) ** alpha / (1 + unit * ring.bank_units(band))
 
     monkeypatch.setattr(ring, "measure_frequency", measure)
     return calls
 
 
-@pytest.mark.parametrize("scale, alpha", [(460e6, 0.43), (420e6, 0.35), (470e6, 0.63)])
-def test_find_codes_on_model_ring(monkeypatch, tmp_path, scale, alpha):
-    print(f"code search: model ring {scale / 1e6:g} MHz * I^{alpha}")
-    calls = fake_ring(monkeypatch, scale, alpha)
+@pytest.mark.parametrize("scale, alpha, unit", [(600e6, 0.27, ring.BANK_UNIT), (560e6, 0.22, 0.034),
+                                               (700e6, 0.31, 0.042), (680e6, 0.25, ring.BANK_UNIT)])
+def test_find_codes_on_model_ring(monkeypatch, tmp_path, scale, alpha, unit):
+    print(f"code search: model ring {scale / 1e6:g} MHz * I^{alpha} over a bank unit of {unit}")
+    calls = fake_ring(monkeypatch, scale, alpha, unit)
     codes = ring.find_codes(tmp_path, target=500e6)
     assert codes["runs"] == len(calls) <= 5
     assert abs(codes["freq"] / 500e6 - 1) < ring.FINE_SPAN * alpha
@@ -211,7 +228,7 @@ def test_find_codes_on_model_ring(monkeypatch, tmp_path, scale, alpha):
 
 def test_band_edges_margins(monkeypatch, tmp_path):
     print("band edges: margins keep their sign")
-    fake_ring(monkeypatch, 460e6, 0.43)
+    fake_ring(monkeypatch, 460e6 * (1 + ring.BANK_UNIT * 15), 0.27)
     edges = ring.band_edges(tmp_path)
     assert edges["f_low"] == pytest.approx(460e6)
     assert edges["margin_low_pct"] == pytest.approx(8.0)
@@ -229,3 +246,32 @@ def test_measure_frequency_falls_back_to_the_long_run(monkeypatch, tmp_path):
     stops = [float(deck.split("tran ")[1].split()[1]) for _, deck in runs]
     assert stops[0] == pytest.approx(ring.FIT_START + 6 * ring.LONGEST_PERIOD)
     assert stops[1] == pytest.approx(ring.SETTLE + 7 * ring.LONGEST_PERIOD)
+
+
+# Load conductance at each stage's own drop
+
+def test_load_conductance_known_answer():
+    print("load conductance: 2 / vdiff less the pair's gds")
+    # 1 mS of load and 50 uS of pair: each side 1 / 1.05 mS, the difference twice that
+    vdiff = 2 / 1.05e-3
+    assert ring.load_conductance(vdiff, 50e-6) == pytest.approx(1e-3)
+    assert ring.load_conductance(complex(0, vdiff), 50e-6) == pytest.approx(1e-3)
+    assert ring.load_conductance(vdiff / 2, 0.0) == pytest.approx(2.1e-3)
+
+
+@pytest.mark.parametrize("vdiff, gds", [(0.0, 1e-5), (float("nan"), 1e-5), (1000.0, -1e-6), (1000.0, 3e-3)])
+def test_load_conductance_rejects_garbled_input(vdiff, gds):
+    with pytest.raises(ValueError):
+        ring.load_conductance(vdiff, gds)
+
+
+def test_load_ratio_error_in_both_directions():
+    print("load ratio: the ring's load against the cell's over the drawn ratio, signed")
+    assert ring.load_ratio_error_pct(0.7e-3, 1.5e-3, 7 / 15) == pytest.approx(0.0)
+    assert ring.load_ratio_error_pct(0.707e-3, 1.5e-3, 7 / 15) == pytest.approx(1.0)
+    assert ring.load_ratio_error_pct(0.7e-3, 1.515e-3, 7 / 15) == pytest.approx(100 * (1 / 1.01 - 1))
+    assert ring.load_ratio_error_pct(1.0e-3, 1.0e-3, 0.5) == pytest.approx(100.0)
+    with pytest.raises(ValueError):
+        ring.load_ratio_error_pct(0.0, 1e-3)
+    with pytest.raises(ValueError):
+        ring.load_ratio_error_pct(1e-3, float("inf"))

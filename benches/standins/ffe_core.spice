@@ -1,6 +1,7 @@
 * Equaliser stand-in
-.subckt ffe_core x0p x0n y0p y0n iffe m0 m1 m2 m3 m4 q0 q1 q2 q3 q4 vdd vss
+.subckt ffe_core x0p x0n y0p y0n iffe iload m0 m1 m2 m3 m4 q0 q1 q2 q3 q4 b0 b1 b2 b3 vdd vss
 riffe iffe vss 10k
+iload_src vdd iload 5u
 bx x 0 v = v(x0p)-v(x0n)
 tline x 0 xd 0 z0=50 td=500p
 rterm xd 0 50

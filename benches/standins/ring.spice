@@ -1,6 +1,6 @@
 * Ring stand-in
-.subckt ring vbn vbp p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
-bph 0 ph i = 6.283185307*1.25e9*v(vbn)*(time > 0 ? 1 : 0)
+.subckt ring vbn vbp b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
+bph 0 ph i = 6.283185307*1.25e9*v(vbn)*(1 + 0.03*((v(b0)+2*v(b1)+4*v(b2)+8*v(b3))/v(vdd) - 8))*(time > 0 ? 1 : 0)
 cph ph 0 1
 rph ph 0 1e15
 bp0 p0 vss v = 1.4 + 0.25*sin(v(ph))

@@ -125,8 +125,9 @@ def on_grid(t, v, grid):
     return np.interp(grid, t, np.asarray(v, float))
 
 
-# ring_bias as the FFE decks place it: its tail mirrors unloaded, iffe into the FFE's bias, ibuf into the buffer
-RING_BIAS_LINE = "xrb iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 rvbn rvbp iffe ibuf vddc 0 ring_bias"
+# ring_bias as the FFE decks place it: its tail mirrors unloaded, iffe into the FFE's bias, ibuf into the buffer,
+# iload from the FFE's gain loop
+RING_BIAS_LINE = "xrb iref f0 f1 f2 f3 f4 f5 f6 f7 rvbn rvbp iffe ibuf iload vddc 0 ring_bias"
 
 
 def front_end(vdd, main, post, band, fine, with_samplers):
@@ -151,7 +152,7 @@ def front_end(vdd, main, post, band, fine, with_samplers):
         "",
         "* FFE",
         code_sources("m", main, 5, vdd) + code_sources("q", post, 5, vdd).rstrip(),
-        "xffe x0p x0n y0p y0n iffe m0 m1 m2 m3 m4 q0 q1 q2 q3 q4 vdda 0 ffe_core",
+        "xffe x0p x0n y0p y0n iffe iload m0 m1 m2 m3 m4 q0 q1 q2 q3 q4 b0 b1 b2 b3 vdda 0 ffe_core",
         "",
         "* y0 loads",
     ]
@@ -315,7 +316,7 @@ def tap_figures(folder, corner=None):
     print(f"ffe: peaking {best_db:.2f} dB at post {peaked[index]['post']}, reach {reach:.3f}", flush=True)
     return dict(main_to_post_ps=spacing * 1e12, peaking_db=best_db, peaking_code=peaked[index]["post"],
                 post_reach=reach, six_cell_gain=abs(post_alone["line"]),
-                main_gain=abs(reference), band=codes["band"], fine=codes["fine"],
+                main_gain=abs(reference), band=codes["band"], fine=codes["fine"], freq=codes["freq"],
                 samplers=with_samplers)
 
 

@@ -336,3 +336,22 @@ def peak_to_peak(t, v, t0, t1):
     inside = v[(t > t0) & (t < t1)]
     values = np.concatenate([ends, inside])
     return float(values.max() - values.min())
+
+
+def spacing_in_ui(spacing, ring_hz):
+    """Tap spacing in the ring's own UI: four UI to a ring period at quarter rate"""
+    spacing = _scalar("spacing", spacing)
+    ring_hz = _scalar("ring frequency", ring_hz)
+    if spacing <= 0 or ring_hz <= 0:
+        raise ValueError(f"spacing {spacing} s and ring frequency {ring_hz} Hz must be positive")
+    return 4 * spacing * ring_hz
+
+
+def supply_ppm_per_mv(f_low, f_high, step_mv):
+    """Magnitude of the frequency's slope against its supply, in ppm of f_low a mV"""
+    f_low = _scalar("f_low", f_low)
+    f_high = _scalar("f_high", f_high)
+    step_mv = _scalar("step", step_mv)
+    if f_low <= 0 or f_high <= 0 or step_mv <= 0:
+        raise ValueError("frequencies and the supply step must be positive")
+    return abs(f_high / f_low - 1) * 1e6 / step_mv

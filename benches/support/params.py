@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from support import clocking, cosim, ffe, kit, lane, prbs, ring, sampler, spice
+from support import clocking, cosim, ffe, kit, lane, measure, prbs, ring, sampler, spice
 
 UI = 500e-12
 
@@ -55,6 +55,9 @@ THRESHOLD_CODE = 16
 # widest gap (31 CPU seconds at tt) cuts the log-log interpolation error at band 10 from 0.18% to 0.04%.
 EXTRA_RING_RUNS = 0
 FREQUENCY_POINTS = 4
+
+# Step of the ring's own supply for its slope against vddr
+VDDR_STEP = 0.010
 
 # Data offset that the blocks bench trains the logic at, with the data fast: the logic's integrator holds the ring
 # there, so the ring's runs at the lane's codes aim at 500 MHz this far up
@@ -132,33 +135,71 @@ def frequency_table(points):
     return table[:, 0], table[:, 1]
 
 
-def nearest_codes(factor):
-    """Band and fine code whose nominal tail current is nearest factor, fine farthest from its ends"""
-    best = None
-    for band in range(ring.BANDS):
-        fine = int(round((factor / ring.current_factor(band, 0) - 1) / ring.FINE_SPAN))
-        if 0 <= fine < ring.FINES and (best is None or min(fine, ring.FINES - 1 - fine) > best[2]):
-            best = (band, fine, min(fine, ring.FINES - 1 - fine))
-    if best is None:
-        raise ValueError(f"no band and fine code give {factor:.4f} of the lowest tail current")
-    return best[0], best[1]
-
-
-def gap_codes(codes, count):
-    """Codes that split the widest gaps in nominal tail current between measured codes"""
-    levels = sorted({float(np.log(ring.current_factor(b, f))) for b, f in codes})
+def gap_fines(fines, count):
+    """Fine codes that split the widest gaps in nominal tail current between measured fine codes"""
+    levels = sorted({float(np.log(ring.current_factor(f))) for f in fines})
     if len(levels) < 2:
-        raise ValueError("gaps need two or more distinct measured codes")
+        raise ValueError("gaps need two or more distinct measured fine codes")
     chosen = []
     for _ in range(count):
         k = int(np.argmax(np.diff(levels)))
-        band, fine = nearest_codes(float(np.exp((levels[k] + levels[k + 1]) / 2)))
-        level = float(np.log(ring.current_factor(band, fine)))
+        fine = int(round((np.exp((levels[k] + levels[k + 1]) / 2) - 1) / ring.FINE_SPAN))
+        level = float(np.log(ring.current_factor(fine)))
         if level in levels:
-            raise ValueError(f"band {band} fine {fine} is measured already")
-        chosen.append((band, fine))
+            raise ValueError(f"fine {fine} is measured already")
+        chosen.append(fine)
         levels = sorted(levels + [level])
     return chosen
+
+
+def bank_unit(band_a, freq_a, band_b, freq_b):
+    """Bank unit over the rest of a node's capacitance, from two bands at one tail current
+
+    With f = F / (1 + unit * u(band)), u the bank units left on each node.
+    """
+    units_a, units_b = ring.bank_units(band_a), ring.bank_units(band_b)
+    if units_a == units_b:
+        raise ValueError(f"bands {band_a} and {band_b} leave the same bank on the node")
+    if not (np.isfinite(freq_a) and np.isfinite(freq_b)) or freq_a <= 0 or freq_b <= 0:
+        raise ValueError("frequencies must be positive and finite")
+    ratio = freq_b / freq_a
+    unit = (ratio - 1) / (units_a - ratio * units_b)
+    if not unit > 0:
+        raise ValueError(f"band {band_a} at {freq_a:.6g} Hz and band {band_b} at {freq_b:.6g} Hz give a bank unit "
+                         f"of {unit:.4g}, not positive")
+    return float(unit)
+
+
+def band_table(measured, tails):
+    """Frequency against tail current for every band, from ring runs at (band, fine) on ideal supplies
+
+    Runs at bands 0 and 15 at fine 0, and again at fine 255, give the bank's
+    unit at both ends of the tail current, taken as linear in log current
+    between them. Every run then gives a point of the ring's frequency with
+    no bank, F(I) = f (1 + unit u(band)), runs at one fine code averaged in
+    log, and each band's row is F(I) / (1 + unit u(band)). Returns the
+    currents, the rows (16 by currents) and the units at fine 0 and 255.
+    """
+    for band, fine in ((0, 0), (ring.BANDS - 1, 0), (0, ring.FINES - 1), (ring.BANDS - 1, ring.FINES - 1)):
+        if (band, fine) not in measured:
+            raise ValueError(f"the band table needs a run at band {band} fine {fine}")
+    top = ring.FINES - 1
+    units = np.array([bank_unit(0, measured[(0, 0)], ring.BANDS - 1, measured[(ring.BANDS - 1, 0)]),
+                      bank_unit(0, measured[(0, top)], ring.BANDS - 1, measured[(ring.BANDS - 1, top)])])
+    ends = np.log([tail_at(tails, 0, 0), tail_at(tails, 0, top)])
+
+    def unit_at(current):
+        return float(np.interp(np.log(current), ends, units))
+
+    points = {}
+    for (band, fine), freq in measured.items():
+        current = tail_at(tails, band, fine)
+        points.setdefault(fine, []).append(np.log(freq * (1 + unit_at(current) * ring.bank_units(band))))
+    pairs = [(tail_at(tails, 0, fine), float(np.exp(np.mean(logs)))) for fine, logs in points.items()]
+    current, bare = frequency_table(pairs)
+    rows = np.array([[f / (1 + unit_at(i) * ring.bank_units(band)) for i, f in zip(current, bare)]
+                     for band in range(ring.BANDS)])
+    return current, rows, units
 
 
 def tail_at(table, band, fine):
@@ -188,7 +229,8 @@ def lane_codes(tails, current, freq, offset, data_ppm=TRAINING_DATA_PPM):
 
     table = np.asarray(tails, dtype=float)
     table_ring = loaded.Ring(tail_fine0_a=table[:, 0], tail_fine255_a=table[:, 1],
-                             freq_current_a=np.asarray(current, dtype=float), freq_hz=np.asarray(freq, dtype=float),
+                             freq_current_a=np.asarray(current, dtype=float), freq_hz=np.asarray(freq, dtype=float)
+                             .reshape(ring.BANDS, -1),
                              supply_offset_ppm=float(offset), offset_band=0, offset_fine=0)
     target = lane.TARGET_HZ * (1 + data_ppm * 1e-6)
     band = model_ring.best_band(table_ring, target)
@@ -244,9 +286,17 @@ def check_parameters(params):
         high = sized("ring.tail_fine255_a", clock["tail_fine255_a"], 16)
         if np.any(low <= 0) or np.any(high <= low):
             raise ValueError("ring tails must be positive and rise with the fine code")
-        current, _ = frequency_table(list(zip(clock["freq_current_a"], clock["freq_hz"])))
-        if current[0] > low[0] * (1 + 1e-6) or current[-1] < high[-1] * (1 - 1e-6):
-            raise ValueError("the frequency table does not span band 0 fine 0 to band 15 fine 255")
+        rows = clock["freq_hz"]
+        if len(rows) != ring.BANDS:
+            raise ValueError(f"ring.freq_hz has {len(rows)} rows, not one a band")
+        for row in rows:
+            current, _ = frequency_table(list(zip(clock["freq_current_a"], row)))
+            if len(current) != len(row):
+                raise ValueError("a ring.freq_hz row does not match the currents")
+        if np.any(np.diff(np.asarray(rows, dtype=float), axis=0) < 0):
+            raise ValueError("ring.freq_hz falls with band")
+        if current[0] > low.min() * (1 + 1e-6) or current[-1] < high.max() * (1 - 1e-6):
+            raise ValueError("the frequency table does not span fine 0 to fine 255")
         if not np.isfinite(clock["supply_offset_ppm"]) or not 0 <= clock["offset_band"] < 16 \
                 or not 0 <= clock["offset_fine"] < 256:
             raise ValueError("the supply offset or its codes are out of range")
@@ -263,16 +313,16 @@ def run(deck, folder, name, timeout=1800):
 
 
 def tail_currents(folder):
-    """Ring stage tail current at fine 0 and 255 of every band, from one DC run of ring_bias"""
-    log("ring_bias DC run over the bands at fine 0 and 255")
+    """Ring stage tail current at fine 0 and 255, one row a band, from one DC run of ring_bias"""
+    log("ring_bias DC run at fine 0 and 255")
     _, cpu = run(ring.tail_deck(), folder, "tail")
     return ring.tail_table(spice.read_raw(Path(folder) / "tail.raw")), cpu
 
 
-def ring_frequency(folder, band, fine):
+def ring_frequency(folder, band, fine, vddr_shift=0.0):
     """One ring run on ideal supplies, as the search runs it, and its CPU seconds (a long run's too, if one decided)"""
     folder = Path(folder)
-    freq = ring.measure_frequency(folder, band, fine)
+    freq = ring.measure_frequency(folder, band, fine, vddr_shift=vddr_shift)
     cpu = sum(spice.run_cpu(folder / name) for name in ("ring", "ring_long") if (folder / f"{name}.sp").is_file())
     return freq, cpu
 
@@ -314,7 +364,7 @@ def _x0_core(vdd, codes, x0_cm, drive):
             + f"vcm xcm 0 {x0_cm:.6g}\n{drive}\nex0p x0p xcm d 0 0.5\nex0n x0n xcm d 0 -0.5\n"
             + "vmain maincode 0 0\nvpost postcode 0 0\n"
             + ring.swept_code("m", 5, "maincode", vdd) + ring.swept_code("q", 5, "postcode", vdd)
-            + "xffe x0p x0n y0p y0n iffe m0 m1 m2 m3 m4 q0 q1 q2 q3 q4 vdda 0 ffe_core\n")
+            + "xffe x0p x0n y0p y0n iffe iload m0 m1 m2 m3 m4 q0 q1 q2 q3 q4 b0 b1 b2 b3 vdda 0 ffe_core\n")
 
 
 def _codes(main, post):
@@ -434,9 +484,9 @@ def pulse_deck(codes, drive, tstop):
                                           ("band", 4, "vddc", "vssc"), ("fine", 8, "vddc", "vssc"))}
     body = ["xterm pad_p pad_n vcm vdda vssa rx_term",
             "xbuf pad_p pad_n x0p x0n ibuf vdda vssa rx_buffer",
-            f"xffe x0p x0n y0p y0n iffe {nets['main']} {nets['post']} vdda vssa ffe_core",
+            f"xffe x0p x0n y0p y0n iffe iload {nets['main']} {nets['post']} {nets['band']} vdda vssa ffe_core",
             "xfilter vddc vddr vssc supply_filter",
-            f"xbias iref {nets['band']} {nets['fine']} vbn vbp iffe ibuf vddr vssc ring_bias"]
+            f"xbias iref {nets['fine']} vbn vbp iffe ibuf iload vddr vssc ring_bias"]
     leaves = ["rx_term", "rx_buffer", "ffe_delay", "ffe_bias", "ffe_tap", "ffe_load", "ring_bias", "supply_filter"]
     # The sparse solver and a 1 TOhm shunt at every node: this deck stalled in its first nanoseconds under KLU (ss,
     # fine reference drawn short), under the sparse solver alone (tt, shorter still) and under KLU with the shunt
@@ -507,7 +557,9 @@ def measure(folder, codes, results, workers=3, bench="blocks bench"):
     measured = {(b, f): freq for b, f, freq in codes["points"]}
     measured.setdefault((0, 0), results["ring_f_low"])
     measured.setdefault((ring.BANDS - 1, ring.FINES - 1), results["ring_f_high"])
-    extra = gap_codes(list(measured), max(EXTRA_RING_RUNS, FREQUENCY_POINTS - len(measured)))
+    extra = [code for code in ((ring.BANDS - 1, 0), (0, ring.FINES - 1)) if code not in measured]
+    fines = {f for _, f in measured}
+    extra += [(ring.BANDS - 1, f) for f in gap_fines(fines, max(EXTRA_RING_RUNS, FREQUENCY_POINTS - len(fines)))]
 
     (x0_cm, y0_cm), cpu_op = operating_point(work / "op", codes)
     jobs = {"half_lane": lambda: half_lane(work / "half_lane", codes, y0_cm),
@@ -526,23 +578,34 @@ def measure(folder, codes, results, workers=3, bench="blocks bench"):
     tails = done["ring_tail"][0]
     for k, (b, f) in enumerate(extra):
         measured[(b, f)] = done[f"ring_{k + 1}"][0]
-    current, freq = frequency_table([(tail_at(tails, b, f), value) for (b, f), value in measured.items()])
+    current, freq, units = band_table(measured, tails)
     offset_search = offset_ppm(done["half_lane"][0], codes["freq"])
 
     # The ring on ideal supplies and in the half lane at the codes that training will reach, so that the
     # model holds a measured point there and the supply offset at that current
     lane_band, lane_fine = lane_codes(tails, current, freq, offset_search)
-    if (lane_band, lane_fine) == (band, fine):
-        ideal_lane, half_lane_hz, cpu_lane = codes["freq"], done["half_lane"][0], {}
-    else:
-        lane_run = dict(codes, band=lane_band, fine=lane_fine)
-        with ThreadPoolExecutor(max_workers=min(2, workers)) as pool:
+
+    # The ring's own supply 10 mV apart at those codes, for its slope against vddr
+    shifts = {"ring_vddr_low": -VDDR_STEP / 2, "ring_vddr_high": VDDR_STEP / 2}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        shifted = {name: pool.submit(ring_frequency, work / name, lane_band, lane_fine, shift)
+                   for name, shift in shifts.items()}
+        if (lane_band, lane_fine) == (band, fine):
+            ideal_lane, half_lane_hz, cpu_lane = codes["freq"], done["half_lane"][0], {}
+        else:
+            lane_run = dict(codes, band=lane_band, fine=lane_fine)
             ideal_run = pool.submit(ring_frequency, work / "ring_lane", lane_band, lane_fine)
             half_run = pool.submit(half_lane, work / "half_lane_codes", lane_run, y0_cm)
             (ideal_lane, cpu_ideal), (half_lane_hz, cpu_half) = ideal_run.result(), half_run.result()
-        cpu_lane = {"ring_lane": cpu_ideal, "half_lane_codes": cpu_half}
+            cpu_lane = {"ring_lane": cpu_ideal, "half_lane_codes": cpu_half}
+        shifted = {name: future.result() for name, future in shifted.items()}
+    cpu_lane.update({name: value[1] for name, value in shifted.items()})
+    vddr_slope = measure.supply_ppm_per_mv(shifted["ring_vddr_low"][0], shifted["ring_vddr_high"][0],
+                                           VDDR_STEP * 1e3)
+    log(f"ring against vddr at band {lane_band} fine {lane_fine}: {vddr_slope:.1f} ppm/mV")
+    if (lane_band, lane_fine) != (band, fine):
         measured[(lane_band, lane_fine)] = ideal_lane
-        current, freq = frequency_table([(tail_at(tails, b, f), value) for (b, f), value in measured.items()])
+        current, freq, units = band_table(measured, tails)
     cpu.update(cpu_lane)
     offset_lane = offset_ppm(half_lane_hz, ideal_lane)
     log(f"supply offset {offset_search:.0f} ppm at the search's band {band} fine {fine}, {offset_lane:.0f} ppm "
@@ -551,7 +614,7 @@ def measure(folder, codes, results, workers=3, bench="blocks bench"):
 
     ffe_dc = done["ffe_dc"][0]
     steps = done["ffe_step"][0]
-    runs = "".join(f", a further ring run at band {b} fine {f}" for b, f in extra)
+    runs = "".join(f", a ring run at band {b} fine {f}" for b, f in extra)
     params = {
         "source": (f"{bench} at {corner}: ring search and band-edge runs{runs}, a run at the codes for "
                    f"500 MHz {TRAINING_DATA_PPM:+.0f} ppm in the lane and a ring_bias DC run on ideal supplies; "
@@ -590,6 +653,9 @@ def measure(folder, codes, results, workers=3, bench="blocks bench"):
         "ring_lane_fine": lane_fine,
         "ring_tail_low_ua": fine0[0] * 1e6,
         "ring_tail_high_ua": fine255[-1] * 1e6,
+        "ring_vddr_ppm_per_mv": vddr_slope,
+        "ring_bank_unit_fine0": units[0],
+        "ring_bank_unit_fine255": units[1],
         "sampler_offset_uv": offset * 1e6,
     }
     figures.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})

@@ -30,11 +30,15 @@ FIT_RATIO_MAX = 0.6
 FIT_REACH_MAX = 300e-6
 
 # Frequency against tail current near 500 MHz at tt, the first guess of the search
-ALPHA = 0.43
+ALPHA = 0.27
 
-# Nominal tail current against the codes, as the mirrors in ring_bias set it
-BAND_RATIOS = (30 / 29, 46 / 43, 24 / 21, 55 / 42)
-FINE_SPAN = 5 / 19136
+# Band bank: bit k of the band code takes BANK_WEIGHTS[k] units of gate capacitance off each ring node, so band 0
+# carries the whole bank. BANK_UNIT is a unit over the rest of a node's capacitance, as drawn.
+BANK_WEIGHTS = (1, 2, 4, 8)
+BANK_UNIT = 0.038
+
+# Tail current span of one fine code, as the fine DAC in ring_bias sets it
+FINE_SPAN = 0.16 / 255
 
 # Codes kept clear of either end of the fine range by the ring search
 EDGE = 16
@@ -47,13 +51,20 @@ def bits(code, count):
     return [(code >> k) & 1 for k in range(count)]
 
 
-def current_factor(band, fine):
-    """Tail current at (band, fine) over the tail at band 0 and fine 0"""
-    factor = 1.0
-    for bit, ratio in zip(bits(band, 4), BAND_RATIOS):
-        factor *= ratio if bit else 1.0
+def bank_units(band):
+    """Units of the band bank left on each ring node at a band code"""
+    return sum(weight for weight, bit in zip(BANK_WEIGHTS, bits(band, 4)) if not bit)
+
+
+def current_factor(fine):
+    """Tail current at a fine code over the tail at fine 0"""
     bits(fine, 8)
-    return factor * (1 + FINE_SPAN * int(fine))
+    return 1 + FINE_SPAN * int(fine)
+
+
+def nominal_factor(band, fine, alpha=ALPHA, unit=BANK_UNIT):
+    """Nominal frequency at (band, fine) over that at band 15 and fine 0"""
+    return current_factor(fine) ** alpha / (1 + unit * bank_units(band))
 
 
 def _supply(corner):
@@ -88,11 +99,11 @@ def ring_netlist(band, fine, loads=True, vdd=None):
              f"iref vddc iref {IREF:g}",
              "",
              "* bias and ring",
-             "xbias iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf vddr 0 ring_bias",
-             "xring vbn vbp p0 p1 p2 p3 p4 p5 p6 p7 vddr 0 ring",
+             "xbias iref f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf iload vddr 0 ring_bias",
+             "xring vbn vbp b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 vddr 0 ring",
              "",
-             "* bias loads",
-             "xffebias iffe fvbn fvbp vdda 0 ffe_bias",
+             "* gain loop, which sets the ring's loads through iload",
+             "xffebias iffe fvbn fvbp iload vdda 0 ffe_bias",
              "xbufdiode ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16",
              ""]
     if buffers:
@@ -106,10 +117,10 @@ def ring_netlist(band, fine, loads=True, vdd=None):
     return "\n".join(lines) + "\n"
 
 
-def _ring_deck(band, fine, corner, stop, saves):
+def _ring_deck(band, fine, corner, stop, saves, vddr_shift=0.0):
     vdd = _supply(corner)
     body = ring_netlist(band, fine, True, vdd)
-    supplies = f"vddr vddr 0 {vdd:g}\nvddc vddc 0 {vdd:g}\nvdda vdda 0 {vdd:g}\n"
+    supplies = f"vddr vddr 0 {vdd + vddr_shift:.6g}\nvddc vddc 0 {vdd:g}\nvdda vdda 0 {vdd:g}\n"
     # Start from the operating point with a differential nudge; a balanced ring can sit there for many cycles
     ic = f".ic v(p0)={vdd:g} v(p4)={vdd - 0.4:g}\n"
     return (f"* ring frequency\n{_header(corner)}{body}{supplies}{ic}"
@@ -176,7 +187,7 @@ def fitted_frequency(time, wave, start=FIT_START, count=FIT_PERIODS):
     return 1 / period
 
 
-def measure_frequency(folder, band, fine, corner=None):
+def measure_frequency(folder, band, fine, corner=None, vddr_shift=0.0):
     """Ring frequency at (band, fine), in Hz
 
     The ring starts from its operating point with a small kick, and the five
@@ -189,12 +200,13 @@ def measure_frequency(folder, band, fine, corner=None):
     """
     folder = Path(folder)
     name = corner or kit.corner()
-    print(f"ring: band {band} fine {fine} at {name}", flush=True)
-    spice.run(frequency_deck(band, fine, corner), folder, "ring")
+    shifted = f", vddr {vddr_shift * 1e3:+.1f} mV" if vddr_shift else ""
+    print(f"ring: band {band} fine {fine} at {name}{shifted}", flush=True)
+    spice.run(frequency_deck(band, fine, corner, vddr_shift=vddr_shift), folder, "ring")
     freq = frequency_from_raw(folder / "ring.raw")
     if freq is None:
         print("ring: the short run's periods do not settle geometrically; a long run decides", flush=True)
-        spice.run(frequency_deck(band, fine, corner, short=False), folder, "ring_long")
+        spice.run(frequency_deck(band, fine, corner, short=False, vddr_shift=vddr_shift), folder, "ring_long")
         freq = frequency_from_raw(folder / "ring.raw", short=False)
     print(f"ring: {freq / 1e6:.3f} MHz", flush=True)
     return freq
@@ -221,11 +233,11 @@ def pick_band(freqs, target):
 def find_codes(folder, target=500e6, corner=None, runs=5):
     """Band then fine code for target, in at most `runs` ring runs
 
-    The first run sits mid band and mid fine. The nominal mirror ratios and
+    The first run sits mid band and mid fine. The nominal bank and
     f ~ I ** ALPHA give the band that centres target in its fine span and a fine
-    code. Each later run refits the scale (and ALPHA, once two runs lie 2% of
-    current apart), keeps the band while target stays EDGE codes inside its fine span and
-    otherwise moves to the band that centres it.
+    code. Each later run refits the scale (and ALPHA, once two runs in one band
+    lie 2% of current apart), keeps the band while target stays EDGE codes inside
+    its fine span and otherwise moves to the band that centres it.
     """
     folder = Path(folder)
     measured = []
@@ -234,22 +246,26 @@ def find_codes(folder, target=500e6, corner=None, runs=5):
     while True:
         freq = measure_frequency(folder / f"run{len(measured) + 1}", band, fine, corner)
         measured.append((band, fine, freq))
-        if len(measured) >= 2:
-            before = measured[-2]
-            ratio = current_factor(band, fine) / current_factor(*before[:2])
+        same = [m for m in measured[:-1] if m[0] == band]
+        if same:
+            ratio = current_factor(fine) / current_factor(same[-1][1])
             if abs(np.log(ratio)) > 0.02:
-                alpha = float(np.clip(np.log(freq / before[2]) / np.log(ratio), 0.2, 1.0))
+                alpha = float(np.clip(np.log(freq / same[-1][2]) / np.log(ratio), 0.1, 1.0))
         if abs(freq / target - 1) < 0.5 * FINE_SPAN * alpha or len(measured) >= runs:
             break
 
         # Place target on the ladder through this run
-        want = current_factor(band, fine) * (target / freq) ** (1 / alpha)
-        if len(measured) == 1 or not current_factor(band, EDGE) <= want <= current_factor(band, FINES - 1 - EDGE):
-            scale = freq / current_factor(band, fine) ** alpha
-            spans = {b: (scale * current_factor(b, 0) ** alpha,
-                         scale * current_factor(b, FINES - 1) ** alpha) for b in range(BANDS)}
+        scale = freq / nominal_factor(band, fine, alpha)
+
+        def fine_in(b):
+            want = (target / scale * (1 + BANK_UNIT * bank_units(b))) ** (1 / alpha)
+            return (want - 1) / FINE_SPAN
+
+        if len(measured) == 1 or not EDGE <= fine_in(band) <= FINES - 1 - EDGE:
+            spans = {b: (scale * nominal_factor(b, 0, alpha), scale * nominal_factor(b, FINES - 1, alpha))
+                     for b in range(BANDS)}
             band = pick_band(spans, target)
-        following = int(np.clip(round((want / current_factor(band, 0) - 1) / FINE_SPAN), 0, FINES - 1))
+        following = int(np.clip(round(fine_in(band)), 0, FINES - 1))
         if any(m[:2] == (band, following) for m in measured):
             break
         fine = following
@@ -274,7 +290,8 @@ def _bias_block(band, fine, vdd):
     return (f"vddr vddr 0 {vdd:g}\nvddc vddc 0 {vdd:g}\nvdda vdda 0 {vdd:g}\n"
             + code_sources(band, fine, vdd)
             + f"iref vddc iref {IREF:g}\n"
-            "xbias iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf vddr 0 ring_bias\n"
+            "xbias iref f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf iload vddr 0 ring_bias\n"
+            "xffebias iffe fvbn fvbp iload vdda 0 ffe_bias\n"
             "xbufdiode ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16\n")
 
 
@@ -325,12 +342,12 @@ def stage_gain(folder, band, fine, corner=None):
     folder = Path(folder)
     vdd = _supply(corner)
     print(f"ring: stage gain at band {band} fine {fine}", flush=True)
-    deck = (f"* ring stage gain\n{_header(corner)}{kit.cells(['ring_stage', 'ring_bias'])}"
+    deck = (f"* ring stage gain\n{_header(corner)}{kit.cells(['ring_stage', 'ring_bias', 'ffe_bias'])}"
             + _bias_block(band, fine, vdd)
-            + "xref cm cm cm cm vbn vbp vddr 0 ring_stage\n"
+            + "xref cm cm cm cm vbn vbp b0 b1 b2 b3 vddr 0 ring_stage\n"
             "vd d 0 0\ne1 ip cm d 0 0.5\ne2 in cm d 0 -0.5\n"
-            "xdut ip in op on vbn vbp vddr 0 ring_stage\n"
-            "xnext op on n1 n2 vbn vbp vddr 0 ring_stage\n"
+            "xdut ip in op on vbn vbp b0 b1 b2 b3 vddr 0 ring_stage\n"
+            "xnext op on n1 n2 vbn vbp b0 b1 b2 b3 vddr 0 ring_stage\n"
             f".control\nset filetype=binary\n{kit.CONTINUED_SWEEP}dc vd -0.05 0.05 0.001\nwrite gain.raw v(op) v(on)\n"
             ".endc\n.end\n")
     spice.run(deck, folder, "gain")
@@ -342,6 +359,83 @@ def stage_gain(folder, band, fine, corner=None):
     gain = slope_at_zero(vin, vout)
     print(f"ring: stage gain {gain:.3f}", flush=True)
     return gain
+
+
+# Ring stage load over the delay cell's load as drawn: 7 load segments a side against 15
+LOAD_RATIO = 7 / 15
+
+
+def load_conductance(vdiff, pair_gds):
+    """A half stage's load conductance from the differential voltage of a balanced unit current injection
+
+    One ampere into each output in opposite phase leaves the tail still, so
+    each side's node sees its load and its pair device's drain conductance.
+    """
+    vdiff = abs(complex(vdiff))
+    pair_gds = float(pair_gds)
+    if not np.isfinite(vdiff) or vdiff <= 0 or not np.isfinite(pair_gds) or pair_gds < 0:
+        raise ValueError(f"a differential response of {vdiff} V and a pair gds of {pair_gds} S make no conductance")
+    load = 2 / vdiff - pair_gds
+    if load <= 0:
+        raise ValueError(f"the pair's gds of {pair_gds} S exceeds the node's whole conductance {2 / vdiff} S")
+    return load
+
+
+def load_ratio_error_pct(ring_load, cell_load, drawn=LOAD_RATIO):
+    """Ring stage load conductance over the cell's, against the drawn ratio, in percent"""
+    if not all(np.isfinite(x) and x > 0 for x in (ring_load, cell_load, drawn)):
+        raise ValueError("load conductances and the drawn ratio must be positive and finite")
+    return 100 * (ring_load / cell_load / drawn - 1)
+
+
+def stage_loads(folder, band, fine, corner=None):
+    """Load conductance of a ring stage and of a delay cell, each at its own drop, at the bias of (band, fine)
+
+    Each stage sits at its balanced operating point (inputs at the common
+    mode of a stage closed on itself) on its own gate generator, and takes a
+    1 kHz unit current into each output in opposite phase. The pair's drain
+    conductance at the operating point is taken off.
+    """
+    from support import ffe
+
+    folder = Path(folder)
+    vdd = _supply(corner)
+    print(f"ring: load conductance of a ring stage and a delay cell at band {band} fine {fine}", flush=True)
+    text = ffe.netlist_text() if os.environ.get("SIGNOFF_NETLIST") else "".join(
+        (kit.ROOT / "circuits" / f"{name}.spice").read_text() for name in ("ring_stage", "ffe_delay"))
+    probes = {}
+    for instance, subckt in (("xrs", "ring_stage"), ("xcs", "ffe_delay")):
+        probes[instance] = [f"@m.{instance}.{name}.m{model}[gds]" if name.startswith("x") else f"@m.{instance}.{name}[gds]"
+                            for name, model in ffe.pair_devices(text, subckt)]
+    deck = (f"* stage loads\n{_header(corner)}{kit.cells(['ring_stage', 'ffe_delay', 'ring_bias', 'ffe_bias'])}"
+            + _bias_block(band, fine, vdd)
+            + "xrref rcm rcm rcm rcm vbn vbp b0 b1 b2 b3 vddr 0 ring_stage\n"
+            "xrs rcm rcm rop ron vbn vbp b0 b1 b2 b3 vddr 0 ring_stage\n"
+            "irp 0 rop dc 0 ac 1\nirn 0 ron dc 0 ac 1 180\n"
+            "xcref ccm ccm ccm ccm fvbn fvbp b0 b1 b2 b3 vdda 0 ffe_delay\n"
+            "xcs ccm ccm cop con fvbn fvbp b0 b1 b2 b3 vdda 0 ffe_delay\n"
+            "icp 0 cop dc 0 ac 1\nicn 0 con dc 0 ac 1 180\n"
+            ".control\nop\nprint v(vddr) v(rop) v(vdda) v(cop) "
+            + " ".join(p for names in probes.values() for p in names)
+            + "\nac lin 1 1k 1k\nlet ring_vdiff = mag(v(rop) - v(ron))\nlet cell_vdiff = mag(v(cop) - v(con))\n"
+            "print ring_vdiff cell_vdiff\n.endc\n.end\n")
+    spice.run(deck, folder, "loads")
+    found = spice.measures(folder / "loads.log")
+    wanted = ["ring_vdiff", "cell_vdiff", "v(rop)", "v(cop)"] + [p for names in probes.values() for p in names]
+    missing = [name for name in wanted if name.lower() not in {k.lower() for k in found}]
+    if missing:
+        raise spice.SimulationError(f"the load run printed no {', '.join(missing)}")
+    lower = {k.lower(): v for k, v in found.items()}
+    gds = {instance: float(np.mean([lower[p.lower()] for p in names])) for instance, names in probes.items()}
+    ring_load = load_conductance(lower["ring_vdiff"], gds["xrs"])
+    cell_load = load_conductance(lower["cell_vdiff"], gds["xcs"])
+    error = load_ratio_error_pct(ring_load, cell_load)
+    print(f"ring: ring load {ring_load * 1e3:.4f} mS at {vdd - lower['v(rop)']:.3f} V, cell load "
+          f"{cell_load * 1e3:.4f} mS at {vdd - lower['v(cop)']:.3f} V, {error:+.2f}% against the drawn ratio",
+          flush=True)
+    return dict(ring_load_ms=ring_load * 1e3, cell_load_ms=cell_load * 1e3,
+                ring_load_drop_v=vdd - lower["v(rop)"], cell_load_drop_v=vdd - lower["v(cop)"],
+                load_ratio_error_pct=error)
 
 
 def group_delay(freq, response):
@@ -370,23 +464,22 @@ def cell_figures(folder, band, fine, corner=None, tap=True):
     has_tap = tap and (_leaf_ready("ffe_tap") and _leaf_ready("ffe_load"))
     leaves = ["ring_bias", "ffe_bias", "ffe_delay"] + (["ffe_tap", "ffe_load"] if has_tap else [])
     bias = (_bias_block(band, fine, vdd)
-            + "xfb iffe vbnf vbpf vdda 0 ffe_bias\n"
-            + "xref cm cm cm cm vbnf vbpf vdda 0 ffe_delay\n")
+            + "xref cm cm cm cm fvbn fvbp b0 b1 b2 b3 vdda 0 ffe_delay\n")
     common = f"{_header(corner)}{kit.cells(leaves)}" + "vd d 0 0 ac 1\ne1 ip cm d 0 0.5\ne2 in cm d 0 -0.5\n"
-    chain = "".join(f"xc{k} c{k}p c{k}n c{k + 1}p c{k + 1}n vbnf vbpf vdda 0 ffe_delay\n"
+    chain = "".join(f"xc{k} c{k}p c{k}n c{k + 1}p c{k + 1}n fvbn fvbp b0 b1 b2 b3 vdda 0 ffe_delay\n"
                     for k in range(1, 7))
     body = (common
-            + "xdut ip in op on vbnf vbpf vdda 0 ffe_delay\n"
-            + "xnext op on n1p n1n vbnf vbpf vdda 0 ffe_delay\n"
-            + "xlast n1p n1n n2p n2n vbnf vbpf vdda 0 ffe_delay\n"
+            + "xdut ip in op on fvbn fvbp b0 b1 b2 b3 vdda 0 ffe_delay\n"
+            + "xnext op on n1p n1n fvbn fvbp b0 b1 b2 b3 vdda 0 ffe_delay\n"
+            + "xlast n1p n1n n2p n2n fvbn fvbp b0 b1 b2 b3 vdda 0 ffe_delay\n"
             + "ec1 c1p cm d 0 0.5\nec2 c1n cm d 0 -0.5\n" + chain
-            + "xend c7p c7n c8p c8n vbnf vbpf vdda 0 ffe_delay\n")
+            + "xend c7p c7n c8p c8n fvbn fvbp b0 b1 b2 b3 vdda 0 ffe_delay\n")
     saves = "v(op) v(on) v(c7p) v(c7n)"
     if has_tap:
-        body += ("xdut3 ip in tp tn vbnf vbpf vdda 0 ffe_delay\n"
-                 + "xtap tp tn sp sn vbnf 0 0 0 ctop ctop vdda 0 ffe_tap\n"
+        body += ("xdut3 ip in tp tn fvbn fvbp b0 b1 b2 b3 vdda 0 ffe_delay\n"
+                 + "xtap tp tn sp sn fvbn 0 0 0 ctop ctop b0 b1 b2 b3 vdda 0 ffe_tap\n"
                  + f"vctop ctop 0 {vdd:g}\n"
-                 + "xtload sp sn vbpf vdda 0 ffe_load\n")
+                 + "xtload sp sn fvbp vdda 0 ffe_load\n")
         saves += " v(tp) v(tn)"
     control = ("set filetype=binary\n"
                "dc vd -0.6 0.6 0.005\n"
@@ -396,13 +489,13 @@ def cell_figures(folder, band, fine, corner=None, tap=True):
     # The bias network's nodes stay where the operating point puts them, as the cells draw no DC current from
     # them, so the sweep holds them with sources: with ring_bias in the deck each DC point took about 70 Newton
     # iterations, and a third of them fell back on gmin stepping (ss), against 23 a point without it
-    spice.run(f"* delay cell bias\n{body}{bias}.control\nop\nprint v(vbnf) v(vbpf) v(cm)\n.endc\n.end\n",
+    spice.run(f"* delay cell bias\n{body}{bias}.control\nop\nprint v(fvbn) v(fvbp) v(cm)\n.endc\n.end\n",
               folder, "cell_bias")
     held = spice.measures(folder / "cell_bias.log")
-    missing = [n for n in ("v(vbnf)", "v(vbpf)", "v(cm)") if n not in held]
+    missing = [n for n in ("v(fvbn)", "v(fvbp)", "v(cm)") if n not in held]
     if missing:
         raise spice.SimulationError(f"the cell bias run printed no {', '.join(missing)}")
-    hold = "".join(f"vhold_{n} {n} 0 dc {held[f'v({n})']:.9g}\n" for n in ("vbnf", "vbpf", "cm"))
+    hold = "".join(f"vhold_{n} {n} 0 dc {held[f'v({n})']:.9g}\n" for n in ("fvbn", "fvbp", "cm"))
     deck = (f"* delay cell figures\n{body}vdda vdda 0 {vdd:g}\n{hold}"
             f".control\n{control}.endc\n.end\n")
     spice.run(deck, folder, "cell")
@@ -448,10 +541,14 @@ def mean_frequency(time, wave, settle):
     return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
-def frequency_deck(band, fine, corner=None, short=True):
-    """Deck of the frequency run at (band, fine): the short run for the fit, or the long one"""
+def frequency_deck(band, fine, corner=None, short=True, vddr_shift=0.0):
+    """Deck of the frequency run at (band, fine): the short run for the fit, or the long one
+
+    vddr_shift moves the ring's own supply (ring, ring_bias and its gate
+    generator) against vdda and vddc.
+    """
     stop = (FIT_START + (FIT_PERIODS + 1) * LONGEST_PERIOD) if short else SETTLE + (CYCLES + 1) * LONGEST_PERIOD
-    return _ring_deck(band, fine, corner, stop, ["v(p0)", "v(p4)"])
+    return _ring_deck(band, fine, corner, stop, ["v(p0)", "v(p4)"], vddr_shift)
 
 
 def frequency_from_raw(path, short=True):
@@ -489,7 +586,7 @@ def swept_code(prefix, count, node, vdd):
 
 
 def tail_deck(corner=None):
-    """ring_bias on ideal supplies, loaded as in the frequency run, swept over band and fine 0 and 255
+    """ring_bias on ideal supplies, loaded as in the frequency run, at fine 0 and 255
 
     The ring sits at its balanced operating point, so each stage's tail
     carries the current that the codes set.
@@ -499,27 +596,28 @@ def tail_deck(corner=None):
     fixed = code_sources(0, 0, vdd).rstrip()
     if fixed not in body:
         raise ValueError("the ring netlist's code sources have changed")
-    body = body.replace(fixed, "vband band 0 0\nvfine fine 0 0\n" + swept_code("b", 4, "band", vdd)
-                        + swept_code("f", 8, "fine", vdd).rstrip())
+    fixed_fine = "\n".join(line for line in fixed.splitlines() if line.startswith("vf"))
+    body = body.replace(fixed_fine, "vfine fine 0 0\n" + swept_code("f", 8, "fine", vdd).rstrip())
     probes = " ".join(TAIL.format(k=k) for k in range(4))
     return (f"* ring tail current\n{_header(corner)}{body}"
             f"vddr vddr 0 {vdd:g}\nvddc vddc 0 {vdd:g}\nvdda vdda 0 {vdd:g}\n"
-            f".control\nset filetype=binary\nsave {probes}\ndc vfine 0 {FINES - 1} {FINES - 1} vband 0 {BANDS - 1} 1\n"
+            f".control\nset filetype=binary\nsave {probes}\ndc vfine 0 {FINES - 1} {FINES - 1}\n"
             f"write tail.raw {probes}\n.endc\n.end\n")
 
 
 def tail_table(plot):
     """Tail current at fine 0 and 255 for each band, from the raw file of tail_deck
 
-    The four stages must agree within 0.1%, as they carry one bias.
+    The four stages must agree within 0.1%, as they carry one bias. The band
+    switches capacitance only, so every band's row holds the same currents.
     """
     stages = []
     for k in range(4):
         name = TAIL.format(k=k).lower()
         stages.append(spice.wave(plot, f"i({name})" if f"i({name})" in plot else name))
     table = np.array(stages)
-    if table.shape != (4, 2 * BANDS) or not np.all(np.isfinite(table)) or np.any(table <= 0):
-        raise ValueError(f"the tail run holds {table.shape} currents, not four stages at {2 * BANDS} codes")
+    if table.shape != (4, 2) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError(f"the tail run holds {table.shape} currents, not four stages at fine 0 and 255")
     if np.any(np.ptp(table, axis=0) > 1e-3 * table.mean(axis=0)):
         raise ValueError("the four ring stages carry different tail currents")
-    return table.mean(axis=0).reshape(BANDS, 2)
+    return np.tile(table.mean(axis=0), (BANDS, 1))

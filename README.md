@@ -197,9 +197,15 @@ pulse, one pulse a bit. The main branch is the main tap's measured DC transfer o
 main path's step response, the post branch the post path's DC transfer from x0 through its own step
 response, each scaled by the tap's measured weight at its code, and y0 is their sum. The step
 responses are taken with the samplers firing, because a firing StrongARM loads y0 more than an idle
-one. The ring's tail current comes from a DC run of ring_bias at every band, its frequency against
-tail current from ring runs on ideal supplies, and its offset in the lane's own supply network from
-a run of the clocking half of the lane with PRBS7 at the samplers. The ring and the half lane are
+one. The band code switches gate capacitance in every ring stage and delay cell and the fine code
+trims the tail current, so the model holds the tail current at fine 0 and 255 from a DC run of
+ring_bias and, for every band, the frequency against tail current. Ring runs on ideal supplies at
+bands 0 and 15, at fine 0 and again at fine 255, give the bank's unit against the rest of a node's
+capacitance at both ends of the current; every ring run (the search's, the band edges' and those
+splitting the widest gaps in current) then gives a point of the ring's frequency with no bank, and
+each band's row is that frequency over one plus the unit times the band's bank. The ring's offset
+in the lane's own supply network comes from a run of the clocking half of the lane with PRBS7 at
+the samplers. The ring and the half lane are
 run again at the codes where that first model puts the trained ring (500 MHz +300 ppm in the lane),
 so that the model holds a measured point and the supply offset where the logic settles. Each word the ring's codes
 advance the sampling phase against the data, which carries a frequency offset and seeded random and
