@@ -42,7 +42,7 @@ Ports
      - register port on ref_clk
    * - main_code, post_code
      - 5, 5
-     - tap codes (reset 24 and 8)
+     - tap codes (reset 24 and 13)
    * - band, fine
      - 4, 8
      - ring codes (reset 0 and 128)
@@ -219,17 +219,31 @@ taken while the loop was held never counts.
 Adaptation
 ----------
 
-The adaptation uses only the samples whose data bit is 1, because the error sampler compares y0
-with the positive threshold. For such a sample the error sign e is +1 when the error bit is set and
--1 otherwise. The threshold is moved by e, so it tracks the level of the ones. The post tap, whose
-sign is fixed negative, is moved by e times the sign of the previous data bit, and only on samples
-whose two previous bits are equal, so a larger code subtracts more of them. The post path's six
-cell poles spread the post tap's pulse over the first and second post-cursors, so the tap cancels
-their sum: on the tt model, cancelling the first post-cursor alone settled six codes past the
-largest eye (post 18 against 12, 112 against 156 mV). Each of the two has its own accumulator of
-these signs, and its
-code steps by one when the accumulator reaches plus or minus ACCUMULATOR_LIMIT, which then clears.
-The post code stays within 0 to 31 and the threshold within 0 to 63.
+The adaptation maximises the sampling margin, the smallest of the ones and the negated zeros at
+the data samplers' instants. The error sampler compares y0 with the positive threshold, so only the
+samples whose data bit is 1 are used, and the zeros follow from the symmetry of the differential
+path.
+
+The threshold tracks the lower edge of the ones by sign-sign LMS with unequal weights. Each one
+above the threshold adds 1 to its accumulator and each one below it subtracts THRESHOLD_WEIGHT, so
+the threshold settles where one in THRESHOLD_WEIGHT + 1 of the ones falls below it. Its code then reads the
+eye's lower edge in DAC steps.
+
+Only the ones below the threshold vote on the post tap. A vote is +1 (a larger code) when at most
+one of the three previous data bits is 1, and -1 otherwise. The majority of the three previous bits
+gives the sign of the post tap's share of the sample, because the six cell poles of the post path
+spread the tap's pulse over the first two post-cursors and a long channel adds a third. A larger
+code raises a low one that follows zeros and lowers a low one that follows ones. The post code
+therefore settles where the lowest ones of the two kinds are equal, which is the largest margin
+within one code.
+
+Each accumulator steps its code by one when it reaches plus or minus its limit (POST_LIMIT and
+THRESHOLD_LIMIT) and then clears. The post code stays within 0 to 31 and the threshold within 1 to
+63, so the threshold stays positive.
+
+The post code resets to 13, at which the model's eye is open from 8 to 23 dB of channel loss at
+1 GHz (143 mV of margin at 8 dB and 14 mV at 23 dB), so that lock holds before the adaptation has
+run. The threshold resets to 16.
 
 A run takes ADAPT_WORDS words. Over its last CHECK_WORDS words the post code must move by at most
 one code (the largest minus the smallest code seen). A run that passes the check sets done, and the
@@ -344,12 +358,12 @@ at most about 12 reference cycles old.
      - POST_ACCUMULATOR
      - clk125
      - read, write
-     - [7:0] post tap sign accumulator, two's complement
+     - [7:0] post tap vote accumulator, two's complement
    * - 0x0A
      - THR_ACCUMULATOR
      - clk125
      - read, write
-     - [7:0] threshold sign accumulator, two's complement
+     - [7:0] threshold vote accumulator, two's complement
    * - 0x0B
      - ADAPT_WORDS
      - clk125
@@ -446,9 +460,13 @@ The time-outs were sized from model runs of the worst cases with margin.
    * - MISS_LIMIT
      - 2
      - failing mission windows in a row that count as lost lock
-   * - ACCUMULATOR_LIMIT
-     - 64
-     - net signs for one step of the post or threshold code
+   * - POST_LIMIT
+     - 8
+     - net votes of low ones for one step of the post code
+   * - THRESHOLD_WEIGHT, THRESHOLD_LIMIT
+     - 16, 64
+     - weight of a one below the threshold against a one above it, and the accumulator's limit for
+       one step of the threshold code. Both limits must not exceed 127.
    * - ADAPT_WORDS, CHECK_WORDS
      - 3072, 1024
      - words in an adaptation run, and in its final check window

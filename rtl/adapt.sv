@@ -2,11 +2,13 @@
 `timescale 1ns/1ps
 
 module adapt #(
-  parameter int ACCUMULATOR_LIMIT = 64,
-  parameter int RUN_WORDS         = 3072,
-  parameter int CHECK_WORDS       = 1024,
-  parameter int LATENCY_WORDS     = 3,
-  parameter int SETTLE_WORDS      = 256
+  parameter int POST_LIMIT       = 8,
+  parameter int THRESHOLD_WEIGHT = 16,
+  parameter int THRESHOLD_LIMIT  = 64,
+  parameter int RUN_WORDS        = 3072,
+  parameter int CHECK_WORDS      = 1024,
+  parameter int LATENCY_WORDS    = 3,
+  parameter int SETTLE_WORDS     = 256
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -32,18 +34,26 @@ module adapt #(
   output logic        done
 );
 
-  localparam logic signed [7:0] LIMIT      = 8'(ACCUMULATOR_LIMIT);
+  localparam logic signed [8:0] LIMIT      = 9'(POST_LIMIT);
+  localparam logic signed [8:0] THR_LIMIT  = 9'(THRESHOLD_LIMIT);
+  localparam logic signed [8:0] WEIGHT     = 9'(THRESHOLD_WEIGHT);
+  localparam logic [4:0]        POST_RESET = 5'd13;
+  localparam logic [5:0]        THR_RESET  = 6'd16;
+  localparam logic [5:0]        THR_FLOOR  = 6'd1;
   localparam logic [15:0]       RUN_LAST   = 16'(RUN_WORDS);
   localparam logic [15:0]       CHECK_FROM = 16'(RUN_WORDS - CHECK_WORDS);
   localparam logic [15:0]       CHECK_LAST = 16'(CHECK_WORDS);
   localparam logic [11:0]       WAIT_WORDS = 12'(LATENCY_WORDS + SETTLE_WORDS);
 
-  logic [1:0]        last_data;
-  logic [17:0]       bits;
-  logic signed [7:0] post_vote;
-  logic signed [7:0] thr_vote;
-  logic signed [7:0] post_sum;
-  logic signed [7:0] thr_sum;
+  logic [2:0]        last_data;
+  logic [18:0]       bits;
+  logic [3:0]        ones;
+  logic [3:0]        above;
+  logic [3:0]        below;
+  logic signed [8:0] thr_vote;
+  logic signed [8:0] post_vote;
+  logic signed [8:0] post_sum;
+  logic signed [8:0] thr_sum;
   logic [4:0]        post_next;
   logic [5:0]        thr_next;
   logic [7:0]        post_accumulator_next;
@@ -57,30 +67,43 @@ module adapt #(
   logic [4:0]        low;
   logic [4:0]        high;
 
-  // Vote on the samples whose data bit is one
-  // The post path's six cell poles spread the post tap's pulse over the first two post-cursors,
-  // so the post vote takes only samples whose two earlier bits agree and cancels their sum;
-  // cancelling the first alone overshoots the largest eye by several codes.
+  function automatic logic majority(input logic a, input logic b, input logic c);
+    return (a && b) || (a && c) || (b && c);
+  endfunction
+
+  // Judge the error samples whose data bit is one
+  // A one below the threshold weighs THRESHOLD_WEIGHT against one above it, so the threshold
+  // settles at the lower edge of the ones, where one in THRESHOLD_WEIGHT + 1 falls below it. Only
+  // those low ones vote on the post tap, which then maximises the smallest one instead of
+  // cancelling the mean post-cursor.
   always_comb begin
     bits      = {data_word, last_data};
-    post_vote = '0;
     thr_vote  = '0;
-    for (int k = 0; k < 4; k++)
-      if (bits[4*k+2]) begin
-        thr_vote = thr_vote + (err_word[k] ? 8'sd1 : -8'sd1);
-        if (bits[4*k+1] == bits[4*k])
-          post_vote = post_vote + ((err_word[k] == bits[4*k+1]) ? 8'sd1 : -8'sd1);
-      end
+    post_vote = '0;
+    for (int k = 0; k < 4; k++) begin
+      ones[k]  = bits[4*k+3];
+      above[k] = ones[k] && err_word[k];
+      below[k] = ones[k] && !err_word[k];
+      if (above[k])
+        thr_vote = thr_vote + 9'sd1;
+      if (below[k])
+        thr_vote = thr_vote - WEIGHT;
+
+      // Vote against the majority of the three earlier bits, the sign of the post tap's share of
+      // this sample, so that a larger code raises a low one that follows zeros
+      if (below[k])
+        post_vote = post_vote + (majority(bits[4*k+2], bits[4*k+1], bits[4*k]) ? -9'sd1 : 9'sd1);
+    end
   end
 
-  // Step a code only after a net run of agreeing signs
+  // Step a code only after a net run of votes
   always_comb begin
-    post_sum              = signed'(post_accumulator) + post_vote;
-    thr_sum               = signed'(thr_accumulator) + thr_vote;
+    post_sum              = 9'(signed'(post_accumulator)) + post_vote;
+    thr_sum               = 9'(signed'(thr_accumulator)) + thr_vote;
     post_next             = post_code;
     thr_next              = thr_code;
-    post_accumulator_next = post_sum;
-    thr_accumulator_next  = thr_sum;
+    post_accumulator_next = 8'(post_sum);
+    thr_accumulator_next  = 8'(thr_sum);
     if (post_sum >= LIMIT) begin
       post_accumulator_next = '0;
       if (post_code != 5'd31)
@@ -90,13 +113,13 @@ module adapt #(
       if (post_code != 5'd0)
         post_next = post_code - 5'd1;
     end
-    if (thr_sum >= LIMIT) begin
+    if (thr_sum >= THR_LIMIT) begin
       thr_accumulator_next = '0;
       if (thr_code != 6'd63)
         thr_next = thr_code + 6'd1;
-    end else if (thr_sum <= -LIMIT) begin
+    end else if (thr_sum <= -THR_LIMIT) begin
       thr_accumulator_next = '0;
-      if (thr_code != 6'd0)
+      if (thr_code > THR_FLOOR)
         thr_next = thr_code - 6'd1;
     end
   end
@@ -111,16 +134,16 @@ module adapt #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      last_data <= 2'b00;
+      last_data <= 3'b000;
     else
-      last_data <= data_word[15:14];
+      last_data <= data_word[15:13];
 
   // Tap and threshold codes
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       main_code        <= 5'd24;
-      post_code        <= 5'd8;
-      thr_code         <= 6'd16;
+      post_code        <= POST_RESET;
+      thr_code         <= THR_RESET;
       post_accumulator <= '0;
       thr_accumulator  <= '0;
     end else begin

@@ -18,7 +18,9 @@ module tautap_logic #(
   parameter int LATENCY_WORDS     = 3,
   parameter int SETTLE_WORDS      = 256,
   parameter int MISS_LIMIT        = 2,
-  parameter int ACCUMULATOR_LIMIT = 64,
+  parameter int POST_LIMIT        = 8,
+  parameter int THRESHOLD_WEIGHT  = 16,
+  parameter int THRESHOLD_LIMIT   = 64,
   parameter int ADAPT_WORDS       = 3072,
   parameter int CHECK_WORDS       = 1024,
   parameter int ACQUIRE_TIMEOUT   = 25000,
@@ -270,7 +272,9 @@ module tautap_logic #(
   );
 
   adapt #(
-    .ACCUMULATOR_LIMIT (ACCUMULATOR_LIMIT),
+    .POST_LIMIT        (POST_LIMIT),
+    .THRESHOLD_WEIGHT  (THRESHOLD_WEIGHT),
+    .THRESHOLD_LIMIT   (THRESHOLD_LIMIT),
     .RUN_WORDS         (ADAPT_WORDS),
     .CHECK_WORDS       (CHECK_WORDS),
     .LATENCY_WORDS     (LATENCY_WORDS),

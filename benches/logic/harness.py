@@ -13,7 +13,7 @@ import model.parameters
 REF_PERIOD_NS = 8
 WORD_CLOCK_LAG_S = 0.1e-9
 STATES = {0: "reset", 1: "acquire", 2: "lock", 3: "adapt", 4: "mission", 5: "fail", 6: "hold"}
-RESET_CODES = dict(main=24, post=8, band=8, fine=128, thr=16)
+RESET_CODES = dict(main=24, post=13, band=8, fine=128, thr=16)
 CODE_PORTS = dict(main="main_code", post="post_code", band="band", fine="fine", thr="thr")
 HALF_WEIGHTS = 1 << np.arange(8)
 

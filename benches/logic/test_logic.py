@@ -9,7 +9,8 @@ import numpy as np
 from cocotb.triggers import Timer
 
 import harness as bench
-from model import eye, parameters, ring
+from model import adapt, parameters, ring
+from support import training
 
 ONE_COUNT_PPM = 1e6 / 2048
 QUARTER_RANGE = 64
@@ -18,6 +19,8 @@ WINDOW_WORDS = 1024
 HOLD_WORDS = 2000
 LIMIT_S = 600e-6
 BAND_WINDOW_S = 2e-6
+
+CHANNELS_DB = (8.0, 11.0, 17.0, 20.0, 23.0)
 
 
 def table():
@@ -71,7 +74,7 @@ class Case:
         assert not self.failures, "; ".join(self.failures)
 
 
-async def start(case, scale=1.0, reset_ns=100, **options):
+async def start(case, scale=1.0, reset_ns=100, params=None, **options):
     """Reset the logic with the ring and the reference running"""
     dut = case.dut
     dut.rst_n.value = 0
@@ -79,7 +82,7 @@ async def start(case, scale=1.0, reset_ns=100, **options):
     dut.reg_write.value = 0
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
-    link = bench.Harness(dut, table(), **options)
+    link = bench.Harness(dut, params or table(), **options)
     if scale != 1.0:
         link.retune(scale)
         link.link, link.pending_link = link.pending_link, None
@@ -272,15 +275,27 @@ async def handover_m1277(dut):
 
 # Lock, adaptation and mission
 
-def best_post(link, main):
-    response = link.link.response
-    heights = [eye.pattern_eye(response.wave(main, post))["height"] for post in range(32)]
-    return int(np.argmax(heights)), heights
+def post_figures(case, params, codes):
+    """Trained post code against the model's sweep, into the case's figures"""
+    found = adapt.post_code_error(params, codes)
+    strict = adapt.post_code_error(params, codes, tolerance_v=0.0)
+    margins = found["margins_v"]
+    best, trained = found["best_post"], found["trained_post"]
+    low, high = max(0, min(best, trained) - 3), min(len(margins), max(best, trained) + 4)
+    case.say(f"model margin by post code {low} to {high - 1}: "
+             + " ".join(f"{1e3 * margins[code]:.1f}" for code in range(low, high)) + " mV")
+    case.figures.update(post=trained, best_post=strict["best_post"],
+                        post_code_error=strict["post_code_error"],
+                        post_code_error_within_1mv=found["post_code_error"],
+                        margin_mv=round(1e3 * found["trained_margin_v"], 1),
+                        best_margin_mv=round(1e3 * strict["best_margin_v"], 1),
+                        margin_loss_pct=round(strict["loss_pct"], 1))
+    return found
 
 
-async def train_case(case, data_ppm, seed=1, scale=1.0):
+async def train_case(case, data_ppm, seed=1, scale=1.0, params=None):
     """Reset to mission, checking each step on the way"""
-    link = await start(case, scale, data_ppm=data_ppm, seed=seed)
+    link = await start(case, scale, params=params, data_ppm=data_ppm, seed=seed)
     marks = {}
     posts = []
     thresholds = []
@@ -320,14 +335,13 @@ async def lock_adapt_mission(dut):
             tail = thresholds[-WINDOW_WORDS:]
             spread = max(tail) - min(tail)
             case.check(spread <= 2, f"threshold code settled ({min(tail)} to {max(tail)})")
-            best, heights = best_post(link, link.codes["main"])
-            final = link.codes["post"]
-            case.figures.update(post=final, best_post=best, thr=link.codes["thr"],
-                                eye_mv=round(1e3 * heights[final], 1),
-                                best_eye_mv=round(1e3 * heights[best], 1))
-            case.check(abs(final - best) < abs(posts[0] - best) or final == best,
-                       f"post moved from {posts[0]} to {final} toward {best}, the largest eye "
-                       f"({1e3 * heights[final]:.1f} of {1e3 * heights[best]:.1f} mV)")
+            case.figures["thr"] = link.codes["thr"]
+            found = post_figures(case, link.link.params, link.codes)
+            case.check(abs(found["post_code_error"]) <= 1,
+                       f"post {found['trained_post']} against {found['best_post']}, the largest model "
+                       f"margin within {1e3 * adapt.MARGIN_TOLERANCE_V:g} mV "
+                       f"({1e3 * found['trained_margin_v']:.1f} of "
+                       f"{1e3 * found['best_margin_v']:.1f} mV)")
 
             # Check the data in mission
             if link.state == 4:
@@ -345,6 +359,55 @@ async def lock_adapt_mission(dut):
             case.check(False, "adaptation ran and mission was reached")
     finally:
         case.finish()
+
+
+# Channels other than the specification's
+
+async def channel_case(dut, name, loss_db):
+    case = Case(dut, name)
+    try:
+        params = training.rescaled_channel(table(), loss_db)
+        length = training.stripline_length(loss_db)
+        reset = adapt.post_code_error(params, dict(main=bench.RESET_CODES["main"],
+                                                   post=bench.RESET_CODES["post"]))
+        case.say(f"stripline of {length:.3f} m, {loss_db:g} dB at 1 GHz: model margin "
+                 f"{1e3 * reset['trained_margin_v']:.1f} mV at the reset post code "
+                 f"{reset['trained_post']}, largest {1e3 * reset['best_margin_v']:.1f} mV at post "
+                 f"{reset['best_post']}")
+        case.figures.update(loss_db=loss_db, reset_margin_mv=round(1e3 * reset["trained_margin_v"], 1))
+        link, marks, posts, _ = await train_case(case, 300.0, params=params)
+        if link.state == 4 and posts:
+            tail = posts[-WINDOW_WORDS:]
+            case.check(max(tail) - min(tail) <= 1, f"post code settled ({min(tail)} to {max(tail)} "
+                                                   f"over the last {len(tail)} adapt words)")
+            case.figures["thr"] = link.codes["thr"]
+            found = post_figures(case, params, link.codes)
+            case.check(abs(found["post_code_error"]) <= 1,
+                       f"post {found['trained_post']} against {found['best_post']}, the largest model "
+                       f"margin within {1e3 * adapt.MARGIN_TOLERANCE_V:g} mV "
+                       f"({1e3 * found['trained_margin_v']:.1f} of "
+                       f"{1e3 * found['best_margin_v']:.1f} mV)")
+
+            # Check the data in mission
+            errors = link.bit_errors
+            await link.run_for(WINDOW_WORDS * 4 / link.ring_hz)
+            case.figures["mission_bit_errors"] = link.bit_errors - errors
+            case.check(link.state == 4 and link.bit_errors == errors,
+                       f"{WINDOW_WORDS} words in mission with {link.bit_errors - errors} bit errors "
+                       f"(state {link.state})")
+    finally:
+        case.finish()
+
+
+def _channel_test(name, loss_db):
+    async def run(dut):
+        await channel_case(dut, name, loss_db)
+    return cocotb.test(name=name)(run)
+
+
+for _loss in CHANNELS_DB:
+    _name = f"channel_{_loss:g}db".replace(".", "_")
+    globals()[_name] = _channel_test(_name, _loss)
 
 
 # Hold

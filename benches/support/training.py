@@ -10,6 +10,7 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import cocotb
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 BENCHES = ROOT / "benches"
@@ -20,6 +21,12 @@ WANDER_WORDS = 2600
 JTOL_AMPLITUDES_UIPP = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.7, 1.0)
 JTOL_WORDS = 2000
 JTOL_HZ = 1e6
+
+# Channel rescaling: FFT record, band kept, and the span over which the pulse's last level is held
+RESCALE_POINTS = 8192
+RESCALE_PASS_HZ = 6e9
+RESCALE_STOP_HZ = 9e9
+RESCALE_HOLD_S = 24e-9
 
 for _path in (ROOT, BENCHES, LOGIC):
     if str(_path) not in sys.path:
@@ -281,6 +288,75 @@ async def train_data_m300(dut):
     data_ppm = float(os.environ.get("TAUTAP_DATA_PPM", "300"))
     seed = int(os.environ.get("TAUTAP_SEED", "1"))
     await _trained_case(dut, "train_data_m300", -abs(data_ppm), seed, None)
+
+
+# Channels other than the specification's
+
+def stripline_length(loss_db, frequency_hz=1e9):
+    """Length in metres of the board stripline that loses loss_db at frequency_hz"""
+    from support import channel
+
+    base = channel.parameters()
+    loss = float(loss_db)
+    if not np.isfinite(loss) or loss <= 0:
+        raise ValueError(f"loss_db {loss_db!r} must be positive")
+    low, high = 0.01, 10.0
+    if not channel.loss_db(frequency_hz, dict(base, length=low)) < loss < \
+            channel.loss_db(frequency_hz, dict(base, length=high)):
+        raise ValueError(f"no stripline length gives {loss:g} dB at {frequency_hz / 1e9:g} GHz")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if channel.loss_db(frequency_hz, dict(base, length=middle)) < loss:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def rescaled_channel(table, loss_db):
+    """Model parameters with the x0 pulse of a stripline scaled to lose loss_db at 1 GHz
+
+    The recorded pulse is filtered by the ratio of the two lines' S21 (pads
+    included), less the difference of their bulk delays, so the front end
+    and everything after it stay as recorded.
+    """
+    from support import channel
+
+    if not isinstance(table, dict) or "x0_pulse" not in table:
+        raise ValueError("rescaled_channel needs the parameter dictionary")
+    base = channel.parameters()
+    length = stripline_length(loss_db)
+    pulse = np.asarray(table["x0_pulse"]["volts"], dtype=float)
+    dt = float(table["x0_pulse"]["dt_s"])
+    if RESCALE_POINTS * dt < pulse.size * dt + RESCALE_HOLD_S + 16e-9:
+        raise ValueError("the x0 pulse is too long for the rescaling record")
+
+    # Hold the pulse's last level, then ramp it out, so that its cut end does not ring
+    hold = int(round(RESCALE_HOLD_S / dt))
+    record = np.zeros(RESCALE_POINTS)
+    record[:pulse.size] = pulse
+    record[pulse.size:pulse.size + hold] = pulse[-1] * np.linspace(1.0, 0.0, hold)
+
+    # Filter by the S21 ratio with the bulk delay taken out
+    freqs = np.fft.rfftfreq(RESCALE_POINTS, dt)
+    kept = freqs <= RESCALE_STOP_HZ
+    ratio = np.zeros(freqs.size, dtype=complex)
+    scaled = channel.network(freqs[kept], dict(base, length=length)).s[:, 1, 0]
+    recorded = channel.network(freqs[kept], base).s[:, 1, 0]
+    delay = (length - base["length"]) * np.sqrt(base["l"] * base["c"])
+    ratio[kept] = scaled / recorded * np.exp(2j * np.pi * freqs[kept] * delay)
+
+    # Roll the ratio off above the front end's band, because for a shorter line it grows with
+    # frequency and would lift the recorded pulse's numerical noise
+    fall = np.clip((freqs - RESCALE_PASS_HZ) / (RESCALE_STOP_HZ - RESCALE_PASS_HZ), 0.0, 1.0)
+    ratio *= 0.5 * (1 + np.cos(np.pi * fall))
+    volts = np.fft.irfft(np.fft.rfft(record) * ratio, RESCALE_POINTS)[:pulse.size]
+
+    result = json.loads(json.dumps(table))
+    result["x0_pulse"]["volts"] = volts.tolist()
+    result["source"] = (f"{table.get('source', 'model parameters')}; x0 pulse rescaled to a stripline of "
+                        f"{length:.3f} m ({float(loss_db):g} dB at 1 GHz)")
+    return result
 
 
 # Entry for the blocks bench
