@@ -28,7 +28,7 @@ def scaled_parameters(params, scale):
         table = copy.deepcopy(params)
     else:
         raise HarnessError("scaled_parameters needs the parameter dictionary")
-    table["ring"]["freq_hz"] = [f * scale for f in table["ring"]["freq_hz"]]
+    table["ring"]["freq_hz"] = [[f * scale for f in row] for row in table["ring"]["freq_hz"]]
     return model.parameters.load(table)
 
 
