@@ -92,6 +92,13 @@ def blocks(folder):
                  "wander_uipp", "jtol_1mhz_uipp", "fine_distance"):
         results[name] = trained[name]
     results.update({f"trained_{k}": v for k, v in trained["codes"].items()})
+
+    # Trained post code against the model's largest margin
+    from model import adapt
+
+    post = adapt.post_code_error(parameters, trained["codes"])
+    results.update(post_code_error=post["post_code_error"], post_code_best=post["best_post"],
+                   post_margin_loss_pct=post["loss_pct"])
     results["training_cpu_s"] = trained["cpu_seconds"]
     results["blocks_cpu_s"] = cpu_seconds() - started
     log(f"blocks: {results['blocks_cpu_s']:.0f} CPU seconds with training")

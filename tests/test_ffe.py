@@ -10,6 +10,8 @@ xt0 t0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 xm1 outn inp ss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 xm2 outp inn ss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 xpi0 cb0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+xc0p k0 inp k0 vss sky130_fd_pr__nfet_01v8 w=0.473 l=1 nf=1
+xcfn vss inn vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=4 nf=1
 .ends ffe_tap
 .subckt other inp inn out vdd vss
 xq out inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -123,6 +125,7 @@ def test_bandwidth_rejects_a_flat_or_garbled_sweep():
 
 
 def test_pair_devices_finds_the_input_gates_of_one_subcircuit():
+    # The bank and node gate capacitors on inp and inn are not pair devices
     found = ffe.pair_devices(TAP_TEXT, "ffe_tap")
     assert found == [("xm1", "sky130_fd_pr__nfet_01v8"), ("xm2", "sky130_fd_pr__nfet_01v8")]
     assert ffe.pair_devices(TAP_TEXT, "other") == [("xq", "sky130_fd_pr__nfet_01v8")]

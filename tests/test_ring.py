@@ -42,7 +42,7 @@ def test_bank_units_fall_with_the_band_code():
 def test_nominal_factor_of_bank_and_current():
     print("nominal factor: current to the power alpha over the bank's load")
     assert ring.nominal_factor(15, 0) == 1.0
-    assert ring.nominal_factor(0, 0) == pytest.approx(1 / (1 + ring.BANK_UNIT * 15))
+    assert ring.nominal_factor(0, 0) == pytest.approx(1 / (1 + ring.BANK_UNIT * sum(ring.BANK_WEIGHTS)))
     assert ring.nominal_factor(15, 255, alpha=0.5) == pytest.approx((1 + 255 * ring.FINE_SPAN) ** 0.5)
     assert ring.nominal_factor(3, 0, unit=0.1) == pytest.approx(1 / (1 + 0.1 * ring.bank_units(3)))
 
@@ -228,7 +228,7 @@ def test_find_codes_on_model_ring(monkeypatch, tmp_path, scale, alpha, unit):
 
 def test_band_edges_margins(monkeypatch, tmp_path):
     print("band edges: margins keep their sign")
-    fake_ring(monkeypatch, 460e6 * (1 + ring.BANK_UNIT * 15), 0.27)
+    fake_ring(monkeypatch, 460e6 * (1 + ring.BANK_UNIT * sum(ring.BANK_WEIGHTS)), 0.27)
     edges = ring.band_edges(tmp_path)
     assert edges["f_low"] == pytest.approx(460e6)
     assert edges["margin_low_pct"] == pytest.approx(8.0)

@@ -48,7 +48,7 @@ def netlist_text():
 
 
 def pair_devices(text, subckt):
-    """Transistors of a subcircuit whose gate is inp or inn"""
+    """Transistors of a subcircuit whose gate is inp or inn, leaving out gate capacitors (drain tied to source)"""
     body = re.search(rf"^\.subckt\s+{subckt}\b.*?^\.ends", text, re.S | re.M | re.I)
     if body is None:
         raise ValueError(f"subcircuit {subckt} not in the netlist")
@@ -59,7 +59,7 @@ def pair_devices(text, subckt):
         if len(words) < 6 or not words[0].lower().startswith(("x", "m")):
             continue
         model = next((w for w in words[5:6] + words[4:5] if "fet_01v8" in w.lower()), None)
-        if model and words[2].lower() in ("inp", "inn"):
+        if model and words[2].lower() in ("inp", "inn") and words[1].lower() != words[3].lower():
             found.append((words[0].lower(), model.lower()))
     if not found:
         raise ValueError(f"no input pair found in {subckt}")

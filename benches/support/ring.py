@@ -33,8 +33,9 @@ FIT_REACH_MAX = 300e-6
 ALPHA = 0.27
 
 # Band bank: bit k of the band code takes BANK_WEIGHTS[k] units of gate capacitance off each ring node, so band 0
-# carries the whole bank. BANK_UNIT is a unit over the rest of a node's capacitance, as drawn.
-BANK_WEIGHTS = (1, 2, 4, 8)
+# carries the whole bank; the weights grow slightly faster than binary so that the bands' frequency ratios come out
+# nearly even. BANK_UNIT is a unit over the rest of a node's capacitance, as drawn.
+BANK_WEIGHTS = (1, 2.03, 4.14, 8.42)
 BANK_UNIT = 0.038
 
 # Tail current span of one fine code, as the fine DAC in ring_bias sets it
