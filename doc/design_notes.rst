@@ -413,11 +413,27 @@ Ring current follows the supply (open)
    band 0 at fine 0 reaches 500.0 MHz and 486.0 MHz (band_margin_low 0.0% and 2.80%). No locked
    corner pairs 1.89 V with sf or tt. Cascoding those copies is the mend to try.
 
-x0 follows the resistor corner (open)
-   x0's common mode follows the rx_buffer's res_high_po loads, 0.1 V higher at res low. At ss
-   with res and cap low, 105 °C, the present FFE has 48.9 mV of headroom (at least 50) and a tap
-   delay of 587.7 ps. A buffer tail current derived from a res_high_po reference is the mend to
-   try.
+x0 follows the resistor corner
+   x0's common mode followed the rx_buffer's res_high_po loads, 0.1 V higher at res low, because
+   the tail was a plain copy of iref. At ss with res and cap low, 105 °C, the FFE had 48.9 mV of
+   headroom (at least 50). The tail is now a reference voltage across 20 res_high_po units of the
+   loads' own size, so the loads drop 31/80 of that voltage at every resistor corner, and x0's
+   common mode holds within 1.2 mV over res low, typical and high at each process corner (1.448 V
+   at tt). The reference is iref's diode at 12 µA/µm, the nfet's temperature-stable point, which
+   drifts 5 mV from −40 to 105 °C. ffe_op at that crossing now gives 117.9 mV (50.8 mV with the
+   old buffer in the same development run), and at the locked ss corner 106.9 mV, down from 172 mV,
+   because x0 no longer falls with res high (schematic, development runs). The tap delay at the
+   crossing, 586.7 ps, comes from the FFE's spacing law and not from x0: moving x0 by 50 mV moved it
+   by 1 ps.
+
+Buffer reference mismatch and supply
+   With one bias-diode finger behind the new reference, x0's common mode spread 16.6 mV (σ, 60
+   mismatch samples at tt) against 11.8 mV before, because the reference amplifier and its pfet
+   copy add their mismatch to the diode's; two fingers bring it to 12.1 mV. The tail current first
+   rose 142 to 223 ppm/mV of vdd, because the tails' drains ride on the pads' common mode while
+   the bias diode's drain sat at its gate. A replica of the pair device, gated by the pads' common
+   mode, now holds the diode at the tails' drain voltage, and the tail moves −3.7 to +7.3 ppm/mV
+   (schematic, development runs at the four corners and two crossings).
 
 Measurements
 ------------

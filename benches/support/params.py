@@ -282,7 +282,7 @@ def _ffe_bias(vdd, band, fine):
     return (f"vdda vdda 0 {vdd:g}\nvddc vddc 0 {vdd:g}\niref vddc iref 50u\n"
             + ffe.code_sources("b", band, 4, vdd) + ffe.code_sources("f", fine, 8, vdd)
             + ffe.RING_BIAS_LINE + "\n"
-            + "xbufdiode ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=0.35 nf=1 ad=1.218 as=1.218 "
+            + "xbufdiode ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 "
               "pd=8.98 ps=8.98\n")
 
 

@@ -93,7 +93,7 @@ def ring_netlist(band, fine, loads=True, vdd=None):
              "",
              "* bias loads",
              "xffebias iffe fvbn fvbp vdda 0 ffe_bias",
-             "xbufdiode ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16",
+             "xbufdiode ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98",
              ""]
     if buffers:
         lines.append("* clock buffers")
@@ -275,7 +275,7 @@ def _bias_block(band, fine, vdd):
             + code_sources(band, fine, vdd)
             + f"iref vddc iref {IREF:g}\n"
             "xbias iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf vddr 0 ring_bias\n"
-            "xbufdiode ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16\n")
+            "xbufdiode ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98\n")
 
 
 def slope_at_zero(x, y):
