@@ -1,54 +1,90 @@
 * FFE bias
-.subckt ffe_bias iin vbn vbp vdd vss
+.subckt ffe_bias iffe vbn vbp iload vdd vss
 
 * tail reference
-xmnb iin vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a twelfth of a cell tail: iffe is the ring tail / 12
-xrj iin vbn vss sky130_fd_pr__res_high_po w=1.41 l=2 $ joins iin to the diode gate: carries no DC current, keeps the iin wire off vbn
+xrc iffe vbn vss sky130_fd_pr__res_high_po w=1.41 l=2 $ keeps the iffe wire off vbn
+xmnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a twelfth of a cell tail: iffe is the ring tail / 12
 cw_vbn vbn vss 20f $ wire
+cw_iffe iffe vss 10f $ wire
+
+* cascode biases
+xfs fb vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ iffe
+xrf pb fb vss sky130_fd_pr__res_high_po w=1.41 l=24 $ pfet cascode gate 0.25 V below pb: keeps xfs saturated at sc
+xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=4 nf=16 ad=18.56 as=19.72 pd=132.6 ps=140.9 $ wide: folding sources saturated at 0.25 V drop
+cw_fb fb vss 3f $ wire
+cw_pb pb vss 5f $ wire
 
 * replica input step
-xrtop vdd rip vss sky130_fd_pr__res_high_po w=0.69 l=5.82 $ puts the replica input at 0.94 vdd, near the cell output
-xrdv rip rin vss sky130_fd_pr__res_high_po w=0.69 l=3.77 $ 60 to 67 mV step: well inside the linear range
-xrbot rin vss vss sky130_fd_pr__res_high_po w=0.69 l=142.4 $ 25 uA string at 1.8 V
-cw_rip rip vss 2f $ wire
-cw_rin rin vss 2f $ wire
+xsr vdd rin vss sky130_fd_pr__res_high_po w=0.35 l=15.5 $ one load segment: the step follows the load's own drop over the corners
+xsp rin vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the segment's trim
+xss rin vbn vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=2 ad=0.928 as=1.856 pd=7.14 ps=14.28 $ two segments' current: a step of twice the cell's drop
+cw_rin rin vss 3f $ wire
 
-* half-size replica cell
-xrt rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ half the cell tail
-xr1 ron rip rtail vss sky130_fd_pr__nfet_01v8 w=1.78 l=0.15 nf=1 ad=0.5162 as=0.5162 pd=4.14 ps=4.14 $ one of the two cell pair fingers
-xr2 rop rin rtail vss sky130_fd_pr__nfet_01v8 w=1.78 l=0.15 nf=1 ad=0.5162 as=0.5162 pd=4.14 ps=4.14 $ matches xr1
-xrdp rop rop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the cell diode: minimum width, so not halved
-xrbp rop vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ half the cell load, its 2 um fingers widened to 2.5 um
-xrdn ron ron vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xrdp
-xrbn ron vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ matches xrbp
-cw_rtail rtail vss 2f $ wire
-cw_rop rop vss 3f $ wire
-cw_ron ron vss 3f $ wire
+* replica cell, two cells wide, input on vdd and rin
+xrt rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=48 ad=27.84 as=29 pd=206 ps=214.5 $ two cell tails
+xr1 ron vdd rtail vss sky130_fd_pr__nfet_01v8 w=7.12 l=0.15 nf=4 ad=1.032 as=1.55 pd=8.28 ps=12.42 $ two cell pairs: the replica's offset still sets most of the loop's error
+xr2 rop rin rtail vss sky130_fd_pr__nfet_01v8 w=7.12 l=0.15 nf=4 ad=1.032 as=1.55 pd=8.28 ps=12.42 $ matches xr1
+xrlp vdd rop vss sky130_fd_pr__res_high_po w=0.35 l=15.5 m=30 mult=30 $ two cell loads
+xrln vdd ron vss sky130_fd_pr__res_high_po w=0.35 l=15.5 m=30 mult=30 $ two cell loads
+xrtp rop vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 m=30 mult=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two cell trims
+xrtn ron vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 m=30 mult=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two cell trims
+cw_rtail rtail vss 5f $ wire
+cw_rop rop vss 8f $ wire
+cw_ron ron vss 8f $ wire
 
-* gain error sums
-xrap rop sx vss sky130_fd_pr__res_high_po w=0.35 l=191.5 $ light load on the replica output: under 1% of its conductance
-xrai rin sx vss sky130_fd_pr__res_high_po w=0.35 l=186.8 $ 2.5% below xrap: the replica settles at 1.02 and the cells at 1.015 to 1.024
-xrbx sx vss vss sky130_fd_pr__res_high_po w=0.35 l=163 $ divides the sums down to about 1 V for the pair
-xran ron sy vss sky130_fd_pr__res_high_po w=0.35 l=191.5 $ matches xrap
-xraj rip sy vss sky130_fd_pr__res_high_po w=0.35 l=186.8 $ matches xrai
-xrby sy vss vss sky130_fd_pr__res_high_po w=0.35 l=163 $ matches xrbx
-cw_sx sx vss 2f $ wire
-cw_sy sy vss 2f $ wire
+* gain bridge
+xba rop sx vss sky130_fd_pr__res_high_po w=1.41 l=150 $ wide: 0.2% matching; short enough to keep the pole at sx above 5 MHz
+xbb rin sx vss sky130_fd_pr__res_high_po w=1.41 l=165.5 $ ratio to xba sets the replica's gain at the step: the cell at 1.01, the 30-sample mean at 1.00
+xbc ron sy vss sky130_fd_pr__res_high_po w=1.41 l=150 $ matches xba
+xbd vdd sy vss sky130_fd_pr__res_high_po w=1.41 l=165.5 $ matches xbb
+cw_sx sx vss 10f $ wire
+cw_sy sy vss 10f $ wire
 
-* amplifier first stage
-xat ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of iffe
-xa1 al sx ta vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long pair: low offset
-xa2 ar sy ta vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xa1
-xml al al vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide mirror: its low drop keeps the pair saturated at sc
-xmr ar al vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xml
-xsu ar ron vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up: shuts the output stage off while the replica output sits a threshold below vdd
-cw_ta ta vss 1f $ wire
-cw_al al vss 2f $ wire
-cw_ar ar vss 2f $ wire
+* error amplifier, folded for the bridge's common mode near vdd
+xat atail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ iffe
+xa1 fl sx atail vss sky130_fd_pr__nfet_01v8 w=60 l=3 nf=6 ad=8.7 as=10.15 pd=62.9 ps=73.4 $ large pair: 0.4 mV offset
+xa2 fr sy atail vss sky130_fd_pr__nfet_01v8 w=60 l=3 nf=6 ad=8.7 as=10.15 pd=62.9 ps=73.4 $ matches xa1
+xf1 fl pb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=4 nf=12 ad=13.92 as=15.08 pd=99.48 ps=107.7 $ 3/4 of iffe, half of it folds through: long, so its mismatch adds 0.15 mV
+xf2 fr pb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=4 nf=12 ad=13.92 as=15.08 pd=99.48 ps=107.7 $ matches xf1
+xc1 md fb fl vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ folding cascode
+xc2 out fb fr vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ matches xc1
+xm1 md md vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long mirror: adds 0.1 mV
+xm2 out md vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xm1
+xcc out vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ dominant pole: 1 MHz unity gain, 60 degrees above the bridge and vbp poles
+cw_atail atail vss 5f $ wire
+cw_fl fl vss 5f $ wire
+cw_fr fr vss 5f $ wire
+cw_md md vss 3f $ wire
+cw_out out vss 3f $ wire
 
-* amplifier output stage
-xo vbp ar vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twice the mirror at twice its current: no systematic offset
-xos vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of iffe
-xcc ar vbp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ Miller capacitor: 84 degrees of phase margin with 1 to 12 cells on vbp
-cw_vbp vbp vss 20f $ wire
+* loop current
+xo pl out vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ 1 to 60 uA
+xpd vcl pl vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61 $ wide: its cascodes on fb keep 0.2 V at 60 uA
+xpdc pl fb vcl vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61 $ cascoded diode: equal drops in the copies
+cw_vcl vcl vss 3f $ wire
+cw_pl pl vss 5f $ wire
+
+* copy into the vdda generator
+xpg pg pl vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61 $ x1 copy
+xpgc il fb pg vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61 $ cascode
+cw_pg pg vss 2f $ wire
+
+* copy into iload
+xpo pm pl vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61 $ x1 copy
+xpc iload fb pm vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61 $ cascode: sourced into ring_bias
+cw_pm pm vss 2f $ wire
+cw_iload iload vss 10f $ wire
+
+* vdda gate generator
+xgil il il vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=15 mult=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ loop current diode, one unit a segment
+xgis vbp il vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=15 mult=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 into the level diode; w=2 keeps it saturated down to 0.15 V
+xgd vbp vbp grep grep sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=15 mult=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level diode, own well on grep: sets the trims' gate-to-drain voltage
+xgr vdd grep vss sky130_fd_pr__res_high_po w=0.35 l=15.5 m=15 mult=15 $ a cell load's resistor
+xgt grep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 m=15 mult=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a cell load's trim: grep sits at the cell's own drop
+xgp grep grep gtail vss sky130_fd_pr__nfet_01v8 w=3.56 l=0.15 nf=2 ad=0.5162 as=1.032 pd=4.14 ps=8.28 $ a cell pair half with its gate at the line's common mode
+xgn gtail vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ half a cell tail
+cw_il il vss 2f $ wire
+cw_grep grep vss 3f $ wire
+cw_gtail gtail vss 2f $ wire
+cw_vbp vbp vss 30f $ wire
 .ends ffe_bias

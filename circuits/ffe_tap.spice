@@ -1,5 +1,5 @@
 * FFE tap
-.subckt ffe_tap inp inn outp outn vbn c0 c1 c2 c3 c4 vdd vss
+.subckt ffe_tap inp inn outp outn vbn c0 c1 c2 c3 c4 b0 b1 b2 b3 vdd vss
 
 * code complements
 xpi0 cb0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the nfet: static code
@@ -50,9 +50,37 @@ xa2 outn inp sd vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 
 xb1 outp inn sd vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xa1
 xb2 outn inn sd vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xa1
 
-* node capacitance of the driving node
-xmcp vss inp vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=5 nf=1 ad=0.638 as=0.638 pd=5.0 ps=5.0 $ the cell's gate capacitor: x3 has no cell input to carry it
-xmcn vss inn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=5 nf=1 ad=0.638 as=0.638 pd=5.0 ps=5.0 $ matches xmcp
+* band bit buffers
+xp0a b0n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static code
+xn0a b0n b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp0b k0 b0n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the cell's buffer
+xn0b k0 b0n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the cell's buffer
+xp1a b1n b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn1a b1n b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1b k1 b1n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1b k1 b1n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp2a b2n b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2a b2n b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp2b k2 b2n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2b k2 b2n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp3a b3n b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn3a b3n b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp3b k3 b3n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3b k3 b3n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* band bank share on the driving node, as the cell's: x3 has no cell input to carry it
+xc0p k0 inp k0 vss sky130_fd_pr__nfet_01v8 w=0.43 l=1 nf=1 ad=0.1247 as=0.1247 pd=1.44 ps=1.44 $ the cell's bit 0
+xc0n k0 inn k0 vss sky130_fd_pr__nfet_01v8 w=0.43 l=1 nf=1 ad=0.1247 as=0.1247 pd=1.44 ps=1.44 $ matches xc0p
+xc1p k1 inp k1 vss sky130_fd_pr__nfet_01v8 w=0.878 l=1 nf=1 ad=0.2546 as=0.2546 pd=2.336 ps=2.336 $ the cell's bit 1
+xc1n k1 inn k1 vss sky130_fd_pr__nfet_01v8 w=0.878 l=1 nf=1 ad=0.2546 as=0.2546 pd=2.336 ps=2.336 $ matches xc1p
+xc2p k2 inp k2 vss sky130_fd_pr__nfet_01v8 w=1.785 l=1 nf=1 ad=0.5176 as=0.5176 pd=4.15 ps=4.15 $ the cell's bit 2
+xc2n k2 inn k2 vss sky130_fd_pr__nfet_01v8 w=1.785 l=1 nf=1 ad=0.5176 as=0.5176 pd=4.15 ps=4.15 $ matches xc2p
+xc3p k3 inp k3 vss sky130_fd_pr__nfet_01v8 w=3.634 l=1 nf=2 ad=0.5269 as=1.0538 pd=4.214 ps=8.428 $ the cell's bit 3
+xc3n k3 inn k3 vss sky130_fd_pr__nfet_01v8 w=3.634 l=1 nf=2 ad=0.5269 as=1.0538 pd=4.214 ps=8.428 $ matches xc3p
+
+* fixed node capacitance of the driving node
+xcfp vss inp vss vss sky130_fd_pr__nfet_01v8 w=1.438 l=4 nf=1 ad=0.417 as=0.417 pd=3.456 ps=3.456 $ the cell's fixed capacitor
+xcfn vss inn vss vss sky130_fd_pr__nfet_01v8 w=1.438 l=4 nf=1 ad=0.417 as=0.417 pd=3.456 ps=3.456 $ matches xcfp
 
 cw_cb0 cb0 vss 1f $ wire
 cw_cb1 cb1 vss 1f $ wire
@@ -70,4 +98,12 @@ cw_s2 s2 vss 1f $ wire
 cw_s3 s3 vss 1f $ wire
 cw_s4 s4 vss 1f $ wire
 cw_sd sd vss 3f $ wire
+cw_b0n b0n vss 1f $ wire
+cw_b1n b1n vss 1f $ wire
+cw_b2n b2n vss 1f $ wire
+cw_b3n b3n vss 1f $ wire
+cw_k0 k0 vss 2f $ wire
+cw_k1 k1 vss 2f $ wire
+cw_k2 k2 vss 2f $ wire
+cw_k3 k3 vss 2f $ wire
 .ends ffe_tap

@@ -16,7 +16,7 @@ xffe x0p x0n y0p y0n iffe iload main0 main1 main2 main3 main4 post0 post1 post2 
 
 * ring supply and bias
 xfilter vddc vddr vssc supply_filter
-xbias iref fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
+xbias iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + vbn vbp iffe ibuf iload vddr vssc ring_bias
 xring vbn vbp band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vddr vssc ring
 

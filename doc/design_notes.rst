@@ -271,6 +271,92 @@ Band overlap
    larger than the others (about 3.2%). The fine reference diode went from 29 to 26 units, which
    widens the fine range by 12%, so that every adjacent pair overlaps by more.
 
+Load law and capacitor bands
+----------------------------
+
+Spacing against the ring stage's gain
+   The ring's loads followed a swing law (R = Vswing/I from ring_bias's replica) and the cells' a
+   gain law (R = 1.02/gm from ffe_bias's loop), so the ratio of the cell's time constant to the
+   ring's period was the ring stage's gain, which goes as the square root of mobility over current.
+   The spacing in the ring's own UI ran from 0.83 to 1.18 over the corners and band ends, and the
+   tap delay reached 580 ps at ss. Every load is now a gain-law load: segments of a res_high_po
+   resistor (w=0.35, l=15.5) with a triode pfet trim in parallel, 15 a side in a cell and 7 in a ring
+   stage, whose pair and tail are the cell's. The bands switch gate capacitance in the ring stages
+   and the same fraction on every post-path node, and the fine code trims the tail current.
+
+Trim conductance at two drops
+   At one gate-to-drain voltage a trim pfet at the ring's drop (about 0.34 V at tt) and one at the
+   cell's (0.18 V) did not give one conductance a width: at l=0.15 short-channel effects gave up to
+   +30%, and at l=0.25 to 0.4 mobility loss gave −3 to −7%. At l=0.18 the two nearly cancel. Each
+   supply's gate generator is a full half-stage replica of its own load at its own drop, with a pfet
+   level diode from the replica's output to the trim gate that carries the loop's current.
+
+Replica scaling and the loop current's drop
+   Replicas built from width-scaled single-finger copies of the tail carried 9% more than a
+   half-tail, which put 20 mV between the two generators' gate-to-drain voltages and 2 to 4% into
+   the load ratio. The replicas are now full half-stages with the stages' own finger geometry. The
+   loop current flows through each replica and adds its own drop, so the vddr generator takes
+   exactly 7/15 of it into its 7-segment replica, which makes that drop equal on both supplies.
+
+Copy into the ring's level diode
+   The copy of the loop current into the vddr generator has its drain at the ring's trim gate, 0.12
+   to 0.17 V at sc, which follows vddr. A plain l=1 copy left that gate 31 µV/mV behind an ideal
+   copy, about 30 ppm/mV of ring load conductance. A wide self-cascode (w=32 over w=4, both gates on
+   the diode) gives 3.7 µV/mV.
+
+Ring tail copy against vddr
+   The vbn diode's drain sat at its own gate voltage (0.75 V) while the ring's tails sit at 0.21 to
+   0.61 V and follow vddr, so the tail current moved +150 to +180 ppm/mV and ran 3.5% low. A
+   pair-density nfet whose gate is on the vddr generator's replica common mode now holds the copy's
+   drain at the ring's tail node. The reference's cascoded bottoms first sat 55 mV into saturation,
+   where their output conductance defeated the cascode; a 5.6 kΩ gate resistor and l=1 cascodes
+   moved them 0.07 to 0.14 V in. The 34 nA fine units then needed their own resistor-biased cascode
+   gate, because at a lower gate-source voltage their bottoms took more drain voltage and left the
+   fine diode's cascode out of saturation at ss. A ring tail at l=1 halved the ring's slope against
+   vddr with vbn held, but raised the spread of the tuning exponent over the corners from 1.19 to
+   1.27, and was not kept.
+
+Fine range with the loop open
+   A first measurement of the fine range held the loop current fixed, so the load trim did not
+   follow the tail current as the gain loop makes it, and the exponent read 0.15 to 0.18. With the
+   loop following the tail it is 0.28 to 0.30, and every ring run in the benches now has the FFE's
+   gain loop in the deck.
+
+Band steps of a binary bank
+   A binary bank switches equal steps of capacitance, so the bands' frequency steps grow about 1.5
+   times from band 0 to band 15 (2.3% to 3.4% at tt). Weights of 1 : 2.03 : 4.14 : 8.42 brought
+   the largest step only from 3.56% to 3.43%. The fine range must span the largest step plus 1%,
+   and with a linear 8-bit DAC the first fine code then moves the ring by more than 160 ppm. The
+   first DAC spanned 14.5% of the tail current and left adjacent bands 0.06% apart at tt (blocks
+   bench, development run). It now spans 22%, so every pair overlaps, and the fine step is over its
+   160 ppm. A geometric bank (thermometer-coded top bits) or a fine reference that follows the band
+   would meet both.
+
+Gain loop under mismatch
+   The half-size replica's pair offset (σ about 9.5 mV) against its 60 mV step put about 20% σ
+   into the loop's gain, and 30 mismatch samples at tt read 0.48 to 1.59. A plain 0.4 V step cut
+   the mismatch spread but spread the corners by 8%, because the trim carries about 40% of the load
+   at sc and compresses differently. The step is now one load segment carrying two segments'
+   current, twice the cell's own drop at every corner, and the replica is two cells wide; the
+   corners agree within ±0.2%. A replica four cells wide gave σ 2.1% against 2.4%. The rest is the
+   replica pair's offset (1.8%), the step segment (0.7%), the cell itself (0.6%) and the amplifier
+   and bridge (0.4%); a chopped replica or about eight times the replica current would be needed.
+
+Gain loop amplifier and bridge
+   An nfet pair with a pfet mirror sat in triode at the bridge's 1.5 to 1.75 V, because a sky130
+   pfet diode drops 1.2 to 1.3 V, and the loop gain collapsed; the amplifier is now a folded
+   cascode with long pfet sources 0.25 V below vdd. The old resistor sums divided to ground, so a
+   0.24% divider mismatch turned the 1.6 V common mode into about 3% of gain; the bridge has no
+   path to ground. A step larger than about twice the drop left a stable state with the trims off,
+   and a 0.8 pF compensation capacitor gave −22° of phase margin at ff with the bridge poles near
+   4 MHz; the step is fixed at twice the drop and a 7.2 pF MIM gives at least 64°.
+
+Kit devices in parallel
+   In ngspice ``m=N`` on a kit device draws one mismatch value for the whole group at the single
+   device's σ, because the kit's mismatch formulas divide by the square root of ``mult``: two
+   15-segment resistors read a ratio σ of 1.26% with ``m=15`` alone and 0.30% with ``mult=15``.
+   Every multiplied device in the new netlists carries ``m=N mult=N``.
+
 Front end and FFE core
 ----------------------
 

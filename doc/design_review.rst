@@ -309,3 +309,100 @@ Review of the revised plan
      - The slope comes from ring runs on ideal supplies, the supply offset from one run of the
        clocking half of the lane.
      - Every bench prints its CPU seconds, and the README's run-time table. The half-lane run took 60 to 86 CPU seconds in the sign-off run of 5a3854b; the blocks bench makes two, at the search's codes and at the codes where the model puts the trained ring, with one more ring run on ideal supplies. The sign-off run of 8c81932 took 161.0 CPU minutes, benches and planted faults together (114 and 47), against 200, and those of 5a3854b and 55c62fd 170.3 and 166.1, on decks that took 18% and 10% more CPU time than in the sign-off run of d52dfb5 (174 CPU minutes). The blocks bench took 462 to 542 CPU seconds a corner in the run of 8c81932, above the plan's 5 minutes (``blocks-cost`` in ``signoff/pending``).
+
+Review of the trained lane
+--------------------------
+
+The trained lane was read as a design review reads it: a whole sign-off run on a clean clone, the
+tap, blocks and lane figures at the four corners, the lane's raw waveforms at ss and sc, and the
+netlists of the ring, its bias, the delay cell and the FFE bias. A reviewer who had no part in the
+fixes then read the revised plan against those findings (Q1 to Q4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The tap spacing followed the ring stage's gain, not the ring's period: 580 ps at ss, and 0.83
+       to 1.18 of the ring's own UI over the corners and band ends.
+     - high
+     - One gain-law load law for the ring stages and the cells, pairs at one current density, bands
+       that switch gate capacitance in the ring and the same fraction on every post-path node, the
+       fine code on the tail current.
+     - Row ``tap_delay`` at every corner and rows ``spacing_ui_low``, ``spacing_ui_mid`` and
+       ``spacing_ui_high`` (tap bench). @T1@
+   * - T2
+     - ffe_bias's replica gain settled anywhere from 0.48 to 1.59 over 30 mismatch samples at tt.
+     - high
+     - A replica two cells wide with a step of one load segment at two segments' current, a
+       folded-cascode amplifier on a bridge with no path to ground.
+     - Row ``cell_gain_mismatch`` (bench ``ffe_mismatch``, 30 samples at tt), which prints the ring
+       stage's gain and the cell output's common mode of each sample. @T2@
+   * - T3
+     - The ring's current rose about 680 ppm a mV of vddr through channel-length modulation in
+       ring_bias's copies.
+     - high
+     - Cascoded reference and copies, the tail copy's drain held at the ring's tail node, and a
+       gate generator for the ring's loads on vddr.
+     - Row ``ring_vddr`` (two ring runs 10 mV apart at the model's lane codes, blocks bench). @T3@
+   * - T4
+     - x0's common mode followed the resistor corner, leaving 48.9 mV of headroom at ss with res
+       and cap low.
+     - medium
+     - The buffer's tail is a reference voltage across res_high_po units of the loads' size.
+     - Row ``ffe_headroom`` at the locked corners and the crossing runs of the design note Crossed
+       corners. @T4@
+   * - T5
+     - tap_delay, met in an earlier sign-off run, stood in the pending list.
+     - medium
+     - T1, after which the row gates again.
+     - Row ``tap_delay`` is out of ``signoff/pending`` and the planted fault
+       ``third_load_delay`` is judged again. @T5@
+   * - T6
+     - The post-tap LMS settled 2 to 4 codes above the code of the largest eye and lost lock on long
+       channels.
+     - medium
+     - The threshold tracks the lower edge of the ones, and only those low ones vote on the post
+       tap; the reset post code is 13.
+     - Row ``post_code`` (trained post code against the model's largest margin, blocks bench) and
+       the logic bench's cases on 8 to 23 dB channels. @T6@
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - One load bias served loads on two supplies.
+     - high
+     - The loop's output is a current, mirrored into a gate generator on vdda and one on vddr.
+     - Row ``ring_vddr`` with the ring on its own generator, and both generators in the
+       ``ffe_mismatch`` bench. @Q1@
+   * - Q2
+     - At one current density the ring's load drops about twice the cell's, so a plain triode load
+       cannot serve both.
+     - high
+     - Loads of res_high_po segments with triode trims (l=0.18), each generator a replica of its
+       own load at its own drop.
+     - Row ``load_ratio`` (blocks bench) at every corner. @Q2@
+   * - Q3
+     - No fixed current span gives both a step of at most 160 ppm and a span of the band step plus
+       1%.
+     - high
+     - The fine diode takes units in the band bank's own weights, so the span follows the band's
+       step.
+     - Rows ``fine_step`` and ``fine_span`` and ``band_overlap`` (blocks bench). @Q3@
+   * - Q4
+     - x3 carried no share of the band bank.
+     - medium
+     - Every post-path node carries the same share, x3's in the post tap.
+     - Rows ``spacing_ui_low`` and ``spacing_ui_high`` at every corner. @Q4@

@@ -112,14 +112,18 @@ def spare_percent(ring, target_hz):
 
 
 def fine_steps_ppm(ring):
-    """Largest step of one fine code in each band, in ppm"""
+    """Step of the first fine code in each band, the largest, in ppm
+
+    The fine DAC adds equal units of current, so the first code is the
+    largest step of the current in relative terms. The frequency follows a
+    power of the current through the band's two fine ends.
+    """
     ring = _ring(ring)
-    steps = []
-    for band in range(parameters.BANDS):
-        currents = [tail_current(ring, band, fine) for fine in range(parameters.FINE_CODES)]
-        freqs = ideal_hz(ring, band, currents)
-        steps.append(1e6 * float(np.max(freqs[1:] / freqs[:-1] - 1)))
-    return np.array(steps)
+    edges = band_edges_hz(ring)
+    low, high = ring.tail_fine0_a, ring.tail_fine255_a
+    power = np.log(edges[:, 1] / edges[:, 0]) / np.log(high / low)
+    first = (low + (high - low) / FINE_TOP) / low
+    return 1e6 * (first ** power - 1)
 
 
 def fine_spans_percent(ring):

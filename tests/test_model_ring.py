@@ -158,3 +158,15 @@ def test_fine_step_picks_the_widest_band():
 def test_fine_step_rejects_a_garbled_table():
     with pytest.raises(ValueError):
         ring.fine_steps_ppm({"ring": "garbled"})
+
+
+def test_fine_step_follows_the_power_of_the_current():
+    # f ~ I^0.25 in every band: the first of 255 equal current steps over a 16% span
+    table = linear_parameters()
+    rows = [[1e9 * (1e-6) ** 0.25 / 1.03 ** (15 - band), 1e9 * (1e-3) ** 0.25 / 1.03 ** (15 - band)]
+            for band in range(16)]
+    table["ring"].update(tail_fine0_a=[BASE] * 16, tail_fine255_a=[BASE * 1.16] * 16,
+                         freq_current_a=[1e-6, 1e-3], freq_hz=rows)
+    steps = ring.fine_steps_ppm(parameters.load(table).ring)
+    assert steps == pytest.approx(1e6 * ((1 + 0.16 / 255) ** 0.25 - 1))
+    assert steps[0] == pytest.approx(156.8, abs=0.1)

@@ -119,15 +119,15 @@ def test_frequency_table_rejects_bad_points():
 
 
 def tail_table():
-    return np.tile([4.2e-4, 4.2e-4 * 1.16], (16, 1))
+    return np.array([[4.45e-4, 4.45e-4 * ring.current_factor(band, 255)] for band in range(16)])
 
 
 def test_tail_at_interpolates_the_fine_code():
     print("tail at: the line between fine 0 and 255")
     table = tail_table()
     table[3] = [4.0e-4, 4.6e-4]
-    assert params.tail_at(table, 0, 0) == pytest.approx(4.2e-4)
-    assert params.tail_at(table, 15, 255) == pytest.approx(4.2e-4 * 1.16)
+    assert params.tail_at(table, 0, 0) == pytest.approx(4.45e-4)
+    assert params.tail_at(table, 15, 255) == pytest.approx(4.45e-4 * (1 + 255 * ring.FINE_SPAN))
     assert params.tail_at(table, 3, 51) == pytest.approx(4.0e-4 + 0.6e-4 * 51 / 255)
     with pytest.raises(ValueError):
         params.tail_at(table, 16, 0)
@@ -162,20 +162,28 @@ def test_lane_codes_aim_at_the_trained_frequency():
         params.lane_codes(table, current * 3, freq, 0.0)
 
 
-def test_gap_fines_split_the_widest_gap():
-    print("gap fines: the widest gap in current is split, in either order")
-    measured = [0, 74, 76, 255]
-    for fines in (measured, measured[::-1]):
-        fine, = params.gap_fines(fines, 1)
-        level = math.log(ring.current_factor(fine))
-        assert math.log(ring.current_factor(76)) < level < math.log(ring.current_factor(255))
-        middle = (math.log(ring.current_factor(76)) + math.log(ring.current_factor(255))) / 2
+def test_gap_codes_split_the_widest_gap():
+    print("gap codes: band 15 codes split the widest gap in current, in either order")
+    measured = [(0, 0), (5, 74), (5, 76), (15, 255)]
+    for codes in (measured, measured[::-1]):
+        (band, fine), = params.gap_codes(codes, 1)
+        assert band == 15
+        level = math.log(ring.current_factor(band, fine))
+        assert math.log(ring.current_factor(5, 76)) < level < math.log(ring.current_factor(15, 255))
+        middle = (math.log(ring.current_factor(5, 76)) + math.log(ring.current_factor(15, 255))) / 2
         assert abs(level - middle) < 0.002
-    two = params.gap_fines(measured, 2)
+    two = params.gap_codes(measured, 2)
     assert len(set(two)) == 2
-    assert params.gap_fines(measured, 0) == []
+    assert params.gap_codes(measured, 0) == []
     with pytest.raises(ValueError):
-        params.gap_fines([74], 1)
+        params.gap_codes([(5, 74)], 1)
+
+
+def test_matched_fine_gives_the_same_current_in_another_band():
+    fine = params.matched_fine(0, 255, 15)
+    assert abs(ring.current_factor(15, fine) / ring.current_factor(0, 255) - 1) < 0.5 * ring.FINE_SPAN
+    assert params.matched_fine(7, 0, 15) == 0
+    assert params.matched_fine(15, 100, 15) == 100
 
 
 def test_bank_unit_from_two_bands_at_one_current():
@@ -209,15 +217,29 @@ def test_band_table_recovers_a_banked_ring():
         current = params.tail_at(table, band, fine)
         return 600e6 * (current / low) ** 0.27 / (1 + unit(current) * ring.bank_units(band))
 
-    codes = [(0, 0), (15, 0), (0, 255), (15, 255), (7, 128), (6, 140)]
+    codes = [(0, 0), (15, 0), (0, 255), (15, params.matched_fine(0, 255, 15)), (15, 255), (15, 60), (7, 128),
+             (6, 140)]
     measured = {code: freq(*code) for code in codes}
     current, rows, units = params.band_table(measured, table)
-    assert units == pytest.approx([0.036, 0.040])
-    assert rows.shape == (16, len(current)) == (16, 4)
-    for band, fine in [(3, 0), (9, 128), (12, 255), (6, 140)]:
-        i = params.tail_at(table, band, fine)
-        if i in current:
-            assert rows[band][list(current).index(i)] == pytest.approx(freq(band, fine), rel=1e-9)
+    assert units == pytest.approx([0.036, 0.040], rel=1e-3)
+    assert rows.shape == (16, len(current)) == (16, 5)
+
+    # Every row passes through its own band's runs, and a band with no run sits on the model ring
+    for band, fine in codes + [(3, 0), (12, 255)]:
+        at = params.tail_at(table, band, fine)
+        found = np.exp(np.interp(np.log(at), np.log(current), np.log(rows[band])))
+        assert found == pytest.approx(freq(band, fine), rel=2e-3)
+    for band, fine in codes:
+        at = params.tail_at(table, band, fine)
+        found = np.exp(np.interp(np.log(at), np.log(current), np.log(rows[band])))
+        assert found == pytest.approx(freq(band, fine), rel=1e-4)
+
+    # A band whose runs read 0.5% fast takes its own factor, its neighbours part of it
+    shifted = dict(measured)
+    shifted[(7, 128)] *= 1.005
+    _, moved, _ = params.band_table(shifted, table)
+    assert moved[7] / rows[7] == pytest.approx(1.005, rel=1e-6)
+    assert moved[15] / rows[15] == pytest.approx(1.0, abs=1e-12)
     assert np.all(np.diff(rows, axis=0) > 0)
     with pytest.raises(ValueError):
         params.band_table({k: v for k, v in measured.items() if k != (15, 0)}, table)
@@ -239,19 +261,18 @@ def test_mean_frequency_of_a_sine():
 
 
 def test_tail_table_from_a_raw_plot():
-    print("tail table: four stages averaged at fine 0 and 255, the same row for every band")
-    currents = np.array([4.2e-4, 4.2e-4 * 1.16])
+    print("tail table: four stages averaged, band by fine 0 and 255")
+    currents = np.repeat(np.full(16, 4.45e-4), 2) * np.tile([1.0, 1.2], 16) * np.repeat(1 + 0.001 * np.arange(16), 2)
     plot = {f"i({ring.TAIL.format(k=k).lower()})": currents.copy() for k in range(4)}
     table = ring.tail_table(plot)
     assert table.shape == (16, 2)
-    assert table[0, 0] == pytest.approx(4.2e-4)
-    assert table[15, 1] == pytest.approx(4.2e-4 * 1.16)
-    assert np.all(table == table[0])
+    assert table[0, 0] == pytest.approx(4.45e-4)
+    assert table[15, 1] == pytest.approx(4.45e-4 * 1.2 * 1.015)
     plot[f"i({ring.TAIL.format(k=2).lower()})"] = currents * 1.01
     with pytest.raises(ValueError):
         ring.tail_table(plot)
     with pytest.raises(ValueError):
-        ring.tail_table({k: v[:1] for k, v in plot.items()})
+        ring.tail_table({k: v[:30] for k, v in plot.items()})
     with pytest.raises(KeyError):
         ring.tail_table({})
 
@@ -328,7 +349,7 @@ def test_half_lane_deck_connects_the_clocking_half(no_kit):
     assert any(line.endswith("error_sampler") for line in lines)
     band = "vddc vssc vddc vssc"
     fine = "vssc vddc vssc vddc vssc vssc vddc vssc"
-    assert f"xbias iref {fine} vbn vbp iffe ibuf iload vddr vssc ring_bias" in lines
+    assert f"xbias iref {band} {fine} vbn vbp iffe ibuf iload vddr vssc ring_bias" in lines
     assert f"xring vbn vbp {band} p0 p1 p2 p3 p4 p5 p6 p7 vddr vssc ring" in lines
     assert "xffebias iffe fvbn fvbp iload vdda vssa ffe_bias" in lines
     data = [line for line in lines if line.startswith("vyp ")][0]
@@ -346,11 +367,11 @@ def test_frequency_deck_moves_vddr_alone(no_kit, monkeypatch):
     assert "vddr vddr 0 1.8" in ring.frequency_deck(3, 40).splitlines()
 
 
-def test_tail_deck_sweeps_the_fine_ends(no_kit):
-    print("tail deck: one DC sweep of fine 0 and 255, the band held")
+def test_tail_deck_sweeps_bands_and_fine_ends(no_kit):
+    print("tail deck: one DC sweep of fine 0 and 255 inside the 16 bands")
     deck = ring.tail_deck()
-    assert "dc vfine 0 255 255\n" in deck and "vband" not in deck
-    assert "vb0 b0 0" in deck and "vf0 f0 0" not in deck and "bf7 f7 0 v =" in deck
+    assert "dc vfine 0 255 255 vband 0 15 1" in deck
+    assert "vb0 b0 0" not in deck and "bb3 b3 0 v =" in deck and "bf7 f7 0 v =" in deck
 
 
 # Whole parameter set

@@ -19,13 +19,21 @@ def test_bits_lsb_first():
         ring.bits(-1, 8)
 
 
-def test_current_factor_follows_the_fine_code_alone():
-    print("current factor: fine span, band-free")
-    assert ring.current_factor(0) == 1.0
-    assert ring.current_factor(255) == pytest.approx(1 + 255 * ring.FINE_SPAN)
-    assert ring.current_factor(100) / ring.current_factor(99) == pytest.approx(1 + ring.FINE_SPAN / (1 + 99 * ring.FINE_SPAN))
+def test_current_factor_follows_the_band_bank():
+    print("current factor: fine span at band 15, shrunk by the bank's units in the fine diode below")
+    assert ring.current_factor(15, 0) == 1.0
+    assert ring.current_factor(0, 0) == 1.0
+    assert ring.current_factor(15, 255) == pytest.approx(1 + 255 * ring.FINE_SPAN)
+    assert ring.fine_units(15) == ring.FINE_UNITS
+    assert ring.fine_units(0) == ring.FINE_UNITS + sum(ring.BANK_FINE_UNITS)
+    assert ring.fine_units(14) == ring.FINE_UNITS + ring.BANK_FINE_UNITS[0]
+    span0 = ring.current_factor(0, 255) - 1
+    assert span0 == pytest.approx(255 * ring.FINE_SPAN * ring.FINE_UNITS / ring.fine_units(0))
+    assert all(ring.current_factor(b + 1, 255) > ring.current_factor(b, 255) for b in range(15))
     with pytest.raises(ValueError):
-        ring.current_factor(256)
+        ring.current_factor(0, 256)
+    with pytest.raises(ValueError):
+        ring.current_factor(16, 0)
 
 
 def test_bank_units_fall_with_the_band_code():
@@ -209,7 +217,7 @@ def fake_ring(monkeypatch, scale, alpha, unit=ring.BANK_UNIT):
 
     def measure(folder, band, fine, corner=None):
         calls.append((band, fine))
-        return scale * ring.current_factor(fine) ** alpha / (1 + unit * ring.bank_units(band))
+        return scale * ring.current_factor(band, fine) ** alpha / (1 + unit * ring.bank_units(band))
 
     monkeypatch.setattr(ring, "measure_frequency", measure)
     return calls

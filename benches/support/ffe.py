@@ -127,7 +127,7 @@ def on_grid(t, v, grid):
 
 # ring_bias as the FFE decks place it: its tail mirrors unloaded, iffe into the FFE's bias, ibuf into the buffer,
 # iload from the FFE's gain loop
-RING_BIAS_LINE = "xrb iref f0 f1 f2 f3 f4 f5 f6 f7 rvbn rvbp iffe ibuf iload vddc 0 ring_bias"
+RING_BIAS_LINE = "xrb iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 rvbn rvbp iffe ibuf iload vddc 0 ring_bias"
 
 
 def front_end(vdd, main, post, band, fine, with_samplers):

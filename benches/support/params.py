@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from support import clocking, cosim, ffe, kit, lane, measure, prbs, ring, sampler, spice
+from support import clocking, cosim, ffe, kit, lane, prbs, ring, sampler, spice
+from support.measure import supply_ppm_per_mv
 
 UI = 500e-12
 
@@ -51,10 +52,11 @@ HALF_LANE_STOP = 20e-9
 # Threshold code of the runs with an error sampler: the logic's reset code
 THRESHOLD_CODE = 16
 
-# Ring runs beyond the search and the band edges, and the fewest points of the frequency table. A run splitting the
-# widest gap (31 CPU seconds at tt) cuts the log-log interpolation error at band 10 from 0.18% to 0.04%.
-EXTRA_RING_RUNS = 0
-FREQUENCY_POINTS = 4
+# Ring runs in band 15 beyond the search, the band edges and the bank's pairs, and the fewest currents in the end
+# bands' frequency table: one run splitting the widest gap in current keeps the log-log interpolation of the ring's
+# frequency with no bank within a few hundred ppm of a run between them.
+EXTRA_RING_RUNS = 1
+FREQUENCY_POINTS = 5
 
 # Step of the ring's own supply for its slope against vddr
 VDDR_STEP = 0.010
@@ -135,21 +137,28 @@ def frequency_table(points):
     return table[:, 0], table[:, 1]
 
 
-def gap_fines(fines, count):
-    """Fine codes that split the widest gaps in nominal tail current between measured fine codes"""
-    levels = sorted({float(np.log(ring.current_factor(f))) for f in fines})
+def gap_codes(codes, count):
+    """Codes in band 15 that split the widest gaps in nominal tail current between measured codes"""
+    levels = sorted({float(np.log(ring.current_factor(b, f))) for b, f in codes})
     if len(levels) < 2:
-        raise ValueError("gaps need two or more distinct measured fine codes")
+        raise ValueError("gaps need two or more distinct measured currents")
+    top = ring.BANDS - 1
     chosen = []
     for _ in range(count):
         k = int(np.argmax(np.diff(levels)))
-        fine = int(round((np.exp((levels[k] + levels[k + 1]) / 2) - 1) / ring.FINE_SPAN))
-        level = float(np.log(ring.current_factor(fine)))
+        fine = int(round((np.exp((levels[k] + levels[k + 1]) / 2) - 1) / (ring.current_factor(top, 1) - 1)))
+        level = float(np.log(ring.current_factor(top, fine)))
         if level in levels:
-            raise ValueError(f"fine {fine} is measured already")
-        chosen.append(fine)
+            raise ValueError(f"band {top} fine {fine} is measured already")
+        chosen.append((top, fine))
         levels = sorted(levels + [level])
     return chosen
+
+
+def matched_fine(band, fine, other):
+    """Fine code in band other whose nominal tail current is nearest that of (band, fine)"""
+    want = ring.current_factor(band, fine)
+    return int(np.clip(round((want - 1) / (ring.current_factor(other, 1) - 1)), 0, ring.FINES - 1))
 
 
 def bank_unit(band_a, freq_a, band_b, freq_b):
@@ -173,31 +182,59 @@ def bank_unit(band_a, freq_a, band_b, freq_b):
 def band_table(measured, tails):
     """Frequency against tail current for every band, from ring runs at (band, fine) on ideal supplies
 
-    Runs at bands 0 and 15 at fine 0, and again at fine 255, give the bank's
-    unit at both ends of the tail current, taken as linear in log current
-    between them. Every run then gives a point of the ring's frequency with
-    no bank, F(I) = f (1 + unit u(band)), runs at one fine code averaged in
-    log, and each band's row is F(I) / (1 + unit u(band)). Returns the
-    currents, the rows (16 by currents) and the units at fine 0 and 255.
+    Runs at bands 0 and 15 at fine 0, and again at band 0's fine 255 with
+    band 15 at the fine code of about the same current, give the bank's unit
+    at both ends of band 0's tail current, taken as linear in log current
+    through them. Band 15's run is brought to band 0's current along the power of the
+    current through band 15's fine ends. The runs in bands 0 and 15 then give
+    the ring's frequency with no bank, F(I) = f (1 + unit u(band)), and a
+    band's row is F(I) / (1 + unit u(band)) times the band's own factor: the
+    mean ratio of its runs to that row, interpolated in bank units for a band
+    with no run, so that every row passes through the runs in its band.
+    Returns the currents, the rows (16 by currents) and the units at the two
+    ends.
     """
-    for band, fine in ((0, 0), (ring.BANDS - 1, 0), (0, ring.FINES - 1), (ring.BANDS - 1, ring.FINES - 1)):
+    top, last = ring.BANDS - 1, ring.FINES - 1
+    matched = matched_fine(0, last, top)
+    for band, fine in ((0, 0), (top, 0), (0, last), (top, matched), (top, last)):
         if (band, fine) not in measured:
             raise ValueError(f"the band table needs a run at band {band} fine {fine}")
-    top = ring.FINES - 1
-    units = np.array([bank_unit(0, measured[(0, 0)], ring.BANDS - 1, measured[(ring.BANDS - 1, 0)]),
-                      bank_unit(0, measured[(0, top)], ring.BANDS - 1, measured[(ring.BANDS - 1, top)])])
-    ends = np.log([tail_at(tails, 0, 0), tail_at(tails, 0, top)])
+    power = (np.log(measured[(top, last)] / measured[(top, 0)])
+             / np.log(tail_at(tails, top, last) / tail_at(tails, top, 0)))
+    high = tail_at(tails, 0, last)
+    brought = measured[(top, matched)] * (high / tail_at(tails, top, matched)) ** power
+    units = np.array([bank_unit(0, measured[(0, 0)], top, measured[(top, 0)]),
+                      bank_unit(0, measured[(0, last)], top, brought)])
+    ends = np.log([tail_at(tails, 0, 0), high])
 
     def unit_at(current):
-        return float(np.interp(np.log(current), ends, units))
+        return float(units[0] + (units[1] - units[0]) * (np.log(current) - ends[0]) / (ends[1] - ends[0]))
 
-    points = {}
+    # Frequency with no bank from the end bands' runs; runs within 0.01% of one current are one point
+    points = []
+    for (band, fine), freq in sorted(measured.items(), key=lambda item: tail_at(tails, *item[0])):
+        if band in (0, top):
+            current = tail_at(tails, band, fine)
+            bare = np.log(freq * (1 + unit_at(current) * ring.bank_units(band)))
+            if points and current / np.exp(points[-1][0][-1]) - 1 < 1e-4:
+                points[-1][0].append(np.log(current))
+                points[-1][1].append(bare)
+            else:
+                points.append(([np.log(current)], [bare]))
+    current, bare = frequency_table([(float(np.exp(np.mean(i))), float(np.exp(np.mean(f)))) for i, f in points])
+
+    def plain(band, at):
+        f = np.exp(np.interp(np.log(at), np.log(current), np.log(bare)))
+        return f / (1 + unit_at(at) * ring.bank_units(band))
+
+    # Each band's factor from its own runs
+    factors = {}
     for (band, fine), freq in measured.items():
-        current = tail_at(tails, band, fine)
-        points.setdefault(fine, []).append(np.log(freq * (1 + unit_at(current) * ring.bank_units(band))))
-    pairs = [(tail_at(tails, 0, fine), float(np.exp(np.mean(logs)))) for fine, logs in points.items()]
-    current, bare = frequency_table(pairs)
-    rows = np.array([[f / (1 + unit_at(i) * ring.bank_units(band)) for i, f in zip(current, bare)]
+        factors.setdefault(band, []).append(np.log(freq / plain(band, tail_at(tails, band, fine))))
+    known = sorted((ring.bank_units(band), float(np.mean(logs))) for band, logs in factors.items())
+    spans = np.array([u for u, _ in known])
+    logs = np.array([v for _, v in known])
+    rows = np.array([[plain(band, i) * np.exp(np.interp(ring.bank_units(band), spans, logs)) for i in current]
                      for band in range(ring.BANDS)])
     return current, rows, units
 
@@ -313,8 +350,8 @@ def run(deck, folder, name, timeout=1800):
 
 
 def tail_currents(folder):
-    """Ring stage tail current at fine 0 and 255, one row a band, from one DC run of ring_bias"""
-    log("ring_bias DC run at fine 0 and 255")
+    """Ring stage tail current at fine 0 and 255 of every band, from one DC run of ring_bias"""
+    log("ring_bias DC run over the bands at fine 0 and 255")
     _, cpu = run(ring.tail_deck(), folder, "tail")
     return ring.tail_table(spice.read_raw(Path(folder) / "tail.raw")), cpu
 
@@ -486,7 +523,7 @@ def pulse_deck(codes, drive, tstop):
             "xbuf pad_p pad_n x0p x0n ibuf vdda vssa rx_buffer",
             f"xffe x0p x0n y0p y0n iffe iload {nets['main']} {nets['post']} {nets['band']} vdda vssa ffe_core",
             "xfilter vddc vddr vssc supply_filter",
-            f"xbias iref {nets['fine']} vbn vbp iffe ibuf iload vddr vssc ring_bias"]
+            f"xbias iref {nets['band']} {nets['fine']} vbn vbp iffe ibuf iload vddr vssc ring_bias"]
     leaves = ["rx_term", "rx_buffer", "ffe_delay", "ffe_bias", "ffe_tap", "ffe_load", "ring_bias", "supply_filter"]
     # The sparse solver and a 1 TOhm shunt at every node: this deck stalled in its first nanoseconds under KLU (ss,
     # fine reference drawn short), under the sparse solver alone (tt, shorter still) and under KLU with the shunt
@@ -557,9 +594,12 @@ def measure(folder, codes, results, workers=3, bench="blocks bench"):
     measured = {(b, f): freq for b, f, freq in codes["points"]}
     measured.setdefault((0, 0), results["ring_f_low"])
     measured.setdefault((ring.BANDS - 1, ring.FINES - 1), results["ring_f_high"])
-    extra = [code for code in ((ring.BANDS - 1, 0), (0, ring.FINES - 1)) if code not in measured]
-    fines = {f for _, f in measured}
-    extra += [(ring.BANDS - 1, f) for f in gap_fines(fines, max(EXTRA_RING_RUNS, FREQUENCY_POINTS - len(fines)))]
+    top = ring.BANDS - 1
+    extra = [code for code in ((top, 0), (0, ring.FINES - 1), (top, matched_fine(0, ring.FINES - 1, top)))
+             if code not in measured]
+    ends = [(b, f) for b, f in list(measured) + extra if b in (0, top)]
+    currents = {round(ring.current_factor(b, f), 9) for b, f in ends}
+    extra += gap_codes(ends, max(EXTRA_RING_RUNS, FREQUENCY_POINTS - len(currents)))
 
     (x0_cm, y0_cm), cpu_op = operating_point(work / "op", codes)
     jobs = {"half_lane": lambda: half_lane(work / "half_lane", codes, y0_cm),
@@ -600,8 +640,7 @@ def measure(folder, codes, results, workers=3, bench="blocks bench"):
             cpu_lane = {"ring_lane": cpu_ideal, "half_lane_codes": cpu_half}
         shifted = {name: future.result() for name, future in shifted.items()}
     cpu_lane.update({name: value[1] for name, value in shifted.items()})
-    vddr_slope = measure.supply_ppm_per_mv(shifted["ring_vddr_low"][0], shifted["ring_vddr_high"][0],
-                                           VDDR_STEP * 1e3)
+    vddr_slope = supply_ppm_per_mv(shifted["ring_vddr_low"][0], shifted["ring_vddr_high"][0], VDDR_STEP * 1e3)
     log(f"ring against vddr at band {lane_band} fine {lane_fine}: {vddr_slope:.1f} ppm/mV")
     if (lane_band, lane_fine) != (band, fine):
         measured[(lane_band, lane_fine)] = ideal_lane

@@ -30,16 +30,20 @@ FIT_RATIO_MAX = 0.6
 FIT_REACH_MAX = 300e-6
 
 # Frequency against tail current near 500 MHz at tt, the first guess of the search
-ALPHA = 0.27
+ALPHA = 0.28
 
 # Band bank: bit k of the band code takes BANK_WEIGHTS[k] units of gate capacitance off each ring node, so band 0
 # carries the whole bank; the weights grow slightly faster than binary so that the bands' frequency ratios come out
 # nearly even. BANK_UNIT is a unit over the rest of a node's capacitance, as drawn.
 BANK_WEIGHTS = (1, 2.03, 4.14, 8.42)
-BANK_UNIT = 0.038
+BANK_UNIT = 0.034
 
-# Tail current span of one fine code, as the fine DAC in ring_bias sets it
-FINE_SPAN = 0.16 / 255
+# Tail current span of one fine code at band 15, as the fine DAC in ring_bias sets it. The fine diode takes
+# FINE_UNITS units at band 15 and BANK_FINE_UNITS[k] more for each band bit that is low, so the span follows the
+# band's own step.
+FINE_SPAN = 0.238 / 255
+FINE_UNITS = 40
+BANK_FINE_UNITS = (1, 3, 6, 11)
 
 # Codes kept clear of either end of the fine range by the ring search
 EDGE = 16
@@ -57,15 +61,20 @@ def bank_units(band):
     return sum(weight for weight, bit in zip(BANK_WEIGHTS, bits(band, 4)) if not bit)
 
 
-def current_factor(fine):
-    """Tail current at a fine code over the tail at fine 0"""
+def fine_units(band):
+    """Units of the fine DAC's reference diode at a band code"""
+    return FINE_UNITS + sum(units for units, bit in zip(BANK_FINE_UNITS, bits(band, 4)) if not bit)
+
+
+def current_factor(band, fine):
+    """Tail current at (band, fine) over the tail at fine 0, which no band moves"""
     bits(fine, 8)
-    return 1 + FINE_SPAN * int(fine)
+    return 1 + FINE_SPAN * FINE_UNITS / fine_units(band) * int(fine)
 
 
 def nominal_factor(band, fine, alpha=ALPHA, unit=BANK_UNIT):
     """Nominal frequency at (band, fine) over that at band 15 and fine 0"""
-    return current_factor(fine) ** alpha / (1 + unit * bank_units(band))
+    return current_factor(band, fine) ** alpha / (1 + unit * bank_units(band))
 
 
 def _supply(corner):
@@ -100,7 +109,7 @@ def ring_netlist(band, fine, loads=True, vdd=None):
              f"iref vddc iref {IREF:g}",
              "",
              "* bias and ring",
-             "xbias iref f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf iload vddr 0 ring_bias",
+             "xbias iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf iload vddr 0 ring_bias",
              "xring vbn vbp b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 vddr 0 ring",
              "",
              "* gain loop, which sets the ring's loads through iload",
@@ -249,7 +258,7 @@ def find_codes(folder, target=500e6, corner=None, runs=5):
         measured.append((band, fine, freq))
         same = [m for m in measured[:-1] if m[0] == band]
         if same:
-            ratio = current_factor(fine) / current_factor(same[-1][1])
+            ratio = current_factor(band, fine) / current_factor(band, same[-1][1])
             if abs(np.log(ratio)) > 0.02:
                 alpha = float(np.clip(np.log(freq / same[-1][2]) / np.log(ratio), 0.1, 1.0))
         if abs(freq / target - 1) < 0.5 * FINE_SPAN * alpha or len(measured) >= runs:
@@ -260,7 +269,7 @@ def find_codes(folder, target=500e6, corner=None, runs=5):
 
         def fine_in(b):
             want = (target / scale * (1 + BANK_UNIT * bank_units(b))) ** (1 / alpha)
-            return (want - 1) / FINE_SPAN
+            return (want - 1) / (current_factor(b, 1) - 1)
 
         if len(measured) == 1 or not EDGE <= fine_in(band) <= FINES - 1 - EDGE:
             spans = {b: (scale * nominal_factor(b, 0, alpha), scale * nominal_factor(b, FINES - 1, alpha))
@@ -291,7 +300,7 @@ def _bias_block(band, fine, vdd):
     return (f"vddr vddr 0 {vdd:g}\nvddc vddc 0 {vdd:g}\nvdda vdda 0 {vdd:g}\n"
             + code_sources(band, fine, vdd)
             + f"iref vddc iref {IREF:g}\n"
-            "xbias iref f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf iload vddr 0 ring_bias\n"
+            "xbias iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf iload vddr 0 ring_bias\n"
             "xffebias iffe fvbn fvbp iload vdda 0 ffe_bias\n"
             "xbufdiode ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98\n")
 
@@ -587,7 +596,7 @@ def swept_code(prefix, count, node, vdd):
 
 
 def tail_deck(corner=None):
-    """ring_bias on ideal supplies, loaded as in the frequency run, at fine 0 and 255
+    """ring_bias on ideal supplies, loaded as in the frequency run, swept over band and fine 0 and 255
 
     The ring sits at its balanced operating point, so each stage's tail
     carries the current that the codes set.
@@ -597,28 +606,27 @@ def tail_deck(corner=None):
     fixed = code_sources(0, 0, vdd).rstrip()
     if fixed not in body:
         raise ValueError("the ring netlist's code sources have changed")
-    fixed_fine = "\n".join(line for line in fixed.splitlines() if line.startswith("vf"))
-    body = body.replace(fixed_fine, "vfine fine 0 0\n" + swept_code("f", 8, "fine", vdd).rstrip())
+    body = body.replace(fixed, "vband band 0 0\nvfine fine 0 0\n" + swept_code("b", 4, "band", vdd)
+                        + swept_code("f", 8, "fine", vdd).rstrip())
     probes = " ".join(TAIL.format(k=k) for k in range(4))
     return (f"* ring tail current\n{_header(corner)}{body}"
             f"vddr vddr 0 {vdd:g}\nvddc vddc 0 {vdd:g}\nvdda vdda 0 {vdd:g}\n"
-            f".control\nset filetype=binary\nsave {probes}\ndc vfine 0 {FINES - 1} {FINES - 1}\n"
+            f".control\nset filetype=binary\nsave {probes}\ndc vfine 0 {FINES - 1} {FINES - 1} vband 0 {BANDS - 1} 1\n"
             f"write tail.raw {probes}\n.endc\n.end\n")
 
 
 def tail_table(plot):
     """Tail current at fine 0 and 255 for each band, from the raw file of tail_deck
 
-    The four stages must agree within 0.1%, as they carry one bias. The band
-    switches capacitance only, so every band's row holds the same currents.
+    The four stages must agree within 0.1%, as they carry one bias.
     """
     stages = []
     for k in range(4):
         name = TAIL.format(k=k).lower()
         stages.append(spice.wave(plot, f"i({name})" if f"i({name})" in plot else name))
     table = np.array(stages)
-    if table.shape != (4, 2) or not np.all(np.isfinite(table)) or np.any(table <= 0):
-        raise ValueError(f"the tail run holds {table.shape} currents, not four stages at fine 0 and 255")
+    if table.shape != (4, 2 * BANDS) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError(f"the tail run holds {table.shape} currents, not four stages at {2 * BANDS} codes")
     if np.any(np.ptp(table, axis=0) > 1e-3 * table.mean(axis=0)):
         raise ValueError("the four ring stages carry different tail currents")
-    return np.tile(table.mean(axis=0), (BANDS, 1))
+    return table.mean(axis=0).reshape(BANDS, 2)

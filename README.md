@@ -4,8 +4,10 @@ Tautap is the receive slice of a SKY130 retimer's line port. It takes 2.0 GBd NR
 stripline at the pads, equalises it with a traveling-wave two-tap FFE, samples it at quarter rate
 with StrongARM comparators on an eight-phase 500 MHz ring, and hands 18 bits at 250 MHz through a
 transistor demux to SystemVerilog logic that builds 16-bit words at 125 MHz. The FFE's delay cells
-are scaled copies of the ring's stages and take the ring's bias, so the tap spacing follows the
-recovered clock over process, supply and temperature. The logic acquires the ring's band and fine
+are copies of the ring's stages on one gain-law load: a replica loop holds a cell's gain at about 1.01
+and the ring stage's at 2.0 through load gate generators on each supply, and the band code switches
+the same share of gate capacitance in every ring stage and on every post-path node, so the tap
+spacing follows the recovered clock over process, supply, temperature and band. The logic acquires the ring's band and fine
 code against a reference, runs the bang-bang CDR, adapts the post tap and the error threshold by
 sign-sign LMS, and checks PRBS7. Every circuit is an ngspice netlist on the sky130A kit's nfet_01v8,
 pfet_01v8, res_high_po and cap_mim_m3_1.
@@ -174,19 +176,19 @@ that is never edited, and the project's own rows, benches and planted faults in
 | bench | what it runs |
 |---|---|
 | channel | the stripline ladder with pads against the inverse FFT of its S21 from scikit-rf |
-| tap | the ring search for 500 MHz, then the main and post step responses at y0 and the peaking sweep |
+| tap | the ring search for 500 MHz, then the main and post step responses at y0 and the peaking sweep, and the spacing in the ring's own UI at band 0 fine 0, the 500 MHz codes and band 15 fine 255 |
 | ffe_op | the FFE operating point with both taps at codes 0 and 31, and y0's common-mode spread |
 | offset | one data sampler at y0's common mode through y0's own network, bisected for its offset, 30 mismatch samples |
+| ffe_mismatch | the FFE gain loop with its replica, both load gate generators, one delay cell and one ring stage, 30 mismatch samples at tt |
 | logic | the cocotb bench of the RTL around the model, on `tests/cases/model_tt.json`, no corners |
 | blocks | every block at the corner, the model's parameters from its own runs, and the RTL trained on the model from reset |
 | lane | the blocks bench, then the transistor lane with the logic in d_cosim, then the model against the transistors |
 
-Three faults are planted, each as a patch that signoff applies to a copy: the delay cell sized to a
-third of the ring stage (`tests/faults/third_load_delay.patch`, row tap_delay), a fine DAC reference
-with 52 units in place of 26, which halves each band's fine range (`tests/faults/fine_unit.patch`,
-row band_overlap), and the phase detector's early and late swapped (`tests/faults/pd_sign.patch`,
-row logic_bench). The tap delay at ss is not met without its fault, so that fault stands in
-`signoff/pending` until the row is met. When the logic does not train on a corner's model (as
+Three faults are planted, each as a patch that signoff applies to a copy: the delay cell's node
+capacitors sized to a third of the ring stage's (`tests/faults/third_load_delay.patch`, row
+tap_delay), a fine DAC reference diode with 80 fixed units in place of 40, which about halves each
+band's fine range (`tests/faults/fine_unit.patch`, row band_overlap), and the phase detector's early
+and late swapped (`tests/faults/pd_sign.patch`, row logic_bench). When the logic does not train on a corner's model (as
 with the fine-unit fault at some corners), the blocks bench prints `training_failed = 1` and its
 block figures, and the rows that need a trained logic get no figure and fail.
 
