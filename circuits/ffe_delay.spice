@@ -40,18 +40,18 @@ cw_k2 k2 vss 2f $ wire
 cw_k3 k3 vss 2f $ wire
 
 * band bank share on the driving node
-xc0p k0 inp k0 vss sky130_fd_pr__nfet_01v8 w=0.43 l=1 nf=1 ad=0.1247 as=0.1247 pd=1.44 ps=1.44 $ 0.474 of the ring's bit 0: the cell's share of the ring's node capacitance holds the spacing at one UI in every band
-xc0n k0 inn k0 vss sky130_fd_pr__nfet_01v8 w=0.43 l=1 nf=1 ad=0.1247 as=0.1247 pd=1.44 ps=1.44 $ matches xc0p
-xc1p k1 inp k1 vss sky130_fd_pr__nfet_01v8 w=0.878 l=1 nf=1 ad=0.2546 as=0.2546 pd=2.336 ps=2.336 $ 0.474 of the ring's bit 1
-xc1n k1 inn k1 vss sky130_fd_pr__nfet_01v8 w=0.878 l=1 nf=1 ad=0.2546 as=0.2546 pd=2.336 ps=2.336 $ matches xc1p
-xc2p k2 inp k2 vss sky130_fd_pr__nfet_01v8 w=1.785 l=1 nf=1 ad=0.5176 as=0.5176 pd=4.15 ps=4.15 $ 0.474 of the ring's bit 2
-xc2n k2 inn k2 vss sky130_fd_pr__nfet_01v8 w=1.785 l=1 nf=1 ad=0.5176 as=0.5176 pd=4.15 ps=4.15 $ matches xc2p
-xc3p k3 inp k3 vss sky130_fd_pr__nfet_01v8 w=3.634 l=1 nf=2 ad=0.5269 as=1.0538 pd=4.214 ps=8.428 $ 0.474 of the ring's bit 3
-xc3n k3 inn k3 vss sky130_fd_pr__nfet_01v8 w=3.634 l=1 nf=2 ad=0.5269 as=1.0538 pd=4.214 ps=8.428 $ matches xc3p
+xc0p k0 inp k0 vss sky130_fd_pr__nfet_01v8 w=0.47 l=1 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 $ 0.474 of the ring's bit 0: the cell's share of the ring's node capacitance holds the spacing at one UI in every band
+xc0n k0 inn k0 vss sky130_fd_pr__nfet_01v8 w=0.47 l=1 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 $ matches xc0p
+xc1p k1 inp k1 vss sky130_fd_pr__nfet_01v8 w=0.96 l=1 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ 0.474 of the ring's bit 1
+xc1n k1 inn k1 vss sky130_fd_pr__nfet_01v8 w=0.96 l=1 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ matches xc1p
+xc2p k2 inp k2 vss sky130_fd_pr__nfet_01v8 w=1.951 l=1 nf=1 ad=0.5658 as=0.5658 pd=4.482 ps=4.482 $ 0.474 of the ring's bit 2
+xc2n k2 inn k2 vss sky130_fd_pr__nfet_01v8 w=1.951 l=1 nf=1 ad=0.5658 as=0.5658 pd=4.482 ps=4.482 $ matches xc2p
+xc3p k3 inp k3 vss sky130_fd_pr__nfet_01v8 w=3.972 l=1 nf=2 ad=0.5759 as=1.1518 pd=4.552 ps=9.104 $ 0.474 of the ring's bit 3
+xc3n k3 inn k3 vss sky130_fd_pr__nfet_01v8 w=3.972 l=1 nf=2 ad=0.5759 as=1.1518 pd=4.552 ps=9.104 $ matches xc3p
 
 * fixed node capacitance of the driving node
-xcfp vss inp vss vss sky130_fd_pr__nfet_01v8 w=1.438 l=4 nf=1 ad=0.417 as=0.417 pd=3.456 ps=3.456 $ trimmed for a spacing of one ring UI at the 500 MHz codes: 0.474 of the ring's fixed part, less the cell's larger load parasitics
-xcfn vss inn vss vss sky130_fd_pr__nfet_01v8 w=1.438 l=4 nf=1 ad=0.417 as=0.417 pd=3.456 ps=3.456 $ matches xcfp
+xcfp vss inp vss vss sky130_fd_pr__nfet_01v8 w=1.572 l=4 nf=1 ad=0.4559 as=0.4559 pd=3.724 ps=3.724 $ trimmed for a spacing of one ring UI at the 500 MHz codes: 0.474 of the ring's fixed part, less the cell's larger load parasitics
+xcfn vss inn vss vss sky130_fd_pr__nfet_01v8 w=1.572 l=4 nf=1 ad=0.4559 as=0.4559 pd=3.724 ps=3.724 $ matches xcfp
 cw_outp outp vss 5f $ wire
 cw_outn outn vss 5f $ wire
 .ends ffe_delay

@@ -69,18 +69,18 @@ xp3b k3 b3n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 xn3b k3 b3n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * band bank share on the driving node, as the cell's: x3 has no cell input to carry it
-xc0p k0 inp k0 vss sky130_fd_pr__nfet_01v8 w=0.43 l=1 nf=1 ad=0.1247 as=0.1247 pd=1.44 ps=1.44 $ the cell's bit 0
-xc0n k0 inn k0 vss sky130_fd_pr__nfet_01v8 w=0.43 l=1 nf=1 ad=0.1247 as=0.1247 pd=1.44 ps=1.44 $ matches xc0p
-xc1p k1 inp k1 vss sky130_fd_pr__nfet_01v8 w=0.878 l=1 nf=1 ad=0.2546 as=0.2546 pd=2.336 ps=2.336 $ the cell's bit 1
-xc1n k1 inn k1 vss sky130_fd_pr__nfet_01v8 w=0.878 l=1 nf=1 ad=0.2546 as=0.2546 pd=2.336 ps=2.336 $ matches xc1p
-xc2p k2 inp k2 vss sky130_fd_pr__nfet_01v8 w=1.785 l=1 nf=1 ad=0.5176 as=0.5176 pd=4.15 ps=4.15 $ the cell's bit 2
-xc2n k2 inn k2 vss sky130_fd_pr__nfet_01v8 w=1.785 l=1 nf=1 ad=0.5176 as=0.5176 pd=4.15 ps=4.15 $ matches xc2p
-xc3p k3 inp k3 vss sky130_fd_pr__nfet_01v8 w=3.634 l=1 nf=2 ad=0.5269 as=1.0538 pd=4.214 ps=8.428 $ the cell's bit 3
-xc3n k3 inn k3 vss sky130_fd_pr__nfet_01v8 w=3.634 l=1 nf=2 ad=0.5269 as=1.0538 pd=4.214 ps=8.428 $ matches xc3p
+xc0p k0 inp k0 vss sky130_fd_pr__nfet_01v8 w=0.47 l=1 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 $ the cell's bit 0
+xc0n k0 inn k0 vss sky130_fd_pr__nfet_01v8 w=0.47 l=1 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 $ matches xc0p
+xc1p k1 inp k1 vss sky130_fd_pr__nfet_01v8 w=0.96 l=1 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ the cell's bit 1
+xc1n k1 inn k1 vss sky130_fd_pr__nfet_01v8 w=0.96 l=1 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ matches xc1p
+xc2p k2 inp k2 vss sky130_fd_pr__nfet_01v8 w=1.951 l=1 nf=1 ad=0.5658 as=0.5658 pd=4.482 ps=4.482 $ the cell's bit 2
+xc2n k2 inn k2 vss sky130_fd_pr__nfet_01v8 w=1.951 l=1 nf=1 ad=0.5658 as=0.5658 pd=4.482 ps=4.482 $ matches xc2p
+xc3p k3 inp k3 vss sky130_fd_pr__nfet_01v8 w=3.972 l=1 nf=2 ad=0.5759 as=1.1518 pd=4.552 ps=9.104 $ the cell's bit 3
+xc3n k3 inn k3 vss sky130_fd_pr__nfet_01v8 w=3.972 l=1 nf=2 ad=0.5759 as=1.1518 pd=4.552 ps=9.104 $ matches xc3p
 
 * fixed node capacitance of the driving node
-xcfp vss inp vss vss sky130_fd_pr__nfet_01v8 w=1.438 l=4 nf=1 ad=0.417 as=0.417 pd=3.456 ps=3.456 $ the cell's fixed capacitor
-xcfn vss inn vss vss sky130_fd_pr__nfet_01v8 w=1.438 l=4 nf=1 ad=0.417 as=0.417 pd=3.456 ps=3.456 $ matches xcfp
+xcfp vss inp vss vss sky130_fd_pr__nfet_01v8 w=1.572 l=4 nf=1 ad=0.4559 as=0.4559 pd=3.724 ps=3.724 $ the cell's fixed capacitor
+xcfn vss inn vss vss sky130_fd_pr__nfet_01v8 w=1.572 l=4 nf=1 ad=0.4559 as=0.4559 pd=3.724 ps=3.724 $ matches xcfp
 
 cw_cb0 cb0 vss 1f $ wire
 cw_cb1 cb1 vss 1f $ wire

@@ -40,18 +40,18 @@ cw_k2 k2 vss 3f $ wire
 cw_k3 k3 vss 3f $ wire
 
 * band bank: a segment adds its capacitance with its bit low (channel inverted at vss) and drops to about a fifth with it high
-xc0p k0 outp k0 vss sky130_fd_pr__nfet_01v8 w=0.907 l=1 nf=1 ad=0.263 as=0.263 pd=2.394 ps=2.394 $ 5.9 fF a unit: 2.3% of frequency at band 0 to 3.4% at the top
-xc0n k0 outn k0 vss sky130_fd_pr__nfet_01v8 w=0.907 l=1 nf=1 ad=0.263 as=0.263 pd=2.394 ps=2.394 $ matches xc0p
-xc1p k1 outp k1 vss sky130_fd_pr__nfet_01v8 w=1.853 l=1 nf=1 ad=0.5374 as=0.5374 pd=4.286 ps=4.286 $ 2.03 steps: the weights bend the bands toward even frequency ratios
-xc1n k1 outn k1 vss sky130_fd_pr__nfet_01v8 w=1.853 l=1 nf=1 ad=0.5374 as=0.5374 pd=4.286 ps=4.286 $ matches xc1p
-xc2p k2 outp k2 vss sky130_fd_pr__nfet_01v8 w=3.764 l=1 nf=1 ad=1.092 as=1.092 pd=8.108 ps=8.108 $ 4.14 steps
-xc2n k2 outn k2 vss sky130_fd_pr__nfet_01v8 w=3.764 l=1 nf=1 ad=1.092 as=1.092 pd=8.108 ps=8.108 $ matches xc2p
-xc3p k3 outp k3 vss sky130_fd_pr__nfet_01v8 w=7.664 l=1 nf=2 ad=1.111 as=2.223 pd=8.244 ps=16.49 $ 8.42 steps
-xc3n k3 outn k3 vss sky130_fd_pr__nfet_01v8 w=7.664 l=1 nf=2 ad=1.111 as=2.223 pd=8.244 ps=16.49 $ matches xc3p
+xc0p k0 outp k0 vss sky130_fd_pr__nfet_01v8 w=0.991 l=1 nf=1 ad=0.2874 as=0.2874 pd=2.562 ps=2.562 $ 5.9 fF a unit: 2.3% of frequency at band 0 to 3.4% at the top
+xc0n k0 outn k0 vss sky130_fd_pr__nfet_01v8 w=0.991 l=1 nf=1 ad=0.2874 as=0.2874 pd=2.562 ps=2.562 $ matches xc0p
+xc1p k1 outp k1 vss sky130_fd_pr__nfet_01v8 w=2.025 l=1 nf=1 ad=0.5872 as=0.5872 pd=4.63 ps=4.63 $ 2.03 steps: the weights bend the bands toward even frequency ratios
+xc1n k1 outn k1 vss sky130_fd_pr__nfet_01v8 w=2.025 l=1 nf=1 ad=0.5872 as=0.5872 pd=4.63 ps=4.63 $ matches xc1p
+xc2p k2 outp k2 vss sky130_fd_pr__nfet_01v8 w=4.114 l=1 nf=1 ad=1.1931 as=1.1931 pd=8.808 ps=8.808 $ 4.14 steps
+xc2n k2 outn k2 vss sky130_fd_pr__nfet_01v8 w=4.114 l=1 nf=1 ad=1.1931 as=1.1931 pd=8.808 ps=8.808 $ matches xc2p
+xc3p k3 outp k3 vss sky130_fd_pr__nfet_01v8 w=8.377 l=1 nf=2 ad=1.2147 as=2.4294 pd=8.957 ps=17.914 $ 8.42 steps
+xc3n k3 outn k3 vss sky130_fd_pr__nfet_01v8 w=8.377 l=1 nf=2 ad=1.2147 as=2.4294 pd=8.957 ps=17.914 $ matches xc3p
 
 * fixed node capacitance
-xcfp vss outp vss vss sky130_fd_pr__nfet_01v8 w=3.88 l=4 nf=1 ad=1.125 as=1.125 pd=8.34 ps=8.34 $ gate capacitor in inversion, tracks tox with the bank: band 15 reaches 530 MHz at ss, band 0 473 MHz at ff
-xcfn vss outn vss vss sky130_fd_pr__nfet_01v8 w=3.88 l=4 nf=1 ad=1.125 as=1.125 pd=8.34 ps=8.34 $ matches xcfp
+xcfp vss outp vss vss sky130_fd_pr__nfet_01v8 w=4.241 l=4 nf=2 ad=0.6149 as=1.2298 pd=4.821 ps=9.642 $ gate capacitor in inversion, tracks tox with the bank: band 15 reaches 530 MHz at ss, band 0 473 MHz at ff
+xcfn vss outn vss vss sky130_fd_pr__nfet_01v8 w=4.241 l=4 nf=2 ad=0.6149 as=1.2298 pd=4.821 ps=9.642 $ matches xcfp
 cw_outp outp vss 5f $ wire
 cw_outn outn vss 5f $ wire
 .ends ring_stage
