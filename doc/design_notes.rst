@@ -324,13 +324,33 @@ Fine range with the loop open
 
 Band steps of a binary bank
    A binary bank switches equal steps of capacitance, so the bands' frequency steps grow about 1.5
-   times from band 0 to band 15 (2.3% to 3.4% at tt). Weights of 1 : 2.03 : 4.14 : 8.42 brought
-   the largest step only from 3.56% to 3.43%. The fine range must span the largest step plus 1%,
-   and with a linear 8-bit DAC the first fine code then moves the ring by more than 160 ppm. The
-   first DAC spanned 14.5% of the tail current and left adjacent bands 0.06% apart at tt (blocks
-   bench, development run). It now spans 22%, so every pair overlaps, and the fine step is over its
-   160 ppm. A geometric bank (thermometer-coded top bits) or a fine reference that follows the band
-   would meet both.
+   times from band 0 to band 15 (2.3% to 3.4% at tt), and the steps where the top bit turns over
+   are a quarter larger with weights of 1 : 2.03 : 4.14 : 8.42. The fine range must span the
+   largest step plus 1%. A DAC spanning 14.5% of the tail current left adjacent bands 0.06% apart
+   at tt; one spanning 22% left 0.97% at ss and raised the model's wander at tt to 0.083 UIpp
+   through the larger fine step (blocks bench, development runs, schematic and model). The fine
+   diode now takes units in the bank's own weights, so the fine LSB goes as 1 / (1 + unit x bank)
+   like the band step, and at ff every pair overlaps by at least 1.64% with a wander of 0.062 UIpp.
+   The first fine step stays near 240 ppm, over the 160 ppm row; a thermometer-coded bank or a
+   fifth bank bit would be needed to meet both.
+
+Model ring table across bands
+   The model's ring frequency with no bank was first taken from every ring run, mapped through the
+   bank's unit. Runs in mid bands landed up to 0.19% off the end bands' curve, because the bank's
+   capacitance is not exactly linear in its weights, so the table's segments varied in slope from
+   0.20 to 0.31 and two runs 0.03% apart in current gave a falling frequency, which stopped the
+   blocks bench at every corner. The curve now comes from the end bands' runs alone, runs within
+   0.01% of one current are one point, and each band's row takes a factor from its own runs.
+
+Ring range at ff
+   With the ring's and the cells' node capacitors as first sized, band 0 at fine 0 ran at 513.5 MHz
+   at ff (blocks bench, development run), so 500 MHz lay outside the range. Both were made 9.3%
+   larger, and band 0 at fine 0 runs at 470.5 MHz at ff.
+
+Planted fault below the kit's width
+   The first third-load patch drew bank segments 0.302 µm wide, under the kit's 0.42 µm least
+   width, and ngspice found no model bin for them. Segments narrower than 0.42 µm are now drawn at
+   0.42 µm with the length cut to keep their area.
 
 Gain loop under mismatch
    The half-size replica's pair offset (σ about 9.5 mV) against its 60 mV step put about 20% σ
