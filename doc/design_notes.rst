@@ -491,6 +491,40 @@ Post adaptation past the largest eye
    their sum, and the code settles at 15 (139 mV) in the logic bench and at 14 in training at
    every corner.
 
+Post adaptation against the largest margin
+   Cancelling the sum of the first two post-cursors against the median level of the ones is not
+   the largest margin when six cell poles spread the post tap's pulse over two UI: on the tt model
+   it settled on post 15 where the largest eye is at 12 (139 against 157 mV), 2 to 4 codes high
+   over channels of 8 to 21.5 dB, and the reset code of 8 left a closed eye from 20 dB on. The
+   threshold now moves by sign-sign LMS with a one below it weighing 16 against a one above it, so
+   it settles on the lower edge of the ones, and only those low ones vote on the post tap, against
+   the majority of their three earlier bits. The reset post code is 13. On the tt model the post
+   code trains to 12, the code of the largest margin, and within one code of it from 8 to 23 dB
+   (logic bench, model).
+
+Vote on two equal earlier bits
+   With the threshold at the lower edge of the ones, the lowest ones on long channels follow a
+   single zero after ones, which the post tap lowers most, but a vote taken only on two equal
+   earlier bits skipped them, so the code settled one high from 11 to 23 dB (at 17 dB, 14 against
+   13, 53 against 55.5 mV). Voting against the majority of the three earlier bits gives every
+   sample its sign.
+
+Threshold sweep in adaptation
+   With a low one stepping the threshold down on every vote, the threshold swept 4 codes (13 to 17)
+   and failed the settled check of lock_adapt_mission. A low one now weighs 16 against an
+   accumulator limit of 64, and the threshold sweeps 1 to 2 codes.
+
+Constant selects in Icarus
+   Sign-extending an accumulator by concatenation inside ``always_comb`` drew Icarus's "sorry:
+   constant selects in always_* processes", which fails the lint. A size cast of the signed value
+   extends the same way in Icarus and Verilator.
+
+Flat top of the margin
+   At 8 dB the worst one hardly depends on the post code (159.1 to 159.2 mV over codes 9 to 11), so
+   the largest margin names a code 2 away with nothing lost. The code error is taken against the
+   nearest code within 1 mV of the largest margin, which is below what the 5 mV threshold step can
+   tell apart, and the strict figure is printed beside it.
+
 Icarus cost
    Per-bit loops in the phase detector's and PRBS checker's combinational blocks cost about
    0.75 ms of CPU a word. Vector operations and an adder tree brought it to about 0.4 ms.

@@ -202,7 +202,7 @@ waveforms of a whole sign-off run at the four corners.
        model puts the trained ring, and the sign-off run of 43b12e3 gave −0.02, +0.6, −54 and
        −20 ppm (schematic; design note Ring against the model at ss and sc); those of d52dfb5 and 5a3854b, with
        the ring runs' settled-period fit, −5.7, −4.4, −65 and −33 ppm, and that of 8c81932, with the
-       snapshot and lane decks at a node tolerance of 0.1 mV, −5.6, −4.0, −67 and −32 ppm (schematic).
+       snapshot and lane decks at a node tolerance of 0.1 mV, −5.6, −4.0, −67 and −32 ppm (schematic), and that of a26a03f −3.5, +3.9, −64 and +0.9 ppm.
    * - L2
      - The schematic tap bench gives 15.7 dB of peaking at ss (post reach 1.10), and extraction
        will cut it further.
@@ -220,7 +220,7 @@ waveforms of a whole sign-off run at the four corners.
      - medium
      - One snapshot at the logic's codes, and the lane's own part under 3 CPU seconds a bit.
      - The lane bench prints its own CPU seconds and CPU seconds a bit, and the README's run-time
-       table. The lane's own part took 2.64, 2.59, 2.74 and 2.93 CPU seconds a bit at tt, ss, sc and ff in the sign-off run of 8c81932 (schematic), against 5.2 to 12.3 in that of 43b12e3: each deck's pads come from the channel's own run, the lane deck starts during the first bit's flight, the driver is placed on the model's eye centre in place of two clocked pulse runs, and the snapshot and lane decks take a node tolerance of 0.1 mV (design notes, Lane cost). Before the node tolerance, ff stood over 3 in four of five sign-off runs (3.003 to 3.23, and 2.986 in that of fd3c895). The later sign-off run of ca107d1, on the same decks, gave 2.94, 2.75, 2.84 and 3.10, with every unchanged bench 6.5% slower than in the run of 8c81932: ff lies within the machine's own spread of the plan's 3, so it stays under ``lane-cost`` in ``signoff/pending``.
+       table. The lane's own part took 2.64, 2.59, 2.74 and 2.93 CPU seconds a bit at tt, ss, sc and ff in the sign-off run of 8c81932 (schematic), against 5.2 to 12.3 in that of 43b12e3: each deck's pads come from the channel's own run, the lane deck starts during the first bit's flight, the driver is placed on the model's eye centre in place of two clocked pulse runs, and the snapshot and lane decks take a node tolerance of 0.1 mV (design notes, Lane cost). Before the node tolerance, ff stood over 3 in four of five sign-off runs (3.003 to 3.23, and 2.986 in that of fd3c895). The later sign-off run of ca107d1, on the same decks, gave 2.94, 2.75, 2.84 and 3.10, with every unchanged bench 6.5% slower than in the run of 8c81932: ff lies within the machine's own spread of the plan's 3, so it stays under ``lane-cost`` in ``signoff/pending``. In the sign-off run of a26a03f, whose input buffer takes its tail from a reference loop, the lane's own part took 3.16, 3.12, 3.10 and 3.54.
    * - L5
      - Data on the shared supplies pulled the ring 660 ppm at sc, cause unknown.
      - medium
@@ -268,7 +268,7 @@ waveforms of a whole sign-off run at the four corners.
      - high
      - The model carries each tap's measured large-signal transfer, with the samplers as loads.
      - Row ``model_agreement`` at every corner, and the model's pattern eye over the lane's own bits
-       printed beside the lane's eye. The step runs now clock the samplers, which moved the model's margin at tt from 31% above the lane to within 13%. In the sign-off run of 8c81932 the model's margin differed from the lane's by 13.4% (tt), 1.9% (ss), 6.7% (sc) and 9.0% (ff), schematic against model, and the model's pattern eye read 145.7, 146.6, 168.8 and 146.1 mV beside the lane's eye of 169.3, 159.5, 179.2 and 165.9 mV. The plan's budget of 10% is not met at tt (``budget-agreement`` in ``signoff/pending``).
+       printed beside the lane's eye. The step runs now clock the samplers, which moved the model's margin at tt from 31% above the lane to within 13%. In the sign-off run of 8c81932 the model's margin differed from the lane's by 13.4% (tt), 1.9% (ss), 6.7% (sc) and 9.0% (ff), schematic against model, and the model's pattern eye read 145.7, 146.6, 168.8 and 146.1 mV beside the lane's eye of 169.3, 159.5, 179.2 and 165.9 mV. In the sign-off run of a26a03f, with the post code trained to the largest margin, the difference was 2.1% (tt), 5.7% (ss), 7.2% (sc) and 9.4% (ff), within the plan's budget of 10% at every corner.
 
 Review of the revised plan
 --------------------------
@@ -309,3 +309,89 @@ Review of the revised plan
      - The slope comes from ring runs on ideal supplies, the supply offset from one run of the
        clocking half of the lane.
      - Every bench prints its CPU seconds, and the README's run-time table. The half-lane run took 60 to 86 CPU seconds in the sign-off run of 5a3854b; the blocks bench makes two, at the search's codes and at the codes where the model puts the trained ring, with one more ring run on ideal supplies. The sign-off run of 8c81932 took 161.0 CPU minutes, benches and planted faults together (114 and 47), against 200, and those of 5a3854b and 55c62fd 170.3 and 166.1, on decks that took 18% and 10% more CPU time than in the sign-off run of d52dfb5 (174 CPU minutes). The blocks bench took 462 to 542 CPU seconds a corner in the run of 8c81932, above the plan's 5 minutes (``blocks-cost`` in ``signoff/pending``).
+
+Review of the trained lane
+--------------------------
+
+The trained lane was read as a design review reads it: a whole sign-off run on a clean clone, the
+tap, blocks and lane figures at the four corners, the lane's raw waveforms at ss and sc, and the
+netlists of the ring, its bias, the delay cell and the FFE bias. A reviewer who had no part in the
+fixes then read the revised plan against those findings (Q1 to Q4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The tap spacing follows the ring stage's gain, not the ring's period: 580 ps at ss, and 0.83
+       to 1.18 of the ring's own UI over the corners and band ends.
+     - high
+     - One gain-law load law for the ring stages and the cells, pairs at one current density, bands
+       that switch gate capacitance in the ring and the same fraction on every post-path node, the
+       fine code on the tail current.
+     - Not covered on these circuits: ``tap_delay`` stands in ``signoff/pending`` and the load law
+       under ``load-law``, with the figures of its development runs.
+   * - T2
+     - ffe_bias's replica gain settled anywhere from 0.48 to 1.59 over 30 mismatch samples at tt.
+     - high
+     - A larger replica with a step that follows the load's drop, an amplifier that does not pass
+       through resistor sums near the rail.
+     - Not covered on these circuits (``load-law`` in ``signoff/pending``).
+   * - T3
+     - The ring's current rose about 680 ppm a mV of vddr through channel-length modulation in
+       ring_bias's copies.
+     - high
+     - Cascoded reference and copies, with a gate generator for the ring's loads on vddr.
+     - Not covered on these circuits (``load-law`` in ``signoff/pending``).
+   * - T4
+     - x0's common mode followed the resistor corner, leaving 48.9 mV of headroom at ss with res
+       and cap low.
+     - medium
+     - The buffer's tail is a reference voltage across res_high_po units of the loads' size.
+     - Row ``ffe_headroom`` at the locked corners. x0's common mode holds within 1.2 mV over the
+       resistor corners, and ffe_op at that crossing gives 117.9 mV (development runs, schematic,
+       design note x0 follows the resistor corner).
+   * - T5
+     - tap_delay, met in an earlier sign-off run, stands in the pending list.
+     - medium
+     - T1, after which the row gates again.
+     - Not covered yet: it leaves ``signoff/pending`` with T1.
+   * - T6
+     - The post-tap LMS settled 2 to 4 codes above the code of the largest eye and lost lock on long
+       channels.
+     - medium
+     - The threshold tracks the lower edge of the ones, and only those low ones vote on the post
+       tap; the reset post code is 13.
+     - The logic bench's lock_adapt_mission case prints the trained post code against the model's
+       largest margin (12 against 12 on the tt model) and five cases train from reset on 8 to 23 dB
+       channels, within one code of the best (model). The project row on the blocks bench comes
+       with the load law (``load-law`` in ``signoff/pending``).
+   * - Q1
+     - One load bias serves loads on two supplies.
+     - high
+     - The loop's output is a current, mirrored into a gate generator on vdda and one on vddr.
+     - Not covered on these circuits (``load-law``).
+   * - Q2
+     - At one current density the ring's load drops about twice the cell's.
+     - high
+     - Loads of res_high_po segments with triode trims, each generator a replica of its own load at
+       its own drop.
+     - Not covered on these circuits (``load-law``).
+   * - Q3
+     - No fixed current span gives both a step of at most 160 ppm and a span of the band step plus
+       1%.
+     - high
+     - Size the ring's pair for an even tuning exponent and take acquisition's codes per count from
+       its own windows.
+     - Acquisition's secant correction takes its codes per count from its windows (logic bench).
+       The fine rows come with the load law (``load-law``).
+   * - Q4
+     - x3 carries no share of the band bank.
+     - medium
+     - Every post-path node carries the same share, x3's in the post tap.
+     - Not covered on these circuits (``load-law``).

@@ -31,45 +31,46 @@ below is from the schematics or the model.
 ## Results
 
 Every figure below comes from the whole sign-off run (`signoff run signoff/tautap.toml`) that
-`.ci/run` made on a clean clone of commit 8c81932, simulated on the schematics with junction areas
+`.ci/run` made on a clean clone of commit a26a03f, simulated on the schematics with junction areas
 and estimated wire loads, or on the model where the table says so. No layout is drawn yet, so no
 figure is from an extracted netlist. The lane ran on the codes that the logic found on the model
-of its own corner (main 24 and post 14 at every corner; band and fine code below). A 127-bit run
+of its own corner (main 24 at every corner; post, band and fine code below). A 127-bit run
 proves no low error rate: it shows only that those 127 bits were right.
 
 | figure | tt | ss | sc | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors among 127 checked bits, lane with the logic's codes | 0 | 0 | 0 | 0 | 0 (every corner on the extracted FFE core) |
-| FFE eye height at y0, lane (mV) | 169.3 | 159.5 | 179.2 | 165.9 | at least 60 at ss and sc |
-| pattern eye at y0 over the checked bits, model at the lane's codes (mV) | 145.7 | 146.6 | 168.8 | 146.1 | |
-| FFE eye width at y0, lane (UI) | 0.81 | 0.75 | 0.84 | 0.87 | at least 0.4 (stretch) |
-| sampling instant from the eye centre, lane (UI) | 0.029 | 0.018 | 0.053 | 0.029 | at most 0.1 (project) |
-| energy, lane (pJ/bit) | 13.3 | 13.4 | 11.2 | 14.1 | at most 60 at tt |
-| sampling margin, lane / model (mV) | 83.3 / 72.1 | 74.3 / 72.8 | 87.3 / 81.4 | 80.0 / 72.8 | |
-| model against lane, sampling margin (%) | 13.4 | 1.9 | 6.7 | 9.0 | at most 20 |
-| ring in the lane against the model at the logic's codes (ppm) | −5.6 | −4.0 | −67 | −32 | ±300 (project) |
-| ring in the lane against 500 MHz at the logic's codes (ppm) | 307 | 396 | 175 | 188 | |
-| trained band / fine code, model | 5 / 106 | 11 / 139 | 9 / 193 | 2 / 146 | |
-| reset to mission, data ±300 ppm, model (µs) | 81.2 | 117.9 | 117.9 | 132.4 | at most 300 |
-| recovered-clock wander in mission, model (UIpp) | 0.051 | 0.025 | 0.053 | 0.058 | at most 0.08 |
-| jitter tolerance at 1 MHz, model estimate (UIpp) | 0.3 | 0.3 | 0.2 | 0.2 | at least 0.5 (stretch) |
+| FFE eye height at y0, lane (mV) | 165.7 | 171.2 | 179.0 | 127.1 | at least 60 at ss and sc |
+| pattern eye at y0 over the checked bits, model at the lane's codes (mV) | 157.2 | 159.8 | 168.2 | 139.6 | |
+| FFE eye width at y0, lane (UI) | 0.90 | 0.86 | 0.84 | 0.80 | at least 0.4 (stretch) |
+| sampling instant from the eye centre, lane (UI) | 0.006 | 0.015 | 0.055 | 0.020 | at most 0.1 (project) |
+| energy, lane (pJ/bit) | 13.5 | 13.3 | 11.4 | 14.8 | at most 60 at tt |
+| sampling margin, lane / model (mV) | 79.8 / 78.1 | 84.3 / 79.4 | 87.1 / 80.8 | 62.2 / 68.0 | |
+| model against lane, sampling margin (%) | 2.1 | 5.7 | 7.2 | 9.4 | at most 20 |
+| ring in the lane against the model at the logic's codes (ppm) | −3.5 | +3.9 | −64 | +0.9 | ±300 (project) |
+| ring in the lane against 500 MHz at the logic's codes (ppm) | 327 | 443 | 133 | 433 | |
+| trained post code, model | 12 | 12 | 14 | 11 | |
+| trained band / fine code, model | 5 / 107 | 11 / 139 | 9 / 193 | 2 / 147 | |
+| reset to mission, data ±300 ppm, model (µs) | 89.4 | 126.1 | 117.9 | 132.4 | at most 300 |
+| recovered-clock wander in mission, model (UIpp) | 0.042 | 0.034 | 0.056 | 0.058 | at most 0.08 |
+| jitter tolerance at 1 MHz, model estimate (UIpp) | 0.15 | 0.15 | 0.2 | 0.2 | at least 0.5 (stretch) |
 | smallest adjacent-band overlap, model of the corner's ring runs (%) | 1.28 | 1.14 | 1.09 | 1.52 | at least 1 (project) |
-| main-to-post tap delay, tap bench (ps) | 503.4 | 580.4 | 476.3 | 427.6 | 425 to 575 |
-| peaking at 1 GHz, tap bench (dB) | 21.7 | 19.8 | 20.5 | 22.1 | at least 16 at ss and sc, extracted |
-| post tap reach over main at code 24, tap bench | 1.45 | 1.42 | 1.50 | 1.45 | at least 1.2 (project) |
-| y0 common-mode spread over the tap codes, ffe_op (mV) | 1.4 | 21.0 | 2.0 | 0.7 | at most 30 (project) |
-| FFE headroom, smallest V_DS − V_DSAT, ffe_op (mV) | 382 | 172 | 495 | 518 | at least 50 (project) |
+| main-to-post tap delay, tap bench (ps) | 503.3 | 581.7 | 476.3 | 427.5 | 425 to 575 |
+| peaking at 1 GHz, tap bench (dB) | 21.7 | 19.5 | 20.5 | 22.2 | at least 16 at ss and sc, extracted |
+| post tap reach over main at code 24, tap bench | 1.45 | 1.41 | 1.50 | 1.45 | at least 1.2 (project) |
+| y0 common-mode spread over the tap codes, ffe_op (mV) | 1.4 | 17.3 | 2.0 | 0.7 | at most 30 (project) |
+| FFE headroom, smallest V_DS − V_DSAT, ffe_op (mV) | 388 | 107 | 498 | 522 | at least 50 (project) |
 | delay cell DC gain, blocks bench | 1.017 | 1.015 | 1.024 | 1.019 | 0.97 to 1.03 (project) |
 | delay cell time constant, blocks bench (ps) | 83.7 | 95.6 | 79.2 | 71.6 | 83 (design target) |
 | ring margin below 500 MHz at band 0, fine 0 (%) | 8.4 | 13.8 | 14.0 | 5.7 | at least 3 (project) |
 | ring margin above 500 MHz at band 15, fine 255 (%) | 17.9 | 6.0 | 9.1 | 28.1 | at least 3 (project) |
 | termination, blocks bench (Ω) | 98.8 | 116.3 | 109.5 | 82.9 | 80 to 120 (project) |
 | vddc impedance peak, 100 MHz to 1 GHz, blocks bench (Ω) | 3.56 | 3.39 | 3.41 | 3.79 | at most 5 (project) |
-| slicer offset at y0's common mode, worst of 30 mismatch samples (mV) | 15.6 | | | | at most 20 |
+| slicer offset at y0's common mode, worst of 30 mismatch samples (mV) | 15.9 | | | | at most 20 |
 
 The channel bench gives 14.28 dB of loss at 1 GHz (14.0 to 14.5 dB) and a pulse error of 1.18%
 against the inverse FFT of S21 (at most 3%), from the ladder with no kit device. The logic bench
-(RTL in Icarus around the model of `tests/cases/model_tt.json`) ran 22 cases with 0 failures and 0
+(RTL in Icarus around the model of `tests/cases/model_tt.json`) ran 27 cases with 0 failures and 0
 unknown outputs after reset. The model's rates and tolerances assume 0.02 UI rms of random jitter
 and no other noise; `doc/bathtub.png` adds 2 mV rms at y0 and is an estimate.
 
@@ -89,42 +90,45 @@ Every bench prints its CPU seconds (`cpu_seconds`: the bench's own process and e
 waited for; for the offset deck, ngspice's analysis time of each of its 30 runs, summed), and the
 blocks, lane and tap benches list their costliest runs and write every run's CPU seconds and time
 points to `runs.json` in their folder. The figures below are CPU seconds from the sign-off run of
-8c81932, which ran eight benches at a time on 8 cores, each ngspice on one thread; the blocks part
+a26a03f, which ran eight benches at a time on 8 cores, each ngspice on one thread; the blocks part
 of the blocks and lane benches runs up to three of its simulations at once.
 
 | bench (CPU s) | tt | ss | sc | ff |
 |---|---|---|---|---|
-| channel, no corners | 7 | | | |
-| tap | 171 | 183 | 158 | 174 |
-| ffe_op | 64 | 72 | 50 | 57 |
-| offset, 30 samples at tt | 127 | | | |
-| logic, no corners | 210 | | | |
-| blocks, with the model's runs and training | 474 | 466 | 462 | 542 |
-| lane, with its blocks part | 885 | 873 | 899 | 985 |
-| lane's own part (snapshot, lane with the logic) | 430 | 423 | 447 | 478 |
-| lane's own part a simulated bit (163 bits) | 2.64 | 2.59 | 2.74 | 2.93 |
-| planted fault fine_unit, blocks | 499 | 446 | 440 | 530 |
-| planted fault third_load_delay, tap | 167 | 178 | 162 | 168 |
-| planted fault pd_sign, logic | 213 | | | |
+| channel, no corners | 12 | | | |
+| tap | 242 | 263 | 242 | 254 |
+| ffe_op | 70 | 83 | 70 | 75 |
+| offset, 30 samples at tt | 263 | | | |
+| logic, no corners | 312 | | | |
+| blocks, with the model's runs and training | 539 | 556 | 533 | 622 |
+| lane, with its blocks part | 1107 | 1094 | 1084 | 1242 |
+| lane's own part (snapshot, lane with the logic) | 515 | 508 | 505 | 576 |
+| lane's own part a simulated bit (163 bits) | 3.16 | 3.12 | 3.10 | 3.54 |
+| planted fault fine_unit, blocks | 500 | 476 | 506 | 543 |
+| planted fault third_load_delay, tap | 185 | 209 | 167 | 180 |
+| planted fault pd_sign, logic | 321 | | | |
 
-The benches of the spec check took 6857 CPU seconds (114 CPU minutes) and the planted faults 2803
-(47 CPU minutes), 161.0 CPU minutes in all against the plan's 200; the spec check took 987 s and
-the faults 690 s of wall time, and the whole `.ci/run` 29 minutes. Training on the model is 32 to
+The benches of the spec check took 8665 CPU seconds (144 CPU minutes) and the planted faults 3086
+(51 CPU minutes), 195.9 CPU minutes in all against the plan's 200; the spec check took 1389 s and
+the faults 697 s of wall time, and the whole `.ci/run` 35 minutes. Training on the model is 38 to
 51 CPU seconds of each blocks part, and the blocks part stays above the plan's 5 CPU minutes a
-corner. The lane's own part meets the plan's 3 CPU seconds a bit at every corner in this run, with
-ff at 2.93, but not in the later sign-off run of ca107d1 on the same decks, where ff read 3.10.
+corner. The lane's own part took 3.10 to 3.54 CPU seconds a bit, over the plan's 3 at every
+corner. Against the run of 8c81932 the lane's own part took 13 to 21% more CPU time, the tap,
+ffe_op and offset benches, which hold the input buffer (whose tail now comes from a reference
+loop), 10 to 107% more, and the logic bench, whose RTL gained the new adaptation and five channel
+cases, 49% more.
 
 The same measure moves with the machine and with its load. The blocks parts' decks took 18% more
 CPU time in the sign-off run of 5a3854b than in that of d52dfb5, and 40% more in that of a9e45ae,
 so a run's figures against the plan's budgets stand only for that run:
 
-| sign-off run | d52dfb5 | 55c62fd | 5a3854b | fd3c895 | 8c81932 | ca107d1 |
-|---|---|---|---|---|---|---|
-| CPU time of the blocks parts' decks, against d52dfb5 | 1.00 | 1.10 | 1.18 | 1.04 | not compared | not compared |
-| benches / planted faults (CPU minutes) | 124 / 50 | 115 / 51 | 123 / 47 | 111 / 40 | 114 / 47 | 120 / 51 |
-| whole run (CPU minutes, plan 200) | 174 | 166.1 | 170.3 | 150.1 | 161.0 | 171.0 |
-| blocks bench a corner (CPU s, plan 300) | 409 to 523 | 447 to 514 | 487 to 570 | 420 to 479 | 462 to 542 | 466 to 545 |
-| lane's own part a bit, tt / ss / sc / ff (CPU s, plan 3) | 2.95 / 2.77 / 2.80 / 3.003 | 2.84 / 2.58 / 2.78 / 3.06 | 2.93 / 2.81 / 2.88 / 3.23 | 2.88 / 2.61 / 2.77 / 2.986 | 2.64 / 2.59 / 2.74 / 2.93 | 2.94 / 2.75 / 2.84 / 3.10 |
+| sign-off run | d52dfb5 | 55c62fd | 5a3854b | fd3c895 | 8c81932 | ca107d1 | a26a03f |
+|---|---|---|---|---|---|---|---|
+| CPU time of the blocks parts' decks, against d52dfb5 | 1.00 | 1.10 | 1.18 | 1.04 | not compared | not compared | not compared |
+| benches / planted faults (CPU minutes) | 124 / 50 | 115 / 51 | 123 / 47 | 111 / 40 | 114 / 47 | 120 / 51 | 144 / 51 |
+| whole run (CPU minutes, plan 200) | 174 | 166.1 | 170.3 | 150.1 | 161.0 | 171.0 | 195.9 |
+| blocks bench a corner (CPU s, plan 300) | 409 to 523 | 447 to 514 | 487 to 570 | 420 to 479 | 462 to 542 | 466 to 545 | 533 to 622 |
+| lane's own part a bit, tt / ss / sc / ff (CPU s, plan 3) | 2.95 / 2.77 / 2.80 / 3.003 | 2.84 / 2.58 / 2.78 / 3.06 | 2.93 / 2.81 / 2.88 / 3.23 | 2.88 / 2.61 / 2.77 / 2.986 | 2.64 / 2.59 / 2.74 / 2.93 | 2.94 / 2.75 / 2.84 / 3.10 | 3.16 / 3.12 / 3.10 / 3.54 |
 
 Since d52dfb5 the lane's driver is placed on the model's eye centre in place of two clocked pulse
 runs, the DC sweeps continue from point to point in place of a fresh solve at each, and the tap
@@ -138,7 +142,8 @@ were not timed against d52dfb5's in that run, because that run's listing of ever
 kept here. The sign-off run of ca107d1 (the same decks, with only documents and a test changed) gave
 every figure of 8c81932 to the last digit, while its unchanged benches took 6.5% more CPU time and
 the lane's own part 4 to 11% more. ff's 2.93 and 3.10 lie within the machine's own spread of the
-plan's 3, so the lane's cost stands under `lane-cost` in `signoff/pending`.
+plan's 3, so the lane's cost stands under `lane-cost` in `signoff/pending`. In the sign-off run of
+a26a03f, whose input buffer and logic changed, the lane's own part took 3.10 to 3.54.
 
 ## Running it
 
