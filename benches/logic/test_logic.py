@@ -275,8 +275,8 @@ async def handover_m1277(dut):
 
 # Lock, adaptation and mission
 
-def post_figures(case, params, codes):
-    """Trained post code against the model's sweep, into the case's figures"""
+def check_post(case, params, codes):
+    """Trained post code against the model's sweep, into the case's figures, held within one code"""
     found = adapt.post_code_error(params, codes)
     strict = adapt.post_code_error(params, codes, tolerance_v=0.0)
     margins = found["margins_v"]
@@ -290,7 +290,10 @@ def post_figures(case, params, codes):
                         margin_mv=round(1e3 * found["trained_margin_v"], 1),
                         best_margin_mv=round(1e3 * strict["best_margin_v"], 1),
                         margin_loss_pct=round(strict["loss_pct"], 1))
-    return found
+    case.check(abs(found["post_code_error"]) <= 1,
+               f"post {trained} against {best}, the largest model margin within "
+               f"{1e3 * adapt.MARGIN_TOLERANCE_V:g} mV ({1e3 * found['trained_margin_v']:.1f} of "
+               f"{1e3 * found['best_margin_v']:.1f} mV)")
 
 
 async def train_case(case, data_ppm, seed=1, scale=1.0, params=None):
@@ -336,12 +339,7 @@ async def lock_adapt_mission(dut):
             spread = max(tail) - min(tail)
             case.check(spread <= 2, f"threshold code settled ({min(tail)} to {max(tail)})")
             case.figures["thr"] = link.codes["thr"]
-            found = post_figures(case, link.link.params, link.codes)
-            case.check(abs(found["post_code_error"]) <= 1,
-                       f"post {found['trained_post']} against {found['best_post']}, the largest model "
-                       f"margin within {1e3 * adapt.MARGIN_TOLERANCE_V:g} mV "
-                       f"({1e3 * found['trained_margin_v']:.1f} of "
-                       f"{1e3 * found['best_margin_v']:.1f} mV)")
+            check_post(case, link.link.params, link.codes)
 
             # Check the data in mission
             if link.state == 4:
@@ -381,12 +379,7 @@ async def channel_case(dut, name, loss_db):
             case.check(max(tail) - min(tail) <= 1, f"post code settled ({min(tail)} to {max(tail)} "
                                                    f"over the last {len(tail)} adapt words)")
             case.figures["thr"] = link.codes["thr"]
-            found = post_figures(case, params, link.codes)
-            case.check(abs(found["post_code_error"]) <= 1,
-                       f"post {found['trained_post']} against {found['best_post']}, the largest model "
-                       f"margin within {1e3 * adapt.MARGIN_TOLERANCE_V:g} mV "
-                       f"({1e3 * found['trained_margin_v']:.1f} of "
-                       f"{1e3 * found['best_margin_v']:.1f} mV)")
+            check_post(case, params, link.codes)
 
             # Check the data in mission
             errors = link.bit_errors
