@@ -500,19 +500,21 @@ Post adaptation against the largest margin
    it settles on the lower edge of the ones, and only those low ones vote on the post tap, against
    the majority of their three earlier bits. The reset post code is 13. On the tt model the post
    code trains to 12, the code of the largest margin, and within one code of it from 8 to 23 dB
-   (logic bench, model).
+   (development runs of the logic bench on the model of ``tests/cases/model_tt.json``; the figures
+   before the change are from the same bench on the old rule).
 
 Vote on two equal earlier bits
    With the threshold at the lower edge of the ones, the lowest ones on long channels follow a
    single zero after ones, which the post tap lowers most, but a vote taken only on two equal
    earlier bits skipped them, so the code settled one high from 11 to 23 dB (at 17 dB, 14 against
-   13, 53 against 55.5 mV). Voting against the majority of the three earlier bits gives every
-   sample its sign.
+   13, 53 against 55.5 mV, development run of the logic bench, model). Voting against the majority
+   of the three earlier bits gives every sample its sign.
 
 Threshold sweep in adaptation
    With a low one stepping the threshold down on every vote, the threshold swept 4 codes (13 to 17)
    and failed the settled check of lock_adapt_mission. A low one now weighs 16 against an
-   accumulator limit of 64, and the threshold sweeps 1 to 2 codes.
+   accumulator limit of 64, and the threshold sweeps 1 to 2 codes (development runs of the logic
+   bench, model).
 
 Constant selects in Icarus
    Sign-extending an accumulator by concatenation inside ``always_comb`` drew Icarus's "sorry:
@@ -520,7 +522,8 @@ Constant selects in Icarus
    extends the same way in Icarus and Verilator.
 
 Flat top of the margin
-   At 8 dB the worst one hardly depends on the post code (159.1 to 159.2 mV over codes 9 to 11), so
+   At 8 dB the worst one hardly depends on the post code (159.1 to 159.2 mV over codes 9 to 11 in
+   a development run of the logic bench, model), so
    the largest margin names a code 2 away with nothing lost. The code error is taken against the
    nearest code within 1 mV of the largest margin, which is below what the 5 mV threshold step can
    tell apart, and the strict figure is printed beside it.
