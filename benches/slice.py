@@ -30,13 +30,13 @@ def figure(name, value):
 WORKERS = 3
 
 
-def blocks(folder):
+def blocks(folder, full=True):
     """Every block measured at this corner.
 
     The ring search comes first, as the other runs take its codes. Those
     runs are independent of each other, so up to WORKERS of them run at
     once, each ngspice on one thread; their figures are gathered in a fixed
-    order.
+    order. full=False runs only what the model and training take.
     """
     from concurrent.futures import ThreadPoolExecutor
 
@@ -54,14 +54,17 @@ def blocks(folder):
 
     parts = [
         ("ring_", lambda: ring.band_edges(folder / "ring_edges")),
-        ("", lambda: {"ring_stage_gain": ring.stage_gain(folder / "stage_gain", band, fine)}),
-        ("", lambda: ring.stage_loads(folder / "loads", band, fine)),
         ("cell_", lambda: ring.cell_figures(folder / "cell", band, fine)),
-        ("", lambda: ffe.term_figures(folder / "term")),
-        ("supply_", lambda: clocking.supply_impedance(folder / "supply")),
-        ("clock_", lambda: clocking.clock_figures(folder / "clock")),
-        ("sampler_", lambda: sampler.sampler_figures(folder / "sampler")),
+        ("sampler_", lambda: sampler.sampler_figures(folder / "sampler", demux=full)),
     ]
+    if full:
+        parts += [
+            ("", lambda: {"ring_stage_gain": ring.stage_gain(folder / "stage_gain", band, fine)}),
+            ("", lambda: ring.stage_loads(folder / "loads", band, fine)),
+            ("", lambda: ffe.term_figures(folder / "term")),
+            ("supply_", lambda: clocking.supply_impedance(folder / "supply")),
+            ("clock_", lambda: clocking.clock_figures(folder / "clock")),
+        ]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [(prefix, pool.submit(run)) for prefix, run in parts]
         for prefix, future in futures:
@@ -71,7 +74,7 @@ def blocks(folder):
     # Model parameters from this corner's own runs
     from support import params
 
-    parameters, figures = params.measure(folder, codes, results, workers=WORKERS)
+    parameters, figures = params.measure(folder, codes, results, workers=WORKERS, vddr=full)
     results.update({f"model_{k}": v for k, v in figures.items()})
     results.update(ring_figures(parameters))
     log(f"blocks: {cpu_seconds() - started:.0f} CPU seconds with the model's runs")
@@ -152,7 +155,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or f"build/slice/{mode}/{kit.corner()}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    results, parameters, trained = blocks(folder)
+    # The lane takes from the blocks part only what training needs; the blocks bench holds the other figures
+    results, parameters, trained = blocks(folder, full=mode == "blocks")
     if trained is None and mode != "blocks":
         for name, value in results.items():
             figure(name, value)

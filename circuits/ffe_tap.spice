@@ -71,12 +71,12 @@ xn3b k3 b3n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 * band bank share on the driving node, as the cell's: x3 has no cell input to carry it
 xc0p k0 inp k0 vss sky130_fd_pr__nfet_01v8 w=0.47 l=1 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 $ the cell's bit 0
 xc0n k0 inn k0 vss sky130_fd_pr__nfet_01v8 w=0.47 l=1 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 $ matches xc0p
-xc1p k1 inp k1 vss sky130_fd_pr__nfet_01v8 w=0.96 l=1 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ the cell's bit 1
-xc1n k1 inn k1 vss sky130_fd_pr__nfet_01v8 w=0.96 l=1 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ matches xc1p
-xc2p k2 inp k2 vss sky130_fd_pr__nfet_01v8 w=1.951 l=1 nf=1 ad=0.5658 as=0.5658 pd=4.482 ps=4.482 $ the cell's bit 2
-xc2n k2 inn k2 vss sky130_fd_pr__nfet_01v8 w=1.951 l=1 nf=1 ad=0.5658 as=0.5658 pd=4.482 ps=4.482 $ matches xc2p
-xc3p k3 inp k3 vss sky130_fd_pr__nfet_01v8 w=3.972 l=1 nf=2 ad=0.5759 as=1.1518 pd=4.552 ps=9.104 $ the cell's bit 3
-xc3n k3 inn k3 vss sky130_fd_pr__nfet_01v8 w=3.972 l=1 nf=2 ad=0.5759 as=1.1518 pd=4.552 ps=9.104 $ matches xc3p
+xc1p k1 inp k1 vss sky130_fd_pr__nfet_01v8 w=0.94 l=1 nf=1 ad=0.2726 as=0.2726 pd=2.46 ps=2.46 $ the cell's bit 1
+xc1n k1 inn k1 vss sky130_fd_pr__nfet_01v8 w=0.94 l=1 nf=1 ad=0.2726 as=0.2726 pd=2.46 ps=2.46 $ matches xc1p
+xc2p k2 inp k2 vss sky130_fd_pr__nfet_01v8 w=1.879 l=1 nf=1 ad=0.5449 as=0.5449 pd=4.338 ps=4.338 $ the cell's bit 2
+xc2n k2 inn k2 vss sky130_fd_pr__nfet_01v8 w=1.879 l=1 nf=1 ad=0.5449 as=0.5449 pd=4.338 ps=4.338 $ matches xc2p
+xc3p k3 inp k3 vss sky130_fd_pr__nfet_01v8 w=3.758 l=1 nf=2 ad=0.5449 as=1.0898 pd=4.338 ps=8.676 $ the cell's bit 3
+xc3n k3 inn k3 vss sky130_fd_pr__nfet_01v8 w=3.758 l=1 nf=2 ad=0.5449 as=1.0898 pd=4.338 ps=8.676 $ matches xc3p
 
 * fixed node capacitance of the driving node
 xcfp vss inp vss vss sky130_fd_pr__nfet_01v8 w=1.572 l=4 nf=1 ad=0.4559 as=0.4559 pd=3.724 ps=3.724 $ the cell's fixed capacitor

@@ -56,13 +56,13 @@ xmd0c g1 vcf td0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.5
 xmd0 td0 g1 ud0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 unit for the bank's 1: 40 x 0.034 x 1 rounded
 xmsd0 ud0 b0n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one switch per unit: equal source drop
 xmd1c g1 vcf td1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine cascode unit
-xmd1 td1 g1 ud1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 units for the bank's 2.03
+xmd1 td1 g1 ud1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 units for the bank's 2
 xmsd1 ud1 b1n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one switch per unit: equal source drop
 xmd2c g1 vcf td2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine cascode unit
-xmd2 td2 g1 ud2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 units for the bank's 4.14
+xmd2 td2 g1 ud2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 units for the bank's 4
 xmsd2 ud2 b2n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one switch per unit: equal source drop
 xmd3c g1 vcf td3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=11 mult=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine cascode unit
-xmd3 td3 g1 ud3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=11 mult=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 11 units for the bank's 8.42
+xmd3 td3 g1 ud3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=11 mult=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 11 units for the bank's 8
 xmsd3 ud3 b3n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=11 mult=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one switch per unit: equal source drop
 cw_b0n b0n vss 1f $ wire
 cw_b1n b1n vss 1f $ wire

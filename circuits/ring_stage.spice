@@ -42,12 +42,12 @@ cw_k3 k3 vss 3f $ wire
 * band bank: a segment adds its capacitance with its bit low (channel inverted at vss) and drops to about a fifth with it high
 xc0p k0 outp k0 vss sky130_fd_pr__nfet_01v8 w=0.991 l=1 nf=1 ad=0.2874 as=0.2874 pd=2.562 ps=2.562 $ 5.9 fF a unit: 2.3% of frequency at band 0 to 3.4% at the top
 xc0n k0 outn k0 vss sky130_fd_pr__nfet_01v8 w=0.991 l=1 nf=1 ad=0.2874 as=0.2874 pd=2.562 ps=2.562 $ matches xc0p
-xc1p k1 outp k1 vss sky130_fd_pr__nfet_01v8 w=2.025 l=1 nf=1 ad=0.5872 as=0.5872 pd=4.63 ps=4.63 $ 2.03 steps: the weights bend the bands toward even frequency ratios
-xc1n k1 outn k1 vss sky130_fd_pr__nfet_01v8 w=2.025 l=1 nf=1 ad=0.5872 as=0.5872 pd=4.63 ps=4.63 $ matches xc1p
-xc2p k2 outp k2 vss sky130_fd_pr__nfet_01v8 w=4.114 l=1 nf=1 ad=1.1931 as=1.1931 pd=8.808 ps=8.808 $ 4.14 steps
-xc2n k2 outn k2 vss sky130_fd_pr__nfet_01v8 w=4.114 l=1 nf=1 ad=1.1931 as=1.1931 pd=8.808 ps=8.808 $ matches xc2p
-xc3p k3 outp k3 vss sky130_fd_pr__nfet_01v8 w=8.377 l=1 nf=2 ad=1.2147 as=2.4294 pd=8.957 ps=17.914 $ 8.42 steps
-xc3n k3 outn k3 vss sky130_fd_pr__nfet_01v8 w=8.377 l=1 nf=2 ad=1.2147 as=2.4294 pd=8.957 ps=17.914 $ matches xc3p
+xc1p k1 outp k1 vss sky130_fd_pr__nfet_01v8 w=1.982 l=1 nf=1 ad=0.5748 as=0.5748 pd=4.544 ps=4.544 $ binary: every band step is one unit, as the fine span follows the units left
+xc1n k1 outn k1 vss sky130_fd_pr__nfet_01v8 w=1.982 l=1 nf=1 ad=0.5748 as=0.5748 pd=4.544 ps=4.544 $ matches xc1p
+xc2p k2 outp k2 vss sky130_fd_pr__nfet_01v8 w=3.964 l=1 nf=1 ad=1.1496 as=1.1496 pd=8.508 ps=8.508 $ binary
+xc2n k2 outn k2 vss sky130_fd_pr__nfet_01v8 w=3.964 l=1 nf=1 ad=1.1496 as=1.1496 pd=8.508 ps=8.508 $ matches xc2p
+xc3p k3 outp k3 vss sky130_fd_pr__nfet_01v8 w=7.928 l=1 nf=2 ad=1.1496 as=2.2991 pd=8.508 ps=17.016 $ binary
+xc3n k3 outn k3 vss sky130_fd_pr__nfet_01v8 w=7.928 l=1 nf=2 ad=1.1496 as=2.2991 pd=8.508 ps=17.016 $ matches xc3p
 
 * fixed node capacitance
 xcfp vss outp vss vss sky130_fd_pr__nfet_01v8 w=4.241 l=4 nf=2 ad=0.6149 as=1.2298 pd=4.821 ps=9.642 $ gate capacitor in inversion, tracks tox with the bank: band 15 reaches 530 MHz at ss, band 0 473 MHz at ff

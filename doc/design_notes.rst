@@ -323,16 +323,31 @@ Fine range with the loop open
    gain loop in the deck.
 
 Band steps of a binary bank
-   A binary bank switches equal steps of capacitance, so the bands' frequency steps grow about 1.5
-   times from band 0 to band 15 (2.3% to 3.4% at tt), and the steps where the top bit turns over
-   are a quarter larger with weights of 1 : 2.03 : 4.14 : 8.42. The fine range must span the
-   largest step plus 1%. A DAC spanning 14.5% of the tail current left adjacent bands 0.06% apart
-   at tt; one spanning 22% left 0.97% at ss and raised the model's wander at tt to 0.083 UIpp
-   through the larger fine step (blocks bench, development runs, schematic and model). The fine
-   diode now takes units in the bank's own weights, so the fine LSB goes as 1 / (1 + unit x bank)
-   like the band step, and at ff every pair overlaps by at least 1.64% with a wander of 0.062 UIpp.
-   The first fine step stays near 240 ppm, over the 160 ppm row; a thermometer-coded bank or a
-   fifth bank bit would be needed to meet both.
+   A bank switches steps of capacitance, so the bands' frequency steps grow about 1.5 times from
+   band 0 to band 15 (2.4% to 3.5% at tt). The fine range must span the largest step plus 1%. A DAC
+   spanning 14.5% of the tail current left adjacent bands 0.06% apart at tt, and one spanning 22% left
+   0.97% at ss and raised the model's wander at tt to 0.083 UIpp through the larger fine step
+   (blocks bench, development runs, schematic and model). The fine diode now takes units in the
+   bank's own weights, so the fine LSB goes as 1 / (1 + unit x bank) like the band step.
+
+Bank weights above binary
+   The bank's weights were first drawn as 1 : 2.03 : 4.14 : 8.42, so that the bands' frequency
+   ratios would come out even, but the step where a higher bit turns over then carries the excess of
+   every weight below it: the step from band 7 to band 8 was 1.25 units, 3.4% at ss against 2.8% for
+   its neighbours, and left bands 7 and 8 only 0.76% apart at ss and 0.97% at sc (blocks bench,
+   development runs). The weights are now exactly binary, and the smallest overlap is 1.14% at ss
+   and 1.27% at sc.
+
+Fine step against the band step
+   The fine step must stay at or under 160 ppm while each band's fine span exceeds its step to the
+   next band by 1%. Three fine DACs were tried on the new ring: one spanning 14.5% of the tail
+   current in every band (bands 0.06% apart at tt), one spanning 22% (0.97% apart at ss, wander
+   0.083 UIpp at tt), and one whose span follows the bank's units (fine step 194 to 240 ppm, overlap
+   at least 1.14%). The frequency follows the current only as I^0.28 to I^0.31, and 16 bands over
+   the ring's spread step 2.4 to 3.7% in frequency, so the top bands need a span of about 4.5% at
+   the corner with the smallest exponent, which puts the first code's step near 190 ppm there and
+   higher where the exponent is larger. A bank graded to equal frequency steps (2.7% each) would
+   still need about 165 ppm. Meeting 160 ppm needs more bands than the specification's 16.
 
 Model ring table across bands
    The model's ring frequency with no bank was first taken from every ring run, mapped through the
@@ -346,6 +361,31 @@ Ring range at ff
    With the ring's and the cells' node capacitors as first sized, band 0 at fine 0 ran at 513.5 MHz
    at ff (blocks bench, development run), so 500 MHz lay outside the range. Both were made 9.3%
    larger, and band 0 at fine 0 runs at 470.5 MHz at ff.
+
+Band 0 beyond the frequency run's window
+   With the larger node capacitors, band 0 at fine 0 at ss runs near 330 MHz, and the short
+   frequency run, sized for periods of at most 2.6 ns, held only five of the six rising crossings
+   that its fit needs, which stopped the blocks bench at ss. A run with too few crossings is now
+   followed by a long run sized for periods of 4 ns, so only the slowest band ends pay for it.
+
+Threshold depth and the post code
+   On the load-law circuits the post code trained one or two codes below the code of the largest
+   margin (13 against 15 at tt), with the threshold at the lower edge where one in 17 ones falls
+   below it. Deeper thresholds bring the low ones closer to the worst patterns: a weight of 127
+   with a limit of 64 trained 0, -1, -1 and 0 codes off at tt, ss, sc and ff, but a low one then
+   stepped the threshold at once and it swept 4 codes (9 to 12) in lock_adapt_mission. A weight of
+   32 with a limit of 127 (one in 33 ones below, four low ones a step) trains -1, 0, 0 and -1 off,
+   and every logic-bench case passes (training on each corner's blocks model and the logic bench,
+   development runs). The threshold's vote sum is now 11 bits wide, since four low ones at a weight
+   of 32 or more overflowed the 9-bit sum.
+
+Correction windows near half a count
+   With the ring's fine step at 176 ppm near 500 MHz, the miscount case ended every correction
+   window one count off, at fine 155 and 156 in turn, and acquisition restarted until its time-out
+   (logic bench, model of the tt blocks run). The last correction window now hands over when it
+   reads one count off, and the loop pulls in from there. FINE_GAIN is 2.75 codes a count, from the
+   same model. The calibration-failure case slowed the ring by 0.8, which the wider bank still
+   covers; it now slows the ring until band 15 at fine 255 runs 5% below 500 MHz.
 
 Planted fault below the kit's width
    The first third-load patch drew bank segments 0.302 µm wide, under the kit's 0.42 µm least
@@ -508,16 +548,30 @@ Each block's shortest bench ran once, outside CI, at six crossings of process, s
 temperature and passives that the specification's ranges allow: ff at 1.71 V and 105 °C with
 res and cap low, ss at 1.89 V and −40 °C with res and cap high, ss with res and cap low and ff
 with res and cap high at their own corners' supply and temperature, and tt at 1.71 V and 105 °C
-(high) and at 1.89 V and −40 °C (low). Every project row held at those six on the committed
-circuits of that time, with near misses on band_margin_low (3.03% and 3.36%) and the termination
-(82.75 Ω). Two cases fail and stand in ``signoff/pending``.
+(high) and at 1.89 V and −40 °C (low), with sf at 1.89 V and −40 °C (low) as a seventh. On the
+load-law circuits the runs were the ring's band ends and codes, the stage gain and load ratio and
+the delay cell (a development bench of those calls), the tap bench and ffe_op. Three cases fail
+and stand in ``signoff/pending`` (crossed-ffe-line, crossed-spacing-ff, crossed-ffe-gain); the
+band margins there are 3.55% (ss, res low, band 15) and at least 13.1% at band 0.
 
-Ring current follows the supply (open)
-   The ring's control current rises about 12% between 1.71 V and 1.89 V (680 ppm a mV at ss,
-   −40 °C), through channel-length modulation in the three l=1 nfet copies of ring_bias, whose
-   drains follow vdd while their reference diodes do not. At sf and at tt, 1.89 V and −40 °C,
-   band 0 at fine 0 reaches 500.0 MHz and 486.0 MHz (band_margin_low 0.0% and 2.80%). No locked
-   corner pairs 1.89 V with sf or tt. Cascoding those copies is the mend to try.
+Ring current follows the supply (mended)
+   On the circuits before the load law the ring's control current rose about 12% between 1.71 V
+   and 1.89 V (680 ppm a mV at ss, −40 °C), through channel-length modulation in the three l=1 nfet
+   copies of ring_bias, and band 0 at fine 0 reached 500.0 MHz at sf, 1.89 V, −40 °C. With the
+   cascoded ring_bias and its own gate generator on vddr, band 0 at fine 0 runs 14.3% and 15.1%
+   below 500 MHz at tt and sf, 1.89 V, −40 °C.
+
+Input line at ss with res low (open)
+   At ss with res and cap low, 1.71 V, 105 °C the six-cell line gain at DC is 0.69 and the post
+   tap reaches only 0.97 of the main tap. x0 sits 64 mV off balance with no input and at 1.35 V of
+   common mode, 0.16 V below the line's, so D1's tail node falls to 0.32 V against 0.45 V in the
+   other cells. ffe_op does not check D1's pair. The tap delay there is 483.1 ps.
+
+Cell gain at ff, hot and low supply (open)
+   At ff with res and cap low, 1.71 V, 105 °C the delay cell's DC gain is 1.042 and the ring
+   stage's 2.057 while the gain loop balances (its bridge inputs 0.3 mV apart), so the cells'
+   small-signal gain departs from the replica's gain over its step of twice the cell's drop. Which
+   part of the cell or the load makes the difference there is not isolated yet.
 
 x0 follows the resistor corner
    x0's common mode followed the rx_buffer's res_high_po loads, 0.1 V higher at res low, because

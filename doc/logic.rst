@@ -175,8 +175,10 @@ clock, so a count of 2049 can come from a ring less than one count fast. For tha
 over fewer than four counts, or of the wrong sign, keeps the previous gain, and an error of one
 count steps the fine code by half the gain.
 
-The acquisition reports done when a count equals the target. It reports failed when a step would
-take the fine code past either end, or when CORRECTION_LIMIT windows pass without an exact count.
+The acquisition reports done when a count equals the target, or when the last of CORRECTION_LIMIT
+windows reads one count off it: with a fine step near half a count, neither of two neighbouring codes
+may read the target in every window, and the loop pulls in from one count. It reports failed when
+a step would take the fine code past either end, or when the last window reads further off.
 The sequencer then starts it again from the band search until its time-out.
 
 Sequencer
@@ -436,9 +438,9 @@ The time-outs were sized from model runs of the worst cases with margin.
      - 2048, 2048
      - correction window in reference cycles, and its target count
    * - FINE_GAIN
-     - 68
-     - first correction gain in sixteenths of a fine code per count (4.25 codes, from the tt model's
-       115 ppm a code around 500 MHz)
+     - 44
+     - first correction gain in sixteenths of a fine code per count (2.75 codes, from the tt model's
+       176 ppm a code around 500 MHz)
    * - CORRECTION_LIMIT
      - 5
      - correction windows before the acquisition fails
@@ -464,9 +466,9 @@ The time-outs were sized from model runs of the worst cases with margin.
      - 8
      - net votes of low ones for one step of the post code
    * - THRESHOLD_WEIGHT, THRESHOLD_LIMIT
-     - 16, 64
+     - 32, 127
      - weight of a one below the threshold against a one above it, and the accumulator's limit for
-       one step of the threshold code. Both limits must not exceed 127.
+       one step of the threshold code. Both must not exceed 127.
    * - ADAPT_WORDS, CHECK_WORDS
      - 3072, 1024
      - words in an adaptation run, and in its final check window

@@ -7,7 +7,7 @@ module acquire #(
   parameter int BAND_TARGET      = 250,
   parameter int FINE_WINDOW      = 2048,
   parameter int FINE_TARGET      = 2048,
-  parameter int FINE_GAIN        = 68,
+  parameter int FINE_GAIN        = 44,
   parameter int CORRECTION_LIMIT = 5,
   parameter int SETTLE_CYCLES    = 64
 ) (
@@ -272,11 +272,14 @@ module acquire #(
               count_small    <= count_change < SLOPE_COUNTS;
               slope_wrong    <= (fine_code > fine_previous) != (window_count > count_previous);
               timer          <= '0;
+              // The last window may end one count off: a fine step near half a count can leave
+              // no code whose windows read the target every time, and the loop pulls in from there
               if (window_count == FINE_GOAL) begin
                 done <= 1'b1;
                 step <= FINISH;
               end else if (corrections + 3'd1 >= LAST_CORRECTION) begin
-                failed <= 1'b1;
+                done   <= fine_near;
+                failed <= !fine_near;
                 step   <= FINISH;
               end else begin
                 step <= DECIDE;

@@ -3,8 +3,8 @@
 
 module adapt #(
   parameter int POST_LIMIT       = 8,
-  parameter int THRESHOLD_WEIGHT = 16,
-  parameter int THRESHOLD_LIMIT  = 64,
+  parameter int THRESHOLD_WEIGHT = 32,
+  parameter int THRESHOLD_LIMIT  = 127,
   parameter int RUN_WORDS        = 3072,
   parameter int CHECK_WORDS      = 1024,
   parameter int LATENCY_WORDS    = 3,
@@ -35,8 +35,8 @@ module adapt #(
 );
 
   localparam logic signed [8:0] LIMIT      = 9'(POST_LIMIT);
-  localparam logic signed [8:0] THR_LIMIT  = 9'(THRESHOLD_LIMIT);
-  localparam logic signed [8:0] WEIGHT     = 9'(THRESHOLD_WEIGHT);
+  localparam logic signed [10:0] THR_LIMIT = 11'(THRESHOLD_LIMIT);
+  localparam logic signed [10:0] WEIGHT    = 11'(THRESHOLD_WEIGHT);
   localparam logic [4:0]        POST_RESET = 5'd13;
   localparam logic [5:0]        THR_RESET  = 6'd16;
   localparam logic [5:0]        THR_FLOOR  = 6'd1;
@@ -45,27 +45,27 @@ module adapt #(
   localparam logic [15:0]       CHECK_LAST = 16'(CHECK_WORDS);
   localparam logic [11:0]       WAIT_WORDS = 12'(LATENCY_WORDS + SETTLE_WORDS);
 
-  logic [2:0]        last_data;
-  logic [18:0]       bits;
-  logic [3:0]        ones;
-  logic [3:0]        above;
-  logic [3:0]        below;
-  logic signed [8:0] thr_vote;
-  logic signed [8:0] post_vote;
-  logic signed [8:0] post_sum;
-  logic signed [8:0] thr_sum;
-  logic [4:0]        post_next;
-  logic [5:0]        thr_next;
-  logic [7:0]        post_accumulator_next;
-  logic [7:0]        thr_accumulator_next;
-  logic [11:0]       wait_count;
-  logic [15:0]       check_count;
-  logic [4:0]        post_min;
-  logic [4:0]        post_max;
-  logic              take;
-  logic              window_start;
-  logic [4:0]        low;
-  logic [4:0]        high;
+  logic [2:0]         last_data;
+  logic [18:0]        bits;
+  logic [3:0]         ones;
+  logic [3:0]         above;
+  logic [3:0]         below;
+  logic signed [10:0] thr_vote;
+  logic signed [8:0]  post_vote;
+  logic signed [8:0]  post_sum;
+  logic signed [10:0] thr_sum;
+  logic [4:0]         post_next;
+  logic [5:0]         thr_next;
+  logic [7:0]         post_accumulator_next;
+  logic [7:0]         thr_accumulator_next;
+  logic [11:0]        wait_count;
+  logic [15:0]        check_count;
+  logic [4:0]         post_min;
+  logic [4:0]         post_max;
+  logic               take;
+  logic               window_start;
+  logic [4:0]         low;
+  logic [4:0]         high;
 
   function automatic logic majority(input logic a, input logic b, input logic c);
     return (a && b) || (a && c) || (b && c);
@@ -85,7 +85,7 @@ module adapt #(
       above[k] = ones[k] && err_word[k];
       below[k] = ones[k] && !err_word[k];
       if (above[k])
-        thr_vote = thr_vote + 9'sd1;
+        thr_vote = thr_vote + 11'sd1;
       if (below[k])
         thr_vote = thr_vote - WEIGHT;
 
@@ -99,7 +99,7 @@ module adapt #(
   // Step a code only after a net run of votes
   always_comb begin
     post_sum              = 9'(signed'(post_accumulator)) + post_vote;
-    thr_sum               = 9'(signed'(thr_accumulator)) + thr_vote;
+    thr_sum               = 11'(signed'(thr_accumulator)) + thr_vote;
     post_next             = post_code;
     thr_next              = thr_code;
     post_accumulator_next = 8'(post_sum);

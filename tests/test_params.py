@@ -367,6 +367,22 @@ def test_frequency_deck_moves_vddr_alone(no_kit, monkeypatch):
     assert "vddr vddr 0 1.8" in ring.frequency_deck(3, 40).splitlines()
 
 
+def test_slow_ring_takes_the_longer_run(no_kit, monkeypatch):
+    print("slow ring: 330 MHz is too slow for the short run's window and gets a run long enough for it")
+    monkeypatch.setattr(kit, "vdd", lambda name=None: 1.8)
+    stop = ring.FIT_START + (ring.FIT_PERIODS + 1) * ring.LONGEST_PERIOD
+    time, wave = _sine(330e6, stop=stop)
+    with pytest.raises(ring.FewEdges):
+        ring.fitted_frequency(time, wave)
+    slow = [line for line in ring.frequency_deck(0, 0, short=False, slow=True).splitlines() if line.startswith("tran")]
+    longest = float(slow[0].split()[2])
+    assert longest == pytest.approx(ring.SETTLE + (ring.CYCLES + 1) * ring.SLOWEST_PERIOD)
+    time, wave = _sine(330e6, stop=longest)
+    assert ring.frequency_from_wave(time, wave) == pytest.approx(330e6, rel=1e-4)
+    plain = [line for line in ring.frequency_deck(0, 0, short=False).splitlines() if line.startswith("tran")]
+    assert float(plain[0].split()[2]) < longest
+
+
 def test_tail_deck_sweeps_bands_and_fine_ends(no_kit):
     print("tail deck: one DC sweep of fine 0 and 255 inside the 16 bands")
     deck = ring.tail_deck()
@@ -511,3 +527,8 @@ def test_ffe_transfers_pairs_each_code_with_its_own_two_points(no_kit, monkeypat
     assert cpu == pytest.approx(2.0)
     assert f"dc vmain 0 {params.TAPS - 1} 1 vd" in decks["dc"]
     assert ".nodeset v(x0p)=1.4" in decks["dc"]
+
+
+def _sine(freq, stop, step=5e-12):
+    time = np.arange(0, stop, step)
+    return time, np.sin(2 * np.pi * freq * time)

@@ -513,7 +513,11 @@ async def hold(dut):
 async def calibration_fails(dut):
     case = Case(dut, "calibration_fails")
     try:
-        link = await start(case, 0.8, data_ppm=300.0)
+        # Slow the ring so that its fastest code runs 5% below the target
+        params = parameters.load(table())
+        scale = 0.95 * 500e6 / float(np.max(ring.band_edges_hz(params.ring)))
+        case.say(f"ring scale {scale:.4f}: band 15 at fine 255 runs 5% below 500 MHz")
+        link = await start(case, scale, data_ppm=300.0)
         ended = await link.wait_for(state_is(2, 3, 4, 5), LIMIT_S)
         step = bench.resolved(dut.fail_step)
         case.figures.update(fail_step=step, fail_us=round((link.time_s - case.reset_release_s) * 1e6, 1))

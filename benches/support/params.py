@@ -574,13 +574,14 @@ def half_lane(folder, codes, common_mode):
 
 # Parameters
 
-def measure(folder, codes, results, workers=3, bench="blocks bench"):
+def measure(folder, codes, results, workers=3, bench="blocks bench", vddr=True):
     """Model parameters and the bench's figures from the blocks bench's runs and the model's own
 
     codes are the ring search's (with its points), results the blocks
     bench's figures. The front end's operating point runs first, as three
     runs take its common modes; the other runs are independent and share
-    the workers.
+    the workers. vddr=False leaves out the run for the ring's slope against
+    vddr, which the model does not take.
     """
     folder = Path(folder)
     work = folder / "model"
@@ -625,8 +626,8 @@ def measure(folder, codes, results, workers=3, bench="blocks bench"):
     # model holds a measured point there and the supply offset at that current
     lane_band, lane_fine = lane_codes(tails, current, freq, offset_search)
 
-    # The ring's own supply 10 mV apart at those codes, for its slope against vddr
-    shifts = {"ring_vddr_low": -VDDR_STEP / 2, "ring_vddr_high": VDDR_STEP / 2}
+    # The ring's own supply 10 mV up at those codes, for its slope against vddr
+    shifts = {"ring_vddr_high": VDDR_STEP} if vddr else {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         shifted = {name: pool.submit(ring_frequency, work / name, lane_band, lane_fine, shift)
                    for name, shift in shifts.items()}
@@ -640,8 +641,9 @@ def measure(folder, codes, results, workers=3, bench="blocks bench"):
             cpu_lane = {"ring_lane": cpu_ideal, "half_lane_codes": cpu_half}
         shifted = {name: future.result() for name, future in shifted.items()}
     cpu_lane.update({name: value[1] for name, value in shifted.items()})
-    vddr_slope = supply_ppm_per_mv(shifted["ring_vddr_low"][0], shifted["ring_vddr_high"][0], VDDR_STEP * 1e3)
-    log(f"ring against vddr at band {lane_band} fine {lane_fine}: {vddr_slope:.1f} ppm/mV")
+    if vddr:
+        vddr_slope = supply_ppm_per_mv(ideal_lane, shifted["ring_vddr_high"][0], VDDR_STEP * 1e3)
+        log(f"ring against vddr at band {lane_band} fine {lane_fine}: {vddr_slope:.1f} ppm/mV")
     if (lane_band, lane_fine) != (band, fine):
         measured[(lane_band, lane_fine)] = ideal_lane
         current, freq, units = band_table(measured, tails)
@@ -692,11 +694,12 @@ def measure(folder, codes, results, workers=3, bench="blocks bench"):
         "ring_lane_fine": lane_fine,
         "ring_tail_low_ua": fine0[0] * 1e6,
         "ring_tail_high_ua": fine255[-1] * 1e6,
-        "ring_vddr_ppm_per_mv": vddr_slope,
         "ring_bank_unit_fine0": units[0],
         "ring_bank_unit_fine255": units[1],
         "sampler_offset_uv": offset * 1e6,
     }
+    if vddr:
+        figures["ring_vddr_ppm_per_mv"] = vddr_slope
     figures.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
     figures["cpu_s"] = sum(cpu.values())
     log(f"{figures['cpu_s']:.0f} CPU seconds in {len(cpu)} runs, parameters in {folder / 'params.json'}")

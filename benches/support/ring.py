@@ -17,6 +17,8 @@ SETTLE = 16e-9
 CYCLES = 6
 STEP = 10e-12
 LONGEST_PERIOD = 2.6e-9
+# Band 0 at the slow corners runs near 330 MHz, beyond the short run's window; its long run is this much longer
+SLOWEST_PERIOD = 4.0e-9
 
 # Short frequency run: from a kick the ring's period settles by a factor of about 3 a period (0.29 to 0.35 over
 # 23 runs at tt, ss and ff), so five periods from 7 ns fix the settled period by a geometric fit. On those runs,
@@ -33,9 +35,9 @@ FIT_REACH_MAX = 300e-6
 ALPHA = 0.28
 
 # Band bank: bit k of the band code takes BANK_WEIGHTS[k] units of gate capacitance off each ring node, so band 0
-# carries the whole bank; the weights grow slightly faster than binary so that the bands' frequency ratios come out
-# nearly even. BANK_UNIT is a unit over the rest of a node's capacitance, as drawn.
-BANK_WEIGHTS = (1, 2.03, 4.14, 8.42)
+# carries the whole bank. The weights are binary, so every band step is one unit. BANK_UNIT is a unit over the rest
+# of a node's capacitance, as drawn.
+BANK_WEIGHTS = (1, 2, 4, 8)
 BANK_UNIT = 0.034
 
 # Tail current span of one fine code at band 15, as the fine DAC in ring_bias sets it. The fine diode takes
@@ -138,6 +140,10 @@ def _ring_deck(band, fine, corner, stop, saves, vddr_shift=0.0):
             f"write ring.raw {' '.join(saves)}\n.endc\n.end\n")
 
 
+class FewEdges(ValueError):
+    """A run too short for the ring's period"""
+
+
 def crossings(time, wave, rising=True):
     """Times where wave crosses zero, linearly interpolated"""
     time = np.asarray(time, float)
@@ -189,7 +195,7 @@ def fitted_frequency(time, wave, start=FIT_START, count=FIT_PERIODS):
     edges = crossings(time, wave)
     edges = edges[edges >= start]
     if edges.size < count + 1:
-        raise ValueError(f"only {edges.size} rising crossings after {start * 1e9:g} ns, {count + 1} needed")
+        raise FewEdges(f"only {edges.size} rising crossings after {start * 1e9:g} ns, {count + 1} needed")
     periods = np.diff(edges[:count + 1])
     period, ratio = settled_period(periods)
     if not 0 < ratio <= FIT_RATIO_MAX or abs(period / periods[-1] - 1) > FIT_REACH_MAX:
@@ -213,10 +219,17 @@ def measure_frequency(folder, band, fine, corner=None, vddr_shift=0.0):
     shifted = f", vddr {vddr_shift * 1e3:+.1f} mV" if vddr_shift else ""
     print(f"ring: band {band} fine {fine} at {name}{shifted}", flush=True)
     spice.run(frequency_deck(band, fine, corner, vddr_shift=vddr_shift), folder, "ring")
-    freq = frequency_from_raw(folder / "ring.raw")
+    slow = False
+    try:
+        freq = frequency_from_raw(folder / "ring.raw")
+    except FewEdges:
+        freq, slow = None, True
+        print("ring: too slow for the short run; a longer run decides", flush=True)
     if freq is None:
-        print("ring: the short run's periods do not settle geometrically; a long run decides", flush=True)
-        spice.run(frequency_deck(band, fine, corner, short=False, vddr_shift=vddr_shift), folder, "ring_long")
+        if not slow:
+            print("ring: the short run's periods do not settle geometrically; a long run decides", flush=True)
+        spice.run(frequency_deck(band, fine, corner, short=False, vddr_shift=vddr_shift, slow=slow), folder,
+                  "ring_long")
         freq = frequency_from_raw(folder / "ring.raw", short=False)
     print(f"ring: {freq / 1e6:.3f} MHz", flush=True)
     return freq
@@ -551,13 +564,14 @@ def mean_frequency(time, wave, settle):
     return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
-def frequency_deck(band, fine, corner=None, short=True, vddr_shift=0.0):
+def frequency_deck(band, fine, corner=None, short=True, vddr_shift=0.0, slow=False):
     """Deck of the frequency run at (band, fine): the short run for the fit, or the long one
 
     vddr_shift moves the ring's own supply (ring, ring_bias and its gate
     generator) against vdda and vddc.
     """
-    stop = (FIT_START + (FIT_PERIODS + 1) * LONGEST_PERIOD) if short else SETTLE + (CYCLES + 1) * LONGEST_PERIOD
+    longest = SLOWEST_PERIOD if slow else LONGEST_PERIOD
+    stop = (FIT_START + (FIT_PERIODS + 1) * longest) if short else SETTLE + (CYCLES + 1) * longest
     return _ring_deck(band, fine, corner, stop, ["v(p0)", "v(p4)"], vddr_shift)
 
 
