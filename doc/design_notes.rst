@@ -387,6 +387,16 @@ Correction windows near half a count
    same model. The calibration-failure case slowed the ring by 0.8, which the wider bank still
    covers; it now slows the ring until band 15 at fine 255 runs 5% below 500 MHz.
 
+Ring's bias settles after the start
+   A ring run's period settles in two steps: the swing within about five periods, then a second
+   mode with a ratio of 0.7 to 0.85 a period, which the short run's single-ratio fit rejects, so
+   most short runs at sc and ff fall back on the long run. The second mode is the ring's bias: once
+   the ring oscillates, vbn rises 2.4 mV (766.2 to 768.5 mV) and the ring's trim gate falls 2.3 mV
+   with a time constant of about 3 ns, the tails' gate capacitance against the bias diode
+   (development run at tt, band 15 fine 255, 34 ns). Even the long run, which times six periods
+   after 16 ns, reads 26 to 185 ppm below the last periods of its own run. A lower impedance at
+   vbn, or a run that starts from the oscillating bias, would cut both the error and the cost.
+
 Planted fault below the kit's width
    The first third-load patch drew bank segments 0.302 µm wide, under the kit's 0.42 µm least
    width, and ngspice found no model bin for them. Segments narrower than 0.42 µm are now drawn at

@@ -187,7 +187,7 @@ that is never edited, and the project's own rows, benches and planted faults in
 | ffe_mismatch | the FFE gain loop with its replica, both load gate generators, one delay cell and one ring stage, 30 mismatch samples at tt |
 | logic | the cocotb bench of the RTL around the model, on `tests/cases/model_tt.json`, no corners |
 | blocks | every block at the corner, the model's parameters from its own runs, and the RTL trained on the model from reset |
-| lane | the blocks bench, then the transistor lane with the logic in d_cosim, then the model against the transistors |
+| lane | the blocks runs that the model and training take, then the transistor lane with the logic in d_cosim, then the model against the transistors |
 
 Three faults are planted, each as a patch that signoff applies to a copy: the delay cell's node
 capacitors sized to a third of the ring stage's (`tests/faults/third_load_delay.patch`, row
