@@ -562,7 +562,9 @@ with res and cap high at their own corners' supply and temperature, and tt at 1.
 load-law circuits the runs were the ring's band ends and codes, the stage gain and load ratio and
 the delay cell (a development bench of those calls), the tap bench and ffe_op. Three cases fail
 and stand in ``signoff/pending`` (crossed-ffe-line, crossed-spacing-ff, crossed-ffe-gain); the
-band margins there are 3.55% (ss, res low, band 15) and at least 13.1% at band 0.
+band margins there are 3.55% (ss, res low, band 15) and at least 13.1% at band 0, the tap delay
+481.6 to 494.8 ps, ffe_headroom 385.6 to 651.2 mV and the load ratio −1.14 to +1.41%
+(development runs, schematic).
 
 Ring current follows the supply (mended)
    On the circuits before the load law the ring's control current rose about 12% between 1.71 V

@@ -33,7 +33,7 @@ below is from the schematics or the model.
 ## Results
 
 Every figure below comes from the whole sign-off run (`signoff run signoff/tautap.toml`) that
-`.ci/run` made on a clean clone of commit a26a03f, simulated on the schematics with junction areas
+`.ci/run` made on a clean clone of commit 0eaf2d1, simulated on the schematics with junction areas
 and estimated wire loads, or on the model where the table says so. No layout is drawn yet, so no
 figure is from an extracted netlist. The lane ran on the codes that the logic found on the model
 of its own corner (main 24 at every corner; post, band and fine code below). A 127-bit run
@@ -42,33 +42,42 @@ proves no low error rate: it shows only that those 127 bits were right.
 | figure | tt | ss | sc | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors among 127 checked bits, lane with the logic's codes | 0 | 0 | 0 | 0 | 0 (every corner on the extracted FFE core) |
-| FFE eye height at y0, lane (mV) | 165.7 | 171.2 | 179.0 | 127.1 | at least 60 at ss and sc |
-| pattern eye at y0 over the checked bits, model at the lane's codes (mV) | 157.2 | 159.8 | 168.2 | 139.6 | |
-| FFE eye width at y0, lane (UI) | 0.90 | 0.86 | 0.84 | 0.80 | at least 0.4 (stretch) |
-| sampling instant from the eye centre, lane (UI) | 0.006 | 0.015 | 0.055 | 0.020 | at most 0.1 (project) |
-| energy, lane (pJ/bit) | 13.5 | 13.3 | 11.4 | 14.8 | at most 60 at tt |
-| sampling margin, lane / model (mV) | 79.8 / 78.1 | 84.3 / 79.4 | 87.1 / 80.8 | 62.2 / 68.0 | |
-| model against lane, sampling margin (%) | 2.1 | 5.7 | 7.2 | 9.4 | at most 20 |
-| ring in the lane against the model at the logic's codes (ppm) | −3.5 | +3.9 | −64 | +0.9 | ±300 (project) |
-| ring in the lane against 500 MHz at the logic's codes (ppm) | 327 | 443 | 133 | 433 | |
-| trained post code, model | 12 | 12 | 14 | 11 | |
-| trained band / fine code, model | 5 / 107 | 11 / 139 | 9 / 193 | 2 / 147 | |
-| reset to mission, data ±300 ppm, model (µs) | 89.4 | 126.1 | 117.9 | 132.4 | at most 300 |
-| recovered-clock wander in mission, model (UIpp) | 0.042 | 0.034 | 0.056 | 0.058 | at most 0.08 |
-| jitter tolerance at 1 MHz, model estimate (UIpp) | 0.15 | 0.15 | 0.2 | 0.2 | at least 0.5 (stretch) |
-| smallest adjacent-band overlap, model of the corner's ring runs (%) | 1.28 | 1.14 | 1.09 | 1.52 | at least 1 (project) |
-| main-to-post tap delay, tap bench (ps) | 503.3 | 581.7 | 476.3 | 427.5 | 425 to 575 |
-| peaking at 1 GHz, tap bench (dB) | 21.7 | 19.5 | 20.5 | 22.2 | at least 16 at ss and sc, extracted |
-| post tap reach over main at code 24, tap bench | 1.45 | 1.41 | 1.50 | 1.45 | at least 1.2 (project) |
-| y0 common-mode spread over the tap codes, ffe_op (mV) | 1.4 | 17.3 | 2.0 | 0.7 | at most 30 (project) |
-| FFE headroom, smallest V_DS − V_DSAT, ffe_op (mV) | 388 | 107 | 498 | 522 | at least 50 (project) |
-| delay cell DC gain, blocks bench | 1.017 | 1.015 | 1.024 | 1.019 | 0.97 to 1.03 (project) |
-| delay cell time constant, blocks bench (ps) | 83.7 | 95.6 | 79.2 | 71.6 | 83 (design target) |
-| ring margin below 500 MHz at band 0, fine 0 (%) | 8.4 | 13.8 | 14.0 | 5.7 | at least 3 (project) |
-| ring margin above 500 MHz at band 15, fine 255 (%) | 17.9 | 6.0 | 9.1 | 28.1 | at least 3 (project) |
+| FFE eye height at y0, lane (mV) | 125.4 | 125.4 | 131.0 | 119.9 | at least 60 at ss and sc |
+| pattern eye at y0 over the checked bits, model at the lane's codes (mV) | 118.2 | 114.6 | 134.9 | 122.5 | |
+| FFE eye width at y0, lane (UI) | 0.89 | 0.88 | 0.85 | 0.86 | at least 0.4 (stretch) |
+| sampling instant from the eye centre, lane (UI) | 0.045 | 0.050 | 0.037 | 0.003 | at most 0.1 (project) |
+| energy, lane (pJ/bit) | 14.4 | 12.7 | 12.6 | 15.6 | at most 60 at tt |
+| sampling margin, lane / model (mV) | 61.0 / 58.2 | 60.9 / 55.9 | 64.2 / 66.0 | 58.6 / 60.6 | |
+| model against lane, sampling margin (%) | 4.7 | 8.2 | 2.9 | 3.4 | at most 20 |
+| ring in the lane against the model at the logic's codes (ppm) | −233 | −142 | −158 | −126 | ±300 (project) |
+| ring in the lane against 500 MHz at the logic's codes (ppm) | 248 | 341 | 10 | −79 | |
+| trained post code / code of the model's largest margin, model | 14 / 15 | 14 / 15 | 16 / 16 | 15 / 15 | within 1 (project) |
+| trained band / fine code, model | 7 / 177 | 14 / 63 | 5 / 132 | 1 / 73 | |
+| reset to mission, data ±300 ppm, model (µs) | 83.8 | 117.9 | 83.8 | 134.9 | at most 300 |
+| recovered-clock wander in mission, model (UIpp) | 0.052 | 0.062 | 0.054 | 0.072 | at most 0.08 |
+| jitter tolerance at 1 MHz, model estimate (UIpp) | 0.2 | 0.2 | 0.2 | 0.2 | at least 0.5 (stretch) |
+| smallest adjacent-band overlap, model of the corner's ring runs (%) | 1.76 | 1.14 | 1.27 | 1.89 | at least 1 (project) |
+| largest fine step, model of the corner's ring runs (ppm) | 230 | 194 | 238 | 240 | at most 160 (project), not met |
+| smallest fine span over its band step, model (%) | 1.69 | 1.09 | 1.21 | 1.89 | at least 1 (project) |
+| main-to-post tap delay, tap bench (ps) | 488.5 | 493.5 | 492.9 | 481.1 | 425 to 575 |
+| spacing in the ring's UI at band 0 fine 0, tap bench | 0.982 | 0.992 | 0.996 | 0.967 | 0.95 to 1.05 (project) |
+| spacing in the ring's UI at the 500 MHz codes, tap bench | 0.977 | 0.987 | 0.986 | 0.962 | 0.95 to 1.05 (project) |
+| spacing in the ring's UI at band 15 fine 255, tap bench | 0.967 | 0.970 | 0.961 | 0.962 | 0.95 to 1.05 (project) |
+| peaking at 1 GHz, tap bench (dB) | 22.6 | 21.2 | 22.2 | 22.5 | at least 16 at ss and sc, extracted |
+| post tap reach over main at code 24, tap bench | 1.30 | 1.32 | 1.27 | 1.31 | at least 1.2 (project) |
+| y0 common-mode spread over the tap codes, ffe_op (mV) | 0.8 | 2.5 | 1.3 | 0.5 | at most 30 (project) |
+| FFE headroom, smallest V_DS − V_DSAT, ffe_op (mV) | 516 | 386 | 619 | 625 | at least 50 (project) |
+| delay cell DC gain, blocks bench | 1.004 | 1.009 | 1.005 | 1.005 | 0.97 to 1.03 (project) |
+| delay cell DC gain over 30 mismatch samples, ffe_mismatch | 0.954 to 1.086 | | | | 0.97 to 1.03 (project), not met |
+| ring stage DC gain, blocks bench | 2.001 | 2.037 | 2.045 | 1.971 | 2.0 ±5% (plan) |
+| ring load over cell load against the drawn 7/15, blocks bench (%) | −0.22 | −0.38 | −0.88 | −0.10 | ±1.5 (project) |
+| ring frequency against vddr at the model's lane codes, blocks bench (ppm/mV) | 0.8 | 12.2 | 9.3 | 4.9 | at most 50 (project) |
+| delay cell group delay into the next cell, blocks bench (ps) | 98.2 | 121.6 | 93.5 | 81.4 | |
+| ring margin below 500 MHz at band 0, fine 0 (%) | 19.2 | 32.4 | 12.9 | 4.0 | at least 3 (project) |
+| ring margin above 500 MHz at band 15, fine 255 (%) | 30.5 | 6.8 | 36.3 | 58.2 | at least 3 (project) |
 | termination, blocks bench (Ω) | 98.8 | 116.3 | 109.5 | 82.9 | 80 to 120 (project) |
 | vddc impedance peak, 100 MHz to 1 GHz, blocks bench (Ω) | 3.56 | 3.39 | 3.41 | 3.79 | at most 5 (project) |
-| slicer offset at y0's common mode, worst of 30 mismatch samples (mV) | 15.9 | | | | at most 20 |
+| slicer offset at y0's common mode, worst of 30 mismatch samples (mV) | 16.7 | | | | at most 20 |
 
 The channel bench gives 14.28 dB of loss at 1 GHz (14.0 to 14.5 dB) and a pulse error of 1.18%
 against the inverse FFT of S21 (at most 3%), from the ladder with no kit device. The logic bench
@@ -81,71 +90,62 @@ over the 127 checked bits of the tt lane), `doc/training_trace.png` (state, band
 code of the tt training on the model) and `doc/bathtub.png` (the model of the ss blocks run at its
 trained codes), each drawn by `make plots` from the sign-off run named above.
 
-The rows that are not met are listed in `signoff/pending` with their reasons: the tap delay at ss
-(and with it its planted fault) and the flow's rows. The logic's own PRBS7 checker, started from
-reset in the lane, was in sync with 0 errors at every corner. The jitter-tolerance stretch row
-gates nothing and is not met.
+The rows that are not met are listed in `signoff/pending` with their reasons: the fine step, the
+cell gain over mismatch (each with three recorded attempts under `doc/attempts/`) and the flow's
+rows. The logic's own PRBS7 checker, started from reset in the lane, was in sync with 0 errors at
+every corner. The jitter-tolerance stretch row gates nothing and is not met. The crossed corners
+(design notes, Crossed corners) were run outside CI; three of them fail and are listed in
+`signoff/pending`.
 
 ### Run time
 
 Every bench prints its CPU seconds (`cpu_seconds`: the bench's own process and every simulation it
-waited for; for the offset deck, ngspice's analysis time of each of its 30 runs, summed), and the
-blocks, lane and tap benches list their costliest runs and write every run's CPU seconds and time
-points to `runs.json` in their folder. The figures below are CPU seconds from the sign-off run of
-a26a03f, which ran eight benches at a time on 8 cores, each ngspice on one thread; the blocks part
-of the blocks and lane benches runs up to three of its simulations at once.
+waited for; for the offset and ffe_mismatch decks, ngspice's analysis time of each of their 30 runs,
+summed), and the blocks, lane and tap benches list their costliest runs and write every run's CPU
+seconds and time points to `runs.json` in their folder. The figures below are CPU seconds from the
+sign-off run of 0eaf2d1, which ran eight benches at a time on 8 cores, each ngspice on one thread;
+the blocks part of the blocks and lane benches runs up to three of its simulations at once.
 
 | bench (CPU s) | tt | ss | sc | ff |
 |---|---|---|---|---|
-| channel, no corners | 12 | | | |
-| tap | 242 | 263 | 242 | 254 |
-| ffe_op | 70 | 83 | 70 | 75 |
-| offset, 30 samples at tt | 263 | | | |
-| logic, no corners | 312 | | | |
-| blocks, with the model's runs and training | 539 | 556 | 533 | 622 |
-| lane, with its blocks part | 1107 | 1094 | 1084 | 1242 |
-| lane's own part (snapshot, lane with the logic) | 515 | 508 | 505 | 576 |
-| lane's own part a simulated bit (163 bits) | 3.16 | 3.12 | 3.10 | 3.54 |
-| planted fault fine_unit, blocks | 500 | 476 | 506 | 543 |
-| planted fault third_load_delay, tap | 185 | 209 | 167 | 180 |
-| planted fault pd_sign, logic | 321 | | | |
+| channel, no corners | 9 | | | |
+| tap | 444 | 456 | 673 | 618 |
+| ffe_op | 119 | 136 | 305 | 232 |
+| offset, 30 samples at tt | 702 | | | |
+| ffe_mismatch, 30 samples at tt | 73 | | | |
+| logic, no corners | 314 | | | |
+| blocks, with the model's runs and training | 912 | 964 | 1581 | 1314 |
+| lane, with its blocks part | 1433 | 1450 | 2075 | 1882 |
+| lane's blocks part (the runs that training takes) | 783 | 853 | 1409 | 1193 |
+| lane's own part (snapshot, lane with the logic) | 649 | 597 | 665 | 689 |
+| lane's own part a simulated bit (163 bits) | 3.98 | 3.66 | 4.08 | 4.23 |
+| planted fault fine_unit, blocks | 951 | 835 | 1482 | 743 |
+| planted fault third_load_delay, tap | 383 | 412 | 518 | 516 |
+| planted fault pd_sign, logic | 312 | | | |
 
-The benches of the spec check took 8665 CPU seconds (144 CPU minutes) and the planted faults 3086
-(51 CPU minutes), 195.9 CPU minutes in all against the plan's 200; the spec check took 1389 s and
-the faults 697 s of wall time, and the whole `.ci/run` 35 minutes. Training on the model is 38 to
-51 CPU seconds of each blocks part, and the blocks part stays above the plan's 5 CPU minutes a
-corner. The lane's own part took 3.10 to 3.54 CPU seconds a bit, over the plan's 3 at every
-corner. Against the run of 8c81932 the lane's own part took 13 to 21% more CPU time, the tap,
-ffe_op and offset benches, which hold the input buffer (whose tail now comes from a reference
-loop), 10 to 107% more, and the logic bench, whose RTL gained the new adaptation and five channel
-cases, 49% more.
+The benches of the spec check took 15690 CPU seconds (262 CPU minutes) and the planted faults 6153
+(103 CPU minutes), 364 CPU minutes in all against the plan's 200; the spec check took 2109 s and
+the faults 1278 s of wall time. The ring's runs now carry the gain loop and the cascoded ring_bias,
+and their frequency settles with a slow second mode from the ring's own bias, so most short ring
+runs at sc and ff fall back on the long run (design notes, Ring's bias settles after the start);
+the FFE step run at sc took 327 CPU seconds for 446 time points. Training on the model is 41 to 52
+CPU seconds of each blocks part. The lane's own part took 3.66 to 4.23 CPU seconds a bit, over the
+plan's 3. The blocks and tap benches took 20 to 28% less CPU time on the same decks in
+development runs with fewer benches at once (blocks at tt 732 CPU seconds against 912 here), so a
+run's figures against the plan's budgets stand only for that run. The cost stands under `run-cost`, `blocks-cost` and `lane-cost` in
+`signoff/pending`.
 
-The same measure moves with the machine and with its load. The blocks parts' decks took 18% more
-CPU time in the sign-off run of 5a3854b than in that of d52dfb5, and 40% more in that of a9e45ae,
-so a run's figures against the plan's budgets stand only for that run:
+| sign-off run | d52dfb5 | 55c62fd | 5a3854b | fd3c895 | 8c81932 | ca107d1 | a26a03f | 0eaf2d1 |
+|---|---|---|---|---|---|---|---|---|
+| benches / planted faults (CPU minutes) | 124 / 50 | 115 / 51 | 123 / 47 | 111 / 40 | 114 / 47 | 120 / 51 | 144 / 51 | 262 / 103 |
+| whole run (CPU minutes, plan 200) | 174 | 166.1 | 170.3 | 150.1 | 161.0 | 171.0 | 195.9 | 364 |
+| blocks bench a corner (CPU s, plan 300) | 409 to 523 | 447 to 514 | 487 to 570 | 420 to 479 | 462 to 542 | 466 to 545 | 533 to 622 | 912 to 1581 |
+| lane's own part a bit, tt / ss / sc / ff (CPU s, plan 3) | 2.95 / 2.77 / 2.80 / 3.003 | 2.84 / 2.58 / 2.78 / 3.06 | 2.93 / 2.81 / 2.88 / 3.23 | 2.88 / 2.61 / 2.77 / 2.986 | 2.64 / 2.59 / 2.74 / 2.93 | 2.94 / 2.75 / 2.84 / 3.10 | 3.16 / 3.12 / 3.10 / 3.54 | 3.98 / 3.66 / 4.08 / 4.23 |
 
-| sign-off run | d52dfb5 | 55c62fd | 5a3854b | fd3c895 | 8c81932 | ca107d1 | a26a03f |
-|---|---|---|---|---|---|---|---|
-| CPU time of the blocks parts' decks, against d52dfb5 | 1.00 | 1.10 | 1.18 | 1.04 | not compared | not compared | not compared |
-| benches / planted faults (CPU minutes) | 124 / 50 | 115 / 51 | 123 / 47 | 111 / 40 | 114 / 47 | 120 / 51 | 144 / 51 |
-| whole run (CPU minutes, plan 200) | 174 | 166.1 | 170.3 | 150.1 | 161.0 | 171.0 | 195.9 |
-| blocks bench a corner (CPU s, plan 300) | 409 to 523 | 447 to 514 | 487 to 570 | 420 to 479 | 462 to 542 | 466 to 545 | 533 to 622 |
-| lane's own part a bit, tt / ss / sc / ff (CPU s, plan 3) | 2.95 / 2.77 / 2.80 / 3.003 | 2.84 / 2.58 / 2.78 / 3.06 | 2.93 / 2.81 / 2.88 / 3.23 | 2.88 / 2.61 / 2.77 / 2.986 | 2.64 / 2.59 / 2.74 / 2.93 | 2.94 / 2.75 / 2.84 / 3.10 | 3.16 / 3.12 / 3.10 / 3.54 |
-
-Since d52dfb5 the lane's driver is placed on the model's eye centre in place of two clocked pulse
-runs, the DC sweeps continue from point to point in place of a fresh solve at each, and the tap
-bench no longer repeats the ffe_op bench's sweep (design notes). The figures of the later sign-off
-run of fd3c895 (whose decks are those of 5a3854b) match 5a3854b's to the last digit. Since 5a3854b
-the snapshot and lane decks take a node tolerance of 0.1 mV in place of ngspice's 1 µV, which saved
-7% of the Newton iterations in 30 ns of the ff lane deck (development run, schematic; design notes,
-Lane cost). In the sign-off run of 8c81932 every bench whose decks did not change since 5a3854b took
-4% less CPU time than in that run, and the lane's own part 5 to 10% less. The blocks parts' decks
-were not timed against d52dfb5's in that run, because that run's listing of every simulation is not
-kept here. The sign-off run of ca107d1 (the same decks, with only documents and a test changed) gave
-every figure of 8c81932 to the last digit, while its unchanged benches took 6.5% more CPU time and
-the lane's own part 4 to 11% more. ff's 2.93 and 3.10 lie within the machine's own spread of the
-plan's 3, so the lane's cost stands under `lane-cost` in `signoff/pending`. In the sign-off run of
-a26a03f, whose input buffer and logic changed, the lane's own part took 3.10 to 3.54.
+Before 0eaf2d1 the ring's loads followed a swing law and the bands switched the load resistance
+(design notes, Load law and capacitor bands), so the runs before it are on other ring, cell and FFE
+bias netlists. The notes on the earlier runs' costs stand in the design notes (Lane cost, attempts
+on the plan's 3 CPU seconds a bit).
 
 ## Running it
 
@@ -253,4 +253,4 @@ They are never used in a sign-off run.
 | `model/` | the link model |
 | `benches/` | the bench scripts, the offset deck and the plots; `benches/support/` holds decks, runs and measurements, `benches/logic/` the cocotb bench, `benches/parts/` the bond wires and code drivers |
 | `tests/` | pytest; `tests/cases/` holds the recorded model parameters, `tests/faults/` the planted faults |
-| `doc/` | the logic's description, design review, design notes and plots |
+| `doc/` | the logic's description, design review, design notes, the recorded attempts on unmet rows (`doc/attempts/`) and plots |
