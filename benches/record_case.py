@@ -3,14 +3,13 @@
 import json
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from support import kit, params, ring, sampler  # noqa: E402
+from support import kit, params, ring  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "cases" / "tt"
@@ -30,14 +29,7 @@ def main():
     # Ring codes for 500 MHz, then the block runs that the model reads back
     codes = ring.find_codes(FOLDER / "ring_search")
     band, fine = codes["band"], codes["fine"]
-    parts = [("ring_", lambda: ring.band_edges(FOLDER / "ring_edges")),
-             ("cell_", lambda: ring.cell_figures(FOLDER / "cell", band, fine)),
-             ("sampler_", lambda: sampler.sampler_figures(FOLDER / "sampler", demux=False))]
-    results = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [(prefix, pool.submit(part)) for prefix, part in parts]
-        for prefix, future in futures:
-            results.update({f"{prefix}{k}": v for k, v in future.result().items()})
+    results = params.run_parts(params.model_block_parts(FOLDER, band, fine), WORKERS)
 
     found, figures = params.measure(FOLDER, codes, results, workers=WORKERS, bench="blocks runs", vddr=False)
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")

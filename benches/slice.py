@@ -38,9 +38,7 @@ def blocks(folder, full=True):
     once, each ngspice on one thread; their figures are gathered in a fixed
     order. full=False runs only what the model and training take.
     """
-    from concurrent.futures import ThreadPoolExecutor
-
-    from support import clocking, ffe, ring, sampler
+    from support import clocking, ffe, params, ring
 
     results = {}
     started = cpu_seconds()
@@ -52,11 +50,7 @@ def blocks(folder, full=True):
                    ring_alpha=codes["alpha"])
     band, fine = codes["band"], codes["fine"]
 
-    parts = [
-        ("ring_", lambda: ring.band_edges(folder / "ring_edges")),
-        ("cell_", lambda: ring.cell_figures(folder / "cell", band, fine)),
-        ("sampler_", lambda: sampler.sampler_figures(folder / "sampler", demux=full)),
-    ]
+    parts = params.model_block_parts(folder, band, fine, demux=full)
     if full:
         parts += [
             ("", lambda: {"ring_stage_gain": ring.stage_gain(folder / "stage_gain", band, fine)}),
@@ -65,15 +59,10 @@ def blocks(folder, full=True):
             ("supply_", lambda: clocking.supply_impedance(folder / "supply")),
             ("clock_", lambda: clocking.clock_figures(folder / "clock")),
         ]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [(prefix, pool.submit(run)) for prefix, run in parts]
-        for prefix, future in futures:
-            results.update({f"{prefix}{k}": v for k, v in future.result().items()})
+    results.update(params.run_parts(parts, WORKERS))
     log(f"blocks: {cpu_seconds() - started:.0f} CPU seconds with the block simulations")
 
     # Model parameters from this corner's own runs
-    from support import params
-
     parameters, figures = params.measure(folder, codes, results, workers=WORKERS, vddr=full)
     results.update({f"model_{k}": v for k, v in figures.items()})
     results.update(ring_figures(parameters))

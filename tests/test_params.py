@@ -532,3 +532,26 @@ def test_ffe_transfers_pairs_each_code_with_its_own_two_points(no_kit, monkeypat
 def _sine(freq, stop, step=5e-12):
     time = np.arange(0, stop, step)
     return time, np.sin(2 * np.pi * freq * time)
+
+
+def test_run_parts_gathers_prefixed_figures_in_order():
+    print("run parts: each run's figures under its prefix, a later pair overriding an earlier one")
+    parts = [("a_", lambda: {"x": 1, "y": 2}), ("", lambda: {"a_x": 5}), ("b_", lambda: {"x": 3})]
+    assert params.run_parts(parts, 2) == {"a_x": 5, "a_y": 2, "b_x": 3}
+    assert params.run_parts([], 2) == {}
+    with pytest.raises(ZeroDivisionError):
+        params.run_parts([("a_", lambda: {"x": 1 / 0})], 1)
+
+
+def test_model_block_parts_run_where_measure_reads(monkeypatch, tmp_path):
+    print("model block parts: ring ends, cell at the codes and sampler, in the folders measure reads")
+    calls = []
+    monkeypatch.setattr(ring, "band_edges", lambda folder: calls.append(("edges", folder)) or {})
+    monkeypatch.setattr(ring, "cell_figures", lambda folder, b, f: calls.append(("cell", folder, b, f)) or {})
+    monkeypatch.setattr(sampler, "sampler_figures", lambda folder, demux: calls.append(("sampler", folder, demux)) or {})
+    parts = params.model_block_parts(tmp_path, 5, 74)
+    assert [prefix for prefix, _ in parts] == ["ring_", "cell_", "sampler_"]
+    params.run_parts(parts, 1)
+    assert calls == [("edges", tmp_path / "ring_edges"), ("cell", tmp_path / params.CELL_RUN, 5, 74),
+                     ("sampler", tmp_path / "sampler", False)]
+    assert (tmp_path / params.APERTURE_RUN).parent == tmp_path / "sampler"

@@ -574,6 +574,28 @@ def half_lane(folder, codes, common_mode):
 
 # Parameters
 
+def model_block_parts(folder, band, fine, demux=False):
+    """The block runs that the model reads back, as (figure prefix, run) pairs
+
+    The ring's band ends, the delay cell at (band, fine) and the sampler,
+    each in the folder that measure() reads (CELL_RUN, APERTURE_RUN, DAC_RUN).
+    """
+    folder = Path(folder)
+    return [("ring_", lambda: ring.band_edges(folder / "ring_edges")),
+            ("cell_", lambda: ring.cell_figures(folder / CELL_RUN, band, fine)),
+            ("sampler_", lambda: sampler.sampler_figures(folder / "sampler", demux=demux))]
+
+
+def run_parts(parts, workers=3):
+    """Run (prefix, run) pairs, up to workers at once, and gather their figures in the pairs' order"""
+    results = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [(prefix, pool.submit(run)) for prefix, run in parts]
+        for prefix, future in futures:
+            results.update({f"{prefix}{k}": v for k, v in future.result().items()})
+    return results
+
+
 def measure(folder, codes, results, workers=3, bench="blocks bench", vddr=True):
     """Model parameters and the bench's figures from the blocks bench's runs and the model's own
 

@@ -17,7 +17,7 @@ SETTLE = 16e-9
 CYCLES = 6
 STEP = 10e-12
 LONGEST_PERIOD = 2.6e-9
-# Band 0 at the slow corners runs near 330 MHz, beyond the short run's window; its long run is this much longer
+# Band 0 at the slow corners runs near 340 MHz, beyond the short run's window; its long run is this much longer
 SLOWEST_PERIOD = 4.0e-9
 
 # Short frequency run: from a kick the ring's period settles by a factor of about 3 a period (0.29 to 0.35 over
