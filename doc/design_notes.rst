@@ -274,12 +274,15 @@ Band overlap
 Load law and capacitor bands
 ----------------------------
 
+The figures in this section come from development runs on the schematics (the bench or a deck of
+the block that a note names), unless a note names a sign-off run.
+
 Spacing against the ring stage's gain
    The ring's loads followed a swing law (R = Vswing/I from ring_bias's replica) and the cells' a
    gain law (R = 1.02/gm from ffe_bias's loop), so the ratio of the cell's time constant to the
    ring's period was the ring stage's gain, which goes as the square root of mobility over current.
-   The spacing in the ring's own UI ran from 0.83 to 1.18 over the corners and band ends, and the
-   tap delay reached 580 ps at ss. Every load is now a gain-law load: segments of a res_high_po
+   The spacing in the ring's own UI ran from 0.83 to 1.18 over the corners and band ends (review
+   runs, schematic), and the tap delay reached 580 ps at ss (sign-off run of 0ac5bec, schematic). Every load is now a gain-law load: segments of a res_high_po
    resistor (w=0.35, l=15.5) with a triode pfet trim in parallel, 15 a side in a cell and 7 in a ring
    stage, whose pair and tail are the cell's. The bands switch gate capacitance in the ring stages
    and the same fraction on every post-path node, and the fine code trims the tail current.
@@ -324,7 +327,7 @@ Fine range with the loop open
 
 Band steps of a binary bank
    A bank switches steps of capacitance, so the bands' frequency steps grow about 1.5 times from
-   band 0 to band 15 (2.4% to 3.5% at tt). The fine range must span the largest step plus 1%. A DAC
+   band 0 to band 15 (2.4% to 3.5% at tt, model of a development blocks run, schematic). The fine range must span the largest step plus 1%. A DAC
    spanning 14.5% of the tail current left adjacent bands 0.06% apart at tt, and one spanning 22% left
    0.97% at ss and raised the model's wander at tt to 0.083 UIpp through the larger fine step
    (blocks bench, development runs, schematic and model). The fine diode now takes units in the
@@ -335,8 +338,8 @@ Bank weights above binary
    ratios would come out even, but the step where a higher bit turns over then carries the excess of
    every weight below it: the step from band 7 to band 8 was 1.25 units, 3.4% at ss against 2.8% for
    its neighbours, and left bands 7 and 8 only 0.76% apart at ss and 0.97% at sc (blocks bench,
-   development runs). The weights are now exactly binary, and the smallest overlap is 1.14% at ss
-   and 1.27% at sc.
+   development runs, schematic and model). The weights are now exactly binary, and the smallest
+   overlap is 1.14% at ss and 1.27% at sc in the sign-off run of 0eaf2d1 (schematic and model).
 
 Fine step against the band step
    The fine step must stay at or under 160 ppm while each band's fine span exceeds its step to the
@@ -347,23 +350,26 @@ Fine step against the band step
    the ring's spread step 2.4 to 3.7% in frequency, so the top bands need a span of about 4.5% at
    the corner with the smallest exponent, which puts the first code's step near 190 ppm there and
    higher where the exponent is larger. A bank graded to equal frequency steps (2.7% each) would
-   still need about 165 ppm. Meeting 160 ppm needs more bands than the specification's 16.
+   still need about 165 ppm. Meeting 160 ppm needs more bands than the specification's 16. The
+   figures are from development blocks runs and the sign-off run of 0eaf2d1 (schematic and model).
 
 Model ring table across bands
    The model's ring frequency with no bank was first taken from every ring run, mapped through the
    bank's unit. Runs in mid bands landed up to 0.19% off the end bands' curve, because the bank's
    capacitance is not exactly linear in its weights, so the table's segments varied in slope from
    0.20 to 0.31 and two runs 0.03% apart in current gave a falling frequency, which stopped the
-   blocks bench at every corner. The curve now comes from the end bands' runs alone, runs within
+   blocks bench at every corner (development runs, schematic). The curve now comes from the end
+   bands' runs alone, runs within
    0.01% of one current are one point, and each band's row takes a factor from its own runs.
 
 Ring range at ff
    With the ring's and the cells' node capacitors as first sized, band 0 at fine 0 ran at 513.5 MHz
-   at ff (blocks bench, development run), so 500 MHz lay outside the range. Both were made 9.3%
+   at ff (blocks bench, development run, schematic), so 500 MHz lay outside the range. Both were made 9.3%
    larger, and band 0 at fine 0 runs at 470.5 MHz at ff.
 
 Band 0 beyond the frequency run's window
-   With the larger node capacitors, band 0 at fine 0 at ss runs near 330 MHz, and the short
+   With the larger node capacitors, band 0 at fine 0 at ss runs near 338 MHz (blocks bench, development run,
+   schematic), and the short
    frequency run, sized for periods of at most 2.6 ns, held only five of the six rising crossings
    that its fit needs, which stopped the blocks bench at ss. A run with too few crossings is now
    followed by a long run sized for periods of 4 ns, so only the slowest band ends pay for it.
@@ -393,7 +399,7 @@ Ring's bias settles after the start
    most short runs at sc and ff fall back on the long run. The second mode is the ring's bias: once
    the ring oscillates, vbn rises 2.4 mV (766.2 to 768.5 mV) and the ring's trim gate falls 2.3 mV
    with a time constant of about 3 ns, the tails' gate capacitance against the bias diode
-   (development run at tt, band 15 fine 255, 34 ns). Even the long run, which times six periods
+   (development run at tt, band 15 fine 255, 34 ns, schematic). Even the long run, which times six periods
    after 16 ns, reads 26 to 185 ppm below the last periods of its own run. A lower impedance at
    vbn, or a run that starts from the oscillating bias, would cut both the error and the cost.
 
@@ -571,19 +577,21 @@ Ring current follows the supply (mended)
    and 1.89 V (680 ppm a mV at ss, −40 °C), through channel-length modulation in the three l=1 nfet
    copies of ring_bias, and band 0 at fine 0 reached 500.0 MHz at sf, 1.89 V, −40 °C. With the
    cascoded ring_bias and its own gate generator on vddr, band 0 at fine 0 runs 14.3% and 15.1%
-   below 500 MHz at tt and sf, 1.89 V, −40 °C.
+   below 500 MHz at tt and sf, 1.89 V, −40 °C (development runs, schematic).
 
 Input line at ss with res low (open)
    At ss with res and cap low, 1.71 V, 105 °C the six-cell line gain at DC is 0.69 and the post
    tap reaches only 0.97 of the main tap. x0 sits 64 mV off balance with no input and at 1.35 V of
    common mode, 0.16 V below the line's, so D1's tail node falls to 0.32 V against 0.45 V in the
-   other cells. ffe_op does not check D1's pair. The tap delay there is 483.1 ps.
+   other cells. ffe_op does not check D1's pair. The tap delay there is 483.1 ps (development
+   runs, schematic).
 
 Cell gain at ff, hot and low supply (open)
    At ff with res and cap low, 1.71 V, 105 °C the delay cell's DC gain is 1.042 and the ring
    stage's 2.057 while the gain loop balances (its bridge inputs 0.3 mV apart), so the cells'
    small-signal gain departs from the replica's gain over its step of twice the cell's drop. Which
-   part of the cell or the load makes the difference there is not isolated yet.
+   part of the cell or the load makes the difference there is not isolated yet (development runs,
+   schematic).
 
 x0 follows the resistor corner
    x0's common mode followed the rx_buffer's res_high_po loads, 0.1 V higher at res low, because
@@ -617,6 +625,11 @@ Eye centre on a flat top
 Eye width at the slot edge
    When the bit slot started inside the eye, the width came out at about half. The zero-level margin
    is now extended one slot either side with the same bit's labels.
+
+Records of unmet rows
+   The first records of the fine step's and the cell gain's three attempts were written as text in
+   the rows' out_of_reach lists, and the sign-off run of 0eaf2d1 reported each as a missing file.
+   Each attempt is now a short record under ``doc/attempts/``, which the lists name.
 
 Logic
 -----

@@ -342,27 +342,27 @@ fixes then read the revised plan against those findings (Q1 to Q4).
      - A replica two cells wide with a step of one load segment at two segments' current, a
        folded-cascode amplifier on a bridge with no path to ground.
      - Row ``cell_gain_mismatch`` (bench ``ffe_mismatch``, 30 samples at tt), which prints the ring
-       stage's gain and the cell output's common mode of each sample. Not met: 0.954 to 1.086 over the 30 samples in the sign-off run of 0eaf2d1, in ``signoff/pending`` with three recorded attempts (``doc/attempts/``).
+       stage's gain and the cell output's common mode of each sample. Not met: 0.954 to 1.086 over the 30 samples in the sign-off run of 0eaf2d1 (schematic), in ``signoff/pending`` with three recorded attempts (``doc/attempts/``).
    * - T3
      - The ring's current rose about 680 ppm a mV of vddr through channel-length modulation in
        ring_bias's copies.
      - high
      - Cascoded reference and copies, the tail copy's drain held at the ring's tail node, and a
        gate generator for the ring's loads on vddr.
-     - Row ``ring_vddr`` (two ring runs 10 mV apart at the model's lane codes, blocks bench). 0.8 to 12.2 ppm/mV in the sign-off run of 0eaf2d1.
+     - Row ``ring_vddr`` (two ring runs 10 mV apart at the model's lane codes, blocks bench). 0.8 to 12.2 ppm/mV in the sign-off run of 0eaf2d1 (schematic).
    * - T4
      - x0's common mode followed the resistor corner, leaving 48.9 mV of headroom at ss with res
        and cap low.
      - medium
      - The buffer's tail is a reference voltage across res_high_po units of the loads' size.
      - Row ``ffe_headroom`` at the locked corners and the crossing runs of the design note Crossed
-       corners. 385.5 mV at ss in the sign-off run of 0eaf2d1, and 385.6 to 651.2 mV at the crossings (development runs).
+       corners. 385.5 mV at ss in the sign-off run of 0eaf2d1, and 385.6 to 651.2 mV at the crossings (development runs, schematic).
    * - T5
      - tap_delay, met in an earlier sign-off run, stood in the pending list.
      - medium
      - T1, after which the row gates again.
      - Row ``tap_delay`` is out of ``signoff/pending`` and the planted fault
-       ``third_load_delay`` is judged again. Met in the sign-off run of 0eaf2d1, whose run of the planted fault read 415.3 ps at ff, outside the window, and 433.0 to 453.2 ps at tt, ss and sc.
+       ``third_load_delay`` is judged again. Met in the sign-off run of 0eaf2d1 (schematic), whose run of the planted fault read 415.3 ps at ff, outside the window, and 433.0 to 453.2 ps at tt, ss and sc.
    * - T6
      - The post-tap LMS settled 2 to 4 codes above the code of the largest eye and lost lock on long
        channels.
@@ -386,23 +386,23 @@ fixes then read the revised plan against those findings (Q1 to Q4).
      - high
      - The loop's output is a current, mirrored into a gate generator on vdda and one on vddr.
      - Row ``ring_vddr`` with the ring on its own generator, and both generators in the
-       ``ffe_mismatch`` bench. ring_vddr 0.8 to 12.2 ppm/mV in the sign-off run of 0eaf2d1.
+       ``ffe_mismatch`` bench. ring_vddr 0.8 to 12.2 ppm/mV in the sign-off run of 0eaf2d1 (schematic).
    * - Q2
      - At one current density the ring's load drops about twice the cell's, so a plain triode load
        cannot serve both.
      - high
      - Loads of res_high_po segments with triode trims (l=0.18), each generator a replica of its
        own load at its own drop.
-     - Row ``load_ratio`` (blocks bench) at every corner. −0.88 to −0.10% in the sign-off run of 0eaf2d1, and −1.14 to +1.41% at the crossings (development runs).
+     - Row ``load_ratio`` (blocks bench) at every corner. −0.88 to −0.10% in the sign-off run of 0eaf2d1, and −1.14 to +1.41% at the crossings (development runs, schematic).
    * - Q3
      - No fixed current span gives both a step of at most 160 ppm and a span of the band step plus
        1%.
      - high
      - A binary bank, and a fine diode that takes units in the bank's own weights, so the span
        follows the band's step.
-     - Rows ``fine_step`` and ``fine_span`` and ``band_overlap`` (blocks bench). fine_span (1.09 to 1.89%) and band_overlap (1.14 to 1.89%) are met in the sign-off run of 0eaf2d1; fine_step (194 to 240 ppm) is not, and stands in ``signoff/pending`` with three recorded attempts.
+     - Rows ``fine_step`` and ``fine_span`` and ``band_overlap`` (blocks bench). fine_span (1.09 to 1.89%) and band_overlap (1.14 to 1.89%) are met in the sign-off run of 0eaf2d1 (schematic and model); fine_step (194 to 240 ppm) is not, and stands in ``signoff/pending`` with three recorded attempts.
    * - Q4
      - x3 carried no share of the band bank.
      - medium
      - Every post-path node carries the same share, x3's in the post tap.
-     - Rows ``spacing_ui_low`` and ``spacing_ui_high`` at every corner. Met in the sign-off run of 0eaf2d1 (0.961 to 0.996).
+     - Rows ``spacing_ui_low`` and ``spacing_ui_high`` at every corner. Met in the sign-off run of 0eaf2d1 (0.961 to 0.996, schematic).

@@ -439,8 +439,8 @@ The time-outs were sized from model runs of the worst cases with margin.
      - correction window in reference cycles, and its target count
    * - FINE_GAIN
      - 44
-     - first correction gain in sixteenths of a fine code per count (2.75 codes, from the tt model's
-       176 ppm a code around 500 MHz)
+     - first correction gain in sixteenths of a fine code per count (2.75 codes, from the tt model of
+       ``tests/cases/model_tt.json``, 176 ppm a code around 500 MHz)
    * - CORRECTION_LIMIT
      - 5
      - correction windows before the acquisition fails
