@@ -980,6 +980,13 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
    decks of 8c81932, 2.94, 2.75, 2.84 and 3.10, where the unchanged benches took 6.5% more CPU time
    than in the run of 8c81932. ff stays within the machine's own spread of the plan's 3.
 
+   On the load-law circuits the lane's own part took 3.98, 3.66, 4.08 and 4.23 CPU seconds a bit
+   in the sign-off run of 0eaf2d1, whose benches shared the machine with other work, and 1.99,
+   1.81, 1.92 and 2.16 in the sign-off run of dee5e4e on the same decks with nothing else on the
+   machine (schematic). The whole run took 364 and 147.2 CPU minutes. The snapshot took 51 to 62
+   CPU seconds and the lane run 229 to 284 in the second run. The plan's 3 CPU seconds a bit is
+   met in a run alone, and a cost figure is quoted only from such a run.
+
 Ring ripple read as printed
    With the node tolerance of 0.1 mV the ring supply's ripple over the checked bits read 0.93 and
    0.82 mVpp at ss and sc (sign-off run of 8c81932, schematic), and signoff took the 0.93 mVpp at

@@ -33,11 +33,13 @@ below is from the schematics or the model.
 ## Results
 
 Every figure below comes from the whole sign-off run (`signoff run signoff/tautap.toml`) that
-`.ci/run` made on a clean clone of commit 0eaf2d1, simulated on the schematics with junction areas
-and estimated wire loads, or on the model where the table says so. No layout is drawn yet, so no
-figure is from an extracted netlist. The lane ran on the codes that the logic found on the model
-of its own corner (main 24 at every corner; post, band and fine code below). A 127-bit run
-proves no low error rate: it shows only that those 127 bits were right.
+`.ci/run` made on a clean clone of commit dee5e4e with an empty HOME and nothing else on the
+machine, simulated on the schematics with junction areas and estimated wire loads, or on the model
+where the table says so. dee5e4e carries the circuits, benches, model and logic of 0eaf2d1, and
+every figure of the table matches that commit's sign-off run to the digits shown. No layout is
+drawn yet, so no figure is from an extracted netlist. The lane ran on the codes that the logic
+found on the model of its own corner (main 24 at every corner; post, band and fine code below). A
+127-bit run proves no low error rate: it shows only that those 127 bits were right.
 
 | figure | tt | ss | sc | ff | limit |
 |---|---|---|---|---|---|
@@ -103,44 +105,49 @@ Every bench prints its CPU seconds (`cpu_seconds`: the bench's own process and e
 waited for; for the offset and ffe_mismatch decks, ngspice's analysis time of each of their 30 runs,
 summed), and the blocks, lane and tap benches list their costliest runs and write every run's CPU
 seconds and time points to `runs.json` in their folder. The figures below are CPU seconds from the
-sign-off run of 0eaf2d1, which ran eight benches at a time on 8 cores, each ngspice on one thread;
-the blocks part of the blocks and lane benches runs up to three of its simulations at once.
+sign-off run of dee5e4e, which had the machine to itself: signoff ran up to eight benches at a
+time on the 8 cores, each ngspice on one thread, and the blocks part of the blocks and lane benches
+runs up to three of its simulations at once.
 
 | bench (CPU s) | tt | ss | sc | ff |
 |---|---|---|---|---|
-| channel, no corners | 9 | | | |
-| tap | 444 | 456 | 673 | 618 |
-| ffe_op | 119 | 136 | 305 | 232 |
-| offset, 30 samples at tt | 702 | | | |
-| ffe_mismatch, 30 samples at tt | 73 | | | |
-| logic, no corners | 314 | | | |
-| blocks, with the model's runs and training | 912 | 964 | 1581 | 1314 |
-| lane, with its blocks part | 1433 | 1450 | 2075 | 1882 |
-| lane's blocks part (the runs that training takes) | 783 | 853 | 1409 | 1193 |
-| lane's own part (snapshot, lane with the logic) | 649 | 597 | 665 | 689 |
-| lane's own part a simulated bit (163 bits) | 3.98 | 3.66 | 4.08 | 4.23 |
-| planted fault fine_unit, blocks | 951 | 835 | 1482 | 743 |
-| planted fault third_load_delay, tap | 383 | 412 | 518 | 516 |
-| planted fault pd_sign, logic | 312 | | | |
+| channel, no corners | 4.6 | | | |
+| tap | 203 | 176 | 253 | 238 |
+| ffe_op | 38 | 41 | 100 | 87 |
+| offset, 30 samples at tt | 214 | | | |
+| ffe_mismatch, 30 samples at tt | 26 | | | |
+| logic, no corners | 104 | | | |
+| blocks, with the model's runs and training | 347 | 367 | 617 | 490 |
+| lane, with its blocks part | 632 | 650 | 878 | 828 |
+| lane's blocks part (the runs that training takes) | 307 | 355 | 565 | 475 |
+| lane's own part (snapshot, lane with the logic) | 325 | 294 | 313 | 352 |
+| lane's own part a simulated bit (163 bits) | 1.99 | 1.81 | 1.92 | 2.16 |
+| planted fault fine_unit, blocks | 404 | 373 | 535 | 323 |
+| planted fault third_load_delay, tap | 167 | 172 | 224 | 226 |
+| planted fault pd_sign, logic | 115 | | | |
 
-The benches of the spec check took 15690 CPU seconds (262 CPU minutes) and the planted faults 6153
-(103 CPU minutes), 364 CPU minutes in all against the plan's 200; the spec check took 2109 s and
-the faults 1278 s of wall time. The ring's runs now carry the gain loop and the cascoded ring_bias,
-and their frequency settles with a slow second mode from the ring's own bias, so most short ring
-runs at sc and ff fall back on the long run (design notes, Ring's bias settles after the start);
-the FFE step run at sc took 327 CPU seconds for 446 time points. Training on the model is 41 to 52
-CPU seconds of each blocks part. The lane's own part took 3.66 to 4.23 CPU seconds a bit, over the
-plan's 3. The blocks and tap benches took 20 to 28% less CPU time on the same decks in
-development runs with fewer benches at once (blocks at tt 732 CPU seconds against 912 here), so a
-run's figures against the plan's budgets stand only for that run. The cost stands under `run-cost`, `blocks-cost` and `lane-cost` in
-`signoff/pending`.
+The benches of the spec check took 6295 CPU seconds (104.9 CPU minutes) and the planted faults
+2538 (42.3 CPU minutes), 147.2 CPU minutes in all against the plan's 200 and its budget of 150.
+The spec check took 865 s and the faults 520 s of wall time, and the whole `.ci/run` 1425 s. The
+lane's own part took 1.81 to 2.16 CPU seconds a bit, under the plan's 3. The blocks part is over
+the plan's 300 CPU seconds a corner at every corner (`blocks-cost` in `signoff/pending`). Its ring
+runs carry the gain loop and the cascoded ring_bias, and their frequency settles with a slow second
+mode from the ring's own bias, so 9 of the 12 short ring runs at sc and 5 at ff fall back on the
+long run (design notes, Ring's bias settles after the start). The ring runs took 132 to 275 CPU
+seconds a corner and the FFE step run 49 to 146 (146 at sc, for 446 time points). Training on the
+model takes 13 to 19 CPU seconds of each blocks part.
 
-| sign-off run | d52dfb5 | 55c62fd | 5a3854b | fd3c895 | 8c81932 | ca107d1 | a26a03f | 0eaf2d1 |
-|---|---|---|---|---|---|---|---|---|
-| benches / planted faults (CPU minutes) | 124 / 50 | 115 / 51 | 123 / 47 | 111 / 40 | 114 / 47 | 120 / 51 | 144 / 51 | 262 / 103 |
-| whole run (CPU minutes, plan 200) | 174 | 166.1 | 170.3 | 150.1 | 161.0 | 171.0 | 195.9 | 364 |
-| blocks bench a corner (CPU s, plan 300) | 409 to 523 | 447 to 514 | 487 to 570 | 420 to 479 | 462 to 542 | 466 to 545 | 533 to 622 | 912 to 1581 |
-| lane's own part a bit, tt / ss / sc / ff (CPU s, plan 3) | 2.95 / 2.77 / 2.80 / 3.003 | 2.84 / 2.58 / 2.78 / 3.06 | 2.93 / 2.81 / 2.88 / 3.23 | 2.88 / 2.61 / 2.77 / 2.986 | 2.64 / 2.59 / 2.74 / 2.93 | 2.94 / 2.75 / 2.84 / 3.10 | 3.16 / 3.12 / 3.10 / 3.54 | 3.98 / 3.66 / 4.08 / 4.23 |
+The sign-off run of 0eaf2d1 shared the machine with other work (design review, V4) and took 364
+CPU minutes on the same decks (262 in the benches and 103 in the planted faults), with the lane's
+own part at 3.66 to 4.23 CPU seconds a bit. CPU time on this machine grows with its load, so a
+cost figure stands only for a run alone on the machine.
+
+| sign-off run | d52dfb5 | 55c62fd | 5a3854b | fd3c895 | 8c81932 | ca107d1 | a26a03f | 0eaf2d1 | dee5e4e |
+|---|---|---|---|---|---|---|---|---|---|
+| benches / planted faults (CPU minutes) | 124 / 50 | 115 / 51 | 123 / 47 | 111 / 40 | 114 / 47 | 120 / 51 | 144 / 51 | 262 / 103 | 104.9 / 42.3 |
+| whole run (CPU minutes, plan 200) | 174 | 166.1 | 170.3 | 150.1 | 161.0 | 171.0 | 195.9 | 364 | 147.2 |
+| blocks bench a corner (CPU s, plan 300) | 409 to 523 | 447 to 514 | 487 to 570 | 420 to 479 | 462 to 542 | 466 to 545 | 533 to 622 | 912 to 1581 | 347 to 617 |
+| lane's own part a bit, tt / ss / sc / ff (CPU s, plan 3) | 2.95 / 2.77 / 2.80 / 3.003 | 2.84 / 2.58 / 2.78 / 3.06 | 2.93 / 2.81 / 2.88 / 3.23 | 2.88 / 2.61 / 2.77 / 2.986 | 2.64 / 2.59 / 2.74 / 2.93 | 2.94 / 2.75 / 2.84 / 3.10 | 3.16 / 3.12 / 3.10 / 3.54 | 3.98 / 3.66 / 4.08 / 4.23 | 1.99 / 1.81 / 1.92 / 2.16 |
 
 Before 0eaf2d1 the ring's loads followed a swing law and the bands switched the load resistance
 (design notes, Load law and capacitor bands), so the runs before it are on other ring, cell and FFE
