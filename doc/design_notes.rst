@@ -983,9 +983,9 @@ Lane cost (attempts on the plan's 3 CPU seconds a bit)
    On the load-law circuits the lane's own part took 3.98, 3.66, 4.08 and 4.23 CPU seconds a bit
    in the sign-off run of 0eaf2d1, whose benches shared the machine with other work, and 1.99,
    1.81, 1.92 and 2.16 in the sign-off run of dee5e4e on the same decks with nothing else on the
-   machine (schematic). The whole run took 364 and 147.2 CPU minutes. The snapshot took 51 to 62
-   CPU seconds and the lane run 229 to 284 in the second run. The plan's 3 CPU seconds a bit is
-   met in a run alone, and a cost figure is quoted only from such a run.
+   machine (schematic). The snapshot took 51 to 62 CPU seconds and the lane run 229 to 284 in the
+   second run. The plan's 3 CPU seconds a bit is met in a run alone, and a cost figure is quoted
+   only from such a run.
 
 Ring ripple read as printed
    With the node tolerance of 0.1 mV the ring supply's ripple over the checked bits read 0.93 and

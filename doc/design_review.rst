@@ -106,12 +106,10 @@ First review
      - A whole run costs 80 to 100 CPU minutes.
      - medium
      - Block measurements stay under 2 CPU minutes a corner, and faults aim at short benches.
-     - The README's run-time table gives each bench's CPU seconds from the sign-off run's folder.
-       In the sign-off run of dee5e4e, alone on the machine, the whole run took 147.2 CPU minutes
-       (104.9 in the benches and 42.3 in the planted faults) and 1425 s of wall time on 8 cores.
-       The blocks part took 347 to 617 CPU seconds a corner, over the 2 minutes asked here and the
-       later plan's 5 (``blocks-cost`` in ``signoff/pending``), and two planted faults still rerun
-       the blocks and tap benches (``fault-benches``).
+     - The README's run-time table gives each bench's CPU seconds from the sign-off run of
+       dee5e4e, alone on the machine (finding V4 below). The blocks part is still over the 2
+       minutes asked here and the later plan's 5 (``blocks-cost`` in ``signoff/pending``), and two
+       planted faults still rerun the blocks and tap benches (``fault-benches``).
    * - R13
      - res_high_po's corner spread and temperature coefficient give 83 to 117 Ω.
      - low
@@ -221,7 +219,7 @@ waveforms of a whole sign-off run at the four corners.
      - medium
      - One snapshot at the logic's codes, and the lane's own part under 3 CPU seconds a bit.
      - The lane bench prints its own CPU seconds and CPU seconds a bit, and the README's run-time
-       table. The lane's own part took 2.64, 2.59, 2.74 and 2.93 CPU seconds a bit at tt, ss, sc and ff in the sign-off run of 8c81932 (schematic), against 5.2 to 12.3 in that of 43b12e3: each deck's pads come from the channel's own run, the lane deck starts during the first bit's flight, the driver is placed on the model's eye centre in place of two clocked pulse runs, and the snapshot and lane decks take a node tolerance of 0.1 mV (design notes, Lane cost). Before the node tolerance, ff stood over 3 in four of five sign-off runs (3.003 to 3.23, and 2.986 in that of fd3c895). The later sign-off run of ca107d1, on the same decks, gave 2.94, 2.75, 2.84 and 3.10, with every unchanged bench 6.5% slower than in the run of 8c81932: ff lay within the machine's own spread of the plan's 3. In the sign-off run of dee5e4e, alone on the machine, the load-law lane's own part took 1.99, 1.81, 1.92 and 2.16 CPU seconds a bit (schematic), and ``lane-cost`` has left ``signoff/pending``.
+       table. The lane's own part took 2.64, 2.59, 2.74 and 2.93 CPU seconds a bit at tt, ss, sc and ff in the sign-off run of 8c81932 (schematic), against 5.2 to 12.3 in that of 43b12e3: each deck's pads come from the channel's own run, the lane deck starts during the first bit's flight, the driver is placed on the model's eye centre in place of two clocked pulse runs, and the snapshot and lane decks take a node tolerance of 0.1 mV (design notes, Lane cost). Before the node tolerance, ff stood over 3 in four of five sign-off runs (3.003 to 3.23, and 2.986 in that of fd3c895). The later sign-off run of ca107d1, on the same decks, gave 2.94, 2.75, 2.84 and 3.10, with every unchanged bench 6.5% slower than in the run of 8c81932: ff lay within the machine's own spread of the plan's 3. On the load-law circuits the lane's own part is under 3 CPU seconds a bit alone on the machine (finding V4 below), and ``lane-cost`` has left ``signoff/pending``.
    * - L5
      - Data on the shared supplies pulled the ring 660 ppm at sc, cause unknown.
      - medium
@@ -309,7 +307,7 @@ Review of the revised plan
      - medium
      - The slope comes from ring runs on ideal supplies, the supply offset from one run of the
        clocking half of the lane.
-     - Every bench prints its CPU seconds, and the README's run-time table. The half-lane run took 60 to 86 CPU seconds in the sign-off run of 5a3854b; the blocks bench makes two, at the search's codes and at the codes where the model puts the trained ring, with one more ring run on ideal supplies. The sign-off run of 8c81932 took 161.0 CPU minutes, benches and planted faults together (114 and 47), against 200, and those of 5a3854b and 55c62fd 170.3 and 166.1, on decks that took 18% and 10% more CPU time than in the sign-off run of d52dfb5 (174 CPU minutes). The blocks bench took 462 to 542 CPU seconds a corner in the run of 8c81932, above the plan's 5 minutes (``blocks-cost`` in ``signoff/pending``). On the load-law circuits the sign-off run of dee5e4e, alone on the machine, took 147.2 CPU minutes (104.9 and 42.3), and its blocks bench 347 to 617 CPU seconds a corner.
+     - Every bench prints its CPU seconds, and the README's run-time table. The half-lane run took 60 to 86 CPU seconds in the sign-off run of 5a3854b; the blocks bench makes two, at the search's codes and at the codes where the model puts the trained ring, with one more ring run on ideal supplies. The sign-off run of 8c81932 took 161.0 CPU minutes, benches and planted faults together (114 and 47), against 200, and those of 5a3854b and 55c62fd 170.3 and 166.1, on decks that took 18% and 10% more CPU time than in the sign-off run of d52dfb5 (174 CPU minutes). The blocks bench took 462 to 542 CPU seconds a corner in the run of 8c81932, above the plan's 5 minutes (``blocks-cost`` in ``signoff/pending``). On the load-law circuits the whole run is under 200 CPU minutes alone on the machine (finding V4 below).
 
 Review of the trained lane
 --------------------------
@@ -414,7 +412,8 @@ Review of the load-law lane
 The load-law lane was read from a whole sign-off run on a clean clone with nothing else on the
 machine, its figures and waveforms at the four corners, its netlists and the design notes. The
 findings on the ring table (V1), x0's common mode (V2) and the wander (V3) are not in this table
-yet, because nothing that answers them has been built.
+yet, because nothing that answers them has been built. Their figures stand in ``signoff/pending``
+(``budget-ring-error``, ``x0-common-mode`` and ``budget-wander``).
 
 .. list-table::
    :header-rows: 1

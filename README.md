@@ -96,8 +96,10 @@ The rows that are not met are listed in `signoff/pending` with their reasons: th
 cell gain over mismatch (each with three recorded attempts under `doc/attempts/`) and the flow's
 rows. The logic's own PRBS7 checker, started from reset in the lane, was in sync with 0 errors at
 every corner. The jitter-tolerance stretch row gates nothing and is not met. The crossed corners
-(design notes, Crossed corners) were run outside CI; three of them fail and are listed in
-`signoff/pending`.
+(design notes, Crossed corners) were run outside CI; three of them fail. The pending list also
+holds the stretch row, the plan's budgets that are not met (the ring against the model, the
+wander, the band overlap, the spacing, the post code, the sampler's offset spread and the blocks
+part's cost) and the plan's rows that are not built yet.
 
 ### Run time
 
@@ -137,22 +139,10 @@ long run (design notes, Ring's bias settles after the start). The ring runs took
 seconds a corner and the FFE step run 49 to 146 (146 at sc, for 446 time points). Training on the
 model takes 13 to 19 CPU seconds of each blocks part.
 
-The sign-off run of 0eaf2d1 shared the machine with other work (design review, V4) and took 364
-CPU minutes on the same decks (262 in the benches and 103 in the planted faults), with the lane's
-own part at 3.66 to 4.23 CPU seconds a bit. CPU time on this machine grows with its load, so a
-cost figure stands only for a run alone on the machine.
-
-| sign-off run | d52dfb5 | 55c62fd | 5a3854b | fd3c895 | 8c81932 | ca107d1 | a26a03f | 0eaf2d1 | dee5e4e |
-|---|---|---|---|---|---|---|---|---|---|
-| benches / planted faults (CPU minutes) | 124 / 50 | 115 / 51 | 123 / 47 | 111 / 40 | 114 / 47 | 120 / 51 | 144 / 51 | 262 / 103 | 104.9 / 42.3 |
-| whole run (CPU minutes, plan 200) | 174 | 166.1 | 170.3 | 150.1 | 161.0 | 171.0 | 195.9 | 364 | 147.2 |
-| blocks bench a corner (CPU s, plan 300) | 409 to 523 | 447 to 514 | 487 to 570 | 420 to 479 | 462 to 542 | 466 to 545 | 533 to 622 | 912 to 1581 | 347 to 617 |
-| lane's own part a bit, tt / ss / sc / ff (CPU s, plan 3) | 2.95 / 2.77 / 2.80 / 3.003 | 2.84 / 2.58 / 2.78 / 3.06 | 2.93 / 2.81 / 2.88 / 3.23 | 2.88 / 2.61 / 2.77 / 2.986 | 2.64 / 2.59 / 2.74 / 2.93 | 2.94 / 2.75 / 2.84 / 3.10 | 3.16 / 3.12 / 3.10 / 3.54 | 3.98 / 3.66 / 4.08 / 4.23 | 1.99 / 1.81 / 1.92 / 2.16 |
-
-Before 0eaf2d1 the ring's loads followed a swing law and the bands switched the load resistance
-(design notes, Load law and capacitor bands), so the runs before it are on other ring, cell and FFE
-bias netlists. The notes on the earlier runs' costs stand in the design notes (Lane cost, attempts
-on the plan's 3 CPU seconds a bit).
+Cost figures are quoted only from a run with nothing else on the machine, because CPU time here
+grows with the machine's load (up to twice on the same decks). The costs of earlier sign-off runs,
+on other netlists or on a shared machine, stand in the design notes (Lane cost, attempts on the
+plan's 3 CPU seconds a bit).
 
 ## Running it
 
