@@ -19,11 +19,11 @@ vf4 f4 0 dc 0
 vf5 f5 0 dc 0
 vf6 f6 0 dc 0
 vf7 f7 0 dc {vdd}
-xrbias iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 vbnr vbpr iffe ibuf iload vdd 0 ring_bias
+xrbias iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 vbnr vbpr iffe ibuf iload iff iffn vdd 0 ring_bias
 xbufload ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FFE gain loop with its replica and the vdda generator
-xfbias iffe vbn vbp iload vdd 0 ffe_bias
+xfbias iffe vbn vbp iload iff iffn vdd 0 ffe_bias
 
 * line cell closed on itself, for the cell's input common mode
 xline y1n y1p y1p y1n vbn vbp b0 b1 b2 b3 vdd 0 ffe_delay

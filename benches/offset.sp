@@ -29,7 +29,7 @@ ibias vdd ibuf dc 50u $ ring_bias's copy of iref
 * ffe_bias's gain loop on the ring's nominal iffe, with iload sunk by an nfet diode as ring_bias takes it. The
 * band code sits mid range; it switches capacitance only, so y0's common mode does not depend on it.
 iiffe vdd iffe dc 42u $ ring_bias's copy of the ring tail at 500 MHz
-xfb iffe vbn vbp iload vdd 0 ffe_bias
+xfb iffe vbn vbp iload iff iffn vdd 0 ffe_bias
 xsink iload iload 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vb0 b0 0 dc 0
 vb1 b1 0 dc 0

@@ -1,5 +1,5 @@
 * FFE bias
-.subckt ffe_bias iffe vbn vbp iload vdd vss
+.subckt ffe_bias iffe vbn vbp iload ffs grep vdd vss
 
 * tail reference
 xrc iffe vbn vss sky130_fd_pr__res_high_po w=1.41 l=2 $ keeps the iffe wire off vbn
@@ -76,15 +76,25 @@ cw_pm pm vss 2f $ wire
 cw_iload iload vss 10f $ wire
 
 * vdda gate generator
-xgil il il vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=15 mult=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ loop current diode, one unit a segment
-xgis vbp il vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=15 mult=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 into the level diode; w=2 keeps it saturated down to 0.15 V
-xgd vbp vbp grep grep sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=15 mult=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level diode, own well on grep: sets the trims' gate-to-drain voltage
+xgilc il il sil vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 m=15 mult=15 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ wide cascode on the diode's own gate, as iload's in ring_bias
+xgil sil il vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=15 mult=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ loop current diode, one unit a segment
+xgisc vd il sis vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 m=15 mult=15 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ cascode unit: the copy holds 1:1 with vd a volt above il
+xgis sis il vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=15 mult=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 into the level device
+xgs grep ffs vss sky130_fd_pr__res_high_po w=1.41 l=100 m=15 mult=15 $ feed-forward resistor, one unit a segment as in ring_bias: the fine DAC's twins sink through it
+xgd vd vbp ffs ffs sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=15 mult=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level device, own well on its source: sets the trims' gate-to-drain voltage, as in ring_bias
+xgf vdd vd vbp vss sky130_fd_pr__nfet_01v8 w=512 l=0.15 nf=64 ad=74.24 as=75.4 pd=529.3 ps=537.2 $ follower at ring_bias's density: drives the cells' trim gates from a low impedance
+xgfs vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ iffe
+xgc vss vd vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF on vd: the cells' trim net in the lane stays a far second pole
 xgr vdd grep vss sky130_fd_pr__res_high_po w=0.35 l=15.5 m=15 mult=15 $ a cell load's resistor
 xgt grep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 m=15 mult=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a cell load's trim: grep sits at the cell's own drop
 xgp grep grep gtail vss sky130_fd_pr__nfet_01v8 w=3.56 l=0.15 nf=2 ad=0.5162 as=1.032 pd=4.14 ps=8.28 $ a cell pair half with its gate at the line's common mode
 xgn gtail vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ half a cell tail
 cw_il il vss 2f $ wire
+cw_sil sil vss 2f $ wire
+cw_sis sis vss 2f $ wire
 cw_grep grep vss 3f $ wire
+cw_ffs ffs vss 2f $ wire
 cw_gtail gtail vss 2f $ wire
 cw_vbp vbp vss 30f $ wire
+cw_vd vd vss 2f $ wire
 .ends ffe_bias

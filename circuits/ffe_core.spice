@@ -1,8 +1,8 @@
 * FFE core
-.subckt ffe_core x0p x0n y0p y0n iffe iload m0 m1 m2 m3 m4 q0 q1 q2 q3 q4 b0 b1 b2 b3 vdd vss
+.subckt ffe_core x0p x0n y0p y0n iffe iload iff iffn m0 m1 m2 m3 m4 q0 q1 q2 q3 q4 b0 b1 b2 b3 vdd vss
 
 * bias
-xbias iffe vbn vbp iload vdd vss ffe_bias
+xbias iffe vbn vbp iload iff iffn vdd vss ffe_bias
 
 * input line
 xd1 x0p x0n x1p x1n vbn vbp b0 b1 b2 b3 vdd vss ffe_delay

@@ -11,13 +11,13 @@ xterm pad_p pad_n vcm vdda vssa rx_term
 xbuf pad_p pad_n x0p x0n ibuf vdda vssa rx_buffer
 
 * equaliser
-xffe x0p x0n y0p y0n iffe iload main0 main1 main2 main3 main4 post0 post1 post2 post3 post4
+xffe x0p x0n y0p y0n iffe iload iff iffn main0 main1 main2 main3 main4 post0 post1 post2 post3 post4
 + band0 band1 band2 band3 vdda vssa ffe_core
 
 * ring supply and bias
 xfilter vddc vddr vssc supply_filter
 xbias iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
-+ vbn vbp iffe ibuf iload vddr vssc ring_bias
++ vbn vbp iffe ibuf iload iff iffn vddr vssc ring_bias
 xring vbn vbp band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vddr vssc ring
 
 * phase buffers

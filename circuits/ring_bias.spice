@@ -1,5 +1,5 @@
 * Ring bias
-.subckt ring_bias iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf iload vdd vss
+.subckt ring_bias iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf iload iff iffn vdd vss
 
 * reference diode
 xrn0 iref g0 vss sky130_fd_pr__res_high_po w=1 l=16 $ 5.6 kOhm: 0.28 V above g0 sets the nfet cascode gates, so the bottoms sit 0.1 V into saturation
@@ -82,47 +82,226 @@ xmnbc gp0 iref sb vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=49 mult=49 ad=0.29 
 xmnb sb g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=49 mult=49 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ x49/44: the current at fine 0, 445 uA in a tail, so fine 255 stays within the loads' 0.55 mA
 cw_sb sb vss 2f $ wire
 
-* fine DAC into the sum diode
-xmf0c gp0 vcf tf0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine cascode unit
+* fine code inverters for the steering pairs
+xfi0p f0n f0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static code
+xfi0n f0n f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xfi1p f1n f1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfi1n f1n f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfi2p f2n f2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfi2n f2n f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfi3p f3n f3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfi3n f3n f3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfi4p f4n f4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfi4n f4n f4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfi5p f5n f5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfi5n f5n f5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfi6p f6n f6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfi6n f6n f6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfi7p f7n f7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfi7n f7n f7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_f0n f0n vss 1f $ wire
+cw_f1n f1n vss 1f $ wire
+cw_f2n f2n vss 1f $ wire
+cw_f3n f3n vss 1f $ wire
+cw_f4n f4n vss 1f $ wire
+cw_f5n f5n vss 1f $ wire
+cw_f6n f6n vss 1f $ wire
+cw_f7n f7n vss 1f $ wire
+
+* fine DAC, steered between the sum diode and the dump
+* Every unit conducts at every code, so g1 and vcf carry one load; a code edge only moves the unit's current
+* between two drains held at one voltage.
+xmf0c cf0 vcf tf0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine cascode unit
 xmf0 tf0 g1 sf0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 fine unit: binary weight
-xmsf0 sf0 f0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one switch per unit: equal source drop
+xmsf0 sf0 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on: the unit's source drop matches the fine diode's
+xsf0a gp0 f0 cf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ steers into the sum diode; one switch a bit, in triode at gp0
+xsf0b gd f0n cf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xsf0a, into the dump
+xdf0a gp0 f0n gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy on the complement: cancels the switch's gate charge on gp0
+xdf0b gd f0 gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_tf0 tf0 vss 1f $ wire
 cw_sf0 sf0 vss 1f $ wire
-xmf1c gp0 vcf tf1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine cascode unit
+cw_cf0 cf0 vss 1f $ wire
+xmf1c cf1 vcf tf1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf1 tf1 g1 sf1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 fine units: binary weight
-xmsf1 sf1 f1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one switch per unit: equal source drop
+xmsf1 sf1 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsf1a gp0 f1 cf1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf1b gd f1n cf1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdf1a gp0 f1n gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdf1b gd f1 gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_tf1 tf1 vss 1f $ wire
 cw_sf1 sf1 vss 1f $ wire
-xmf2c gp0 vcf tf2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine cascode unit
+cw_cf1 cf1 vss 1f $ wire
+xmf2c cf2 vcf tf2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf2 tf2 g1 sf2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 fine units: binary weight
-xmsf2 sf2 f2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one switch per unit: equal source drop
+xmsf2 sf2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsf2a gp0 f2 cf2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf2b gd f2n cf2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdf2a gp0 f2n gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdf2b gd f2 gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_tf2 tf2 vss 1f $ wire
 cw_sf2 sf2 vss 1f $ wire
-xmf3c gp0 vcf tf3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine cascode unit
+cw_cf2 cf2 vss 1f $ wire
+xmf3c cf3 vcf tf3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf3 tf3 g1 sf3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 fine units: binary weight
-xmsf3 sf3 f3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one switch per unit: equal source drop
+xmsf3 sf3 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsf3a gp0 f3 cf3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf3b gd f3n cf3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdf3a gp0 f3n gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdf3b gd f3 gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_tf3 tf3 vss 1f $ wire
 cw_sf3 sf3 vss 1f $ wire
-xmf4c gp0 vcf tf4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine cascode unit
+cw_cf3 cf3 vss 1f $ wire
+xmf4c cf4 vcf tf4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf4 tf4 g1 sf4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 fine units: binary weight
-xmsf4 sf4 f4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one switch per unit: equal source drop
+xmsf4 sf4 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsf4a gp0 f4 cf4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf4b gd f4n cf4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdf4a gp0 f4n gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdf4b gd f4 gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_tf4 tf4 vss 1f $ wire
 cw_sf4 sf4 vss 1f $ wire
-xmf5c gp0 vcf tf5 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine cascode unit
+cw_cf4 cf4 vss 1f $ wire
+xmf5c cf5 vcf tf5 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf5 tf5 g1 sf5 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 fine units: binary weight
-xmsf5 sf5 f5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one switch per unit: equal source drop
+xmsf5 sf5 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsf5a gp0 f5 cf5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf5b gd f5n cf5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdf5a gp0 f5n gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdf5b gd f5 gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_tf5 tf5 vss 1f $ wire
 cw_sf5 sf5 vss 1f $ wire
-xmf6c gp0 vcf tf6 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine cascode unit
+cw_cf5 cf5 vss 1f $ wire
+xmf6c cf6 vcf tf6 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf6 tf6 g1 sf6 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 64 fine units: binary weight
-xmsf6 sf6 f6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one switch per unit: equal source drop
+xmsf6 sf6 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsf6a gp0 f6 cf6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf6b gd f6n cf6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdf6a gp0 f6n gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdf6b gd f6 gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_tf6 tf6 vss 1f $ wire
 cw_sf6 sf6 vss 1f $ wire
-xmf7c gp0 vcf tf7 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine cascode unit
+cw_cf6 cf6 vss 1f $ wire
+xmf7c cf7 vcf tf7 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf7 tf7 g1 sf7 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 128 fine units: binary weight
-xmsf7 sf7 f7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one switch per unit: equal source drop
+xmsf7 sf7 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsf7a gp0 f7 cf7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf7b gd f7n cf7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdf7a gp0 f7n gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdf7b gd f7 gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_tf7 tf7 vss 1f $ wire
 cw_sf7 sf7 vss 1f $ wire
+cw_cf7 cf7 vss 1f $ wire
+
+* dump, a copy of the sum diode with its own base current: at mid code both carry one current
+xmnd2c gd iref sd vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=49 mult=49 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit
+xmnd2 sd g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=49 mult=49 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the sum diode's base current
+xmpd dd gd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the sum diode's 24 units
+xmpdc gd vcp dd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
+cw_sd sd vss 2f $ wire
+cw_dd dd vss 2f $ wire
+cw_gd gd vss 5f $ wire
+
+
+* load feed-forward DACs
+* Each fine unit has a twin that sinks from the ring generator's level diode source (ffs, through xgs) when
+* its bit is set and from grep when not, so grep carries one current at every code and the trim gate steps
+* with the tail current through a resistor. The cells' twins do the same in ffe_bias through iff and iffn.
+xmqr0 qr0 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=1 nf=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92 $ a fine unit's twin: the ring's trim gate moves 3.3 uV per nA of fine current, as the loop would move it
+xsqr0a ffs f0 qr0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ saturated in both states, so the twin's drain holds still
+xsqr0b grep f0n qr0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xsqr0a
+xdqr0a ffs f0n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, off at ffs's level: its two overlaps cancel the switch's drain overlap
+xdqr0b grep f0 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_qr0 qr0 vss 1f $ wire
+xmqc0 qc0 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 fine units: the cells' trim gate moves 3.8 uV per nA
+xsqc0a iff f0 qc0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsqr0a
+xsqc0b iffn f0n qc0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdqc0a iff f0n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdqc0b iffn f0 iffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_qc0 qc0 vss 1f $ wire
+xmqr1 qr1 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=1 nf=1 m=2 mult=2 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
+xsqr1a ffs f1 qr1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsqr1b grep f1n qr1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdqr1a ffs f1n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdqr1b grep f1 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_qr1 qr1 vss 1f $ wire
+xmqc1 qc1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 m=2 mult=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsqc1a iff f1 qc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsqc1b iffn f1n qc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdqc1a iff f1n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdqc1b iffn f1 iffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_qc1 qc1 vss 1f $ wire
+xmqr2 qr2 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=1 nf=1 m=4 mult=4 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
+xsqr2a ffs f2 qr2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsqr2b grep f2n qr2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdqr2a ffs f2n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdqr2b grep f2 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_qr2 qr2 vss 1f $ wire
+xmqc2 qc2 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 m=4 mult=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsqc2a iff f2 qc2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsqc2b iffn f2n qc2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdqc2a iff f2n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdqc2b iffn f2 iffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_qc2 qc2 vss 1f $ wire
+xmqr3 qr3 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=1 nf=1 m=8 mult=8 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
+xsqr3a ffs f3 qr3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsqr3b grep f3n qr3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdqr3a ffs f3n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdqr3b grep f3 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_qr3 qr3 vss 1f $ wire
+xmqc3 qc3 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 m=8 mult=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsqc3a iff f3 qc3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsqc3b iffn f3n qc3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdqc3a iff f3n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdqc3b iffn f3 iffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_qc3 qc3 vss 1f $ wire
+xmqr4 qr4 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=1 nf=1 m=16 mult=16 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
+xsqr4a ffs f4 qr4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsqr4b grep f4n qr4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdqr4a ffs f4n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdqr4b grep f4 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_qr4 qr4 vss 1f $ wire
+xmqc4 qc4 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 m=16 mult=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsqc4a iff f4 qc4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsqc4b iffn f4n qc4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdqc4a iff f4n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdqc4b iffn f4 iffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_qc4 qc4 vss 1f $ wire
+xmqr5 qr5 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=1 nf=1 m=32 mult=32 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
+xsqr5a ffs f5 qr5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsqr5b grep f5n qr5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdqr5a ffs f5n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdqr5b grep f5 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_qr5 qr5 vss 1f $ wire
+xmqc5 qc5 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 m=32 mult=32 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsqc5a iff f5 qc5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsqc5b iffn f5n qc5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdqc5a iff f5n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdqc5b iffn f5 iffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_qc5 qc5 vss 1f $ wire
+xmqr6 qr6 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=1 nf=1 m=64 mult=64 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
+xsqr6a ffs f6 qr6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsqr6b grep f6n qr6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdqr6a ffs f6n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdqr6b grep f6 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_qr6 qr6 vss 1f $ wire
+xmqc6 qc6 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 m=64 mult=64 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsqc6a iff f6 qc6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsqc6b iffn f6n qc6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdqc6a iff f6n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdqc6b iffn f6 iffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_qc6 qc6 vss 1f $ wire
+xmqr7 qr7 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=1 nf=1 m=128 mult=128 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
+xsqr7a ffs f7 qr7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsqr7b grep f7n qr7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdqr7a ffs f7n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdqr7b grep f7 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_qr7 qr7 vss 1f $ wire
+xmqc7 qc7 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 m=128 mult=128 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsqc7a iff f7 qc7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsqc7b iffn f7n qc7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdqc7a iff f7n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdqc7b iffn f7 iffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_qc7 qc7 vss 1f $ wire
 
 * sum diode
 xmp0 d0 gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 24 units: 2.6 uA each at mid code
@@ -147,19 +326,28 @@ cw_di di vss 2f $ wire
 * load current from the gain loop
 xmnlc iload iload sl vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 m=15 mult=15 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ wide cascode on the diode's own gate: the copy stays saturated down to vbp = 0.12 V
 xmnl sl iload vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=15 mult=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 units: the vdda generator's diode count
-xmnoc vbp iload so vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 m=7 mult=7 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ cascode unit
+xmnoc sq iload so vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 m=7 mult=7 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ cascode unit
+xmnoq vd iref sq vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow cascode: keeps the wide one's drain off vd
 xmno so iload vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=7 mult=7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x7/15: the level diode's density equals the vdda generator's
 cw_sl sl vss 2f $ wire
 cw_so so vss 2f $ wire
+cw_sq sq vss 2f $ wire
 cw_iload iload vss 5f $ wire
 
 * vddr gate generator
-xgd vbp vbp grep grep sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level diode, one unit a ring segment, own well on grep
+xgs grep ffs vss sky130_fd_pr__res_high_po w=1.41 l=96 m=7 mult=7 $ feed-forward resistor, a ring segment: 3.2 kOhm
+xgx ffs fl vss sky130_fd_pr__res_high_po w=1.41 l=92 m=7 mult=7 $ 3.0 kOhm in the level device's path alone: at sc's large loop current the ring's load keeps within 1% of the cells'
+xgd vd vbp fl fl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level device, one unit a ring segment, own well on its source: the loop through xgf sets its gate where it carries the loop's copy
+xgf vdd vd vbp vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=19.72 pd=132.6 ps=140.9 $ follower: drives the trim gates from about 4 kOhm, a pole above the level loop's crossing; deep weak inversion keeps vd low enough that xgd stays saturated
+xgfs vbp g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 9 uA, works down to vbp = 0.12 V; its exact current does not set vbp
 xgr vdd grep vss sky130_fd_pr__res_high_po w=0.35 l=15.5 m=7 mult=7 $ a ring load's resistor
 xgt grep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 m=7 mult=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a ring load's trim: grep sits at the ring's own drop
 xgp grep grep gtail vss sky130_fd_pr__nfet_01v8 w=3.56 l=0.15 nf=2 ad=0.5162 as=1.032 pd=4.14 ps=8.28 $ a ring pair half with its gate at the ring's common mode
 xgn gtail vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ half a ring tail: exact half-stage current
 cw_grep grep vss 3f $ wire
+cw_ffs ffs vss 2f $ wire
+cw_fl fl vss 2f $ wire
 cw_gtail gtail vss 2f $ wire
 cw_vbp vbp vss 20f $ wire
+cw_vd vd vss 2f $ wire
 .ends ring_bias

@@ -349,9 +349,9 @@ def test_half_lane_deck_connects_the_clocking_half(no_kit):
     assert any(line.endswith("error_sampler") for line in lines)
     band = "vddc vssc vddc vssc"
     fine = "vssc vddc vssc vddc vssc vssc vddc vssc"
-    assert f"xbias iref {band} {fine} vbn vbp iffe ibuf iload vddr vssc ring_bias" in lines
+    assert f"xbias iref {band} {fine} vbn vbp iffe ibuf iload iff iffn vddr vssc ring_bias" in lines
     assert f"xring vbn vbp {band} p0 p1 p2 p3 p4 p5 p6 p7 vddr vssc ring" in lines
-    assert "xffebias iffe fvbn fvbp iload vdda vssa ffe_bias" in lines
+    assert "xffebias iffe fvbn fvbp iload iff iffn vdda vssa ffe_bias" in lines
     data = [line for line in lines if line.startswith("vyp ")][0]
     assert "1.4225" in data and "1.3475" in data
     assert ".ic v(p0)=1.7 v(p4)=1.3" in lines

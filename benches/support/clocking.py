@@ -363,9 +363,9 @@ def half_lane_deck(codes, common_mode, bits, ui, tstop, corner=None):
              "",
              "* ring supply, bias and ring",
              "xfilter vddc vddr vssc supply_filter",
-             f"xbias iref {band} {fine} vbn vbp iffe ibuf iload vddr vssc ring_bias",
+             f"xbias iref {band} {fine} vbn vbp iffe ibuf iload iff iffn vddr vssc ring_bias",
              f"xring vbn vbp {band} p0 p1 p2 p3 p4 p5 p6 p7 vddr vssc ring",
-             "xffebias iffe fvbn fvbp iload vdda vssa ffe_bias",
+             "xffebias iffe fvbn fvbp iload iff iffn vdda vssa ffe_bias",
              "xbufdiode ibuf ibuf vssa vssa sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 "
              "pd=8.98 ps=8.98 $ the rx_buffer's bias diode",
              "",

@@ -127,7 +127,7 @@ def on_grid(t, v, grid):
 
 # ring_bias as the FFE decks place it: its tail mirrors unloaded, iffe into the FFE's bias, ibuf into the buffer,
 # iload from the FFE's gain loop
-RING_BIAS_LINE = "xrb iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 rvbn rvbp iffe ibuf iload vddc 0 ring_bias"
+RING_BIAS_LINE = "xrb iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 rvbn rvbp iffe ibuf iload iff iffn vddc 0 ring_bias"
 
 
 def front_end(vdd, main, post, band, fine, with_samplers):
@@ -152,7 +152,7 @@ def front_end(vdd, main, post, band, fine, with_samplers):
         "",
         "* FFE",
         code_sources("m", main, 5, vdd) + code_sources("q", post, 5, vdd).rstrip(),
-        "xffe x0p x0n y0p y0n iffe iload m0 m1 m2 m3 m4 q0 q1 q2 q3 q4 b0 b1 b2 b3 vdda 0 ffe_core",
+        "xffe x0p x0n y0p y0n iffe iload iff iffn m0 m1 m2 m3 m4 q0 q1 q2 q3 q4 b0 b1 b2 b3 vdda 0 ffe_core",
         "",
         "* y0 loads",
     ]

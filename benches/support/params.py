@@ -401,7 +401,7 @@ def _x0_core(vdd, codes, x0_cm, drive):
             + f"vcm xcm 0 {x0_cm:.6g}\n{drive}\nex0p x0p xcm d 0 0.5\nex0n x0n xcm d 0 -0.5\n"
             + "vmain maincode 0 0\nvpost postcode 0 0\n"
             + ring.swept_code("m", 5, "maincode", vdd) + ring.swept_code("q", 5, "postcode", vdd)
-            + "xffe x0p x0n y0p y0n iffe iload m0 m1 m2 m3 m4 q0 q1 q2 q3 q4 b0 b1 b2 b3 vdda 0 ffe_core\n")
+            + "xffe x0p x0n y0p y0n iffe iload iff iffn m0 m1 m2 m3 m4 q0 q1 q2 q3 q4 b0 b1 b2 b3 vdda 0 ffe_core\n")
 
 
 def _codes(main, post):
@@ -521,9 +521,9 @@ def pulse_deck(codes, drive, tstop):
                                           ("band", 4, "vddc", "vssc"), ("fine", 8, "vddc", "vssc"))}
     body = ["xterm pad_p pad_n vcm vdda vssa rx_term",
             "xbuf pad_p pad_n x0p x0n ibuf vdda vssa rx_buffer",
-            f"xffe x0p x0n y0p y0n iffe iload {nets['main']} {nets['post']} {nets['band']} vdda vssa ffe_core",
+            f"xffe x0p x0n y0p y0n iffe iload iff iffn {nets['main']} {nets['post']} {nets['band']} vdda vssa ffe_core",
             "xfilter vddc vddr vssc supply_filter",
-            f"xbias iref {nets['band']} {nets['fine']} vbn vbp iffe ibuf iload vddr vssc ring_bias"]
+            f"xbias iref {nets['band']} {nets['fine']} vbn vbp iffe ibuf iload iff iffn vddr vssc ring_bias"]
     leaves = ["rx_term", "rx_buffer", "ffe_delay", "ffe_bias", "ffe_tap", "ffe_load", "ring_bias", "supply_filter"]
     # The sparse solver and a 1 TOhm shunt at every node: this deck stalled in its first nanoseconds under KLU (ss,
     # fine reference drawn short), under the sparse solver alone (tt, shorter still) and under KLU with the shunt

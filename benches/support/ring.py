@@ -111,11 +111,11 @@ def ring_netlist(band, fine, loads=True, vdd=None):
              f"iref vddc iref {IREF:g}",
              "",
              "* bias and ring",
-             "xbias iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf iload vddr 0 ring_bias",
+             "xbias iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf iload iff iffn vddr 0 ring_bias",
              "xring vbn vbp b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 vddr 0 ring",
              "",
              "* gain loop, which sets the ring's loads through iload",
-             "xffebias iffe fvbn fvbp iload vdda 0 ffe_bias",
+             "xffebias iffe fvbn fvbp iload iff iffn vdda 0 ffe_bias",
              "xbufdiode ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98",
              ""]
     if buffers:
@@ -313,8 +313,8 @@ def _bias_block(band, fine, vdd):
     return (f"vddr vddr 0 {vdd:g}\nvddc vddc 0 {vdd:g}\nvdda vdda 0 {vdd:g}\n"
             + code_sources(band, fine, vdd)
             + f"iref vddc iref {IREF:g}\n"
-            "xbias iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf iload vddr 0 ring_bias\n"
-            "xffebias iffe fvbn fvbp iload vdda 0 ffe_bias\n"
+            "xbias iref b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 vbn vbp iffe ibuf iload iff iffn vddr 0 ring_bias\n"
+            "xffebias iffe fvbn fvbp iload iff iffn vdda 0 ffe_bias\n"
             "xbufdiode ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98\n")
 
 
