@@ -47,6 +47,7 @@ plots: venv
 
 include rtl/rtl.mk
 include benches/cases.mk
+include benches/ring_step.mk
 
 clean:
 	rm -rf build

@@ -64,7 +64,7 @@ def blocks(folder, full=True):
 
     # Model parameters from this corner's own runs
     parameters, figures = params.measure(folder, codes, results, workers=WORKERS, vddr=full)
-    results.update({f"model_{k}": v for k, v in figures.items()})
+    results.update({k if k in params.STEP_FIGURES else f"model_{k}": v for k, v in figures.items()})
     results.update(ring_figures(parameters))
     log(f"blocks: {cpu_seconds() - started:.0f} CPU seconds with the model's runs")
 

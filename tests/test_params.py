@@ -410,7 +410,8 @@ def valid_parameters():
         "ring": {"tail_fine0_a": table[:, 0].tolist(), "tail_fine255_a": table[:, 1].tolist(),
                  "freq_current_a": [table[0, 0], 4.5e-4, 4.7e-4, table[15, 1]],
                  "freq_hz": banked(None, [458e6, 500e6, 518e6, 588e6]).tolist(),
-                 "supply_offset_ppm": -4612.0, "offset_band": 5, "offset_fine": 74},
+                 "supply_offset_ppm": -4612.0, "offset_band": 5, "offset_fine": 74,
+                 "step": {"time_s": [1e-9, 3e-9, 5e-9], "fraction": [-0.05, 0.6, 0.9], "slow_tau_s": 75e-9}},
     }
 
 
@@ -434,6 +435,15 @@ def test_check_parameters_accepts_a_whole_set():
     lambda p: p["ring"].update(offset_band=16),
     lambda p: p.update(corner="nokit"),
     lambda p: p["x0_pulse"].update(volts="garbled"),
+    lambda p: p["ring"].pop("step"),
+    lambda p: p["ring"]["step"].pop("slow_tau_s"),
+    lambda p: p["ring"]["step"].update(slow_tau_s=0.0),
+    lambda p: p["ring"]["step"].update(slow_tau_s=float("nan")),
+    lambda p: p["ring"]["step"].update(slow_tau_s="75 ns"),
+    lambda p: p["ring"]["step"].update(time_s=[1e-9, 5e-9, 3e-9]),
+    lambda p: p["ring"]["step"].update(time_s=[-1e-9, 3e-9, 5e-9]),
+    lambda p: p["ring"]["step"].update(fraction=[0.1, float("nan"), 0.9]),
+    lambda p: p["ring"]["step"].update(fraction=[0.1, 0.9]),
 ])
 def test_check_parameters_rejects_a_bad_entry(change):
     print("check parameters: a missing, short, garbled or non-monotonic entry fails")
@@ -549,9 +559,13 @@ def test_model_block_parts_run_where_measure_reads(monkeypatch, tmp_path):
     monkeypatch.setattr(ring, "band_edges", lambda folder: calls.append(("edges", folder)) or {})
     monkeypatch.setattr(ring, "cell_figures", lambda folder, b, f: calls.append(("cell", folder, b, f)) or {})
     monkeypatch.setattr(sampler, "sampler_figures", lambda folder, demux: calls.append(("sampler", folder, demux)) or {})
+    monkeypatch.setattr(ring, "step_run", lambda folder, band, fines, times, stop:
+                        calls.append(("step", folder, band, fines[:2])) or 12.0)
     parts = params.model_block_parts(tmp_path, 5, 74)
-    assert [prefix for prefix, _ in parts] == ["ring_", "cell_", "sampler_"]
-    params.run_parts(parts, 1)
-    assert calls == [("edges", tmp_path / "ring_edges"), ("cell", tmp_path / params.CELL_RUN, 5, 74),
+    assert [prefix for prefix, _ in parts] == ["ring_step_lsb_", "ring_step_mid_", "ring_", "cell_", "sampler_"]
+    assert params.run_parts(parts, 1) == {"ring_step_lsb_cpu_s": 12.0, "ring_step_mid_cpu_s": 12.0}
+    assert calls == [("step", tmp_path / params.STEP_RUN / "lsb", 5, [74, 75]),
+                     ("step", tmp_path / params.STEP_RUN / "mid", 5, [127, 128]),
+                     ("edges", tmp_path / "ring_edges"), ("cell", tmp_path / params.CELL_RUN, 5, 74),
                      ("sampler", tmp_path / "sampler", False)]
     assert (tmp_path / params.APERTURE_RUN).parent == tmp_path / "sampler"

@@ -14,6 +14,11 @@ UI = 500e-12
 CELL_RUN = Path("cell")
 APERTURE_RUN = Path("sampler") / "aperture"
 DAC_RUN = Path("sampler") / "dac"
+STEP_RUN = Path("ring_step")
+
+# Figures of the fine step runs, printed under their own names
+STEP_FIGURES = ("ring_step_fraction_8ns", "ring_step_fraction_16ns", "ring_step_wrong_way_pct", "ring_step_dead_ns",
+                "ring_step_drift_pct", "ring_table_error_ppm")
 
 # Tap codes of the pulse run and of the reference weights
 MAIN_CODE = 24
@@ -254,6 +259,50 @@ def tail_at(table, band, fine):
     return float(low + (high - low) * fine / (ring.FINES - 1))
 
 
+def table_ring(tails, current, freq, offset, band=0, fine=0):
+    """The model's ring table from the tail table, the frequency table and the supply offset at (band, fine)"""
+    from model import parameters as loaded
+
+    table = np.asarray(tails, dtype=float)
+    return loaded.Ring(tail_fine0_a=table[:, 0], tail_fine255_a=table[:, 1],
+                       freq_current_a=np.asarray(current, dtype=float),
+                       freq_hz=np.asarray(freq, dtype=float).reshape(ring.BANDS, -1),
+                       supply_offset_ppm=float(offset), offset_band=int(band), offset_fine=int(fine))
+
+
+def fine_step(folder, band, fine, table, corner):
+    """The model's step response and the step figures, from the step runs in folder against the table
+
+    The runs sit on ideal supplies, so the settled frequency before the
+    up step is read against the table's frequency on ideal supplies.
+    """
+    from model import ring as model_ring
+
+    def table_hz(b, f):
+        return float(model_ring.ideal_hz(table, b, model_ring.tail_current(table, b, f)))
+
+    steps = ring.step_responses(folder, band, ring.step_plan(fine), table_hz)
+    each = {name: ring.step_figures(step["time_s"], step["fraction"]) for name, step in steps.items()}
+    worst = ring.worst_step(each)
+    for name, figures in each.items():
+        if not figures["dead_reached"]:
+            log(f"ring step {name} does not reach {ring.DEAD_LEVEL:g} of its change within "
+                f"{figures['dead_ns']:.1f} ns, which stands as its dead time")
+    times, fraction = ring.mean_response(*[(steps[name]["time_s"], steps[name]["fraction"]) for name in ("up", "down")])
+    response = {"time_s": times.tolist(), "fraction": fraction.tolist(), "slow_tau_s": ring.slow_time_constant(corner)}
+    error = (steps["up"]["before_hz"] / table_hz(band, fine) - 1) * 1e6
+    drift = max((step["drift_pct"] for step in steps.values() if step["drift_pct"] is not None), key=abs)
+    log(f"ring step: worst {worst['fraction_8ns']:.3f} at 8 ns ({worst['fraction_8ns_step']}), "
+        f"{worst['fraction_16ns']:.3f} at 16 ns ({worst['fraction_16ns_step']}), wrong way "
+        f"{worst['wrong_way_pct']:.1f}% ({worst['wrong_way_pct_step']}), 10% after {worst['dead_ns']:.1f} ns "
+        f"({worst['dead_ns_step']}); settled ring {error:+.1f} ppm against the table, drift before a step "
+        f"{drift:+.2f}% of its change")
+    figures = {"ring_step_fraction_8ns": worst["fraction_8ns"], "ring_step_fraction_16ns": worst["fraction_16ns"],
+               "ring_step_wrong_way_pct": worst["wrong_way_pct"], "ring_step_dead_ns": worst["dead_ns"],
+               "ring_step_drift_pct": drift, "ring_table_error_ppm": error}
+    return response, figures
+
+
 def lane_codes(tails, current, freq, offset, data_ppm=TRAINING_DATA_PPM):
     """Band and fine code at which the model puts the ring at 500 MHz plus data_ppm in the lane
 
@@ -262,17 +311,13 @@ def lane_codes(tails, current, freq, offset, data_ppm=TRAINING_DATA_PPM):
     between two bands' ranges takes the nearer end, as the logic would;
     one beyond the whole ladder is an error.
     """
-    from model import parameters as loaded, ring as model_ring
+    from model import ring as model_ring
 
-    table = np.asarray(tails, dtype=float)
-    table_ring = loaded.Ring(tail_fine0_a=table[:, 0], tail_fine255_a=table[:, 1],
-                             freq_current_a=np.asarray(current, dtype=float), freq_hz=np.asarray(freq, dtype=float)
-                             .reshape(ring.BANDS, -1),
-                             supply_offset_ppm=float(offset), offset_band=0, offset_fine=0)
+    table = table_ring(tails, current, freq, offset)
     target = lane.TARGET_HZ * (1 + data_ppm * 1e-6)
-    band = model_ring.best_band(table_ring, target)
-    fine = model_ring.fine_for(table_ring, band, target)
-    edges = model_ring.band_edges_hz(table_ring)
+    band = model_ring.best_band(table, target)
+    fine = model_ring.fine_for(table, band, target)
+    edges = model_ring.band_edges_hz(table)
     if not edges[0, 0] <= target <= edges[-1, 1]:
         raise ValueError(f"{target / 1e6:.4f} MHz lies beyond the ring's whole range")
     if not 0 <= fine <= ring.FINES - 1:
@@ -337,6 +382,14 @@ def check_parameters(params):
         if not np.isfinite(clock["supply_offset_ppm"]) or not 0 <= clock["offset_band"] < 16 \
                 or not 0 <= clock["offset_fine"] < 256:
             raise ValueError("the supply offset or its codes are out of range")
+        step = clock["step"]
+        times = _finite("ring.step.time_s", step["time_s"])
+        fraction = _finite("ring.step.fraction", step["fraction"])
+        if times.size != fraction.size or times.size < 2 or times[0] < 0 or not monotonic(times):
+            raise ValueError("ring.step needs two or more rising, non-negative times with one fraction each")
+        tau = step["slow_tau_s"]
+        if isinstance(tau, bool) or not np.isfinite(tau) or tau <= 0:
+            raise ValueError(f"ring.step.slow_tau_s of {tau!r} is not a positive time")
     except (KeyError, TypeError) as err:
         raise ValueError(f"model parameters: missing or garbled entry {err}") from err
 
@@ -577,13 +630,17 @@ def half_lane(folder, codes, common_mode):
 def model_block_parts(folder, band, fine, demux=False):
     """The block runs that the model reads back, as (figure prefix, run) pairs
 
-    The ring's band ends, the delay cell at (band, fine) and the sampler,
-    each in the folder that measure() reads (CELL_RUN, APERTURE_RUN, DAC_RUN).
+    The fine step runs at (band, fine), the ring's band ends, the delay
+    cell at (band, fine) and the sampler, each in the folder that measure()
+    reads (STEP_RUN, CELL_RUN, APERTURE_RUN, DAC_RUN). The step runs come
+    first, as they are the longest.
     """
     folder = Path(folder)
-    return [("ring_", lambda: ring.band_edges(folder / "ring_edges")),
-            ("cell_", lambda: ring.cell_figures(folder / CELL_RUN, band, fine)),
-            ("sampler_", lambda: sampler.sampler_figures(folder / "sampler", demux=demux))]
+    steps = [(f"ring_step_{name}_", lambda name=name, spec=spec: {
+        "cpu_s": ring.step_run(folder / STEP_RUN / name, band, *spec[:3])}) for name, spec in ring.step_plan(fine).items()]
+    return steps + [("ring_", lambda: ring.band_edges(folder / "ring_edges")),
+                    ("cell_", lambda: ring.cell_figures(folder / CELL_RUN, band, fine)),
+                    ("sampler_", lambda: sampler.sampler_figures(folder / "sampler", demux=demux))]
 
 
 def run_parts(parts, workers=3):
@@ -675,11 +732,16 @@ def measure(folder, codes, results, workers=3, bench="blocks bench", vddr=True):
         f"at band {lane_band} fine {lane_fine}, where the model puts the trained ring")
     fine0, fine255 = tails[:, 0].tolist(), tails[:, 1].tolist()
 
+    # Fine steps against the table
+    step, step_figures = fine_step(folder / STEP_RUN, band, fine, table_ring(tails, current, freq, offset_lane,
+                                                                            lane_band, lane_fine), corner)
+
     ffe_dc = done["ffe_dc"][0]
     steps = done["ffe_step"][0]
     runs = "".join(f", a ring run at band {b} fine {f}" for b, f in extra)
     params = {
-        "source": (f"{bench} at {corner}: ring search and band-edge runs{runs}, a run at the codes for "
+        "source": (f"{bench} at {corner}: ring search and band-edge runs{runs}, two fine step runs at the "
+                   f"search's codes and at fine 127, a run at the codes for "
                    f"500 MHz {TRAINING_DATA_PPM:+.0f} ppm in the lane and a ring_bias DC run on ideal supplies; "
                    f"clocking half-lane runs with PRBS7 at y0 on the board supplies at the search's codes and at "
                    f"those codes; a front-end pulse run; FFE DC transfer, weight and step runs with x0 "
@@ -700,7 +762,8 @@ def measure(folder, codes, results, workers=3, bench="blocks bench", vddr=True):
         "threshold": {"codes": list(range(64)), "volts": threshold.tolist()},
         "ring": {"tail_fine0_a": fine0, "tail_fine255_a": fine255,
                  "freq_current_a": current.tolist(), "freq_hz": freq.tolist(),
-                 "supply_offset_ppm": offset_lane, "offset_band": int(lane_band), "offset_fine": int(lane_fine)},
+                 "supply_offset_ppm": offset_lane, "offset_band": int(lane_band), "offset_fine": int(lane_fine),
+                 "step": step},
     }
     check_parameters(params)
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
@@ -719,6 +782,7 @@ def measure(folder, codes, results, workers=3, bench="blocks bench", vddr=True):
         "ring_bank_unit_fine0": units[0],
         "ring_bank_unit_fine255": units[1],
         "sampler_offset_uv": offset * 1e6,
+        **step_figures,
     }
     if vddr:
         figures["ring_vddr_ppm_per_mv"] = vddr_slope

@@ -129,13 +129,18 @@ def ring_netlist(band, fine, loads=True, vdd=None):
     return "\n".join(lines) + "\n"
 
 
-def _ring_deck(band, fine, corner, stop, saves, vddr_shift=0.0):
+def _ring_deck(band, fine, corner, stop, saves, vddr_shift=0.0, sources=None, title="ring frequency"):
     vdd = _supply(corner)
     body = ring_netlist(band, fine, True, vdd)
+    if sources is not None:
+        fixed = code_sources(band, fine, vdd).rstrip()
+        if fixed not in body:
+            raise ValueError("the ring netlist's code sources have changed")
+        body = body.replace(fixed, sources.rstrip())
     supplies = f"vddr vddr 0 {vdd + vddr_shift:.6g}\nvddc vddc 0 {vdd:g}\nvdda vdda 0 {vdd:g}\n"
     # Start from the operating point with a differential nudge; a balanced ring can sit there for many cycles
     ic = f".ic v(p0)={vdd:g} v(p4)={vdd - 0.4:g}\n"
-    return (f"* ring frequency\n{_header(corner)}{body}{supplies}{ic}"
+    return (f"* {title}\n{_header(corner)}{body}{supplies}{ic}"
             f".control\nset filetype=binary\ntran {STEP:g} {stop:g} 0 {STEP:g}\n"
             f"write ring.raw {' '.join(saves)}\n.endc\n.end\n")
 
@@ -644,3 +649,396 @@ def tail_table(plot):
     if np.any(np.ptp(table, axis=0) > 1e-3 * table.mean(axis=0)):
         raise ValueError("the four ring stages carry different tail currents")
     return table.mean(axis=0).reshape(BANDS, 2)
+
+
+# Fine step runs: the ring's frequency after a change of the fine code, from its eight phases. From the kick the
+# period settles in two modes, so the code changes only after STEP_SETTLE: with the codes held (tt, band 7 fine 176,
+# 300 ns, schematic) the ring read 150 ppm below its final frequency at 20 ns, 14 at 40 ns, 5 at 60 ns and 1.6 at
+# 80 ns, so a step at 80 ns carries under 1.5 ppm of drift over its record (under 1% of one LSB). The same run's
+# one-period spans, each from a phase edge to the same edge a period on, scatter by 0.26 ppm rms, so one period a
+# window is enough.
+STEP_SETTLE = 80e-9
+STEP_RECORD = 40e-9
+STEP_EDGE = 100e-12
+STEP_PHASES = [f"v(p{k})" for k in range(8)]
+STEP_BEFORE = 4
+STEP_AVERAGE = 1
+STEP_MID = (127, 128)
+STEP_MARKS = (8e-9, 16e-9)
+DEAD_LEVEL = 0.1
+
+# The remainder's time constant until benches/records/ring_step_long.json holds the corner: the development run of
+# 600 ns at tt and ff (schematic) decayed with about 75 ns
+SLOW_TAU = 75e-9
+LONG_RECORD = kit.ROOT / "benches" / "records" / "ring_step_long.json"
+LONG_STOP = 400e-9
+LONG_FINES = (0, 128, 255)
+LONG_FROM = 40e-9
+LONG_TAUS = np.geomspace(2e-9, 2e-6, 601)
+
+
+def step_sources(band, fines, times, vdd, edge=STEP_EDGE):
+    """Band code held and fine code bits that go through fines, changing at times with edges `edge` long"""
+    fines = [int(f) for f in fines]
+    times = [float(t) for t in times]
+    if not times or len(fines) != len(times) + 1:
+        raise ValueError("the fine codes need one change time between each two")
+    if times[0] <= edge or np.any(np.diff(times) <= edge):
+        raise ValueError("change times must start after one edge and rise by more than one")
+    lines = [f"vb{k} b{k} 0 {vdd * bit:g}" for k, bit in enumerate(bits(band, 4))]
+    levels = np.array([bits(f, 8) for f in fines])
+    for k in range(8):
+        column = levels[:, k]
+        if np.all(column == column[0]):
+            lines.append(f"vf{k} f{k} 0 {vdd * column[0]:g}")
+            continue
+        points = [f"0 {vdd * column[0]:g}"]
+        for at, old, new in zip(times, column[:-1], column[1:]):
+            if old != new:
+                points.append(f"{at - edge / 2:.9g} {vdd * old:g} {at + edge / 2:.9g} {vdd * new:g}")
+        lines.append(f"vf{k} f{k} 0 pwl({' '.join(points)})")
+    return "\n".join(lines) + "\n"
+
+
+def step_deck(band, fines, times, stop, corner=None):
+    """Ring run on ideal supplies, started as the frequency run, whose fine code goes through fines at times"""
+    if stop <= max(times):
+        raise ValueError("the run must go on past its last code change")
+    sources = step_sources(band, fines, times, _supply(corner))
+    return _ring_deck(band, fines[0], corner, stop, STEP_PHASES, sources=sources, title="ring fine step")
+
+
+def step_plan(fine, settle=STEP_SETTLE, record=STEP_RECORD):
+    """The blocks bench's two step runs at a fine code, as run: (fines, change times, stop, step names)
+
+    lsb steps one code up and back down a record later, mid steps 127 to 128, where every bit switches.
+    """
+    if not 0 <= int(fine) < FINES - 1:
+        raise ValueError(f"fine {fine} leaves no code above it to step to")
+    return {"lsb": ([int(fine), int(fine) + 1, int(fine)], [settle, settle + record], settle + 2 * record,
+                    ("up", "down")),
+            "mid": (list(STEP_MID), [settle], settle + record, ("mid",))}
+
+
+def phase_edges(time, phases, start=0.0):
+    """Zero crossings of p_k - p_(k+4), k = 0 to 3, both edges, from start on, in time order
+
+    A running ring gives the eight series in turn, an eighth of a period
+    apart; any other order means a phase stalled or glitched.
+    """
+    if len(phases) != 8:
+        raise ValueError(f"{len(phases)} phases given, not 8")
+    found, labels = [], []
+    for k in range(4):
+        wave = np.asarray(phases[k], float) - np.asarray(phases[k + 4], float)
+        for edge, rising in enumerate((True, False)):
+            times = crossings(time, wave, rising)
+            times = times[times >= start]
+            found.append(times)
+            labels.append(np.full(times.size, 2 * k + edge))
+    found = np.concatenate(found)
+    labels = np.concatenate(labels)
+    order = np.argsort(found, kind="stable")
+    found, labels = found[order], labels[order]
+    if found.size < 24:
+        raise FewEdges(f"only {found.size} phase crossings after {start * 1e9:g} ns, three periods needed")
+    turn = labels[:8]
+    if sorted(turn.tolist()) != list(range(8)) or np.any(labels != np.resize(turn, labels.size)):
+        raise ValueError("the phases' crossings do not take turns, so the ring is not running as eight phases")
+    return found
+
+
+def windowed_periods(edges, start, stop, count=STEP_AVERAGE):
+    """Ring period over count periods from each phase edge to the same edge count periods on
+
+    Each span runs from a crossing to the 8 * count-th after it, so the
+    phases' own spacing drops out. Spans start at or after start (any, when
+    start is None) and end by stop. Returns their midpoints and periods,
+    an eighth of a period apart.
+    """
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or edges.size < 9 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be nine or more finite, rising times")
+    if count < 1:
+        raise ValueError("a window needs one period or more")
+    reach = 8 * int(count)
+    starts, ends = edges[:-reach], edges[reach:]
+    inside = ends <= stop
+    if start is not None:
+        inside &= starts >= start
+    if np.count_nonzero(inside) < 8:
+        where = f"before {stop * 1e9:g} ns" if start is None else f"from {start * 1e9:g} to {stop * 1e9:g} ns"
+        raise FewEdges(f"no whole window of {count} periods {where}")
+    return (starts[inside] + ends[inside]) / 2, (ends[inside] - starts[inside]) / count
+
+
+def step_frequency(edges, at, stop, before=STEP_BEFORE, count=STEP_AVERAGE):
+    """Settled frequency over the before periods that end by the code change at `at`, and the frequency over
+    windows of count periods after it up to stop
+
+    Returns (frequency before, window midpoints after at, frequencies).
+    """
+    edges = np.asarray(edges, float)
+    if not (edges[0] < at < edges[-1] and at < stop):
+        raise ValueError(f"a change at {at * 1e9:g} ns, windows to {stop * 1e9:g} ns, does not fit the crossings "
+                         f"from {edges[0] * 1e9:g} to {edges[-1] * 1e9:g} ns")
+    held = settled_periods(edges, at, before)
+    centres, periods = windowed_periods(edges, at, stop, count)
+    return float(1 / held[-1]), centres - at, 1 / periods
+
+
+def settled_periods(edges, at, before=STEP_BEFORE):
+    """Mean one-period span over each group of before periods that ends by at, the latest last"""
+    _, periods = windowed_periods(edges, None, at, 1)
+    groups = periods.size // (8 * before)
+    if groups < 1:
+        raise FewEdges(f"fewer than {before} periods before {at * 1e9:g} ns")
+    return periods[periods.size - groups * 8 * before:].reshape(groups, 8 * before).mean(axis=1)
+
+
+def step_fraction(freqs, before_hz, change):
+    """Fraction of the final change, change being the table's f_after / f_before - 1 (negative downwards)"""
+    freqs = np.asarray(freqs, float)
+    if not np.all(np.isfinite(freqs)) or not np.isfinite(before_hz) or before_hz <= 0:
+        raise ValueError("frequencies must be finite and the one before positive")
+    if not np.isfinite(change) or change == 0:
+        raise ValueError(f"a final change of {change} cannot scale a step")
+    return (freqs / before_hz - 1) / change
+
+
+def _response(times, fraction):
+    times = np.asarray(times, float)
+    fraction = np.asarray(fraction, float)
+    if times.ndim != 1 or times.size < 2 or times.size != fraction.size:
+        raise ValueError("a step response needs two or more times, each with a fraction")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(fraction)) or times[0] < 0 \
+            or np.any(np.diff(times) <= 0):
+        raise ValueError("a step response needs rising, non-negative times and finite fractions")
+    return times, fraction
+
+
+def fraction_at(times, fraction, at):
+    """Fraction at a time after the change, between the windows around it"""
+    times, fraction = _response(times, fraction)
+    if not times[0] <= at <= times[-1]:
+        raise ValueError(f"{at * 1e9:g} ns lies outside the response's {times[0] * 1e9:g} to {times[-1] * 1e9:g} ns")
+    return float(np.interp(at, times, fraction))
+
+
+def dead_time(times, fraction, level=DEAD_LEVEL):
+    """First time the fraction reaches level, interpolated from the window before (or from nothing at the change);
+    None when it never does"""
+    times, fraction = _response(times, fraction)
+    above = np.where(fraction >= level)[0]
+    if above.size == 0:
+        return None
+    i = above[0]
+    t0, f0 = (0.0, 0.0) if i == 0 else (times[i - 1], fraction[i - 1])
+    return float(t0 + (level - f0) * (times[i] - t0) / (fraction[i] - f0))
+
+
+def step_figures(times, fraction, marks=STEP_MARKS):
+    """Fraction at the marks, the largest wrong-way excursion in percent and the time to DEAD_LEVEL
+
+    A step that never reaches DEAD_LEVEL takes the record's last time,
+    the least it can be, and dead_reached 0.
+    """
+    times, fraction = _response(times, fraction)
+    figures = {f"fraction_{at * 1e9:g}ns": fraction_at(times, fraction, at) for at in marks}
+    figures["wrong_way_pct"] = float(max(0.0, -100 * fraction.min()))
+    dead = dead_time(times, fraction)
+    figures["dead_ns"] = (times[-1] if dead is None else dead) * 1e9
+    figures["dead_reached"] = int(dead is not None)
+    return figures
+
+
+def worst_step(steps):
+    """The worst of several steps' figures: the smallest fractions, the largest wrong-way excursion and dead time"""
+    if not steps:
+        raise ValueError("no steps to pick the worst of")
+    names = set(next(iter(steps.values())))
+    if any(set(figures) != names for figures in steps.values()):
+        raise ValueError("the steps do not carry the same figures")
+    worst = {}
+    for name in sorted(names):
+        values = {step: figures[name] for step, figures in steps.items()}
+        if any(not np.isfinite(v) for v in values.values()):
+            raise ValueError(f"a step's {name} is not finite")
+        pick = max if name in ("wrong_way_pct", "dead_ns") else min
+        step = pick(values, key=values.get)
+        worst[name] = values[step]
+        worst[f"{name}_step"] = step
+    return worst
+
+
+def mean_response(up, down):
+    """Mean of two sign-corrected responses, each (times, fraction), at the first's times within the second's"""
+    up_times, up_fraction = _response(*up)
+    down_times, down_fraction = _response(*down)
+    keep = (up_times >= down_times[0]) & (up_times <= down_times[-1])
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("the two responses share fewer than two times")
+    times = up_times[keep]
+    return times, (up_fraction[keep] + np.interp(times, down_times, down_fraction)) / 2
+
+
+def remainder_time_constant(times, fraction, start=LONG_FROM, taus=LONG_TAUS):
+    """Time constant of what remains after start, fraction = final - a exp(-(t - start) / tau), least squares
+
+    For each tau of the grid the fit is linear in final and a. Returns
+    (tau, final); a tau at either end of the grid means the remainder does
+    not decay as one exponential within the record.
+    """
+    times, fraction = _response(times, fraction)
+    late = times >= start
+    if np.count_nonzero(late) < 4:
+        raise ValueError(f"fewer than four windows after {start * 1e9:g} ns to fit the remainder")
+    t, f = times[late] - start, fraction[late]
+    best = None
+    for tau in taus:
+        a = np.vstack([np.ones(t.size), -np.exp(-t / tau)]).T
+        coef = np.linalg.lstsq(a, f, rcond=None)[0]
+        error = float(np.sum((a @ coef - f) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(tau), float(coef[0]))
+    return best[1], best[2]
+
+
+def step_run(folder, band, fines, times, stop, corner=None):
+    """One step run in its own folder; returns its CPU seconds"""
+    folder = Path(folder)
+    changes = ", ".join(f"{a} to {b} at {t * 1e9:g} ns" for a, b, t in zip(fines, fines[1:], times))
+    print(f"ring: fine step run at band {band}, fine {changes}, {stop * 1e9:g} ns", flush=True)
+    spice.run(step_deck(band, fines, times, stop, corner), folder, "step")
+    return spice.run_cpu(folder / "step")
+
+
+def step_responses(folder, band, plan, table_hz, before=STEP_BEFORE, count=STEP_AVERAGE):
+    """Every step of the plan's runs (in folder/run) as name: its response and settled frequency
+
+    table_hz(band, fine) is the model table's frequency, whose ratio over
+    a step gives its final change. Each step holds before_hz (the settled
+    frequency before it), change, time_s and fraction (sign-corrected), and
+    drift_pct, the frequency's move over the last two windows of before
+    periods in percent of the change, for the first step of each run only
+    (a later step follows the one before it).
+    """
+    steps = {}
+    for run, (fines, times, stop, names) in plan.items():
+        plot = spice.read_raw(Path(folder) / run / "ring.raw")
+        edges = phase_edges(spice.wave(plot, "time"), [spice.wave(plot, name) for name in STEP_PHASES],
+                            start=min(times[0] / 2, FIT_START))
+        for i, (name, at) in enumerate(zip(names, times)):
+            end = times[i + 1] if i + 1 < len(times) else stop
+            before_hz, after, freqs = step_frequency(edges, at, end, before, count)
+            change = table_hz(band, fines[i + 1]) / table_hz(band, fines[i]) - 1
+            step = dict(before_hz=before_hz, change=change, time_s=after,
+                        fraction=step_fraction(freqs, before_hz, change), drift_pct=None)
+            if i == 0:
+                held = settled_periods(edges, at, before)
+                if held.size < 2:
+                    raise FewEdges(f"the run {run} holds fewer than {2 * before} periods before its step")
+                step["drift_pct"] = float(100 * (held[-2] / held[-1] - 1) / change)
+            steps[name] = step
+            print(f"ring: step {name}, fine {fines[i]} to {fines[i + 1]}: {before_hz / 1e6:.4f} MHz before, "
+                  f"{change * 1e6:+.1f} ppm in the table, fraction {step['fraction'][0]:+.3f} at "
+                  f"{after[0] * 1e9:.1f} ns and {step['fraction'][-1]:+.3f} at {after[-1] * 1e9:.1f} ns", flush=True)
+    return steps
+
+
+def slow_time_constant(corner, path=LONG_RECORD):
+    """Time constant of a step's remainder at a corner: the largest of the long-step record's codes
+
+    Without the record it is SLOW_TAU; a record that lacks the corner or
+    one of its codes fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        print(f"ring: no {path.name}, so the step's remainder decays with {SLOW_TAU * 1e9:g} ns", flush=True)
+        return SLOW_TAU
+    import json
+
+    try:
+        entry = json.loads(path.read_text())["corners"][corner]
+        taus = [float(entry["fines"][str(fine)]["tau_s"]) for fine in LONG_FINES]
+    except (KeyError, TypeError, ValueError) as err:
+        raise ValueError(f"{path} holds no time constant at {corner} for every fine code of {LONG_FINES}: "
+                         f"{err!r}") from err
+    if not all(np.isfinite(tau) and tau > 0 for tau in taus):
+        raise ValueError(f"{path} holds a time constant at {corner} that is not positive: {taus}")
+    return max(taus)
+
+
+def long_step(folder, band, fine, stop=LONG_STOP, corner=None):
+    """One fine LSB up at fine (from 254 at the top code), held for stop, against two frequency runs at the codes
+
+    Returns the fraction at 16 and 40 ns, the residual at 40 ns, the
+    time constant and final fraction of what remains, and CPU seconds.
+    """
+    folder = Path(folder)
+    low = min(int(fine), FINES - 2)
+    fines = [low, low + 1]
+    cpu = step_run(folder / "step", band, fines, [STEP_SETTLE], STEP_SETTLE + stop, corner)
+    table = {code: measure_frequency(folder / f"fine{code}", band, code, corner) for code in fines}
+    cpu += sum(spice.run_cpu(folder / f"fine{code}" / name) for code in fines for name in ("ring", "ring_long")
+               if (folder / f"fine{code}" / f"{name}.sp").is_file())
+    plan = {"step": (fines, [STEP_SETTLE], STEP_SETTLE + stop, ("up",))}
+    step = step_responses(folder, band, plan, lambda b, f: table[f])["up"]
+    times, fraction = step["time_s"], step["fraction"]
+    tau, final = remainder_time_constant(times, fraction)
+    marks = {at: fraction_at(times, fraction, at) for at in (16e-9, LONG_FROM)}
+    return {"step": fines, "fraction_16ns": marks[16e-9], "fraction_40ns": marks[LONG_FROM],
+            "residual_40ns": 1 - marks[LONG_FROM], "tau_s": tau, "final_fit": final,
+            "before_hz": step["before_hz"], "change_ppm": step["change"] * 1e6, "drift_pct": step["drift_pct"],
+            "stop_s": stop, "cpu_s": cpu}
+
+
+def long_step_record(path, corner, fines=LONG_FINES, stop=LONG_STOP, folder=None):
+    """Long steps at the corner's 500 MHz band, written into the record at path beside its other corners"""
+    import json
+    from datetime import datetime, timezone
+
+    path = Path(path)
+    folder = Path(folder or kit.ROOT / "build" / "ring_step_long") / corner
+    codes = find_codes(folder / "search", corner=corner)
+    band = codes["band"]
+    entry = {"band": band, "fine_500mhz": codes["fine"], "fines": {}}
+    for fine in fines:
+        found = long_step(folder / f"fine{fine}", band, fine, stop, corner)
+        entry["fines"][str(fine)] = found
+        print(f"ring: {corner} band {band} fine {fine}: {found['fraction_16ns']:.3f} at 16 ns, "
+              f"{found['fraction_40ns']:.3f} at 40 ns, remainder {found['tau_s'] * 1e9:.1f} ns to "
+              f"{found['final_fit']:.3f}, {found['cpu_s']:.0f} CPU seconds", flush=True)
+    record = json.loads(path.read_text()) if path.is_file() else {"corners": {}}
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    record["generated"] = (f"generated by make ring_step_long (benches/support/ring.py, long_step_record) from the "
+                           f"schematics in circuits/; {corner} last written {stamp}")
+    record["about"] = ("one fine LSB up (254 to 255 at the top code) in the corner's 500 MHz band after "
+                       f"{STEP_SETTLE * 1e9:g} ns of settling, on ideal supplies with the gain loop in the deck; "
+                       "fractions of the change between two frequency runs at the codes, residual 1 - fraction, "
+                       "tau_s and final_fit from fraction = final - a exp(-(t - 40 ns) / tau)")
+    record["corners"][corner] = entry
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    print(f"ring: {corner} written to {path}", flush=True)
+    return entry
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="ring measurements outside the benches")
+    parser.add_argument("command", choices=["long_step"])
+    parser.add_argument("--corner", required=True, choices=sorted(kit.CORNERS))
+    parser.add_argument("--fines", type=int, nargs="+", default=list(LONG_FINES))
+    parser.add_argument("--stop", type=float, default=LONG_STOP)
+    parser.add_argument("--record", type=Path, default=LONG_RECORD)
+    parser.add_argument("--folder", type=Path, default=None)
+    args = parser.parse_args(argv)
+    if any(name.startswith("SIGNOFF_") for name in os.environ):
+        raise SystemExit("the long step runs outside signoff, on kit.header() and circuits/")
+    long_step_record(args.record, args.corner, args.fines, args.stop, args.folder)
+
+
+if __name__ == "__main__":
+    main()
