@@ -274,8 +274,9 @@ def test_slow_time_constant_from_the_record(tmp_path):
     short = {key: value for key, value in fines.items() if key != "255"}
     with pytest.raises(ValueError):
         ring.slow_time_constant("tt", _record(tmp_path / "short.json", {"tt": {"fines": short}}))
+    negative = dict(fines, **{"0": {"tau_s": -1}})
     with pytest.raises(ValueError):
-        ring.slow_time_constant("tt", _record(tmp_path / "bad.json", {"tt": {"fines": dict(fines, **{"0": {"tau_s": -1}})}}))
+        ring.slow_time_constant("tt", _record(tmp_path / "bad.json", {"tt": {"fines": negative}}))
     (tmp_path / "garbled.json").write_text("{")
     with pytest.raises(ValueError):
         ring.slow_time_constant("tt", tmp_path / "garbled.json")
@@ -319,3 +320,42 @@ def test_fine_step_figures_and_the_model_response(monkeypatch, tmp_path):
     assert response["fraction"] == pytest.approx((1 - (np.exp(-times / 4e-9) + np.exp(-times / 6e-9)) / 2).tolist())
     steps["up"]["before_hz"] = 499.9e6
     assert params.fine_step(tmp_path, 7, 176, None, "tt")[1]["ring_table_error_ppm"] == pytest.approx(-200, rel=1e-6)
+
+
+def test_long_step_of_a_known_lag(monkeypatch, tmp_path):
+    print("long step: a 60 ns lag gives 0.234 at 16 ns, 0.487 at 40 ns and a 60 ns remainder; 255 steps from 254")
+    at, stop = 30e-9, 400e-9
+    monkeypatch.setattr(ring, "STEP_SETTLE", at)
+    runs = []
+    monkeypatch.setattr(ring, "step_run", lambda folder, band, fines, times, end, corner: runs.append(fines) or 7.0)
+    monkeypatch.setattr(ring, "measure_frequency", lambda folder, band, fine, corner: F0 * (1 + CHANGE * (fine - 254)))
+    time, waves = phases(first_order(60e-9), at, at + stop)
+    monkeypatch.setattr(ring.spice, "read_raw",
+                        lambda path: {"time": time, **{f"v(p{k})": w for k, w in enumerate(waves)}})
+    found = ring.long_step(tmp_path, 3, 255, stop, "tt")
+    assert runs == [[254, 255]] and found["step"] == [254, 255]
+    assert found["fraction_16ns"] == pytest.approx(1 - np.exp(-16 / 60), abs=0.01)
+    assert found["fraction_40ns"] == pytest.approx(1 - np.exp(-40 / 60), abs=0.01)
+    assert found["residual_40ns"] == pytest.approx(np.exp(-40 / 60), abs=0.01)
+    assert found["tau_s"] == pytest.approx(60e-9, rel=0.03) and found["tau_at_limit"] == 0
+    assert found["final_fit"] == pytest.approx(1, abs=0.01)
+    assert found["cpu_s"] == 7.0
+
+
+def test_long_step_record_keeps_every_corner(monkeypatch, tmp_path):
+    print("long step record: each corner written beside the others, and read back for the largest code's tau")
+    monkeypatch.setattr(ring, "find_codes", lambda folder, corner: {"band": 5, "fine": 90})
+    taus = {0: 50e-9, 128: 70e-9, 255: 65e-9}
+    monkeypatch.setattr(ring, "long_step", lambda folder, band, fine, stop, corner: {
+        "fraction_16ns": 0.2, "fraction_40ns": 0.4, "tau_s": taus[fine] * (2 if corner == "ff" else 1),
+        "final_fit": 1.0, "cpu_s": 1.0})
+    path = tmp_path / "records" / "ring_step_long.json"
+    ring.long_step_record(path, "tt", folder=tmp_path / "runs")
+    ring.long_step_record(path, "ff", folder=tmp_path / "runs")
+    record = json.loads(path.read_text())
+    assert sorted(record["corners"]) == ["ff", "tt"] and "generated" in record["generated"]
+    assert record["corners"]["tt"]["band"] == 5 and sorted(record["corners"]["tt"]["fines"]) == ["0", "128", "255"]
+    assert ring.slow_time_constant("tt", path) == 70e-9
+    assert ring.slow_time_constant("ff", path) == 140e-9
+    with pytest.raises(ValueError):
+        ring.slow_time_constant("sc", path)

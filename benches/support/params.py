@@ -636,8 +636,11 @@ def model_block_parts(folder, band, fine, demux=False):
     first, as they are the longest.
     """
     folder = Path(folder)
-    steps = [(f"ring_step_{name}_", lambda name=name, spec=spec: {
-        "cpu_s": ring.step_run(folder / STEP_RUN / name, band, *spec[:3])}) for name, spec in ring.step_plan(fine).items()]
+
+    def step(name, fines, times, stop):
+        return lambda: {"cpu_s": ring.step_run(folder / STEP_RUN / name, band, fines, times, stop)}
+
+    steps = [(f"ring_step_{name}_", step(name, *spec[:3])) for name, spec in ring.step_plan(fine).items()]
     return steps + [("ring_", lambda: ring.band_edges(folder / "ring_edges")),
                     ("cell_", lambda: ring.cell_figures(folder / CELL_RUN, band, fine)),
                     ("sampler_", lambda: sampler.sampler_figures(folder / "sampler", demux=demux))]

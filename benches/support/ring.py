@@ -986,9 +986,13 @@ def long_step(folder, band, fine, stop=LONG_STOP, corner=None):
     step = step_responses(folder, band, plan, lambda b, f: table[f])["up"]
     times, fraction = step["time_s"], step["fraction"]
     tau, final = remainder_time_constant(times, fraction)
+    limit = tau in (LONG_TAUS[0], LONG_TAUS[-1])
+    if limit:
+        print(f"ring: the remainder after {LONG_FROM * 1e9:g} ns does not decay as one exponential; its fit "
+              f"stops at the grid's {tau * 1e9:g} ns", flush=True)
     marks = {at: fraction_at(times, fraction, at) for at in (16e-9, LONG_FROM)}
     return {"step": fines, "fraction_16ns": marks[16e-9], "fraction_40ns": marks[LONG_FROM],
-            "residual_40ns": 1 - marks[LONG_FROM], "tau_s": tau, "final_fit": final,
+            "residual_40ns": 1 - marks[LONG_FROM], "tau_s": tau, "tau_at_limit": int(limit), "final_fit": final,
             "before_hz": step["before_hz"], "change_ppm": step["change"] * 1e6, "drift_pct": step["drift_pct"],
             "stop_s": stop, "cpu_s": cpu}
 
@@ -1016,7 +1020,8 @@ def long_step_record(path, corner, fines=LONG_FINES, stop=LONG_STOP, folder=None
     record["about"] = ("one fine LSB up (254 to 255 at the top code) in the corner's 500 MHz band after "
                        f"{STEP_SETTLE * 1e9:g} ns of settling, on ideal supplies with the gain loop in the deck; "
                        "fractions of the change between two frequency runs at the codes, residual 1 - fraction, "
-                       "tau_s and final_fit from fraction = final - a exp(-(t - 40 ns) / tau)")
+                       "tau_s and final_fit from fraction = final - a exp(-(t - 40 ns) / tau), tau_at_limit 1 "
+                       "where that fit stops at its grid's end (2 ns or 2 us)")
     record["corners"][corner] = entry
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
