@@ -84,7 +84,6 @@ xgs grep ffs vss sky130_fd_pr__res_high_po w=1.41 l=100 m=15 mult=15 $ feed-forw
 xgd vd vbp ffs ffs sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=15 mult=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level device, own well on its source: sets the trims' gate-to-drain voltage, as in ring_bias
 xgf vdd vd vbp vss sky130_fd_pr__nfet_01v8 w=512 l=0.15 nf=64 ad=74.24 as=75.4 pd=529.3 ps=537.2 $ follower at ring_bias's density: drives the cells' trim gates from a low impedance
 xgfs vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ iffe
-xgc vss vd vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF on vd: the cells' trim net in the lane stays a far second pole
 xgr vdd grep vss sky130_fd_pr__res_high_po w=0.35 l=15.5 m=15 mult=15 $ a cell load's resistor
 xgt grep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 m=15 mult=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a cell load's trim: grep sits at the cell's own drop
 xgp grep grep gtail vss sky130_fd_pr__nfet_01v8 w=3.56 l=0.15 nf=2 ad=0.5162 as=1.032 pd=4.14 ps=8.28 $ a cell pair half with its gate at the line's common mode

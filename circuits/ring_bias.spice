@@ -114,8 +114,8 @@ cw_f7n f7n vss 1f $ wire
 xmf0c cf0 vcf tf0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine cascode unit
 xmf0 tf0 g1 sf0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 fine unit: binary weight
 xmsf0 sf0 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on: the unit's source drop matches the fine diode's
-xsf0a gp0 f0 cf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ steers into the sum diode; one switch a bit, in triode at gp0
-xsf0b gd f0n cf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xsf0a, into the dump
+xsf0a gp0 f0 cf0 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ steers into the sum diode; one switch a bit, in triode at gp0
+xsf0b gd f0n cf0 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ matches xsf0a, into the dump
 xdf0a gp0 f0n gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy on the complement: cancels the switch's gate charge on gp0
 xdf0b gd f0 gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_tf0 tf0 vss 1f $ wire
@@ -124,8 +124,8 @@ cw_cf0 cf0 vss 1f $ wire
 xmf1c cf1 vcf tf1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf1 tf1 g1 sf1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 fine units: binary weight
 xmsf1 sf1 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsf1a gp0 f1 cf1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsf1b gd f1n cf1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf1a gp0 f1 cf1 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+xsf1b gd f1n cf1 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
 xdf1a gp0 f1n gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdf1b gd f1 gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_tf1 tf1 vss 1f $ wire
@@ -134,8 +134,8 @@ cw_cf1 cf1 vss 1f $ wire
 xmf2c cf2 vcf tf2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf2 tf2 g1 sf2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 fine units: binary weight
 xmsf2 sf2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsf2a gp0 f2 cf2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsf2b gd f2n cf2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf2a gp0 f2 cf2 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+xsf2b gd f2n cf2 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
 xdf2a gp0 f2n gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdf2b gd f2 gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_tf2 tf2 vss 1f $ wire
@@ -144,8 +144,8 @@ cw_cf2 cf2 vss 1f $ wire
 xmf3c cf3 vcf tf3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf3 tf3 g1 sf3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 fine units: binary weight
 xmsf3 sf3 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsf3a gp0 f3 cf3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsf3b gd f3n cf3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf3a gp0 f3 cf3 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+xsf3b gd f3n cf3 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
 xdf3a gp0 f3n gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdf3b gd f3 gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_tf3 tf3 vss 1f $ wire
@@ -154,8 +154,8 @@ cw_cf3 cf3 vss 1f $ wire
 xmf4c cf4 vcf tf4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf4 tf4 g1 sf4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 fine units: binary weight
 xmsf4 sf4 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsf4a gp0 f4 cf4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsf4b gd f4n cf4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf4a gp0 f4 cf4 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+xsf4b gd f4n cf4 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
 xdf4a gp0 f4n gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdf4b gd f4 gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_tf4 tf4 vss 1f $ wire
@@ -164,8 +164,8 @@ cw_cf4 cf4 vss 1f $ wire
 xmf5c cf5 vcf tf5 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf5 tf5 g1 sf5 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 fine units: binary weight
 xmsf5 sf5 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsf5a gp0 f5 cf5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsf5b gd f5n cf5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf5a gp0 f5 cf5 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+xsf5b gd f5n cf5 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
 xdf5a gp0 f5n gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdf5b gd f5 gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_tf5 tf5 vss 1f $ wire
@@ -174,8 +174,8 @@ cw_cf5 cf5 vss 1f $ wire
 xmf6c cf6 vcf tf6 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf6 tf6 g1 sf6 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 64 fine units: binary weight
 xmsf6 sf6 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsf6a gp0 f6 cf6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsf6b gd f6n cf6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf6a gp0 f6 cf6 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+xsf6b gd f6n cf6 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
 xdf6a gp0 f6n gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdf6b gd f6 gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_tf6 tf6 vss 1f $ wire
@@ -184,8 +184,8 @@ cw_cf6 cf6 vss 1f $ wire
 xmf7c cf7 vcf tf7 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf7 tf7 g1 sf7 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 128 fine units: binary weight
 xmsf7 sf7 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsf7a gp0 f7 cf7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsf7b gd f7n cf7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf7a gp0 f7 cf7 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+xsf7b gd f7n cf7 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
 xdf7a gp0 f7n gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdf7b gd f7 gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_tf7 tf7 vss 1f $ wire
@@ -206,107 +206,140 @@ cw_gd gd vss 5f $ wire
 * Each fine unit has a twin that sinks from the ring generator's level diode source (ffs, through xgs) when
 * its bit is set and from grep when not, so grep carries one current at every code and the trim gate steps
 * with the tail current through a resistor. The cells' twins do the same in ffe_bias through iff and iffn.
-xmqr0 qr0 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=1 nf=1 ad=0.3393 as=0.3393 pd=2.92 ps=2.92 $ a fine unit's twin: the ring's trim gate moves 3.3 uV per nA of fine current, as the loop would move it
-xsqr0a ffs f0 qr0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ saturated in both states, so the twin's drain holds still
-xsqr0b grep f0n qr0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xsqr0a
+xmqr0c qr0 vcf tr0 vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 $ cascode, as the fine units': every bit's twin holds the units' ratio
+xmqr0 tr0 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 $ a fine unit's twin: the ring's trim gate moves 3.3 uV per nA of fine current, as the loop would move it
+xsqr0a ffs f0 qr0 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ saturated in both states, so the twin's drain holds still
+xsqr0b grep f0n qr0 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ matches xsqr0a
 xdqr0a ffs f0n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, off at ffs's level: its two overlaps cancel the switch's drain overlap
 xdqr0b grep f0 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_qr0 qr0 vss 1f $ wire
-xmqc0 qc0 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 fine units: the cells' trim gate moves 3.8 uV per nA
-xsqc0a iff f0 qc0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsqr0a
-xsqc0b iffn f0n qc0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_tr0 tr0 vss 1f $ wire
+xmqc0c qc0 vcf tc0 vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xmqc0 tc0 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 ad=0.7685 as=0.7685 pd=5.88 ps=5.88 $ 2.5 fine units: the cells' trim gate moves 3.8 uV per nA
+xsqc0a iff f0 qc0 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as xsqr0a
+xsqc0b iffn f0n qc0 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xdqc0a iff f0n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdqc0b iffn f0 iffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_qc0 qc0 vss 1f $ wire
-xmqr1 qr1 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=1 nf=1 m=2 mult=2 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-xsqr1a ffs f1 qr1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsqr1b grep f1n qr1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_tc0 tc0 vss 1f $ wire
+xmqr1c qr1 vcf tr1 vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 m=2 mult=2 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xmqr1 tr1 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 m=2 mult=2 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xsqr1a ffs f1 qr1 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xsqr1b grep f1n qr1 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xdqr1a ffs f1n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdqr1b grep f1 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_qr1 qr1 vss 1f $ wire
-xmqc1 qc1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 m=2 mult=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xsqc1a iff f1 qc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsqc1b iffn f1n qc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_tr1 tr1 vss 1f $ wire
+xmqc1c qc1 vcf tc1 vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 m=2 mult=2 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xmqc1 tc1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 m=2 mult=2 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xsqc1a iff f1 qc1 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xsqc1b iffn f1n qc1 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xdqc1a iff f1n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdqc1b iffn f1 iffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_qc1 qc1 vss 1f $ wire
-xmqr2 qr2 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=1 nf=1 m=4 mult=4 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-xsqr2a ffs f2 qr2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsqr2b grep f2n qr2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_tc1 tc1 vss 1f $ wire
+xmqr2c qr2 vcf tr2 vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 m=4 mult=4 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xmqr2 tr2 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 m=4 mult=4 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xsqr2a ffs f2 qr2 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xsqr2b grep f2n qr2 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xdqr2a ffs f2n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdqr2b grep f2 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_qr2 qr2 vss 1f $ wire
-xmqc2 qc2 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 m=4 mult=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xsqc2a iff f2 qc2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsqc2b iffn f2n qc2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_tr2 tr2 vss 1f $ wire
+xmqc2c qc2 vcf tc2 vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 m=4 mult=4 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xmqc2 tc2 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 m=4 mult=4 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xsqc2a iff f2 qc2 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xsqc2b iffn f2n qc2 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xdqc2a iff f2n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdqc2b iffn f2 iffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_qc2 qc2 vss 1f $ wire
-xmqr3 qr3 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=1 nf=1 m=8 mult=8 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-xsqr3a ffs f3 qr3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsqr3b grep f3n qr3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_tc2 tc2 vss 1f $ wire
+xmqr3c qr3 vcf tr3 vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 m=8 mult=8 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xmqr3 tr3 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 m=8 mult=8 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xsqr3a ffs f3 qr3 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xsqr3b grep f3n qr3 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xdqr3a ffs f3n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdqr3b grep f3 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_qr3 qr3 vss 1f $ wire
-xmqc3 qc3 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 m=8 mult=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xsqc3a iff f3 qc3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsqc3b iffn f3n qc3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_tr3 tr3 vss 1f $ wire
+xmqc3c qc3 vcf tc3 vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 m=8 mult=8 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xmqc3 tc3 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 m=8 mult=8 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xsqc3a iff f3 qc3 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xsqc3b iffn f3n qc3 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xdqc3a iff f3n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdqc3b iffn f3 iffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_qc3 qc3 vss 1f $ wire
-xmqr4 qr4 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=1 nf=1 m=16 mult=16 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-xsqr4a ffs f4 qr4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsqr4b grep f4n qr4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_tc3 tc3 vss 1f $ wire
+xmqr4c qr4 vcf tr4 vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 m=16 mult=16 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xmqr4 tr4 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 m=16 mult=16 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xsqr4a ffs f4 qr4 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xsqr4b grep f4n qr4 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xdqr4a ffs f4n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdqr4b grep f4 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_qr4 qr4 vss 1f $ wire
-xmqc4 qc4 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 m=16 mult=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xsqc4a iff f4 qc4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsqc4b iffn f4n qc4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_tr4 tr4 vss 1f $ wire
+xmqc4c qc4 vcf tc4 vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 m=16 mult=16 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xmqc4 tc4 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 m=16 mult=16 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xsqc4a iff f4 qc4 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xsqc4b iffn f4n qc4 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xdqc4a iff f4n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdqc4b iffn f4 iffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_qc4 qc4 vss 1f $ wire
-xmqr5 qr5 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=1 nf=1 m=32 mult=32 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-xsqr5a ffs f5 qr5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsqr5b grep f5n qr5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_tc4 tc4 vss 1f $ wire
+xmqr5c qr5 vcf tr5 vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 m=32 mult=32 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xmqr5 tr5 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 m=32 mult=32 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xsqr5a ffs f5 qr5 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xsqr5b grep f5n qr5 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xdqr5a ffs f5n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdqr5b grep f5 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_qr5 qr5 vss 1f $ wire
-xmqc5 qc5 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 m=32 mult=32 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xsqc5a iff f5 qc5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsqc5b iffn f5n qc5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_tr5 tr5 vss 1f $ wire
+xmqc5c qc5 vcf tc5 vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 m=32 mult=32 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xmqc5 tc5 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 m=32 mult=32 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xsqc5a iff f5 qc5 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xsqc5b iffn f5n qc5 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xdqc5a iff f5n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdqc5b iffn f5 iffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_qc5 qc5 vss 1f $ wire
-xmqr6 qr6 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=1 nf=1 m=64 mult=64 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-xsqr6a ffs f6 qr6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsqr6b grep f6n qr6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_tc5 tc5 vss 1f $ wire
+xmqr6c qr6 vcf tr6 vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 m=64 mult=64 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xmqr6 tr6 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 m=64 mult=64 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xsqr6a ffs f6 qr6 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xsqr6b grep f6n qr6 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xdqr6a ffs f6n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdqr6b grep f6 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_qr6 qr6 vss 1f $ wire
-xmqc6 qc6 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 m=64 mult=64 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xsqc6a iff f6 qc6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsqc6b iffn f6n qc6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_tr6 tr6 vss 1f $ wire
+xmqc6c qc6 vcf tc6 vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 m=64 mult=64 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xmqc6 tc6 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 m=64 mult=64 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xsqc6a iff f6 qc6 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xsqc6b iffn f6n qc6 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xdqc6a iff f6n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdqc6b iffn f6 iffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_qc6 qc6 vss 1f $ wire
-xmqr7 qr7 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.17 l=1 nf=1 m=128 mult=128 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-xsqr7a ffs f7 qr7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsqr7b grep f7n qr7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_tc6 tc6 vss 1f $ wire
+xmqr7c qr7 vcf tr7 vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 m=128 mult=128 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xmqr7 tr7 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 m=128 mult=128 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
+xsqr7a ffs f7 qr7 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xsqr7b grep f7n qr7 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xdqr7a ffs f7n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdqr7b grep f7 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_qr7 qr7 vss 1f $ wire
-xmqc7 qc7 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 m=128 mult=128 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xsqc7a iff f7 qc7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsqc7b iffn f7n qc7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_tr7 tr7 vss 1f $ wire
+xmqc7c qc7 vcf tc7 vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 m=128 mult=128 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xmqc7 tc7 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 m=128 mult=128 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xsqc7a iff f7 qc7 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xsqc7b iffn f7n qc7 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xdqc7a iff f7n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdqc7b iffn f7 iffn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_qc7 qc7 vss 1f $ wire
+cw_tc7 tc7 vss 1f $ wire
 
 * sum diode
 xmp0 d0 gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 24 units: 2.6 uA each at mid code
 xmp0c gp0 vcp d0 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
 cw_gp0 gp0 vss 5f $ wire
+xcg gp0 vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 3.2 pF: the tail follows a fine step at the pace of the trims, with no overshoot
 cw_d0 d0 vss 2f $ wire
 
 * ring tail gate
@@ -338,8 +371,8 @@ cw_iload iload vss 5f $ wire
 xgs grep ffs vss sky130_fd_pr__res_high_po w=1.41 l=96 m=7 mult=7 $ feed-forward resistor, a ring segment: 3.2 kOhm
 xgx ffs fl vss sky130_fd_pr__res_high_po w=1.41 l=92 m=7 mult=7 $ 3.0 kOhm in the level device's path alone: at sc's large loop current the ring's load keeps within 1% of the cells'
 xgd vd vbp fl fl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level device, one unit a ring segment, own well on its source: the loop through xgf sets its gate where it carries the loop's copy
-xgf vdd vd vbp vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=19.72 pd=132.6 ps=140.9 $ follower: drives the trim gates from about 4 kOhm, a pole above the level loop's crossing; deep weak inversion keeps vd low enough that xgd stays saturated
-xgfs vbp g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 9 uA, works down to vbp = 0.12 V; its exact current does not set vbp
+xgf vdd vd vbp vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 $ follower
+xgfs vbp g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink
 xgr vdd grep vss sky130_fd_pr__res_high_po w=0.35 l=15.5 m=7 mult=7 $ a ring load's resistor
 xgt grep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 m=7 mult=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a ring load's trim: grep sits at the ring's own drop
 xgp grep grep gtail vss sky130_fd_pr__nfet_01v8 w=3.56 l=0.15 nf=2 ad=0.5162 as=1.032 pd=4.14 ps=8.28 $ a ring pair half with its gate at the ring's common mode

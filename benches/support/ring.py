@@ -12,19 +12,20 @@ IREF = 50e-6
 CLOCK_LOAD = 15e-15
 NODE_LOAD = 15e-15
 
-# Transient settings for the frequency run
-SETTLE = 16e-9
+# Transient settings for the frequency run. Once the ring oscillates its bias moves and settles, and the frequency
+# is read only after that: from the kick the ring's frequency on the steered fine DAC (codes held, 70 ns,
+# schematic) was within 1 ppm of its last value from 29 ns at tt, 37 ns at ss and 31 ns at ff, and within 5 ppm
+# of it at sc from 17 ns.
+SETTLE = 40e-9
 CYCLES = 6
 STEP = 10e-12
 LONGEST_PERIOD = 2.6e-9
 # Band 0 at the slow corners runs near 340 MHz, beyond the short run's window; its long run is this much longer
 SLOWEST_PERIOD = 4.0e-9
 
-# Short frequency run: from a kick the ring's period settles by a factor of about 3 a period (0.29 to 0.35 over
-# 23 runs at tt, ss and ff), so five periods from 7 ns fix the settled period by a geometric fit. On those runs,
-# each 34 ns long, the fit to 20 ns read within 4.1 ppm of the mean period after 26 ns, where six periods from
-# 16 ns read within 3.9 ppm.
-FIT_START = 7e-9
+# Short frequency run: five periods from 28 ns, where the bias's last mode decays by a factor of about 2 a period
+# (ss, the slowest), fix the settled period by a geometric fit; where the fit is not trusted the long run decides.
+FIT_START = 28e-9
 FIT_PERIODS = 5
 FIT_RATIOS = np.linspace(0.01, 0.95, 941)
 # A fit outside these is not trusted, and the long run decides
@@ -652,12 +653,11 @@ def tail_table(plot):
 
 
 # Fine step runs: the ring's frequency after a change of the fine code, from its eight phases. From the kick the
-# period settles in two modes, so the code changes only after STEP_SETTLE: with the codes held (tt, band 7 fine 176,
-# 300 ns, schematic) the ring read 150 ppm below its final frequency at 20 ns, 14 at 40 ns, 5 at 60 ns and 1.6 at
-# 80 ns, so a step at 80 ns carries under 1.5 ppm of drift over its record (under 1% of one LSB). The same run's
-# one-period spans, each from a phase edge to the same edge a period on, scatter by 0.26 ppm rms, so one period a
-# window is enough.
-STEP_SETTLE = 80e-9
+# period settles first, so the code changes only after STEP_SETTLE: with the codes held (band and fine of the
+# 500 MHz codes, 70 ns, schematic of the steered fine DAC) the ring read within 1 ppm of its frequency at 70 ns
+# from 31 ns at tt, 33 ns at ss and 29 ns at ff, and within 5 ppm at sc. One-period spans, each from a phase edge
+# to the same edge a period on, scatter by 0.26 ppm rms (tt), so one period a window is enough.
+STEP_SETTLE = 50e-9
 STEP_RECORD = 40e-9
 STEP_EDGE = 100e-12
 STEP_PHASES = [f"v(p{k})" for k in range(8)]
