@@ -81,8 +81,9 @@ def blocks(folder, full=True):
         return results, parameters, None
     results["training_failed"] = 0
     for name in ("reset_to_mission_us", "reset_to_mission_plus_us", "reset_to_mission_minus_us",
-                 "wander_uipp", "jtol_1mhz_uipp", "fine_distance"):
+                 "wander_uipp", "wander_seed", "jtol_1mhz_uipp", "fine_distance"):
         results[name] = trained[name]
+    results.update({f"wander_seed{seed}_uipp": value for seed, value in trained["wander_seeds"].items()})
     results.update({f"trained_{k}": v for k, v in trained["codes"].items()})
 
     # Trained post code against the model's largest margin

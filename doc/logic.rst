@@ -76,10 +76,12 @@ Modules
      - takes the demux bits on the rising edge of clk250 and pairs two captures into a word
    * - phase_detector
      - clk125
-     - Alexander votes on the 16 data pairs of a word and their signed sum
+     - Alexander votes on the 16 data pairs of a word, the word's vote for the loop, and the
+       registered vote counts
    * - cdr_loop
      - clk125
-     - second-order bang-bang loop on the fine code, and the band register
+     - second-order bang-bang loop with a first-order delta-sigma on the fine code, and the band
+       register
    * - gray_counter
      - clk125
      - Gray-coded count of word clocks for the frequency count
@@ -123,30 +125,83 @@ register is a timed path between related clocks with half a clk125 period of set
 
 The phase detector votes on each data pair (d[n], e[n], d[n+1]) whose bits differ. The vote is late
 when e[n] equals d[n+1] and early when e[n] equals d[n]. The first pair of a word uses bit 15 and
-edge 15 of the previous word. The registered sum is late minus early, so a positive sum raises the
-fine code.
+edge 15 of the previous word. The word votes up when its late votes outnumber its early votes, which
+raises the fine code, and down in the opposite case. The loop takes this vote combinationally from
+the word register, while the early and late counts are registered for the vote monitor.
 
 CDR loop
 --------
 
-Each word the loop moves an integrator by one step in the direction of the vote sum's sign and does
-nothing when the sum is zero. The integrator stops at either end of its range. The fine code is the
-integrator rounded to the nearest code plus a proportional step of one code in the same direction,
-clamped to 0 to 255. A word reaches the fine code three word clocks after the clk250 capture that
-starts it (word register, vote register, fine register). The loop flags the fine code at its ends
-when the rounded integrator is 0 or 255.
+Each word the loop moves an integrator by one step in the direction of the word's vote and leaves it
+alone when the early and late votes are equal. The integrator holds the fine code with
+FRACTION_BITS fractional bits and stops at either end of its range. The proportional step
+(PROPORTIONAL, in units of 2^-FRACTION_BITS of a code, one code by default) is added in the vote's
+direction, and a first-order delta-sigma turns the sum into the fine code. A residue register
+carries the fraction that each code leaves out into the next word, so the fine code's mean over the
+words is the integrator plus the proportional steps, and the integrator's fraction reaches the ring.
+The code is clamped to 0 to 255. The loop flags the fine code at its ends when the integrator,
+rounded to the nearest code, is 0 or 255.
+
+The residue restarts at one half whenever the fine code is loaded. A code that stays put then
+rounds to itself, and the first vote after a load moves the code on its own word clock.
+
+A fine code made of the rounded integrator plus the proportional step reaches the integrator's
+fraction only through an unequal share of up and down votes, which the loop finds by leaning its
+phase. That slow limit cycle sets most of the wander, and the delta-sigma removes it. The table
+gives the worst wander of seeds 1 to 4 from development training runs on the model (RTL in Icarus,
+data 300 ppm off, 0.02 UI rms of random jitter) with the parameters of ``tests/cases/model_tt.json``
+at tt and of a development blocks run at ff on the decks of 6efa59a, each with the ring's step
+response set by hand. The ring answered either at once or after a dead time of one word through a
+first-order lag of two words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - loop, words from the votes to the code
+     - ring response
+     - wander at tt
+     - wander at ff
+   * - rounded integrator, 4 words
+     - at once
+     - 0.053 UIpp
+     - 0.078 UIpp
+   * - rounded integrator, 4 words
+     - 1 word dead, 2 words lag
+     - 0.070 UIpp
+     - 0.078 UIpp
+   * - delta-sigma, 3 words
+     - at once
+     - 0.039 UIpp
+     - 0.044 UIpp
+   * - delta-sigma, 3 words
+     - 1 word dead, 2 words lag
+     - 0.038 UIpp
+     - 0.042 UIpp
+
+In the same runs a proportional step of half a code gave 0.023 to 0.027 UIpp, but at ff it timed
+out in lock on a ring that answers after 3 words with a lag of 2, or after 1 word with a lag of 5,
+where a step of one code locked. The proportional step therefore stays at one code.
+
+The second half of a word reaches the capture during the next word, and the pair is taken into the
+word register on the word clock after that. The loop's registers take the word's vote straight from
+the word register on the following word clock, and the fine code that they set runs the ring from
+that edge on. The votes of word N therefore set the fine code of word N+3 (the logic bench's
+loop_latency case counts it). The next integrator, fine code and residue are formed for an up vote,
+a down vote and no vote from registers alone, so the path from the word register through the phase
+detector's counts only selects among them.
 
 In adapt and mission the integrator step is one fractional LSB (2^-FRACTION_BITS of a fine code).
 In lock it is 2^-PULL_IN_BITS of a code. A bang-bang loop that slips pulls in at a rate set by the
 integrator step times the proportional step over the offset, so with the fine step alone a pull-in
-from 1277 ppm took about 190 µs on the tt model, longer than the lock time-out. After lock the step halves every GEAR_WORDS words
-until it reaches the fine step. The integrator hunts by up to about a code under the coarse step,
-which is close to the proportional step's reach, so the step is brought down gradually rather than
-all at once. The integrator keeps its value when the step changes.
+from 1277 ppm took about 190 µs on the tt model, longer than the lock time-out. After lock the step
+halves every GEAR_WORDS words until it reaches the fine step. The integrator hunts by up to about a
+code under the coarse step, which is close to the proportional step's reach, so the step is brought
+down gradually rather than all at once. The integrator keeps its value when the step changes.
 
-The loop runs in lock, adapt and mission. In the other states, and whenever the codes are loaded,
-the fine code follows the integrator without the proportional step. A code from the acquisition or
-a write to FINE sets the integrator to that code with a zero fraction.
+The loop runs in lock, adapt and mission. In the other states, and in hold, the proportional step
+is dropped and the fine code follows the integrator through the delta-sigma. A code from the
+acquisition or a write to FINE sets the integrator to that code with a zero fraction.
 
 Acquisition
 -----------
@@ -265,7 +320,7 @@ Hold
 ----
 
 Hold freezes the integrator, the post tap and the threshold, and drops the proportional step, so
-the fine code stays at the rounded integrator. It also stops the time-out, the lock window, the
+the fine code's mean stays at the integrator. It also stops the time-out, the lock window, the
 adaptation count and the mission watch. The hold input is synchronised separately into clk125 for
 the loops and into ref_clk for the sequencer, which stores the state in which hold was entered and
 shows state 6.
@@ -345,7 +400,8 @@ at most about 12 reference cycles old.
      - FINE
      - clk125
      - read, write
-     - [7:0] fine code. A write sets the integrator to the code with a zero fraction.
+     - [7:0] fine code. A write sets the integrator to the code with a zero fraction, and the
+       residue to one half.
    * - 0x07
      - FRACTION
      - clk125
@@ -405,8 +461,13 @@ at most about 12 reference cycles old.
      - clk125
      - read
      - [11:0] one-sided words of the last finished window
+   * - 0x12
+     - RESIDUE
+     - clk125
+     - read
+     - fraction carried by the fine code's delta-sigma, FRACTION_BITS wide
 
-Other addresses read as zero. The fields at 0x0C to 0x0F and 0x11, and the flags, are results that the logic
+Other addresses read as zero. The fields at 0x0C to 0x0F, 0x11 and 0x12, and the flags, are results that the logic
 recomputes every window or every cycle, so a write to them would not hold. Every flip-flop can still
 be set by the backdoor preload below.
 
@@ -431,6 +492,9 @@ The time-outs were sized from model runs of the worst cases with margin.
    * - GEAR_WORDS
      - 256
      - words between halvings of the integrator step after lock
+   * - PROPORTIONAL
+     - 256
+     - proportional step in units of 2^-FRACTION_BITS of a fine code (one code)
    * - BAND_WINDOW, BAND_TARGET
      - 250, 250
      - band search window in reference cycles, and its target count
@@ -491,7 +555,8 @@ Preload
 The lane bench sets every flip-flop by name at time zero. Every flip-flop is therefore a plain
 ``logic`` scalar or packed vector assigned only in an ``always_ff`` block with an asynchronous
 active-low reset. There are no memories, structures, initial blocks or system tasks under ``rtl/``.
-The loop integrator is ``cdr_loop.integrator``, and its fine code and flags are registers beside it.
+The loop integrator is ``cdr_loop.integrator``, and its fine code, residue and flags are registers
+beside it.
 
 Checks
 ------
@@ -514,3 +579,10 @@ detected until the votes of a whole window turn one-sided. Sinusoidal jitter tha
 follow also turns words one-sided, so large jitter can end mission through the lock check. On the
 tt model that happened from 0.4 UIpp at 1 MHz. The first correction window runs at the
 default gain, so a ring whose fine step is far from FINE_GAIN's needs more windows.
+
+The loop locks only on a ring that follows the fine code within a few words. In the development
+training runs above it locked at ff with a dead time of up to 2 words and a lag of 4 (and 3 words
+with a lag of 2), and timed out in lock with 3 words and a lag of 4, where it locked with
+PULL_IN_BITS at 6. A ring with the 14 words of
+dead time and 9 words of lag of the schematic ring's development step run timed out in lock at tt
+and ff, and at ff also with PULL_IN_BITS at 6 or 8.

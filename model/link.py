@@ -49,10 +49,12 @@ class Link:
 
     The data carries data_ppm of frequency offset, Gaussian random jitter of
     rj_ui_rms on every decision instant and sinusoidal jitter of sj_ui_pp at
-    sj_hz (the data lags by sj_ui_pp / 2 * sin(2 pi sj_hz t)). The ring runs at its codes' frequency and drifts by
-    drift_ppm_per_us from time zero. Phase zero puts the decision instants at
-    the eye centre of y0 at the tap codes (main, post) given here, and that
-    time reference stays put when the codes change.
+    sj_hz (the data lags by sj_ui_pp / 2 * sin(2 pi sj_hz t)). The ring
+    starts settled at its first word's codes, follows every later code change
+    through the ring's step response, and drifts by drift_ppm_per_us from
+    time zero. Phase zero puts the decision instants at the eye centre of y0
+    at the tap codes (main, post) given here, and that time reference stays
+    put when the codes change.
     """
 
     def __init__(self, params, data_ppm=300.0, rj_ui_rms=0.02, sj_ui_pp=0.0, sj_hz=1e6, seed=1,
@@ -94,6 +96,9 @@ class Link:
         self._used = 0
         self._ring_cache = {}
 
+        # Take the step response on the nominal word, because the ring stays within a few percent of it
+        self.ring_response = ring.StepResponse(self.params.ring.step, WORD_BITS * self.params.ui_s)
+
     @property
     def time_s(self):
         """Time of the next word's first data clock edge"""
@@ -105,10 +110,19 @@ class Link:
             self._ring_cache[key] = ring.frequency_hz(self.params.ring, band, fine)
         return self._ring_cache[key]
 
+    def _drift(self):
+        return 1 + self.drift_ppm_per_us * 1e-6 * (self._clock_s * 1e6)
+
     def ring_hz(self, band, fine):
-        """Ring frequency at the codes in the lane's supply network, drift to now included"""
-        drift = 1 + self.drift_ppm_per_us * 1e-6 * (self._clock_s * 1e6)
-        return self._codes_hz(band, fine) * drift
+        """Settled ring frequency at the codes in the lane's supply network, drift to now included"""
+        return self._codes_hz(band, fine) * self._drift()
+
+    def take_ring(self, other, scale=1.0):
+        """Carry on the ring's response to its code changes from another link
+
+        scale is this link's ring frequency over the other's at the same codes.
+        """
+        self.ring_response.take(other.ring_response, scale)
 
     def period_s(self, band, fine):
         """Ring period at the codes, as ring_hz"""
@@ -132,12 +146,15 @@ class Link:
         so a repeated or skipped number marks a slip. phase_ui is the phase of
         data[0] against the eye centre (+ = late) before jitter, wrapped to
         [-0.5, 0.5), and slips the whole UIs it has gained since the start.
-        time_s is the word's first data clock edge.
+        time_s is the word's first data clock edge. ring_hz is the ring's mean
+        frequency over the word, which sets its edges, and settled_hz the
+        frequency that the codes would settle to.
         """
         wave = self.response.wave(main, post).values
         threshold = self.params.threshold_volts(thr)
-        hz = self.ring_hz(parameters.checked_code("band", band, parameters.BANDS),
-                          parameters.checked_code("fine", fine, parameters.FINE_CODES))
+        settled = self._codes_hz(parameters.checked_code("band", band, parameters.BANDS),
+                                 parameters.checked_code("fine", fine, parameters.FINE_CODES))
+        hz = self.ring_response.advance(settled) * self._drift()
 
         # Data instants a quarter period apart, edges an eighth later
         quarter = 0.25 / hz
@@ -170,7 +187,8 @@ class Link:
         unwrapped = float(nominal[0]) - self._count
         phase = (unwrapped + 0.5) % 1.0 - 0.5
         result = dict(data=decisions[:WORD_BITS], edge=decisions[WORD_BITS:], err=err,
-                      ring_hz=hz, phase_ui=phase, time_s=float(clock[0]), sent=sent, index=index,
+                      ring_hz=hz, settled_hz=settled * self._drift(), phase_ui=phase,
+                      time_s=float(clock[0]), sent=sent, index=index,
                       slips=int(round(unwrapped - phase)))
         self._count += WORD_BITS
         self._clock_s = float(clock[-1]) + quarter

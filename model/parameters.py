@@ -18,6 +18,10 @@ EDGE_SAMPLERS = 4
 # A weight of the wrong sign smaller than this fraction of the table's largest is taken as zero
 WEIGHT_SIGN_SLACK = 1e-3
 
+# Bounds of the ring's step response, past which an entry is taken to be in the wrong unit
+STEP_FRACTION_LIMIT = 2.0
+STEP_LONGEST_S = 10e-6
+
 
 @dataclass(frozen=True)
 class Waveform:
@@ -61,6 +65,13 @@ class Threshold:
 
 
 @dataclass(frozen=True)
+class Step:
+    time_s: np.ndarray
+    fraction: np.ndarray
+    slow_tau_s: float
+
+
+@dataclass(frozen=True)
 class Ring:
     tail_fine0_a: np.ndarray
     tail_fine255_a: np.ndarray
@@ -69,6 +80,7 @@ class Ring:
     supply_offset_ppm: float
     offset_band: int
     offset_fine: int
+    step: Step | None = None
 
 
 @dataclass(frozen=True)
@@ -264,7 +276,27 @@ def _ring(table):
     offset = _number(block, "supply_offset_ppm", name)
     band = _integer(block, "offset_band", name, BANDS)
     fine = _integer(block, "offset_fine", name, FINE_CODES)
-    return Ring(low, high, currents, freqs, offset, band, fine)
+    return Ring(low, high, currents, freqs, offset, band, fine, _step(block, name))
+
+
+def _step(ring, where):
+    block, name = _entry(ring, "step", where)
+    if not isinstance(block, dict):
+        raise ValueError(f"parameter {name} must be a JSON object with time_s, fraction and slow_tau_s")
+    times = _vector(block, "time_s", name)
+    fractions = _vector(block, "fraction", name, times.size)
+    tau = _positive(block, "slow_tau_s", name)
+
+    # Times after the code change, rising, within the longest response the model takes
+    if times[0] <= 0 or np.any(np.diff(times) <= 0):
+        raise ValueError(f"parameter {name}.time_s must be positive and strictly increasing")
+    if times[-1] > STEP_LONGEST_S or tau > STEP_LONGEST_S:
+        raise ValueError(f"parameter {name} runs past {STEP_LONGEST_S * 1e6:g} us "
+                         f"(time_s ends at {times[-1]:g} s, slow_tau_s {tau:g} s): not in seconds?")
+    if np.any(np.abs(fractions) > STEP_FRACTION_LIMIT):
+        raise ValueError(f"parameter {name}.fraction leaves +-{STEP_FRACTION_LIMIT:g} of the final change: "
+                         f"not a fraction?")
+    return Step(times, fractions, tau)
 
 
 def load(source):

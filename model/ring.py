@@ -146,3 +146,127 @@ def span_over_step_percent(ring):
     excess = fine_spans_percent(ring)[:-1] - band_steps_percent(ring)
     band = int(np.argmin(excess))
     return float(excess[band]), band
+
+
+# Response to a code change in time
+
+# A word's deficit below this fraction of a change is taken as zero, so that a response that lands
+# within a few femtoseconds leaves the settled frequency exactly as it is
+DEFICIT_FLOOR = 1e-6
+
+# Shortest time in a built step entry, which must start after the change
+STEP_ONSET_S = 1e-15
+
+
+def lag_step(dead_time_s=0.0, lag_s=0.0):
+    """Step entry of a ring that answers after a dead time through a first-order lag
+
+    With both at zero the change lands within a femtosecond, which the
+    model takes as at once.
+    """
+    dead, lag = float(dead_time_s), float(lag_s)
+    if not (np.isfinite(dead) and np.isfinite(lag)) or dead < 0 or lag < 0:
+        raise ValueError(f"dead time {dead_time_s!r} and lag {lag_s!r} must be finite and not negative")
+    onset = max(dead, STEP_ONSET_S)
+    if lag == 0:
+        return {"time_s": [onset, onset + STEP_ONSET_S], "fraction": [0.0, 1.0], "slow_tau_s": 1e-9}
+    return {"time_s": [onset], "fraction": [0.0], "slow_tau_s": lag}
+
+
+def _step(source):
+    if isinstance(source, parameters.Step):
+        return source
+    step = _ring(source).step
+    if step is None:
+        raise ValueError("the ring parameters hold no step response (ring.step)")
+    return step
+
+
+def step_fraction(step, time_s):
+    """Fraction of a code change's final frequency change reached time_s after it"""
+    step = _step(step)
+    t = np.asarray(time_s, dtype=float)
+    times = np.concatenate([[0.0], step.time_s])
+    fractions = np.concatenate([[0.0], step.fraction])
+    last_t, last_f = times[-1], fractions[-1]
+    inside = np.interp(t, times, fractions)
+    tail = 1 - (1 - last_f) * np.exp(-np.maximum(t - last_t, 0.0) / step.slow_tau_s)
+    return np.where(t <= 0, 0.0, np.where(t <= last_t, inside, tail))
+
+
+def _step_integral(step, time_s):
+    """Integral of the step's fraction from the code change to time_s"""
+    times = np.concatenate([[0.0], step.time_s])
+    fractions = np.concatenate([[0.0], step.fraction])
+    areas = np.concatenate([[0.0], np.cumsum(np.diff(times) * (fractions[1:] + fractions[:-1]) / 2)])
+    t = float(time_s)
+    if t <= 0:
+        return 0.0
+    if t <= times[-1]:
+        k = int(np.searchsorted(times, t, side="right")) - 1
+        k = min(k, times.size - 2)
+        f = np.interp(t, times, fractions)
+        return float(areas[k] + (t - times[k]) * (fractions[k] + f) / 2)
+    rest = t - times[-1]
+    tau = step.slow_tau_s
+    return float(areas[-1] + rest - (1 - fractions[-1]) * tau * (1 - np.exp(-rest / tau)))
+
+
+def step_kernel(step, word_s):
+    """Deficits of a code change's response, one a word, for the words that the step's points span
+
+    Entry m is one less the mean fraction over the m-th word after the change
+    (the change at that word's start). The words from len(deficits) on fall
+    off geometrically: the first of them has deficit tail and each later one
+    ratio times the one before.
+    """
+    step = _step(step)
+    if not np.isfinite(word_s) or word_s <= 0:
+        raise ValueError(f"word time {word_s!r} must be positive")
+    words = int(np.ceil(step.time_s[-1] / word_s - 1e-12))
+    edges = [_step_integral(step, m * word_s) for m in range(words + 2)]
+    deficits = 1 - np.diff(edges) / word_s
+    deficits[np.abs(deficits) < DEFICIT_FLOOR] = 0.0
+    ratio = float(np.exp(-word_s / step.slow_tau_s))
+    return deficits[:words], float(deficits[words]), ratio
+
+
+class StepResponse:
+    """The ring's frequency word by word as its settled frequency changes
+
+    Each change's shortfall is kept for the words that the step's points
+    span and then joins one first-order state for the slow remainder.
+    """
+
+    def __init__(self, step, word_s):
+        self.deficits, self.tail, self.ratio = step_kernel(step, word_s)
+        self.instant = not np.any(self.deficits) and self.tail == 0.0
+        self.changes = np.zeros(self.deficits.size)
+        self.slow = 0.0
+        self.settled = None
+
+    def take(self, other, scale=1.0):
+        """Continue from another response's history, its frequencies multiplied by scale"""
+        if other.settled is None:
+            return
+        if other.deficits.size != self.deficits.size:
+            raise ValueError("the two responses keep different histories")
+        self.changes = other.changes * scale
+        self.slow = other.slow * scale
+        self.settled = other.settled * scale
+
+    def advance(self, settled_hz):
+        """Mean frequency over the next word, with the codes' settled frequency settled_hz"""
+        if self.settled is None:
+            self.settled = settled_hz
+        change = settled_hz - self.settled
+        self.settled = settled_hz
+        if self.instant:
+            return settled_hz
+
+        # Age the changes by a word, the oldest into the slow state
+        oldest = self.changes[-1]
+        self.changes[1:] = self.changes[:-1]
+        self.changes[0] = change
+        self.slow = self.ratio * self.slow + self.tail * oldest
+        return settled_hz - float(self.deficits @ self.changes) - self.slow

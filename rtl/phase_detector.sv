@@ -8,7 +8,8 @@ module phase_detector (
   input  logic [15:0]       edge_word,
   output logic [4:0]        early_count,
   output logic [4:0]        late_count,
-  output logic signed [5:0] vote_sum
+  output logic              vote_up,
+  output logic              vote_down
 );
 
   logic        last_data;
@@ -35,19 +36,21 @@ module phase_detector (
   assign early_total = bit_count::ones(early);
   assign late_total  = bit_count::ones(late);
 
+  // Give the loop the word's vote on the same word clock that takes the word
+  assign vote_up   = late_total > early_total;
+  assign vote_down = early_total > late_total;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       last_data   <= 1'b0;
       last_edge   <= 1'b0;
       early_count <= '0;
       late_count  <= '0;
-      vote_sum    <= '0;
     end else begin
       last_data   <= data_word[15];
       last_edge   <= edge_word[15];
       early_count <= early_total;
       late_count  <= late_total;
-      vote_sum    <= {1'b0, late_total} - {1'b0, early_total};
     end
 
 endmodule

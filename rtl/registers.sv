@@ -42,6 +42,7 @@ module registers #(
   input  logic [3:0]               band,
   input  logic [7:0]               fine,
   input  logic [FRACTION_BITS-1:0] fraction,
+  input  logic [FRACTION_BITS-1:0] residue,
   input  logic [15:0]              prbs_errors,
   input  logic                     prbs_sync,
   input  logic                     fine_low,
@@ -89,8 +90,9 @@ module registers #(
   localparam logic [5:0] LATE_VOTES       = 6'h0F;
   localparam logic [5:0] FLAGS            = 6'h10;
   localparam logic [5:0] SIDED_WORDS      = 6'h11;
+  localparam logic [5:0] RESIDUE          = 6'h12;
 
-  localparam int SNAPSHOT_WIDTH = 5 + 5 + 6 + 4 + 8 + FRACTION_BITS + 16 + 1 + 1 + 1
+  localparam int SNAPSHOT_WIDTH = 5 + 5 + 6 + 4 + 8 + 2 * FRACTION_BITS + 16 + 1 + 1 + 1
                                 + 16 + 16 + 1 + 1 + 16 + 1 + 8 + 8 + 1 + 1 + 12;
 
   logic                      word_register;
@@ -114,6 +116,7 @@ module registers #(
   logic [3:0]               band_seen;
   logic [7:0]               fine_seen;
   logic [FRACTION_BITS-1:0] fraction_seen;
+  logic [FRACTION_BITS-1:0] residue_seen;
   logic [15:0]              prbs_errors_seen;
   logic                     prbs_sync_seen;
   logic                     fine_low_seen;
@@ -171,7 +174,7 @@ module registers #(
   assign words_load            = write_valid && write_word[21:16] == ADAPT_WORDS;
 
   // Copy the word clock domain fields to the reference domain
-  assign snapshot = {main_code, post_code, thr_code, band, fine, fraction, prbs_errors,
+  assign snapshot = {main_code, post_code, thr_code, band, fine, fraction, residue, prbs_errors,
                      prbs_sync, fine_low, fine_high, early_total, late_total,
                      window_balanced, window_end_seen, adapt_words, adapt_done,
                      post_accumulator, thr_accumulator, hold_word, window_steady,
@@ -189,7 +192,7 @@ module registers #(
     .target_valid (shadow_valid)
   );
 
-  assign {main_seen, post_seen, thr_seen, band_seen, fine_seen, fraction_seen,
+  assign {main_seen, post_seen, thr_seen, band_seen, fine_seen, fraction_seen, residue_seen,
           prbs_errors_seen, prbs_sync_seen, fine_low_seen, fine_high_seen, early_seen,
           late_seen, balanced_seen, end_seen, adapt_words_seen, adapt_done_seen,
           post_accumulator_seen, thr_accumulator_seen, hold_word_seen, steady_seen,
@@ -218,6 +221,7 @@ module registers #(
       EARLY_VOTES:      read_value = early_seen;
       LATE_VOTES:       read_value = late_seen;
       SIDED_WORDS:      read_value = {4'd0, sided_seen};
+      RESIDUE:          read_value = 16'(residue_seen);
       FLAGS:            read_value = {3'd0, steady_seen, hold_word_seen, hold_seen, misses,
                                       write_dropped, write_busy, adapt_done_seen,
                                       end_seen, balanced_seen, fine_high_seen,

@@ -5,6 +5,7 @@ module tautap_logic #(
   parameter int FRACTION_BITS     = 8,
   parameter int PULL_IN_BITS      = 4,
   parameter int GEAR_WORDS        = 256,
+  parameter int PROPORTIONAL      = 256,
   parameter int BAND_WINDOW       = 250,
   parameter int BAND_TARGET       = 250,
   parameter int FINE_WINDOW       = 2048,
@@ -65,9 +66,11 @@ module tautap_logic #(
 
   logic [4:0]        early_count;
   logic [4:0]        late_count;
-  logic signed [5:0] vote_sum;
+  logic              vote_up;
+  logic              vote_down;
 
   logic [FRACTION_BITS-1:0] fraction;
+  logic [FRACTION_BITS-1:0] residue;
   logic fine_low;
   logic fine_high;
 
@@ -160,20 +163,23 @@ module tautap_logic #(
     .edge_word   (edge_word),
     .early_count (early_count),
     .late_count  (late_count),
-    .vote_sum    (vote_sum)
+    .vote_up     (vote_up),
+    .vote_down   (vote_down)
   );
 
   cdr_loop #(
     .FRACTION_BITS (FRACTION_BITS),
     .PULL_IN_BITS  (PULL_IN_BITS),
-    .GEAR_WORDS    (GEAR_WORDS)
+    .GEAR_WORDS    (GEAR_WORDS),
+    .PROPORTIONAL  (PROPORTIONAL)
   ) cdr_loop (
     .clk            (clk125),
     .rst_n          (rst125_n),
     .enable         (loop_enable_word),
     .hold           (hold_word),
     .coarse         (pull_in_word),
-    .vote_sum       (vote_sum),
+    .vote_up        (vote_up),
+    .vote_down      (vote_down),
     .band_load      (band_load || code_valid),
     .band_value     (code_valid ? code_word[11:8] : word_value[3:0]),
     .fine_load      (fine_load || code_valid),
@@ -183,6 +189,7 @@ module tautap_logic #(
     .band           (band),
     .fine           (fine),
     .fraction       (fraction),
+    .residue        (residue),
     .fine_low       (fine_low),
     .fine_high      (fine_high)
   );
@@ -391,6 +398,7 @@ module tautap_logic #(
     .band                  (band),
     .fine                  (fine),
     .fraction              (fraction),
+    .residue               (residue),
     .prbs_errors           (prbs_errors),
     .prbs_sync             (prbs_sync),
     .fine_low              (fine_low),

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from model import link
+from model import link, ring
 from test_model_parameters import UI, linear_parameters, rect_pulse, triangle_pulse
 
 # Band 5 at fine 0 runs at exactly 500 MHz in the synthetic ring
@@ -172,3 +172,58 @@ def test_word_rejects_codes_out_of_range(codes):
 def test_link_rejects_bad_options(option):
     with pytest.raises(ValueError):
         link.Link(linear_parameters(), **option)
+
+
+# Ring's response to its codes
+
+WORD_S = 16 * UI
+
+
+def stepped(dead_s, lag_s):
+    params = linear_parameters()
+    params["ring"]["step"] = ring.lag_step(dead_s, lag_s)
+    return params
+
+
+def test_response_at_once_matches_the_settled_ring_exactly():
+    model = quiet(linear_parameters(triangle_pulse()), data_ppm=300.0, rj_ui_rms=0.02)
+    codes = np.random.default_rng(3).integers(0, 256, 200)
+    clock = model.time_s
+    for fine in codes:
+        word = model.word(24, 0, BAND, int(fine), THR)
+        settled = ring.frequency_hz(model.params.ring, BAND, int(fine))
+        assert word["ring_hz"] == settled and word["settled_hz"] == settled
+        assert word["time_s"] == clock
+        quarter = 0.25 / settled
+        clock = float(clock + 15 * quarter) + quarter
+
+
+def test_lag_of_two_words_sets_each_word_after_a_step():
+    model = quiet(stepped(0.0, 2 * WORD_S))
+    low, high = model.ring_hz(BAND, 0), model.ring_hz(BAND, 255)
+    words = run(model, 2) + run(model, 6, fine=255)
+    deficit = 2 * (1 - np.exp(-0.5)) * np.exp(-np.arange(6) / 2)
+    hz = np.array([w["ring_hz"] for w in words])
+    assert hz[:2] == pytest.approx([low, low], rel=1e-12)
+    assert hz[2:] == pytest.approx(high - (high - low) * deficit, rel=1e-9)
+    assert words[3]["settled_hz"] == pytest.approx(high, rel=1e-12)
+
+    # Each word's four periods run at its mean frequency
+    steps = np.diff([w["phase_ui"] + w["slips"] for w in words])
+    assert steps == pytest.approx(4 / hz[:-1] / UI - 16, rel=1e-6)
+
+
+def test_dead_time_of_one_word_delays_the_change_by_a_word():
+    model = quiet(stepped(WORD_S, 0.0))
+    low, high = model.ring_hz(BAND, 0), model.ring_hz(BAND, 255)
+    hz = [w["ring_hz"] for w in run(model, 1) + run(model, 3, fine=255)]
+    assert hz == pytest.approx([low, low, high, high], rel=1e-9)
+
+
+def test_link_takes_the_ring_history_of_another():
+    params = stepped(WORD_S, 2 * WORD_S)
+    first, second = quiet(params), quiet(params)
+    run(first, 1)
+    run(first, 1, fine=255)
+    second.take_ring(first)
+    assert second.word(24, 0, BAND, 255, THR)["ring_hz"] == first.word(24, 0, BAND, 255, THR)["ring_hz"]

@@ -28,11 +28,12 @@ def triangle_pulse(dt=1e-11):
 
 
 def ring_table(base=150e-6, supply_offset_ppm=0.0):
-    """Bands 3.4% apart, a 4% fine span, and 500 MHz exactly at 150 uA"""
+    """Bands 3.4% apart, a 4% fine span, 500 MHz exactly at 150 uA, and a step that lands at once"""
     low = [base * 1.034 ** (band - 5) for band in range(16)]
     return dict(tail_fine0_a=low, tail_fine255_a=[a * 1.04 for a in low],
                 freq_current_a=[100e-6, 150e-6, 200e-6], freq_hz=[[450e6, 500e6, 550e6]] * 16,
-                supply_offset_ppm=supply_offset_ppm, offset_band=5, offset_fine=0)
+                supply_offset_ppm=supply_offset_ppm, offset_band=5, offset_fine=0,
+                step=dict(time_s=[1e-15, 2e-15], fraction=[0.0, 1.0], slow_tau_s=1e-9))
 
 
 def linear_parameters(pulse=None):
@@ -146,6 +147,19 @@ BROKEN = [
     ("zero time step", _set(["main_step", "dt_s"], 0.0), "main_step.dt_s"),
     ("negative aperture width", _set(["sampler", "aperture_width_s"], -1e-12),
      "sampler.aperture_width_s"),
+    ("no step response", _delete(["ring", "step"]), "ring.step"),
+    ("step as a list", _set(["ring", "step"], [1e-9, 1.0]), "ring.step"),
+    ("step without times", _delete(["ring", "step", "time_s"]), "ring.step.time_s"),
+    ("step without its tail", _delete(["ring", "step", "slow_tau_s"]), "ring.step.slow_tau_s"),
+    ("step from time zero", _set(["ring", "step", "time_s"], [0.0, 2e-15]), "ring.step.time_s"),
+    ("step times falling", _set(["ring", "step", "time_s"], [2e-9, 1e-9]), "ring.step.time_s"),
+    ("step times in ns", _set(["ring", "step", "time_s"], [8.0, 16.0]), "ring.step"),
+    ("step fractions short", _set(["ring", "step", "fraction"], [1.0]), "ring.step.fraction"),
+    ("step fractions in percent", _set(["ring", "step", "fraction"], [0.0, 100.0]), "ring.step.fraction"),
+    ("step fraction NaN", _set_entry(["ring", "step", "fraction"], 1, NAN), "ring.step.fraction"),
+    ("step tail not positive", _set(["ring", "step", "slow_tau_s"], 0.0), "ring.step.slow_tau_s"),
+    ("step tail in ns", _set(["ring", "step", "slow_tau_s"], 70.0), "ring.step"),
+    ("step tail as text", _set(["ring", "step", "slow_tau_s"], "70e-9"), "ring.step.slow_tau_s"),
 ]
 
 

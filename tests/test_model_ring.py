@@ -170,3 +170,94 @@ def test_fine_step_follows_the_power_of_the_current():
     steps = ring.fine_steps_ppm(parameters.load(table).ring)
     assert steps == pytest.approx(1e6 * ((1 + 0.16 / 255) ** 0.25 - 1))
     assert steps[0] == pytest.approx(156.8, abs=0.1)
+
+
+# Step response
+
+WORD = 8e-9
+
+
+def step(time_s, fraction, slow_tau_s):
+    return parameters.Step(np.array(time_s, dtype=float), np.array(fraction, dtype=float), slow_tau_s)
+
+
+def lag(dead_s, lag_s):
+    entry = ring.lag_step(dead_s, lag_s)
+    return step(entry["time_s"], entry["fraction"], entry["slow_tau_s"])
+
+
+def test_step_fraction_interpolates_then_decays():
+    kicked = step([10e-9, 20e-9, 40e-9], [-0.1, 0.5, 0.9], 50e-9)
+    times = [-1e-9, 0.0, 5e-9, 15e-9, 40e-9, 90e-9]
+    expected = [0.0, 0.0, -0.05, 0.2, 0.9, 1 - 0.1 * np.exp(-1)]
+    assert ring.step_fraction(kicked, times) == pytest.approx(expected, abs=1e-12)
+
+
+def test_lag_of_two_words_gives_known_deficits():
+    deficits, tail, ratio = ring.step_kernel(lag(0.0, 2 * WORD), WORD)
+    expected = 2 * (1 - np.exp(-0.5)) * np.exp(-np.arange(4) / 2)
+    assert deficits == pytest.approx(expected[:1], rel=1e-6)
+    assert tail == pytest.approx(expected[1], rel=1e-6)
+    assert ratio == pytest.approx(np.exp(-0.5), rel=1e-12)
+
+
+def test_dead_time_holds_whole_words():
+    deficits, tail, _ = ring.step_kernel(lag(WORD, 0.0), WORD)
+    assert deficits == pytest.approx([1.0, 0.0], abs=1e-12)
+    assert tail == 0.0
+
+
+def test_slow_tail_continues_from_the_last_point():
+    response = ring.StepResponse(step([8e-9, 16e-9], [0.5, 0.8], 40e-9), WORD)
+    frequencies = [response.advance(100.0)] + [response.advance(110.0) for _ in range(30)]
+    slow = 0.2 * 5 * (1 - np.exp(-0.2)) * np.exp(-0.2 * np.arange(28))
+    deficits = np.concatenate([[0.75, 0.35], slow])
+    assert frequencies[0] == 100.0
+    assert frequencies[1:] == pytest.approx(110 - 10 * deficits[:30], rel=1e-12)
+
+
+def test_two_steps_superpose():
+    response = ring.StepResponse(lag(0.0, 2 * WORD), WORD)
+    settled = [500.0] + [510.0] * 3 + [490.0] * 9
+    frequencies = np.array([response.advance(f) for f in settled])
+    deficit = 2 * (1 - np.exp(-0.5)) * np.exp(-np.arange(12) / 2)
+    expected = np.array(settled, dtype=float)
+    expected[1:] -= 10 * deficit
+    expected[4:] += 20 * deficit[:9]
+    assert frequencies == pytest.approx(expected, rel=1e-7)
+
+
+def test_response_at_once_is_the_settled_frequency():
+    response = ring.StepResponse(lag(0.0, 0.0), WORD)
+    assert response.instant
+    for f in (500e6, 500.1e6, 499.7e6, 499.7e6, 503e6):
+        assert response.advance(f) == f
+
+
+def test_history_carries_over_scaled():
+    first = ring.StepResponse(lag(WORD, 2 * WORD), WORD)
+    second = ring.StepResponse(lag(WORD, 2 * WORD), WORD)
+    for f in (100.0, 110.0, 110.0):
+        first.advance(f)
+    second.take(first, scale=2.0)
+    assert second.advance(220.0) == pytest.approx(2 * first.advance(110.0), rel=1e-12)
+
+
+@pytest.mark.parametrize("word_s", [0.0, -8e-9, float("nan")])
+def test_kernel_rejects_a_bad_word(word_s):
+    with pytest.raises(ValueError):
+        ring.step_kernel(lag(0.0, WORD), word_s)
+
+
+@pytest.mark.parametrize("dead_s, lag_s", [(-1e-9, 0.0), (0.0, -1e-9), (float("nan"), 0.0)])
+def test_lag_step_rejects_bad_times(dead_s, lag_s):
+    with pytest.raises(ValueError):
+        ring.lag_step(dead_s, lag_s)
+
+
+def test_ring_without_a_step_has_no_response():
+    table = proportional()
+    bare = parameters.Ring(table.tail_fine0_a, table.tail_fine255_a, table.freq_current_a, table.freq_hz,
+                           0.0, 0, 0)
+    with pytest.raises(ValueError, match="ring.step"):
+        ring.StepResponse(bare, WORD)

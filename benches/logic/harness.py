@@ -12,6 +12,9 @@ import model.parameters
 
 REF_PERIOD_NS = 8
 WORD_CLOCK_LAG_S = 0.1e-9
+# The codes are read 0.1 ns after the word clock rises, as the DAC sees them, because a code that
+# the logic sets on that edge moves the ring from the start of the word
+CODE_READ_S = 0.2e-9
 STATES = {0: "reset", 1: "acquire", 2: "lock", 3: "adapt", 4: "mission", 5: "fail", 6: "hold"}
 RESET_CODES = dict(main=24, post=13, band=8, fine=128, thr=16)
 CODE_PORTS = dict(main="main_code", post="post_code", band="band", fine="fine", thr="thr")
@@ -52,6 +55,7 @@ class Harness:
         self.scale = 1.0
         self.link = model.link.Link(scaled_parameters(params, 1.0), **self.link_options)
         self.pending_link = None
+        self.pending_scale = None
         self.stride = stride
         self.trace = []
         self.words = 0
@@ -120,8 +124,17 @@ class Harness:
         clk250 = self.dut.clk250
         clk125 = self.dut.clk125
         while self.running:
-            # Read the codes and advance the link one word
+            # Start the word on the recovered clocks
+            start = self.time_s
+            clk250.value = 1
+            await until(start + WORD_CLOCK_LAG_S)
+            clk125.value = 1
+            await until(start + CODE_READ_S)
+
+            # Read the codes that the word clock has just set and advance the link one word
             if self.pending_link is not None:
+                if self.pending_scale is not None:
+                    self.pending_link.take_ring(self.link, self.pending_scale)
                 self.link, self.pending_link = self.pending_link, None
                 self.slip_base = self.slips
             self.codes = self._read_codes()
@@ -147,11 +160,7 @@ class Harness:
             for watcher in list(self.watchers):
                 watcher(self)
 
-            # Drive the four ring periods of the word
-            start = self.time_s
-            clk250.value = 1
-            await until(start + WORD_CLOCK_LAG_S)
-            clk125.value = 1
+            # Drive the rest of the word's four ring periods
             await until(start + period)
             clk250.value = 0
             if held is not None:
@@ -175,10 +184,16 @@ class Harness:
 
     # Model changes
 
-    def retune(self, scale=None, phase_ui=None, **options):
-        """Swap in a link at the present phase, or at phase_ui, from the next word"""
+    def retune(self, scale=None, phase_ui=None, carry_ring=True, **options):
+        """Swap in a link at the present phase, or at phase_ui, from the next word
+
+        The new link carries on the ring's response to its earlier code
+        changes unless carry_ring is false, when the ring starts settled.
+        """
+        previous = self.scale
         if scale is not None:
             self.scale = scale
+        self.pending_scale = self.scale / previous if carry_ring else None
         self.link_options.update(options)
         self.link_options["start_phase_ui"] = self.phase_ui if phase_ui is None else phase_ui
         self.pending_link = model.link.Link(scaled_parameters(self.table, self.scale),

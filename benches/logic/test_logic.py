@@ -6,7 +6,7 @@ import time
 
 import cocotb
 import numpy as np
-from cocotb.triggers import Timer
+from cocotb.triggers import RisingEdge, Timer
 
 import harness as bench
 from model import adapt, parameters, ring
@@ -21,6 +21,9 @@ LIMIT_S = 600e-6
 BAND_WINDOW_S = 2e-6
 
 CHANNELS_DB = (8.0, 11.0, 17.0, 20.0, 23.0)
+
+# Words from the word whose samples vote to the first word that runs at the fine code they set
+LATENCY_LIMIT_WORDS = 3
 
 
 def table():
@@ -359,6 +362,30 @@ async def lock_adapt_mission(dut):
         case.finish()
 
 
+# A ring that follows its code through a lag
+
+@cocotb.test()
+async def ring_lag_two_words(dut):
+    case = Case(dut, "ring_lag_two_words")
+    try:
+        params = table()
+        word_s = 16 * params["ui_s"]
+        params["ring"]["step"] = ring.lag_step(0.0, 2 * word_s)
+        case.say(f"ring follows its codes through a first-order lag of {2 * word_s * 1e9:.0f} ns")
+        link, marks, _, _ = await train_case(case, 300.0, params=params)
+        if 2 in marks and 3 in marks:
+            case.figures["lock_us"] = round((marks[3] - marks[2]) * 1e6, 2)
+        if link.state == 4:
+            errors, slips = link.bit_errors, link.slips
+            await link.run_for(2 * WINDOW_WORDS * 4 / link.ring_hz)
+            case.figures.update(mission_bit_errors=link.bit_errors - errors, mission_slips=link.slips - slips)
+            case.check(link.state == 4 and link.bit_errors == errors and link.slips == slips,
+                       f"{2 * WINDOW_WORDS} words in mission with {link.bit_errors - errors} bit errors and "
+                       f"{link.slips - slips} slips (state {link.state})")
+    finally:
+        case.finish()
+
+
 # Channels other than the specification's
 
 async def channel_case(dut, name, loss_db):
@@ -581,6 +608,95 @@ async def lost_lock(dut):
             case.check(back and link.state == 4,
                        f"mission again at band {link.codes['band']} fine {link.codes['fine']} "
                        f"with the ramp still on (state {link.state})")
+    finally:
+        case.finish()
+
+
+# Loop latency
+
+# Bits of a word whose pairs 1 to 14 change, and whose last bit leaves the next word's first pair still
+PLANTED_DATA = np.array([n % 2 for n in range(15)] + [0], dtype=np.uint8)
+
+
+class PlantedVotes:
+    """A link whose words carry no transition, except planted words that all vote one way"""
+
+    def __init__(self, link):
+        self.link = link
+        self.planted = {}
+        self.words = 0
+
+    def __getattr__(self, name):
+        return getattr(self.link, name)
+
+    def word(self, *codes):
+        word = dict(self.link.word(*codes))
+        vote = self.planted.get(self.words)
+        self.words += 1
+        data = np.zeros(16, dtype=np.uint8) if vote is None else PLANTED_DATA.copy()
+        edge = np.zeros(16, dtype=np.uint8)
+        if vote == "late":
+            edge[:15] = data[1:]
+        elif vote == "early":
+            edge[:15] = data[:15]
+        word.update(data=data, edge=edge, sent=data.copy())
+        return word
+
+
+async def write_register(dut, address, value):
+    await RisingEdge(dut.ref_clk)
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = value
+    dut.reg_write.value = 1
+    await RisingEdge(dut.ref_clk)
+    dut.reg_write.value = 0
+
+
+@cocotb.test()
+async def loop_latency(dut):
+    """Words from a word's votes to the first word that runs at the code they set"""
+    case = Case(dut, "loop_latency")
+    try:
+        link = await start(case, data_ppm=0.0)
+        probe = PlantedVotes(link.link)
+        link.link = probe
+        await link.run_for(1e-6)
+        await write_register(dut, 0x00, 2)
+        await link.run_for(2e-6)
+        case.check(link.state == 2, f"lock written to STATE (state {link.state})")
+
+        # Plant a word of late votes, then one of early votes, each after a write to FINE that
+        # clears the integrator's fraction and the residue, and follow the fine code word by word
+        fines = {}
+
+        def follow(harness):
+            fines[probe.words - 1] = harness.codes["fine"]
+
+        link.watchers.append(follow)
+        planted = {}
+        for vote in ("late", "early"):
+            await write_register(dut, 0x06, 128)
+            await link.run_for(20 * 4 / link.ring_hz)
+            planted[vote] = probe.words + 2
+            probe.planted[planted[vote]] = vote
+            await link.run_for(20 * 4 / link.ring_hz)
+        link.watchers.remove(follow)
+
+        latencies = {}
+        for vote, sign in (("late", +1), ("early", -1)):
+            word = planted[vote]
+            before = fines[word]
+            moved = [n for n in sorted(fines) if n > word and fines[n] != before]
+            if case.check(bool(moved) and np.sign(fines[moved[0]] - before) == sign,
+                          f"a word of {vote} votes moved the fine code from {before} "
+                          f"({'none' if not moved else fines[moved[0]]})"):
+                latencies[vote] = moved[0] - word
+                case.say(f"{vote} votes of word {word} reach the fine code that runs word {moved[0]}")
+        if len(latencies) == 2:
+            case.figures["loop_latency_words"] = max(latencies.values())
+            case.check(latencies["late"] == latencies["early"] <= LATENCY_LIMIT_WORDS,
+                       f"loop latency {latencies['late']} words up and {latencies['early']} down, at most "
+                       f"{LATENCY_LIMIT_WORDS}")
     finally:
         case.finish()
 

@@ -18,6 +18,7 @@ LOGIC = BENCHES / "logic"
 RTL = ROOT / "rtl"
 TOP = "tautap_logic"
 WANDER_WORDS = 2600
+WANDER_SEEDS = (1, 2, 3, 4)
 JTOL_AMPLITUDES_UIPP = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.7, 1.0)
 JTOL_WORDS = 2000
 JTOL_HZ = 1e6
@@ -228,7 +229,7 @@ def restore(dut, records):
 async def _jitter_trial(case, link, trained, amplitude):
     """One amplitude from the trained state in mission, with no reacquisition"""
     restore(case.dut, trained["flip_flops"])
-    link.retune(phase_ui=trained["phase_ui"], sj_ui_pp=amplitude, sj_hz=JTOL_HZ)
+    link.retune(phase_ui=trained["phase_ui"], carry_ring=False, sj_ui_pp=amplitude, sj_hz=JTOL_HZ)
     await link.run_for(4 / link.ring_hz)
     errors = link.bit_errors
     slips = link.slips
@@ -280,7 +281,8 @@ async def _mission_tail(case, link):
 async def train_data_p300(dut):
     data_ppm = float(os.environ.get("TAUTAP_DATA_PPM", "300"))
     seed = int(os.environ.get("TAUTAP_SEED", "1"))
-    await _trained_case(dut, "train_data_p300", abs(data_ppm), seed, _mission_tail)
+    tail = _wander if os.environ.get("TAUTAP_TAIL") == "wander" else _mission_tail
+    await _trained_case(dut, "train_data_p300", abs(data_ppm), seed, tail)
 
 
 @cocotb.test()
@@ -361,8 +363,24 @@ def rescaled_channel(table, loss_db):
 
 # Entry for the blocks bench
 
-def train(params, folder, data_ppm=300.0, seed=1, rtl_parameters=None):
-    """Train the RTL on the model of params and return the figures and trained codes"""
+def worst_seed(wanders):
+    """Seed of the largest wander in a {seed: UIpp} map, the lowest seed on a tie"""
+    if not wanders:
+        raise TrainingError("no seed gave a wander")
+    for seed, value in wanders.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value) \
+                or value < 0:
+            raise TrainingError(f"seed {seed} gave the wander {value!r}")
+    return max(sorted(wanders), key=lambda seed: wanders[seed])
+
+
+def train(params, folder, data_ppm=300.0, seed=1, rtl_parameters=None, wander_seeds=WANDER_SEEDS):
+    """Train the RTL on the model of params and return the figures and trained codes
+
+    The trained state, reset to mission and the jitter tolerance come from
+    the training with seed. Each of wander_seeds then trains again from reset
+    with the data +data_ppm off, and the wander is the worst of them.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if isinstance(params, (str, Path)):
@@ -374,15 +392,24 @@ def train(params, folder, data_ppm=300.0, seed=1, rtl_parameters=None):
         path.write_text(json.dumps(params))
     started = time.process_time()
 
+    # Refuse parameters that the model cannot take before any simulation
+    from model import parameters as loaded
+
+    try:
+        loaded.load(path)
+    except (ValueError, OSError) as err:
+        raise TrainingError(f"the model refuses the parameters in {path}: {err}") from None
+
     runner = build(folder / "build", rtl_parameters)
     os.environ["TAUTAP_DATA_PPM"] = str(float(data_ppm))
     os.environ["TAUTAP_SEED"] = str(int(seed))
     os.environ["TAUTAP_TRAINED"] = str(folder / "trained.json")
+    os.environ.pop("TAUTAP_TAIL", None)
     (folder / "trained.json").unlink(missing_ok=True)
-    print(f"logic: training from reset with the data {data_ppm:+.0f} and {-data_ppm:+.0f} ppm",
+    print(f"logic: training from reset with the data {data_ppm:+.0f} and {-data_ppm:+.0f} ppm, seed {seed}",
           flush=True)
     result = run_cases(runner, folder / "run", "support.training", path, prefix="logic: ")
-    cpu = result["cpu_s"] + time.process_time() - started
+    cpu = result["cpu_s"]
     if result["crashed"]:
         raise TrainingError(f"training: {result['crashed']}, see {result['log']}")
 
@@ -396,14 +423,44 @@ def train(params, folder, data_ppm=300.0, seed=1, rtl_parameters=None):
     plus = records["train_data_p300"]["figures"]
     minus = records["train_data_m300"]["figures"]
     trained = json.loads((folder / "trained.json").read_text())
+
+    # Train again from reset with each further seed, for its wander alone
+    wanders = {int(seed): plus["wander_uipp"]}
+    os.environ["TAUTAP_TAIL"] = "wander"
+    try:
+        for other in wander_seeds:
+            if int(other) in wanders:
+                continue
+            os.environ["TAUTAP_SEED"] = str(int(other))
+            print(f"logic: training from reset with the data {data_ppm:+.0f} ppm, seed {other}, for its wander",
+                  flush=True)
+            again = run_cases(runner, folder / f"run_seed{other}", "support.training", path,
+                              testcase="train_data_p300", prefix=f"logic: seed {other}: ")
+            cpu += again["cpu_s"]
+            if again["crashed"]:
+                raise TrainingError(f"training with seed {other}: {again['crashed']}, see {again['log']}")
+            record = again["records"].get("train_data_p300")
+            if record is None:
+                raise TrainingError(f"training with seed {other} left no record")
+            if not again["verdicts"].get("train_data_p300", False):
+                raise TrainingFailed(f"training with seed {other} failed: {record['failures']}")
+            wanders[int(other)] = record["figures"]["wander_uipp"]
+    finally:
+        os.environ.pop("TAUTAP_TAIL", None)
+        os.environ["TAUTAP_SEED"] = str(int(seed))
+    worst = worst_seed(wanders)
+
+    cpu += time.process_time() - started
     figures = dict(reset_to_mission_us=max(plus["reset_to_mission_us"], minus["reset_to_mission_us"]),
                    reset_to_mission_plus_us=plus["reset_to_mission_us"],
                    reset_to_mission_minus_us=minus["reset_to_mission_us"],
-                   wander_uipp=plus["wander_uipp"], jtol_1mhz_uipp=plus["jtol_1mhz_uipp"],
+                   wander_uipp=wanders[worst], wander_seed=worst,
+                   wander_seeds={k: wanders[k] for k in sorted(wanders)},
+                   jtol_1mhz_uipp=plus["jtol_1mhz_uipp"],
                    codes=trained["codes"], fine_distance=trained["fine_distance"],
                    trained=str(folder / "trained.json"), cpu_seconds=round(cpu, 1))
+    each = ", ".join(f"seed {k} {v:.4f}" for k, v in figures["wander_seeds"].items())
     print(f"logic: reset to mission {figures['reset_to_mission_us']:.1f} us (model), wander "
-          f"{figures['wander_uipp']:.4f} UIpp (model), jitter tolerance at 1 MHz "
-          f"{figures['jtol_1mhz_uipp']:.2f} UIpp (model ESTIMATE), {cpu:.1f} CPU seconds",
-          flush=True)
+          f"{figures['wander_uipp']:.4f} UIpp at worst, seed {worst} ({each}; model), jitter tolerance at "
+          f"1 MHz {figures['jtol_1mhz_uipp']:.2f} UIpp (model ESTIMATE), {cpu:.1f} CPU seconds", flush=True)
     return figures
