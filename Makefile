@@ -44,6 +44,7 @@ plots: venv
 	$(PYTHON) benches/plot_lane.py
 	$(PYTHON) benches/plot_training.py
 	$(PYTHON) benches/plot_margin.py
+	$(PYTHON) benches/plot_step.py
 
 include rtl/rtl.mk
 include benches/cases.mk

@@ -72,7 +72,10 @@ def blocks(folder, full=True):
     from support import training
 
     try:
-        trained = training.train(parameters, folder / "training", data_ppm=params.TRAINING_DATA_PPM)
+        # The lane needs only the trained state, so it skips the further seeds' wander
+        seeds = training.WANDER_SEEDS if full else training.WANDER_SEEDS[:1]
+        trained = training.train(parameters, folder / "training", data_ppm=params.TRAINING_DATA_PPM,
+                                 wander_seeds=seeds)
     except training.TrainingFailed as failed:
         # The block figures stand; the rows that need a trained logic get no figure, and so fail
         log(f"blocks: {failed}")
@@ -81,9 +84,11 @@ def blocks(folder, full=True):
         return results, parameters, None
     results["training_failed"] = 0
     for name in ("reset_to_mission_us", "reset_to_mission_plus_us", "reset_to_mission_minus_us",
-                 "wander_uipp", "wander_seed", "jtol_1mhz_uipp", "fine_distance"):
+                 "jtol_1mhz_uipp", "fine_distance"):
         results[name] = trained[name]
-    results.update({f"wander_seed{seed}_uipp": value for seed, value in trained["wander_seeds"].items()})
+    if full:
+        results.update(wander_uipp=trained["wander_uipp"], wander_seed=trained["wander_seed"])
+        results.update({f"wander_seed{seed}_uipp": value for seed, value in trained["wander_seeds"].items()})
     results.update({f"trained_{k}": v for k, v in trained["codes"].items()})
 
     # Trained post code against the model's largest margin

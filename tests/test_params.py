@@ -204,6 +204,22 @@ def test_bank_unit_from_two_bands_at_one_current():
         params.bank_unit(0, float("nan"), 15, 500e6)
 
 
+def test_band_table_with_a_band_dependent_tail_at_fine_0():
+    print("band table: band 15's tail 0.3% above band 0's at fine 0 still gives the bank unit, within 0.1%")
+    table = tail_table()
+    table[ring.BANDS - 1] *= 1.003
+    low = table[0][0]
+
+    def freq(band, fine):
+        current = params.tail_at(table, band, fine)
+        return 600e6 * (current / low) ** 0.27 / (1 + 0.036 * ring.bank_units(band))
+
+    codes = [(0, 0), (15, 0), (0, 255), (15, params.matched_fine(0, 255, 15)), (15, 255), (15, 60)]
+    current, rows, units = params.band_table({code: freq(*code) for code in codes}, table)
+    assert units == pytest.approx([0.036, 0.036], rel=1e-3)
+    assert np.all(np.diff(current) > 0)
+
+
 def test_band_table_recovers_a_banked_ring():
     print("band table: rows of a ring whose bank unit moves with current")
     table = tail_table()

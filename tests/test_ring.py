@@ -99,8 +99,9 @@ def test_frequency_needs_enough_cycles():
         ring.frequency_from_wave(time, np.zeros_like(time) + 1.0, settle=0, cycles=2)
 
 
-def settling_wave(final, first, ratio, stop=24e-9, step=1e-12):
-    """A sine whose k-th period after 7 ns is 1/final + (1/first - 1/final) * ratio ** k"""
+def settling_wave(final, first, ratio, stop=None, step=1e-12):
+    """A sine whose k-th period after FIT_START is 1/final + (1/first - 1/final) * ratio ** k"""
+    stop = ring.FIT_START + 17e-9 if stop is None else stop
     time = np.arange(0, stop, step)
     edges = [0.0]
     while edges[-1] < stop:
@@ -129,6 +130,17 @@ def test_fitted_frequency_reads_the_settled_ring():
     # The last period alone is still 40 ppm slow: the fit does the work, and reads it neither twice nor not at all
     last = np.diff(ring.crossings(time, wave)[ring.crossings(time, wave) >= ring.FIT_START][:6])[-1]
     assert abs(1 / last / 500e6 - 1) > 20e-6
+
+
+def test_fitted_frequency_takes_the_mean_of_settled_periods():
+    print("fitted frequency: periods already within 4 ppm read their mean; 10 ppm apart they are fitted, not averaged")
+    time, wave = settling_wave(500e6, 500e6 * (1 - 1e-6), 0.9)
+    assert ring.fitted_frequency(time, wave) == pytest.approx(500e6, rel=1.5e-6)
+    time, wave = settling_wave(500e6, 500e6 * (1 - 30e-6), 0.9)
+    edges = ring.crossings(time, wave)
+    periods = np.diff(edges[edges >= ring.FIT_START][:ring.FIT_PERIODS + 1])
+    assert np.ptp(periods) > ring.FLAT_SPREAD * np.mean(periods)
+    assert ring.fitted_frequency(time, wave) != pytest.approx(1 / np.mean(periods), rel=1e-7)
 
 
 def test_fitted_frequency_refuses_a_slow_approach():

@@ -190,8 +190,9 @@ def band_table(measured, tails):
     Runs at bands 0 and 15 at fine 0, and again at band 0's fine 255 with
     band 15 at the fine code of about the same current, give the bank's unit
     at both ends of band 0's tail current, taken as linear in log current
-    through them. Band 15's run is brought to band 0's current along the power of the
-    current through band 15's fine ends. The runs in bands 0 and 15 then give
+    through them. Band 15's runs are brought to band 0's currents along the power of the
+    current through band 15's fine ends, as the fine DAC's twins move the tail at fine 0
+    with the band by a few tenths of a percent. The runs in bands 0 and 15 then give
     the ring's frequency with no bank, F(I) = f (1 + unit u(band)), and a
     band's row is F(I) / (1 + unit u(band)) times the band's own factor: the
     mean ratio of its runs to that row, interpolated in bank units for a band
@@ -206,11 +207,12 @@ def band_table(measured, tails):
             raise ValueError(f"the band table needs a run at band {band} fine {fine}")
     power = (np.log(measured[(top, last)] / measured[(top, 0)])
              / np.log(tail_at(tails, top, last) / tail_at(tails, top, 0)))
-    high = tail_at(tails, 0, last)
+    low, high = tail_at(tails, 0, 0), tail_at(tails, 0, last)
+    brought_low = measured[(top, 0)] * (low / tail_at(tails, top, 0)) ** power
     brought = measured[(top, matched)] * (high / tail_at(tails, top, matched)) ** power
-    units = np.array([bank_unit(0, measured[(0, 0)], top, measured[(top, 0)]),
+    units = np.array([bank_unit(0, measured[(0, 0)], top, brought_low),
                       bank_unit(0, measured[(0, last)], top, brought)])
-    ends = np.log([tail_at(tails, 0, 0), high])
+    ends = np.log([low, high])
 
     def unit_at(current):
         return float(units[0] + (units[1] - units[0]) * (np.log(current) - ends[0]) / (ends[1] - ends[0]))
@@ -282,6 +284,9 @@ def fine_step(folder, band, fine, table, corner):
         return float(model_ring.ideal_hz(table, b, model_ring.tail_current(table, b, f)))
 
     steps = ring.step_responses(folder, band, ring.step_plan(fine), table_hz)
+    (Path(folder) / "steps.json").write_text(json.dumps(
+        {name: {"time_s": list(map(float, step["time_s"])), "fraction": list(map(float, step["fraction"]))}
+         for name, step in steps.items()}) + "\n")
     each = {name: ring.step_figures(step["time_s"], step["fraction"]) for name, step in steps.items()}
     worst = ring.worst_step(each)
     for name, figures in each.items():

@@ -31,6 +31,8 @@ FIT_RATIOS = np.linspace(0.01, 0.95, 941)
 # A fit outside these is not trusted, and the long run decides
 FIT_RATIO_MAX = 0.6
 FIT_REACH_MAX = 300e-6
+# Periods within this of each other have settled: their mean is the reading
+FLAT_SPREAD = 4e-6
 
 # Frequency against tail current near 500 MHz at tt, the first guess of the search
 ALPHA = 0.28
@@ -203,6 +205,10 @@ def fitted_frequency(time, wave, start=FIT_START, count=FIT_PERIODS):
     if edges.size < count + 1:
         raise FewEdges(f"only {edges.size} rising crossings after {start * 1e9:g} ns, {count + 1} needed")
     periods = np.diff(edges[:count + 1])
+
+    # Take the mean of periods that have settled already, whose spread a geometric fit cannot resolve
+    if np.ptp(periods) <= FLAT_SPREAD * np.mean(periods):
+        return float(1 / np.mean(periods))
     period, ratio = settled_period(periods)
     if not 0 < ratio <= FIT_RATIO_MAX or abs(period / periods[-1] - 1) > FIT_REACH_MAX:
         return None
@@ -927,7 +933,7 @@ def step_responses(folder, band, plan, table_hz, before=STEP_BEFORE, count=STEP_
     for run, (fines, times, stop, names) in plan.items():
         plot = spice.read_raw(Path(folder) / run / "ring.raw")
         edges = phase_edges(spice.wave(plot, "time"), [spice.wave(plot, name) for name in STEP_PHASES],
-                            start=min(times[0] / 2, FIT_START))
+                            start=max(0.0, times[0] - 4 * before * LONGEST_PERIOD))
         for i, (name, at) in enumerate(zip(names, times)):
             end = times[i + 1] if i + 1 < len(times) else stop
             before_hz, after, freqs = step_frequency(edges, at, end, before, count)
