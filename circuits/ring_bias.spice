@@ -368,8 +368,8 @@ cw_sq sq vss 2f $ wire
 cw_iload iload vss 5f $ wire
 
 * vddr gate generator
-xgs grep ffs vss sky130_fd_pr__res_high_po w=1.41 l=96 m=7 mult=7 $ feed-forward resistor, a ring segment: 3.2 kOhm
-xgx ffs fl vss sky130_fd_pr__res_high_po w=1.41 l=92 m=7 mult=7 $ 3.0 kOhm in the level device's path alone: at sc's large loop current the ring's load keeps within 1% of the cells'
+xgs grep ffs vss sky130_fd_pr__res_high_po w=1.41 l=120 m=7 mult=7 $ feed-forward resistor, a ring segment: 3.2 kOhm
+xgx ffs fl vss sky130_fd_pr__res_high_po w=1.41 l=70 m=7 mult=7 $ 3.0 kOhm in the level device's path alone: at sc's large loop current the ring's load keeps within 1% of the cells'
 xgd vd vbp fl fl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level device, one unit a ring segment, own well on its source: the loop through xgf sets its gate where it carries the loop's copy
 xgf vdd vd vbp vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 $ follower
 xgfs vbp g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink

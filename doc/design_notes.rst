@@ -433,6 +433,107 @@ Kit devices in parallel
    15-segment resistors read a ratio σ of 1.26% with ``m=15`` alone and 0.30% with ``mult=15``.
    Every multiplied device in the new netlists carries ``m=N mult=N``.
 
+The fine code as the CDR's actuator
+-----------------------------------
+
+The figures in this section come from development runs on the schematics (ring step decks of the
+blocks bench's ring run, 70 ns with a step at 30 ns against a run with the codes held, and operating
+points of the ring bias over fine 0, 128 and 255 at the band of each corner's 500 MHz codes), unless
+a note names a bench run.
+
+Fine step through the gain loop
+   The fine DAC switched each unit at its source, so a code edge moved the gate charge of the
+   switched units on g1 and vcf, and the ring's loads followed the tail only through ffe_bias's
+   gain loop (about 180 ns to half of a one-LSB step, after a wrong-way kick of 8 to 16%). Each
+   unit now conducts at every code and is steered between the sum diode and a dump, a copy of the
+   sum diode with its own base current, which sits within 6 mV of gp0 over the fine range at tt.
+   Twins of the fine units on g1 sink the same code's current through a resistor at each gate
+   generator, so both trim gates step with the tail at once, and the gain loop's current moves 3
+   to 11% as far over the fine range as it used to (2.3 to 2.6 µA at tt where it moved 3.6 to
+   7.7 µA).
+
+Feed-forward at grep
+   The first twins sank their current from each generator's grep. The ring's grep is also the gate
+   of the tail copy's cascode (xmr), which holds the copy's drain at the ring's tail node: grep fell
+   70 mV over the fine range at tt, and the tail at fine 255 rose 1%. The twins now sink from the
+   level device's source through a resistor (ffs, xgs) when their bit is set and from grep when it
+   is not, so grep carries one current at every code and only the level device's source steps.
+
+Trim gate on a diode at a microampere
+   With the feed-forward in, the ring's trim gate still followed with a time constant of about
+   10 ns at tt, where the level diode carries about 1 µA into some 250 fF, and for the first few
+   nanoseconds the frequency moved with the tail alone. The level device's gate is now driven by a
+   source follower from its drain, a loop that puts the gate where the device carries the loop's
+   copy, and the trim gate follows ffs within 2 to 3 ns. With the follower at about 1.2 µA/µm the
+   level device kept only 0.05 to 0.07 V across it at ss, out of saturation, and the ring's trim
+   gate sat 6 to 12 mV off the cells'; at about 0.07 µA/µm (64 µm at 4.6 µA) it keeps 0.2 to 0.4 V.
+   A follower at 256 µm and 18 µA put so much gate on the drain node that the trim gate lagged the
+   tail again (the frequency dipped to −0.7 of the step at 5 ns at tt).
+
+Cells' copy a volt above its diode
+   Behind the follower the vdda generator's copy of the loop current (xgis) sat about 0.8 V above
+   its diode and carried a few percent more than it, so the cells' level device ran denser than
+   the ring's and the ring's trim gate sat 5 mV high at tt and 17 mV at ss. Both generators' copies
+   are now cascoded on their diodes' own gates.
+
+Ring's load at sc
+   The ring's old copy of the loop current ran about 4.5% dense at sc, where its wide cascode sat
+   near triode at vbp = 0.12 V, and that had put the ring's load about 2% above the cells' there.
+   With both copies exact the load ratio read −3.1% at sc. A 2.3 kΩ resistor in the ring's
+   level-device path alone (xgx) lowers its trim gate by the loop's copy, which is large only at the
+   slow cold corner, and the load ratio reads −0.24 to +0.77% at the four corners (the load figure
+   of the blocks bench run on its own).
+
+Ring span at the slow corners
+   With the ring's feed-forward at the cells' density, the ring's fine range came out 4% short of
+   its old range at ss and 11% short at sc, because the old copy had gone further into triode as
+   the loop current rose over the codes; the fine span over the band step fell to 0.65% at ss
+   (row at least 1%). The ring's feed-forward resistor (xgs) is now 20% longer than the cells'
+   density gives, so its range is 4 to 8% wider than before at tt, ss and ff and 4% short at sc.
+
+Switch charge on the steered nodes
+   One steering switch for each unit (``m`` equal to the bit's weight) coupled several millivolts
+   into ffs at a carry. Each bit now has one switch on each side and a dummy on each steered node
+   driven by the complement. The dummy on ffs is off at that node's level, so its two overlaps
+   cancel the saturated switch's drain overlap at every corner; the switch into gp0 is in triode,
+   and the share of its channel charge that reaches gp0 changes with the corner, so its half-size
+   dummy cancels the charge at the one-LSB steps but not at every carry. At 127 to 128 gp0 still
+   moves 0.2 mV the wrong way at tt, twice the step's own change, and the ring's frequency follows
+   it (open, rows ``fine_step_settle`` and ``fine_step_wrong_way``).
+
+Slow edges on the steering switches
+   Weak inverters gave the switches 2 ns edges, so that a triode switch's charge divides evenly. The
+   two gates then crossed near mid-rail with both switches off, the twins' drains collapsed, and
+   ffs moved 55 mV at the carry 63 to 64 at ss. The switches take the code's own edges again.
+
+Cascodes above the switches
+   With each unit's switch pair below a cascode on each side, the switches' charge stays off gp0,
+   but the idle side's cascode source floats up, and at 127 to 128 the MSB's 128 units spent about
+   4 ns recharging it: gp0 moved 4.6 mV and the ring 3000 ppm the wrong way at tt. The cascode stays
+   below the switches.
+
+Twins' ratio at a carry
+   The twins' drains sat at their steering switch's source, which moves with each bit's current, so
+   a 7-bit carry (63 to 64 at ss) put about an LSB's error into the feed-forward and left a slow
+   remainder on the gain loop. The twins now have the fine units' cascode on vcf.
+
+Tail ahead of the trims
+   Once the trims followed within a few nanoseconds, the tail still led them after a step and the
+   frequency dipped at 5 ns (to 0.14 of the step at tt). A 1.6 pF MIM from the sum diode to vdd slows
+   the tail to the trims' pace, and the one-LSB steps rise without a dip at tt and sc.
+
+Band table at a band-dependent tail
+   The twins' current through grep follows the band's fine LSB, and grep is the tail copy's
+   cascode gate, so the tail at fine 0 now rises 0.29% from band 0 to band 15 (ss). The band table
+   took the bank unit at fine 0 from bands 0 and 15 as at one current, and its points of the ring
+   with no bank crossed (frequency not rising with current). Band 15's fine-0 run is now brought to
+   band 0's current along the band's own power, as its fine-255 run already was.
+
+Ring runs after the start
+   The new bias rings for about 20 ns after the ring starts, so a frequency run reads five periods
+   from 28 ns and the long run six from 40 ns, and a run whose periods already agree within 4 ppm
+   reads their mean rather than a geometric fit.
+
 Front end and FFE core
 ----------------------
 

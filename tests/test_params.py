@@ -431,6 +431,16 @@ def valid_parameters():
     }
 
 
+def test_check_parameters_takes_an_idle_tap_as_zero():
+    print("check parameters: a post weight of 2e-9 at code 0 is an idle tap's leakage and passes; 1e-3 fails")
+    found = valid_parameters()
+    found["post_weight"][0] = 2e-9
+    params.check_parameters(found)
+    found["post_weight"][0] = 1e-3
+    with pytest.raises(ValueError):
+        params.check_parameters(found)
+
+
 def test_check_parameters_accepts_a_whole_set():
     print("check parameters: a whole set passes")
     params.check_parameters(valid_parameters())

@@ -30,6 +30,8 @@ TAPS = 32
 SWEEP = 0.6
 SWEEP_STEP = 0.02
 WEIGHT_POINT = 0.02
+# An idle tap's weight is zero to within its leakage (1.7e-9 at code 0, ss)
+WEIGHT_ZERO = 1e-6
 
 # Step at x0 of 100 mV, over which both taps keep their slope within 3%, edge short against a cell's 83 ps
 STEP = 0.1
@@ -358,7 +360,7 @@ def check_parameters(params):
         table("main_tap", True)
         table("post_tap", False)
         sized("main_weight", params["main_weight"], TAPS)
-        if np.any(sized("post_weight", params["post_weight"], TAPS) > 0):
+        if np.any(sized("post_weight", params["post_weight"], TAPS) > WEIGHT_ZERO):
             raise ValueError("post_weight holds a positive weight")
         held = params["sampler"]
         sized("sampler.offset_v", held["offset_v"], 8)
