@@ -411,9 +411,8 @@ Review of the load-law lane
 
 The load-law lane was read from a whole sign-off run on a clean clone with nothing else on the
 machine, its figures and waveforms at the four corners, its netlists and the design notes. The
-findings on the ring table (V1), x0's common mode (V2) and the wander (V3) are not in this table
-yet, because nothing that answers them has been built. Their figures stand in ``signoff/pending``
-(``budget-ring-error``, ``x0-common-mode`` and ``budget-wander``).
+finding on x0's common mode (V2) is not in this table yet, because nothing that answers it has been
+built; it stands in ``signoff/pending`` (``x0-common-mode``).
 
 .. list-table::
    :header-rows: 1
@@ -424,6 +423,24 @@ yet, because nothing that answers them has been built. Their figures stand in ``
      - severity
      - fix
      - covered by
+   * - V1
+     - The ring's table was read before the ring's bias settled: the short fit at tt read 499.976 MHz
+       where the ring settles at 500.216 MHz, and the lane's ring ran 126 to 233 ppm below the model.
+     - medium
+     - Every ring run that feeds the table reads its periods only after the bias has settled (five
+       periods from 28 ns, or six from 40 ns), and a run whose periods already agree within 4 ppm
+       reads their mean.
+     - Figure ``ring_table_error_ppm`` of the blocks bench (the settled ring before a fine step, 50 ns
+       after the start, against the table at the same codes) and row ``ring_error`` of the lane
+       bench, now within ±150 ppm, at every corner (sign-off run of SIGNOFF_RUN).
+   * - V3
+     - The wander in mission read 0.052 to 0.072 UIpp on one seed, over the plan's 0.06 at ss and ff.
+     - medium
+     - The loop takes each word's vote at once (three words from sampler to DAC, counted by the
+       logic bench's ``loop_latency`` case) and drives the fine code through a first-order
+       delta-sigma, so the integrator's fraction reaches the ring without a limit cycle.
+     - Row ``clock_wander`` of the blocks bench, the worst of four seeds, at every corner (sign-off
+       run of SIGNOFF_RUN, model).
    * - V4
      - The cost rows quoted a sign-off run that shared the machine with other work (364 CPU
        minutes, 3.66 to 4.23 CPU seconds a lane bit), and two planted faults rerun the whole blocks
@@ -434,3 +451,96 @@ yet, because nothing that answers them has been built. Their figures stand in ``
      - The README's run-time table, from the sign-off run of dee5e4e alone on the machine: 147.2
        CPU minutes in all, 1.81 to 2.16 CPU seconds a lane bit (schematic). The faults' short
        benches are not built yet (``fault-benches`` in ``signoff/pending``).
+
+Review of the plan revised after the load-law lane
+--------------------------------------------------
+
+The revised plan was read against the netlists and the typical lane's operating points, with
+nothing simulated. The common-mode loop on the buffer (W1, W2) is not built yet, and x0's row stands
+in ``signoff/pending`` (``x0-common-mode``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W3
+     - A fine step reached the ring through ffe_bias's gain loop: about 180 ns to half of its
+       change, after a wrong-way kick of 8 to 16%, while the model applied it at once; on a model
+       with that response the CDR did not lock.
+     - high
+     - The model's ring follows its code through the step response that the blocks bench measures
+       at the same corner (its fractions against time and a slow remainder), and the circuits land
+       the step through a feed-forward (see X1 to X5).
+     - Figures ``ring_step_fraction_8ns``, ``ring_step_fraction_16ns``, ``ring_step_wrong_way_pct``
+       and ``ring_step_dead_ns`` of the blocks bench; training, wander and reset to mission on that
+       model at every corner (sign-off run of SIGNOFF_RUN, schematic and model); the logic bench's
+       ``ring_lag_two_words`` case, which must lock on a ring that follows its code through a lag of
+       two words.
+   * - W4
+     - The wander budget did not fit the larger fine step, and one seeded run moved by up to
+       0.015 UIpp for a 2.9 ppm change in the ring table.
+     - medium
+     - Wander is the worst of four fixed seeds, each trained from reset, and the loop's
+       delta-sigma and shorter latency bring it down.
+     - Row ``clock_wander`` (worst of seeds 1 to 4, with ``wander_seed1_uipp`` to
+       ``wander_seed4_uipp`` printed beside it) at every corner (sign-off run of SIGNOFF_RUN, model).
+
+Review of the plan for the CDR's actuator
+-----------------------------------------
+
+The plan's arrangement for the fine code was read against the netlists and the stored waveforms of
+the trial of W3, with nothing new simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - A feed-forward into the loop's output current reaches the ring's trim gate 32 to 36 ns
+       later, through iload's self-cascodes and the trim-gate net.
+     - high
+     - The feed-forward enters at each gate generator's level device, through a resistor at its
+       source, and each trim-gate net is driven by a follower from the level device's drain.
+     - Rows ``fine_step_settle`` (at least 0.8 at 16 ns) and ``fine_step_wrong_way`` (at most 5%)
+       of the blocks bench at every corner. Not met in the sign-off run of SIGNOFF_RUN (schematic):
+       one LSB up and down reach 0.78 to 1.19 of their change at 16 ns, and the step 127 to 128,
+       where the switches' charge kicks the sum diode, 0.61 to 1.29 with wrong-way excursions up to
+       several times its change; both rows stand in ``signoff/pending`` with three recorded
+       attempts.
+   * - X2
+     - A feed-forward current linear in the code misses the loop's near-threshold law by 20 to 38%.
+     - high
+     - The feed-forward is a voltage at the level device's source, a resistor carrying twins of
+       the fine units on g1, so it follows the band's LSB and leaves the level device's current to
+       the loop; the twins are steered between that source and grep, so grep carries one current.
+     - The gain loop's current over fine 0 to 255 (3 to 11% of its old movement, design note Fine
+       step through the gain loop) and the slow remainder of the long step at fine 0, 128 and 255,
+       recorded at every corner in ``benches/records/ring_step_long.json`` by ``make
+       ring_step_long`` (outside CI, schematic).
+   * - X3
+     - A gain loop that settles within a word is not plausible.
+     - medium
+     - Not taken.
+     - Nothing to cover.
+   * - X4
+     - Measuring the step at every corner in two benches adds about an hour of CPU.
+     - medium
+     - Two short step runs (one LSB up and back at the 500 MHz codes, 127 to 128) start 50 ns
+       after the ring, and the long step runs outside CI.
+     - ``ring_step_lsb_cpu_s`` and ``ring_step_mid_cpu_s`` of the blocks and lane benches and the
+       README's run-time table (sign-off run of SIGNOFF_RUN alone on the machine).
+   * - X5
+     - The fine DAC on the ring's load alone is not simpler.
+     - medium
+     - Not taken.
+     - Nothing to cover.

@@ -354,11 +354,22 @@ def no_kit(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
 
 
+def test_front_current_takes_off_the_bias():
+    print("front current: 11.2 mA in all less 1.4 mA of FFE bias is 9.8 mA; none left, or a bias of 0, raises")
+    assert params.front_current(11.2e-3, 1.4e-3) == pytest.approx(9.8e-3)
+    for total, bias in ((1.4e-3, 11.2e-3), (1e-3, 1e-3), (5e-3, 0.0), (float("nan"), 1e-3)):
+        with pytest.raises(ValueError):
+            params.front_current(total, bias)
+
+
 def test_half_lane_deck_connects_the_clocking_half(no_kit):
     print("half-lane deck: bond wires, 8 buffers, 9 samplers, data at y0 about its common mode")
     bits = np.array([0, 1, 1, 0, 1], dtype=np.uint8)
-    deck = clocking.half_lane_deck(dict(band=5, fine=74, thr=16), 1.385, bits, UI, 3e-9)
+    deck = clocking.half_lane_deck(dict(band=5, fine=74, thr=16), 1.385, bits, UI, 3e-9, front_a=9.5e-3)
     lines = deck.splitlines()
+    assert any(line.startswith("ifront vdda vssa dc 0.0095 ") for line in lines)
+    with pytest.raises(ValueError):
+        clocking.half_lane_deck(dict(band=5, fine=74, thr=16), 1.385, bits, UI, 3e-9, front_a=-1e-3)
     assert "bondwires" in deck and "xfilter vddc vddr vssc supply_filter" in lines
     assert sum(line.endswith("clock_buffer") for line in lines) == 8
     assert sum(line.endswith("vddc vssc sampler") for line in lines) == 8

@@ -344,15 +344,19 @@ DATA_SWING = 0.15
 DATA_EDGE = 60e-12
 
 
-def half_lane_deck(codes, common_mode, bits, ui, tstop, corner=None):
+def half_lane_deck(codes, common_mode, bits, ui, tstop, corner=None, front_a=0.0):
     """Ring, bias, supply filter, bond wires, clock buffers, samplers, demux and divider, as in the lane
 
     The board supplies feed the chip through the bond wires. A differential
     PRBS source drives y0 through 240 ohm of res_high_po a side, the rx_buffer's
     load, at y0's common mode. The FFE bias and the input buffer's bias
-    diode take iffe and ibuf on vdda, as in the lane. The ring starts from
-    the lane's kick.
+    diode take iffe and ibuf on vdda, as in the lane, and front_a (A) from
+    vdda to vssa stands for the front end's and the FFE cells' mean current,
+    whose drop in the bond wires moves the ring through the gain loop. The
+    ring starts from the lane's kick.
     """
+    if not (front_a >= 0 and front_a < 0.1):
+        raise ValueError(f"a front-end current of {front_a} A on vdda makes no sense")
     vdd = kit.vdd(corner)
     band = " ".join(cosim.code_nets(codes["band"], 4, "vddc", "vssc"))
     fine = " ".join(cosim.code_nets(codes["fine"], 8, "vddc", "vssc"))
@@ -368,6 +372,7 @@ def half_lane_deck(codes, common_mode, bits, ui, tstop, corner=None):
              "xffebias iffe fvbn fvbp iload iff iffn vdda vssa ffe_bias",
              "xbufdiode ibuf ibuf vssa vssa sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 "
              "pd=8.98 ps=8.98 $ the rx_buffer's bias diode",
+             f"ifront vdda vssa dc {front_a:.6g} $ the front end's and the FFE cells' mean current",
              "",
              "* phase buffers"]
     lines += [f"xck{k} p{k} p{(k + 4) % 8} clk{k} vddc vssc clock_buffer" for k in range(8)]

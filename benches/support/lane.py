@@ -1,11 +1,12 @@
 """Transistor lane decks and their analysis"""
 import json
 import os
+import re
 from pathlib import Path
 
 import numpy as np
 
-from support import channel, clocking, cosim, kit, measure, prbs, spice
+from support import channel, clocking, cosim, ffe, kit, measure, prbs, spice
 from support.spice import cpu_seconds
 
 UI = 500e-12
@@ -300,25 +301,57 @@ def model_eye_centre(parameters, codes, bits):
     return found["centre_ui"] * UI, found["height"]
 
 
-def snapshot_nodes():
-    """Ring outputs and the clock buffers' coupled inputs, which start the lane."""
+def subckt_nodes(text, subckt):
+    """Ports and internal nodes of a subcircuit in a netlist's text"""
+    body = re.search(rf"^\.subckt\s+{subckt}\b(.*?)$(.*?)^\.ends", text, re.S | re.M | re.I)
+    if body is None:
+        raise ValueError(f"subcircuit {subckt} not in the netlist")
+    ports = body.group(1).split()
+    nodes = set()
+    for line in body.group(2).splitlines():
+        tokens = line.split("$")[0].split()
+        if not tokens or tokens[0].startswith(("*", "+", ".")):
+            continue
+        if tokens[0][0].lower() == "x":
+            plain = [tok for tok in tokens[1:] if "=" not in tok]
+            nodes.update(plain[:-1])
+        elif tokens[0][0].lower() in "crvi":
+            nodes.update(tokens[1:3])
+    return ports, sorted(nodes - set(ports) - {"0"})
+
+
+# The bias blocks in the lane, by instance path, and the lane's nets on their ports
+BIAS_INSTANCES = (("ring_bias", "xlane.xbias"), ("ffe_bias", "xlane.xffe.xbias"))
+BIAS_NETS = ["xlane.vbn", "xlane.vbp", "xlane.iffe", "xlane.iload", "xlane.iff", "xlane.iffn", "xlane.xffe.vbn",
+             "xlane.xffe.vbp"]
+
+
+def snapshot_nodes(text=None):
+    """Ring outputs, the clock buffers' coupled inputs and both bias blocks' nodes, which start the lane
+
+    The bias blocks' nodes move once the ring oscillates and take about 20 ns to settle, so a lane
+    started from the ring alone runs slow over its first bits.
+    """
     nodes = [f"xlane.{n}" for n in RING_NODES]
     if "ring" in standins():
         nodes.append("xlane.xring.ph")
     if "clock_buffer" not in standins():
         nodes += [f"xlane.xck{k}.{n}" for k in range(8) for n in ("ga", "gb")]
+    if not {"ring_bias", "ffe_bias"} & set(standins()):
+        text = text if text is not None else ffe.netlist_text()
+        for cell, path in BIAS_INSTANCES:
+            nodes += [f"{path}.{n}" for n in subckt_nodes(text, cell)[1]]
+        nodes += BIAS_NETS
     return nodes
 
 
-def ring_snapshot(folder, codes, tstop=18.5e-9, at=16e-9):
-    """Free-running lane with PRBS7 flowing: its ring state and clk0 phase at one instant.
+def ring_snapshot(folder, codes, tstop=42.5e-9, at=40e-9):
+    """Free-running lane with PRBS7 flowing: its ring and bias state and clk0 phase at one instant.
 
-    From a kick the ring and the clock buffers' coupling settle by about
-    15 ns, and data leaving the driver at SNAPSHOT_DELAY reaches the
-    samplers about 8 ns later, so the state is taken at 16 ns with data on
-    the supplies. The run goes on only as far as the next clk0 edge. The
-    ring is timed from 10 ns to the end for the log; the lane run times
-    it properly.
+    From a kick the ring settles within about 15 ns and its bias within about 35 ns, and data
+    leaving the driver at SNAPSHOT_DELAY reaches the samplers about 8 ns later, so the state is
+    taken at 40 ns with data on the supplies. The run goes on only as far as the next clk0 edge.
+    The ring is timed over its last 6 ns for the log; the lane run times it properly.
     """
     vdd = kit.vdd()
     nodes = snapshot_nodes()

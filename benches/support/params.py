@@ -53,8 +53,10 @@ PULSE_DT = 10e-12
 PULSE_UI = 32
 
 # Clocking half of the lane
-HALF_LANE_SETTLE = 10e-9
-HALF_LANE_STOP = 20e-9
+# The ring's bias rings for about 20 ns after the start (tt); at 10 to 20 ns the frequency was still
+# 200 to 600 ppm below its later periods
+HALF_LANE_SETTLE = 30e-9
+HALF_LANE_STOP = 40e-9
 
 # Threshold code of the runs with an error sampler: the logic's reset code
 THRESHOLD_CODE = 16
@@ -437,17 +439,38 @@ def operating_point(folder, codes):
     """x0 and y0 common modes of the front end with no differential input"""
     vdd = kit.vdd()
     body = ffe.front_end(vdd, MAIN_CODE, POST_CODE, codes["band"], codes["fine"], False)
-    control = "alter vstep dc = 0\nop\nprint v(x0p) v(x0n) v(y0p) v(y0n)\n"
+    control = "alter vstep dc = 0\nop\nprint v(x0p) v(x0n) v(y0p) v(y0n) i(vdda) i(vddb)\n"
     log("front-end operating point")
     log_path, cpu = run(ffe.deck("front-end operating point", body, control, False, None), folder, "op")
     found = spice.measures(log_path)
-    missing = [k for k in ("v(x0p)", "v(x0n)", "v(y0p)", "v(y0n)") if k not in found]
+    missing = [k for k in ("v(x0p)", "v(x0n)", "v(y0p)", "v(y0n)", "i(vdda)", "i(vddb)") if k not in found]
     if missing:
         raise spice.SimulationError(f"the operating point printed no {missing}")
     x0 = (found["v(x0p)"] + found["v(x0n)"]) / 2
     y0 = (found["v(y0p)"] + found["v(y0n)"]) / 2
     log(f"x0 common mode {x0:.3f} V, y0 {y0:.3f} V")
-    return (x0, y0), cpu
+    return (x0, y0), -(found["i(vdda)"] + found["i(vddb)"]), cpu
+
+
+def bias_current(folder, codes):
+    """vdda current of ffe_bias alone on the ring's bias at the codes, which the half lane holds already"""
+    vdd = kit.vdd()
+    deck = (f"* FFE bias current\n{kit.header()}{kit.cells(['ring_bias', 'ffe_bias'])}"
+            + _ffe_bias(vdd, codes["band"], codes["fine"])
+            + "xffebias iffe fvbn fvbp iload iff iffn vdda 0 ffe_bias\n"
+            + ".control\nop\nprint i(vdda)\n.endc\n.end\n")
+    log_path, cpu = run(deck, folder, "bias")
+    found = spice.measures(log_path)
+    if "i(vdda)" not in found:
+        raise spice.SimulationError("the FFE bias run printed no i(vdda)")
+    return -found["i(vdda)"], cpu
+
+
+def front_current(total, bias):
+    """Front end's and FFE cells' mean vdda current: the front end's whole current less the FFE bias's"""
+    if not (np.isfinite(total) and np.isfinite(bias)) or bias <= 0 or total <= bias:
+        raise ValueError(f"a front end drawing {total} A with its FFE bias at {bias} A leaves no current")
+    return float(total - bias)
 
 
 def _x0_core(vdd, codes, x0_cm, drive):
@@ -614,11 +637,11 @@ def x0_pulse(folder, codes):
     return dict(dt_s=PULSE_DT, volts=volts.tolist()), cpu
 
 
-def half_lane(folder, codes, common_mode):
-    """Ring frequency in the clocking half of the lane, with PRBS7 at the samplers"""
+def half_lane(folder, codes, common_mode, front_a):
+    """Ring frequency in the clocking half of the lane, with PRBS7 at the samplers and the front end's current on vdda"""
     bits = prbs.prbs7(int(np.ceil(HALF_LANE_STOP / UI)) + 1, lane.SEED)
     half_codes = dict(codes, thr=THRESHOLD_CODE)
-    deck = clocking.half_lane_deck(half_codes, common_mode, bits, UI, HALF_LANE_STOP)
+    deck = clocking.half_lane_deck(half_codes, common_mode, bits, UI, HALF_LANE_STOP, front_a=front_a)
     log(f"clocking half-lane run at band {codes['band']} fine {codes['fine']}, "
         f"{HALF_LANE_STOP * 1e9:g} ns with PRBS7 at y0")
     _, cpu = run(deck, folder, "half_lane")
@@ -691,8 +714,12 @@ def measure(folder, codes, results, workers=3, bench="blocks bench", vddr=True):
     currents = {round(ring.current_factor(b, f), 9) for b, f in ends}
     extra += gap_codes(ends, max(EXTRA_RING_RUNS, FREQUENCY_POINTS - len(currents)))
 
-    (x0_cm, y0_cm), cpu_op = operating_point(work / "op", codes)
-    jobs = {"half_lane": lambda: half_lane(work / "half_lane", codes, y0_cm),
+    (x0_cm, y0_cm), front_total, cpu_op = operating_point(work / "op", codes)
+    bias_a, cpu_bias = bias_current(work / "bias", codes)
+    front_a = front_current(front_total, bias_a)
+    cpu_op += cpu_bias
+    log(f"front end and FFE cells draw {front_a * 1e3:.2f} mA on vdda, besides the FFE bias's {bias_a * 1e3:.2f} mA")
+    jobs = {"half_lane": lambda: half_lane(work / "half_lane", codes, y0_cm, front_a),
             "x0_pulse": lambda: x0_pulse(work / "pulse", codes),
             "ffe_step": lambda: ffe_steps(work / "step", codes, x0_cm)}
     for k, (b, f) in enumerate(extra):
@@ -725,7 +752,7 @@ def measure(folder, codes, results, workers=3, bench="blocks bench", vddr=True):
         else:
             lane_run = dict(codes, band=lane_band, fine=lane_fine)
             ideal_run = pool.submit(ring_frequency, work / "ring_lane", lane_band, lane_fine)
-            half_run = pool.submit(half_lane, work / "half_lane_codes", lane_run, y0_cm)
+            half_run = pool.submit(half_lane, work / "half_lane_codes", lane_run, y0_cm, front_a)
             (ideal_lane, cpu_ideal), (half_lane_hz, cpu_half) = ideal_run.result(), half_run.result()
             cpu_lane = {"ring_lane": cpu_ideal, "half_lane_codes": cpu_half}
         shifted = {name: future.result() for name, future in shifted.items()}

@@ -7,9 +7,12 @@ transistor demux to SystemVerilog logic that builds 16-bit words at 125 MHz. The
 are copies of the ring's stages on one gain-law load: a replica loop holds a cell's gain at about 1.01
 and the ring stage's at 2.0 through load gate generators on each supply, and the band code switches
 the same share of gate capacitance in every ring stage and on every post-path node, so the tap
-spacing follows the recovered clock over process, supply, temperature and band. The logic acquires the ring's band and fine
-code against a reference, runs the bang-bang CDR, adapts the post tap and the error threshold by
-sign-sign LMS, and checks PRBS7. Every circuit is an ngspice netlist on the sky130A kit's nfet_01v8,
+spacing follows the recovered clock over process, supply, temperature and band. The fine code is
+the CDR's only actuator, so the fine DAC steers its units between the sum diode and a dump held at
+its voltage, and twins of its units step both gate generators' trim gates through resistors at
+once; the gain loop corrects only what that feed-forward misses. The logic acquires the ring's band
+and fine code against a reference, runs the bang-bang CDR through a first-order delta-sigma on the
+fine code, adapts the post tap and the error threshold by sign-sign LMS, and checks PRBS7. Every circuit is an ngspice netlist on the sky130A kit's nfet_01v8,
 pfet_01v8, res_high_po and cap_mim_m3_1.
 
 ```
@@ -162,6 +165,7 @@ environment `.venv` from `requirements.txt`.
 | `make cases` | records `tests/cases/model_tt.json`, the logic bench's model parameters, from a tt blocks run |
 | `make lane_reset` | runs the lane from a plain reset in place of the preload, a listed case outside CI (development run of b134963 at tt: 2 errors in the 16 warm-up bits, schematic) |
 | `make plots` | redraws the committed PNG plots from the sign-off run's folder |
+| `make ring_step_long` | runs one fine LSB up for 400 ns at fine 0, 128 and 255 in each corner's 500 MHz band and writes `benches/records/ring_step_long.json`, which the blocks and lane benches read for the slow remainder of the step (outside CI) |
 
 `.ci/run` checks the tools and runs `make check`, then prints `signoff/pending`.
 
@@ -211,8 +215,14 @@ each band's row is that frequency over one plus the unit times the band's bank. 
 in the lane's own supply network comes from a run of the clocking half of the lane with PRBS7 at
 the samplers. The ring and the half lane are
 run again at the codes where that first model puts the trained ring (500 MHz +300 ppm in the lane),
-so that the model holds a measured point and the supply offset where the logic settles. Each word the ring's codes
-advance the sampling phase against the data, which carries a frequency offset and seeded random and
+so that the model holds a measured point and the supply offset where the logic settles. Every ring run
+that feeds the table reads its periods only after the ring's bias has settled, about 30 ns after
+the start. The ring follows a change of its codes through the step response that the blocks bench
+measures at the same corner: one fine LSB up and back down at the 500 MHz codes, with the ring
+settled and the gain loop in the deck, read as the fraction of the table's change against time
+over 40 ns, and beyond that a remainder that decays with the time constant recorded for the corner
+in `benches/records/ring_step_long.json` (`make ring_step_long`, outside CI). Each word the ring's
+codes advance the sampling phase against the data, which carries a frequency offset and seeded random and
 sinusoidal jitter, and the samplers decide on y0 at their instants. A bit error rate from the model
 is an estimate and names the noise and jitter it assumes.
 
@@ -223,7 +233,9 @@ part's folder): the codes and every flip-flop of the logic. The channel (driver,
 pads) runs on its own into rx_term and rx_buffer for each of the bench's decks, and a B source
 drives the deck's pads with the differential pad voltage it found, through the line's common-mode
 termination; the receiver's differential load is the same in both runs. The bench takes one
-snapshot of the whole lane at the trained codes with PRBS7 flowing, which starts the ring. The
+snapshot of the whole lane at the trained codes with PRBS7 flowing, 40 ns after a kick, and starts
+the lane from the ring's nodes, the clock buffers' coupled inputs and every node of the ring's and
+the FFE's bias blocks, whose levels move once the ring oscillates. The
 model gives the delay from a bit at the driver to its eye centre at y0, from its pattern eye over
 the lane's own bits at the trained codes. The driver's first bit is placed so that the eye centre
 of the middle checked bit meets that bit's data sampler instant, given the ring's period in the
