@@ -18,8 +18,10 @@ EDGE_SAMPLERS = 4
 # A weight of the wrong sign smaller than this fraction of the table's largest is taken as zero
 WEIGHT_SIGN_SLACK = 1e-3
 
-# Bounds of the ring's step response, past which an entry is taken to be in the wrong unit
-STEP_FRACTION_LIMIT = 2.0
+# Bounds of the ring's step response, past which an entry is taken to be in the wrong unit. A step at ss
+# overshoots to about 3.4 times its change for a few ns, as the trims move ahead of the tail (blocks bench,
+# development run, schematic)
+STEP_FRACTION_LIMIT = 5.0
 STEP_LONGEST_S = 10e-6
 
 

@@ -180,3 +180,13 @@ def test_missing_file_raises():
 def test_threshold_code_out_of_range_raises(code):
     with pytest.raises(ValueError):
         parameters.load(linear_parameters()).threshold_volts(code)
+
+
+def test_step_overshoot_of_a_few_times_loads():
+    print("ring step: an overshoot to 3.4 times the change loads; 6 times is taken for a wrong unit")
+    table = linear_parameters()
+    table["ring"]["step"] = dict(time_s=[1e-9, 4e-9, 16e-9], fraction=[0.5, 3.4, 1.0], slow_tau_s=1e-7)
+    assert parameters.load(table).ring.step.fraction[1] == pytest.approx(3.4)
+    table["ring"]["step"]["fraction"] = [0.5, 6.0, 1.0]
+    with pytest.raises(ValueError, match="ring.step.fraction"):
+        parameters.load(table)
