@@ -534,6 +534,27 @@ Ring runs after the start
    from 28 ns and the long run six from 40 ns, and a run whose periods already agree within 4 ppm
    reads their mean rather than a geometric fit.
 
+Ring in the lane against the half lane
+   With the table read after the bias settled, the lane's ring at tt still ran 154 ppm below the
+   model (row ±150). The half lane's vdda fed only the FFE bias and the buffer's bias diode, while
+   in the lane the front end and the FFE cells draw about 7 mA more through the same bond wires:
+   vdda sat 4 mV lower, the gain loop's current moved with it, and the ring ran 142 ppm slow in a
+   half lane with a 10 mA load on vdda. The half lane now carries the front end's and the cells'
+   mean current on vdda (the front-end operating point's current less the FFE bias's own), and
+   the lane at tt reads −45 ppm (development run of the lane bench). The lane's snapshot is taken
+   at 40 ns and carries both bias blocks' nodes, so that the lane does not start from the bias's
+   operating point.
+
+An idle tap's leakage
+   The post tap's weight at code 0 read +1.7 × 10⁻⁹ at ss, and the parameter check, which refused
+   any positive post weight, stopped the blocks bench. A weight within 10⁻⁶ of zero is now an idle
+   tap's.
+
+Overshoot past the model's bound
+   The model refused step responses beyond twice the change as a wrong unit, and the mean of the
+   one-LSB steps at ss reaches about 2.7 times its change at 4 ns, as the trims move ahead of the
+   tail. The bound is five times the change.
+
 Front end and FFE core
 ----------------------
 

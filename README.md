@@ -262,4 +262,5 @@ They are never used in a sign-off run.
 | `model/` | the link model |
 | `benches/` | the bench scripts, the offset deck and the plots; `benches/support/` holds decks, runs and measurements, `benches/logic/` the cocotb bench, `benches/parts/` the bond wires and code drivers |
 | `tests/` | pytest; `tests/cases/` holds the recorded model parameters, `tests/faults/` the planted faults |
+| `benches/records/` | the long fine-step record that `make ring_step_long` writes and the blocks and lane benches read |
 | `doc/` | the logic's description, design review, design notes, the recorded attempts on unmet rows (`doc/attempts/`) and plots |
