@@ -207,7 +207,7 @@ cw_gd gd vss 5f $ wire
 * its bit is set and from grep when not, so grep carries one current at every code and the trim gate steps
 * with the tail current through a resistor. The cells' twins do the same in ffe_bias through iff and iffn.
 xmqr0c qr0 vcf tr0 vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 $ cascode, as the fine units': every bit's twin holds the units' ratio
-xmqr0 tr0 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 $ a fine unit's twin: the ring's trim gate moves 3.3 uV per nA of fine current, as the loop would move it
+xmqr0 tr0 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 nf=1 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 $ a fine unit's twin, 1.24 units: the ring's trim gate steps with the tail as the loop would move it
 xsqr0a ffs f0 qr0 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ saturated in both states, so the twin's drain holds still
 xsqr0b grep f0n qr0 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ matches xsqr0a
 xdqr0a ffs f0n ffs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, off at ffs's level: its two overlaps cancel the switch's drain overlap
@@ -215,7 +215,7 @@ xdqr0b grep f0 grep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 cw_qr0 qr0 vss 1f $ wire
 cw_tr0 tr0 vss 1f $ wire
 xmqc0c qc0 vcf tc0 vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
-xmqc0 tc0 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 ad=0.7685 as=0.7685 pd=5.88 ps=5.88 $ 2.5 fine units: the cells' trim gate moves 3.8 uV per nA
+xmqc0 tc0 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 nf=1 ad=0.7685 as=0.7685 pd=5.88 ps=5.88 $ 2.65 fine units, 15/7 of the ring's twin: the cells' trim gate steps at the density of the ring's
 xsqc0a iff f0 qc0 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as xsqr0a
 xsqc0b iffn f0n qc0 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xdqc0a iff f0n iff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -339,7 +339,7 @@ cw_tc7 tc7 vss 1f $ wire
 xmp0 d0 gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 24 units: 2.6 uA each at mid code
 xmp0c gp0 vcp d0 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
 cw_gp0 gp0 vss 5f $ wire
-xcg gp0 vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 3.2 pF: the tail follows a fine step at the pace of the trims, with no overshoot
+xcg gp0 vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF: the tail follows a fine step at about the trims' pace
 cw_d0 d0 vss 2f $ wire
 
 * ring tail gate
@@ -368,11 +368,11 @@ cw_sq sq vss 2f $ wire
 cw_iload iload vss 5f $ wire
 
 * vddr gate generator
-xgs grep ffs vss sky130_fd_pr__res_high_po w=1.41 l=120 m=7 mult=7 $ feed-forward resistor, a ring segment: 3.2 kOhm
-xgx ffs fl vss sky130_fd_pr__res_high_po w=1.41 l=70 m=7 mult=7 $ 3.0 kOhm in the level device's path alone: at sc's large loop current the ring's load keeps within 1% of the cells'
+xgs grep ffs vss sky130_fd_pr__res_high_po w=1.41 l=120 m=7 mult=7 $ feed-forward resistor, 3.9 kOhm: 20% over the cells' density, so the ring's fine range at ss and sc stays wide of its band step
+xgx ffs fl vss sky130_fd_pr__res_high_po w=1.41 l=70 m=7 mult=7 $ 2.3 kOhm in the level device's path alone: at sc's large loop current the ring's load keeps within 1% of the cells'
 xgd vd vbp fl fl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level device, one unit a ring segment, own well on its source: the loop through xgf sets its gate where it carries the loop's copy
-xgf vdd vd vbp vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 $ follower
-xgfs vbp g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink
+xgf vdd vd vbp vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61 $ follower: about 8 kOhm at the trim gates; deep weak inversion keeps vd low enough that xgd stays saturated
+xgfs vbp g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.6 uA, works down to vbp = 0.12 V; its exact current does not set vbp
 xgr vdd grep vss sky130_fd_pr__res_high_po w=0.35 l=15.5 m=7 mult=7 $ a ring load's resistor
 xgt grep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 m=7 mult=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a ring load's trim: grep sits at the ring's own drop
 xgp grep grep gtail vss sky130_fd_pr__nfet_01v8 w=3.56 l=0.15 nf=2 ad=0.5162 as=1.032 pd=4.14 ps=8.28 $ a ring pair half with its gate at the ring's common mode
