@@ -178,9 +178,14 @@ def main():
         results.update(found)
         log(f"lane: {cpu_seconds() - started:.0f} CPU seconds with the simulations")
 
-        # Ring in the lane against the model at the logic's codes
+        # Ring in the lane against the model at the logic's codes, with the supply offset run there
         from model import ring
+        from support import params
 
+        parameters, offset_cpu = params.offset_at(folder / "offset_trained", parameters, codes,
+                                                  results["model_y0_cm_v"], results["model_front_ma"] * 1e-3)
+        results["ring_trained_offset_ppm"] = parameters["ring"]["supply_offset_ppm"]
+        results["ring_trained_offset_cpu_s"] = offset_cpu
         lane_hz = 500e6 * (1 + results.pop("ring_error_ppm") * 1e-6)
         model_hz = ring.frequency_hz(parameters, codes["band"], codes["fine"])
         results["ring_offset_ppm"] = (lane_hz / 500e6 - 1) * 1e6

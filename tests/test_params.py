@@ -606,3 +606,19 @@ def test_model_block_parts_run_where_measure_reads(monkeypatch, tmp_path):
                      ("edges", tmp_path / "ring_edges"), ("cell", tmp_path / params.CELL_RUN, 5, 74),
                      ("sampler", tmp_path / "sampler", False)]
     assert (tmp_path / params.APERTURE_RUN).parent == tmp_path / "sampler"
+
+
+def test_offset_at_runs_only_far_from_the_model_codes(monkeypatch, tmp_path):
+    print("offset at: codes within 16 fine codes keep the model's offset; another band gets its own run")
+    found = valid_parameters()
+    found["ring"].update(supply_offset_ppm=-743.0, offset_band=5, offset_fine=74)
+    runs = []
+    monkeypatch.setattr(params, "ring_frequency", lambda folder, band, fine: runs.append((band, fine)) or (500e6, 3.0))
+    monkeypatch.setattr(params, "half_lane", lambda folder, codes, cm, front: (500e6 * (1 - 2400e-6), 9.0))
+    same, cpu = params.offset_at(tmp_path, found, dict(band=5, fine=90, main=24, post=14, thr=12), 1.4, 7e-3)
+    assert same is found and cpu == 0.0 and runs == []
+    moved, cpu = params.offset_at(tmp_path, found, dict(band=4, fine=232, main=24, post=14, thr=12), 1.4, 7e-3)
+    assert runs == [(4, 232)] and cpu == 12.0
+    assert moved["ring"]["supply_offset_ppm"] == pytest.approx(-2400.0)
+    assert (moved["ring"]["offset_band"], moved["ring"]["offset_fine"]) == (4, 232)
+    assert found["ring"]["supply_offset_ppm"] == -743.0

@@ -655,6 +655,38 @@ def half_lane(folder, codes, common_mode, front_a):
     return freq, cpu
 
 
+# Codes further than this from those of the model's offset run get an offset run of their own
+OFFSET_REACH = 16
+
+
+def offset_at(folder, params, codes, common_mode, front_a):
+    """The model's parameters with the supply offset measured at codes, where those are far from its own
+
+    The offset at ss moves with the tail current (-743 ppm at band 14 fine 58 against -2337 ppm at
+    band 13 fine 223 in the sign-off run of 60b8cb2, schematic), so a logic that trains in another
+    band than the model put it is compared with an offset run at its own codes. Returns the
+    parameters (a new dict where the offset moved) and the offset run's CPU seconds.
+    """
+    clock = params["ring"]
+    band, fine = int(codes["band"]), int(codes["fine"])
+    if band == clock["offset_band"] and abs(fine - clock["offset_fine"]) <= OFFSET_REACH:
+        return params, 0.0
+    log(f"the logic trained at band {band} fine {fine}, far from the offset run's band {clock['offset_band']} "
+        f"fine {clock['offset_fine']}; an offset run at its codes")
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ideal_run = pool.submit(ring_frequency, folder / "ring", band, fine)
+        half_run = pool.submit(half_lane, folder / "half_lane", dict(codes, band=band, fine=fine), common_mode,
+                               front_a)
+        (ideal, cpu_ideal), (half, cpu_half) = ideal_run.result(), half_run.result()
+    offset = offset_ppm(half, ideal)
+    log(f"supply offset {offset:.0f} ppm at band {band} fine {fine}")
+    moved = json.loads(json.dumps(params))
+    moved["ring"].update(supply_offset_ppm=offset, offset_band=band, offset_fine=fine)
+    check_parameters(moved)
+    return moved, cpu_ideal + cpu_half
+
+
 # Parameters
 
 def model_block_parts(folder, band, fine, demux=False):
@@ -812,6 +844,8 @@ def measure(folder, codes, results, workers=3, bench="blocks bench", vddr=True):
         "post_weight_31": params["post_weight"][FULL],
         "ring_supply_offset_ppm": offset_lane,
         "ring_search_offset_ppm": offset_search,
+        "front_ma": front_a * 1e3,
+        "y0_cm_v": y0_cm,
         "ring_lane_band": lane_band,
         "ring_lane_fine": lane_fine,
         "ring_tail_low_ua": fine0[0] * 1e6,

@@ -187,8 +187,8 @@ that is never edited, and the project's own rows, benches and planted faults in
 | offset | one data sampler at y0's common mode through y0's own network, bisected for its offset, 30 mismatch samples |
 | ffe_mismatch | the FFE gain loop with its replica, both load gate generators, one delay cell and one ring stage, 30 mismatch samples at tt |
 | logic | the cocotb bench of the RTL around the model, on `tests/cases/model_tt.json`, no corners |
-| blocks | every block at the corner, the model's parameters from its own runs, and the RTL trained on the model from reset |
-| lane | the blocks runs that the model and training take, then the transistor lane with the logic in d_cosim, then the model against the transistors |
+| blocks | every block at the corner, two fine-step runs of the ring (one LSB up and back at the 500 MHz codes, and 127 to 128), the model's parameters from its own runs, and the RTL trained on the model from reset with seeds 1 to 4 |
+| lane | the blocks runs that the model and training take (the step runs among them, training on seed 1 alone), then the transistor lane with the logic in d_cosim, then the model against the transistors |
 
 Three faults are planted, each as a patch that signoff applies to a copy: the delay cell's node
 capacitors sized to a third of the ring stage's (`tests/faults/third_load_delay.patch`, row
