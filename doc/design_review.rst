@@ -432,7 +432,7 @@ built; it stands in ``signoff/pending`` (``x0-common-mode``).
        reads their mean.
      - Figure ``ring_table_error_ppm`` of the blocks bench (the settled ring before a fine step, 50 ns
        after the start, against the table at the same codes) and row ``ring_error`` of the lane
-       bench, now within ±150 ppm, at every corner (sign-off run of SIGNOFF_RUN).
+       bench, now within ±150 ppm, at every corner (sign-off run of 1829f4b).
    * - V3
      - The wander in mission read 0.052 to 0.072 UIpp on one seed, over the plan's 0.06 at ss and ff.
      - medium
@@ -440,7 +440,7 @@ built; it stands in ``signoff/pending`` (``x0-common-mode``).
        logic bench's ``loop_latency`` case) and drives the fine code through a first-order
        delta-sigma, so the integrator's fraction reaches the ring without a limit cycle.
      - Row ``clock_wander`` of the blocks bench, the worst of four seeds, at every corner (sign-off
-       run of SIGNOFF_RUN, model).
+       run of 1829f4b, model).
    * - V4
      - The cost rows quoted a sign-off run that shared the machine with other work (364 CPU
        minutes, 3.66 to 4.23 CPU seconds a lane bit), and two planted faults rerun the whole blocks
@@ -478,7 +478,7 @@ in ``signoff/pending`` (``x0-common-mode``).
        the step through a feed-forward (see X1 to X5).
      - Figures ``ring_step_fraction_8ns``, ``ring_step_fraction_16ns``, ``ring_step_wrong_way_pct``
        and ``ring_step_dead_ns`` of the blocks bench; training, wander and reset to mission on that
-       model at every corner (sign-off run of SIGNOFF_RUN, schematic and model); the logic bench's
+       model at every corner (sign-off run of 1829f4b, schematic and model); the logic bench's
        ``ring_lag_two_words`` case, which must lock on a ring that follows its code through a lag of
        two words.
    * - W4
@@ -488,7 +488,7 @@ in ``signoff/pending`` (``x0-common-mode``).
      - Wander is the worst of four fixed seeds, each trained from reset, and the loop's
        delta-sigma and shorter latency bring it down.
      - Row ``clock_wander`` (worst of seeds 1 to 4, with ``wander_seed1_uipp`` to
-       ``wander_seed4_uipp`` printed beside it) at every corner (sign-off run of SIGNOFF_RUN, model).
+       ``wander_seed4_uipp`` printed beside it) at every corner (sign-off run of 1829f4b, model).
 
 Review of the plan for the CDR's actuator
 -----------------------------------------
@@ -512,7 +512,7 @@ the trial of W3, with nothing new simulated.
      - The feed-forward enters at each gate generator's level device, through a resistor at its
        source, and each trim-gate net is driven by a follower from the level device's drain.
      - Rows ``fine_step_settle`` (at least 0.8 at 16 ns) and ``fine_step_wrong_way`` (at most 5%)
-       of the blocks bench at every corner. Not met in the sign-off run of SIGNOFF_RUN (schematic):
+       of the blocks bench at every corner. Not met in the sign-off run of 1829f4b (schematic):
        one LSB up and down reach 0.78 to 1.19 of their change at 16 ns, and the step 127 to 128,
        where the switches' charge kicks the sum diode, 0.61 to 1.29 with wrong-way excursions up to
        several times its change; both rows stand in ``signoff/pending`` with three recorded
@@ -538,7 +538,7 @@ the trial of W3, with nothing new simulated.
      - Two short step runs (one LSB up and back at the 500 MHz codes, 127 to 128) start 50 ns
        after the ring, and the long step runs outside CI.
      - ``ring_step_lsb_cpu_s`` and ``ring_step_mid_cpu_s`` of the blocks and lane benches and the
-       README's run-time table (sign-off run of SIGNOFF_RUN alone on the machine).
+       README's run-time table (sign-off run of 1829f4b alone on the machine).
    * - X5
      - The fine DAC on the ring's load alone is not simpler.
      - medium
