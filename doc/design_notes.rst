@@ -545,6 +545,15 @@ Ring in the lane against the half lane
    at 40 ns and carries both bias blocks' nodes, so that the lane does not start from the bias's
    operating point.
 
+Supply offset in another band
+   In the sign-off run of 60b8cb2 the lane's ring at ss ran 1670 ppm below the model. The model put
+   the trained ring at band 14 fine 58 and took the half lane's supply offset there (−743 ppm), but
+   the logic's search kept band 13 and trained at fine 232, where the half lane at the search's
+   codes (band 13 fine 223) read −2337 ppm: at ss the ring's offset on its filtered supply grows
+   with the tail current. When training ends more than 16 fine codes or a band from the model's
+   offset run, the lane bench now runs the ring and the half lane at the logic's codes and compares
+   with the offset found there; the sign-off run of 1829f4b reads +58 ppm at ss.
+
 An idle tap's leakage
    The post tap's weight at code 0 read +1.7 × 10⁻⁹ at ss, and the parameter check, which refused
    any positive post weight, stopped the blocks bench. A weight within 10⁻⁶ of zero is now an idle

@@ -513,7 +513,7 @@ the trial of W3, with nothing new simulated.
        source, and each trim-gate net is driven by a follower from the level device's drain.
      - Rows ``fine_step_settle`` (at least 0.8 at 16 ns) and ``fine_step_wrong_way`` (at most 5%)
        of the blocks bench at every corner. Not met in the sign-off run of 1829f4b (schematic):
-       one LSB up and down reach 0.78 to 1.19 of their change at 16 ns, and the step 127 to 128,
+       one LSB up and down reach 0.75 to 1.19 of their change at 16 ns, and the step 127 to 128,
        where the switches' charge kicks the sum diode, 0.61 to 1.29 with wrong-way excursions up to
        several times its change; both rows stand in ``signoff/pending`` with three recorded
        attempts.

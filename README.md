@@ -36,73 +36,77 @@ below is from the schematics or the model.
 ## Results
 
 Every figure below comes from the whole sign-off run (`signoff run signoff/tautap.toml`) that
-`.ci/run` made on a clean clone of commit dee5e4e with an empty HOME and nothing else on the
+`.ci/run` made on a clean clone of commit 1829f4b with an empty HOME and nothing else on the
 machine, simulated on the schematics with junction areas and estimated wire loads, or on the model
-where the table says so. dee5e4e carries the circuits, benches, model and logic of 0eaf2d1, and
-every figure of the table matches that commit's sign-off run to the digits shown. No layout is
-drawn yet, so no figure is from an extracted netlist. The lane ran on the codes that the logic
+where the table says so. No layout is drawn yet, so no figure is from an extracted netlist. The lane ran on the codes that the logic
 found on the model of its own corner (main 24 at every corner; post, band and fine code below). A
 127-bit run proves no low error rate: it shows only that those 127 bits were right.
 
 | figure | tt | ss | sc | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors among 127 checked bits, lane with the logic's codes | 0 | 0 | 0 | 0 | 0 (every corner on the extracted FFE core) |
-| FFE eye height at y0, lane (mV) | 125.4 | 125.4 | 131.0 | 119.9 | at least 60 at ss and sc |
-| pattern eye at y0 over the checked bits, model at the lane's codes (mV) | 118.2 | 114.6 | 134.9 | 122.5 | |
-| FFE eye width at y0, lane (UI) | 0.89 | 0.88 | 0.85 | 0.86 | at least 0.4 (stretch) |
-| sampling instant from the eye centre, lane (UI) | 0.045 | 0.050 | 0.037 | 0.003 | at most 0.1 (project) |
-| energy, lane (pJ/bit) | 14.4 | 12.7 | 12.6 | 15.6 | at most 60 at tt |
-| sampling margin, lane / model (mV) | 61.0 / 58.2 | 60.9 / 55.9 | 64.2 / 66.0 | 58.6 / 60.6 | |
-| model against lane, sampling margin (%) | 4.7 | 8.2 | 2.9 | 3.4 | at most 20 |
-| ring in the lane against the model at the logic's codes (ppm) | −233 | −142 | −158 | −126 | ±300 (project) |
-| ring in the lane against 500 MHz at the logic's codes (ppm) | 248 | 341 | 10 | −79 | |
-| trained post code / code of the model's largest margin, model | 14 / 15 | 14 / 15 | 16 / 16 | 15 / 15 | within 1 (project) |
-| trained band / fine code, model | 7 / 177 | 14 / 63 | 5 / 132 | 1 / 73 | |
-| reset to mission, data ±300 ppm, model (µs) | 83.8 | 117.9 | 83.8 | 134.9 | at most 300 |
-| recovered-clock wander in mission, model (UIpp) | 0.052 | 0.062 | 0.054 | 0.072 | at most 0.08 |
+| FFE eye height at y0, lane (mV) | 125.4 | 127.7 | 131.7 | 121.8 | at least 60 at ss and sc |
+| pattern eye at y0 over the checked bits, model at the lane's codes (mV) | 118.2 | 117.4 | 132.1 | 122.4 |  |
+| FFE eye width at y0, lane (UI) | 0.89 | 0.88 | 0.87 | 0.86 | at least 0.4 (stretch) |
+| sampling instant from the eye centre, lane (UI) | 0.005 | 0.016 | 0.021 | 0.036 | at most 0.1 (project) |
+| energy, lane (pJ/bit) | 14.4 | 13.5 | 12.5 | 16.2 | at most 60 at tt |
+| sampling margin, lane / model (mV) | 62.4 / 58.4 | 62.9 / 57.8 | 65.3 / 64.7 | 58.3 / 57.6 |  |
+| model against lane, sampling margin (%) | 6.4 | 8.2 | 1.0 | 1.2 | at most 20 |
+| ring in the lane against the model at the logic's codes (ppm) | −49 | 58 | −11 | −31 | ±150 (project) |
+| ring in the lane against 500 MHz at the logic's codes (ppm) | 275 | −1177 | 18 | 295 |  |
+| trained post code / code of the model's largest margin, model | 14 / 15 | 15 / 16 | 15 / 16 | 15 / 15 | within 1 (project) |
+| trained band / fine code, model | 7 / 143 | 13 / 232 | 5 / 99 | 0 / 190 |  |
+| reset to mission, data ±300 ppm, model (µs) | 83.8 | 135.0 | 132.4 | 134.9 | at most 300 |
+| recovered-clock wander in mission, worst of seeds 1 to 4, model (UIpp) | 0.039 | 0.041 | 0.039 | 0.033 | at most 0.08 |
 | jitter tolerance at 1 MHz, model estimate (UIpp) | 0.2 | 0.2 | 0.2 | 0.2 | at least 0.5 (stretch) |
-| smallest adjacent-band overlap, model of the corner's ring runs (%) | 1.76 | 1.14 | 1.27 | 1.89 | at least 1 (project) |
-| largest fine step, model of the corner's ring runs (ppm) | 230 | 194 | 238 | 240 | at most 160 (project), not met |
-| smallest fine span over its band step, model (%) | 1.69 | 1.09 | 1.21 | 1.89 | at least 1 (project) |
-| main-to-post tap delay, tap bench (ps) | 488.5 | 493.5 | 492.9 | 481.1 | 425 to 575 |
-| spacing in the ring's UI at band 0 fine 0, tap bench | 0.982 | 0.992 | 0.996 | 0.967 | 0.95 to 1.05 (project) |
-| spacing in the ring's UI at the 500 MHz codes, tap bench | 0.977 | 0.987 | 0.986 | 0.962 | 0.95 to 1.05 (project) |
-| spacing in the ring's UI at band 15 fine 255, tap bench | 0.967 | 0.970 | 0.961 | 0.962 | 0.95 to 1.05 (project) |
-| peaking at 1 GHz, tap bench (dB) | 22.6 | 21.2 | 22.2 | 22.5 | at least 16 at ss and sc, extracted |
-| post tap reach over main at code 24, tap bench | 1.30 | 1.32 | 1.27 | 1.31 | at least 1.2 (project) |
-| y0 common-mode spread over the tap codes, ffe_op (mV) | 0.8 | 2.5 | 1.3 | 0.5 | at most 30 (project) |
-| FFE headroom, smallest V_DS − V_DSAT, ffe_op (mV) | 516 | 386 | 619 | 625 | at least 50 (project) |
-| delay cell DC gain, blocks bench | 1.004 | 1.009 | 1.005 | 1.005 | 0.97 to 1.03 (project) |
-| delay cell DC gain over 30 mismatch samples, ffe_mismatch | 0.954 to 1.086 | | | | 0.97 to 1.03 (project), not met |
-| ring stage DC gain, blocks bench | 2.001 | 2.037 | 2.045 | 1.971 | 2.0 ±5% (plan) |
-| ring load over cell load against the drawn 7/15, blocks bench (%) | −0.22 | −0.38 | −0.88 | −0.10 | ±1.5 (project) |
-| ring frequency against vddr at the model's lane codes, blocks bench (ppm/mV) | 0.8 | 12.2 | 9.3 | 4.9 | at most 50 (project) |
-| delay cell group delay into the next cell, blocks bench (ps) | 98.2 | 121.6 | 93.5 | 81.4 | |
-| ring margin below 500 MHz at band 0, fine 0 (%) | 19.2 | 32.4 | 12.9 | 4.0 | at least 3 (project) |
-| ring margin above 500 MHz at band 15, fine 255 (%) | 30.5 | 6.8 | 36.3 | 58.2 | at least 3 (project) |
+| fine step's fraction of its change at 16 ns, worst of three steps, blocks bench | 0.62 | 0.61 | 1.13 | 0.70 | at least 0.8 (project), not met |
+| fine step's wrong-way excursion, worst of three steps, blocks bench (%) | 100 | 106 | 441 | 75 | at most 5 (project), not met |
+| settled ring against the model's table at the 500 MHz codes, blocks bench (ppm) | −14 | 88 | 38 | 0 |  |
+| smallest adjacent-band overlap, model of the corner's ring runs (%) | 2.24 | 1.50 | 1.08 | 2.38 | at least 1 (project) |
+| largest fine step, model of the corner's ring runs (ppm) | 256 | 209 | 230 | 261 | at most 160 (project), not met |
+| smallest fine span over its band step, model (%) | 2.20 | 1.48 | 1.02 | 2.37 | at least 1 (project) |
+| main-to-post tap delay, tap bench (ps) | 492.2 | 490.1 | 496.1 | 483.7 | 425 to 575 |
+| spacing in the ring's UI at band 0 fine 0, tap bench | 0.985 | 0.994 | 1.004 | 0.969 | 0.95 to 1.05 (project) |
+| spacing in the ring's UI at the 500 MHz codes, tap bench | 0.985 | 0.980 | 0.992 | 0.967 | 0.95 to 1.05 (project) |
+| spacing in the ring's UI at band 15 fine 255, tap bench | 0.975 | 0.974 | 0.961 | 0.967 | 0.95 to 1.05 (project) |
+| peaking at 1 GHz, tap bench (dB) | 22.0 | 21.0 | 22.9 | 22.2 | at least 16 at ss and sc, extracted |
+| post tap reach over main at code 24, tap bench | 1.30 | 1.26 | 1.27 | 1.31 | at least 1.2 (project) |
+| y0 common-mode spread over the tap codes, ffe_op (mV) | 0.7 | 4.0 | 1.2 | 0.5 | at most 30 (project) |
+| FFE headroom, smallest V_DS − V_DSAT, ffe_op (mV) | 521 | 354 | 622 | 625 | at least 50 (project) |
+| delay cell DC gain, blocks bench | 1.005 | 0.999 | 1.006 | 1.006 | 0.97 to 1.03 (project) |
+| delay cell DC gain over 30 mismatch samples, ffe_mismatch | 0.942 to 1.060 | | | | 0.97 to 1.03 (project), not met |
+| ring stage DC gain, blocks bench | 1.990 | 2.008 | 2.034 | 1.963 | 2.0 ±5% (plan) |
+| ring load over cell load against the drawn 7/15, blocks bench (%) | 0.68 | 0.22 | −0.10 | 0.57 | ±1.5 (project) |
+| ring frequency against vddr at the model's lane codes, blocks bench (ppm/mV) | 0.0 | 30.1 | 1.4 | 2.1 | at most 50 (project) |
+| delay cell group delay into the next cell, blocks bench (ps) | 99.0 | 116.6 | 94.1 | 81.9 |  |
+| ring margin below 500 MHz at band 0, fine 0 (%) | 18.9 | 32.2 | 12.2 | 3.8 | at least 3 (project) |
+| ring margin above 500 MHz at band 15, fine 255 (%) | 31.6 | 7.3 | 36.4 | 59.1 | at least 3 (project) |
 | termination, blocks bench (Ω) | 98.8 | 116.3 | 109.5 | 82.9 | 80 to 120 (project) |
 | vddc impedance peak, 100 MHz to 1 GHz, blocks bench (Ω) | 3.56 | 3.39 | 3.41 | 3.79 | at most 5 (project) |
 | slicer offset at y0's common mode, worst of 30 mismatch samples (mV) | 16.7 | | | | at most 20 |
 
 The channel bench gives 14.28 dB of loss at 1 GHz (14.0 to 14.5 dB) and a pulse error of 1.18%
 against the inverse FFT of S21 (at most 3%), from the ladder with no kit device. The logic bench
-(RTL in Icarus around the model of `tests/cases/model_tt.json`) ran 27 cases with 0 failures and 0
+(RTL in Icarus around the model of `tests/cases/model_tt.json`) ran 29 cases with 0 failures and 0
 unknown outputs after reset. The model's rates and tolerances assume 0.02 UI rms of random jitter
 and no other noise; `doc/bathtub.png` adds 2 mV rms at y0 and is an estimate.
 
 The plots are `doc/channel_loss.png` (computed from the stripline model), `doc/lane_eye.png` (y0
 over the 127 checked bits of the tt lane), `doc/training_trace.png` (state, band, fine and post
-code of the tt training on the model) and `doc/bathtub.png` (the model of the ss blocks run at its
-trained codes), each drawn by `make plots` from the sign-off run named above.
+code of the tt training on the model), `doc/bathtub.png` (the model of the ss blocks run at its
+trained codes) and `doc/fine_step.png` (the ring's frequency after the three fine steps of the tt and
+ff blocks runs, schematic against the model's table), each drawn by `make plots` from the sign-off run named above.
 
 The rows that are not met are listed in `signoff/pending` with their reasons: the fine step, the
-cell gain over mismatch (each with three recorded attempts under `doc/attempts/`) and the flow's
-rows. The logic's own PRBS7 checker, started from reset in the lane, was in sync with 0 errors at
-every corner. The jitter-tolerance stretch row gates nothing and is not met. The crossed corners
-(design notes, Crossed corners) were run outside CI; three of them fail. The pending list also
-holds the stretch row, the plan's budgets that are not met (the ring against the model, the
-wander, the band overlap, the spacing, the post code, the sampler's offset spread and the blocks
-part's cost) and the plan's rows that are not built yet.
+cell gain over mismatch, the fine step's fraction at 16 ns and its wrong-way excursion (each with
+three recorded attempts under `doc/attempts/`) and the flow's rows. The logic's own PRBS7 checker,
+started from reset in the lane, was in sync with 0 errors at every corner. The jitter-tolerance
+stretch row gates nothing and is not met. The crossed corners (design notes, Crossed corners) were
+run on the circuits before the fine DAC's feed-forward, outside CI; three of them failed. The
+pending list also holds the plan's budgets that are not met (the ring against the model at ss, the
+band overlap, the spacing, the post code, the step at 8 ns, the ring against vddr at ss, the
+sampler's offset spread, the lane's and the blocks part's cost and the whole run's cost) and the
+plan's rows that are not built yet.
 
 ### Run time
 
@@ -110,37 +114,37 @@ Every bench prints its CPU seconds (`cpu_seconds`: the bench's own process and e
 waited for; for the offset and ffe_mismatch decks, ngspice's analysis time of each of their 30 runs,
 summed), and the blocks, lane and tap benches list their costliest runs and write every run's CPU
 seconds and time points to `runs.json` in their folder. The figures below are CPU seconds from the
-sign-off run of dee5e4e, which had the machine to itself: signoff ran up to eight benches at a
+sign-off run of 1829f4b, which had the machine to itself: signoff ran up to eight benches at a
 time on the 8 cores, each ngspice on one thread, and the blocks part of the blocks and lane benches
 runs up to three of its simulations at once.
 
 | bench (CPU s) | tt | ss | sc | ff |
 |---|---|---|---|---|
-| channel, no corners | 4.6 | | | |
-| tap | 203 | 176 | 253 | 238 |
-| ffe_op | 38 | 41 | 100 | 87 |
-| offset, 30 samples at tt | 214 | | | |
-| ffe_mismatch, 30 samples at tt | 26 | | | |
-| logic, no corners | 104 | | | |
-| blocks, with the model's runs and training | 347 | 367 | 617 | 490 |
-| lane, with its blocks part | 632 | 650 | 878 | 828 |
-| lane's blocks part (the runs that training takes) | 307 | 355 | 565 | 475 |
-| lane's own part (snapshot, lane with the logic) | 325 | 294 | 313 | 352 |
-| lane's own part a simulated bit (163 bits) | 1.99 | 1.81 | 1.92 | 2.16 |
-| planted fault fine_unit, blocks | 404 | 373 | 535 | 323 |
-| planted fault third_load_delay, tap | 167 | 172 | 224 | 226 |
-| planted fault pd_sign, logic | 115 | | | |
+| channel, no corners | 4.9 | | | |
+| tap | 230 | 325 | 330 | 307 |
+| ffe_op | 92 | 240 | 215 | 176 |
+| offset, 30 samples at tt | 317 | | | |
+| ffe_mismatch, 30 samples at tt | 57 | | | |
+| logic, no corners | 156 | | | |
+| blocks, with the model's runs and training on seeds 1 to 4 | 1108 | 1258 | 1459 | 1383 |
+| lane, with its blocks part | 1264 | 1621 | 1606 | 1682 |
+| lane's blocks part (the runs that training takes) | 716 | 908 | 1083 | 1034 |
+| lane's own part (snapshot, lane with the logic) | 548 | 490 | 522 | 648 |
+| lane's own part a simulated bit (163 bits) | 3.36 | 3.01 | 3.20 | 3.97 |
+| planted fault fine_unit, blocks | 1184 | 986 | 1018 | 938 |
+| planted fault third_load_delay, tap | 341 | 271 | 358 | 376 |
+| planted fault pd_sign, logic | 140 | | | |
 
-The benches of the spec check took 6295 CPU seconds (104.9 CPU minutes) and the planted faults
-2538 (42.3 CPU minutes), 147.2 CPU minutes in all against the plan's 200 and its budget of 150.
-The spec check took 865 s and the faults 520 s of wall time, and the whole `.ci/run` 1425 s. The
-lane's own part took 1.81 to 2.16 CPU seconds a bit, under the plan's 3. The blocks part is over
-the plan's 300 CPU seconds a corner at every corner (`blocks-cost` in `signoff/pending`). Its ring
-runs carry the gain loop and the cascoded ring_bias, and their frequency settles with a slow second
-mode from the ring's own bias, so 9 of the 12 short ring runs at sc and 5 at ff fall back on the
-long run (design notes, Ring's bias settles after the start). The ring runs took 132 to 275 CPU
-seconds a corner and the FFE step run 49 to 146 (146 at sc, for 446 time points). Training on the
-model takes 13 to 19 CPU seconds of each blocks part.
+The benches of the spec check took 13827 CPU seconds (230.5 CPU minutes) and the planted faults
+5610 (93.5 CPU minutes); the whole `.ci/run`, with the venv and pytest, took 323.9 CPU minutes
+against the plan's 200 and its budget of 150 (`run-cost` in `signoff/pending`). The spec check
+took 1788 s and the faults 1108 s of wall time, and the whole `.ci/run` 2928 s. The run of 60b8cb2
+alone on the machine, on the same circuits, took 284.9 CPU minutes and 2.33 to 2.79 CPU seconds a
+lane bit, so the same decks vary by about 13% from run to run here. The lane's own part is over
+the plan's 3 CPU seconds a bit at three corners and the blocks part over its 300 CPU seconds a
+corner (`lane-cost` and `blocks-cost`): the ring and half-lane runs now read the ring after its
+bias settles (28 to 40 ns in place of 7 to 16), two fine-step runs join every blocks part, the
+lane's snapshot runs to 42.5 ns, and training runs four seeds in the blocks bench.
 
 Cost figures are quoted only from a run with nothing else on the machine, because CPU time here
 grows with the machine's load (up to twice on the same decks). The costs of earlier sign-off runs,
