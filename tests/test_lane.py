@@ -359,10 +359,10 @@ def test_pad_drive_starts_the_deck_into_the_channel_run(monkeypatch, tmp_path):
 
 
 def test_subckt_nodes_lists_internal_nodes():
-    print("subckt nodes: ports apart, internal nodes of devices, resistors and capacitors, comments and params left out")
+    print("subckt nodes: ports apart, internal nodes of devices, resistors and capacitors, comments, params and continuations left out")
     text = (".subckt blk a b vdd vss\n"
             "xm1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 $ a comment naming q9\n"
-            "xr1 n1 n2 vss sky130_fd_pr__res_high_po w=1 l=2\n"
+            "xr1 n1 n2 vss sky130_fd_pr__res_high_po\n+ w=1 l=2\n"
             "c1 n2 vss 2f\n"
             "* a comment line with x9 q9\n"
             ".ends blk\n")

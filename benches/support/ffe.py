@@ -47,12 +47,18 @@ def netlist_text():
                    for name in CORE_LEAVES if (kit.ROOT / "circuits" / f"{name}.spice").is_file())
 
 
-def pair_devices(text, subckt):
-    """Transistors of a subcircuit whose gate is inp or inn, leaving out gate capacitors (drain tied to source)"""
+def subckt_lines(text, subckt):
+    """Ports of a subcircuit and its lines, continuation lines joined"""
     body = re.search(rf"^\.subckt\s+{subckt}\b.*?^\.ends", text, re.S | re.M | re.I)
     if body is None:
         raise ValueError(f"subcircuit {subckt} not in the netlist")
     lines = body.group(0).replace("\n+", " ").splitlines()
+    return lines[0].split()[2:], lines[1:-1]
+
+
+def pair_devices(text, subckt):
+    """Transistors of a subcircuit whose gate is inp or inn, leaving out gate capacitors (drain tied to source)"""
+    _, lines = subckt_lines(text, subckt)
     found = []
     for line in lines:
         words = line.split()

@@ -303,14 +303,11 @@ def model_eye_centre(parameters, codes, bits):
 
 def subckt_nodes(text, subckt):
     """Ports and internal nodes of a subcircuit in a netlist's text"""
-    body = re.search(rf"^\.subckt\s+{subckt}\b(.*?)$(.*?)^\.ends", text, re.S | re.M | re.I)
-    if body is None:
-        raise ValueError(f"subcircuit {subckt} not in the netlist")
-    ports = body.group(1).split()
+    ports, lines = ffe.subckt_lines(text, subckt)
     nodes = set()
-    for line in body.group(2).splitlines():
+    for line in lines:
         tokens = line.split("$")[0].split()
-        if not tokens or tokens[0].startswith(("*", "+", ".")):
+        if not tokens or tokens[0].startswith(("*", ".")):
             continue
         if tokens[0][0].lower() == "x":
             plain = [tok for tok in tokens[1:] if "=" not in tok]
