@@ -26,17 +26,19 @@ def figure(name, value):
         log(f"{name}: {value}")
 
 
-# Block runs after the ring search that may share the corner's cores
-WORKERS = 3
+# Block runs at once. signoff grants a command bench one core of the machine, so the bench runs one ngspice at a
+# time: with more, the runs of eight benches oversubscribe the eight cores, and each run's own CPU time grows (one
+# ring run alone took 19.6 CPU seconds, 21.0 as one of 8 at once and 29.3 as one of 16, tt)
+WORKERS = 1
 
 
 def blocks(folder, full=True):
     """Every block measured at this corner.
 
     The ring search comes first, as the other runs take its codes. Those
-    runs are independent of each other, so up to WORKERS of them run at
-    once, each ngspice on one thread; their figures are gathered in a fixed
-    order. full=False runs only what the model and training take.
+    runs are independent of each other and could run WORKERS at once, each
+    ngspice on one thread; their figures are gathered in a fixed order.
+    full=False runs only what the model and training take.
     """
     from support import clocking, ffe, params, ring
 

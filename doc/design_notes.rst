@@ -101,6 +101,30 @@ Lane cost
    Each bench's allowance is now about twice its longest run in that sign-off run, the lane's 60
    minutes, so that a slower machine does not end the run part-way.
 
+Oversubscribed cores
+   The sign-off run of 1829f4b alone on the machine took 323.9 CPU minutes, where the same benches
+   run one at a time took much less: the blocks bench at tt 645 CPU seconds against 1108 in that
+   run, the tap bench at tt 172 against 230 (development runs with one other bench beside them,
+   schematic). signoff grants each command bench one of the 8 cores, but the blocks part of the
+   blocks and lane benches ran up to three ngspice at once, so eight benches could keep twenty or
+   more simulations on eight cores, and CPU time here grows with the number of processes that share
+   them: one ring run (the blocks bench's ring1 deck at tt) took 19.6 CPU seconds alone, 21.0 as one
+   of eight copies at once and 29.3 as one of sixteen (29 s more wall time than two rounds of
+   eight). Every bench now runs one simulation at a time, on the core that it was granted, which
+   lengthens the blocks and lane benches' wall time and leaves their figures as they were.
+
+Planted faults on the costliest benches
+   The fine-unit fault reran the whole blocks bench at every corner (938 to 1184 CPU seconds a
+   corner in the sign-off run of 1829f4b) and the third-load fault the whole tap bench (271 to 376)
+   to fail one row each. Two short benches now print those rows: the band-end bench runs the ring
+   at the lower band's fine 255 and the upper band's fine 0 for bands 0 and 1 and bands 14 and 15
+   (row band_overlap_ends, 102.5 CPU seconds at sc), and the spacing bench runs the FFE's steps and
+   the ring at band 0 fine 0 and band 15 fine 255 (rows spacing_ui_low and spacing_ui_high, moved
+   from the tap bench, 82.4 CPU seconds at sc). In development runs (schematic) the clean slice gave
+   a smallest end overlap of 1.042% at sc (bands 0 and 1) and spacings of 1.004 and 0.961; with the
+   fine-unit fault the end overlap fell to -0.27% at tt (bands 14 and 15), and with the third-load
+   fault the spacing at band 0 fine 0 to 0.852 at tt.
+
 Ring frequency after three snapshots
    At ss the third snapshot still left the ring 1043 ppm fast, which drifts 0.18 UI over the 175
    bits of the run and gave errors. The bench now takes up to five snapshots. The first move uses

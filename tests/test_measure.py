@@ -470,3 +470,27 @@ def test_supply_slope_known_answers_in_both_directions():
 def test_supply_slope_rejects_garbled_input(args):
     with pytest.raises(ValueError):
         measure.supply_ppm_per_mv(*args)
+
+
+def test_end_overlap_known_answers():
+    print("band-end overlap: 505 against 495 MHz is 2% of 500, a gap is negative, and a swap flips the sign")
+    assert measure.end_overlap_pct(505e6, 495e6) == pytest.approx(2.0)
+    assert measure.end_overlap_pct(495e6, 505e6) == pytest.approx(-2.0)
+    assert measure.end_overlap_pct(501e6, 499e6) == pytest.approx(0.4)
+    assert measure.end_overlap_pct(500e6, 500e6) == 0.0
+
+
+def test_smallest_end_overlap_picks_the_worst_pair_in_both_orders():
+    print("band-end overlap: the smaller of 2% and 1% wins, whichever pair comes first")
+    low, high = (505e6, 495e6), (502.5e6, 497.5e6)
+    assert measure.smallest_end_overlap({0: low, 14: high}) == (pytest.approx(1.0), 14)
+    assert measure.smallest_end_overlap({14: high, 0: low}) == (pytest.approx(1.0), 14)
+    assert measure.smallest_end_overlap({0: high, 14: low}) == (pytest.approx(1.0), 0)
+    assert measure.smallest_end_overlap({14: low, 0: high}) == (pytest.approx(1.0), 0)
+
+
+@pytest.mark.parametrize("pairs", [{}, None, {0: (5e8,)}, {0: (5e8, -5e8)}, {0: (5e8, float("nan"))},
+                                   {0: ("x", 5e8)}, {-1: (5e8, 5e8)}, {0.5: (5e8, 5e8)}])
+def test_smallest_end_overlap_rejects_garbled_input(pairs):
+    with pytest.raises(ValueError):
+        measure.smallest_end_overlap(pairs)

@@ -355,3 +355,29 @@ def supply_ppm_per_mv(f_low, f_high, step_mv):
     if f_low <= 0 or f_high <= 0 or step_mv <= 0:
         raise ValueError("frequencies and the supply step must be positive")
     return abs(f_high / f_low - 1) * 1e6 / step_mv
+
+
+def end_overlap_pct(lower_top, upper_bottom):
+    """Overlap of two adjacent bands in percent of its centre
+
+    lower_top is the lower band's frequency at fine 255, upper_bottom the
+    upper band's at fine 0; a gap between the bands gives a negative value.
+    """
+    lower_top = _scalar("lower band's top", lower_top)
+    upper_bottom = _scalar("upper band's bottom", upper_bottom)
+    if lower_top <= 0 or upper_bottom <= 0:
+        raise ValueError(f"frequencies {lower_top} and {upper_bottom} Hz must be positive")
+    return 100 * (lower_top - upper_bottom) / ((lower_top + upper_bottom) / 2)
+
+
+def smallest_end_overlap(pairs):
+    """Smallest overlap over {lower band: (lower_top, upper_bottom)}, and its lower band"""
+    if not isinstance(pairs, dict) or not pairs:
+        raise ValueError("the band pairs must be a non-empty mapping of lower band to two frequencies")
+    overlaps = {}
+    for band, frequencies in pairs.items():
+        if len(frequencies) != 2:
+            raise ValueError(f"band {band} needs the lower band's top and the upper band's bottom")
+        overlaps[_count("lower band", band, minimum=0)] = end_overlap_pct(*frequencies)
+    band = min(overlaps, key=overlaps.get)
+    return overlaps[band], band

@@ -674,11 +674,9 @@ def offset_at(folder, params, codes, common_mode, front_a):
     log(f"the logic trained at band {band} fine {fine}, far from the offset run's band {clock['offset_band']} "
         f"fine {clock['offset_fine']}; an offset run at its codes")
     folder = Path(folder)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        ideal_run = pool.submit(ring_frequency, folder / "ring", band, fine)
-        half_run = pool.submit(half_lane, folder / "half_lane", dict(codes, band=band, fine=fine), common_mode,
-                               front_a)
-        (ideal, cpu_ideal), (half, cpu_half) = ideal_run.result(), half_run.result()
+    # One run at a time, on the lane bench's one core
+    ideal, cpu_ideal = ring_frequency(folder / "ring", band, fine)
+    half, cpu_half = half_lane(folder / "half_lane", dict(codes, band=band, fine=fine), common_mode, front_a)
     offset = offset_ppm(half, ideal)
     log(f"supply offset {offset:.0f} ppm at band {band} fine {fine}")
     moved = json.loads(json.dumps(params))
