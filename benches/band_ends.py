@@ -39,8 +39,7 @@ def main():
         print(f"overlap_band{lower}_pct = {measure.end_overlap_pct(top, bottom):.4f}")
     print(f"overlap_min_pct = {smallest:.4f}")
     print(f"overlap_min_band = {band}")
-    spice.write_runs(folder / "runs.json", root=folder)
-    print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
+    spice.close_bench(folder, "band_ends")
     return 0
 
 

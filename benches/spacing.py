@@ -36,8 +36,7 @@ def main():
     print(f"ring_high_mhz = {edges['f_high'] / 1e6:.4f}")
     for end, value in spacing.items():
         print(f"spacing_ui_{end} = {value:.5f}")
-    spice.write_runs(folder / "runs.json", root=folder)
-    print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
+    spice.close_bench(folder, "spacing")
     return 0
 
 

@@ -31,10 +31,7 @@ def main():
     print(f"ring_stage_gain = {stage:.4f}")
     for end, value in spacing.items():
         print(f"spacing_ui_{end} = {value:.5f}")
-    for line in spice.costliest(root=folder):
-        print(f"tap: costliest run: {line}")
-    spice.write_runs(folder / "runs.json", root=folder)
-    print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
+    spice.close_bench(folder, "tap")
     return 0
 
 

@@ -103,24 +103,29 @@ Lane cost
 
 Oversubscribed cores
    The sign-off run of 1829f4b alone on the machine took 323.9 CPU minutes, where the same benches
-   run one at a time took much less: the blocks bench at tt 645 CPU seconds against 1108 in that
-   run, the tap bench at tt 172 against 230 (development runs with one other bench beside them,
-   schematic). signoff grants each command bench one of the 8 cores, but the blocks part of the
+   took much less with few processes beside them: the blocks bench at tt 645 CPU seconds against
+   1108 in that run, the tap bench at tt 172 against 230 (development runs of the two benches side
+   by side, four ngspice at most, schematic). signoff grants each command bench one of the 8 cores, but the blocks part of the
    blocks and lane benches ran up to three ngspice at once, so eight benches could keep twenty or
    more simulations on eight cores, and CPU time here grows with the number of processes that share
    them: one ring run (the blocks bench's ring1 deck at tt) took 19.6 CPU seconds alone, 21.0 as one
    of eight copies at once and 29.3 as one of sixteen (29 s more wall time than two rounds of
    eight). Every bench now runs one simulation at a time, on the core that it was granted, which
-   lengthens the blocks and lane benches' wall time and leaves their figures as they were.
+   lengthens the blocks and lane benches' wall time and leaves their figures as they were. With
+   this and the short fault benches of the next note, the sign-off run of 484fac6 alone on the
+   machine took 171.1 CPU minutes and 25 minutes of wall time, the blocks bench 624 to 838 CPU
+   seconds a corner and the lane 1.97 to 2.36 CPU seconds a bit, and every figure of the README's
+   table of results read as in the run of 1829f4b.
 
 Planted faults on the costliest benches
    The fine-unit fault reran the whole blocks bench at every corner (938 to 1184 CPU seconds a
    corner in the sign-off run of 1829f4b) and the third-load fault the whole tap bench (271 to 376)
    to fail one row each. Two short benches now print those rows: the band-end bench runs the ring
    at the lower band's fine 255 and the upper band's fine 0 for bands 0 and 1 and bands 14 and 15
-   (row band_overlap_ends, 102.5 CPU seconds at sc), and the spacing bench runs the FFE's steps and
-   the ring at band 0 fine 0 and band 15 fine 255 (rows spacing_ui_low and spacing_ui_high, moved
-   from the tap bench, 82.4 CPU seconds at sc). In development runs (schematic) the clean slice gave
+   (row band_overlap_ends), and the spacing bench runs the FFE's steps and the ring at band 0 fine 0
+   and band 15 fine 255 (rows spacing_ui_low and spacing_ui_high, moved from the tap bench). In the
+   sign-off run of 484fac6 they took 93 to 137 and 91 to 105 CPU seconds a corner, and the three
+   faults 16.3 CPU minutes together. In development runs (schematic) the clean slice gave
    a smallest end overlap of 1.042% at sc (bands 0 and 1) and spacings of 1.004 and 0.961; with the
    fine-unit fault the end overlap fell to -0.27% at tt (bands 14 and 15), and with the third-load
    fault the spacing at band 0 fine 0 to 0.852 at tt.

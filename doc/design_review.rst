@@ -26,8 +26,9 @@ First review
      - The cell's time constant is 83 ps, set by a node capacitance of about a quarter of the ring
        stage's, trimmed in the schematic and then fixed.
      - Row ``tap_delay`` of the tap bench at every corner, with the ring stage's small-signal gain
-       and the spacing at bands 0 and 15 printed beside it. The planted fault
-       ``tests/faults/third_load_delay.patch`` must fail that row.
+       printed beside it, and rows ``spacing_ui_low`` and ``spacing_ui_high`` of the spacing bench.
+       The planted fault ``tests/faults/third_load_delay.patch`` must fail ``spacing_ui_low``; in
+       the sign-off run of 484fac6 it read 0.836 to 0.870 of the ring's UI (at least 0.95).
    * - R2
      - Steered 2 mA taps put 2.5 mA through a cell's load at y0, which left the taps and D6 in
        triode at ss.
@@ -107,9 +108,10 @@ First review
      - medium
      - Block measurements stay under 2 CPU minutes a corner, and faults aim at short benches.
      - The README's run-time table gives each bench's CPU seconds from the sign-off run of
-       dee5e4e, alone on the machine (finding V4 below). The blocks part is still over the 2
-       minutes asked here and the later plan's 5 (``blocks-cost`` in ``signoff/pending``), and two
-       planted faults still rerun the blocks and tap benches (``fault-benches``).
+       484fac6, alone on the machine (finding V4 below). The blocks part is still over the 2
+       minutes asked here and the later plan's 5 (``blocks-cost`` in ``signoff/pending``). The
+       circuit faults run the short spacing and band_ends benches (83 to 150 CPU seconds a
+       corner).
    * - R13
      - res_high_po's corner spread and temperature coefficient give 83 to 117 Ω.
      - low
@@ -432,7 +434,7 @@ built; it stands in ``signoff/pending`` (``x0-common-mode``).
        reads their mean.
      - Figure ``ring_table_error_ppm`` of the blocks bench (the settled ring before a fine step, 50 ns
        after the start, against the table at the same codes) and row ``ring_error`` of the lane
-       bench, now within ±150 ppm, at every corner (sign-off run of 1829f4b).
+       bench, now within ±150 ppm, at every corner (sign-off run of 484fac6).
    * - V3
      - The wander in mission read 0.052 to 0.072 UIpp on one seed, over the plan's 0.06 at ss and ff.
      - medium
@@ -440,7 +442,7 @@ built; it stands in ``signoff/pending`` (``x0-common-mode``).
        logic bench's ``loop_latency`` case) and drives the fine code through a first-order
        delta-sigma, so the integrator's fraction reaches the ring without a limit cycle.
      - Row ``clock_wander`` of the blocks bench, the worst of four seeds, at every corner (sign-off
-       run of 1829f4b, model).
+       run of 484fac6, model).
    * - V4
      - The cost rows quoted a sign-off run that shared the machine with other work (364 CPU
        minutes, 3.66 to 4.23 CPU seconds a lane bit), and two planted faults rerun the whole blocks
@@ -448,9 +450,12 @@ built; it stands in ``signoff/pending`` (``x0-common-mode``).
      - low
      - Cost figures come from a run alone on the machine, and each circuit fault is aimed at a
        short bench that prints its row.
-     - The README's run-time table, from the sign-off run of dee5e4e alone on the machine: 147.2
-       CPU minutes in all, 1.81 to 2.16 CPU seconds a lane bit (schematic). The faults' short
-       benches are not built yet (``fault-benches`` in ``signoff/pending``).
+     - The README's run-time table, from the sign-off run of 484fac6 alone on the machine, every
+       bench running one simulation at a time on the core that signoff grants it: 171.1 CPU
+       minutes in all, 1.97 to 2.36 CPU seconds a lane bit (schematic). The fine-unit fault fails
+       row ``band_overlap_ends`` of the band_ends bench (−0.48 to −0.14% against at least 1%) and
+       the third-load fault row ``spacing_ui_low`` of the spacing bench; the three faults took
+       16.3 CPU minutes together (``run-cost`` in ``signoff/pending`` holds the whole run's budget).
 
 Review of the plan revised after the load-law lane
 --------------------------------------------------
@@ -478,7 +483,7 @@ in ``signoff/pending`` (``x0-common-mode``).
        the step through a feed-forward (see X1 to X5).
      - Figures ``ring_step_fraction_8ns``, ``ring_step_fraction_16ns``, ``ring_step_wrong_way_pct``
        and ``ring_step_dead_ns`` of the blocks bench; training, wander and reset to mission on that
-       model at every corner (sign-off run of 1829f4b, schematic and model); the logic bench's
+       model at every corner (sign-off run of 484fac6, schematic and model); the logic bench's
        ``ring_lag_two_words`` case, which must lock on a ring that follows its code through a lag of
        two words.
    * - W4
@@ -488,7 +493,7 @@ in ``signoff/pending`` (``x0-common-mode``).
      - Wander is the worst of four fixed seeds, each trained from reset, and the loop's
        delta-sigma and shorter latency bring it down.
      - Row ``clock_wander`` (worst of seeds 1 to 4, with ``wander_seed1_uipp`` to
-       ``wander_seed4_uipp`` printed beside it) at every corner (sign-off run of 1829f4b, model).
+       ``wander_seed4_uipp`` printed beside it) at every corner (sign-off run of 484fac6, model).
 
 Review of the plan for the CDR's actuator
 -----------------------------------------
@@ -512,7 +517,7 @@ the trial of W3, with nothing new simulated.
      - The feed-forward enters at each gate generator's level device, through a resistor at its
        source, and each trim-gate net is driven by a follower from the level device's drain.
      - Rows ``fine_step_settle`` (at least 0.8 at 16 ns) and ``fine_step_wrong_way`` (at most 5%)
-       of the blocks bench at every corner. Not met in the sign-off run of 1829f4b (schematic):
+       of the blocks bench at every corner. Not met in the sign-off run of 484fac6 (schematic):
        one LSB up and down reach 0.75 to 1.19 of their change at 16 ns, and the step 127 to 128,
        where the switches' charge kicks the sum diode, 0.61 to 1.29 with wrong-way excursions up to
        several times its change; both rows stand in ``signoff/pending`` with three recorded
@@ -538,7 +543,7 @@ the trial of W3, with nothing new simulated.
      - Two short step runs (one LSB up and back at the 500 MHz codes, 127 to 128) start 50 ns
        after the ring, and the long step runs outside CI.
      - ``ring_step_lsb_cpu_s`` and ``ring_step_mid_cpu_s`` of the blocks and lane benches and the
-       README's run-time table (sign-off run of 1829f4b alone on the machine).
+       README's run-time table (sign-off run of 484fac6 alone on the machine).
    * - X5
      - The fine DAC on the ring's load alone is not simpler.
      - medium

@@ -87,3 +87,17 @@ def test_write_runs_lists_every_run_costliest_first(fake_ngspice, tmp_path):
     rows = json.loads((tmp_path / "runs.json").read_text())
     assert [r["run"] for r in rows] == ["dear/run", "cheap/run"]
     assert [r["points"] for r in rows] == [5, 3]
+
+
+def test_close_bench_prints_runs_and_cpu_seconds(fake_ngspice, capsys):
+    import json
+
+    runs = fake_ngspice(burn=0.05, rows=3)
+    spice.run("* deck\n", runs / "only", "run")
+    spice.close_bench(runs, "bench")
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("bench: costliest run: only/run:")
+    # The CPU seconds are the one figure, on the last line, and at least the run's own
+    name, value = lines[-1].split(" = ")
+    assert name == "cpu_seconds" and float(value) >= spice.run_cpu(runs / "only" / "run") - 0.05
+    assert [r["run"] for r in json.loads((runs / "runs.json").read_text())] == ["only/run"]

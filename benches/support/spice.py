@@ -110,6 +110,15 @@ def costliest(count=12, root=None):
     return [f"{name}: {cpu:.0f} CPU seconds, {points} time points" for name, cpu, points in listed_runs(root)[:count]]
 
 
+def close_bench(folder, label):
+    """A bench's last lines: its costliest runs, every run in folder/runs.json, and its CPU seconds as a figure"""
+    folder = Path(folder)
+    for line in costliest(root=folder):
+        print(f"{label}: costliest run: {line}")
+    write_runs(folder / "runs.json", root=folder)
+    print(f"cpu_seconds = {cpu_seconds():.1f}", flush=True)
+
+
 def measures(log):
     """Values that .meas and print lines wrote as 'name = number'."""
     found = {}

@@ -36,7 +36,7 @@ below is from the schematics or the model.
 ## Results
 
 Every figure below comes from the whole sign-off run (`signoff run signoff/tautap.toml`) that
-`.ci/run` made on a clean clone of commit 1829f4b with an empty HOME and nothing else on the
+`.ci/run` made on a clean clone of commit 484fac6 with an empty HOME and nothing else on the
 machine, simulated on the schematics with junction areas and estimated wire loads, or on the model
 where the table says so. No layout is drawn yet, so no figure is from an extracted netlist. The lane ran on the codes that the logic
 found on the model of its own corner (main 24 at every corner; post, band and fine code below). A
@@ -63,12 +63,13 @@ found on the model of its own corner (main 24 at every corner; post, band and fi
 | fine step's wrong-way excursion, worst of three steps, blocks bench (%) | 100 | 106 | 441 | 75 | at most 5 (project), not met |
 | settled ring against the model's table at the 500 MHz codes, blocks bench (ppm) | −14 | 88 | 38 | 0 |  |
 | smallest adjacent-band overlap, model of the corner's ring runs (%) | 2.24 | 1.50 | 1.08 | 2.38 | at least 1 (project) |
+| smallest overlap of bands 0 and 1 and of 14 and 15, band_ends bench (%) | 2.20 | 1.49 | 1.04 | 2.35 | at least 1 (project) |
 | largest fine step, model of the corner's ring runs (ppm) | 256 | 209 | 230 | 261 | at most 160 (project), not met |
 | smallest fine span over its band step, model (%) | 2.20 | 1.48 | 1.02 | 2.37 | at least 1 (project) |
 | main-to-post tap delay, tap bench (ps) | 492.2 | 490.1 | 496.1 | 483.7 | 425 to 575 |
-| spacing in the ring's UI at band 0 fine 0, tap bench | 0.985 | 0.994 | 1.004 | 0.969 | 0.95 to 1.05 (project) |
+| spacing in the ring's UI at band 0 fine 0, spacing bench | 0.985 | 0.994 | 1.004 | 0.969 | 0.95 to 1.05 (project) |
 | spacing in the ring's UI at the 500 MHz codes, tap bench | 0.985 | 0.980 | 0.992 | 0.967 | 0.95 to 1.05 (project) |
-| spacing in the ring's UI at band 15 fine 255, tap bench | 0.975 | 0.974 | 0.961 | 0.967 | 0.95 to 1.05 (project) |
+| spacing in the ring's UI at band 15 fine 255, spacing bench | 0.975 | 0.974 | 0.961 | 0.967 | 0.95 to 1.05 (project) |
 | peaking at 1 GHz, tap bench (dB) | 22.0 | 21.0 | 22.9 | 22.2 | at least 16 at ss and sc, extracted |
 | post tap reach over main at code 24, tap bench | 1.30 | 1.26 | 1.27 | 1.31 | at least 1.2 (project) |
 | y0 common-mode spread over the tap codes, ffe_op (mV) | 0.7 | 4.0 | 1.2 | 0.5 | at most 30 (project) |
@@ -105,7 +106,7 @@ stretch row gates nothing and is not met. The crossed corners (design notes, Cro
 run on the circuits before the fine DAC's feed-forward, outside CI; three of them failed. The
 pending list also holds the plan's budgets that are not met (the ring against the model at ss, the
 band overlap, the spacing, the post code, the step at 8 ns, the ring against vddr at ss, the
-sampler's offset spread, the lane's and the blocks part's cost and the whole run's cost) and the
+sampler's offset spread, the blocks part's cost and the whole run's cost against the plan's budget) and the
 plan's rows that are not built yet.
 
 ### Run time
@@ -114,37 +115,41 @@ Every bench prints its CPU seconds (`cpu_seconds`: the bench's own process and e
 waited for; for the offset and ffe_mismatch decks, ngspice's analysis time of each of their 30 runs,
 summed), and the blocks, lane and tap benches list their costliest runs and write every run's CPU
 seconds and time points to `runs.json` in their folder. The figures below are CPU seconds from the
-sign-off run of 1829f4b, which had the machine to itself: signoff ran up to eight benches at a
-time on the 8 cores, each ngspice on one thread, and the blocks part of the blocks and lane benches
-runs up to three of its simulations at once.
+sign-off run of 484fac6, which had the machine to itself: signoff ran up to eight benches at a
+time on the 8 cores, and every bench runs one ngspice at a time on one thread, on the one core
+that signoff grants it (design note Oversubscribed cores).
 
 | bench (CPU s) | tt | ss | sc | ff |
 |---|---|---|---|---|
-| channel, no corners | 4.9 | | | |
-| tap | 230 | 325 | 330 | 307 |
-| ffe_op | 92 | 240 | 215 | 176 |
-| offset, 30 samples at tt | 317 | | | |
-| ffe_mismatch, 30 samples at tt | 57 | | | |
-| logic, no corners | 156 | | | |
-| blocks, with the model's runs and training on seeds 1 to 4 | 1108 | 1258 | 1459 | 1383 |
-| lane, with its blocks part | 1264 | 1621 | 1606 | 1682 |
-| lane's blocks part (the runs that training takes) | 716 | 908 | 1083 | 1034 |
-| lane's own part (snapshot, lane with the logic) | 548 | 490 | 522 | 648 |
-| lane's own part a simulated bit (163 bits) | 3.36 | 3.01 | 3.20 | 3.97 |
-| planted fault fine_unit, blocks | 1184 | 986 | 1018 | 938 |
-| planted fault third_load_delay, tap | 341 | 271 | 358 | 376 |
-| planted fault pd_sign, logic | 140 | | | |
+| channel, no corners | 3.5 | | | |
+| tap | 92 | 176 | 171 | 135 |
+| spacing | 93 | 91 | 102 | 105 |
+| band_ends | 93 | 137 | 117 | 95 |
+| ffe_op | 52 | 139 | 132 | 104 |
+| offset, 30 samples at tt | 168 | | | |
+| ffe_mismatch, 30 samples at tt | 38 | | | |
+| logic, no corners | 114 | | | |
+| blocks, with the model's runs and training on seeds 1 to 4 | 624 | 690 | 780 | 838 |
+| lane, with its blocks part | 888 | 1073 | 1080 | 1069 |
+| lane's blocks part (the runs that training takes) | 540 | 633 | 743 | 683 |
+| lane's own part (snapshot, lane with the logic) | 348 | 321 | 336 | 385 |
+| lane's own part a simulated bit (163 bits) | 2.13 | 1.97 | 2.06 | 2.36 |
+| lane's supply-offset run at the logic's codes | 0 | 119 | 0 | 0 |
+| planted fault fine_unit, band_ends | 117 | 135 | 106 | 150 |
+| planted fault third_load_delay, spacing | 97 | 83 | 86 | 92 |
+| planted fault pd_sign, logic | 110 | | | |
 
-The benches of the spec check took 13827 CPU seconds (230.5 CPU minutes) and the planted faults
-5610 (93.5 CPU minutes); the whole `.ci/run`, with the venv and pytest, took 323.9 CPU minutes
-against the plan's 200 and its budget of 150 (`run-cost` in `signoff/pending`). The spec check
-took 1788 s and the faults 1108 s of wall time, and the whole `.ci/run` 2928 s. The run of 60b8cb2
-alone on the machine, on the same circuits, took 284.9 CPU minutes and 2.33 to 2.79 CPU seconds a
-lane bit, so the same decks vary by about 13% from run to run here. The lane's own part is over
-the plan's 3 CPU seconds a bit at three corners and the blocks part over its 300 CPU seconds a
-corner (`lane-cost` and `blocks-cost`): the ring and half-lane runs now read the ring after its
-bias settles (28 to 40 ns in place of 7 to 16), two fine-step runs join every blocks part, the
-lane's snapshot runs to 42.5 ns, and training runs four seeds in the blocks bench.
+The benches of the spec check took 9199 CPU seconds (153.3 CPU minutes) and the planted faults
+976 (16.3 CPU minutes); the whole `.ci/run`, with the venv and pytest, took 171.1 CPU minutes
+(10035.5 s user and 233.0 s system, read by `/usr/bin/time -v` around `.ci/run`), within the plan's
+200 and over its budget of 150 (`run-cost` in `signoff/pending`). The spec check took 1182 s and
+the faults 288 s of wall time, and the whole `.ci/run` 1503 s. The run of 1829f4b on the same
+circuits, whose benches ran up to three simulations at once, took 323.9 CPU minutes, 1108 to 1459
+CPU seconds a blocks bench and 3.01 to 3.97 CPU seconds a lane bit. Every figure of this run's
+table of results equals that run's. The lane's own part now meets the plan's 3 CPU seconds a bit;
+the blocks bench is still over its 300 CPU seconds a corner (`blocks-cost`): the ring and
+half-lane runs read the ring after its bias settles (28 to 40 ns), two fine-step runs join every
+blocks part, and training runs four seeds.
 
 Cost figures are quoted only from a run with nothing else on the machine, because CPU time here
 grows with the machine's load (up to twice on the same decks). The costs of earlier sign-off runs,
@@ -186,7 +191,9 @@ that is never edited, and the project's own rows, benches and planted faults in
 | bench | what it runs |
 |---|---|
 | channel | the stripline ladder with pads against the inverse FFT of its S21 from scikit-rf |
-| tap | the ring search for 500 MHz, then the main and post step responses at y0 and the peaking sweep, and the spacing in the ring's own UI at band 0 fine 0, the 500 MHz codes and band 15 fine 255 |
+| tap | the ring search for 500 MHz, then the main and post step responses at y0 and the peaking sweep, and the spacing in the ring's own UI at the 500 MHz codes |
+| spacing | the main and post step responses and the line gain at band 0 fine 0 and band 15 fine 255, and the ring alone at the same codes: the spacing in the ring's own UI at the two ends of its range |
+| band_ends | four ring runs, band 0 at fine 255 against band 1 at fine 0 and band 14 at fine 255 against band 15 at fine 0: the overlap of the end bands |
 | ffe_op | the FFE operating point with both taps at codes 0 and 31, and y0's common-mode spread |
 | offset | one data sampler at y0's common mode through y0's own network, bisected for its offset, 30 mismatch samples |
 | ffe_mismatch | the FFE gain loop with its replica, both load gate generators, one delay cell and one ring stage, 30 mismatch samples at tt |
@@ -196,11 +203,12 @@ that is never edited, and the project's own rows, benches and planted faults in
 
 Three faults are planted, each as a patch that signoff applies to a copy: the delay cell's node
 capacitors sized to a third of the ring stage's (`tests/faults/third_load_delay.patch`, row
-tap_delay), a fine DAC reference diode with 80 fixed units in place of 40, which about halves each
-band's fine range (`tests/faults/fine_unit.patch`, row band_overlap), and the phase detector's early
-and late swapped (`tests/faults/pd_sign.patch`, row logic_bench). When the logic does not train on a corner's model (as
-with the fine-unit fault at some corners), the blocks bench prints `training_failed = 1` and its
-block figures, and the rows that need a trained logic get no figure and fail.
+spacing_ui_low of the spacing bench), a fine DAC reference diode with 80 fixed units in place of 40,
+which about halves each band's fine range (`tests/faults/fine_unit.patch`, row band_overlap_ends of
+the band-end bench), and the phase detector's early and late swapped (`tests/faults/pd_sign.patch`,
+row logic_bench). Each circuit fault reruns only its short bench at every corner. When the logic
+does not train on a corner's model, the blocks bench prints `training_failed = 1` and its block
+figures, and the rows that need a trained logic get no figure and fail.
 
 ## The model
 
