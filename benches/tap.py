@@ -16,7 +16,7 @@ def main():
         taps = ffe.tap_figures(folder / "tap")
         stage = ring.stage_gain(folder / "stage", taps["band"], taps["fine"])
         # The spacing at the ring's range ends is the spacing bench's
-        spacing = {"mid": measure.spacing_in_ui(taps["main_to_post_ps"] * 1e-12, taps["freq"])}
+        spacing_mid = measure.spacing_in_ui(taps["main_to_post_ps"] * 1e-12, taps["freq"])
     except (spice.SimulationError, FileNotFoundError, KeyError, ValueError, RuntimeError) as err:
         print(f"tap bench failed: {err}", file=sys.stderr)
         return 1
@@ -29,8 +29,7 @@ def main():
     print(f"main_gain = {taps['main_gain']:.4f}")
     print(f"peaking_code = {taps['peaking_code']}")
     print(f"ring_stage_gain = {stage:.4f}")
-    for end, value in spacing.items():
-        print(f"spacing_ui_{end} = {value:.5f}")
+    print(f"spacing_ui_mid = {spacing_mid:.5f}")
     spice.close_bench(folder, "tap")
     return 0
 

@@ -108,7 +108,7 @@ Oversubscribed cores
    by side, four ngspice at most, schematic). signoff grants each command bench one of the 8 cores, but the blocks part of the
    blocks and lane benches ran up to three ngspice at once, so eight benches could keep twenty or
    more simulations on eight cores, and CPU time here grows with the number of processes that share
-   them: one ring run (the blocks bench's ring1 deck at tt) took 19.6 CPU seconds alone, 21.0 as one
+   them: one ring run (the blocks bench's ring1 deck at tt, schematic) took 19.6 CPU seconds alone, 21.0 as one
    of eight copies at once and 29.3 as one of sixteen (29 s more wall time than two rounds of
    eight). Every bench now runs one simulation at a time, on the core that it was granted, which
    lengthens the blocks and lane benches' wall time and leaves their figures as they were. With

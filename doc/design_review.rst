@@ -28,7 +28,7 @@ First review
      - Row ``tap_delay`` of the tap bench at every corner, with the ring stage's small-signal gain
        printed beside it, and rows ``spacing_ui_low`` and ``spacing_ui_high`` of the spacing bench.
        The planted fault ``tests/faults/third_load_delay.patch`` must fail ``spacing_ui_low``; in
-       the sign-off run of 484fac6 it read 0.836 to 0.870 of the ring's UI (at least 0.95).
+       the sign-off run of 484fac6 it read 0.836 to 0.870 of the ring's UI (at least 0.95; schematic).
    * - R2
      - Steered 2 mA taps put 2.5 mA through a cell's load at y0, which left the taps and D6 in
        triode at ss.
@@ -453,7 +453,7 @@ built; it stands in ``signoff/pending`` (``x0-common-mode``).
      - The README's run-time table, from the sign-off run of 484fac6 alone on the machine, every
        bench running one simulation at a time on the core that signoff grants it: 171.1 CPU
        minutes in all, 1.97 to 2.36 CPU seconds a lane bit (schematic). The fine-unit fault fails
-       row ``band_overlap_ends`` of the band_ends bench (−0.48 to −0.14% against at least 1%) and
+       row ``band_overlap_ends`` of the band_ends bench (−0.48 to −0.14% against at least 1%, schematic) and
        the third-load fault row ``spacing_ui_low`` of the spacing bench; the three faults took
        16.3 CPU minutes together (``run-cost`` in ``signoff/pending`` holds the whole run's budget).
 

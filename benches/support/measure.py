@@ -362,6 +362,8 @@ def end_overlap_pct(lower_top, upper_bottom):
 
     lower_top is the lower band's frequency at fine 255, upper_bottom the
     upper band's at fine 0; a gap between the bands gives a negative value.
+    For bands whose ranges both rise with the band this is the model's
+    band_overlaps_percent, from two runs in place of four.
     """
     lower_top = _scalar("lower band's top", lower_top)
     upper_bottom = _scalar("upper band's bottom", upper_bottom)

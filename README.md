@@ -113,7 +113,7 @@ plan's rows that are not built yet.
 
 Every bench prints its CPU seconds (`cpu_seconds`: the bench's own process and every simulation it
 waited for; for the offset and ffe_mismatch decks, ngspice's analysis time of each of their 30 runs,
-summed), and the blocks, lane and tap benches list their costliest runs and write every run's CPU
+summed), and the blocks, lane, tap, spacing and band_ends benches list their costliest runs and write every run's CPU
 seconds and time points to `runs.json` in their folder. The figures below are CPU seconds from the
 sign-off run of 484fac6, which had the machine to itself: signoff ran up to eight benches at a
 time on the 8 cores, and every bench runs one ngspice at a time on one thread, on the one core
