@@ -143,10 +143,11 @@ The benches of the spec check took 9199 CPU seconds (153.3 CPU minutes) and the 
 976 (16.3 CPU minutes); the whole `.ci/run`, with the venv and pytest, took 171.1 CPU minutes
 (10035.5 s user and 233.0 s system, read by `/usr/bin/time -v` around `.ci/run`), within the plan's
 200 and over its budget of 150 (`run-cost` in `signoff/pending`). The spec check took 1182 s and
-the faults 288 s of wall time, and the whole `.ci/run` 1503 s. A second run alone on the machine,
-of 300b86e (the same benches, with documents changed and the short benches' last lines shared),
-took 181.1 CPU minutes and 1600 s with every figure of `values.csv` equal, so the same decks vary by
-about 6% in CPU time from run to run here. The run of 1829f4b on the same
+the faults 288 s of wall time, and the whole `.ci/run` 1503 s. Two later runs alone on the
+machine, of 300b86e and 6bebbf9 (the same benches and circuits, with documents changed and the
+benches' last lines shared), took 181.1 and 192.3 CPU minutes and 1600 and 1670 s, with every
+figure of `values.csv` equal, so the same decks vary by about 12% in CPU time from run to run here
+and the whole run stands within 4% of the plan's 200 CPU minutes at its worst. The run of 1829f4b on the same
 circuits, whose benches ran up to three simulations at once, took 323.9 CPU minutes, 1108 to 1459
 CPU seconds a blocks bench and 3.01 to 3.97 CPU seconds a lane bit. Every figure of this run's
 table of results equals that run's. The lane's own part now meets the plan's 3 CPU seconds a bit;
