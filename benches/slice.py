@@ -52,7 +52,7 @@ def blocks(folder, full=True):
                    ring_alpha=codes["alpha"])
     band, fine = codes["band"], codes["fine"]
 
-    parts = params.model_block_parts(folder, band, fine, demux=full)
+    parts = params.model_block_parts(folder, band, fine, demux=full, carry=full)
     if full:
         parts += [
             ("", lambda: {"ring_stage_gain": ring.stage_gain(folder / "stage_gain", band, fine)}),
@@ -65,7 +65,7 @@ def blocks(folder, full=True):
     log(f"blocks: {cpu_seconds() - started:.0f} CPU seconds with the block simulations")
 
     # Model parameters from this corner's own runs
-    parameters, figures = params.measure(folder, codes, results, workers=WORKERS, vddr=full)
+    parameters, figures = params.measure(folder, codes, results, workers=WORKERS, vddr=full, carry=full)
     results.update({k if k in params.STEP_FIGURES else f"model_{k}": v for k, v in figures.items()})
     results.update(ring_figures(parameters))
     log(f"blocks: {cpu_seconds() - started:.0f} CPU seconds with the model's runs")
@@ -100,6 +100,12 @@ def blocks(folder, full=True):
     results.update(post_code_error=post["post_code_error"], post_code_best=post["best_post"],
                    post_margin_loss_pct=post["loss_pct"])
     results["training_cpu_s"] = trained["cpu_seconds"]
+
+    # Ring against vddr where the logic trained and at the top of its range
+    if full:
+        slopes, seconds = params.vddr_worst(folder / "vddr_worst", trained["codes"], results["ring_f_high"])
+        results.update(ring_vddr_trained_ppm_per_mv=slopes["trained"], ring_vddr_top_ppm_per_mv=slopes["top"],
+                       ring_vddr_worst_ppm_per_mv=max(slopes.values()), ring_vddr_worst_cpu_s=seconds)
     results["blocks_cpu_s"] = cpu_seconds() - started
     log(f"blocks: {results['blocks_cpu_s']:.0f} CPU seconds with training")
     return results, parameters, trained
@@ -180,14 +186,9 @@ def main():
         results.update(found)
         log(f"lane: {cpu_seconds() - started:.0f} CPU seconds with the simulations")
 
-        # Ring in the lane against the model at the logic's codes, with the supply offset run there
+        # Ring in the lane against the model that training used, at the logic's codes
         from model import ring
-        from support import params
 
-        parameters, offset_cpu = params.offset_at(folder / "offset_trained", parameters, codes,
-                                                  results["model_y0_cm_v"], results["model_front_ma"] * 1e-3)
-        results["ring_trained_offset_ppm"] = parameters["ring"]["supply_offset_ppm"]
-        results["ring_trained_offset_cpu_s"] = offset_cpu
         lane_hz = 500e6 * (1 + results.pop("ring_error_ppm") * 1e-6)
         model_hz = ring.frequency_hz(parameters, codes["band"], codes["fine"])
         results["ring_offset_ppm"] = (lane_hz / 500e6 - 1) * 1e6

@@ -74,15 +74,25 @@ class Step:
 
 
 @dataclass(frozen=True)
+class Offset:
+    band: int
+    fine: int
+    ppm: float
+
+
+@dataclass(frozen=True)
 class Ring:
     tail_fine0_a: np.ndarray
     tail_fine255_a: np.ndarray
     freq_current_a: np.ndarray
     freq_hz: np.ndarray
-    supply_offset_ppm: float
-    offset_band: int
-    offset_fine: int
+    supply_offsets: tuple
     step: Step | None = None
+
+    def tail_a(self, band, fine):
+        """Tail current on the line between the band's fine 0 and fine 255"""
+        low, high = self.tail_fine0_a[band], self.tail_fine255_a[band]
+        return float(low + (high - low) * fine / (FINE_CODES - 1))
 
 
 @dataclass(frozen=True)
@@ -275,10 +285,26 @@ def _ring(table):
     if np.any(np.diff(freqs, axis=0) < 0):
         raise ValueError(f"parameter {name}.freq_hz falls with band")
 
-    offset = _number(block, "supply_offset_ppm", name)
-    band = _integer(block, "offset_band", name, BANDS)
-    fine = _integer(block, "offset_fine", name, FINE_CODES)
-    return Ring(low, high, currents, freqs, offset, band, fine, _step(block, name))
+    ring = Ring(low, high, currents, freqs, (), _step(block, name))
+    return Ring(low, high, currents, freqs, _offsets(block, name, ring), ring.step)
+
+
+def _offsets(ring, where, table):
+    """The supply offsets measured in the lane's network, one or two, at distinct tail currents"""
+    block, name = _entry(ring, "supply_offsets", where)
+    if not isinstance(block, list) or not 1 <= len(block) <= 2:
+        raise ValueError(f"parameter {name} must be a list of one or two offsets")
+    offsets = []
+    for k, entry in enumerate(block):
+        if not isinstance(entry, dict):
+            raise ValueError(f"parameter {name}[{k}] must be a JSON object with band, fine and ppm")
+        at = f"{name}[{k}]"
+        offsets.append(Offset(_integer(entry, "band", at, BANDS), _integer(entry, "fine", at, FINE_CODES),
+                              _number(entry, "ppm", at)))
+    currents = [table.tail_a(entry.band, entry.fine) for entry in offsets]
+    if len(currents) == 2 and math.isclose(currents[0], currents[1], rel_tol=1e-6):
+        raise ValueError(f"parameter {name} holds two offsets at one tail current")
+    return tuple(sorted(offsets, key=lambda entry: table.tail_a(entry.band, entry.fine)))
 
 
 def _step(ring, where):

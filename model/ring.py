@@ -5,6 +5,12 @@ from model import parameters
 
 FINE_TOP = parameters.FINE_CODES - 1
 
+# Passes of the fine code's inverse through the offset's line, and the relative change of current that ends them.
+# Each pass cuts the error by the offset's slope against log current over the frequency's power of the current,
+# about 0.06 with 1700 ppm over 10% of current and f ~ I ** 0.3
+OFFSET_PASSES = 60
+OFFSET_SETTLED = 1e-13
+
 
 def _ring(source):
     return source if isinstance(source, parameters.Ring) else parameters.load(source).ring
@@ -43,19 +49,39 @@ def ideal_hz(ring, band, current):
     return _loglog(current, ring.freq_current_a, ring.freq_hz[band])
 
 
+def supply_offset_ppm(ring, current):
+    """The lane's supply offset at a tail current
+
+    The offset runs sit at the 500 MHz codes of the two bands that reach
+    500 MHz, and the offset between them follows the tail current on a
+    line; beyond them it holds the nearer run's value.
+    """
+    ring = _ring(ring)
+    current = np.asarray(current, dtype=float)
+    currents = [ring.tail_a(entry.band, entry.fine) for entry in ring.supply_offsets]
+    offsets = [entry.ppm for entry in ring.supply_offsets]
+    if len(currents) == 1:
+        return np.full(current.shape, offsets[0]) if current.ndim else float(offsets[0])
+    found = np.interp(current, currents, offsets)
+    return found if current.ndim else float(found)
+
+
 def frequency_hz(ring, band, fine):
     """Frequency in the lane's supply network at (band, fine)"""
     ring = _ring(ring)
-    ideal = float(ideal_hz(ring, band, tail_current(ring, band, fine)))
-    return ideal * (1 + ring.supply_offset_ppm * 1e-6)
+    current = tail_current(ring, band, fine)
+    ideal = float(ideal_hz(ring, band, current))
+    return ideal * (1 + supply_offset_ppm(ring, current) * 1e-6)
 
 
 def band_edges_hz(ring):
     """Frequency at fine 0 and fine 255 of every band, one row a band"""
     ring = _ring(ring)
-    ends = [ideal_hz(ring, band, [ring.tail_fine0_a[band], ring.tail_fine255_a[band]])
-            for band in range(parameters.BANDS)]
-    return np.array(ends) * (1 + ring.supply_offset_ppm * 1e-6)
+    ends = []
+    for band in range(parameters.BANDS):
+        currents = np.array([ring.tail_fine0_a[band], ring.tail_fine255_a[band]])
+        ends.append(ideal_hz(ring, band, currents) * (1 + supply_offset_ppm(ring, currents) * 1e-6))
+    return np.array(ends)
 
 
 def band_overlaps_percent(ring):
@@ -83,9 +109,16 @@ def fine_for(ring, band, target_hz):
     if not np.isfinite(target_hz) or target_hz <= 0:
         raise ValueError(f"target frequency {target_hz} must be positive")
 
-    # Invert the fit, then the tail current's line
-    ideal = target_hz / (1 + ring.supply_offset_ppm * 1e-6)
-    current = float(_loglog(ideal, ring.freq_hz[band], ring.freq_current_a))
+    # Invert the fit, then the tail current's line; the offset moves with the current, so passes settle it
+    current = float(_loglog(target_hz, ring.freq_hz[band], ring.freq_current_a))
+    for _ in range(OFFSET_PASSES):
+        ideal = target_hz / (1 + supply_offset_ppm(ring, current) * 1e-6)
+        last, current = current, float(_loglog(ideal, ring.freq_hz[band], ring.freq_current_a))
+        if abs(current / last - 1) < OFFSET_SETTLED:
+            break
+    else:
+        raise ValueError(f"band {band}: the supply offset moves faster with the tail current than the frequency "
+                         f"does, so no fine code gives {target_hz / 1e6:.4f} MHz")
     low = ring.tail_fine0_a[band]
     high = ring.tail_fine255_a[band]
     return FINE_TOP * (current - low) / (high - low)

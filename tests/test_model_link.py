@@ -44,7 +44,7 @@ def test_data_offset_advances_the_phase_16_ui_times_ppm_a_word():
 
 def test_fast_ring_pulls_the_phase_early():
     params = linear_parameters()
-    params["ring"]["supply_offset_ppm"] = 1000.0
+    params["ring"]["supply_offsets"] = [dict(band=5, fine=0, ppm=1000.0)]
     words = run(quiet(params), 10)
     phases = np.array([w["phase_ui"] for w in words])
     assert np.allclose(np.diff(phases), 16 * (1 / 1.001 - 1), atol=1e-9)

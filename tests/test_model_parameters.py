@@ -1,5 +1,6 @@
 """Link model parameter tests"""
 import copy
+import re
 from pathlib import Path
 
 import numpy as np
@@ -32,7 +33,7 @@ def ring_table(base=150e-6, supply_offset_ppm=0.0):
     low = [base * 1.034 ** (band - 5) for band in range(16)]
     return dict(tail_fine0_a=low, tail_fine255_a=[a * 1.04 for a in low],
                 freq_current_a=[100e-6, 150e-6, 200e-6], freq_hz=[[450e6, 500e6, 550e6]] * 16,
-                supply_offset_ppm=supply_offset_ppm, offset_band=5, offset_fine=0,
+                supply_offsets=[dict(band=5, fine=0, ppm=supply_offset_ppm)],
                 step=dict(time_s=[1e-15, 2e-15], fraction=[0.0, 1.0], slow_tau_s=1e-9))
 
 
@@ -141,7 +142,15 @@ BROKEN = [
     ("fifteen frequency rows", _set(["ring", "freq_hz"], [[450e6, 500e6, 550e6]] * 15), "ring.freq_hz"),
     ("frequency row too short", _set_entry(["ring", "freq_hz"], 3, [450e6, 500e6]), "ring.freq_hz"),
     ("frequency as one row", _set(["ring", "freq_hz"], [450e6, 500e6, 550e6]), "ring.freq_hz"),
-    ("band out of range", _set(["ring", "offset_band"], 16), "ring.offset_band"),
+    ("band out of range", _set(["ring", "supply_offsets"], [dict(band=16, fine=0, ppm=0.0)]),
+     "ring.supply_offsets[0].band"),
+    ("offset as a number", _set(["ring", "supply_offsets"], -743.0), "ring.supply_offsets"),
+    ("no offset", _set(["ring", "supply_offsets"], []), "ring.supply_offsets"),
+    ("three offsets", _set(["ring", "supply_offsets"], [dict(band=b, fine=0, ppm=0.0) for b in (4, 5, 6)]),
+     "ring.supply_offsets"),
+    ("two offsets at one current", _set(["ring", "supply_offsets"], [dict(band=5, fine=0, ppm=0.0)] * 2),
+     "ring.supply_offsets"),
+    ("offset without ppm", _set(["ring", "supply_offsets"], [dict(band=5, fine=0)]), "ring.supply_offsets[0].ppm"),
     ("text in a table", _set_entry(["line", "in_v"], 2, "0"), "line.in_v"),
     ("table as a number", _set(["main_weight"], 1.0), "main_weight"),
     ("zero time step", _set(["main_step", "dt_s"], 0.0), "main_step.dt_s"),
@@ -167,7 +176,7 @@ BROKEN = [
 def test_broken_parameters_raise_naming_the_key(label, change, key):
     table = linear_parameters()
     change(table)
-    with pytest.raises(ValueError, match=key.replace(".", r"\.")):
+    with pytest.raises(ValueError, match=re.escape(key)):
         parameters.load(table)
 
 

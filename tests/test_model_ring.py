@@ -57,9 +57,32 @@ def test_each_band_takes_its_own_row():
 def test_supply_offset_scales_the_frequency():
     table = linear_parameters()
     assert ring.frequency_hz(parameters.load(table).ring, 5, 0) == pytest.approx(500e6, rel=1e-12)
-    table["ring"]["supply_offset_ppm"] = -4600.0
+    table["ring"]["supply_offsets"] = [dict(band=5, fine=0, ppm=-4600.0)]
     assert ring.frequency_hz(parameters.load(table).ring, 5, 0) == pytest.approx(500e6 * (1 - 4600e-6),
                                                                                  rel=1e-12)
+
+
+def test_supply_offset_follows_the_tail_current_between_two_bands():
+    # Band 5 fine 0 draws 150 uA and band 6 fine 0 draws 155.1 uA; the offset runs along that line
+    table = linear_parameters()
+    table["ring"]["supply_offsets"] = [dict(band=6, fine=0, ppm=-2400.0), dict(band=5, fine=0, ppm=-800.0)]
+    held = parameters.load(table).ring
+    low, high = held.tail_a(5, 0), held.tail_a(6, 0)
+    assert high / low == pytest.approx(1.034)
+    assert ring.supply_offset_ppm(held, low) == pytest.approx(-800.0)
+    assert ring.supply_offset_ppm(held, high) == pytest.approx(-2400.0)
+    assert ring.supply_offset_ppm(held, (low + high) / 2) == pytest.approx(-1600.0)
+    assert ring.supply_offset_ppm(held, low / 2) == pytest.approx(-800.0)
+    assert ring.supply_offset_ppm(held, high * 2) == pytest.approx(-2400.0)
+    assert np.allclose(ring.supply_offset_ppm(held, np.array([low, high])), [-800.0, -2400.0])
+
+    # The frequency and its inverse carry the offset at their own current
+    ideal = ring.ideal_hz(held, 6, high)
+    assert ring.frequency_hz(held, 6, 0) == pytest.approx(ideal * (1 - 2400e-6), rel=1e-12)
+    fine = 77
+    assert ring.fine_for(held, 5, ring.frequency_hz(held, 5, fine)) == pytest.approx(fine, abs=1e-6)
+    edges = ring.band_edges_hz(held)
+    assert edges[6, 0] == pytest.approx(ideal * (1 - 2400e-6), rel=1e-12)
 
 
 def test_overlap_of_even_bands():
@@ -258,6 +281,6 @@ def test_lag_step_rejects_bad_times(dead_s, lag_s):
 def test_ring_without_a_step_has_no_response():
     table = proportional()
     bare = parameters.Ring(table.tail_fine0_a, table.tail_fine255_a, table.freq_current_a, table.freq_hz,
-                           0.0, 0, 0)
+                           (parameters.Offset(0, 0, 0.0),))
     with pytest.raises(ValueError, match="ring.step"):
         ring.StepResponse(bare, WORD)

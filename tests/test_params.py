@@ -162,6 +162,54 @@ def test_lane_codes_aim_at_the_trained_frequency():
         params.lane_codes(table, current * 3, freq, 0.0)
 
 
+def test_neighbour_codes_take_the_band_on_the_target_side():
+    print("neighbour codes: the band beside the lane's band, on the side where the target lies in its range")
+    table = tail_table()
+
+    def ladder(band, fine):
+        # f ~ I ** 0.3 with 500 MHz at (band, fine): bands about 3.8% apart, a fine span of about 5%
+        centre = params.tail_at(table, band, fine)
+        current = centre * np.array([0.7, 0.9, 1.1, 1.4])
+        return current, banked(current, 500e6 * (1 + 0.038 * ring.bank_units(band)) * (current / centre) ** 0.3)
+
+    def reached(current, freq, band, fine):
+        return np.exp(np.interp(np.log(params.tail_at(table, band, fine)), np.log(current), np.log(freq[band])))
+
+    # 500 MHz below band 5's mid code, so band 4 is the other candidate, near its top
+    current, freq = ladder(5, 100)
+    assert params.lane_codes(table, current, freq, 0.0, data_ppm=0.0) == (5, 100)
+    band, fine = params.neighbour_codes(table, current, freq, 0.0, 5, data_ppm=0.0)
+    assert band == 4 and fine > 200
+    assert reached(current, freq, band, fine) == pytest.approx(500e6, rel=3e-4)
+
+    # Above mid code band 6 is, near its bottom
+    current, freq = ladder(5, 200)
+    band, fine = params.neighbour_codes(table, current, freq, 0.0, 5, data_ppm=0.0)
+    assert band == 6 and fine < 100
+    assert reached(current, freq, band, fine) == pytest.approx(500e6, rel=3e-4)
+
+    # The ladder's bottom has one neighbour only
+    current, freq = ladder(0, 60)
+    assert params.neighbour_codes(table, current, freq, 0.0, 0, data_ppm=0.0) is None
+
+
+def test_vddr_worst_reads_both_codes(monkeypatch, tmp_path):
+    print("vddr worst: the trained codes against their own run, band 15 fine 255 against the band-edge run")
+    runs = {(7, 143, 0.0): 500e6, (7, 143, 0.01): 500e6 * (1 + 100e-6),
+            (15, 255, 0.01): 560e6 * (1 - 400e-6)}
+    monkeypatch.setattr(params, "ring_frequency",
+                        lambda folder, band, fine, shift=0.0: (runs[(band, fine, shift)], 5.0))
+    slopes, cpu = params.vddr_worst(tmp_path, dict(band=7, fine=143), 560e6)
+    assert slopes["trained"] == pytest.approx(10.0)
+    assert slopes["top"] == pytest.approx(40.0)
+    assert cpu == 15.0
+    runs[(15, 255, 0.0)] = 560e6
+    slopes, cpu = params.vddr_worst(tmp_path, dict(band=15, fine=255), 560e6)
+    assert slopes == {"trained": pytest.approx(40.0), "top": pytest.approx(40.0)} and cpu == 10.0
+    with pytest.raises(KeyError):
+        params.vddr_worst(tmp_path, dict(band=7), 560e6)
+
+
 def test_gap_codes_split_the_widest_gap():
     print("gap codes: band 15 codes split the widest gap in current, in either order")
     measured = [(0, 0), (5, 74), (5, 76), (15, 255)]
@@ -437,7 +485,7 @@ def valid_parameters():
         "ring": {"tail_fine0_a": table[:, 0].tolist(), "tail_fine255_a": table[:, 1].tolist(),
                  "freq_current_a": [table[0, 0], 4.5e-4, 4.7e-4, table[15, 1]],
                  "freq_hz": banked(None, [458e6, 500e6, 518e6, 588e6]).tolist(),
-                 "supply_offset_ppm": -4612.0, "offset_band": 5, "offset_fine": 74,
+                 "supply_offsets": [{"band": 5, "fine": 74, "ppm": -4612.0}, {"band": 4, "fine": 232, "ppm": -4200.0}],
                  "step": {"time_s": [1e-9, 3e-9, 5e-9], "fraction": [-0.05, 0.6, 0.9], "slow_tau_s": 75e-9}},
     }
 
@@ -459,7 +507,10 @@ def test_check_parameters_accepts_a_whole_set():
 
 @pytest.mark.parametrize("change", [
     lambda p: p.pop("line"),
-    lambda p: p["ring"].pop("supply_offset_ppm"),
+    lambda p: p["ring"].pop("supply_offsets"),
+    lambda p: p["ring"]["supply_offsets"][1].pop("ppm"),
+    lambda p: p["ring"].update(supply_offsets=[]),
+    lambda p: p["ring"]["supply_offsets"][0].update(ppm=float("nan")),
     lambda p: p["sampler"].update(offset_v=[0.0] * 4),
     lambda p: p["post_weight"].__setitem__(0, 1e-3),
     lambda p: p["main_weight"].pop(),
@@ -469,7 +520,7 @@ def test_check_parameters_accepts_a_whole_set():
     lambda p: p["ring"]["freq_hz"].reverse(),
     lambda p: p["ring"]["freq_hz"].pop(),
     lambda p: p["ring"].update(freq_current_a=[4.3e-4, 4.5e-4, 4.7e-4, 5.0e-4]),
-    lambda p: p["ring"].update(offset_band=16),
+    lambda p: p["ring"]["supply_offsets"][0].update(band=16),
     lambda p: p.update(corner="nokit"),
     lambda p: p["x0_pulse"].update(volts="garbled"),
     lambda p: p["ring"].pop("step"),
@@ -608,17 +659,8 @@ def test_model_block_parts_run_where_measure_reads(monkeypatch, tmp_path):
     assert (tmp_path / params.APERTURE_RUN).parent == tmp_path / "sampler"
 
 
-def test_offset_at_runs_only_far_from_the_model_codes(monkeypatch, tmp_path):
-    print("offset at: codes within 16 fine codes keep the model's offset; another band gets its own run")
-    found = valid_parameters()
-    found["ring"].update(supply_offset_ppm=-743.0, offset_band=5, offset_fine=74)
-    runs = []
-    monkeypatch.setattr(params, "ring_frequency", lambda folder, band, fine: runs.append((band, fine)) or (500e6, 3.0))
-    monkeypatch.setattr(params, "half_lane", lambda folder, codes, cm, front: (500e6 * (1 - 2400e-6), 9.0))
-    same, cpu = params.offset_at(tmp_path, found, dict(band=5, fine=90, main=24, post=14, thr=12), 1.4, 7e-3)
-    assert same is found and cpu == 0.0 and runs == []
-    moved, cpu = params.offset_at(tmp_path, found, dict(band=4, fine=232, main=24, post=14, thr=12), 1.4, 7e-3)
-    assert runs == [(4, 232)] and cpu == 12.0
-    assert moved["ring"]["supply_offset_ppm"] == pytest.approx(-2400.0)
-    assert (moved["ring"]["offset_band"], moved["ring"]["offset_fine"]) == (4, 232)
-    assert found["ring"]["supply_offset_ppm"] == -743.0
+def test_model_block_parts_leave_out_the_carry(monkeypatch, tmp_path):
+    print("model block parts: without the carry the lane keeps the one-LSB step run alone")
+    monkeypatch.setattr(ring, "step_run", lambda folder, band, fines, times, stop: 12.0)
+    parts = params.model_block_parts(tmp_path, 5, 74, carry=False)
+    assert [prefix for prefix, _ in parts] == ["ring_step_lsb_", "ring_", "cell_", "sampler_"]

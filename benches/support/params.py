@@ -265,29 +265,42 @@ def tail_at(table, band, fine):
     return float(low + (high - low) * fine / (ring.FINES - 1))
 
 
-def table_ring(tails, current, freq, offset, band=0, fine=0):
-    """The model's ring table from the tail table, the frequency table and the supply offset at (band, fine)"""
+def table_ring(tails, current, freq, offsets):
+    """The model's ring table from the tail table, the frequency table and the supply offsets
+
+    offsets is a list of (band, fine, ppm), one or two of them; a bare number
+    is one offset held at every current.
+    """
     from model import parameters as loaded
 
     table = np.asarray(tails, dtype=float)
-    return loaded.Ring(tail_fine0_a=table[:, 0], tail_fine255_a=table[:, 1],
-                       freq_current_a=np.asarray(current, dtype=float),
-                       freq_hz=np.asarray(freq, dtype=float).reshape(ring.BANDS, -1),
-                       supply_offset_ppm=float(offset), offset_band=int(band), offset_fine=int(fine))
+    if np.ndim(offsets) == 0:
+        offsets = [(0, 0, float(offsets))]
+    held = tuple(loaded.Offset(int(band), int(fine), float(ppm)) for band, fine, ppm in offsets)
+    ring_table = loaded.Ring(tail_fine0_a=table[:, 0], tail_fine255_a=table[:, 1],
+                             freq_current_a=np.asarray(current, dtype=float),
+                             freq_hz=np.asarray(freq, dtype=float).reshape(ring.BANDS, -1), supply_offsets=())
+    held = tuple(sorted(held, key=lambda entry: ring_table.tail_a(entry.band, entry.fine)))
+    return loaded.Ring(ring_table.tail_fine0_a, ring_table.tail_fine255_a, ring_table.freq_current_a,
+                       ring_table.freq_hz, held)
 
 
-def fine_step(folder, band, fine, table, corner):
+def fine_step(folder, band, fine, table, corner, carry=True):
     """The model's step response and the step figures, from the step runs in folder against the table
 
     The runs sit on ideal supplies, so the settled frequency before the
     up step is read against the table's frequency on ideal supplies.
+    carry=False reads the one-LSB run alone, which is all the model takes.
     """
     from model import ring as model_ring
 
     def table_hz(b, f):
         return float(model_ring.ideal_hz(table, b, model_ring.tail_current(table, b, f)))
 
-    steps = ring.step_responses(folder, band, ring.step_plan(fine), table_hz)
+    plan = ring.step_plan(fine)
+    if not carry:
+        plan = {name: run for name, run in plan.items() if name != "mid"}
+    steps = ring.step_responses(folder, band, plan, table_hz)
     (Path(folder) / "steps.json").write_text(json.dumps(
         {name: {"time_s": list(map(float, step["time_s"])), "fraction": list(map(float, step["fraction"]))}
          for name, step in steps.items()}) + "\n")
@@ -332,6 +345,24 @@ def lane_codes(tails, current, freq, offset, data_ppm=TRAINING_DATA_PPM):
     if not 0 <= fine <= ring.FINES - 1:
         log(f"{target / 1e6:.4f} MHz falls between two bands' fine ranges; band {band} at its nearer end")
     return int(band), int(np.clip(round(fine), 0, ring.FINES - 1))
+
+
+def neighbour_codes(tails, current, freq, offset, band, data_ppm=TRAINING_DATA_PPM):
+    """Codes for 500 MHz plus data_ppm in the band beside band on the target's side, or None at the ladder's end
+
+    The logic keeps whichever of the two bands its counts place nearer
+    the target, so the model needs the supply offset in both. A fine code
+    past the neighbour's range is held at its nearer end.
+    """
+    from model import ring as model_ring
+
+    table = table_ring(tails, current, freq, offset)
+    target = lane.TARGET_HZ * (1 + data_ppm * 1e-6)
+    other = band + 1 if model_ring.fine_for(table, band, target) > (ring.FINES - 1) / 2 else band - 1
+    if not 0 <= other < ring.BANDS:
+        return None
+    fine = model_ring.fine_for(table, other, target)
+    return int(other), int(np.clip(round(fine), 0, ring.FINES - 1))
 
 
 def check_parameters(params):
@@ -388,9 +419,12 @@ def check_parameters(params):
             raise ValueError("ring.freq_hz falls with band")
         if current[0] > low.min() * (1 + 1e-6) or current[-1] < high.max() * (1 - 1e-6):
             raise ValueError("the frequency table does not span fine 0 to fine 255")
-        if not np.isfinite(clock["supply_offset_ppm"]) or not 0 <= clock["offset_band"] < 16 \
-                or not 0 <= clock["offset_fine"] < 256:
-            raise ValueError("the supply offset or its codes are out of range")
+        offsets = clock["supply_offsets"]
+        if not isinstance(offsets, list) or not 1 <= len(offsets) <= 2:
+            raise ValueError("ring.supply_offsets must hold one or two offsets")
+        for entry in offsets:
+            if not np.isfinite(entry["ppm"]) or not 0 <= entry["band"] < 16 or not 0 <= entry["fine"] < 256:
+                raise ValueError("a supply offset or its codes are out of range")
         step = clock["step"]
         times = _finite("ring.step.time_s", step["time_s"])
         fraction = _finite("ring.step.fraction", step["fraction"])
@@ -655,52 +689,53 @@ def half_lane(folder, codes, common_mode, front_a):
     return freq, cpu
 
 
-# Codes further than this from those of the model's offset run get an offset run of their own
-OFFSET_REACH = 16
+def vddr_worst(folder, codes, high_hz):
+    """The ring's slope against vddr at the trained codes and at band 15 fine 255, each in ppm/mV, and CPU seconds
 
-
-def offset_at(folder, params, codes, common_mode, front_a):
-    """The model's parameters with the supply offset measured at codes, where those are far from its own
-
-    The offset at ss moves with the tail current (-743 ppm at band 14 fine 58 against -2337 ppm at
-    band 13 fine 223 in the sign-off run of 60b8cb2, schematic), so a logic that trains in another
-    band than the model put it is compared with an offset run at its own codes. Returns the
-    parameters (a new dict where the offset moved) and the offset run's CPU seconds.
+    Each slope compares two ring runs on ideal supplies 10 mV apart in
+    vddr; high_hz is the band-edge run at band 15 fine 255, which is the
+    top code's own reference.
     """
-    clock = params["ring"]
-    band, fine = int(codes["band"]), int(codes["fine"])
-    if band == clock["offset_band"] and abs(fine - clock["offset_fine"]) <= OFFSET_REACH:
-        return params, 0.0
-    log(f"the logic trained at band {band} fine {fine}, far from the offset run's band {clock['offset_band']} "
-        f"fine {clock['offset_fine']}; an offset run at its codes")
     folder = Path(folder)
-    # One run at a time, on the lane bench's one core
-    ideal, cpu_ideal = ring_frequency(folder / "ring", band, fine)
-    half, cpu_half = half_lane(folder / "half_lane", dict(codes, band=band, fine=fine), common_mode, front_a)
-    offset = offset_ppm(half, ideal)
-    log(f"supply offset {offset:.0f} ppm at band {band} fine {fine}")
-    moved = json.loads(json.dumps(params))
-    moved["ring"].update(supply_offset_ppm=offset, offset_band=band, offset_fine=fine)
-    check_parameters(moved)
-    return moved, cpu_ideal + cpu_half
+    band, fine = int(codes["band"]), int(codes["fine"])
+    top = (ring.BANDS - 1, ring.FINES - 1)
+    base, cpu = ring_frequency(folder / "trained", band, fine)
+    shifted, seconds = ring_frequency(folder / "trained_vddr_high", band, fine, VDDR_STEP)
+    slopes = {"trained": supply_ppm_per_mv(base, shifted, VDDR_STEP * 1e3)}
+    cpu += seconds
+    if (band, fine) == top:
+        slopes["top"] = slopes["trained"]
+    else:
+        shifted, seconds = ring_frequency(folder / "top_vddr_high", *top, VDDR_STEP)
+        slopes["top"] = supply_ppm_per_mv(high_hz, shifted, VDDR_STEP * 1e3)
+        cpu += seconds
+    log(f"ring against vddr: {slopes['trained']:.1f} ppm/mV at the trained band {band} fine {fine}, "
+        f"{slopes['top']:.1f} ppm/mV at band 15 fine 255")
+    return slopes, cpu
+
+
+# Codes within this of the ring search's, in its band, take the search's own supply offset run
+OFFSET_REACH = 16
 
 
 # Parameters
 
-def model_block_parts(folder, band, fine, demux=False):
+def model_block_parts(folder, band, fine, demux=False, carry=True):
     """The block runs that the model reads back, as (figure prefix, run) pairs
 
     The fine step runs at (band, fine), the ring's band ends, the delay
     cell at (band, fine) and the sampler, each in the folder that measure()
     reads (STEP_RUN, CELL_RUN, APERTURE_RUN, DAC_RUN). The step runs come
-    first, as they are the longest.
+    first, as they are the longest. carry=False leaves out the step over
+    the fine DAC's carry, which serves a blocks figure and not the model.
     """
     folder = Path(folder)
 
     def step(name, fines, times, stop):
         return lambda: {"cpu_s": ring.step_run(folder / STEP_RUN / name, band, fines, times, stop)}
 
-    steps = [(f"ring_step_{name}_", step(name, *spec[:3])) for name, spec in ring.step_plan(fine).items()]
+    steps = [(f"ring_step_{name}_", step(name, *spec[:3])) for name, spec in ring.step_plan(fine).items()
+             if carry or name != "mid"]
     return steps + [("ring_", lambda: ring.band_edges(folder / "ring_edges")),
                     ("cell_", lambda: ring.cell_figures(folder / CELL_RUN, band, fine)),
                     ("sampler_", lambda: sampler.sampler_figures(folder / "sampler", demux=demux))]
@@ -716,14 +751,15 @@ def run_parts(parts, workers=3):
     return results
 
 
-def measure(folder, codes, results, workers=3, bench="blocks bench", vddr=True):
+def measure(folder, codes, results, workers=3, bench="blocks bench", vddr=True, carry=True):
     """Model parameters and the bench's figures from the blocks bench's runs and the model's own
 
     codes are the ring search's (with its points), results the blocks
     bench's figures. The front end's operating point runs first, as three
     runs take its common modes; the other runs are independent and share
     the workers. vddr=False leaves out the run for the ring's slope against
-    vddr, which the model does not take.
+    vddr, and carry=False the step over the fine DAC's carry, neither of
+    which the model takes.
     """
     folder = Path(folder)
     work = folder / "model"
@@ -768,51 +804,70 @@ def measure(folder, codes, results, workers=3, bench="blocks bench", vddr=True):
     current, freq, units = band_table(measured, tails)
     offset_search = offset_ppm(done["half_lane"][0], codes["freq"])
 
-    # The ring on ideal supplies and in the half lane at the codes that training will reach, so that the
-    # model holds a measured point there and the supply offset at that current
+    # The ring on ideal supplies and in the half lane at the 500 MHz codes of the band that the model expects
+    # training to keep and of its neighbour, which the logic's counts may keep instead; the model's offset
+    # follows the tail current between the two
     lane_band, lane_fine = lane_codes(tails, current, freq, offset_search)
+    other = neighbour_codes(tails, current, freq, offset_search, lane_band)
+    wanted = [(lane_band, lane_fine)] + ([other] if other is not None else [])
+    ideal_runs, half_runs = {}, {}
+    offsets = []
+    for b, f in wanted:
+        if b == band and abs(f - fine) <= OFFSET_REACH:
+            offsets.append((band, fine, offset_search))
+            continue
+        offsets.append((b, f, None))
+        ideal_runs[(b, f)] = lambda b=b, f=f: ring_frequency(work / f"ring_b{b}f{f}", b, f)
+        half_runs[(b, f)] = lambda b=b, f=f: half_lane(work / f"half_lane_b{b}f{f}", dict(codes, band=b, fine=f),
+                                                      y0_cm, front_a)
 
-    # The ring's own supply 10 mV up at those codes, for its slope against vddr
-    shifts = {"ring_vddr_high": VDDR_STEP} if vddr else {}
+    # The ring's own supply 10 mV up at the model's lane codes, for its slope against vddr
+    if vddr and (lane_band, lane_fine) != (band, fine) and (lane_band, lane_fine) not in ideal_runs:
+        ideal_runs[(lane_band, lane_fine)] = lambda: ring_frequency(work / "ring_lane", lane_band, lane_fine)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        shifted = {name: pool.submit(ring_frequency, work / name, lane_band, lane_fine, shift)
-                   for name, shift in shifts.items()}
-        if (lane_band, lane_fine) == (band, fine):
-            ideal_lane, half_lane_hz, cpu_lane = codes["freq"], done["half_lane"][0], {}
-        else:
-            lane_run = dict(codes, band=lane_band, fine=lane_fine)
-            ideal_run = pool.submit(ring_frequency, work / "ring_lane", lane_band, lane_fine)
-            half_run = pool.submit(half_lane, work / "half_lane_codes", lane_run, y0_cm, front_a)
-            (ideal_lane, cpu_ideal), (half_lane_hz, cpu_half) = ideal_run.result(), half_run.result()
-            cpu_lane = {"ring_lane": cpu_ideal, "half_lane_codes": cpu_half}
-        shifted = {name: future.result() for name, future in shifted.items()}
-    cpu_lane.update({name: value[1] for name, value in shifted.items()})
+        shifted = pool.submit(ring_frequency, work / "ring_vddr_high", lane_band, lane_fine, VDDR_STEP) \
+            if vddr else None
+        ideal_done = {code: pool.submit(job) for code, job in ideal_runs.items()}
+        half_done = {code: pool.submit(job) for code, job in half_runs.items()}
+        ideal_done = {code: future.result() for code, future in ideal_done.items()}
+        half_done = {code: future.result() for code, future in half_done.items()}
+        shifted = shifted.result() if vddr else None
+    for (b, f), (hz, seconds) in ideal_done.items():
+        measured[(b, f)] = hz
+        cpu[f"ring_b{b}f{f}"] = seconds
+    for (b, f), (hz, seconds) in half_done.items():
+        cpu[f"half_lane_b{b}f{f}"] = seconds
+    offsets = [(b, f, ppm if ppm is not None else offset_ppm(half_done[(b, f)][0], ideal_done[(b, f)][0]))
+               for b, f, ppm in offsets]
     if vddr:
-        vddr_slope = supply_ppm_per_mv(ideal_lane, shifted["ring_vddr_high"][0], VDDR_STEP * 1e3)
+        ideal_lane = codes["freq"] if (lane_band, lane_fine) == (band, fine) else measured[(lane_band, lane_fine)]
+        vddr_slope = supply_ppm_per_mv(ideal_lane, shifted[0], VDDR_STEP * 1e3)
+        cpu["ring_vddr_high"] = shifted[1]
         log(f"ring against vddr at band {lane_band} fine {lane_fine}: {vddr_slope:.1f} ppm/mV")
-    if (lane_band, lane_fine) != (band, fine):
-        measured[(lane_band, lane_fine)] = ideal_lane
+    if ideal_done:
         current, freq, units = band_table(measured, tails)
-    cpu.update(cpu_lane)
-    offset_lane = offset_ppm(half_lane_hz, ideal_lane)
-    log(f"supply offset {offset_search:.0f} ppm at the search's band {band} fine {fine}, {offset_lane:.0f} ppm "
-        f"at band {lane_band} fine {lane_fine}, where the model puts the trained ring")
+    log("supply offset " + ", ".join(f"{ppm:.0f} ppm at band {b} fine {f}" for b, f, ppm in offsets)
+        + f"; the search's band {band} fine {fine} gave {offset_search:.0f} ppm")
     fine0, fine255 = tails[:, 0].tolist(), tails[:, 1].tolist()
 
     # Fine steps against the table
-    step, step_figures = fine_step(folder / STEP_RUN, band, fine, table_ring(tails, current, freq, offset_lane,
-                                                                            lane_band, lane_fine), corner)
+    step, step_figures = fine_step(folder / STEP_RUN, band, fine, table_ring(tails, current, freq, offsets), corner,
+                                   carry=carry)
 
     ffe_dc = done["ffe_dc"][0]
     steps = done["ffe_step"][0]
     runs = "".join(f", a ring run at band {b} fine {f}" for b, f in extra)
+    step_runs = ("two fine step runs at the search's codes and at fine 127" if carry
+                 else "a fine step run at the search's codes")
     params = {
-        "source": (f"{bench} at {corner}: ring search and band-edge runs{runs}, two fine step runs at the "
-                   f"search's codes and at fine 127, a run at the codes for "
-                   f"500 MHz {TRAINING_DATA_PPM:+.0f} ppm in the lane and a ring_bias DC run on ideal supplies; "
-                   f"clocking half-lane runs with PRBS7 at y0 on the board supplies at the search's codes and at "
-                   f"those codes; a front-end pulse run; FFE DC transfer, weight and step runs with x0 "
-                   f"driven; the delay cell DC run; the sampler aperture run; the threshold DAC run"),
+        "source": (f"{bench} at {corner}: ring search and band-edge runs{runs}, "
+                   f"{step_runs}, "
+                   f"runs at the codes for 500 MHz {TRAINING_DATA_PPM:+.0f} ppm in the lane in "
+                   + " and ".join(f"band {b} (fine {f})" for b, f, _ in offsets)
+                   + f" and a ring_bias DC run on ideal supplies; clocking half-lane runs with PRBS7 at y0 on the "
+                   f"board supplies at the search's codes and at those codes; a front-end pulse run; FFE DC "
+                   f"transfer, weight and step runs with x0 driven; the delay cell DC run; the sampler aperture "
+                   f"run; the threshold DAC run"),
         "corner": corner,
         "ui_s": UI,
         "x0_pulse": done["x0_pulse"][0],
@@ -829,7 +884,7 @@ def measure(folder, codes, results, workers=3, bench="blocks bench", vddr=True):
         "threshold": {"codes": list(range(64)), "volts": threshold.tolist()},
         "ring": {"tail_fine0_a": fine0, "tail_fine255_a": fine255,
                  "freq_current_a": current.tolist(), "freq_hz": freq.tolist(),
-                 "supply_offset_ppm": offset_lane, "offset_band": int(lane_band), "offset_fine": int(lane_fine),
+                 "supply_offsets": [{"band": int(b), "fine": int(f), "ppm": float(ppm)} for b, f, ppm in offsets],
                  "step": step},
     }
     check_parameters(params)
@@ -840,7 +895,11 @@ def measure(folder, codes, results, workers=3, bench="blocks bench", vddr=True):
         "post_weight_monotonic": int(monotonic(params["post_weight"], rising=False)),
         "main_weight_24": params["main_weight"][MAIN_CODE],
         "post_weight_31": params["post_weight"][FULL],
-        "ring_supply_offset_ppm": offset_lane,
+        "ring_supply_offset_ppm": offsets[0][2],
+        "ring_offset_band": offsets[0][0],
+        "ring_offset_fine": offsets[0][1],
+        **({"ring_supply_offset_other_ppm": offsets[1][2], "ring_offset_other_band": offsets[1][0],
+            "ring_offset_other_fine": offsets[1][1]} if len(offsets) > 1 else {}),
         "ring_search_offset_ppm": offset_search,
         "front_ma": front_a * 1e3,
         "y0_cm_v": y0_cm,
