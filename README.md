@@ -228,10 +228,14 @@ bands 0 and 15, at fine 0 and again at fine 255, give the bank's unit against th
 capacitance at both ends of the current; every ring run (the search's, the band edges' and those
 splitting the widest gaps in current) then gives a point of the ring's frequency with no bank, and
 each band's row is that frequency over one plus the unit times the band's bank. The ring's offset
-in the lane's own supply network comes from a run of the clocking half of the lane with PRBS7 at
-the samplers. The ring and the half lane are
-run again at the codes where that first model puts the trained ring (500 MHz +300 ppm in the lane),
-so that the model holds a measured point and the supply offset where the logic settles. Every ring run
+in the lane's own supply network comes from runs of the clocking half of the lane with PRBS7 at the
+samplers, each against a ring run on ideal supplies at the same codes. A first run at the search's
+codes places 500 MHz +300 ppm in the lane (the data offset that training runs at) on the ladder,
+and the ring and the half lane then run at those codes in the two bands that reach them: the band
+that leaves them farthest from its ends and its neighbour on their side, because the logic's counts
+may keep either. The search's own run stands for a band's codes within 16 fine codes of it. The
+model holds both offsets and takes the offset at any code on the line between them in tail current,
+held at the nearer one beyond them, so that training sees the offset of whichever band it keeps. Every ring run
 that feeds the table reads its periods only after the ring's bias has settled, about 30 ns after
 the start. The ring follows a change of its codes through the step response that the blocks bench
 measures at the same corner: one fine LSB up and back down at the 500 MHz codes, with the ring
