@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from support import lane, prbs
+from support import lane, prbs, spice
 
 UI = lane.UI
 
@@ -243,29 +243,55 @@ def test_model_eye_centre_rejects_missing_codes_and_short_patterns():
         lane.model_eye_centre(params, dict(main=24, post=14), lane.sent_bits()[:lane.WARMUP + 10])
 
 
-# The channel's own run and the pads it drives
+# The channel's own run and the line's Thevenin equivalent at the pads
 
-def pad_table(line):
+def pad_table(text):
     """(times, volts) of the bpad line's pwl(), as ngspice reads it"""
-    body = line.split("pwl(time,", 1)[1].rsplit(")", 1)[0].replace("\n+", " ")
+    body = text.split("bpad ", 1)[1].split("pwl(time,", 1)[1].split(")", 1)[0].replace("\n+", " ")
     numbers = [float(x) for x in body.split(",")]
     return np.array(numbers[0::2]), np.array(numbers[1::2])
 
 
-def test_pad_source_holds_the_given_differential_voltage():
-    print("pad source: the B source's table is the given wave, each pad half of it about the middle node")
+def test_pad_source_drives_twice_the_incident_wave_behind_50_ohm():
+    print("pad source: the incident wave in the table, each side twice its half behind 50 ohm, pads of 200 fF")
     t = np.linspace(0, 20e-9, 2001)
     v = 0.3 * np.sin(2 * np.pi * 1e9 * t) + 0.01
     text = lane.pad_source(t, v)
-    bpad = text.split("bpad ", 1)[1].split("\nepad_p", 1)[0]
-    times, volts = pad_table(bpad)
+    times, volts = pad_table(text)
     assert times == pytest.approx(t, abs=1e-18) and volts == pytest.approx(v, abs=1e-6)
     lines = text.splitlines()
-    # pad_p - pad_m and pad_m - pad_n each carry half, so pad_p - pad_n is the wave, and not its double or its negative
-    assert "epad_p pad_p pad_m pad_d 0 0.5" in lines and "epad_n pad_m pad_n pad_d 0 0.5" in lines
-    # The common mode returns through the two 50 ohm sides in parallel and both coupling capacitors
-    assert "rpad_m pad_m pad_c 25" in lines and "cpad_m pad_c 0 2e-07" in lines
+    # line_p - pad_k and pad_k - line_n each carry the whole wave, so the open-circuit difference is twice it
+    assert "epad_p line_p pad_k pad_d 0 1" in lines and "epad_n pad_k line_n pad_d 0 1" in lines
+    assert "rline_p line_p pad_p 50" in lines and "rline_n line_n pad_n 50" in lines
+    # The sides return to ground through both coupling capacitors alone
+    assert "cpad_k pad_k 0 2e-07" in lines
+    assert [line.split()[0] for line in lines if "pad_k" in line.split()] == ["epad_p", "epad_n", "cpad_k"]
+    assert "cpad_p p 0 2e-13" in lines and "cpad_n n 0 2e-13" in lines and "xpads pad_p pad_n pads" in lines
     assert not any(line.startswith("v") and "pwl" in line for line in lines)
+
+
+def run_pads(tmp_path, drive, load, tstop):
+    """The drive's lines into a load, run in ngspice: time, differential and common mode at the pads"""
+    deck = "\n".join(["* pads on a bench load", drive, load, ".control", "save v(pad_p) v(pad_n)",
+                      f"tran 1p {tstop:g} 0 10p", "write pads.raw", ".endc", ".end", ""])
+    spice.run(deck, tmp_path, "pads")
+    plot = spice.read_raw(tmp_path / "pads.raw")
+    p, n = spice.wave(plot, "v(pad_p)"), spice.wave(plot, "v(pad_n)")
+    return spice.wave(plot, "time"), p - n, (p + n) / 2
+
+
+def test_pad_source_known_answers_in_ngspice(tmp_path):
+    print("pad source in ngspice: a matched load gets the incident wave, an open end twice it, the common mode "
+          "stays on the termination's vcm")
+    t = np.linspace(0, 200e-9, 401)
+    wave = 0.2 * np.sin(2 * np.pi * 10e6 * t)
+    drive = lane.pad_source(t, wave)
+    for ohms, gain in ((50, 1.0), (1e9, 2.0)):
+        load = f"vcm vcm 0 1.3\nrtp pad_p vcm {ohms:g}\nrtn pad_n vcm {ohms:g}"
+        time, differential, common = run_pads(tmp_path / f"load{ohms:g}", drive, load, 200e-9)
+        # The 200 fF pads behind 25 ohm lag a 10 MHz wave by 5 ps, 0.03% of its peak
+        assert differential == pytest.approx(gain * np.interp(time, t, wave), abs=2e-3 * gain * 0.2)
+        assert common == pytest.approx(1.3, abs=1e-6)
 
 
 @pytest.mark.parametrize("change", ["late_start", "falling", "nan", "short", "sizes"])
@@ -286,17 +312,28 @@ def test_pad_source_rejects_a_garbled_wave(change):
         lane.pad_source(t, v)
 
 
-def test_pad_deck_loads_the_channel_with_the_receiver(monkeypatch):
-    print("pad deck: driver, stripline and pads into rx_term and rx_buffer, biased, on an ideal vdda")
-    monkeypatch.setattr(lane.kit, "header", lambda name=None: "* header\n")
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+def test_pad_deck_ends_the_line_in_a_matched_load():
+    print("pad deck: driver and stripline into 50 ohm a side to ground, no pads and no kit device")
     deck = lane.pad_deck(prbs.prbs7(20, lane.SEED), 1e-9, 12e-9)
     lines = deck.splitlines()
-    assert "xline ch_p ch_n pad_p pad_n stripline" in lines and "xpads pad_p pad_n pads" in lines
-    assert "xterm pad_p pad_n vcm vdda 0 rx_term" in lines
-    assert "xbuf pad_p pad_n x0p x0n ibuf vdda 0 rx_buffer" in lines and "iibuf vdda ibuf dc 5e-05" in lines
-    assert any(line.startswith("vdrv_p ") for line in lines) and "save v(pad_p) v(pad_n)" in lines
+    assert "xline ch_p ch_n line_p line_n stripline" in lines
+    assert "rmatch_p line_p 0 50" in lines and "rmatch_n line_n 0 50" in lines
+    assert not any(line.startswith(("xpads", "xterm", "xbuf", ".include", ".lib")) for line in lines)
+    assert any(line.startswith("vdrv_p ") for line in lines) and "save v(line_p) v(line_n)" in lines
     assert f"tran 1p {12e-9 + lane.PAD_BEYOND:.9g} 0 {lane.MAX_STEP:g}" in lines
+
+
+def test_pad_drive_refuses_a_garbled_channel_run(monkeypatch, tmp_path):
+    print("pad drive: a channel run with a non-finite point or without the line's ends fails")
+    time = np.linspace(0, 10e-9 + lane.PAD_BEYOND, 101)
+    monkeypatch.setattr(lane.spice, "run", lambda deck, folder, name: None)
+    broken = 0.1 * np.sin(1e9 * time)
+    broken[40] = np.nan
+    for plot, error in (({"time": time, "v(line_p)": broken, "v(line_n)": -broken}, ValueError),
+                        ({"time": time, "v(pad_p)": broken, "v(pad_n)": -broken}, KeyError)):
+        monkeypatch.setattr(lane.spice, "read_raw", lambda path, found=plot: found)
+        with pytest.raises(error):
+            lane.pad_drive(tmp_path, [0, 1], 1e-9, 10e-9)
 
 
 def test_lane_deck_takes_the_node_tolerance_after_the_header(monkeypatch):
@@ -317,15 +354,14 @@ def test_pad_drive_needs_the_channel_run_to_cover_the_deck(monkeypatch, tmp_path
         time = np.linspace(0, stop, 101)
         monkeypatch.setattr(lane.spice, "run", lambda deck, folder, name: decks.append(deck))
         monkeypatch.setattr(lane.spice, "read_raw", lambda path, t=time: {
-            "time": t, "v(pad_p)": 0.1 * np.sin(1e9 * t), "v(pad_n)": -0.1 * np.sin(1e9 * t)})
+            "time": t, "v(line_p)": 0.1 * np.sin(1e9 * t), "v(line_n)": -0.1 * np.sin(1e9 * t)})
         monkeypatch.setattr(lane, "pad_deck", lambda bits, delay, tstop, idle=True: f"tran {tstop}")
         if fails:
             with pytest.raises(lane.spice.SimulationError):
                 lane.pad_drive(tmp_path, [0, 1], 1e-9, 10e-9)
         else:
-            times, volts = pad_table(lane.pad_drive(tmp_path, [0, 1], 1e-9, 10e-9).split("bpad ", 1)[1]
-                                     .split("\nepad_p", 1)[0])
-            # The difference of the pads, not either pad alone
+            times, volts = pad_table(lane.pad_drive(tmp_path, [0, 1], 1e-9, 10e-9))
+            # The difference of the line's two ends, not either end alone
             assert volts == pytest.approx(0.2 * np.sin(1e9 * time), abs=1e-6)
 
 
@@ -339,13 +375,13 @@ def test_pad_drive_starts_the_deck_into_the_channel_run(monkeypatch, tmp_path):
         time = np.linspace(0, 20e-9 + skip, 2501)
         volts = np.where(time > arrival, 0.3 * np.sin(2e9 * (time - arrival)), 0.0)
         monkeypatch.setattr(lane.spice, "read_raw", lambda path, v=volts, t=time: {
-            "time": t, "v(pad_p)": v / 2, "v(pad_n)": -v / 2})
+            "time": t, "v(line_p)": v / 2, "v(line_n)": -v / 2})
         if fails:
             with pytest.raises(ValueError):
                 lane.pad_drive(tmp_path, [0, 1], 1e-9, 20e-9, skip=skip)
             continue
         text = lane.pad_drive(tmp_path, [0, 1], 1e-9, 20e-9, skip=skip)
-        times, table = pad_table(text.split("bpad ", 1)[1].split("\nepad_p", 1)[0])
+        times, table = pad_table(text)
         assert stops[-1] == pytest.approx(20e-9 + skip)
         assert times[0] == 0 and table[0] == 0
         # Deck time t is channel time t + skip: the bit arrives at 1.3 ns, not at 6.3 ns or 11.3 ns

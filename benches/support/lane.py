@@ -52,9 +52,6 @@ RING_PERIOD = 4 * UI
 # First rise of ring phase 0 through its common level in the runs with a bench ring
 RING_FIRST_RISE = 50e-12
 
-# Bias of the receiver's input buffer in the channel's own run, as ring_bias mirrors it
-BUFFER_BIAS = 50e-6
-
 # The channel's own run goes this far past the deck it drives, so that its table covers the whole run
 PAD_BEYOND = 50e-12
 
@@ -62,7 +59,7 @@ PAD_BEYOND = 50e-12
 # (a bit reaches the pads about 6.3 ns after it leaves the driver), so they do not simulate its flight
 FLIGHT_SKIP = 5e-9
 
-# The pads count as quiet below this, where a deck starts in the channel's run
+# The line's end counts as quiet below this, where a deck starts in the channel's run
 PAD_QUIET = 1e-3
 
 # Earliest start of the driver in the channel's own run
@@ -124,57 +121,55 @@ def lane_instance(codes=None):
     return "\n".join(lines) + "\n"
 
 
-def channel_lines():
-    return (channel.stripline_subckt() + channel.pads_subckt()
-            + "xline ch_p ch_n pad_p pad_n stripline\nxpads pad_p pad_n pads\n")
-
-
 def pad_deck(bits, delay, tstop, idle=True, raw="pad.raw"):
-    """The channel's own run: driver, stripline and pads into the receiver's termination and input buffer
+    """The channel's own run: driver and stripline into a matched 100 ohm, the pads left out
 
-    The buffer takes its 50 uA bias from an ideal source, the value that
-    ring_bias mirrors to it, and both sit on an ideal vdda: only the
-    differential pad voltage is kept, which the termination and the
-    buffer's input load set.
+    A matched end takes the whole wave and reflects none, so its voltage
+    is the line's incident wave. No kit device is in the deck, so it is the
+    same at every corner.
     """
-    vdd = kit.vdd()
     return "\n".join([
-        f"Tautap channel into the receiver at {kit.corner()}", kit.header(), kit.cells(["rx_term", "rx_buffer"]),
-        f"vdda vdda 0 {vdd:g}", channel_lines(), channel.driver_lines(bits, UI, delay, idle=idle),
-        "xterm pad_p pad_n vcm vdda 0 rx_term", "xbuf pad_p pad_n x0p x0n ibuf vdda 0 rx_buffer",
-        f"iibuf vdda ibuf dc {BUFFER_BIAS:g}",
-        ".control\nset noaskquit\nsave v(pad_p) v(pad_n)",
+        "Tautap channel into a matched load", ".options klu", channel.stripline_subckt(),
+        channel.driver_lines(bits, UI, delay, idle=idle), "xline ch_p ch_n line_p line_n stripline",
+        f"rmatch_p line_p 0 {channel.Z_SIDE:g}", f"rmatch_n line_n 0 {channel.Z_SIDE:g}",
+        ".control\nset noaskquit\nsave v(line_p) v(line_n)",
         f"tran 1p {tstop + PAD_BEYOND:.9g} 0 {MAX_STEP:g}\nwrite {raw}\n.endc\n.end\n"])
 
 
 def pad_source(times, volts, per_line=6):
-    """Lines that hold the pads at a differential voltage given against time
+    """Lines that drive the pads through the line's Thevenin equivalent, given its differential incident wave
 
-    A B source's pwl() sets no breakpoint, where a PWL source would set one
-    at every point and cut the next step tenfold. Each pad takes half the
-    voltage about a middle node, which the line's common-mode termination
-    (its two 50 ohm sides through the driver's coupling) returns to ground.
+    Each side is twice its own incident wave, which is half the differential
+    one, behind 50 ohm, and the pads and ESD sit on the pad nodes. A B
+    source's pwl() sets no breakpoint, where a PWL source would set one at
+    every point and cut the next step tenfold.
     """
     times = np.asarray(times, float)
     volts = np.asarray(volts, float)
     if times.ndim != 1 or times.size != volts.size or times.size < 2 or times[0] != 0:
-        raise ValueError("the pad voltage needs one value a time from time zero")
+        raise ValueError("the incident wave needs one value a time from time zero")
     if not np.all(np.isfinite(times)) or not np.all(np.isfinite(volts)) or np.any(np.diff(times) <= 0):
-        raise ValueError("the pad voltage holds a non-finite value or its times do not rise")
+        raise ValueError("the incident wave holds a non-finite value or its times do not rise")
     pairs = [f"{t:.9g},{v:.6g}" for t, v in zip(times, volts)]
     rows = [", ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line)]
-    return ("* the channel's differential pad voltage, from its own run into the receiver\n"
+    return ("* the line's differential incident wave, from its own run into a matched load\n"
             "bpad pad_d 0 v = pwl(time, " + ",\n+ ".join(rows) + ")\n"
-            "epad_p pad_p pad_m pad_d 0 0.5\nepad_n pad_m pad_n pad_d 0 0.5\n"
-            f"rpad_m pad_m pad_c {channel.Z_SIDE / 2:g}\ncpad_m pad_c 0 {2 * COUPLING:g}\n")
+            "\n* the line's Thevenin source and impedance on each side\n"
+            "epad_p line_p pad_k pad_d 0 1\nepad_n pad_k line_n pad_d 0 1\n"
+            f"rline_p line_p pad_p {channel.Z_SIDE:g}\nrline_n line_n pad_n {channel.Z_SIDE:g}\n"
+            "\n* Return both sides through the two coupling capacitors in parallel. The driver's sides are exact\n"
+            "* mirrors, so the line carries no common mode of its own: at DC the termination's vcm holds the\n"
+            "* pads, and above the coupling's corner each pad sees 50 ohm to ground, as on the line.\n"
+            f"cpad_k pad_k 0 {2 * COUPLING:g}\n"
+            "\n" + channel.pads_subckt() + "xpads pad_p pad_n pads\n")
 
 
 def pad_drive(folder, bits, delay, tstop, idle=True, skip=0.0):
-    """Run the channel into the receiver and return the lines that drive a deck's pads as it found them
+    """Run the channel into a matched load and return the lines that drive a deck's pads from its incident wave
 
     delay is the driver's start in the channel's run, tstop the deck's end.
-    The deck's time zero is skip into the channel's run, where the pads must
-    still be quiet, so that the deck starts as it would have.
+    The deck's time zero is skip into the channel's run, where the line's
+    end must still be quiet, so that the deck starts as it would have.
     """
     folder = Path(folder)
     if skip < 0 or delay < 0:
@@ -182,14 +177,14 @@ def pad_drive(folder, bits, delay, tstop, idle=True, skip=0.0):
     spice.run(pad_deck(bits, delay, tstop + skip, idle), folder, "pad")
     plot = spice.read_raw(folder / "pad.raw")
     time = spice.wave(plot, "time")
-    volts = spice.wave(plot, "v(pad_p)") - spice.wave(plot, "v(pad_n)")
+    volts = spice.wave(plot, "v(line_p)") - spice.wave(plot, "v(line_n)")
     if time[-1] < tstop + skip:
         raise spice.SimulationError(f"the channel's run stopped at {time[-1]:.4g} s, before {tstop + skip:.4g} s")
     if skip > 0:
         at_skip = float(np.interp(skip, time, volts))
         if np.max(np.abs(volts[time <= skip])) > PAD_QUIET:
-            raise ValueError(f"the pads carry {np.max(np.abs(volts[time <= skip])) * 1e3:.2f} mV before "
-                             f"{skip * 1e9:g} ns, where the deck starts: a bit reached them in the skipped time")
+            raise ValueError(f"the line's end carries {np.max(np.abs(volts[time <= skip])) * 1e3:.2f} mV before "
+                             f"{skip * 1e9:g} ns, where the deck starts: a bit reached it in the skipped time")
         later = time > skip
         time = np.concatenate(([0.0], time[later] - skip))
         volts = np.concatenate(([at_skip], volts[later]))
@@ -197,7 +192,7 @@ def pad_drive(folder, bits, delay, tstop, idle=True, skip=0.0):
 
 
 def lane_deck(codes, drive, tstop, initial=None, save=None, raw="lane.raw", logic=None):
-    """Whole transistor lane: the pads driven as the channel's own run found them, bond wires and the slice.
+    """Whole transistor lane: the pads driven through the line's Thevenin equivalent, bond wires and the slice.
 
     drive holds the pad lines of pad_drive. With logic (d_cosim lines from
     cosim.deck_lines) the logic drives the code pins and its outputs are

@@ -592,7 +592,7 @@ def ffe_steps(folder, codes, x0_cm):
 
 
 def pulse_deck(codes, drive, tstop):
-    """The pads as the channel's own run drives them (lane.pad_drive), front end and FFE core on the lane's
+    """The pads driven through the line's Thevenin equivalent (lane.pad_drive), front end and FFE core on the lane's
     supplies, saving x0
 
     The samplers load y0 only, so they are left out: x0 is the same without

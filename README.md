@@ -244,11 +244,14 @@ is an estimate and names the noise and jitter it assumes.
 
 ## The lane bench
 
-The lane bench reads the state that training reached (`training/trained.json` in the blocks
-part's folder): the codes and every flip-flop of the logic. The channel (driver, stripline and
-pads) runs on its own into rx_term and rx_buffer for each of the bench's decks, and a B source
-drives the deck's pads with the differential pad voltage it found, through the line's common-mode
-termination; the receiver's differential load is the same in both runs. The bench takes one
+The lane bench reads the state that training reached (`training/trained.json` in the blocks part's
+folder): the codes and every flip-flop of the logic. For each of the bench's decks (and the model's
+x0 pulse run) the channel (driver and stripline) runs on its own into a matched 100 Ω, whose
+voltage is the line's incident wave. The deck drives each pad with twice its side's incident wave
+behind 50 Ω, the line's Thevenin equivalent, and holds the pads and ESD (200 fF a side), so the
+current that the receiver draws moves its pads as it would on the line. Both sides return to ground
+through the driver's coupling capacitors, because the line carries no common mode of its own, and
+the termination sets the pads' common mode. The bench takes one
 snapshot of the whole lane at the trained codes with PRBS7 flowing, 40 ns after a kick, and starts
 the lane from the ring's nodes, the clock buffers' coupled inputs and every node of the ring's and
 the FFE's bias blocks, whose levels move once the ring oscillates. The
