@@ -1221,3 +1221,44 @@ Plain-reset case's pulse run
 Logic outputs at the end of a run
    Verilog ``final`` blocks do not run when ngspice ends, so the logic's outputs are read from a
    VCD written by ``eprvcd``.
+
+Pads driven through the line's impedance
+   The lane, snapshot and x0 pulse decks drove their pads with the differential pad voltage of the
+   channel's own run into rx_term and rx_buffer, a source of zero differential impedance, and held
+   no pad capacitance, so nothing the receiver drew could move its pads. The channel now runs into
+   a matched 100 Ω with the pads left out, whose voltage is the line's incident wave, and each pad
+   of a deck is driven by twice its side's incident wave behind 50 Ω, with the pads and ESD (200 fF
+   a side) in the deck. The two sides return to ground through both coupling capacitors, so the
+   termination sets the pads' common mode, as it does on the line.
+
+   This Thevenin equivalent errs by the product of the line's and the receiver's reflection
+   coefficients, which moves with the termination, so it was compared at ss and ff with a lane
+   whose snapshot and lane decks hold the driver, the whole stripline ladder and the pads. The
+   Thevenin lanes are the development lane runs of 077022d at ss and ff (schematic), and the ladder
+   lanes ran on the trained state, aperture and model eye centre of those runs' blocks parts
+   (development runs, schematic). Each lane placed its driver from its own snapshot, and the
+   ladder decks simulate the first bit's flight.
+
+   ===================================  ============  ==========  ============  ==========
+   figure                               ss, Thevenin  ss, ladder  ff, Thevenin  ff, ladder
+   ===================================  ============  ==========  ============  ==========
+   eye height at y0 (mV)                127.55        127.14      122.57        122.47
+   sampling margin (mV)                 62.79         61.29       59.54         60.81
+   errors in 127 checked bits           0             0           0             0
+   sampling instant from the eye (UI)   0.008         0.003       0.030         0.021
+   lane's own part (CPU seconds a bit)  1.84          3.07        2.27          3.82
+   ===================================  ============  ==========  ============  ==========
+
+   On the driver's time the differential pad voltage over the checked bits differed by at most
+   2.7 mV (1.1 mV rms) in 416 mV at ss and 3.1 mV (1.2 mV rms) in 348 mV at ff, and y0 by 1.4 and
+   1.2 mV rms. The two lanes' sampling instants differ by up to 13 and 21 ps, because the logic
+   moves the fine code differently in each. Taken at the Thevenin lane's instants, the ladder
+   lane's margin reads 61.71 mV at ss and 59.64 mV at ff, 1.08 mV below and 0.10 mV above the
+   Thevenin lane's. Both runs of each corner shared the machine with one other simulation, and
+   the ladder put the lane's own part over the plan's 3 CPU seconds a bit, so the decks keep the
+   Thevenin drive.
+
+   At tt the former replay ran on the trained state of the Thevenin lane's run in the same way
+   (development runs, schematic). Its pads differed from the Thevenin lane's by at most 0.34 mV in
+   383 mV, the eye height read 125.45 against 125.40 mV, the margin 62.48 against 62.52 mV, with 0
+   errors in both, and the lane's own part took 2.75 against 2.74 CPU seconds a bit.
