@@ -132,7 +132,7 @@ def ring_netlist(band, fine, loads=True, vdd=None):
     return "\n".join(lines) + "\n"
 
 
-def _ring_deck(band, fine, corner, stop, saves, vddr_shift=0.0, sources=None, title="ring frequency"):
+def _ring_deck(band, fine, corner, stop, saves, vddr_shift=0.0, sources=None, title="ring frequency", probes=()):
     vdd = _supply(corner)
     body = ring_netlist(band, fine, True, vdd)
     if sources is not None:
@@ -143,9 +143,11 @@ def _ring_deck(band, fine, corner, stop, saves, vddr_shift=0.0, sources=None, ti
     supplies = f"vddr vddr 0 {vdd + vddr_shift:.6g}\nvddc vddc 0 {vdd:g}\nvdda vdda 0 {vdd:g}\n"
     # Start from the operating point with a differential nudge; a balanced ring can sit there for many cycles
     ic = f".ic v(p0)={vdd:g} v(p4)={vdd - 0.4:g}\n"
+    # Save device quantities by name, which a plain write cannot reach
+    keep = f"save {' '.join(list(saves) + list(probes))}\n" if probes else ""
     return (f"* {title}\n{_header(corner)}{body}{supplies}{ic}"
-            f".control\nset filetype=binary\ntran {STEP:g} {stop:g} 0 {STEP:g}\n"
-            f"write ring.raw {' '.join(saves)}\n.endc\n.end\n")
+            f".control\nset filetype=binary\n{keep}tran {STEP:g} {stop:g} 0 {STEP:g}\n"
+            f"write ring.raw {' '.join(list(saves) + list(probes))}\n.endc\n.end\n")
 
 
 class FewEdges(ValueError):
@@ -656,6 +658,84 @@ def tail_table(plot):
     if np.any(np.ptp(table, axis=0) > 1e-3 * table.mean(axis=0)):
         raise ValueError("the four ring stages carry different tail currents")
     return table.mean(axis=0).reshape(BANDS, 2)
+
+
+# Tails on vbn: the four ring stages' tails, the tail copy and the replica half-tail in ring_bias, and the replica
+# half-tail in ffe_bias, each through the kit subcircuit's inner device
+RING_TAILS = {"stage": [f"xring.xs{k}.xmt" for k in range(4)], "copy": ["xbias.xmt"], "replica": ["xbias.xgn"]}
+FFE_TAIL = {"ffe_replica": ["xffebias.xgn"]}
+# The ring's bias settles about 30 ns after the start (see FIT_START); the run then holds two of the slowest periods
+TAIL_SETTLE = 30e-9
+TAIL_STOP = TAIL_SETTLE + 2 * LONGEST_PERIOD
+
+
+def device_probe(path, quantity):
+    return f"@m.{path}.msky130_fd_pr__nfet_01v8[{quantity}]"
+
+
+def tail_probes(groups):
+    return [device_probe(path, q) for paths in groups.values() for path in paths for q in ("vds", "vdsat")]
+
+
+def tail_margin_deck(band, fine, corner=None):
+    """Ring run on ideal supplies, started as the frequency run, saving V_DS and V_DSAT of every tail on vbn"""
+    probes = tail_probes({**RING_TAILS, **FFE_TAIL})
+    return _ring_deck(band, fine, corner, TAIL_STOP, ["v(p0)", "v(p4)"], title="ring tails", probes=probes)
+
+
+def last_period_margin(time, wave, vds, vdsat):
+    """Smallest V_DS - V_DSAT over the last whole period of wave, from its last two rising zero crossings"""
+    time = np.asarray(time, float)
+    vds = np.asarray(vds, float)
+    vdsat = np.asarray(vdsat, float)
+    if vds.shape != time.shape or vdsat.shape != time.shape:
+        raise ValueError("V_DS and V_DSAT must hold one value at every time point")
+    if not np.all(np.isfinite(vds)) or not np.all(np.isfinite(vdsat)):
+        raise ValueError("V_DS or V_DSAT holds non-finite values")
+    edges = crossings(time, wave)
+    if edges.size < 2:
+        raise FewEdges(f"only {edges.size} rising crossings, a whole period needs 2")
+    start, end = edges[-2], edges[-1]
+    inside = (time >= start) & (time <= end)
+
+    # Add the margin at both ends of the period, interpolated, so that no point of it is missed
+    ends = np.interp([start, end], time, vds - vdsat)
+    return float(min(np.min((vds - vdsat)[inside], initial=np.inf), ends.min()))
+
+
+def worst_margin(margins):
+    """Name and value of the smallest of several margins"""
+    if not margins:
+        raise ValueError("no margins to pick the worst of")
+    if any(not np.isfinite(v) for v in margins.values()):
+        raise ValueError("a margin is not finite")
+    name = min(margins, key=margins.get)
+    return name, float(margins[name])
+
+
+def tail_margins(folder, band, fine, corner=None):
+    """Smallest V_DS - V_DSAT over the last whole period of each group of tails, in volts, and the run's CPU seconds"""
+    folder = Path(folder)
+    print(f"ring: tails at band {band} fine {fine} at {corner or kit.corner()}", flush=True)
+    spice.run(tail_margin_deck(band, fine, corner), folder, "tails")
+    plot = spice.read_raw(folder / "ring.raw")
+    time = spice.wave(plot, "time")
+    wave = spice.wave(plot, "v(p0)") - spice.wave(plot, "v(p4)")
+    edges = crossings(time, wave)
+    if edges.size < 2 or edges[-2] < TAIL_SETTLE:
+        raise FewEdges(f"the ring's last whole period starts before {TAIL_SETTLE * 1e9:g} ns")
+    margins = {}
+    for name, paths in {**RING_TAILS, **FFE_TAIL}.items():
+        each = {path: last_period_margin(time, wave, device_wave(plot, device_probe(path, "vds")),
+                                         device_wave(plot, device_probe(path, "vdsat"))) for path in paths}
+        margins[name] = worst_margin(each)[1]
+    return margins, spice.run_cpu(folder / "tails")
+
+
+def device_wave(plot, name):
+    """A saved device quantity, which ngspice may write wrapped in v()"""
+    key = name.lower()
+    return spice.wave(plot, f"v({key})" if f"v({key})" in plot else key)
 
 
 # Fine step runs: the ring's frequency after a change of the fine code, from its eight phases. From the kick the

@@ -198,6 +198,7 @@ that is never edited, and the project's own rows, benches and planted faults in
 | tap | the ring search for 500 MHz, then the main and post step responses at y0 and the peaking sweep, and the spacing in the ring's own UI at the 500 MHz codes |
 | spacing | the main and post step responses and the line gain at band 0 fine 0 and band 15 fine 255, and the ring alone at the same codes: the spacing in the ring's own UI at the two ends of its range |
 | band_ends | four ring runs, band 0 at fine 255 against band 1 at fine 0 and band 14 at fine 255 against band 15 at fine 0: the overlap of the end bands |
+| tails | one ring run at band 15 fine 255, read after the ring's bias settles: the smallest V_DS − V_DSAT over the last whole period of the ring stages' tails, the tail copy and the replica half-tail in ring_bias |
 | ffe_op | the FFE operating point with both taps at codes 0 and 31, and y0's common-mode spread |
 | offset | one data sampler at y0's common mode through y0's own network, bisected for its offset, 30 mismatch samples |
 | ffe_mismatch | the FFE gain loop with its replica, both load gate generators, one delay cell and one ring stage, 30 mismatch samples at tt |
