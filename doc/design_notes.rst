@@ -300,6 +300,57 @@ Band overlap
    larger than the others (about 3.2%). The fine reference diode went from 29 to 26 units, which
    widens the fine range by 12%, so that every adjacent pair overlaps by more.
 
+Tails at the edge of saturation
+   At ss the ring's tails sat at the edge of saturation. The tails' drains sit one pair V_GS
+   (1.06 V at ss) below the ring's common mode, 0.19 to 0.21 V, while V_DSAT was 0.177 V at
+   l=0.5, and at band 15 fine 255 the ring stage's tail read −3.0 mV of V_DS − V_DSAT at its lowest
+   over a period, the tail copy 24.9 mV and the replica half-tail (xgn) 0.1 mV (development run of
+   the tail bench at ss, schematic). The ring stage's tail is now eight cell tails wide at the same
+   length and current, and the copy and the replica half-tail follow it at their ratios, so V_DSAT
+   is 0.085 V. The delay cell keeps its tail, because its current comes from iffe and its outputs
+   sit half the ring's load drop higher. With the width alone the tail bench read 112.4, 106.7 and
+   89.4 mV at ss, because the replica half-tail's drain sat 22 mV below the ring tail's, as the
+   loop's and the feed-forward's currents add to the replica's load drop. The replica's pair half (xgp) is
+   now 14% wider, which puts that drain within 2 mV of the ring tail's at the balanced operating
+   point.
+
+Ring against vddr behind the tails
+   With the tails at the edge of saturation the ring moved 185 ppm/mV with vddr at ss at band 15
+   fine 255 (review runs, schematic). The eight-times tails alone gave 51.2 ppm/mV there and 33.3 at band 13 fine 232
+   (development frequency runs 10 mV apart on ideal supplies, schematic). At the balanced operating
+   point the replica half-tail's current then rose 97 ppm/mV with vddr against the ring tail's 30,
+   because its drain was nearer the knee, and grep, and with it the ring's trim gate, followed vddr
+   by only 0.965. With xgp widened the replica's current rises 12 ppm/mV, the trim gate follows by
+   0.993, and the ring reads 32.1 and 18.7 ppm/mV at the same codes. With the tail copy at half a
+   tail (see below) the ring moves 23.2, 30.9, 34.8 and 32.4 ppm/mV at band 15 fine 255 at tt, ss,
+   sc and ff, and 7.9 to 15.3 ppm/mV at the codes where each corner trains (blocks bench,
+   development runs, schematic). What remains is the ring's own supply (+760 ppm/mV at ss) against
+   the bias's (−716). At the balanced operating point the tail copy's drain follows vddr by 0.78
+   and the ring tail's by 0.86, so the ring's tails gain 25 ppm/mV of current against the copy's 4.
+   A cascode at l=0.25 in place of the pair-like l=0.15 device (xmr) followed by 0.76 and put the
+   copy's drain 44 mV above the ring tail's, and was not kept. vddc alone moves the ring −15 ppm/mV
+   at ss, through the clock buffers.
+
+vbn's pole after the wide tails
+   The eight-times tails put about 15 pF of gate on vbn, and with the vbn diode at an eighth of a
+   tail the ring's bias kept settling for tens of nanoseconds: most short frequency runs fell back
+   on the long run, and a step run at tt still drifted by 113% of a fine step over the eight
+   periods before its step at 50 ns (development step run, schematic). The vbn diode now carries
+   half a tail (96 pfet units on gp0), and the drift reads 0.6%. With vbn setting the tail's pace,
+   the sum diode's MIM (xcg) matters little. With the eighth-tail diode, 1.6 pF and 0.2 pF gave
+   0.514 and 0.544 of the change at 16 ns at tt, and with the half-tail diode 0.2 pF and none gave
+   0.578 and 0.586 (development step runs against frequency runs at the codes, schematic). It is
+   kept at 0.2 pF.
+
+Ring speed after the wide tails
+   The wider tails moved the ring's frequency by corner and band, while its tail current at the
+   balanced operating point moved by at most 1.4%. Band 0 fine 0 at ff went from 481.1 to 489.8 MHz,
+   2.0% below 500 MHz against a margin of 3%, and band 15 fine 255 at sc from 682.2 to 677.4 MHz
+   (development frequency runs before and after, schematic). The ring's fixed node capacitor
+   is now 3.3% wider, and band 0 fine 0 runs at 481.9 MHz at ff. The cells' fixed capacitor grew by
+   7.5% with it, because a spacing bench run with 4.2% read 0.952 at band 15 fine 255 at sc (0.95 to
+   1.05, schematic).
+
 Load law and capacitor bands
 ----------------------------
 
