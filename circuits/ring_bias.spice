@@ -339,7 +339,7 @@ cw_tc7 tc7 vss 1f $ wire
 xmp0 d0 gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 24 units: 2.6 uA each at mid code
 xmp0c gp0 vcp d0 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
 cw_gp0 gp0 vss 5f $ wire
-xcg gp0 vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: vbn's 15 pF of tail gate now sets the tail's pace behind a fine step, and 1.6 pF here made no odds
+xcg gp0 vdd sky130_fd_pr__cap_mim_m3_1 w=56 l=56 $ 6.3 pF: vbn's 15 pF of tail gate now sets the tail's pace, so this cap only dilutes the switches' charge at a carry
 cw_d0 d0 vss 2f $ wire
 
 * ring tail gate

@@ -336,15 +336,27 @@ vbn's pole after the wide tails
    tail the ring's bias kept settling for tens of nanoseconds: most short frequency runs fell back
    on the long run, and a step run at tt still drifted by 113% of a fine step over the eight
    periods before its step at 50 ns (development step run, schematic). The vbn diode now carries
-   half a tail (96 pfet units on gp0), and the drift reads 0.6%. With vbn setting the tail's pace,
-   the sum diode's MIM (xcg) matters little. With the eighth-tail diode, 1.6 pF and 0.2 pF gave
-   0.514 and 0.544 of the change at 16 ns at tt, and with the half-tail diode 0.2 pF and none gave
-   0.578 and 0.586 (development step runs against frequency runs at the codes, schematic). It is
-   kept at 0.2 pF.
+   half a tail (96 pfet units on gp0), and the drift reads 0.6%. vbn now sets the tail's pace, and
+   the sum diode's MIM (xcg) serves only to dilute the steering switches' charge at the 127 to 128
+   carry, the worst of the three steps. The table gives the worst fraction of the change at 16 ns
+   and the worst wrong-way excursion (development step runs at tt band 8 fine 73, band 7 fine 143
+   for 0.2 pF, and ss band 14 fine 148, against frequency runs at the codes, schematic).
+
+   ========  ==============  ==============
+   xcg       tt              ss
+   ========  ==============  ==============
+   0.2 pF    0.578, 81%      0.520, 109%
+   1.6 pF    0.566, 67%      0.552, 96%
+   3.2 pF    0.570, 55%      0.629, 89%
+   6.3 pF    0.600, 46%      0.710, 88%
+   ========  ==============  ==============
+
+   The one-LSB steps slow as xcg grows (0.682 at 16 ns at tt with 6.3 pF, against 0.725 with
+   1.6 pF), so a much larger xcg would make a one-LSB step the worst. xcg is now 6.3 pF.
 
 Ring speed after the wide tails
-   The wider tails moved the ring's frequency by corner and band, while its tail current at the
-   balanced operating point moved by at most 1.4%. Band 0 fine 0 at ff went from 481.1 to 489.8 MHz,
+   The wider tails moved the ring's frequency by corner and band, while the tail current at the
+   balanced operating point moved by 1.4% or less at the codes below. Band 0 fine 0 at ff went from 481.1 to 489.8 MHz,
    2.0% below 500 MHz against a margin of 3%, and band 15 fine 255 at sc from 682.2 to 677.4 MHz
    (development frequency runs before and after, schematic). The ring's fixed node capacitor
    is now 3.3% wider, and band 0 fine 0 runs at 481.9 MHz at ff. The cells' fixed capacitor grew by
