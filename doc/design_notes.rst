@@ -352,7 +352,9 @@ vbn's pole after the wide tails
    ========  ==============  ==============
 
    The one-LSB steps slow as xcg grows (0.682 at 16 ns at tt with 6.3 pF, against 0.725 with
-   1.6 pF), so a much larger xcg would make a one-LSB step the worst. xcg is now 6.3 pF.
+   1.6 pF), so a much larger xcg would make a one-LSB step the worst. xcg is now 6.3 pF, and the
+   blocks bench reads 0.583, 0.695, 1.129 and 0.511 at 16 ns and 45, 86, 439 and 0.6% the wrong way
+   at tt, ss, sc and ff (development runs, schematic).
 
 Ring speed after the wide tails
    The wider tails moved the ring's frequency by corner and band, while the tail current at the
