@@ -1023,6 +1023,20 @@ Supply offset of the ring
    at tt). The model carries it, so the logic's codes land the lane's ring near 500 MHz without a
    code move.
 
+Ring row on a model that training did not use
+   The model held one supply offset, measured at the codes where it expected training to settle.
+   At ss those were band 14 fine 58 (−743 ppm), while training settled at band 13 fine 232, where
+   the tails sat at the edge of saturation and the offset was −2470 ppm, and the lane bench then
+   ran the offset again at the trained codes and compared the lane with that second model, on which
+   the logic never trained. The model now holds the offset at the 500 MHz codes of both bands that
+   reach them and follows the tail current between the two, and the lane compares its ring with
+   the model that training used. On the circuits before the wide tails (development lane run of
+   fdbeb88 at ss, schematic) the search's codes (band 13 fine 223) gave −2337 ppm, band 13 fine 242
+   −2615 ppm and band 14 fine 58 −743 ppm, training kept band 14 at fine 50, and the lane's ring
+   ran 50 ppm from the training model. With the wide tails the two offsets at ss read −468 ppm
+   (band 14 fine 148) and −373 ppm (band 15 fine 19), and the lane's ring ran −43 ppm from the
+   training model (development lane run of the merged circuits at ss, schematic).
+
 Lane with the logic
 -------------------
 
