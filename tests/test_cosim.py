@@ -215,3 +215,24 @@ def test_codes_from_levels_refuses_a_mid_level():
     del levels["fine3"]
     with pytest.raises(KeyError):
         cosim.codes_from_levels(levels, 1.8)
+
+
+def test_last_settled_levels_skip_a_closing_code_edge():
+    print("last settled levels: a run that ends inside a code edge reads the codes before it")
+    waves = {"fine0": [0.0, 0.0, 1.8, 1.8, 0.9], "fine1": [1.8, 1.8, 0.0, 0.0, 0.7], "band0": [0.0] * 5}
+    assert cosim.last_settled_levels(waves, 1.8) == {"fine0": 1.8, "fine1": 0.0, "band0": 0.0}
+    waves["fine1"][3] = 1.0
+    assert cosim.last_settled_levels(waves, 1.8) == {"fine0": 1.8, "fine1": 0.0, "band0": 0.0}
+    waves = {"fine0": [0.0, 1.8], "fine1": [1.8, 0.0]}
+    assert cosim.last_settled_levels(waves, 1.8) == {"fine0": 1.8, "fine1": 0.0}
+
+
+@pytest.mark.parametrize("waves", [
+    {"fine0": [0.9, 1.0], "fine1": [0.0, 0.0]},
+    {"fine0": [0.0, 1.8], "fine1": [0.0]},
+    {"fine0": [0.0, float("nan")]},
+    {},
+])
+def test_last_settled_levels_refuse_waves_with_no_settled_point(waves):
+    with pytest.raises(ValueError):
+        cosim.last_settled_levels(waves, 1.8)

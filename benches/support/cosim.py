@@ -330,6 +330,26 @@ def first_output_time(traces):
     return float(rises[0])
 
 
+def last_settled_levels(waves, vdd):
+    """Each net's voltage at the last time point where every net sits at a rail (name -> array over time)
+
+    The logic moves the fine code every few words, so a run can end inside
+    a code edge; the codes at the end are those before it.
+    """
+    names = list(waves)
+    arrays = [np.asarray(waves[name], dtype=float) for name in names]
+    if not arrays or any(a.ndim != 1 or a.size != arrays[0].size or a.size == 0 for a in arrays):
+        raise ValueError("the code nets' waves must be non-empty and of one length")
+    stacked = np.vstack(arrays)
+    if not np.all(np.isfinite(stacked)):
+        raise ValueError("a code net's wave holds a non-finite value")
+    settled = np.all((stacked <= 0.2 * vdd) | (stacked >= 0.8 * vdd), axis=0)
+    if not np.any(settled):
+        raise ValueError("the code nets never sit at the rails together")
+    at = int(np.flatnonzero(settled)[-1])
+    return {name: float(stacked[k, at]) for k, name in enumerate(names)}
+
+
 def codes_from_levels(levels, vdd):
     """Codes from the code nets' voltages (name -> volts); a level between the rails raises."""
     codes = {}

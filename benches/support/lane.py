@@ -589,7 +589,8 @@ def run_lane(folder, trained, aperture, latency, log=print, sources=None):
                                   t_first, t_end)
 
     # What the logic drove and read
-    end = cosim.codes_from_levels({n: spice.wave(plot, f"v({n})")[-1] for n in code_nets_all()}, vdd)
+    end = cosim.codes_from_levels(
+        cosim.last_settled_levels({n: spice.wave(plot, f"v({n})") for n in code_nets_all()}, vdd), vdd)
     fine = [value for _, value in cosim.traced_history(traces, "fine", 8)]
     readout = {name: cosim.traced_word(traces, name, width, t[-1]) for name, width in cosim.READOUTS}
     log("lane: codes at the end " + code_text(end) + f", fine {min(fine)} to {max(fine)} over the run")
@@ -660,7 +661,8 @@ def run_reset_case(folder, trained, aperture, latency, log=print, sources=None):
     decisions = slot_decisions(t, plot, slot_start, RESET_BITS, aperture, vdd)
     warm = slot_errors(decisions, sent, 0, WARMUP)
     errors = slot_errors(decisions, sent, 0, RESET_BITS)
-    end = cosim.codes_from_levels({n: spice.wave(plot, f"v({n})")[-1] for n in code_nets_all()}, vdd)
+    end = cosim.codes_from_levels(
+        cosim.last_settled_levels({n: spice.wave(plot, f"v({n})") for n in code_nets_all()}, vdd), vdd)
     cpu = cpu_seconds() - started
     log(f"reset: {warm} errors in the {WARMUP} warm-up bits, {errors} in the first {RESET_BITS}; "
         f"codes at the end {code_text(end)} ({cpu:.0f} CPU seconds)")
