@@ -2,7 +2,7 @@
 .subckt ffe_delay inp inn outp outn vbn vbp b0 b1 b2 b3 vdd vss
 
 * tail and pair
-xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5 $ an eighth of the ring's tail width: its current comes from iffe, and its drain sits half the ring's load drop higher
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5 $ 24 fingers: 0.15 V of overdrive keeps the tails saturated at sc
 xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=3.56 l=0.15 nf=2 ad=0.5162 as=1.032 pd=4.14 ps=8.28 $ narrow pair: -1 dB above 0.66 Vppd at every corner
 xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=3.56 l=0.15 nf=2 ad=0.5162 as=1.032 pd=4.14 ps=8.28 $ matches xm1
 cw_tail tail vss 3f $ wire
@@ -50,8 +50,8 @@ xc3p k3 inp k3 vss sky130_fd_pr__nfet_01v8 w=3.758 l=1 nf=2 ad=0.5449 as=1.0898 
 xc3n k3 inn k3 vss sky130_fd_pr__nfet_01v8 w=3.758 l=1 nf=2 ad=0.5449 as=1.0898 pd=4.338 ps=8.676 $ matches xc3p
 
 * fixed node capacitance of the driving node
-xcfp vss inp vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=4 nf=1 ad=0.4901 as=0.4901 pd=3.96 ps=3.96 $ trimmed for a spacing of one ring UI over the bands: 0.474 of the ring's fixed part, less the cell's larger load parasitics
-xcfn vss inn vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=4 nf=1 ad=0.4901 as=0.4901 pd=3.96 ps=3.96 $ matches xcfp
+xcfp vss inp vss vss sky130_fd_pr__nfet_01v8 w=1.572 l=4 nf=1 ad=0.4559 as=0.4559 pd=3.724 ps=3.724 $ trimmed for a spacing of one ring UI at the 500 MHz codes: 0.474 of the ring's fixed part, less the cell's larger load parasitics
+xcfn vss inn vss vss sky130_fd_pr__nfet_01v8 w=1.572 l=4 nf=1 ad=0.4559 as=0.4559 pd=3.724 ps=3.724 $ matches xcfp
 cw_outp outp vss 5f $ wire
 cw_outn outn vss 5f $ wire
 .ends ffe_delay

@@ -339,14 +339,14 @@ cw_tc7 tc7 vss 1f $ wire
 xmp0 d0 gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 24 units: 2.6 uA each at mid code
 xmp0c gp0 vcp d0 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
 cw_gp0 gp0 vss 5f $ wire
-xcg gp0 vdd sky130_fd_pr__cap_mim_m3_1 w=56 l=56 $ 6.3 pF: vbn's 15 pF of tail gate now sets the tail's pace, so this cap only dilutes the switches' charge at a carry
+xcg gp0 vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF: the tail follows a fine step at about the trims' pace
 cw_d0 d0 vss 2f $ wire
 
 * ring tail gate
-xmpa da gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=96 mult=96 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x4: tail / 2, so the diode's gm holds vbn's pole against the wide tails' 15 pF of gate
-xmpac vbn vcp da vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=96 mult=96 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
-xmr vbn grep rt vss sky130_fd_pr__nfet_01v8 w=5.36 l=0.15 nf=4 ad=0.7772 as=1.1658 pd=6.52 ps=9.78 $ a ring pair device at tail / 2 with its gate at the ring's common mode: holds the tail copy's drain at the ring's tail node, so vddr moves both alike
-xmt rt vbn vss vss sky130_fd_pr__nfet_01v8 w=384 l=0.5 nf=96 ad=55.68 as=56.84 pd=411.84 ps=420.42 $ half a ring tail, at its density
+xmpa da gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x1: tail / 8
+xmpac vbn vcp da vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
+xmr vbn grep rt vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 nf=1 ad=0.3886 as=0.3886 pd=3.26 ps=3.26 $ a ring pair device at tail / 8 with its gate at the ring's common mode: holds the tail copy's drain at the ring's tail node, so vddr moves both alike
+xmt rt vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ an eighth of a ring tail
 cw_da da vss 2f $ wire
 cw_rt rt vss 2f $ wire
 cw_vbn vbn vss 20f $ wire
@@ -372,11 +372,11 @@ xgs grep ffs vss sky130_fd_pr__res_high_po w=1.41 l=120 m=7 mult=7 $ feed-forwar
 xgx ffs fl vss sky130_fd_pr__res_high_po w=1.41 l=70 m=7 mult=7 $ 2.3 kOhm in the level device's path alone: at sc's large loop current the ring's load keeps within 1% of the cells'
 xgd vd vbp fl fl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level device, one unit a ring segment, own well on its source: the loop through xgf sets its gate where it carries the loop's copy
 xgf vdd vd vbp vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61 $ follower: about 8 kOhm at the trim gates; deep weak inversion keeps vd low enough that xgd stays saturated
-xgfs vbp g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 74 uA at the reference's density, so it works down to vbp = 0.12 V: at sc with the wide tails the trim gate sits there, and 4.6 uA left the ring 2000 to 5000 ppm fast in the lane after a fine step
+xgfs vbp g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.6 uA, works down to vbp = 0.12 V; its exact current does not set vbp
 xgr vdd grep vss sky130_fd_pr__res_high_po w=0.35 l=15.5 m=7 mult=7 $ a ring load's resistor
 xgt grep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 m=7 mult=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a ring load's trim: grep sits at the ring's own drop
-xgp grep grep gtail vss sky130_fd_pr__nfet_01v8 w=4.06 l=0.15 nf=2 ad=0.5887 as=1.1774 pd=4.64 ps=9.28 $ a ring pair half, 14% wide: grep sits below the ring's common mode by the feed-forward's drop, and this puts xgn's drain back at the ring tail's
-xgn gtail vbn vss vss sky130_fd_pr__nfet_01v8 w=384 l=0.5 nf=96 ad=55.68 as=56.84 pd=411.84 ps=420.42 $ half a ring tail: exact half-stage current, with its drain at the ring tail's
+xgp grep grep gtail vss sky130_fd_pr__nfet_01v8 w=3.56 l=0.15 nf=2 ad=0.5162 as=1.032 pd=4.14 ps=8.28 $ a ring pair half with its gate at the ring's common mode
+xgn gtail vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ half a ring tail: exact half-stage current
 cw_grep grep vss 3f $ wire
 cw_ffs ffs vss 2f $ wire
 cw_fl fl vss 2f $ wire

@@ -2,7 +2,7 @@
 .subckt ring_stage inp inn outp outn vbn vbp b0 b1 b2 b3 vdd vss
 
 * tail and pair
-xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=768 l=0.5 nf=192 ad=111.36 as=112.52 pd=823.68 ps=832.26 $ eight cell tails wide at a cell tail's current: V_DSAT near 84 mV leaves 80 mV over a period at ss
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5 $ a cell tail: the ring's four tails equal four cell tails
 xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=3.56 l=0.15 nf=2 ad=0.5162 as=1.032 pd=4.14 ps=8.28 $ the cell pair at the cell's density, so the gm ratio holds over corners
 xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=3.56 l=0.15 nf=2 ad=0.5162 as=1.032 pd=4.14 ps=8.28 $ matches xm1
 cw_tail tail vss 3f $ wire
@@ -50,8 +50,8 @@ xc3p k3 outp k3 vss sky130_fd_pr__nfet_01v8 w=7.928 l=1 nf=2 ad=1.1496 as=2.2991
 xc3n k3 outn k3 vss sky130_fd_pr__nfet_01v8 w=7.928 l=1 nf=2 ad=1.1496 as=2.2991 pd=8.508 ps=17.016 $ matches xc3p
 
 * fixed node capacitance
-xcfp vss outp vss vss sky130_fd_pr__nfet_01v8 w=4.38 l=4 nf=2 ad=0.6351 as=1.2702 pd=4.96 ps=9.92 $ gate capacitor in inversion, tracks tox with the bank: band 0 stays 3% below 500 MHz at ff behind the wide tails' steadier source
-xcfn vss outn vss vss sky130_fd_pr__nfet_01v8 w=4.38 l=4 nf=2 ad=0.6351 as=1.2702 pd=4.96 ps=9.92 $ matches xcfp
+xcfp vss outp vss vss sky130_fd_pr__nfet_01v8 w=4.241 l=4 nf=2 ad=0.6149 as=1.2298 pd=4.821 ps=9.642 $ gate capacitor in inversion, tracks tox with the bank: band 15 reaches 530 MHz at ss, band 0 473 MHz at ff
+xcfn vss outn vss vss sky130_fd_pr__nfet_01v8 w=4.241 l=4 nf=2 ad=0.6149 as=1.2298 pd=4.821 ps=9.642 $ matches xcfp
 cw_outp outp vss 5f $ wire
 cw_outn outn vss 5f $ wire
 .ends ring_stage

@@ -305,13 +305,13 @@ Tails at the edge of saturation
    (1.06 V at ss) below the ring's common mode, 0.19 to 0.21 V, while V_DSAT was 0.177 V at
    l=0.5, and at band 15 fine 255 the ring stage's tail read −3.0 mV of V_DS − V_DSAT at its lowest
    over a period, the tail copy 24.9 mV and the replica half-tail (xgn) 0.1 mV (development run of
-   the tail bench at ss, schematic). The ring stage's tail is now eight cell tails wide at the same
+   the tail bench at ss, schematic). In a trial the ring stage's tail was eight cell tails wide at the same
    length and current, and the copy and the replica half-tail follow it at their ratios, so V_DSAT
    is 0.085 V. The delay cell keeps its tail, because its current comes from iffe and its outputs
    sit half the ring's load drop higher. With the width alone the tail bench read 112.4, 106.7 and
    89.4 mV at ss, because the replica half-tail's drain sat 22 mV below the ring tail's, as the
    loop's and the feed-forward's currents add to the replica's load drop. The replica's pair half (xgp) is
-   now 14% wider, which puts that drain within 2 mV of the ring tail's at the balanced operating
+   made 14% wider, which put that drain within 2 mV of the ring tail's at the balanced operating
    point.
 
 Ring against vddr behind the tails
@@ -335,8 +335,8 @@ vbn's pole after the wide tails
    The eight-times tails put about 15 pF of gate on vbn, and with the vbn diode at an eighth of a
    tail the ring's bias kept settling for tens of nanoseconds: most short frequency runs fell back
    on the long run, and a step run at tt still drifted by 113% of a fine step over the eight
-   periods before its step at 50 ns (development step run, schematic). The vbn diode now carries
-   half a tail (96 pfet units on gp0), and the drift reads 0.6%. vbn now sets the tail's pace, and
+   periods before its step at 50 ns (development step run, schematic). The vbn diode was given
+   half a tail (96 pfet units on gp0), and the drift read 0.6%. vbn then set the tail's pace, and
    the sum diode's MIM (xcg) serves only to dilute the steering switches' charge at the 127 to 128
    carry, the worst of the three steps. The table gives the worst fraction of the change at 16 ns
    and the worst wrong-way excursion (development step runs at tt band 8 fine 73, band 7 fine 143
@@ -352,7 +352,7 @@ vbn's pole after the wide tails
    ========  ==============  ==============
 
    The one-LSB steps slow as xcg grows (0.682 at 16 ns at tt with 6.3 pF, against 0.725 with
-   1.6 pF), so a much larger xcg would make a one-LSB step the worst. xcg is now 6.3 pF, and the
+   1.6 pF), so a much larger xcg would make a one-LSB step the worst. With xcg at 6.3 pF the
    blocks bench reads 0.583, 0.695, 1.129 and 0.511 at 16 ns and 45, 86, 439 and 0.6% the wrong way
    at tt, ss, sc and ff (development runs, schematic).
 
@@ -361,9 +361,36 @@ Ring speed after the wide tails
    balanced operating point moved by 1.4% or less at the codes below. Band 0 fine 0 at ff went from 481.1 to 489.8 MHz,
    2.0% below 500 MHz against a margin of 3%, and band 15 fine 255 at sc from 682.2 to 677.4 MHz
    (development frequency runs before and after, schematic). The ring's fixed node capacitor
-   is now 3.3% wider, and band 0 fine 0 runs at 481.9 MHz at ff. The cells' fixed capacitor grew by
+   was made 3.3% wider, and band 0 fine 0 ran at 481.9 MHz at ff. The cells' fixed capacitor grew by
    7.5% with it, because a spacing bench run with 4.2% read 0.952 at band 15 fine 255 at sc (0.95 to
    1.05, schematic).
+
+Ring's trim gate at sc
+   With the wide tails the logic trained at band 5 fine 192 at sc, where the ring's trim gate
+   (vbp) sits at 0.121 V, against 0.152 V at the old circuits' band 5 fine 99. In the sign-off run
+   of 8c2b9ec the lane at sc then made 13 errors in 127 checked bits: its ring ran near its
+   snapshot's frequency until the first fine step (192 to 193 at 14 ns) and then 2000 to 5700 ppm
+   fast for the rest of the run, while the snapshot at the same codes ran 200 ppm from 500 MHz
+   with vbp steady. The lane part alone was run again on that run's trained state (development
+   runs, schematic): the sum diode's MIM at 0.2 or 1.6 pF in place of 6.3 pF changed nothing (13
+   errors both), while the follower's sink (xgfs), which held vbp with 4.6 µA, gave 1 error at
+   18.4 µA and 0 errors at 37 and 74 µA, with the ring over the checked bits at its snapshot's
+   frequency. The sink's units keep the reference's density, so its floor stays near 0.12 V. Its current also moves the ring's frequency at given codes (500.103, 500.226,
+   500.290 and 500.367 MHz in the snapshots for 4.6, 18.4, 37 and 74 µA), which the ring table
+   takes from the same circuit.
+
+Wide tails withheld
+   The trial's circuits above (eight-times tails, the wider replica pair half, the tail copy at half
+   a tail, the retrimmed node capacitors and xcg at 6.3 pF) ran a whole sign-off of 8c2b9ec alone
+   on the machine. Every row was met but the lane at sc (the note above), and the run took 255 CPU
+   minutes against 171 to 192 for the narrow tails, with the ring and FFE decks taking about twice
+   their CPU seconds a time point; the cause of that was not found. With xgfs at 74 µA (01722fd)
+   the logic trained at band 5 fine 189 at sc, and the lane there made 3 errors in 127 checked
+   bits with its sampling instant 0.145 UI from the eye's centre (limit 0.1), a margin of 30.1 mV
+   against the model's 25.9 mV, and the ring 35 ppm from the model; the cause was not found
+   either. The ring's circuits on the tree therefore keep the narrow tails (ring_tails at ss
+   −3.0 mV, ring_vddr_worst 185 ppm/mV at ss band 15 fine 255), and both rows stand in
+   ``signoff/pending``.
 
 Load law and capacitor bands
 ----------------------------

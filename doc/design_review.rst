@@ -549,3 +549,114 @@ the trial of W3, with nothing new simulated.
      - medium
      - Not taken.
      - Nothing to cover.
+
+Review of the CDR on its own ring
+---------------------------------
+
+The ring, its bias and the FFE bias were read against a whole sign-off run on a clean clone with
+nothing else on the machine, the blocks and lane benches' command logs at the four corners, the
+half-lane and step waveforms at ss and the lane's pad drive, and two trials followed on the ring's
+supply rejection at ss and on the fine DAC's carry in the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y1
+     - At ss, band 13 fine 232, the ring stage's tail had 16.6 mV of V_DS − V_DSAT and fell into
+       triode for 13% of each period, the replica half-tail (xgn) 1.1 mV and the tail copy
+       25.2 mV, because V_DSAT was 0.177 V at l=0.5 with the drains at 0.18 to 0.20 V.
+     - high
+     - Tried and withheld: the three vbn tails eight cell tails wide at the same length and
+       current (V_DSAT about 0.085 V), the replica's pair half 14% wider so that its drain sits at
+       the ring tail's, and the tail copy at half a tail so that vbn's pole holds against 15 pF of
+       tail gate. They met the row, but the lane at sc failed (design note Wide tails withheld).
+     - Row ``ring_tails`` of the tails bench (at least 50 mV) at every corner: 107.2 to 437.4 mV
+       with the wide tails (sign-off run of 8c2b9ec, schematic), −3.0 mV at ss on the narrow tails
+       that the tree keeps; listed in ``signoff/pending``.
+   * - Y2
+     - The lane's pads were driven by an ideal differential source that replayed a separate
+       channel run, with no pad capacitance in the deck.
+     - medium
+     - Each pad is driven by twice its side's incident wave (the channel's own run into a matched
+       100 Ω) behind 50 Ω, with the pads and ESD in the deck.
+     - The lane rows at every corner on that drive (development lane runs, 0 errors in 127 bits at
+       each corner, schematic), and the design note
+       Pads driven through the line's impedance, which compares it with the stripline ladder in
+       the deck at ss and ff (eye height within 0.4 mV, margins within 1.5 mV, development runs,
+       schematic).
+   * - Y3
+     - The model follows the mean of one LSB up and down, while the carry 127 to 128 moves up to
+       several times its change the wrong way.
+     - low
+     - None for the CDR. With the carry's response at every code change, training reached mission
+       at every corner and seed, and the worst wander rose from 0.039 to 0.052 UIpp at sc (trial,
+       model).
+     - Rows ``fine_step_settle`` and ``fine_step_wrong_way``, which stay in ``signoff/pending``
+       with three recorded attempts each.
+   * - Y4
+     - The row ``ring_vddr`` was measured at the codes where the first model put the trained ring
+       (ss band 14 fine 58, 30.1 ppm/mV), while at the trained band 13 fine 232 the ring moved
+       139.6 ppm/mV and at band 15 fine 255 185.
+     - high
+     - The wide tails of Y1 with the replica's drain at the ring tail's level, so that the
+       replica's current follows vddr as the ring's tails do; withheld with Y1.
+     - Row ``ring_vddr_worst`` of the blocks bench (at most 50 ppm/mV), the larger of the slopes at
+       the trained codes and at band 15 fine 255, at every corner: 23.2 to 34.8 ppm/mV with the
+       wide tails (sign-off run of 8c2b9ec, schematic); listed in ``signoff/pending`` on the
+       narrow tails. ``ring_vddr`` stays at the model's lane codes.
+   * - Y5
+     - The lane's ring was compared with a model rebuilt at the trained codes, on which the logic
+       never trained, because the model that training used held one supply offset at another band.
+     - medium
+     - The model holds the supply offset at the 500 MHz codes of the two bands that reach them and
+       follows the tail current between them, and the lane compares its ring with the model that
+       training used.
+     - Row ``ring_error`` at every corner: −43 to +50 ppm at ss in development lane runs on the
+       narrow and the wide tails, and −35 ppm at sc on the wide tails (sign-off run of 01722fd),
+       schematic against model.
+
+Review of the plan revised after the CDR on its own ring
+--------------------------------------------------------
+
+The revised plan was read against the netlists, the fault patches, the benches and the sign-off
+tool's help, with nothing simulated. Z1 and Z2 concern the drawn core and are answered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z3
+     - Wider tails alone leave 81 to 96 mV at band 15 fine 255 at ss, and the ring there would
+       still move about 64 ppm/mV.
+     - high
+     - The replica's drain at the ring tail's level and the tail copy at half a tail, with the sum
+       diode's MIM re-timed against vbn's new load (6.3 pF, design note vbn's pole after the wide
+       tails).
+     - Rows ``ring_tails`` and ``ring_vddr_worst`` at every corner (Y1, Y4), and the fine-step
+       figures of the blocks bench.
+   * - Z4
+     - A model rebuilt once at the trained codes could send training back to the other band,
+       where the lane's ring ran about 1700 ppm from that model.
+     - medium
+     - The model carries both bands' offsets from the start (one more half-lane run where the
+       search's codes do not stand for the second band), so no retrain is needed.
+     - Row ``ring_error`` against the training model at every corner (Y5).
+   * - Z5
+     - The drawn core, its configuration and the flow will add 35 to 55 CPU minutes to a run that
+       took 171 to 192.
+     - medium
+     - The lane bench's blocks part leaves out the step over the fine DAC's carry and the lane's
+       second offset run, and the whole run's cost is measured alone on the machine.
+     - The whole run alone on the machine. The wide tails' run of 8c2b9ec took 255.1 CPU minutes
+       (``run-cost`` in ``signoff/pending``); the tree has not been run whole since.

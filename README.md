@@ -35,6 +35,16 @@ below is from the schematics or the model.
 
 ## Results
 
+The tree has changed since the sign-off run below, and no whole sign-off run has been made on it
+yet: the lane's pads are driven through the line's impedance (design note Pads driven through the
+line's impedance, development lane runs at the four corners, 0 errors in 127 bits each, schematic),
+the model carries the ring's supply offset at two bands and the lane compares its ring with the
+model that training used (design note Ring row on a model that training did not use), and the tails
+bench and the row ring_vddr_worst are new (both listed in `signoff/pending`). A sign-off run of
+8c2b9ec with eight-times ring tails met every row but the lane at sc, and one of 01722fd (the same
+with a stronger trim-gate follower) again left 3 errors at sc, so the ring's circuits on the tree are
+those of the run below (design note Wide tails withheld).
+
 Every figure below comes from the whole sign-off run (`signoff run signoff/tautap.toml`) that
 `.ci/run` made on a clean clone of commit 484fac6 with an empty HOME and nothing else on the
 machine, simulated on the schematics with junction areas and estimated wire loads, or on the model
@@ -270,7 +280,10 @@ fails if the codes at time zero or the logic's first outputs differ from the tra
 PRBS7 checker alone starts from its reset state, because its generator follows the model's stream,
 whose phase the lane's own PRBS7 does not share. The
 demux words are read at the rising edges of clk250, aligned on the sent bits and compared. The
-model's sampling margin is taken on exactly the lane's bits and instants.
+model's sampling margin is taken on exactly the lane's bits and instants, and the lane's ring is
+compared with the model that training used, at the logic's codes. The codes at the end of the run
+are read at its last time point with every code net at a rail, because the logic moves the fine
+code every few words and a run can end inside a code edge.
 
 The blocks under `benches/standins/` are behavioural copies of every block with the same ports.
 They can be used for a development run by setting `TAUTAP_STANDINS=all` (or a list of blocks).
