@@ -2,6 +2,7 @@
 """Model parameters for the logic bench"""
 import json
 import os
+import shutil
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
@@ -23,7 +24,9 @@ def main():
     if len(sys.argv) > 2:
         sys.exit("usage: record_case.py [output.json]")
     target = Path(sys.argv[1]) if len(sys.argv) == 2 else TARGET
-    FOLDER.mkdir(parents=True, exist_ok=True)
+    # A run left from before would be read as this one's (a long ring run's deck, for one)
+    shutil.rmtree(FOLDER, ignore_errors=True)
+    FOLDER.mkdir(parents=True)
     print(f"record_case: tt block runs in {FOLDER}", flush=True)
 
     # Ring codes for 500 MHz, then the block runs that the model reads back

@@ -103,7 +103,9 @@ def blocks(folder, full=True):
 
     # Ring against vddr where the logic trained and at the top of its range
     if full:
-        slopes, seconds = params.vddr_worst(folder / "vddr_worst", trained["codes"], results["ring_f_high"])
+        known = (results["model_ring_lane_band"], results["model_ring_lane_fine"],
+                 results["model_ring_vddr_ppm_per_mv"])
+        slopes, seconds = params.vddr_worst(folder / "vddr_worst", trained["codes"], results["ring_f_high"], known)
         results.update(ring_vddr_trained_ppm_per_mv=slopes["trained"], ring_vddr_top_ppm_per_mv=slopes["top"],
                        ring_vddr_worst_ppm_per_mv=max(slopes.values()), ring_vddr_worst_cpu_s=seconds)
     results["blocks_cpu_s"] = cpu_seconds() - started

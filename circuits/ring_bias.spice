@@ -372,7 +372,7 @@ xgs grep ffs vss sky130_fd_pr__res_high_po w=1.41 l=120 m=7 mult=7 $ feed-forwar
 xgx ffs fl vss sky130_fd_pr__res_high_po w=1.41 l=70 m=7 mult=7 $ 2.3 kOhm in the level device's path alone: at sc's large loop current the ring's load keeps within 1% of the cells'
 xgd vd vbp fl fl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level device, one unit a ring segment, own well on its source: the loop through xgf sets its gate where it carries the loop's copy
 xgf vdd vd vbp vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61 $ follower: about 8 kOhm at the trim gates; deep weak inversion keeps vd low enough that xgd stays saturated
-xgfs vbp g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.6 uA, works down to vbp = 0.12 V; its exact current does not set vbp
+xgfs vbp g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 37 uA at the reference's density, works down to vbp = 0.12 V: at 4.6 uA the trim gate took over 80 ns to recover from a 7 mV ground bounce at ss, and the ring ran up to 5800 ppm off meanwhile
 xgr vdd grep vss sky130_fd_pr__res_high_po w=0.35 l=15.5 m=7 mult=7 $ a ring load's resistor
 xgt grep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 m=7 mult=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a ring load's trim: grep sits at the ring's own drop
 xgp grep grep gtail vss sky130_fd_pr__nfet_01v8 w=3.56 l=0.15 nf=2 ad=0.5162 as=1.032 pd=4.14 ps=8.28 $ a ring pair half with its gate at the ring's common mode

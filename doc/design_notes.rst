@@ -390,7 +390,12 @@ Wide tails withheld
    against the model's 25.9 mV, and the ring 35 ppm from the model; the cause was not found
    either. The ring's circuits on the tree therefore keep the narrow tails (ring_tails at ss
    −3.0 mV, ring_vddr_worst 185 ppm/mV at ss band 15 fine 255), and both rows stand in
-   ``signoff/pending``.
+   ``signoff/pending``. A ring deck of the wide tails run alone on the machine later took the same
+   CPU seconds a time point as the narrow tails' (tails bench at tt, 20.6 against 21.7 CPU seconds
+   for 3784 and 3727 time points, development runs), so the doubling in that run came from load on
+   the machine, not from the circuits. Scratch restarts of the wide-tail lane at sc (band 5 fine
+   189) traced its drift to the trim gate near its floor (note below, and
+   ``doc/attempts/ring_tails_2.rst``); four-times tails are attempt 3.
 
 Load law and capacitor bands
 ----------------------------
@@ -1368,3 +1373,47 @@ Pads driven through the line's impedance
    (development runs, schematic). Its pads differed from the Thevenin lane's by at most 0.34 mV in
    383 mV, the eye height read 125.45 against 125.40 mV, the margin 62.48 against 62.52 mV, with 0
    errors in both, and the lane's own part took 2.75 against 2.74 CPU seconds a bit.
+
+Trim gate's follower after the lane's restart
+   The sign-off run of 2ef919d made 7 errors in 127 checked bits in the lane at ss, with the
+   sampling instant 0.098 UI from the eye's centre and a margin of 20.5 mV against the model's
+   26.1 mV (27%, at most 20); a development lane run of the same tree at ss gave the same figures
+   (trained at band 14 fine 51). The lane starts from its snapshot's state at 40 ns, where the
+   ring ran 335 ppm fast of 500 MHz, but over the lane run it ran 6700 ppm slow for its first 8 ns,
+   5700 ppm fast at 35 ns and still 3200 ppm fast at 81 ns. The same deck restarted from the
+   snapshot's state with the codes tied (scratch deck, schematic) did the same, and so did a
+   restart from all 834 node voltages of the lane: the capacitors' and bond wires' currents start
+   from the operating point, and vssc bounces about 7 mV over the first 2 ns. Holding one bias node
+   at its mean over the snapshot's last 2 ns showed where the error lives (ring over 33 to 41 ns,
+   scratch decks at ss band 14 fine 51, schematic):
+
+   ==================================  ===========
+   node held                           ring (ppm)
+   ==================================  ===========
+   none                                +5791
+   g1 (fine units' gate)               +3231
+   iload (gain loop)                   −266
+   vbp (ring's trim gate)              −925
+   g1, iload and vbp                   +232
+   ==================================  ===========
+
+   The trim gate's follower (xgf) ran on a 4.6 µA sink (xgfs) and took the trim gate's loop more
+   than 80 ns to recover. With the sink at 37 µA the restarted ring ran 1082 to 1739 ppm fast over
+   60 ns against 1445 ppm in its snapshot, and at 74 µA 2139 to 2960 against 2612 (same codes,
+   scratch decks, schematic). The sink is now 37 µA. Its current moves the ring at given codes
+   (+1110 ppm at ss band 14 fine 51), which the ring table takes from the same circuit. The
+   restart remains a disturbance that a running lane never sees; at tt, sc and ff the lane's ring
+   had run 5, 86 and −621 ppm from 500 MHz over the checked bits before the change (development
+   lane runs of 2ef919d, schematic). With the sink at 37 µA the development lane runs (schematic,
+   127 checked bits each) gave 0 errors at every corner, the ring over the checked bits −92, +632,
+   +55 and −570 ppm from 500 MHz, the sampling instant 0.008, 0.007, 0.008 and 0.019 UI from the
+   eye's centre and the model's margin within 7.0, 10.3, 0.6 and 3.7% of the lane's at tt, ss, sc
+   and ff (trained at band 7 fine 141, band 13 fine 238, band 5 fine 98 and band 0 fine 188; ss and
+   ff ran with the long fine-step record of the 4.6 µA sink, whose time constants differ from the
+   new record's by at most 2.6 ns).
+
+Recorded model read a run left from before
+   Recording tests/cases/model_tt.json again stopped with "ring1/ring_long ran 0 times, not
+   once": the folder under build/cases held a long ring run's deck from an earlier recording, and
+   a ring measurement counts the long run whenever its deck is there. benches/record_case.py now
+   empties its folder before it starts.

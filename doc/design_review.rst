@@ -572,13 +572,17 @@ supply rejection at ss and on the fine DAC's carry in the model.
        triode for 13% of each period, the replica half-tail (xgn) 1.1 mV and the tail copy
        25.2 mV, because V_DSAT was 0.177 V at l=0.5 with the drains at 0.18 to 0.20 V.
      - high
-     - Tried and withheld: the three vbn tails eight cell tails wide at the same length and
+     - Tried in three recorded attempts and withheld (``doc/attempts/ring_tails_1.rst`` to
+       ``ring_tails_3.rst``): the three vbn tails eight cell tails wide at the same length and
        current (V_DSAT about 0.085 V), the replica's pair half 14% wider so that its drain sits at
        the ring tail's, and the tail copy at half a tail so that vbn's pole holds against 15 pF of
-       tail gate. They met the row, but the lane at sc failed (design note Wide tails withheld).
+       tail gate, met the row, but the lane at sc failed, with the trim-gate sink at 4.6 and at
+       74 µA; four-times tails met the row but took the band overlap at sc under 1% (design notes
+       Wide tails withheld, Trim gate's follower after the lane's restart).
      - Row ``ring_tails`` of the tails bench (at least 50 mV) at every corner: 107.2 to 437.4 mV
-       with the wide tails (sign-off run of 8c2b9ec, schematic), −3.0 mV at ss on the narrow tails
-       that the tree keeps; listed in ``signoff/pending``.
+       with the eight-times tails (sign-off run of 8c2b9ec, schematic), −2.5 mV at ss on the
+       narrow tails that the tree keeps (development run, schematic); unmet, with its three
+       attempts, in ``signoff/pending``.
    * - Y2
      - The lane's pads were driven by an ideal differential source that replayed a separate
        channel run, with no pad capacitance in the deck.
@@ -605,11 +609,12 @@ supply rejection at ss and on the fine DAC's carry in the model.
        139.6 ppm/mV and at band 15 fine 255 185.
      - high
      - The wide tails of Y1 with the replica's drain at the ring tail's level, so that the
-       replica's current follows vddr as the ring's tails do; withheld with Y1.
+       replica's current follows vddr as the ring's tails do; withheld with Y1, in the same three
+       recorded attempts.
      - Row ``ring_vddr_worst`` of the blocks bench (at most 50 ppm/mV), the larger of the slopes at
        the trained codes and at band 15 fine 255, at every corner: 23.2 to 34.8 ppm/mV with the
-       wide tails (sign-off run of 8c2b9ec, schematic); listed in ``signoff/pending`` on the
-       narrow tails. ``ring_vddr`` stays at the model's lane codes.
+       wide tails (sign-off run of 8c2b9ec, schematic); unmet on the narrow tails and listed in
+       ``signoff/pending``. ``ring_vddr`` stays at the model's lane codes.
    * - Y5
      - The lane's ring was compared with a model rebuilt at the trained codes, on which the logic
        never trained, because the model that training used held one supply offset at another band.

@@ -193,12 +193,18 @@ def test_neighbour_codes_take_the_band_on_the_target_side():
     assert params.neighbour_codes(table, current, freq, 0.0, 0, data_ppm=0.0) is None
 
 
-def test_vddr_worst_reads_both_codes(monkeypatch, tmp_path):
-    print("vddr worst: the trained codes against their own run, band 15 fine 255 against the band-edge run")
+def vddr_runs(monkeypatch):
+    """Ring runs of 5 CPU seconds each: band 7 fine 143 moves +10 ppm/mV, band 15 fine 255 -40 ppm/mV"""
     runs = {(7, 143, 0.0): 500e6, (7, 143, 0.01): 500e6 * (1 + 100e-6),
             (15, 255, 0.01): 560e6 * (1 - 400e-6)}
     monkeypatch.setattr(params, "ring_frequency",
                         lambda folder, band, fine, shift=0.0: (runs[(band, fine, shift)], 5.0))
+    return runs
+
+
+def test_vddr_worst_reads_both_codes(monkeypatch, tmp_path):
+    print("vddr worst: the trained codes against their own run, band 15 fine 255 against the band-edge run")
+    runs = vddr_runs(monkeypatch)
     slopes, cpu = params.vddr_worst(tmp_path, dict(band=7, fine=143), 560e6)
     assert slopes["trained"] == pytest.approx(10.0)
     assert slopes["top"] == pytest.approx(40.0)
@@ -208,6 +214,17 @@ def test_vddr_worst_reads_both_codes(monkeypatch, tmp_path):
     assert slopes == {"trained": pytest.approx(40.0), "top": pytest.approx(40.0)} and cpu == 10.0
     with pytest.raises(KeyError):
         params.vddr_worst(tmp_path, dict(band=7), 560e6)
+
+
+def test_vddr_worst_takes_the_model_slope_at_its_own_codes(monkeypatch, tmp_path):
+    print("vddr worst: the model's slope stands in at exactly its codes, never at a neighbour")
+    vddr_runs(monkeypatch)
+    slopes, cpu = params.vddr_worst(tmp_path, dict(band=7, fine=143), 560e6, known=(7, 143, 60.0))
+    assert slopes == {"trained": pytest.approx(60.0), "top": pytest.approx(40.0)} and cpu == 5.0
+    slopes, cpu = params.vddr_worst(tmp_path, dict(band=7, fine=143), 560e6, known=(7, 144, 60.0))
+    assert slopes["trained"] == pytest.approx(10.0) and cpu == 15.0
+    slopes, cpu = params.vddr_worst(tmp_path, dict(band=7, fine=143), 560e6, known=(8, 143, 60.0))
+    assert slopes["trained"] == pytest.approx(10.0) and cpu == 15.0
 
 
 def test_gap_codes_split_the_widest_gap():

@@ -689,20 +689,27 @@ def half_lane(folder, codes, common_mode, front_a):
     return freq, cpu
 
 
-def vddr_worst(folder, codes, high_hz):
+def vddr_worst(folder, codes, high_hz, known=None):
     """The ring's slope against vddr at the trained codes and at band 15 fine 255, each in ppm/mV, and CPU seconds
 
     Each slope compares two ring runs on ideal supplies 10 mV apart in
     vddr; high_hz is the band-edge run at band 15 fine 255, which is the
-    top code's own reference.
+    top code's own reference. known is (band, fine, slope) of the model's
+    own pair of runs at its lane codes, which stands in when training kept
+    exactly those codes.
     """
     folder = Path(folder)
     band, fine = int(codes["band"]), int(codes["fine"])
     top = (ring.BANDS - 1, ring.FINES - 1)
-    base, cpu = ring_frequency(folder / "trained", band, fine)
-    shifted, seconds = ring_frequency(folder / "trained_vddr_high", band, fine, VDDR_STEP)
-    slopes = {"trained": supply_ppm_per_mv(base, shifted, VDDR_STEP * 1e3)}
-    cpu += seconds
+    if known is not None and (int(known[0]), int(known[1])) == (band, fine):
+        slopes, cpu = {"trained": float(known[2])}, 0.0
+        log(f"ring against vddr: training kept the model's lane codes, band {band} fine {fine}, so the model's "
+            f"own pair of runs there stands in")
+    else:
+        base, cpu = ring_frequency(folder / "trained", band, fine)
+        shifted, seconds = ring_frequency(folder / "trained_vddr_high", band, fine, VDDR_STEP)
+        slopes = {"trained": supply_ppm_per_mv(base, shifted, VDDR_STEP * 1e3)}
+        cpu += seconds
     if (band, fine) == top:
         slopes["top"] = slopes["trained"]
     else:
