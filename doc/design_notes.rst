@@ -1417,3 +1417,17 @@ Recorded model read a run left from before
    once": the folder under build/cases held a long ring run's deck from an earlier recording, and
    a ring measurement counts the long run whenever its deck is there. benches/record_case.py now
    empties its folder before it starts.
+
+Long frequency runs on a nearly settled ring
+   The sign-off run of 2d31caa took 286.8 CPU minutes alone on the machine, against 171.1 for
+   484fac6. Its ring runs each took about 1.6 times their CPU seconds of the morning's development
+   runs (a tails run at tt alone read 21.7 CPU seconds in the morning and 26.2 after the sign-off
+   run, and 24.0 to 29.2 as one of eight at once), and 58 of its frequency runs fell back on the
+   long run, 2495 CPU seconds in all, 532 of them in the blocks bench at ss: with the trim-gate
+   sink at 37 µA the ring's last approach after the kick slowed to a ratio of 0.6 to 0.95 a period,
+   past the fit's 0.6, while its five periods after 28 ns lay within 2.9 to 15.8 ppm of each other.
+   Read back from the first 43.6 ns of those long runs, the mean of the short window's last two
+   periods stood within 5.1 ppm of each long run's reading (mean −0.9 ppm; the last period alone
+   4.8 ppm, the mean of all five 6.7 ppm), while the geometric fit with a ratio at its grid's
+   0.95 missed by up to 28.6 ppm. A short run whose fit is refused but whose five periods lie
+   within 20 ppm now reads its last two periods, and only a wider spread takes the long run.

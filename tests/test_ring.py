@@ -133,7 +133,7 @@ def test_fitted_frequency_reads_the_settled_ring():
 
 
 def test_fitted_frequency_takes_the_mean_of_settled_periods():
-    print("fitted frequency: periods already within 4 ppm read their mean; 10 ppm apart they are fitted, not averaged")
+    print("fitted frequency: periods already within 4 ppm read their mean; 10 ppm apart they are not averaged")
     time, wave = settling_wave(500e6, 500e6 * (1 - 1e-6), 0.9)
     assert ring.fitted_frequency(time, wave) == pytest.approx(500e6, rel=1.5e-6)
     time, wave = settling_wave(500e6, 500e6 * (1 - 30e-6), 0.9)
@@ -141,6 +141,20 @@ def test_fitted_frequency_takes_the_mean_of_settled_periods():
     periods = np.diff(edges[edges >= ring.FIT_START][:ring.FIT_PERIODS + 1])
     assert np.ptp(periods) > ring.FLAT_SPREAD * np.mean(periods)
     assert ring.fitted_frequency(time, wave) != pytest.approx(1 / np.mean(periods), rel=1e-7)
+
+
+def test_fitted_frequency_reads_a_nearly_settled_slow_approach():
+    print("fitted frequency: a slow approach 15 ppm off reads its last two periods; 40 ppm off it gives no reading")
+    time, wave = settling_wave(500e6, 500e6 * (1 - 15e-6), 0.8)
+    edges = ring.crossings(time, wave)
+    periods = np.diff(edges[edges >= ring.FIT_START][:ring.FIT_PERIODS + 1])
+    assert ring.FLAT_SPREAD < np.ptp(periods) / np.mean(periods) < ring.SETTLED_SPREAD
+    freq = ring.fitted_frequency(time, wave)
+    assert freq == pytest.approx(1 / np.mean(periods[-2:]), rel=1e-9)
+    assert freq != pytest.approx(1 / np.mean(periods), rel=1e-7)
+    assert freq == pytest.approx(500e6, rel=10e-6)
+    time, wave = settling_wave(500e6, 500e6 * (1 - 40e-6), 0.8)
+    assert ring.fitted_frequency(time, wave) is None
 
 
 def test_fitted_frequency_refuses_a_slow_approach():

@@ -33,6 +33,11 @@ FIT_RATIO_MAX = 0.6
 FIT_REACH_MAX = 300e-6
 # Periods within this of each other have settled: their mean is the reading
 FLAT_SPREAD = 4e-6
+# Where the fit is not trusted but the five periods lie within this of each other, the last two are the reading and
+# no long run is made: over the 60 short windows whose fit was refused in the sign-off run of 2d31caa (spreads of 2.9
+# to 15.8 ppm, every corner), the mean of the last two periods read within 5.1 ppm of the long run's six periods
+# after 40 ns (mean -0.9 ppm), where those long runs took 2495 of the run's 17210 CPU seconds
+SETTLED_SPREAD = 20e-6
 
 # Frequency against tail current near 500 MHz at tt, the first guess of the search
 ALPHA = 0.28
@@ -213,6 +218,9 @@ def fitted_frequency(time, wave, start=FIT_START, count=FIT_PERIODS):
         return float(1 / np.mean(periods))
     period, ratio = settled_period(periods)
     if not 0 < ratio <= FIT_RATIO_MAX or abs(period / periods[-1] - 1) > FIT_REACH_MAX:
+        # A slow last approach that has nearly settled reads its last two periods
+        if np.ptp(periods) <= SETTLED_SPREAD * np.mean(periods):
+            return float(1 / np.mean(periods[-2:]))
         return None
     return 1 / period
 
@@ -221,9 +229,10 @@ def measure_frequency(folder, band, fine, corner=None, vddr_shift=0.0):
     """Ring frequency at (band, fine), in Hz
 
     The ring starts from its operating point with a small kick, and the five
-    periods of phase 0 after 7 ns give the settled period by a geometric fit
-    (settled_period); where that fit is not trusted a long run times six
-    periods after 16 ns. With the long run, fine codes 0, 1 and 2 (tt, band 5)
+    periods of phase 0 after FIT_START give the settled period by a geometric
+    fit (settled_period); where that fit is not trusted the last two periods
+    stand if the five lie within SETTLED_SPREAD, and else a long run times six
+    periods after SETTLE. With the long run, fine codes 0, 1 and 2 (tt, band 5)
     read 118.2 ppm apart both times, so the resolution is a few ppm. The 10 ps
     step reads 86 ppm low in absolute terms against a 2 ps step with 12 periods
     after 30 ns (tt, 500 MHz).
