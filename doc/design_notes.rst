@@ -1420,14 +1420,17 @@ Recorded model read a run left from before
 
 Long frequency runs on a nearly settled ring
    The sign-off run of 2d31caa took 286.8 CPU minutes alone on the machine, against 171.1 for
-   484fac6. Its ring runs each took about 1.6 times their CPU seconds of the morning's development
-   runs (a tails run at tt alone read 21.7 CPU seconds in the morning and 26.2 after the sign-off
-   run, and 24.0 to 29.2 as one of eight at once), and 58 of its frequency runs fell back on the
-   long run, 2495 CPU seconds in all, 532 of them in the blocks bench at ss: with the trim-gate
-   sink at 37 µA the ring's last approach after the kick slowed to a ratio of 0.6 to 0.95 a period,
-   past the fit's 0.6, while its five periods after 28 ns lay within 2.9 to 15.8 ppm of each other.
-   Read back from the first 43.6 ns of those long runs, the mean of the short window's last two
-   periods stood within 5.1 ppm of each long run's reading (mean −0.9 ppm; the last period alone
+   484fac6. Its ring runs each took about 1.6 times their CPU seconds in a development blocks run
+   of fdbeb88 the evening before (model/ring1 at tt 33.9 against 20.9; a tails run at tt alone
+   read 21.7 CPU seconds that morning and 26.2 after the sign-off run, and 24.0 to 29.2 as one of
+   eight at once), and 60 of its frequency runs fell back on the
+   long run, 58 of them listed in the benches' runs.json with 2495 CPU seconds (ffe_op lists none), 532 of them in the blocks bench at ss (10 in the lane bench
+   at ss, against 2 in a development lane run of fdbeb88 with the trim-gate sink at 4.6 µA), each
+   because the short window's geometric fit was refused. Read back from the first 43.6 ns of those
+   long runs (the short run's window, on the long deck's own time points), the five periods after
+   28 ns lay within 2.9 to 15.8 ppm of each other, most fits reached a ratio of 0.6 to 0.95 a
+   period, and the mean of the window's last two periods stood within 5.1 ppm of each long run's
+   reading (mean −0.9 ppm; the last period alone
    4.8 ppm, the mean of all five 6.7 ppm), while the geometric fit with a ratio at its grid's
    0.95 missed by up to 28.6 ppm. A short run whose fit is refused but whose five periods lie
    within 20 ppm now reads its last two periods, and only a wider spread takes the long run.

@@ -622,9 +622,8 @@ supply rejection at ss and on the fine DAC's carry in the model.
      - The model holds the supply offset at the 500 MHz codes of the two bands that reach them and
        follows the tail current between them, and the lane compares its ring with the model that
        training used.
-     - Row ``ring_error`` at every corner: −43 to +50 ppm at ss in development lane runs on the
-       narrow and the wide tails, and −35 ppm at sc on the wide tails (sign-off run of 01722fd),
-       schematic against model.
+     - Row ``ring_error`` at every corner: −46, +45, −30 and −23 ppm at tt, ss, sc and ff (sign-off
+       run of 5e69892, schematic against model), within the plan's ±50 at every corner.
 
 Review of the plan revised after the CDR on its own ring
 --------------------------------------------------------
@@ -663,5 +662,7 @@ tool's help, with nothing simulated. Z1 and Z2 concern the drawn core and are an
      - medium
      - The lane bench's blocks part leaves out the step over the fine DAC's carry and the lane's
        second offset run, and the whole run's cost is measured alone on the machine.
-     - The whole run alone on the machine. The wide tails' run of 8c2b9ec took 255.1 CPU minutes
-       (``run-cost`` in ``signoff/pending``); the tree has not been run whole since.
+     - The whole run alone on the machine: 278.3 CPU minutes and 39:47 in the sign-off run of
+       5e69892 (286.8 for 2d31caa, 255.1 for the wide tails' run of 8c2b9ec), over the 170; a short
+       frequency run now reads a nearly settled ring in place of a long run (design note Long
+       frequency runs on a nearly settled ring); unmet, as ``run-cost`` in ``signoff/pending``.

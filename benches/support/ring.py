@@ -34,9 +34,9 @@ FIT_REACH_MAX = 300e-6
 # Periods within this of each other have settled: their mean is the reading
 FLAT_SPREAD = 4e-6
 # Where the fit is not trusted but the five periods lie within this of each other, the last two are the reading and
-# no long run is made: over the 60 short windows whose fit was refused in the sign-off run of 2d31caa (spreads of 2.9
-# to 15.8 ppm, every corner), the mean of the last two periods read within 5.1 ppm of the long run's six periods
-# after 40 ns (mean -0.9 ppm), where those long runs took 2495 of the run's 17210 CPU seconds
+# no long run is made: the 60 long runs of the sign-off run of 2d31caa, read in the short run's window (spreads of 2.9
+# to 15.8 ppm, every corner), gave a mean of the last two periods within 5.1 ppm of their own six periods after 40 ns
+# (mean -0.9 ppm), and those long runs took 2495 of the run's 17210 CPU seconds
 SETTLED_SPREAD = 20e-6
 
 # Frequency against tail current near 500 MHz at tt, the first guess of the search

@@ -35,18 +35,16 @@ below is from the schematics or the model.
 
 ## Results
 
-The tree has changed since the sign-off run below, and no whole sign-off run has been made on it
-yet: the lane's pads are driven through the line's impedance (design note Pads driven through the
-line's impedance, development lane runs at the four corners, 0 errors in 127 bits each, schematic),
-the model carries the ring's supply offset at two bands and the lane compares its ring with the
-model that training used (design note Ring row on a model that training did not use), and the tails
-bench and the row ring_vddr_worst are new (both listed in `signoff/pending`). A sign-off run of
-8c2b9ec with eight-times ring tails met every row but the lane at sc, and one of 01722fd (the same
-with a stronger trim-gate follower) again left 3 errors at sc, so the ring's circuits on the tree are
-those of the run below (design note Wide tails withheld).
+The ring's tails stay at the width of the cells' tails. Two sign-off runs of eight-times tails (8c2b9ec,
+and 01722fd with a stronger trim-gate sink) met the tails row and ring_vddr_worst at every corner but
+left errors in the lane at sc, and four-times tails met the tails row but took the band overlap at sc
+under 1%; the three attempts are recorded under `doc/attempts/ring_tails_1.rst` to `ring_tails_3.rst`,
+and both rows stand unmet in `signoff/pending`. The ring's trim-gate follower sinks 37 µA, so that the
+trim gate recovers from the lane's restart at ss (design note Trim gate's follower after the lane's
+restart).
 
 Every figure below comes from the whole sign-off run (`signoff run signoff/tautap.toml`) that
-`.ci/run` made on a clean clone of commit 484fac6 with an empty HOME and nothing else on the
+`.ci/run` made on a clean clone of commit 5e69892 with an empty HOME and nothing else on the
 machine, simulated on the schematics with junction areas and estimated wire loads, or on the model
 where the table says so. No layout is drawn yet, so no figure is from an extracted netlist. The lane ran on the codes that the logic
 found on the model of its own corner (main 24 at every corner; post, band and fine code below). A
@@ -55,43 +53,47 @@ found on the model of its own corner (main 24 at every corner; post, band and fi
 | figure | tt | ss | sc | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors among 127 checked bits, lane with the logic's codes | 0 | 0 | 0 | 0 | 0 (every corner on the extracted FFE core) |
-| FFE eye height at y0, lane (mV) | 125.4 | 127.7 | 131.7 | 121.8 | at least 60 at ss and sc |
-| pattern eye at y0 over the checked bits, model at the lane's codes (mV) | 118.2 | 117.4 | 132.1 | 122.4 |  |
-| FFE eye width at y0, lane (UI) | 0.89 | 0.88 | 0.87 | 0.86 | at least 0.4 (stretch) |
-| sampling instant from the eye centre, lane (UI) | 0.005 | 0.016 | 0.021 | 0.036 | at most 0.1 (project) |
-| energy, lane (pJ/bit) | 14.4 | 13.5 | 12.5 | 16.2 | at most 60 at tt |
-| sampling margin, lane / model (mV) | 62.4 / 58.4 | 62.9 / 57.8 | 65.3 / 64.7 | 58.3 / 57.6 |  |
-| model against lane, sampling margin (%) | 6.4 | 8.2 | 1.0 | 1.2 | at most 20 |
-| ring in the lane against the model at the logic's codes (ppm) | −49 | 58 | −11 | −31 | ±150 (project) |
-| ring in the lane against 500 MHz at the logic's codes (ppm) | 275 | −1177 | 18 | 295 |  |
-| trained post code / code of the model's largest margin, model | 14 / 15 | 15 / 16 | 15 / 16 | 15 / 15 | within 1 (project) |
-| trained band / fine code, model | 7 / 143 | 13 / 232 | 5 / 99 | 0 / 190 |  |
-| reset to mission, data ±300 ppm, model (µs) | 83.8 | 135.0 | 132.4 | 134.9 | at most 300 |
-| recovered-clock wander in mission, worst of seeds 1 to 4, model (UIpp) | 0.039 | 0.041 | 0.039 | 0.033 | at most 0.08 |
+| FFE eye height at y0, lane (mV) | 125.5 | 128.9 | 132.1 | 122.1 | at least 60 at ss and sc |
+| pattern eye at y0 over the checked bits, model at the lane's codes (mV) | 118.1 | 117.8 | 132.6 | 122.2 |  |
+| FFE eye width at y0, lane (UI) | 0.89 | 0.86 | 0.87 | 0.86 | at least 0.4 (stretch) |
+| sampling instant from the eye centre, lane (UI) | 0.006 | 0.026 | 0.019 | 0.021 | at most 0.1 (project) |
+| energy, lane (pJ/bit) | 14.4 | 13.6 | 12.6 | 16.2 | at most 60 at tt |
+| sampling margin, lane / model (mV) | 62.5 / 58.3 | 63.2 / 57.2 | 65.5 / 64.8 | 60.4 / 59.0 |  |
+| model against lane, sampling margin (%) | 6.7 | 9.6 | 1.1 | 2.3 | at most 20 |
+| ring in the lane against the model that training used, at the logic's codes (ppm) | −46 | 45 | −30 | −23 | ±150 (project) |
+| ring in the lane against 500 MHz at the logic's codes (ppm) | 260 | 449 | 393 | 305 |  |
+| trained post code / code of the model's largest margin, model | 14 / 15 | 15 / 15 | 15 / 16 | 14 / 15 | within 1 (project) |
+| trained band / fine code, model | 7 / 140 | 13 / 237 | 5 / 97 | 0 / 188 |  |
+| reset to mission, data ±300 ppm, model (µs) | 83.8 | 117.9 | 98.3 | 134.9 | at most 300 |
+| recovered-clock wander in mission, worst of seeds 1 to 4, model (UIpp) | 0.036 | 0.034 | 0.036 | 0.040 | at most 0.08 |
 | jitter tolerance at 1 MHz, model estimate (UIpp) | 0.2 | 0.2 | 0.2 | 0.2 | at least 0.5 (stretch) |
-| fine step's fraction of its change at 16 ns, worst of three steps, blocks bench | 0.62 | 0.61 | 1.13 | 0.70 | at least 0.8 (project), not met |
-| fine step's wrong-way excursion, worst of three steps, blocks bench (%) | 100 | 106 | 441 | 75 | at most 5 (project), not met |
-| settled ring against the model's table at the 500 MHz codes, blocks bench (ppm) | −14 | 88 | 38 | 0 |  |
-| smallest adjacent-band overlap, model of the corner's ring runs (%) | 2.24 | 1.50 | 1.08 | 2.38 | at least 1 (project) |
-| smallest overlap of bands 0 and 1 and of 14 and 15, band_ends bench (%) | 2.20 | 1.49 | 1.04 | 2.35 | at least 1 (project) |
-| largest fine step, model of the corner's ring runs (ppm) | 256 | 209 | 230 | 261 | at most 160 (project), not met |
-| smallest fine span over its band step, model (%) | 2.20 | 1.48 | 1.02 | 2.37 | at least 1 (project) |
-| main-to-post tap delay, tap bench (ps) | 492.2 | 490.1 | 496.1 | 483.7 | 425 to 575 |
-| spacing in the ring's UI at band 0 fine 0, spacing bench | 0.985 | 0.994 | 1.004 | 0.969 | 0.95 to 1.05 (project) |
-| spacing in the ring's UI at the 500 MHz codes, tap bench | 0.985 | 0.980 | 0.992 | 0.967 | 0.95 to 1.05 (project) |
-| spacing in the ring's UI at band 15 fine 255, spacing bench | 0.975 | 0.974 | 0.961 | 0.967 | 0.95 to 1.05 (project) |
-| peaking at 1 GHz, tap bench (dB) | 22.0 | 21.0 | 22.9 | 22.2 | at least 16 at ss and sc, extracted |
-| post tap reach over main at code 24, tap bench | 1.30 | 1.26 | 1.27 | 1.31 | at least 1.2 (project) |
+| fine step's fraction of its change at 16 ns, worst of three steps, blocks bench | 0.60 | 0.63 | 1.13 | 0.63 | at least 0.8 (project), not met |
+| fine step's wrong-way excursion, worst of three steps, blocks bench (%) | 118 | 146 | 497 | 72 | at most 5 (project), not met |
+| settled ring against the model's table at the 500 MHz codes, blocks bench (ppm) | −10 | 96 | 42 | 1 |  |
+| supply offset in the half lane at the lane band's / the other band's 500 MHz codes, blocks bench (ppm) | 3 / −23 | −742 / −2529 | −490 / −441 | 128 / 107 |  |
+| smallest adjacent-band overlap, model of the corner's ring runs (%) | 2.23 | 1.30 | 1.09 | 2.38 | at least 1 (project) |
+| smallest overlap of bands 0 and 1 and of 14 and 15, band_ends bench (%) | 2.19 | 1.47 | 1.04 | 2.35 | at least 1 (project) |
+| largest fine step, model of the corner's ring runs (ppm) | 256 | 201 | 230 | 261 | at most 160 (project), not met |
+| smallest fine span over its band step, model (%) | 2.20 | 1.26 | 1.02 | 2.37 | at least 1 (project) |
+| main-to-post tap delay, tap bench (ps) | 492.6 | 490.9 | 496.4 | 483.9 | 425 to 575 |
+| spacing in the ring's UI at band 0 fine 0, spacing bench | 0.986 | 0.996 | 1.004 | 0.969 | 0.95 to 1.05 (project) |
+| spacing in the ring's UI at the 500 MHz codes, tap bench | 0.985 | 0.982 | 0.993 | 0.968 | 0.95 to 1.05 (project) |
+| spacing in the ring's UI at band 15 fine 255, spacing bench | 0.975 | 0.975 | 0.962 | 0.967 | 0.95 to 1.05 (project) |
+| peaking at 1 GHz, tap bench (dB) | 22.0 | 21.1 | 22.9 | 22.1 | at least 16 at ss and sc, extracted |
+| post tap reach over main at code 24, tap bench | 1.31 | 1.27 | 1.28 | 1.31 | at least 1.2 (project) |
 | y0 common-mode spread over the tap codes, ffe_op (mV) | 0.7 | 4.0 | 1.2 | 0.5 | at most 30 (project) |
-| FFE headroom, smallest V_DS − V_DSAT, ffe_op (mV) | 521 | 354 | 622 | 625 | at least 50 (project) |
-| delay cell DC gain, blocks bench | 1.005 | 0.999 | 1.006 | 1.006 | 0.97 to 1.03 (project) |
+| FFE headroom, smallest V_DS − V_DSAT, ffe_op (mV) | 521 | 355 | 623 | 625 | at least 50 (project) |
+| delay cell DC gain, blocks bench | 1.005 | 1.000 | 1.006 | 1.006 | 0.97 to 1.03 (project) |
 | delay cell DC gain over 30 mismatch samples, ffe_mismatch | 0.942 to 1.060 | | | | 0.97 to 1.03 (project), not met |
-| ring stage DC gain, blocks bench | 1.990 | 2.008 | 2.034 | 1.963 | 2.0 ±5% (plan) |
-| ring load over cell load against the drawn 7/15, blocks bench (%) | 0.68 | 0.22 | −0.10 | 0.57 | ±1.5 (project) |
-| ring frequency against vddr at the model's lane codes, blocks bench (ppm/mV) | 0.0 | 30.1 | 1.4 | 2.1 | at most 50 (project) |
-| delay cell group delay into the next cell, blocks bench (ps) | 99.0 | 116.6 | 94.1 | 81.9 |  |
-| ring margin below 500 MHz at band 0, fine 0 (%) | 18.9 | 32.2 | 12.2 | 3.8 | at least 3 (project) |
-| ring margin above 500 MHz at band 15, fine 255 (%) | 31.6 | 7.3 | 36.4 | 59.1 | at least 3 (project) |
+| ring stage DC gain, blocks bench | 1.988 | 2.006 | 2.033 | 1.962 | 2.0 ±5% (plan) |
+| ring load over cell load against the drawn 7/15, blocks bench (%) | 0.77 | 0.40 | −0.03 | 0.65 | ±1.5 (project) |
+| smallest V_DS − V_DSAT of the ring's tails over a period at band 15 fine 255, tails bench (mV) | 214 | −2 | 125 | 409 | at least 50 (project), not met at ss |
+| ring frequency against vddr at the model's lane codes, blocks bench (ppm/mV) | 0.1 | 30.4 | 1.4 | 2.1 | at most 50 (project) |
+| ring frequency against vddr at the trained codes, blocks bench (ppm/mV) | 0.1 | 100.1 | 1.4 | 2.1 |  |
+| ring frequency against vddr at band 15 fine 255, blocks bench (ppm/mV) | 21.3 | 141.2 | 33.0 | 27.7 | worst of the two at most 50 (project), not met at ss |
+| delay cell group delay into the next cell, blocks bench (ps) | 99.0 | 116.8 | 94.1 | 81.9 |  |
+| ring margin below 500 MHz at band 0, fine 0 (%) | 18.9 | 32.1 | 12.2 | 3.7 | at least 3 (project) |
+| ring margin above 500 MHz at band 15, fine 255 (%) | 31.7 | 7.4 | 36.5 | 59.2 | at least 3 (project) |
 | termination, blocks bench (Ω) | 98.8 | 116.3 | 109.5 | 82.9 | 80 to 120 (project) |
 | vddc impedance peak, 100 MHz to 1 GHz, blocks bench (Ω) | 3.56 | 3.39 | 3.41 | 3.79 | at most 5 (project) |
 | slicer offset at y0's common mode, worst of 30 mismatch samples (mV) | 16.7 | | | | at most 20 |
@@ -110,14 +112,17 @@ ff blocks runs, schematic against the model's table), each drawn by `make plots`
 
 The rows that are not met are listed in `signoff/pending` with their reasons: the fine step, the
 cell gain over mismatch, the fine step's fraction at 16 ns and its wrong-way excursion (each with
-three recorded attempts under `doc/attempts/`) and the flow's rows. The logic's own PRBS7 checker,
+three recorded attempts under `doc/attempts/`), the ring's tails at band 15 fine 255 and its
+supply rejection at its worst codes (ring_tails and ring_vddr_worst, with three recorded attempts
+shared under `doc/attempts/ring_tails_*.rst`) and the flow's rows. The logic's own PRBS7 checker,
 started from reset in the lane, was in sync with 0 errors at every corner. The jitter-tolerance
 stretch row gates nothing and is not met. The crossed corners (design notes, Crossed corners) were
 run on the circuits before the fine DAC's feed-forward, outside CI; three of them failed. The
-pending list also holds the plan's budgets that are not met (the ring against the model at ss, the
+pending list also holds the plan's budgets that are not met (the
 band overlap, the spacing, the post code, the step at 8 ns, the ring against vddr at ss, the
 sampler's offset spread, the blocks part's cost and the whole run's cost against the plan's budget) and the
-plan's rows that are not built yet.
+plan's rows that are not built yet. The ring in the lane stood within the plan's ±50 ppm of the
+model that training used at every corner (−46 to +45 ppm).
 
 ### Run time
 
@@ -125,50 +130,51 @@ Every bench prints its CPU seconds (`cpu_seconds`: the bench's own process and e
 waited for; for the offset and ffe_mismatch decks, ngspice's analysis time of each of their 30 runs,
 summed), and the blocks, lane, tap, spacing and band_ends benches list their costliest runs and write every run's CPU
 seconds and time points to `runs.json` in their folder. The figures below are CPU seconds from the
-sign-off run of 484fac6, which had the machine to itself: signoff ran up to eight benches at a
+sign-off run of 5e69892, which had the machine to itself: signoff ran up to eight benches at a
 time on the 8 cores, and every bench runs one ngspice at a time on one thread, on the one core
 that signoff grants it (design note Oversubscribed cores).
 
 | bench (CPU s) | tt | ss | sc | ff |
 |---|---|---|---|---|
-| channel, no corners | 3.5 | | | |
-| tap | 92 | 176 | 171 | 135 |
-| spacing | 93 | 91 | 102 | 105 |
-| band_ends | 93 | 137 | 117 | 95 |
-| ffe_op | 52 | 139 | 132 | 104 |
-| offset, 30 samples at tt | 168 | | | |
-| ffe_mismatch, 30 samples at tt | 38 | | | |
-| logic, no corners | 114 | | | |
-| blocks, with the model's runs and training on seeds 1 to 4 | 624 | 690 | 780 | 838 |
-| lane, with its blocks part | 888 | 1073 | 1080 | 1069 |
-| lane's blocks part (the runs that training takes) | 540 | 633 | 743 | 683 |
-| lane's own part (snapshot, lane with the logic) | 348 | 321 | 336 | 385 |
-| lane's own part a simulated bit (163 bits) | 2.13 | 1.97 | 2.06 | 2.36 |
-| lane's supply-offset run at the logic's codes | 0 | 119 | 0 | 0 |
-| planted fault fine_unit, band_ends | 117 | 135 | 106 | 150 |
-| planted fault third_load_delay, spacing | 97 | 83 | 86 | 92 |
-| planted fault pd_sign, logic | 110 | | | |
+| channel, no corners | 5.5 | | | |
+| tap | 171 | 229 | 278 | 240 |
+| spacing | 201 | 179 | 187 | 180 |
+| band_ends | 165 | 256 | 192 | 183 |
+| tails | 29 | 23 | 37 | 39 |
+| ffe_op | 137 | 162 | 232 | 189 |
+| offset, 30 samples at tt | 238 | | | |
+| ffe_mismatch, 30 samples at tt | 54 | | | |
+| logic, no corners | 184 | | | |
+| blocks, with the model's runs and training on seeds 1 to 4 | 1137 | 1262 | 1510 | 1346 |
+| lane, with its blocks part | 1375 | 1487 | 1638 | 1533 |
+| lane's blocks part (the runs that training takes) | 855 | 993 | 1095 | 935 |
+| lane's own part (snapshot, lane with the logic) | 520 | 494 | 543 | 598 |
+| lane's own part a simulated bit (163 bits) | 3.19 | 3.03 | 3.33 | 3.67 |
+| planted fault fine_unit, band_ends | 147 | 218 | 160 | 177 |
+| planted fault third_load_delay, spacing | 145 | 152 | 177 | 165 |
+| planted fault pd_sign, logic | 164 | | | |
 
-The benches of the spec check took 9199 CPU seconds (153.3 CPU minutes) and the planted faults
-976 (16.3 CPU minutes); the whole `.ci/run`, with the venv and pytest, took 171.1 CPU minutes
-(10035.5 s user and 233.0 s system, read by `/usr/bin/time -v` around `.ci/run`), within the plan's
-200 and over its budget of 150 (`run-cost` in `signoff/pending`). The spec check took 1182 s and
-the faults 288 s of wall time, and the whole `.ci/run` 1503 s. Two later runs alone on the
-machine, of 300b86e and 6bebbf9 (the same benches and circuits, with documents changed and the
-benches' last lines shared), took 181.1 and 192.3 CPU minutes and 1600 and 1670 s, with every
-figure of `values.csv` equal, so the same decks vary by about 12% in CPU time from run to run here
-and the whole run stands within 4% of the plan's 200 CPU minutes at its worst. The run of 1829f4b on the same
-circuits, whose benches ran up to three simulations at once, took 323.9 CPU minutes, 1108 to 1459
-CPU seconds a blocks bench and 3.01 to 3.97 CPU seconds a lane bit. Every figure of this run's
-table of results equals that run's. The lane's own part now meets the plan's 3 CPU seconds a bit;
-the blocks bench is still over its 300 CPU seconds a corner (`blocks-cost`): the ring and
-half-lane runs read the ring after its bias settles (28 to 40 ns), two fine-step runs join every
-blocks part, and training runs four seeds.
+The benches of the spec check took 15080 CPU seconds (251.3 CPU minutes) and the planted faults
+1505 (25.1 CPU minutes); the whole `.ci/run`, with the venv and pytest, took 278.3 CPU minutes
+(16508.8 s user and 186.5 s system, read by `/usr/bin/time -v` around `.ci/run`) and 39:47 of wall
+time (the spec check 1953 s, the faults 399 s). That is over the plan's 200 CPU minutes, over the
+170 that leaves room for the drawn core and the flow, and over 35 minutes of wall time
+(`run-cost` in `signoff/pending`). The run before it, of 2d31caa (the same circuits with the
+former frequency-run rule), took 286.8 CPU minutes and 41:31 alone on the machine; 58 of the
+frequency runs that its benches list fell back on a long run (2495 CPU seconds), against 6 (293 CPU
+seconds) in the run of 5e69892 (design note Long frequency runs on a nearly settled ring), but the other runs took more,
+so the saving did not show in the total. The same decks ran 1.3 to 1.8 times their CPU seconds of
+the sign-off run of 484fac6 (171.1 CPU minutes, 25 minutes of wall time, on the narrow tails before
+the two-band supply offset, the pad drive and the tails bench): a ring run at tt (model/ring1) took
+33.6 CPU seconds in this run's blocks bench against 20.9 in a development blocks run of fdbeb88 the
+evening before, and a tails run alone on the machine read 21.7 CPU seconds on the morning of the
+run and 26.2 after the run of 2d31caa, and 24.0 to 29.2 as one of eight at once. The lane's own part is over the plan's 3 CPU seconds a bit, and the
+blocks bench over its 300 CPU seconds a corner (`blocks-cost`).
 
 Cost figures are quoted only from a run with nothing else on the machine, because CPU time here
-grows with the machine's load (up to twice on the same decks). The costs of earlier sign-off runs,
-on other netlists or on a shared machine, stand in the design notes (Lane cost, attempts on the
-plan's 3 CPU seconds a bit).
+grows with the machine's load (up to twice on the same decks) and, as above, moves from day to day.
+The costs of earlier sign-off runs, on other netlists or on a shared machine, stand in the design
+notes (Lane cost, attempts on the plan's 3 CPU seconds a bit).
 
 ## Running it
 
