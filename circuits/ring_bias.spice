@@ -371,7 +371,7 @@ cw_iload iload vss 5f $ wire
 xgs grep ffs vss sky130_fd_pr__res_high_po w=1.41 l=120 m=7 mult=7 $ feed-forward resistor, 3.9 kOhm: 20% over the cells' density, so the ring's fine range at ss and sc stays wide of its band step
 xgx ffs fl vss sky130_fd_pr__res_high_po w=1.41 l=70 m=7 mult=7 $ 2.3 kOhm in the level device's path alone: at sc's large loop current the ring's load keeps within 1% of the cells'
 xgd vd vbp fl fl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level device, one unit a ring segment, own well on its source: the loop through xgf sets its gate where it carries the loop's copy
-xgf vdd vd vbp vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61 $ follower: about 8 kOhm at the trim gates; deep weak inversion keeps vd low enough that xgd stays saturated
+xgf vdd vd vbp vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61 $ follower in weak inversion keeps vd low enough that xgd stays saturated: with the 37 uA sink xgd keeps 0.18 V at ss and 0.46 V at sc at band 15 fine 255 (DC operating point of a frequency deck)
 xgfs vbp g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 37 uA at the reference's density, works down to vbp = 0.12 V: at 4.6 uA the trim gate took over 80 ns to recover from a 7 mV ground bounce at ss, and the ring ran up to 5800 ppm off meanwhile
 xgr vdd grep vss sky130_fd_pr__res_high_po w=0.35 l=15.5 m=7 mult=7 $ a ring load's resistor
 xgt grep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 m=7 mult=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a ring load's trim: grep sits at the ring's own drop

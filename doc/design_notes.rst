@@ -390,10 +390,11 @@ Wide tails withheld
    against the model's 25.9 mV, and the ring 35 ppm from the model; the cause was not found
    either. The ring's circuits on the tree therefore keep the narrow tails (ring_tails at ss
    −3.0 mV, ring_vddr_worst 185 ppm/mV at ss band 15 fine 255), and both rows stand in
-   ``signoff/pending``. A ring deck of the wide tails run alone on the machine later took the same
-   CPU seconds a time point as the narrow tails' (tails bench at tt, 20.6 against 21.7 CPU seconds
-   for 3784 and 3727 time points, development runs), so the doubling in that run came from load on
-   the machine, not from the circuits. Scratch restarts of the wide-tail lane at sc (band 5 fine
+   ``signoff/pending``. A ring deck of the wide tails later took the same CPU seconds a time point
+   as the narrow tails' when the two ran side by side beside one development lane run (tails bench
+   at tt, 20.6 against 21.7 CPU seconds for 3784 and 3727 time points, development runs on a shared
+   machine), so the circuits do not double a deck's cost; the doubling in that run is put down to
+   the machine's load, which was not recorded. Scratch restarts of the wide-tail lane at sc (band 5 fine
    189) traced its drift to the trim gate near its floor (note below, and
    ``doc/attempts/ring_tails_2.rst``); four-times tails are attempt 3.
 
@@ -1375,7 +1376,7 @@ Pads driven through the line's impedance
    errors in both, and the lane's own part took 2.75 against 2.74 CPU seconds a bit.
 
 Trim gate's follower after the lane's restart
-   The sign-off run of 2ef919d made 7 errors in 127 checked bits in the lane at ss, with the
+   The sign-off run of 2ef919d made 7 errors in 127 checked bits in the lane at ss (schematic), with the
    sampling instant 0.098 UI from the eye's centre and a margin of 20.5 mV against the model's
    26.1 mV (27%, at most 20); a development lane run of the same tree at ss gave the same figures
    (trained at band 14 fine 51). The lane starts from its snapshot's state at 40 ns, where the
@@ -1410,7 +1411,10 @@ Trim gate's follower after the lane's restart
    eye's centre and the model's margin within 7.0, 10.3, 0.6 and 3.7% of the lane's at tt, ss, sc
    and ff (trained at band 7 fine 141, band 13 fine 238, band 5 fine 98 and band 0 fine 188; ss and
    ff ran with the long fine-step record of the 4.6 µA sink, whose time constants differ from the
-   new record's by at most 2.6 ns).
+   new record's by at most 2.6 ns). The level device xgd keeps 0.18 V at ss and 0.46 V at sc at band
+   15 fine 255 with the 37 µA sink, at the DC operating point of a frequency deck (schematic), but
+   that operating point also puts vbp at 0.094 V at sc, under the 0.12 V at which the sink's units
+   stay saturated; the running ring was not checked there.
 
 Recorded model read a run left from before
    Recording tests/cases/model_tt.json again stopped with "ring1/ring_long ran 0 times, not
@@ -1421,9 +1425,9 @@ Recorded model read a run left from before
 Long frequency runs on a nearly settled ring
    The sign-off run of 2d31caa took 286.8 CPU minutes alone on the machine, against 171.1 for
    484fac6. Its ring runs each took about 1.6 times their CPU seconds in a development blocks run
-   of fdbeb88 the evening before (model/ring1 at tt 33.9 against 20.9; a tails run at tt alone
-   read 21.7 CPU seconds that morning and 26.2 after the sign-off run, and 24.0 to 29.2 as one of
-   eight at once), and 60 of its frequency runs fell back on the
+   of fdbeb88 the evening before (model/ring1 at tt 33.9 against 20.9, that run sharing the machine;
+   a tails run at tt alone after the sign-off run read 26.2 CPU seconds, and 24.0 to 29.2 as one of
+   eight at once, all on the schematic), and 60 of its frequency runs fell back on the
    long run, 58 of them listed in the benches' runs.json with 2495 CPU seconds (ffe_op lists none), 532 of them in the blocks bench at ss (10 in the lane bench
    at ss, against 2 in a development lane run of fdbeb88 with the trim-gate sink at 4.6 µA), each
    because the short window's geometric fit was refused. Read back from the first 43.6 ns of those

@@ -15,6 +15,7 @@ Result: ring_tails 107.2 to 437.4 mV at band 15 fine 255 (at least 50 at every c
 ring_vddr_worst 23.2 to 34.8 ppm/mV (at most 50, met), with every other row met but the lane at sc:
 there the lane made 13 errors in 127 checked bits, its ring running 2000 to 5700 ppm fast after its
 first fine step, and the bench stopped on a code net that was mid-edge at the run's end. The run
-took 255.1 CPU minutes; a ring deck of these circuits run alone later took the same CPU seconds a
-time point as the narrow tails' (tails bench at tt, 20.6 against 21.7 CPU seconds for 3784 and
-3727 time points), so the run's doubling came from load on the machine, not from the circuits.
+took 255.1 CPU minutes; a ring deck of these circuits later took the same CPU seconds a time point
+as the narrow tails' when the two ran side by side on a shared machine (tails bench at tt, 20.6
+against 21.7 CPU seconds for 3784 and 3727 time points, development runs, schematic), so the
+circuits do not double a deck's cost.

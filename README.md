@@ -163,16 +163,15 @@ time (the spec check 1953 s, the faults 399 s). That is over the plan's 200 CPU 
 former frequency-run rule), took 286.8 CPU minutes and 41:31 alone on the machine; 58 of the
 frequency runs that its benches list fell back on a long run (2495 CPU seconds), against 6 (293 CPU
 seconds) in the run of 5e69892 (design note Long frequency runs on a nearly settled ring), but the other runs took more,
-so the saving did not show in the total. The same decks ran 1.3 to 1.8 times their CPU seconds of
-the sign-off run of 484fac6 (171.1 CPU minutes, 25 minutes of wall time, on the narrow tails before
-the two-band supply offset, the pad drive and the tails bench): a ring run at tt (model/ring1) took
-33.6 CPU seconds in this run's blocks bench against 20.9 in a development blocks run of fdbeb88 the
-evening before, and a tails run alone on the machine read 21.7 CPU seconds on the morning of the
-run and 26.2 after the run of 2d31caa, and 24.0 to 29.2 as one of eight at once. The lane's own part is over the plan's 3 CPU seconds a bit, and the
+so the saving did not show in the total. The benches took 1.2 to 2.6 times their CPU seconds of
+the sign-off run of 484fac6 (171.1 CPU minutes, 25 minutes of wall time, also alone on the machine),
+whose tree had the narrow tails before the two-band supply offset, the pad drive, the tails bench
+and the 37 µA trim-gate sink; how much of that comes from the tree and how much from the machine
+was not separated by a run alone. The lane's own part is over the plan's 3 CPU seconds a bit, and the
 blocks bench over its 300 CPU seconds a corner (`blocks-cost`).
 
 Cost figures are quoted only from a run with nothing else on the machine, because CPU time here
-grows with the machine's load (up to twice on the same decks) and, as above, moves from day to day.
+grows with the machine's load (up to twice on the same decks).
 The costs of earlier sign-off runs, on other netlists or on a shared machine, stand in the design
 notes (Lane cost, attempts on the plan's 3 CPU seconds a bit).
 
