@@ -750,6 +750,26 @@ Hysteresis at sc
    Removing the pair-drain reset left nodes partly charged at sc, an 8.4 mV offset that followed the
    last decision. A 0.5 µm drain reset and a 1 µm reset on the output nodes were kept.
 
+Offset on the lane's clock
+   Clocked through clock_buffer in the lane's instance order (bench offset_clocked), the data
+   sampler with a 4.7/0.3 pair, 2.5/0.3 latch nfets and a 10 µm tail read 21.8 mV at sc (sample 2
+   of 1 to 30, rms 8.7 mV) and 24.7 mV at tt (sample 34), over the 20 mV limit. The offset deck,
+   whose sampler follows two inverters, draws other values and had read 16.7 mV at worst. Shifting
+   one device's threshold by 10 mV on the nominal models moved the input threshold by 1.03 to
+   1.06 V/V for the pair, 0.77 to 0.80 V/V for a latch nfet and under 0.05 V/V for any pfet, so
+   the latch nfets (5.3 mV sigma each) spread the offset as much as the pair (3.6 mV). The strong
+   tail ran the pair at a high overdrive, so y0's difference had grown little when the latch
+   nfets turned on. The pair is now 8/0.3 (2.66 mV), the latch nfets 5/0.3 (3.5 mV) and the tail
+   7 µm, which brought the latch's share down to 0.51 to 0.62 V/V. The resets grew with the nodes
+   (1.5 and 0.75 µm), because 10 µm latch nfets on the old resets left the nodes partly charged at
+   sc and showed about 1 mV of offset that followed the last decision at tt. A 9.4/0.3 pair on the
+   10 µm tail gave about the same spread (5.75 mV rms at tt over samples 1 to 30, against 5.58) for
+   20 fF of input load, and a 7/0.3 pair with 7.5 µm latch nfets widened the aperture to 62 ps at
+   tt. With the sampler decks of the blocks bench at nominal models, the input load rose from 10.2
+   to 17.3 fF a side and the aperture from 45.6 to 51.2 ps at tt (61.6 ps at ss, from 53.9), with
+   clock-to-q unchanged (312 ps at tt, 400 ps at ss). These figures are from scratch decks of the
+   schematic; the rows' figures are in the sign-off run.
+
 Demux hold
    Capturing the early half on clk7 gave 0.37 ns of hold against 0.77 ns of setup. Capture moved to
    clk6 and clk2 through two more inverters, which balances the window (0.67 ns setup, 0.51 ns hold

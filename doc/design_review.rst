@@ -666,3 +666,8 @@ tool's help, with nothing simulated. Z1 and Z2 concern the drawn core and are an
        5e69892 (286.8 for 2d31caa, 255.1 for the wide tails' run of 8c2b9ec), over the 170; a short
        frequency run now reads a nearly settled ring in place of a long run (design note Long
        frequency runs on a nearly settled ring); unmet, as ``run-cost`` in ``signoff/pending``.
+   * - Z6
+     - Clocked through clock_buffer, the data sampler read 21.8 mV (sc) and 24.7 mV (tt).
+     - high
+     - Larger pair and latch, weaker tail (design note Offset on the lane's clock).
+     - Rows ``slicer_offset_clocked`` and ``slicer_offset_clocked_sc``.

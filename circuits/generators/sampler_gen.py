@@ -2,18 +2,18 @@
 import sys
 from mos import mos, wire
 
-P = dict(tail_w=10, tail_nf=2, in_w=4.7, in_l=0.3, in_nf=2, ln_w=2.5, ln_l=0.3, lp_w=1.5, lp_l=0.15,
-         rst_w=1.0, rstd_w=0.5, buf_p=1, buf_n=0.75, nor_p=3, nor_n=1.5)
+P = dict(tail_w=7, tail_nf=2, in_w=8, in_l=0.3, in_nf=2, ln_w=5, ln_l=0.3, lp_w=1.5, lp_l=0.15,
+         rst_w=1.5, rstd_w=0.75, buf_p=1, buf_n=0.75, nor_p=3, nor_n=1.5)
 
 
 def core(p, error=False):
     out = []
     out.append("* clocked tail")
     out.append(mos("xm0", "tail", "clk", "vss", "vss", "n", p["tail_w"] * (2 if error else 1), 0.15, p["tail_nf"] * (2 if error else 1),
-                   "strong switch: shortens the aperture by 10%" if not error else "serves both pairs"))
+                   "7 um: holds the pair's overdrive down, so less latch mismatch reaches the input" if not error else "serves both pairs"))
     out.append("")
     out.append("* input pair")
-    out.append(mos("xm1", "dp", "inp", "tail", "vss", "n", p["in_w"], p["in_l"], p["in_nf"], "3.6 mV Vth sigma per device within 10 fF of load"))
+    out.append(mos("xm1", "dp", "inp", "tail", "vss", "n", p["in_w"], p["in_l"], p["in_nf"], "2.66 mV Vth sigma per device, 17 fF of input load"))
     out.append(mos("xm2", "dn", "inn", "tail", "vss", "n", p["in_w"], p["in_l"], p["in_nf"], "matches xm1"))
     if error:
         out.append("")
@@ -22,13 +22,13 @@ def core(p, error=False):
         out.append(mos("xm12", "dn", "thrp", "tail", "vss", "n", p["in_w"], p["in_l"], p["in_nf"], "matches xm11"))
     out.append("")
     out.append("* regenerative latch")
-    out.append(mos("xm3", "on", "op", "dp", "vss", "n", p["ln_w"], p["ln_l"], 1, "0.3 um long: a quarter of its mismatch reaches the input"))
+    out.append(mos("xm3", "on", "op", "dp", "vss", "n", p["ln_w"], p["ln_l"], 1, "5 um: 3.5 mV Vth sigma, about 0.6 of it reaches the input"))
     out.append(mos("xm4", "op", "on", "dn", "vss", "n", p["ln_w"], p["ln_l"], 1, "matches xm3"))
     out.append(mos("xm5", "on", "op", "vdd", "vdd", "p", p["lp_w"], p["lp_l"], 1, "short: its mismatch hardly reaches the input"))
     out.append(mos("xm6", "op", "on", "vdd", "vdd", "p", p["lp_w"], p["lp_l"], 1, "matches xm5"))
     out.append("")
     out.append("* reset to vdd while clk is low")
-    out.append(mos("xm7", "on", "clk", "vdd", "vdd", "p", p["rst_w"], 0.15, 1, "resets on within 300 ps at sc"))
+    out.append(mos("xm7", "on", "clk", "vdd", "vdd", "p", p["rst_w"], 0.15, 1, "1.5 um: on back above 1.5 V within 350 ps at sc"))
     out.append(mos("xm8", "op", "clk", "vdd", "vdd", "p", p["rst_w"], 0.15, 1, "matches xm7"))
     if p.get("eq_w"):
         out.append(mos("xm9", "dp", "clk", "dn", "vdd", "p", p["eq_w"], 0.15, 1, "equalises the pair's drains so no decision is remembered"))
@@ -53,7 +53,7 @@ def core(p, error=False):
     out.append(mos("xm24", "qb", "q", "vss", "vss", "n", p["nor_n"], 0.15, 1, "holds qb low"))
     out.append("")
     out.append("* wiring")
-    for net, c in (("tail", 2), ("dp", 1), ("dn", 1), ("on", 2), ("op", 2), ("sn", 1), ("rn", 1), ("a", 0.5), ("b", 0.5)):
+    for net, c in (("tail", 3), ("dp", 1.5), ("dn", 1.5), ("on", 2), ("op", 2), ("sn", 1), ("rn", 1), ("a", 0.5), ("b", 0.5)):
         out.append(wire(net, "vss", c))
     return out
 
