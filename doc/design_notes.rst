@@ -767,8 +767,22 @@ Offset on the lane's clock
    20 fF of input load, and a 7/0.3 pair with 7.5 µm latch nfets widened the aperture to 62 ps at
    tt. With the sampler decks of the blocks bench at nominal models, the input load rose from 10.2
    to 17.3 fF a side and the aperture from 45.6 to 51.2 ps at tt (61.6 ps at ss, from 53.9), with
-   clock-to-q unchanged (312 ps at tt, 400 ps at ss). These figures are from scratch decks of the
-   schematic; the rows' figures are in the sign-off run.
+   clock-to-q unchanged (312 ps at tt, 400 ps at ss); these screening figures are from scratch
+   decks of the schematic. In the sign-off run of 59b862a (schematic) the offset rows read 10.8 mV
+   (offset, 30 samples at tt), 16.2 mV (offset_clocked, 60 at tt) and 13.2 mV (30 at sc) at worst,
+   and the larger load took y0's eye height in the lane from 128.9 to 105.9 mV at ss and from
+   132.1 to 108.1 mV at sc (sign-off run of 5e69892 before it).
+
+Logic bench record after the sampler change
+   The logic bench's parameters recorded again from a tt blocks run on the grown sampler (aperture
+   51.2 against 45.6 ps, and the half lane's supply offset a few ppm apart) made the lost_lock case
+   fail. After lost lock at fine 255, the logic ran two band searches and their correction windows
+   with the ring still drifting at −25.45 ppm/µs and reached the fail state as a third search began
+   (band 12 fine 128 at 896.7 µs), while the
+   record made before the change reacquires at band 8 fine 136 at 875.8 µs after the same two
+   searches. A correction window of 16.4 µs sees about 420 ppm of drift, so which search converges
+   depends on small differences in the ring's table. The committed record is the earlier one, and
+   the miss stands in ``signoff/pending`` (``logic-record-lost-lock``).
 
 Demux hold
    Capturing the early half on clk7 gave 0.37 ns of hold against 0.77 ns of setup. Capture moved to

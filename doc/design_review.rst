@@ -667,7 +667,7 @@ tool's help, with nothing simulated. Z1 and Z2 concern the drawn core and are an
        frequency run now reads a nearly settled ring in place of a long run (design note Long
        frequency runs on a nearly settled ring); unmet, as ``run-cost`` in ``signoff/pending``.
    * - Z6
-     - Clocked through clock_buffer, the data sampler read 21.8 mV (sc) and 24.7 mV (tt).
+     - Simulated clocked through clock_buffer, the data sampler read 21.8 mV (sc) and 24.7 mV (tt).
      - high
      - Larger pair and latch, weaker tail (design note Offset on the lane's clock).
      - Rows ``slicer_offset_clocked`` and ``slicer_offset_clocked_sc``.

@@ -44,7 +44,7 @@ trim gate recovers from the lane's restart at ss (design note Trim gate's follow
 restart).
 
 Every figure below comes from the whole sign-off run (`signoff run signoff/tautap.toml`) that
-`.ci/run` made on a clean clone of commit 5e69892 with an empty HOME and nothing else on the
+`.ci/run` made on a clean clone of commit 59b862a with an empty HOME and nothing else on the
 machine, simulated on the schematics with junction areas and estimated wire loads, or on the model
 where the table says so. No layout is drawn yet, so no figure is from an extracted netlist. The lane ran on the codes that the logic
 found on the model of its own corner (main 24 at every corner; post, band and fine code below). A
@@ -53,33 +53,33 @@ found on the model of its own corner (main 24 at every corner; post, band and fi
 | figure | tt | ss | sc | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors among 127 checked bits, lane with the logic's codes | 0 | 0 | 0 | 0 | 0 (every corner on the extracted FFE core) |
-| FFE eye height at y0, lane (mV) | 125.5 | 128.9 | 132.1 | 122.1 | at least 60 at ss and sc |
-| pattern eye at y0 over the checked bits, model at the lane's codes (mV) | 118.1 | 117.8 | 132.6 | 122.2 |  |
-| FFE eye width at y0, lane (UI) | 0.89 | 0.86 | 0.87 | 0.86 | at least 0.4 (stretch) |
-| sampling instant from the eye centre, lane (UI) | 0.006 | 0.026 | 0.019 | 0.021 | at most 0.1 (project) |
-| energy, lane (pJ/bit) | 14.4 | 13.6 | 12.6 | 16.2 | at most 60 at tt |
-| sampling margin, lane / model (mV) | 62.5 / 58.3 | 63.2 / 57.2 | 65.5 / 64.8 | 60.4 / 59.0 |  |
-| model against lane, sampling margin (%) | 6.7 | 9.6 | 1.1 | 2.3 | at most 20 |
-| ring in the lane against the model that training used, at the logic's codes (ppm) | −46 | 45 | −30 | −23 | ±150 (project) |
-| ring in the lane against 500 MHz at the logic's codes (ppm) | 260 | 449 | 393 | 305 |  |
-| trained post code / code of the model's largest margin, model | 14 / 15 | 15 / 15 | 15 / 16 | 14 / 15 | within 1 (project) |
-| trained band / fine code, model | 7 / 140 | 13 / 237 | 5 / 97 | 0 / 188 |  |
-| reset to mission, data ±300 ppm, model (µs) | 83.8 | 117.9 | 98.3 | 134.9 | at most 300 |
-| recovered-clock wander in mission, worst of seeds 1 to 4, model (UIpp) | 0.036 | 0.034 | 0.036 | 0.040 | at most 0.08 |
+| FFE eye height at y0, lane (mV) | 105.9 | 105.9 | 108.1 | 108.0 | at least 60 at ss and sc |
+| pattern eye at y0 over the checked bits, model at the lane's codes (mV) | 100.6 | 93.1 | 111.8 | 104.9 |  |
+| FFE eye width at y0, lane (UI) | 0.89 | 0.87 | 0.85 | 0.88 | at least 0.4 (stretch) |
+| sampling instant from the eye centre, lane (UI) | 0.011 | 0.027 | 0.005 | 0.018 | at most 0.1 (project) |
+| energy, lane (pJ/bit) | 14.5 | 13.7 | 12.7 | 16.4 | at most 60 at tt |
+| sampling margin, lane / model (mV) | 52.8 / 49.5 | 51.5 / 44.9 | 53.3 / 55.5 | 52.8 / 51.1 |  |
+| model against lane, sampling margin (%) | 6.2 | 12.7 | 4.2 | 3.3 | at most 20 |
+| ring in the lane against the model that training used, at the logic's codes (ppm) | −46 | 41 | −38 | −19 | ±150 (project) |
+| ring in the lane against 500 MHz at the logic's codes (ppm) | 462 | 435 | 538 | 495 |  |
+| trained post code / code of the model's largest margin, model | 14 / 15 | 15 / 16 | 16 / 16 | 14 / 15 | within 1 (project) |
+| trained band / fine code, model | 7 / 141 | 13 / 237 | 5 / 99 | 0 / 188 |  |
+| reset to mission, data ±300 ppm, model (µs) | 83.8 | 109.0 | 98.3 | 134.9 | at most 300 |
+| recovered-clock wander in mission, worst of seeds 1 to 4, model (UIpp) | 0.038 | 0.034 | 0.037 | 0.036 | at most 0.08 |
 | jitter tolerance at 1 MHz, model estimate (UIpp) | 0.2 | 0.2 | 0.2 | 0.2 | at least 0.5 (stretch) |
 | fine step's fraction of its change at 16 ns, worst of three steps, blocks bench | 0.60 | 0.63 | 1.13 | 0.63 | at least 0.8 (project), not met |
 | fine step's wrong-way excursion, worst of three steps, blocks bench (%) | 118 | 146 | 497 | 72 | at most 5 (project), not met |
 | settled ring against the model's table at the 500 MHz codes, blocks bench (ppm) | −10 | 96 | 42 | 1 |  |
-| supply offset in the half lane at the lane band's / the other band's 500 MHz codes, blocks bench (ppm) | 3 / −23 | −742 / −2529 | −490 / −441 | 128 / 107 |  |
-| smallest adjacent-band overlap, model of the corner's ring runs (%) | 2.23 | 1.30 | 1.09 | 2.38 | at least 1 (project) |
+| supply offset in the half lane at the lane band's / the other band's 500 MHz codes, blocks bench (ppm) | 5 / −20 | −745 / −2539 | −497 / −448 | 130 / 111 |  |
+| smallest adjacent-band overlap, model of the corner's ring runs (%) | 2.23 | 1.30 | 1.08 | 2.38 | at least 1 (project) |
 | smallest overlap of bands 0 and 1 and of 14 and 15, band_ends bench (%) | 2.19 | 1.47 | 1.04 | 2.35 | at least 1 (project) |
-| largest fine step, model of the corner's ring runs (ppm) | 256 | 201 | 230 | 261 | at most 160 (project), not met |
+| largest fine step, model of the corner's ring runs (ppm) | 256 | 201 | 230 | 260 | at most 160 (project), not met |
 | smallest fine span over its band step, model (%) | 2.20 | 1.26 | 1.02 | 2.37 | at least 1 (project) |
-| main-to-post tap delay, tap bench (ps) | 492.6 | 490.9 | 496.4 | 483.9 | 425 to 575 |
-| spacing in the ring's UI at band 0 fine 0, spacing bench | 0.986 | 0.996 | 1.004 | 0.969 | 0.95 to 1.05 (project) |
-| spacing in the ring's UI at the 500 MHz codes, tap bench | 0.985 | 0.982 | 0.993 | 0.968 | 0.95 to 1.05 (project) |
-| spacing in the ring's UI at band 15 fine 255, spacing bench | 0.975 | 0.975 | 0.962 | 0.967 | 0.95 to 1.05 (project) |
-| peaking at 1 GHz, tap bench (dB) | 22.0 | 21.1 | 22.9 | 22.1 | at least 16 at ss and sc, extracted |
+| main-to-post tap delay, tap bench (ps) | 497.3 | 496.8 | 500.3 | 487.6 | 425 to 575 |
+| spacing in the ring's UI at band 0 fine 0, spacing bench | 0.993 | 1.003 | 1.010 | 0.977 | 0.95 to 1.05 (project) |
+| spacing in the ring's UI at the 500 MHz codes, tap bench | 0.995 | 0.994 | 1.001 | 0.975 | 0.95 to 1.05 (project) |
+| spacing in the ring's UI at band 15 fine 255, spacing bench | 0.988 | 0.988 | 0.973 | 0.981 | 0.95 to 1.05 (project) |
+| peaking at 1 GHz, tap bench (dB) | 21.5 | 20.5 | 22.4 | 21.8 | at least 16 at ss and sc, extracted |
 | post tap reach over main at code 24, tap bench | 1.31 | 1.27 | 1.28 | 1.31 | at least 1.2 (project) |
 | y0 common-mode spread over the tap codes, ffe_op (mV) | 0.7 | 4.0 | 1.2 | 0.5 | at most 30 (project) |
 | FFE headroom, smallest V_DS − V_DSAT, ffe_op (mV) | 521 | 355 | 623 | 625 | at least 50 (project) |
@@ -89,19 +89,23 @@ found on the model of its own corner (main 24 at every corner; post, band and fi
 | ring load over cell load against the drawn 7/15, blocks bench (%) | 0.77 | 0.40 | −0.03 | 0.65 | ±1.5 (project) |
 | smallest V_DS − V_DSAT of the ring's tails over a period at band 15 fine 255, tails bench (mV) | 214 | −2 | 125 | 409 | at least 50 (project), not met at ss |
 | ring frequency against vddr at the model's lane codes, blocks bench (ppm/mV) | 0.1 | 30.4 | 1.4 | 2.1 | at most 50 (project) |
-| ring frequency against vddr at the trained codes, blocks bench (ppm/mV) | 0.1 | 100.1 | 1.4 | 2.1 |  |
+| ring frequency against vddr at the trained codes, blocks bench (ppm/mV) | 0.1 | 100.1 | 1.5 | 2.1 |  |
 | ring frequency against vddr at band 15 fine 255, blocks bench (ppm/mV) | 21.3 | 141.2 | 33.0 | 27.7 | worst of the two at most 50 (project), not met at ss |
 | delay cell group delay into the next cell, blocks bench (ps) | 99.0 | 116.8 | 94.1 | 81.9 |  |
 | ring margin below 500 MHz at band 0, fine 0 (%) | 18.9 | 32.1 | 12.2 | 3.7 | at least 3 (project) |
 | ring margin above 500 MHz at band 15, fine 255 (%) | 31.7 | 7.4 | 36.5 | 59.2 | at least 3 (project) |
 | termination, blocks bench (Ω) | 98.8 | 116.3 | 109.5 | 82.9 | 80 to 120 (project) |
 | vddc impedance peak, 100 MHz to 1 GHz, blocks bench (Ω) | 3.56 | 3.39 | 3.41 | 3.79 | at most 5 (project) |
-| slicer offset at y0's common mode, worst of 30 mismatch samples (mV) | 16.7 | | | | at most 20 |
+| slicer offset at y0's common mode, offset bench, worst / rms of 30 mismatch samples (mV) | 10.8 / 4.80 | | | | worst at most 20 |
+| slicer offset clocked through clock_buffer, offset_clocked bench, worst / rms of 60 samples at tt and 30 at sc (mV) | 16.2 / 5.96 | | 13.2 / 5.16 | | worst at most 20 (project) |
+| data sampler input load / aperture, blocks bench (fF / ps) | 17.3 / 51.2 | 17.5 / 61.6 | 17.6 / 58.6 | 17.3 / 44.7 | at most 10 / 40 (plan), not met |
 
 The channel bench gives 14.28 dB of loss at 1 GHz (14.0 to 14.5 dB) and a pulse error of 1.18%
 against the inverse FFT of S21 (at most 3%), from the ladder with no kit device. The logic bench
 (RTL in Icarus around the model of `tests/cases/model_tt.json`) ran 29 cases with 0 failures and 0
-unknown outputs after reset. The model's rates and tolerances assume 0.02 UI rms of random jitter
+unknown outputs after reset. That record was made from a tt blocks run before the data sampler
+grew. Recorded again on the present sampler, it failed the lost_lock case, whose reacquisition
+with the ring still drifting ended in the fail state (`logic-record-lost-lock` in `signoff/pending`). The model's rates and tolerances assume 0.02 UI rms of random jitter
 and no other noise; `doc/bathtub.png` adds 2 mV rms at y0 and is an estimate.
 
 The plots are `doc/channel_loss.png` (computed from the stripline model), `doc/lane_eye.png` (y0
@@ -120,55 +124,56 @@ stretch row gates nothing and is not met. The crossed corners (design notes, Cro
 run on the circuits before the fine DAC's feed-forward, outside CI; three of them failed. The
 pending list also holds the plan's budgets that are not met (the
 band overlap, the spacing, the post code, the step at 8 ns, the ring against vddr at ss, the
-sampler's offset spread, the blocks part's cost and the whole run's cost against the plan's budget) and the
+sampler's offset spread, its input load and aperture, the blocks part's cost and the whole run's cost against the plan's budget) and the
 plan's rows that are not built yet. The ring in the lane stood within the plan's ±50 ppm of the
-model that training used at every corner (−46 to +45 ppm).
+model that training used at every corner (−46 to +41 ppm).
 
 ### Run time
 
 Every bench prints its CPU seconds (`cpu_seconds`: the bench's own process and every simulation it
-waited for; for the offset and ffe_mismatch decks, ngspice's analysis time of each of their 30 runs,
-summed), and the blocks, lane, tap, spacing and band_ends benches list their costliest runs and write every run's CPU
+waited for; for the offset, offset_clocked and ffe_mismatch decks, ngspice's analysis time of each
+of their runs, summed), and the blocks, lane, tap, spacing and band_ends benches list their costliest runs and write every run's CPU
 seconds and time points to `runs.json` in their folder. The figures below are CPU seconds from the
-sign-off run of 5e69892, which had the machine to itself: signoff ran up to eight benches at a
+sign-off run of 59b862a, which had the machine to itself: signoff ran up to eight benches at a
 time on the 8 cores, and every bench runs one ngspice at a time on one thread, on the one core
 that signoff grants it (design note Oversubscribed cores).
 
 | bench (CPU s) | tt | ss | sc | ff |
 |---|---|---|---|---|
-| channel, no corners | 5.5 | | | |
-| tap | 171 | 229 | 278 | 240 |
-| spacing | 201 | 179 | 187 | 180 |
-| band_ends | 165 | 256 | 192 | 183 |
-| tails | 29 | 23 | 37 | 39 |
-| ffe_op | 137 | 162 | 232 | 189 |
-| offset, 30 samples at tt | 238 | | | |
-| ffe_mismatch, 30 samples at tt | 54 | | | |
-| logic, no corners | 184 | | | |
-| blocks, with the model's runs and training on seeds 1 to 4 | 1137 | 1262 | 1510 | 1346 |
-| lane, with its blocks part | 1375 | 1487 | 1638 | 1533 |
-| lane's blocks part (the runs that training takes) | 855 | 993 | 1095 | 935 |
-| lane's own part (snapshot, lane with the logic) | 520 | 494 | 543 | 598 |
-| lane's own part a simulated bit (163 bits) | 3.19 | 3.03 | 3.33 | 3.67 |
-| planted fault fine_unit, band_ends | 147 | 218 | 160 | 177 |
-| planted fault third_load_delay, spacing | 145 | 152 | 177 | 165 |
-| planted fault pd_sign, logic | 164 | | | |
+| channel, no corners | 7.5 | | | |
+| tap | 258 | 436 | 526 | 420 |
+| spacing | 344 | 328 | 296 | 344 |
+| band_ends | 282 | 440 | 309 | 335 |
+| tails | 62 | 56 | 62 | 94 |
+| ffe_op | 157 | 274 | 391 | 342 |
+| offset, 30 samples at tt | 591 | | | |
+| offset_clocked, 60 samples at tt and 30 at sc | 1777 | | 748 | |
+| ffe_mismatch, 30 samples at tt | 157 | | | |
+| logic, no corners | 321 | | | |
+| blocks, with the model's runs and training on seeds 1 to 4 | 2542 | 2656 | 2612 | 2625 |
+| lane, with its blocks part | 2552 | 2770 | 2640 | 2997 |
+| lane's blocks part (the runs that training takes) | 1812 | 1995 | 1938 | 2087 |
+| lane's own part (snapshot, lane with the logic) | 739 | 775 | 701 | 909 |
+| lane's own part a simulated bit (163 bits) | 4.53 | 4.75 | 4.30 | 5.58 |
+| planted fault fine_unit, band_ends | 234 | 359 | 206 | 186 |
+| planted fault third_load_delay, spacing | 251 | 234 | 224 | 232 |
+| planted fault pd_sign, logic | 261 | | | |
 
-The benches of the spec check took 15080 CPU seconds (251.3 CPU minutes) and the planted faults
-1505 (25.1 CPU minutes); the whole `.ci/run`, with the venv and pytest, took 278.3 CPU minutes
-(16508.8 s user and 186.5 s system, read by `/usr/bin/time -v` around `.ci/run`) and 39:47 of wall
-time (the spec check 1953 s, the faults 399 s). That is over the plan's 200 CPU minutes, over the
-170 that leaves room for the drawn core and the flow, and over 35 minutes of wall time
-(`run-cost` in `signoff/pending`). The run before it, of 2d31caa (the same circuits with the
-former frequency-run rule), took 286.8 CPU minutes and 41:31 alone on the machine; 58 of the
-frequency runs that its benches list fell back on a long run (2495 CPU seconds), against 6 (293 CPU
-seconds) in the run of 5e69892 (design note Long frequency runs on a nearly settled ring), but the other runs took more,
-so the saving did not show in the total. The benches took 1.2 to 2.6 times their CPU seconds of
-the sign-off run of 484fac6 (171.1 CPU minutes, 25 minutes of wall time, also alone on the machine),
-whose tree had the narrow tails before the two-band supply offset, the pad drive, the tails bench
-and the 37 µA trim-gate sink; how much of that comes from the tree and how much from the machine
-was not separated by a run alone. The lane's own part is over the plan's 3 CPU seconds a bit, and the
-blocks bench over its 300 CPU seconds a corner (`blocks-cost`).
+The benches of the spec check took 30751 CPU seconds (512.5 CPU minutes) and the planted faults
+2186 (36.4 CPU minutes); the whole `.ci/run`, with the venv and pytest, took 554.2 CPU minutes
+(32928.6 s user and 323.6 s system, read by `/usr/bin/time -v` around `.ci/run`) and 1:14:56 of
+wall time (the spec check 3901 s, the faults 548 s). That is over the plan's 200 CPU minutes, over
+the 170 that leaves room for the drawn core and the flow, and over 35 minutes of wall time
+(`run-cost` in `signoff/pending`). The sign-off run of 5e69892, whose circuits differ only in the
+data sampler, took 278.3 CPU minutes and 39:47 alone on the machine of its day; in the run of
+59b862a the benches took 1.15 (ffe_op at tt) to 2.9 (ffe_mismatch) times their CPU seconds of that run,
+most of them 1.7 to 2.2, the tails bench too, whose cells did not change (62 against
+29 CPU seconds at tt), and a development run of the tails bench alone took 37.7 CPU seconds at tt
+on the same day, so most of the rise comes from the machine. The offset_clocked bench added 2525
+CPU seconds (about 8% of the run). The blocks bench's time-out is 90 minutes, because at 45 minutes
+it did not finish at ss, sc and ff in the sign-off run of cc154ec on this machine. The lane's own
+part is over the plan's 3 CPU seconds a bit, and the blocks bench over its 300 CPU seconds a corner
+(`blocks-cost`).
 
 Cost figures are quoted only from a run with nothing else on the machine, because CPU time here
 grows with the machine's load (up to twice on the same decks).
@@ -216,6 +221,7 @@ that is never edited, and the project's own rows, benches and planted faults in
 | tails | one ring run at band 15 fine 255, read after the ring's bias settles: the smallest V_DS − V_DSAT over the last whole period of the ring stages' tails, the tail copy and the replica half-tail in ring_bias |
 | ffe_op | the FFE operating point with both taps at codes 0 and 31, and y0's common-mode spread |
 | offset | one data sampler at y0's common mode through y0's own network, bisected for its offset, 30 mismatch samples |
+| offset_clocked | the same, with the sampler clocked through clock_buffer from two 500 MHz sine phases and drawn in the lane's instance order, 60 mismatch samples at tt and 30 at sc |
 | ffe_mismatch | the FFE gain loop with its replica, both load gate generators, one delay cell and one ring stage, 30 mismatch samples at tt |
 | logic | the cocotb bench of the RTL around the model, on `tests/cases/model_tt.json`, no corners |
 | blocks | every block at the corner, two fine-step runs of the ring (one LSB up and back at the 500 MHz codes, and 127 to 128), the model's parameters from its own runs, and the RTL trained on the model from reset with seeds 1 to 4 |
