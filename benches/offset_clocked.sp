@@ -1,8 +1,7 @@
 Tautap data sampler offset through the lane's clock buffer
 
 * supply
-vdd vddc 0 dc {vdd}
-vss vssc 0 0
+vsup vdd 0 dc {vdd}
 
 * The clock buffer and the sampler come first, in the lane's instance order, because a sample's
 * mismatch is drawn in instance order.
@@ -16,8 +15,8 @@ cp0 p0 0 30f
 cp4 p4 0 30f
 
 * sampler under test on the lane's clock buffer, with the demux's input on q
-xck0 p0 p4 clk0 vddc vssc clock_buffer
-xsd0 inp inn clk0 sq0 sqb0 vddc vssc sampler
+xck0 p0 p4 clk0 vdd 0 clock_buffer
+xsd0 inp inn clk0 sq0 sqb0 vdd 0 sampler
 cq1 sq0 0 5f
 cq2 sqb0 0 5f
 
@@ -25,26 +24,8 @@ cq2 sqb0 0 5f
 vdp inp y0p dc 0
 vdn inn y0n dc 0
 
-* input buffer and FFE bias
-ibias vddc ibuf dc 50u $ ring_bias's copy of iref
-iiffe vddc iffe dc 42u $ ring_bias's copy of the ring tail at 500 MHz
-xfb iffe vbn vbp iload iff iffn vddc 0 ffe_bias
-xsink iload iload 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vb0 b0 0 dc 0
-vb1 b1 0 dc 0
-vb2 b2 0 dc 0
-vb3 b3 0 dc {vdd}
-
-* input buffer at rest, for x0's common mode
-xterm padp padn vcm vddc 0 rx_term
-xbuf padp padn x0p x0n ibuf vddc 0 rx_buffer
-
-* y0 as in the FFE core, D6 and the main tap at code 24 on D6's load
-xline y1n y1p y1p y1n vbn vbp b0 b1 b2 b3 vddc 0 ffe_delay
-xd6 y1p y1n y0p y0n vbn vbp b0 b1 b2 b3 vddc 0 ffe_delay
-xmain x0p x0n y0p y0n vbn 0 0 0 vddc vddc b0 b1 b2 b3 vddc 0 ffe_tap
-cyp y0p 0 80f $ the other eight samplers' inputs
-cyn y0n 0 80f $ as cyp
+* y0 from its own network, with the input buffer, the FFE bias and D6
+.include $ROOT/benches/parts/y0_network.spice
 
 .save v(sq0) v(y0p) v(y0n)
 .control

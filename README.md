@@ -308,7 +308,7 @@ They are never used in a sign-off run.
 | `circuits/generators/` | the generators of the sampler, error sampler, demux and threshold DAC netlists |
 | `rtl/` | the logic, one module a file; `rtl/rtl.mk` holds its lint and synthesis checks |
 | `model/` | the link model |
-| `benches/` | the bench scripts, the offset deck and the plots; `benches/support/` holds decks, runs and measurements, `benches/logic/` the cocotb bench, `benches/parts/` the bond wires and code drivers |
+| `benches/` | the bench scripts, the offset deck and the plots; `benches/support/` holds decks, runs and measurements, `benches/logic/` the cocotb bench, `benches/parts/` the bond wires, code drivers and the offset decks' y0 network |
 | `tests/` | pytest; `tests/cases/` holds the recorded model parameters, `tests/faults/` the planted faults |
 | `benches/records/` | the long fine-step record that `make ring_step_long` writes and the blocks and lane benches read |
 | `doc/` | the logic's description, design review, design notes, the recorded attempts on unmet rows (`doc/attempts/`) and plots |
