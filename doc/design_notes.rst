@@ -775,14 +775,27 @@ Offset on the lane's clock
 
 Logic bench record after the sampler change
    The logic bench's parameters recorded again from a tt blocks run on the grown sampler (aperture
-   51.2 against 45.6 ps, and the half lane's supply offset a few ppm apart) made the lost_lock case
-   fail. After lost lock at fine 255, the logic ran two band searches and their correction windows
+   51.2 against 45.6 ps, and the half lane's supply offset a few ppm apart; schematic) made the
+   lost_lock case fail in a development run of the logic bench (model). After lost lock at fine 255, the logic ran two band searches and their correction windows
    with the ring still drifting at −25.45 ppm/µs and reached the fail state as a third search began
    (band 12 fine 128 at 896.7 µs), while the
    record made before the change reacquires at band 8 fine 136 at 875.8 µs after the same two
    searches. A correction window of 16.4 µs sees about 420 ppm of drift, so which search converges
    depends on small differences in the ring's table. The committed record is the earlier one, and
    the miss stands in ``signoff/pending`` (``logic-record-lost-lock``).
+
+Shorter offset runs
+   To cut the cost of offset_clocked, a deck that bisected over ±50 mV in 12 steps and read the
+   decision at 3.1 ns (the second clock edge) in place of 5 ns was run on samples 31 to 60 at tt
+   (development run, schematic). Sample 36 read 4.6 mV against 11.0 mV in the sign-off run of
+   cc154ec, and four others moved by 0.6 to 1.0 mV, so the decision still depends on the start of
+   the run at the second edge. The deck keeps its 5 ns runs and 14 steps.
+
+Blocks bench time-out
+   In the sign-off run of cc154ec the blocks bench took 2668 CPU seconds at tt and did not finish
+   within its 45 minutes at ss, sc and ff. The time-out is now 90 minutes, as the lane's. In the
+   sign-off run of 59b862a, on the same machine, the bench took 2542 to 2656 CPU seconds a corner,
+   and the benches took 1.15 to 2.9 times their CPU seconds of the sign-off run of 5e69892.
 
 Demux hold
    Capturing the early half on clk7 gave 0.37 ns of hold against 0.77 ns of setup. Capture moved to

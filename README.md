@@ -168,8 +168,7 @@ the 170 that leaves room for the drawn core and the flow, and over 35 minutes of
 data sampler, took 278.3 CPU minutes and 39:47 alone on the machine of its day; in the run of
 59b862a the benches took 1.15 (ffe_op at tt) to 2.9 (ffe_mismatch) times their CPU seconds of that run,
 most of them 1.7 to 2.2, the tails bench too, whose cells did not change (62 against
-29 CPU seconds at tt), and a development run of the tails bench alone took 37.7 CPU seconds at tt
-on the same day, so most of the rise comes from the machine. The offset_clocked bench added 2525
+29 CPU seconds at tt), so much of the rise comes from the machine; no run separated the two. The offset_clocked bench added 2525
 CPU seconds (about 8% of the run). The blocks bench's time-out is 90 minutes, because at 45 minutes
 it did not finish at ss, sc and ff in the sign-off run of cc154ec on this machine. The lane's own
 part is over the plan's 3 CPU seconds a bit, and the blocks bench over its 300 CPU seconds a corner
